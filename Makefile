@@ -1,43 +1,52 @@
-PYTHON ?= python3
 CONFIG := signoff/moisa.toml
 CORNER ?= tt
-RTL := rtl/moisa_ctrl.sv rtl/moisa_cosim.sv
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: setup build rtl test unit signoff main dco settle loop plots clean
+# benches run python3 from the path, so the environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-setup:
-	$(PYTHON) -m pip install -r requirements.txt
+RTL := $(sort $(wildcard rtl/*.sv))
 
-build: rtl
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clean
 
-rtl: build/rtl/moisa_cosim.vvp build/rtl/lint.ok build/rtl/synth.ok
+setup: $(VENV)/ok
 
-build/rtl/moisa_cosim.vvp: $(RTL)
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: setup rtl
+
+rtl: build/rtl/moisa_logic.vvp build/rtl/lint.ok build/rtl/synth.ok
+
+build/rtl/moisa_logic.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s moisa_logic -o $@ $(RTL)
 
 build/rtl/lint.ok: $(RTL)
 	mkdir -p build/rtl
-	verilator --lint-only -Wall --top-module moisa_cosim $(RTL)
+	verilator --lint-only -Wall --top-module moisa_logic $(RTL)
 	touch $@
 
 build/rtl/synth.ok: $(RTL)
 	mkdir -p build/rtl
-	yosys -q -p "read_slang rtl/moisa_ctrl.sv; synth -top moisa_ctrl; stat" > build/rtl/synth.log
+	yosys -q -p "read_slang $(RTL); synth -top moisa_logic; stat" > build/rtl/synth.log
 	touch $@
 
-unit:
+unit: build
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 
 test: unit signoff
 
-# main job at one corner: tuning curves and lock transient
-main: dco settle plots
+# main job at one corner: tuning curves, model and lock transient
+main: dco model settle plots
 
-dco settle loop:
+dco settle loop model: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:

@@ -1,13 +1,17 @@
 import subprocess
 from pathlib import Path
 
+from moisa.logic import ACQUIRE, TRACK
 from moisa.spice import ROOT
 
 RTL = ROOT / "rtl"
+WRAPPER = RTL / "sim" / "moisa_cosim.sv"
 TOP = "moisa_cosim"
-PARAMETERS = ("N", "KP", "KI", "INIT_BAND", "INIT_FINE", "INIT_TRACK")
+# START_STATE is 0 for a start from reset, or ACQUIRE (5) or TRACK (6) for a preset loop,
+# whose accumulator START_ACC carries 10 fractional bits.
+PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC")
 
-# dout fields from bit 0 upwards
+# dout fields from bit 0 upwards, the last three for debug
 FIELDS = (
     ("coarse", 63),
     ("fine_lsb", 31),
@@ -15,15 +19,21 @@ FIELDS = (
     ("prop", 6),
     ("p", 4),
     ("div_rst_n", 1),
+    ("bias_en", 1),
+    ("sel_ref", 1),
+    ("force_dco", 1),
+    ("ref_lost", 1),
     ("lock", 1),
-    ("acq_fail", 1),
+    ("start_err", 1),
     ("state", 3),
+    ("acc", 20),
+    ("decided", 13),
 )
-INPUTS = ("ref_clk", "rst_n", "up", "dn")
+INPUTS = ("ref_clk", "rst_n", "up", "dn", "mon_clk")
 OUTPUT_BITS = sum(width for _, width in FIELDS)
 
 # widths of the output ports of moisa_cosim in declaration order (dout0 holds dout[31:0])
-PORT_WIDTHS = (32, 32, 32, 32, 13)
+PORT_WIDTHS = (32, 32, 32, 32, 32, 18)
 
 
 class CosimError(RuntimeError):
@@ -41,19 +51,36 @@ def output_names():
     return names
 
 
+def field_value(bits, name):
+    """Integer value of one dout field from a list of 0/1 levels indexed by dout bit;
+    decided comes back signed."""
+    low = 0
+    for field, width in FIELDS:
+        if field == name:
+            value = sum(int(level) << k for k, level in enumerate(bits[low:low + width]))
+            if name == "decided" and value >= 1 << (width - 1):
+                value -= 1 << width
+            return value
+        low += width
+    raise CosimError("unknown field %s" % name)
+
+
 def build(folder, **params):
-    """Compile rtl/*.sv with Icarus into folder/moisa_cosim.vvp and return its path."""
+    """Compile rtl/*.sv and the wrapper with Icarus into folder/moisa_cosim.vvp."""
     unknown = sorted(set(params) - set(PARAMETERS))
     if unknown:
         raise CosimError("unknown parameter %s of %s" % (", ".join(unknown), TOP))
+    if params.get("START_STATE", 0) not in (0, ACQUIRE, TRACK):
+        raise CosimError("START_STATE must be 0, ACQUIRE or TRACK")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / (TOP + ".vvp")
     vvp.unlink(missing_ok=True)
 
     sources = sorted(RTL.glob("*.sv"))
-    if not sources:
+    if not sources or not WRAPPER.is_file():
         raise CosimError("no sources in %s" % RTL)
+    sources.append(WRAPPER)
     command = ["iverilog", "-g2012", "-s", TOP, "-o", str(vvp)]
     for name, value in params.items():
         command += ["-P", "%s.%s=%d" % (TOP, name, int(value))]
@@ -83,8 +110,8 @@ def spice_lines(vvp, inputs, outputs, vdd_param="vdd", prefix="ctrl",
                 bridge_delay=1e-12, clock_to_output=30e-12, edge=10e-12, undefined=None):
     """XSPICE lines that place the co-simulated controller between analog nets.
 
-    inputs names the four analog nets in din order (ref_clk, rst_n, up, dn). outputs is a
-    list of 141 nets indexed by dout bit, or a dict keyed by output_names(); a missing or
+    inputs names the five analog nets in din order (ref_clk, rst_n, up, dn, mon_clk). outputs
+    is a list of 178 nets indexed by dout bit, or a dict keyed by output_names(); a missing or
     None entry leaves that bit without a dac_bridge. undefined gives the level of an output
     that the logic has not set yet, such as at the operating point: half the supply by
     default, or a dict of dout names that start high (every other output starts low).

@@ -2,19 +2,26 @@ import shutil
 import tempfile
 from pathlib import Path
 
+import subprocess
+
 import numpy as np
 import pytest
 
 from moisa import cosim
+from moisa.logic import ACQUIRE, TRACK, Logic
 from moisa.spice import ROOT, read_wrdata, run
 
 VDD = 0.7
-KP = 2
-N = 24
-INIT_BAND = 32
-INIT_FINE = 512
+N = 22
+KP = 5
+KI = 4
+START_BAND = 20
+START_ACC = 517 * 1024 + 300
+TESTBENCH = ROOT / "tests" / "cases" / "moisa_cosim_tb.sv"
 PROBES = (["div_rst_n"] + ["prop%d" % bit for bit in range(6)] + ["p%d" % bit for bit in range(4)]
-          + ["state%d" % bit for bit in range(3)] + ["coarse31", "coarse32", "fine_msb15", "fine_msb16"])
+          + ["state%d" % bit for bit in range(3)]
+          + ["coarse19", "coarse20", "fine_msb15", "fine_msb16"]
+          + ["fine_lsb4", "fine_lsb5"] + ["decided%d" % bit for bit in range(13)])
 
 
 @pytest.fixture
@@ -26,39 +33,124 @@ def folder():
     shutil.rmtree(path, ignore_errors=True)
 
 
+INPUTS = ["ref", "rst", "up", "dn", "mon"]
+
+
 def test_output_names():
     names = cosim.output_names()
-    assert len(names) == len(set(names)) == 141
+    assert len(names) == len(set(names)) == 178
     assert names[0] == "coarse0" and names[62] == "coarse62"
     assert names[63] == "fine_lsb0" and names[94] == "fine_msb0"
     assert names[125] == "prop0" and names[131] == "p0"
-    assert names[135:138] == ["div_rst_n", "lock", "acq_fail"]
-    assert names[138:] == ["state0", "state1", "state2"]
+    assert names[135:142] == ["div_rst_n", "bias_en", "sel_ref", "force_dco", "ref_lost", "lock",
+                              "start_err"]
+    assert names[142:145] == ["state0", "state1", "state2"]
+    assert names[145] == "acc0" and names[164] == "acc19"
+    assert names[165] == "decided0" and names[177] == "decided12"
+
+
+def test_field_value():
+    bits = [0] * cosim.OUTPUT_BITS
+    bits[131:135] = [0, 1, 1, 0]
+    bits[165:178] = [1] * 12 + [1]
+    assert cosim.field_value(bits, "p") == 6
+    assert cosim.field_value(bits, "decided") == -1
+    bits[177] = 0
+    assert cosim.field_value(bits, "decided") == 4095
+    with pytest.raises(cosim.CosimError):
+        cosim.field_value(bits, "acq_fail")
 
 
 def test_bad_arguments(folder):
     with pytest.raises(cosim.CosimError):
         cosim.build(folder, NN=24)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(folder / "missing.vvp", ["a", "b", "c", "d"], {"lock": "lock"})
+        cosim.build(folder, START_STATE=3)
+    with pytest.raises(cosim.CosimError):
+        cosim.spice_lines(folder / "missing.vvp", INPUTS, {"lock": "lock"})
     vvp = cosim.build(folder)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, ["a", "b", "c"], {"lock": "lock"})
+        cosim.spice_lines(vvp, INPUTS[:4], {"lock": "lock"})
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, ["a", "b", "c", "d"], {"locked": "lock"})
+        cosim.spice_lines(vvp, INPUTS, {"locked": "lock"})
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, ["a", "b", "c", "d"], ["x"] * 140)
+        cosim.spice_lines(vvp, INPUTS, ["x"] * 177)
 
 
 def test_spice_lines_order(folder):
     vvp = cosim.build(folder)
-    lines = cosim.spice_lines(vvp, ["ref", "rst", "up", "dn"], cosim.output_names())
+    lines = cosim.spice_lines(vvp, INPUTS, cosim.output_names())
     instance = next(line for line in lines if line.startswith("actrl_logic "))
     inputs, outputs = [group.split() for group in instance.split("[")[1:3]]
-    assert inputs == ["ctrl_din3", "ctrl_din2", "ctrl_din1", "ctrl_din0]"]
+    assert inputs == ["ctrl_din4", "ctrl_din3", "ctrl_din2", "ctrl_din1", "ctrl_din0]"]
     assert outputs[0] == "ctrl_dout31" and outputs[31] == "ctrl_dout0"
-    assert outputs[128] == "ctrl_dout140" and outputs[140] == "ctrl_dout128]"
-    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 141
+    assert outputs[160] == "ctrl_dout177" and outputs[177] == "ctrl_dout160]"
+    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 178
+
+
+def wrapper_log(folder, edges, **params):
+    """Run the wrapper under Icarus alone; levels before the first edge, then each edge's
+    inputs and outputs."""
+    vvp = folder / "moisa_cosim_tb.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [cosim.WRAPPER, TESTBENCH]
+    command = ["iverilog", "-g2012", "-s", "moisa_cosim_tb", "-o", str(vvp)]
+    command += ["-Pmoisa_cosim_tb.%s=%d" % item for item in params.items()]
+    proc = subprocess.run(command + [str(path) for path in sources],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    log = folder / "cosim_tb.log"
+    proc = subprocess.run(["vvp", "-n", str(vvp), "+log=%s" % log, "+edges=%d" % edges],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    lines = log.read_text().splitlines()
+    assert lines[-1] == "end"
+    preset = [int(bit) for bit in reversed(lines[0].split()[1])]
+    steps = []
+    for inputs, outputs in zip(lines[1:-1:2], lines[2:-1:2]):
+        released, lost, up, dn = map(int, inputs.split()[1:])
+        steps.append((released, lost, up, dn, [int(bit) for bit in reversed(outputs.split()[1])]))
+    assert len(steps) == edges
+    return preset, steps
+
+
+def check_edge(bits, out):
+    value = lambda name: cosim.field_value(bits, name)
+    assert value("coarse") == (1 << out.coarse) - 1
+    assert value("fine_lsb") == (1 << (out.fine & 31)) - 1
+    assert value("fine_msb") == (1 << (out.fine >> 5)) - 1
+    assert value("prop") == (1 << out.prop) - 1
+    for name in ("p", "div_rst_n", "bias_en", "sel_ref", "lock", "start_err", "state", "acc",
+                 "decided"):
+        assert value(name) == getattr(out, name), name
+
+
+@pytest.mark.parametrize("state", [TRACK, ACQUIRE])
+def test_wrapper_preset(folder, state):
+    preset, steps = wrapper_log(folder, 80, N=N, KP=KP, KI=KI, START_STATE=state,
+                                START_BAND=START_BAND, START_ACC=START_ACC)
+    model = Logic.preset(state, START_BAND, START_ACC, n=N, kp=KP, ki=KI)
+    check_edge(preset, model.outputs())
+    assert cosim.field_value(preset, "div_rst_n") == 0
+    for released, lost, up, dn, bits in steps:
+        assert released and not lost
+        model.set_ref_lost(lost)
+        check_edge(bits, model.step(up, dn))
+    assert cosim.field_value(steps[0][4], "div_rst_n") == 1
+
+
+def test_wrapper_from_reset(folder):
+    preset, steps = wrapper_log(folder, 120, N=N, KP=1, KI=0)
+    model = Logic()
+    check_edge(preset, model.outputs())
+    model.write(1, 0 << 4 | 1)
+    model.write(0, N)
+    active = [step for step in steps if step[0]]
+    assert len(steps) - len(active) == 2
+    for released, lost, up, dn, bits in active:
+        model.set_ref_lost(lost)
+        check_edge(bits, model.step(up, dn))
+    assert model.read(0) == N and model.read(1) == 4 << 4 | 3
+    assert model.state not in (0, 1) and not model.ref_lost
 
 
 def level(time, wave, at):
@@ -66,17 +158,18 @@ def level(time, wave, at):
 
 
 def test_smoke(folder):
-    vvp = cosim.build(folder, N=N, KP=KP, KI=4, INIT_BAND=INIT_BAND, INIT_FINE=INIT_FINE,
-                      INIT_TRACK=1)
+    vvp = cosim.build(folder, N=N, KP=KP, KI=KI, START_STATE=TRACK, START_BAND=START_BAND,
+                      START_ACC=START_ACC)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    lines = cosim.spice_lines(vvp, ["ref_clk", "rst_n", "up", "dn"],
+    lines = cosim.spice_lines(vvp, ["ref_clk", "rst_n", "up", "dn", "mon_clk"],
                               {name: name for name in PROBES}, vdd_param="vdd")
     deck = "\n".join([
-        "moisa controller co-simulation smoke test",
+        "moisa logic co-simulation smoke test",
         ".param vdd=%g" % VDD,
         "vsupply vdd 0 {vdd}",
         "vref ref_clk 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
-        "vrst rst_n 0 pwl(0 0 3n 0 3.02n {vdd})",
+        "vrst rst_n 0 0",
+        "vmon mon_clk 0 0",
         "vup up 0 {vdd}",
         "vdn dn 0 0",
         *lines,
@@ -94,24 +187,29 @@ def test_smoke(folder):
     wave = dict(zip(PROBES, waves))
     assert time[-1] > 29.9e-9
 
-    def units(at):
-        return sum(level(time, wave["prop%d" % bit], at) for bit in range(6))
+    def levels(name, width, at):
+        return [level(time, wave["%s%d" % (name, bit)], at) for bit in range(width)]
 
-    def state(at):
-        return sum(level(time, wave["state%d" % bit], at) << bit for bit in range(3))
+    def number(name, width, at):
+        return sum(bit << k for k, bit in enumerate(levels(name, width, at)))
 
-    # reset is released after the edge at 9 ns, so the edge at 13 ns is the first
-    assert not level(time, wave["div_rst_n"], 12.9e-9)
-    assert level(time, wave["div_rst_n"], 13.2e-9)
+    # preset levels at the operating point, divider released by the edge at 1 ns
+    assert not level(time, wave["div_rst_n"], 0.9e-9)
+    assert level(time, wave["div_rst_n"], 1.2e-9)
     rise = time[np.argmax(wave["div_rst_n"] > VDD / 2)]
-    assert 13.01e-9 < rise < 13.1e-9
-    assert [state(at) for at in (12.9e-9, 16.9e-9, 20.9e-9)] == [0, 4, 6]
+    assert 1.01e-9 < rise < 1.1e-9
+    assert level(time, wave["coarse19"], 0.5e-9) and not level(time, wave["coarse20"], 0.5e-9)
+    assert level(time, wave["fine_msb15"], 0.5e-9) and not level(time, wave["fine_msb16"], 0.5e-9)
+    assert level(time, wave["fine_lsb4"], 0.5e-9) and not level(time, wave["fine_lsb5"], 0.5e-9)
+    assert number("p", 4, 0.5e-9) == N - 16
 
-    # up is ignored on the edges at 13 and 17 ns and used from 21 ns on
-    assert [units(at) for at in (12.9e-9, 16.9e-9, 20.9e-9)] == [3, 3, 3]
-    assert units(21.2e-9) == 3 - KP
-    assert units(29.9e-9) == 3 - KP
-
-    assert sum(level(time, wave["p%d" % bit], 20e-9) << bit for bit in range(4)) == N - 16
-    assert level(time, wave["coarse31"], 20e-9) and not level(time, wave["coarse32"], 20e-9)
-    assert level(time, wave["fine_msb15"], 20e-9) and not level(time, wave["fine_msb16"], 20e-9)
+    # every edge after the first samples up, as the port does
+    model = Logic.preset(TRACK, START_BAND, START_ACC, n=N, kp=KP, ki=KI)
+    for edge in range(7):
+        out = model.step(1, 0)
+        at = 1.2e-9 + 4e-9 * edge
+        assert number("state", 3, at) == TRACK
+        assert sum(levels("prop", 6, at)) == out.prop
+        decided = number("decided", 13, at)
+        assert decided - (decided >> 12 << 13) == out.decided
+    assert out.decided < 0 and out.kick < 0

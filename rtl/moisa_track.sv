@@ -1,0 +1,453 @@
+module moisa_track (
+  input  logic               clk,
+  input  logic               reset_n,
+  input  logic               up,
+  input  logic               dn,
+  input  logic [2:0]         state,
+  input  logic [2:0]         action,
+  input  logic [9:0]         trial_fine,
+  input  logic [4:0]         centre_msb,
+  input  logic [3:0]         p,
+  input  logic [3:0]         kp,
+  input  logic [2:0]         ki,
+  input  logic [5:0]         coarse,
+  input  logic               acquire_retry,
+  input  logic               drop,
+  output logic [9:0]         fine_d,
+  output logic [2:0]         prop_d,
+  output logic               reband,
+  output logic               acquired,
+  output logic               reacquire,
+  output logic               retry_band,
+  output logic               park,
+  output logic               timeout,
+  output logic               band_down,
+  output logic               band_up,
+  output logic               fail
+);
+
+  localparam logic [2:0] ACQUIRE = 3'd5;
+
+  localparam logic [2:0] BAND_START    = 3'd1;
+  localparam logic [2:0] TRIAL         = 3'd2;
+  localparam logic [2:0] CENTRE        = 3'd3;
+  localparam logic [2:0] ALIGN_START   = 3'd4;
+  localparam logic [2:0] ACQUIRE_START = 3'd5;
+  localparam logic [2:0] HOLD_START    = 3'd6;
+  localparam logic [2:0] RUN           = 3'd7;
+
+  localparam logic [2:0]  PROP_REST  = 3'd3;
+  localparam logic [9:0]  FINE_MAX   = 10'd1023;
+  localparam logic [19:0] ACC_MAX    = 20'hfffff;
+  localparam logic [19:0] ACC_TOP    = {10'd1023, 10'd0};
+  localparam logic [19:0] BAND_STEP  = {10'd512, 10'd0};
+  localparam logic [9:0]  RAIL_LOW   = 10'd16;
+  localparam logic [9:0]  RAIL_HIGH  = 10'd1007;
+  localparam logic [6:0]  GEAR_LAST  = 7'd127;
+  localparam logic [5:0]  SLIP_SIGNS = 6'd32;
+  localparam logic [5:0]  SHAPED_END = 6'd32;
+  localparam logic [3:0]  SHAPED_KP  = 4'd8;
+  localparam logic [2:0]  SHAPED_KI  = 3'd3;
+
+  // The limit-cycle mean divides by a cycle count of up to 127 through a table of
+  // 2^24 / count, rounded, so the mean is ready on the edge that ends the gear.
+  localparam int RECIPROCAL_BITS = 24;
+
+  function automatic logic [128*RECIPROCAL_BITS-1:0] reciprocal_table();
+    logic [128*RECIPROCAL_BITS-1:0] table_bits = '0;
+    for (int count = 1; count < 128; count++)
+      table_bits[count*RECIPROCAL_BITS +: RECIPROCAL_BITS] =
+        RECIPROCAL_BITS'(((1 << RECIPROCAL_BITS) + count / 2) / count);
+    return table_bits;
+  endfunction
+
+  localparam logic [128*RECIPROCAL_BITS-1:0] RECIPROCALS = reciprocal_table();
+
+  // kick in sixteenths of an LSB scaled to N = 24, round(KP * 24 / N) with halves up,
+  // indexed by {KP, N - 16}
+  function automatic logic [256*5-1:0] kick_table();
+    logic [256*5-1:0] table_bits = '0;
+    int sixteenths;
+    for (int gain = 0; gain < 16; gain++) begin
+      for (int ratio = 16; ratio < 32; ratio++) begin
+        sixteenths = (gain * 48 + ratio) / (2 * ratio);
+        if (sixteenths < 1)
+          sixteenths = 1;
+        table_bits[(gain * 16 + ratio - 16) * 5 +: 5] = 5'(sixteenths);
+      end
+    end
+    return table_bits;
+  endfunction
+
+  localparam logic [256*5-1:0] KICKS = kick_table();
+
+  logic slow, informed;
+
+  assign slow     = up & ~dn;
+  assign informed = up ^ dn;
+
+  logic [19:0]        acc, acc_d;
+  logic [9:0]         fine, error, error_d;
+  logic [2:0]         prop;
+  logic signed [11:0] kick, kick_d;
+  logic [1:0]         gear, gear_d;
+  logic [1:0]         reversals, reversals_d;
+  logic [6:0]         cycles, cycles_d;
+  logic               last_valid, last_valid_d, last_slow, last_slow_d;
+  logic [16:0]        total, total_d;
+  logic [6:0]         count_mean, count_mean_d;
+  logic signed [7:0]  balance, balance_d;
+  logic [5:0]         streak, streak_d, streak_next;
+  logic               timeouts, timeouts_d;
+  logic [5:0]         shaped, shaped_d;
+  logic               reband_d, reband_down, reband_down_d;
+  logic [19:0]        acc_before, acc_before_d;
+  logic [19:0]        band_step, band_step_d;
+  logic [1:0]         reband_fails, reband_fails_d;
+
+  // ACQUIRE gear step around the frozen accumulator
+  logic [9:0]  centre, code;
+  logic [5:0]  gear_size;
+  logic        reversal, gear_done, slip;
+  logic [1:0]  reversals_next;
+  logic [19:0] mean;
+  // only bits 33:14 of the product carry the mean
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [40:0] product;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign centre = acc[19:10];
+
+  always_comb begin
+    case (gear)
+      2'd0:    gear_size = 6'd32;
+      2'd1:    gear_size = 6'd8;
+      default: gear_size = 6'd2;
+    endcase
+
+    code = centre;
+    if (informed && slow)
+      code = (centre > {4'd0, gear_size}) ? centre - {4'd0, gear_size} : 10'd0;
+    else if (informed)
+      code = (FINE_MAX - centre > {4'd0, gear_size}) ? centre + {4'd0, gear_size} : FINE_MAX;
+  end
+
+  assign reversal       = informed && last_valid && (slow != last_slow);
+  assign reversals_next = reversals + {1'b0, reversal};
+  assign gear_done      = reversal && reversals == 2'd3;
+  assign product        = total * RECIPROCALS[count_mean*RECIPROCAL_BITS +: RECIPROCAL_BITS]
+                          + 41'd8192;
+  assign mean           = product[33:14];
+
+  always_comb begin
+    streak_next = streak;
+    if (informed)
+      streak_next = (reversal || !last_valid) ? 6'd1
+                  : ((streak == SLIP_SIGNS) ? SLIP_SIGNS : streak + 6'd1);
+  end
+
+  // a run of 32 equal signs in the 8 or 2 LSB gear means the centre is off by more than
+  // the gear, so it moves one gear step with the signs and the reversals recount
+  assign slip = !gear_done && cycles != GEAR_LAST && gear != 2'd0 && streak_next == SLIP_SIGNS;
+
+  // TRACK kick, accumulator step and first-order shaper
+  logic [3:0]         kp_used;
+  logic [2:0]         ki_used;
+  logic [4:0]         sixteenths;
+  logic signed [11:0] kick_size, kick_track;
+  logic [19:0]        step, acc_track;
+  logic signed [12:0] shaped_sum;
+  logic [9:0]         fine_track;
+  logic [2:0]         prop_track;
+  logic               settled, near_low, near_high;
+
+  always_comb begin
+    kp_used    = (shaped == SHAPED_END) ? kp : SHAPED_KP;
+    ki_used    = (shaped == SHAPED_END) ? ki : SHAPED_KI;
+    sixteenths = KICKS[{kp_used, p} * 5 +: 5];
+    kick_size  = signed'({1'b0, sixteenths, 6'd0});
+    step       = 20'd1 << (4'd8 - {1'b0, ki_used});
+
+    acc_track  = acc;
+    kick_track = 12'sd0;
+    if (informed && slow) begin
+      acc_track  = (acc > step) ? acc - step : 20'd0;
+      kick_track = -kick_size;
+    end else if (informed) begin
+      acc_track  = (ACC_MAX - acc > step) ? acc + step : ACC_MAX;
+      kick_track = kick_size;
+    end
+
+    shaped_sum = signed'({3'd0, acc_track[9:0]}) + 13'(kick_track) + signed'({3'd0, error});
+    fine_track = acc_track[19:10];
+    prop_track = PROP_REST + 3'(shaped_sum >>> 10);
+  end
+
+  assign settled   = shaped == SHAPED_END;
+  assign near_low  = centre < RAIL_LOW;
+  assign near_high = centre > RAIL_HIGH;
+
+  // requested steps, applied below the decisions
+  logic        go_acquire, go_track, clear_gear;
+  logic [1:0]  acquire_gear;
+  logic [19:0] acquire_acc;
+
+  always_comb begin
+    go_acquire     = 1'b0;
+    go_track       = 1'b0;
+    clear_gear     = 1'b0;
+    acquire_gear   = 2'd0;
+    acquire_acc    = acc;
+    acc_d          = acc;
+    fine_d         = fine;
+    prop_d         = prop;
+    error_d        = error;
+    kick_d         = kick;
+    gear_d         = gear;
+    reversals_d    = reversals;
+    cycles_d       = cycles;
+    last_valid_d   = last_valid;
+    last_slow_d    = last_slow;
+    total_d        = total;
+    count_mean_d   = count_mean;
+    balance_d      = balance;
+    streak_d       = streak;
+    timeouts_d     = timeouts;
+    shaped_d       = shaped;
+    reband_d       = reband;
+    reband_down_d  = reband_down;
+    acc_before_d   = acc_before;
+    band_step_d    = band_step;
+    reband_fails_d = reband_fails;
+    acquired       = 1'b0;
+    reacquire      = 1'b0;
+    retry_band     = 1'b0;
+    park           = 1'b0;
+    timeout        = 1'b0;
+    band_down      = 1'b0;
+    band_up        = 1'b0;
+    fail           = 1'b0;
+
+    case (action)
+      BAND_START: begin
+        fine_d         = FINE_MAX;
+        prop_d         = PROP_REST;
+        kick_d         = 12'sd0;
+        reband_d       = 1'b0;
+        reband_fails_d = 2'd0;
+        band_step_d    = BAND_STEP;
+      end
+
+      TRIAL:
+        fine_d = trial_fine;
+
+      CENTRE: begin
+        acc_d   = {centre_msb, 15'd0};
+        error_d = 10'd0;
+        fine_d  = {centre_msb, 5'd0};
+        prop_d  = PROP_REST;
+        kick_d  = 12'sd0;
+      end
+
+      ALIGN_START: begin
+        fine_d = centre;
+        prop_d = PROP_REST;
+        kick_d = 12'sd0;
+      end
+
+      ACQUIRE_START:
+        go_acquire = 1'b1;
+
+      HOLD_START:
+        reband_d = 1'b0;
+
+      RUN: begin
+        if (state == ACQUIRE) begin
+          prop_d = PROP_REST;
+          kick_d = 12'sd0;
+          if (gear_done) begin
+            acc_d      = mean;
+            fine_d     = mean[19:10];
+            clear_gear = 1'b1;
+            if (gear == 2'd2) begin
+              acquired = 1'b1;
+              go_track = 1'b1;
+            end else begin
+              gear_d = gear + 2'd1;
+            end
+          end else if (cycles == GEAR_LAST) begin
+            // the target lies beyond the gear, so the centre moves one gear step toward
+            // the dominant sign before the gears restart
+            timeout = 1'b1;
+            if (balance > 8'sd0)
+              acc_d = (acc > {4'd0, gear_size, 10'd0}) ? acc - {4'd0, gear_size, 10'd0} : 20'd0;
+            else if (balance < 8'sd0)
+              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {4'd0, gear_size, 10'd0})
+                      ? acc + {4'd0, gear_size, 10'd0} : ACC_TOP;
+            fine_d     = acc_d[19:10];
+            gear_d     = 2'd0;
+            clear_gear = 1'b1;
+            reband_d   = 1'b0;
+            if (!timeouts) begin
+              timeouts_d = 1'b1;
+            end else if (acquire_retry) begin
+              park = 1'b1;
+              fail = 1'b1;
+            end else begin
+              retry_band     = 1'b1;
+              fine_d         = FINE_MAX;
+              reband_fails_d = 2'd0;
+              band_step_d    = BAND_STEP;
+            end
+          end else if (slip) begin
+            if (slow)
+              acc_d = (acc > {4'd0, gear_size, 10'd0}) ? acc - {4'd0, gear_size, 10'd0} : 20'd0;
+            else
+              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {4'd0, gear_size, 10'd0})
+                      ? acc + {4'd0, gear_size, 10'd0} : ACC_TOP;
+            fine_d       = acc_d[19:10];
+            cycles_d     = cycles + 7'd1;
+            reversals_d  = 2'd0;
+            last_valid_d = 1'b0;
+            total_d      = 17'd0;
+            count_mean_d = 7'd0;
+            streak_d     = 6'd0;
+          end else begin
+            fine_d      = code;
+            cycles_d    = cycles + 7'd1;
+            streak_d    = streak_next;
+            reversals_d = reversals_next;
+            if (informed) begin
+              last_valid_d = 1'b1;
+              last_slow_d  = slow;
+              balance_d    = slow ? balance + 8'sd1 : balance - 8'sd1;
+            end
+            if (reversals_next >= 2'd2) begin
+              total_d      = total + {7'd0, code};
+              count_mean_d = count_mean + 7'd1;
+            end
+          end
+        end else if (drop) begin
+          reacquire  = 1'b1;
+          go_acquire = 1'b1;
+        end else begin
+          if (settled && reband) begin
+            // a settled re-band keeps its measured band step and is judged by where it landed
+            band_step_d = (acc > acc_before) ? acc - acc_before : acc_before - acc;
+            reband_d    = 1'b0;
+            if (reband_down ? near_low : near_high) begin
+              reband_fails_d = reband_fails + 2'd1;
+              if (reband_fails == 2'd1) begin
+                reband_fails_d = 2'd0;
+                fail           = 1'b1;
+              end
+            end else begin
+              reband_fails_d = 2'd0;
+            end
+          end else if (settled && (near_low || near_high)) begin
+            if ((near_low && coarse == 6'd0) || (!near_low && coarse == 6'd63)) begin
+              fail = 1'b1;
+            end else begin
+              reacquire     = 1'b1;
+              band_down     = near_low;
+              band_up       = !near_low;
+              acc_before_d  = acc;
+              reband_d      = 1'b1;
+              reband_down_d = near_low;
+              go_acquire    = 1'b1;
+              acquire_gear  = 2'd1;
+              if (near_low)
+                acquire_acc = (ACC_MAX - acc > band_step) ? acc + band_step : ACC_MAX;
+              else
+                acquire_acc = (acc > band_step) ? acc - band_step : 20'd0;
+            end
+          end
+
+          if (!reacquire) begin
+            acc_d    = acc_track;
+            kick_d   = kick_track;
+            error_d  = shaped_sum[9:0];
+            fine_d   = fine_track;
+            prop_d   = prop_track;
+            shaped_d = settled ? SHAPED_END : shaped + 6'd1;
+          end
+        end
+      end
+
+      default: ;
+    endcase
+
+    if (go_acquire) begin
+      gear_d     = acquire_gear;
+      timeouts_d = 1'b0;
+      acc_d      = acquire_acc;
+      fine_d     = acquire_acc[19:10];
+      prop_d     = PROP_REST;
+      kick_d     = 12'sd0;
+      clear_gear = 1'b1;
+    end
+    if (go_track) begin
+      shaped_d   = 6'd0;
+      error_d    = 10'd0;
+      timeouts_d = 1'b0;
+    end
+    if (clear_gear) begin
+      reversals_d  = 2'd0;
+      cycles_d     = 7'd0;
+      last_valid_d = 1'b0;
+      total_d      = 17'd0;
+      count_mean_d = 7'd0;
+      balance_d    = 8'sd0;
+      streak_d     = 6'd0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      acc          <= {10'd512, 10'd0};
+      fine         <= 10'd512;
+      prop         <= PROP_REST;
+      error        <= 10'd0;
+      kick         <= 12'sd0;
+      gear         <= 2'd0;
+      reversals    <= 2'd0;
+      cycles       <= 7'd0;
+      last_valid   <= 1'b0;
+      last_slow    <= 1'b0;
+      total        <= 17'd0;
+      count_mean   <= 7'd0;
+      balance      <= 8'sd0;
+      streak       <= 6'd0;
+      timeouts     <= 1'b0;
+      shaped       <= 6'd0;
+      reband       <= 1'b0;
+      reband_down  <= 1'b0;
+      acc_before   <= 20'd0;
+      band_step    <= BAND_STEP;
+      reband_fails <= 2'd0;
+    end else begin
+      acc          <= acc_d;
+      fine         <= fine_d;
+      prop         <= prop_d;
+      error        <= error_d;
+      kick         <= kick_d;
+      gear         <= gear_d;
+      reversals    <= reversals_d;
+      cycles       <= cycles_d;
+      last_valid   <= last_valid_d;
+      last_slow    <= last_slow_d;
+      total        <= total_d;
+      count_mean   <= count_mean_d;
+      balance      <= balance_d;
+      streak       <= streak_d;
+      timeouts     <= timeouts_d;
+      shaped       <= shaped_d;
+      reband       <= reband_d;
+      reband_down  <= reband_down_d;
+      acc_before   <= acc_before_d;
+      band_step    <= band_step_d;
+      reband_fails <= reband_fails_d;
+    end
+  end
+
+endmodule

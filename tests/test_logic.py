@@ -1,0 +1,591 @@
+import random
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+from moisa import logic
+from moisa.logic import ACQUIRE, ALIGN, BAND, HOLD, TRACK, Logic
+from moisa.spice import ROOT
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TESTBENCH = ROOT / "tests" / "cases" / "moisa_logic_tb.sv"
+REF_PERIOD = 4e-9
+
+
+class Plant:
+    """Bands of a ring oscillator and a bang-bang detector, stepped once a reference cycle.
+
+    The sign of compare j reaches the logic at edge j + 1, and the first compare after a
+    divider release comes one cycle after the releasing edge.
+    """
+
+    def __init__(self, n, rng, phase=0.5, noise_ps=0.15, span=1.43, target=None, speed=1.0):
+        self.n = n
+        self.rng = rng
+        self.phase = phase
+        self.noise = noise_ps * 1e-12
+        self.span = span
+        self.drift = 0.0
+        self.scale = 1.0 / speed
+        if target is not None:
+            band, fine = target
+            self.scale = REF_PERIOD / n / self.band_period(band, fine)
+        self.error = 0.0
+        self.started = False
+        self.pending = None
+
+    def band_period(self, band, code):
+        fastest = 1.0 / 10.6e9 * 1.028 ** band
+        return fastest * (1 + 0.028 * self.span * code / 1023)
+
+    def period(self, out, cycle):
+        code = out.fine + out.prop - logic.PROP_REST
+        return self.scale * self.band_period(out.coarse, code) * (1 + self.drift * cycle)
+
+    def sign(self, out, cycle):
+        """Detector outputs for the next edge, given the outputs after this one."""
+        if not out.div_rst_n:
+            self.started = False
+            self.pending = None
+            return 0, 0
+        sign = (0, 0)
+        if self.pending is not None:
+            sign = (1, 0) if self.pending > self.rng.gauss(0, 0.1e-12) else (0, 1)
+        period = self.period(out, cycle)
+        if not self.started:
+            self.started = True
+            self.error = (self.phase - 0.5) * period
+        else:
+            self.error += self.n * period - REF_PERIOD + self.rng.gauss(0, self.noise)
+        self.pending = self.error
+        return sign
+
+
+class Scenario:
+    """Stimulus lines for the testbench, made by running the port against a plant."""
+
+    def __init__(self, seed):
+        self.rng = random.Random(seed)
+        self.lines = []
+        self.logic = Logic()
+        self.lost_for = 12
+        self.sign = (0, 0)
+        self.outputs = self.logic.outputs()
+
+    def edge(self, up=None, dn=None, write=None, gap=0, reset=False):
+        # ref_lost is a guess at the monitor and only steers the stimulus, because the
+        # comparison replays the testbench's own copy
+        if reset:
+            self.logic = Logic()
+            self.lost_for = 12
+        if gap >= 2:
+            self.lost_for = 14
+        if self.lost_for:
+            self.lost_for -= 1
+            self.logic.set_ref_lost(self.lost_for > 0)
+        if up is None:
+            up, dn = self.sign
+        we, addr, data = 0, self.rng.randrange(4), self.rng.randrange(256)
+        if write is not None:
+            we, (addr, data) = 1, write
+            self.logic.write(addr, data)
+        self.lines.append("%d %d %d %d %d %d %d" % (up, dn, we, addr, data, gap, int(reset)))
+        self.outputs = self.logic.step(up, dn)
+        return self.outputs
+
+    def run(self, plant, cycles, writes=None, until=None):
+        writes = writes or {}
+        for cycle in range(cycles):
+            out = self.edge(write=writes.get(cycle))
+            self.sign = plant.sign(out, len(self.lines))
+            if until is not None and until(out):
+                return True
+        return False
+
+
+def startup(seed, n=24, kp=4, ki=5, **plant_options):
+    scenario = Scenario(seed)
+    plant = Plant(n, scenario.rng, **plant_options)
+    writes = {0: (1, ki << 4 | kp), 1: (0, n)}
+    locked = scenario.run(plant, 1500, writes, until=lambda out: out.lock)
+    return scenario, plant, locked
+
+
+def scenario_lock_hold_bypass(seed):
+    scenario, plant, locked = startup(seed, n=20)
+    assert locked
+    scenario.run(plant, 40)
+    scenario.run(plant, 60, {0: (2, 1)})
+    plant.scale *= 1 + 6e-4
+    scenario.run(plant, 600, {0: (2, 0)}, until=lambda out: out.lock)
+    scenario.run(plant, 50, {0: (2, 2), 20: (2, 3), 30: (2, 0x80)})
+    scenario.run(plant, 1200, {0: (2, 0)}, until=lambda out: out.lock)
+    return scenario
+
+
+def scenario_registers(seed):
+    scenario, plant, _ = startup(seed, n=27, kp=0, ki=0)
+    writes = {}
+    for index, kp in enumerate(range(16)):
+        writes[2 * index] = (1, (kp * 7 % 8) << 4 | kp)
+    for index, value in enumerate(range(32)):
+        writes[40 + 3 * index] = (0, value)
+    writes[200] = (0, 0xF7)
+    writes[210] = (2, 0x81)
+    writes[220] = (3, 0x55)
+    scenario.run(plant, 400, writes)
+    scenario.run(plant, 1500, until=lambda out: out.lock)
+    return scenario
+
+
+def scenario_reband(seed):
+    # a band step of 512 LSB near the top rail, where the loop locks
+    scenario, plant, locked = startup(seed, n=22, kp=6, ki=3, span=2.054, target=(20, 960))
+    assert locked
+    plant.drift = -0.8e-6
+    scenario.run(plant, 4000)
+    plant.drift = 0.0
+    scenario.run(plant, 500)
+    return scenario
+
+
+def scenario_acquire_fail(seed):
+    scenario, plant, _ = startup(seed, n=25)
+    scenario.edge(write=(2, 0x80))
+    for gear in (1, 2):
+        scenario.run(plant, 1500,
+                     until=lambda out: out.state == ACQUIRE and scenario.logic.q.gear == gear)
+        for cycle in range(40):
+            scenario.edge(up=gear & 1, dn=1 - (gear & 1))
+    scenario.run(plant, 1500, until=lambda out: out.lock)
+    for cycle in range(300):
+        scenario.edge(up=1, dn=0)
+    scenario.run(plant, 1500, until=lambda out: out.state == ALIGN)
+    scenario.run(plant, 10, until=lambda out: out.state == ACQUIRE)
+    for cycle in range(300):
+        scenario.edge(up=1, dn=0)
+    scenario.run(plant, 50, {10: (2, 0x80)})
+    return scenario
+
+
+def scenario_fine_rail(seed):
+    scenario = Scenario(seed)
+    for cycle in range(1200):
+        slow = scenario.outputs.state == BAND
+        scenario.edge(up=int(slow), dn=int(not slow))
+    return scenario
+
+
+def scenario_no_band(seed):
+    scenario, plant, _ = startup(seed, n=28, speed=0.3)
+    scenario.run(plant, 100, {0: (2, 0x80)})
+    return scenario
+
+
+def scenario_stuck(seed):
+    scenario = Scenario(seed)
+    for cycle in range(3000):
+        scenario.edge(up=1, dn=0)
+    return scenario
+
+
+def scenario_reference_gaps(seed):
+    scenario, plant, locked = startup(seed, n=17)
+    for gap in (1, 3, 6, 12):
+        scenario.edge(gap=gap)
+        scenario.run(plant, 300)
+    scenario.edge(reset=True)
+    scenario.run(plant, 400)
+    return scenario
+
+
+def scenario_random(seed):
+    scenario = Scenario(seed)
+    rng = scenario.rng
+    for cycle in range(6000):
+        write = None
+        if rng.random() < 0.01:
+            write = (rng.randrange(4), rng.randrange(256))
+        up, dn = rng.choice(((1, 0), (0, 1), (1, 0), (0, 1), (0, 0), (1, 1)))
+        gap = rng.choice((0,) * 400 + (1, 5))
+        scenario.edge(up=up, dn=dn, write=write, gap=gap, reset=rng.random() < 0.0005)
+    return scenario
+
+
+SCENARIOS = {
+    "lock_hold_bypass": scenario_lock_hold_bypass,
+    "registers": scenario_registers,
+    "reband": scenario_reband,
+    "no_band": scenario_no_band,
+    "acquire_fail": scenario_acquire_fail,
+    "fine_rail": scenario_fine_rail,
+    "stuck": scenario_stuck,
+    "reference_gaps": scenario_reference_gaps,
+    "random": scenario_random,
+}
+
+
+@pytest.fixture(scope="module")
+def folder():
+    base = ROOT / "build" / "tests"
+    base.mkdir(parents=True, exist_ok=True)
+    path = Path(tempfile.mkdtemp(prefix="logic-", dir=base))
+    yield path
+    shutil.rmtree(path, ignore_errors=True)
+
+
+@pytest.fixture(scope="module")
+def testbench(folder):
+    vvp = folder / "moisa_logic_tb.vvp"
+    proc = subprocess.run(
+        ["iverilog", "-g2012", "-s", "moisa_logic_tb", "-o", str(vvp), str(TESTBENCH)]
+        + [str(path) for path in RTL],
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0 and vvp.is_file(), proc.stdout
+    return vvp
+
+
+def simulate(testbench, name, lines):
+    stimulus = testbench.parent / (name + ".stim")
+    log = testbench.parent / (name + ".log")
+    stimulus.write_text("\n".join(lines) + "\n")
+    proc = subprocess.run(["vvp", "-n", str(testbench), "+stimulus=%s" % stimulus, "+log=%s" % log],
+                          cwd=testbench.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=600)
+    assert proc.returncode == 0, proc.stdout[-3000:]
+    return log.read_text().splitlines()
+
+
+FIELDS = ("state", "coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "sel_ref", "lock",
+          "start_err", "acc", "kick")
+
+
+def compare(lines, log):
+    """Replay the stimulus on the port with the testbench's ref_lost and compare every edge."""
+    assert log and log[-1].startswith("end "), "testbench log truncated"
+    assert log[-1].split()[1] == str(len(lines)), log[-1]
+    assert log[-1].split()[3] == "0", [line for line in log if line.startswith("FAIL")][:5]
+    rows = iter(log[:-1])
+    model = None
+    visits = set()
+    for index, line in enumerate(lines):
+        up, dn, we, addr, data, gap, reset = map(int, line.split())
+        if model is None or reset:
+            assert next(rows) == "reset"
+            model = Logic()
+        values = [int(word) for word in next(rows).split()]
+        lost, lost_after, rtl = values[0], values[1], dict(zip(FIELDS, values[2:14]))
+        rdata, force_dco, ref_lost, fine, prop = values[14:]
+        model.set_ref_lost(lost)
+        if we:
+            model.write(addr, data)
+        out = model.step(up, dn)
+        expected = {field: getattr(out, field) for field in FIELDS}
+        assert rtl == expected, "edge %d (%s): rtl %s, port %s" % (index, line, rtl, expected)
+        model.set_ref_lost(lost_after)
+        assert rdata == model.read(addr), "edge %d: read of %d" % (index, addr)
+        assert (fine, prop) == (out.fine, out.prop)
+        assert force_dco == ref_lost
+        visits.add(out.state)
+    return visits
+
+
+@pytest.mark.parametrize("name", sorted(SCENARIOS))
+def test_rtl_matches_port(testbench, name):
+    scenario = SCENARIOS[name](sum(map(ord, name)))
+    visits = compare(scenario.lines, simulate(testbench, name, scenario.lines))
+    assert visits
+
+
+def test_compare_catches_a_difference(testbench):
+    scenario = scenario_stuck(3)
+    log = simulate(testbench, "garbled", scenario.lines)
+    words = log[500].split()
+    words[3] = str(int(words[3]) + 1)
+    log[500] = " ".join(words)
+    with pytest.raises(AssertionError):
+        compare(scenario.lines, log)
+    with pytest.raises(AssertionError):
+        compare(scenario.lines, log[:-20])
+
+
+def test_verilator_lint(folder):
+    proc = subprocess.run(
+        ["verilator", "--lint-only", "-Wall", "--top-module", "moisa_logic"]
+        + [str(path) for path in RTL],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    assert "%Warning" not in proc.stdout and "%Error" not in proc.stdout, proc.stdout
+
+
+def test_yosys_synth(folder):
+    sources = " ".join(str(path) for path in RTL)
+    proc = subprocess.run(
+        ["yosys", "-p", "read_slang %s; synth -top moisa_logic; stat" % sources],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout[-4000:]
+    assert "ERROR" not in proc.stdout
+    assert "$_DLATCH" not in proc.stdout and "$dlatch" not in proc.stdout, "latch inferred"
+    assert "$_DFF" in proc.stdout, "no flip-flop left after synthesis"
+
+
+def test_sign_swap_fault_applies():
+    patch = ROOT / "tests" / "faults" / "controller_sign_swap.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    proc = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    assert "offset" not in proc.stdout and "fuzz" not in proc.stdout, proc.stdout
+
+
+def test_one_module_a_file():
+    assert len(RTL) == 7
+    for path in RTL:
+        text = path.read_text()
+        assert text.count("endmodule") == 1 and "module %s" % path.stem in text, path.name
+
+
+# port on its own
+
+
+def expected_codes(plant, n):
+    """Smallest band whose slowest point is at or below the target, and the fine code there."""
+    target = REF_PERIOD / n / plant.scale
+    band = next(b for b in range(64) if plant.band_period(b, 1023) >= target)
+    fine = min(range(1024), key=lambda code: abs(plant.band_period(band, code) - target))
+    return band, fine
+
+
+@pytest.mark.parametrize("n,target", [(24, (20, 960)), (24, (20, 100)), (16, (40, 500)),
+                                      (28, (8, 30))])
+def test_band_search_finds_the_band(n, target):
+    scenario = Scenario(5)
+    plant = Plant(n, scenario.rng, phase=0.5, noise_ps=0.0, target=target)
+    band, fine = expected_codes(plant, n)
+    scenario.run(plant, 1000, until=lambda out: out.state == ALIGN)
+    out = scenario.outputs
+    assert out.state == ALIGN and not out.start_err
+    assert out.coarse == band
+    assert abs(out.fine - fine) <= 24
+
+
+@pytest.mark.parametrize("speed,band", [(4.0, 63), (0.25, 0)])
+def test_band_search_flags_an_unreachable_target(speed, band):
+    scenario = Scenario(5)
+    plant = Plant(16, scenario.rng, speed=speed)
+    scenario.run(plant, 1000, until=lambda out: out.state == HOLD)
+    out = scenario.outputs
+    assert out.state == HOLD and out.start_err and out.coarse == band
+    scenario.run(plant, 300)
+    assert scenario.outputs.state == HOLD
+
+
+def test_startup_locks_over_ratio_and_phase():
+    for n in (16, 21, 28):
+        for phase in (0.0, 0.4, 0.9):
+            _, _, locked = startup(n * 10 + int(phase * 10), n=n, phase=phase)
+            assert locked, (n, phase)
+
+
+def track_run(kp, n, signs, acc=517 * 1024 + 700):
+    model = Logic.preset(TRACK, 20, acc, n=n, kp=kp, ki=logic.min_ki(kp))
+    carried = 0
+    for up in signs:
+        out = model.step(up, not up)
+        carried += (out.decided - (out.prop - logic.PROP_REST) * logic.ONE)
+        yield out, carried
+
+
+@pytest.mark.parametrize("kp,n", [(3, 28), (4, 24), (8, 16), (15, 28)])
+def test_shaper_follows_the_decided_sum(kp, n):
+    rng = random.Random(kp * n)
+    signs = [rng.random() < 0.5 for _ in range(3000)] + [True] * 100 + [False] * 100
+    lowest = highest = 0
+    for out, carried in track_run(kp, n, signs):
+        # running sum of decided values less the applied units is the carried error
+        assert out.state == TRACK and 0 <= carried < logic.ONE
+        lowest = min(lowest, out.prop - logic.PROP_REST)
+        highest = max(highest, out.prop - logic.PROP_REST)
+    assert (lowest, highest) == (-1, 2) if logic.kick_sixteenths(kp, n) <= 16 else lowest >= -2
+    assert 0 <= out.prop <= 6
+
+
+def test_track_step_and_kick_signs():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=24, kp=4, ki=5)
+    out = model.step(1, 0)
+    assert out.acc == 600 * 1024 - 8 and out.kick == -4 * 64
+    out = model.step(0, 1)
+    assert out.acc == 600 * 1024 and out.kick == 4 * 64
+    out = model.step(1, 1)
+    assert out.acc == 600 * 1024 and out.kick == 0 and out.decided == 0
+
+
+def test_kick_scaling():
+    assert logic.kick_sixteenths(4, 24) == 4
+    assert logic.kick_sixteenths(4, 16) == 6
+    assert logic.kick_sixteenths(4, 28) == 3
+    assert logic.kick_sixteenths(5, 16) == 8
+    assert logic.kick_sixteenths(3, 28) == 3
+    assert logic.kick_sixteenths(15, 16) == 23
+
+
+def test_limit_cycle_mean():
+    rng = random.Random(7)
+    for count in range(2, 128):
+        total = sum(rng.randrange(1024) for _ in range(count))
+        assert abs(logic.limit_cycle_mean(total, count) - total * 1024 / count) < 4
+    assert logic.limit_cycle_mean(1023 * 127, 127) == 1023 * 1024
+    assert logic.limit_cycle_mean(5 * 3, 3) == 5 * 1024
+    assert logic.limit_cycle_mean(1023 * 100 + 1, 100) == 1023 * 1024 + 9
+
+
+def test_register_clamps():
+    model = Logic()
+    for kp in range(16):
+        for ki in range(8):
+            model.write(1, ki << 4 | kp)
+            model.step(0, 0)
+            kept = max(kp, 3)
+            assert model.read(1) == max(ki, logic.min_ki(kept)) << 4 | kept
+    assert [logic.min_ki(kp) for kp in (3, 4, 7, 8, 15)] == [4, 3, 3, 2, 2]
+
+
+def test_ratio_refused_out_of_range():
+    model = Logic()
+    model.set_ref_lost(False)
+    for value in (15, 29, 0, 31):
+        model.write(0, value)
+        out = model.step(0, 0)
+        assert out.start_err and model.read(0) == 24 and out.p == 8
+    model.write(2, 0x80)
+    out = model.step(0, 0)
+    assert not out.start_err and model.read(2) == 0
+    model.write(2, 3)
+    out = model.step(0, 0)
+    assert out.start_err and model.read(2) == 0
+    model.write(0, 20)
+    assert model.step(0, 0).p == 4
+
+
+def test_ratio_write_restarts_from_band():
+    scenario, plant, locked = startup(11, n=24)
+    assert locked
+    scenario.edge(write=(0, 25))
+    assert scenario.outputs.state == BAND and not scenario.outputs.lock
+    assert scenario.outputs.p == 9 and scenario.outputs.div_rst_n == 0
+
+
+def test_lock_window_and_run():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=24, kp=4, ki=5)
+    for cycle in range(32):
+        out = model.step(1 - cycle % 2, cycle % 2)
+        assert out.lock == (cycle == 31)
+    for cycle in range(119):
+        out = model.step(1, 0)
+        assert out.lock and out.state == TRACK
+    out = model.step(1, 0)
+    assert not out.lock and out.state == ACQUIRE
+
+
+def test_lock_needs_a_balanced_window():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=24, kp=4, ki=5)
+    for cycle in range(100):
+        out = model.step(cycle % 6 != 0, cycle % 6 == 0)
+        assert not out.lock
+
+
+def test_hold_keeps_codes_and_resumes_through_align():
+    model = Logic.preset(TRACK, 20, 600 * 1024 + 333, n=24, kp=4, ki=5)
+    model.write(2, 1)
+    model.step(1, 0)
+    held = model.step(1, 0)
+    assert held.state == HOLD
+    for cycle in range(50):
+        out = model.step(cycle % 2, 1 - cycle % 2)
+        codes = (out.fine, out.prop, out.acc, out.coarse)
+        assert codes == (held.fine, held.prop, held.acc, held.coarse)
+    model.write(2, 0)
+    model.step(0, 0)
+    out = model.step(0, 0)
+    assert out.state == ALIGN and out.acc == held.acc and out.div_rst_n == 0
+
+
+def test_hold_before_track_reruns_from_band():
+    model = Logic()
+    model.set_ref_lost(False)
+    for cycle in range(40):
+        model.step(1, 0)
+    assert model.state == BAND
+    model.set_ref_lost(True)
+    assert model.step(1, 0).state == HOLD
+    model.set_ref_lost(False)
+    out = model.step(1, 0)
+    assert out.state == BAND and out.coarse == 32 and out.fine == 1023
+
+
+def test_bad_port_use():
+    model = Logic()
+    with pytest.raises(ValueError):
+        model.write(4, 0)
+    with pytest.raises(ValueError):
+        model.write(0, 256)
+    with pytest.raises(ValueError):
+        model.read(4)
+    with pytest.raises(ValueError):
+        Logic.preset(BAND, 20, 0)
+    with pytest.raises(ValueError):
+        Logic.preset(TRACK, 64, 0)
+
+
+# loss-of-reference monitor
+
+
+def refmon_events(folder, mon_period_ps):
+    vvp = folder / ("refmon_%d.vvp" % mon_period_ps)
+    proc = subprocess.run(
+        ["iverilog", "-g2012", "-s", "moisa_refmon_tb", "-o", str(vvp),
+         "-Pmoisa_refmon_tb.MON_PERIOD=%d" % mon_period_ps,
+         str(ROOT / "tests" / "cases" / "moisa_refmon_tb.sv"),
+         str(ROOT / "rtl" / "moisa_refmon.sv")],
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout
+    proc = subprocess.run(["vvp", "-n", str(vvp)], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0 and "done at" in proc.stdout, proc.stdout
+    events = []
+    for line in proc.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in ("lost", "sync", "ref", "stop", "start", "reset"):
+            events.append((words[0], words[1] if words[1] != "at" else None, int(words[-1])))
+    return events
+
+
+@pytest.mark.parametrize("mon_period_ps", [4545, 8000])
+def test_refmon_timing(folder, mon_period_ps):
+    events = refmon_events(folder, mon_period_ps)
+    reset = next(event for event in events if event[0] == "reset")
+    assert reset[1] == "1", "ref_lost not set in reset"
+    stop = next(time for name, _, time in events if name == "stop")
+    start = next(time for name, _, time in events if name == "start")
+    refs = [time for name, _, time in events if name == "ref"]
+    lost = [(value, time) for name, value, time in events if name == "lost"]
+    sync = [(value, time) for name, value, time in events if name == "sync"]
+
+    # cleared after reset, raised once after the stop, cleared once after the return
+    assert [value for value, _ in lost] == ["1", "0", "1", "0"]
+
+    # The toggle changes on every second edge after reset. A change passes two flip-flops
+    # and one compare, and four quiet mon periods after it raise ref_lost.
+    edges = [time for time in refs if time > reset[2]]
+    flips = edges[1::2]
+    last_flip = max(time for time in flips if time < stop)
+    assert 6 * mon_period_ps < lost[2][1] - last_flip <= 7 * mon_period_ps
+    fourth_flip = [time for time in flips if time >= start][3]
+    assert 2 * mon_period_ps < lost[3][1] - fourth_flip <= 3 * mon_period_ps
+
+    # the reference-domain copy follows two reference edges later
+    after = [time for time in refs if time > lost[3][1]]
+    assert sync[-1] == ("0", after[1])

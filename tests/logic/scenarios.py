@@ -1,0 +1,500 @@
+import math
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (ACQUIRE, ALIGN, BAND, BIAS, FINE, HALF_PS, HOLD, REF_PS, RELEASE_EDGES,
+                     RESET, STATES, TRACK, Harness, decode, finish_all)
+from plant import centred_parameters, nominal_parameters
+
+START_LIMIT = 1000
+RELOCK_LIMIT = 250
+HELD_CYCLES = 400
+LOST_MON_PERIODS = 5
+MIN_KI = {3: 4, 4: 3, 5: 3, 6: 3, 7: 3}
+RESET_CODES = {"coarse": 32, "fine": 512, "prop": 3, "p": 8, "div_rst_n": 0, "bias_en": 1,
+               "sel_ref": 0, "ref_lost": 1, "force_dco": 1, "lock": 0, "start_err": 0}
+
+
+def clamped_gains(kp, ki):
+    kp = max(kp, 3)
+    return kp, max(ki, MIN_KI.get(kp, 2))
+
+
+def states_of(samples):
+    """Visited states in order, each run of one state counted once."""
+    visited = []
+    for sample in samples:
+        if sample.state is not None and (not visited or visited[-1] != sample.state):
+            visited.append(sample.state)
+    return visited
+
+
+def names(states):
+    return " ".join(STATES[state] for state in states)
+
+
+async def start(h, n=24):
+    """Reset, write N if it differs from its reset value, and wait for lock."""
+    await h.reset()
+    if n != 24:
+        h.write(0, n)
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - RELEASE_EDGES)
+    if h.check(cycles is not None, "no lock within %d cycles of reset release" % START_LIMIT):
+        cycles += RELEASE_EDGES
+        h.dut._log.info("N %d: lock %.3f us after reset release", n, cycles * REF_PS * 1e-6)
+    return cycles, h.samples[first:]
+
+
+async def hold_lock(h, cycles, what):
+    """Lock stays asserted for the given cycles; returns the time errors seen."""
+    errors = []
+    for _ in range(cycles):
+        sample = await h.cycle_once()
+        errors.append(h.plant.error)
+        if not h.check(sample.lock == 1, "lock dropped %s" % what):
+            break
+    return errors
+
+
+def check_start(h, n, cycles, samples):
+    """State order, kept band and locked time error of one start-up."""
+    visited = states_of(samples)
+    order = [state for state in visited if state != RESET]
+    h.check(order == sorted(order) and order[-1:] == [TRACK]
+            and all(state in order for state in (BAND, FINE, ALIGN, ACQUIRE)),
+            "start-up went %s" % names(visited))
+    if cycles is not None:
+        check_band(h, n)
+
+
+def check_band(h, n):
+    band = h.last.coarse
+    expected = h.plant.target_band(n)
+    h.check(h.plant.in_band(band, n), "N %d locked in band %d, whose range misses the target"
+            % (n, band))
+    h.check(expected is not None and abs(band - expected) <= 1,
+            "N %d locked in band %d, the smallest qualifying band is %s" % (n, band, expected))
+
+
+async def locked_errors(h, n):
+    errors = await hold_lock(h, HELD_CYCLES, "while tracking at N %d" % n)
+    if len(errors) == HELD_CYCLES:
+        rms = math.sqrt(sum(e * e for e in errors) / len(errors))
+        peak = max(abs(e) for e in errors)
+        h.dut._log.info("N %d: time error %.2f ps rms, %.2f ps peak", n, rms * 1e12, peak * 1e12)
+        h.check(rms < 3e-12 and peak < 15e-12,
+                "N %d: time error %.2f ps rms, %.2f ps peak while locked"
+                % (n, rms * 1e12, peak * 1e12))
+
+
+async def cold_start(dut, n, seed):
+    h = Harness(dut, seed=seed)
+    cycles, samples = await start(h, n)
+    check_start(h, n, cycles, samples)
+    if cycles is not None:
+        await locked_errors(h, n)
+    h.finish()
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold_start(dut, 16, seed=16)
+
+
+@cocotb.test()
+async def cold_start_n24(dut):
+    await cold_start(dut, 24, seed=24)
+
+
+@cocotb.test()
+async def cold_start_n28(dut):
+    await cold_start(dut, 28, seed=28)
+
+
+@cocotb.test()
+async def cold_start_band_edge(dut):
+    """Target 0.6 of a fine span above and below the middle of band 30 at N = 24."""
+    runs = []
+    for fraction in (1.1, -0.1):
+        h = Harness(dut, params=centred_parameters(24, 30, fraction), seed=7)
+        runs.append(h)
+        cycles, samples = await start(h, 24)
+        check_start(h, 24, cycles, samples)
+        if cycles is not None:
+            await locked_errors(h, 24)
+    finish_all(runs)
+
+
+async def band_step(dut, span, seed):
+    """Target 1.3 LSB over the upper rail of band 30: one band step up, lock held."""
+    h = Harness(dut, params=centred_parameters(24, 30, 1008.3 / 1023, span), seed=seed)
+    await h.reset()
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - RELEASE_EDGES)
+    h.check(cycles is not None, "no lock within %d cycles of reset release" % START_LIMIT)
+    if cycles is not None:
+        await hold_lock(h, 400, "across the band step")
+
+    samples = h.samples[first:]
+    tracked = [index for index, sample in enumerate(samples) if sample.state == TRACK]
+    if not h.check(tracked, "TRACK not reached"):
+        h.finish()
+    after = samples[tracked[0]:]
+    bands = [sample.coarse for sample in after]
+    steps = sum(1 for old, new in zip(bands, bands[1:]) if old != new)
+    h.check(bands[0] == 30 and bands[-1] == 31 and steps == 1,
+            "band went %s from the first TRACK cycle, not once from 30 to 31"
+            % " ".join(str(band) for band in sorted(set(bands))))
+    h.check(any(sample.state == ACQUIRE for sample in after), "the band step passed no gear")
+    h.check(all(sample.state in (ACQUIRE, TRACK) for sample in after),
+            "the band step left the gears: %s" % names(states_of(after)))
+    h.check(after[-1].state == TRACK and 16 <= after[-1].fine <= 1007,
+            "after the band step: %s, fine %d" % (STATES[after[-1].state], after[-1].fine))
+    h.finish()
+
+
+@cocotb.test()
+async def reband_step_512(dut):
+    """Band step as the reset value of the logic's band step."""
+    await band_step(dut, 2.0, seed=8)
+
+
+@cocotb.test()
+async def reband_step_715(dut):
+    """Band step of a fine span 1.43 coarse steps wide, 30% band overlap."""
+    await band_step(dut, 1.43, seed=9)
+
+
+async def calibration_fails(h, n, limit):
+    await h.reset()
+    if n != 24:
+        h.write(0, n)
+    cycles = await h.run_until(lambda sample: sample.start_err == 1, limit)
+    if not h.check(cycles is not None, "no start_err within %d cycles" % limit):
+        return
+    await h.run(4)
+    h.check(h.last.state == HOLD, "parked in %s, not HOLD" % STATES[h.last.state])
+    parked = h.last.codes
+    for _ in range(100):
+        sample = await h.cycle_once()
+        h.check(sample.state == HOLD and sample.start_err == 1 and sample.lock == 0,
+                "left the park: %s, start_err %d, lock %d"
+                % (STATES[sample.state], sample.start_err, sample.lock))
+        h.check(sample.codes == parked, "codes moved while parked")
+
+
+@cocotb.test()
+async def calibration_too_fast(dut):
+    """Every band faster than 4 GHz: the band search fails and RESTART fails again."""
+    h = Harness(dut, params=nominal_parameters(0.5), seed=3)
+    await calibration_fails(h, 16, 400)
+    h.write(2, 0x80)
+    await h.run(3)
+    h.check(h.last.start_err == 0, "RESTART left start_err set")
+    h.check(h.last.state in (BIAS, BAND), "RESTART went to %s" % STATES[h.last.state])
+    cycles = await h.run_until(lambda sample: sample.start_err == 1, 400)
+    h.check(cycles is not None, "no start_err after RESTART")
+    h.finish()
+
+
+@cocotb.test()
+async def calibration_too_slow(dut):
+    """Every band slower than 7 GHz: the fine search rails at the fastest band."""
+    h = Harness(dut, params=nominal_parameters(1.6), seed=4)
+    await calibration_fails(h, 28, 800)
+    h.finish()
+
+
+@cocotb.test()
+async def hold_relock(dut):
+    h = Harness(dut, seed=11)
+    cycles, _ = await start(h, 24)
+    if cycles is None:
+        h.finish()
+    await h.run(100)
+    kept = h.last.codes
+    h.write(2, 1)
+    entered = await h.run_until(lambda sample: sample.state == HOLD, 3)
+    h.check(entered is not None, "MODE 1 did not enter HOLD")
+    held = h.last.codes
+    h.check(held[0] == kept[0], "band moved on entering HOLD")
+    for _ in range(100):
+        sample = await h.cycle_once()
+        h.check(sample.state == HOLD and sample.codes == held, "codes moved in HOLD")
+
+    h.write(2, 0)
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1 and sample.state == TRACK,
+                               RELOCK_LIMIT)
+    visited = states_of(h.samples[first:])
+    h.check(visited[:1] == [HOLD] and visited[1:] == [ALIGN, ACQUIRE, TRACK],
+            "relock went %s" % names(visited))
+    h.check(all(sample.coarse == held[0] for sample in h.samples[first:]),
+            "kept band not used on relock")
+    if h.check(cycles is not None, "no relock within 1 us of leaving HOLD"):
+        h.dut._log.info("relock %.3f us after MODE 0", cycles * REF_PS * 1e-6)
+        await hold_lock(h, 200, "after relock")
+    h.finish()
+
+
+@cocotb.test()
+async def bypass(dut):
+    h = Harness(dut, seed=12)
+    cycles, _ = await start(h, 24)
+    if cycles is None:
+        h.finish()
+    await h.run(50)
+    h.write(2, 2)
+    await h.run(2)
+    h.check(h.last.sel_ref == 1, "MODE 2 did not set sel_ref")
+    first = len(h.samples)
+    await hold_lock(h, 300, "in bypass")
+    codes = {sample.codes for sample in h.samples[first:]}
+    h.check(len(codes) > 1, "codes stood still in bypass")
+    h.check(all(sample.state == TRACK for sample in h.samples[first:]), "left TRACK in bypass")
+    h.write(2, 0)
+    await h.run(2)
+    h.check(h.last.sel_ref == 0, "MODE 0 did not clear sel_ref")
+    await hold_lock(h, 100, "after bypass")
+    h.finish()
+
+
+async def reach(h, state, extra, n):
+    """From a fresh start, runs until the next edge is the state's edge number `extra`."""
+    if state == TRACK:
+        cycles, _ = await start(h, n)
+    else:
+        await h.reset()
+        if n != 24:
+            h.write(0, n)
+        cycles = await h.run_until(lambda sample: h.next_state() == state, 600)
+    if not h.check(cycles is not None, "%s not reached" % STATES[state]):
+        return False
+    await h.run(extra)
+    return True
+
+
+async def stop_and_return(h, level):
+    """Reference stopped at `level` for 24 edges; checks the loss, the hold and the way back."""
+    h.check(h.last.ref_lost == 0, "ref_lost set before the reference stopped")
+    before = await h.stop_reference(level, missed=24)
+    stopped_in = before.state
+    missing = before.time_ps - HALF_PS + REF_PS
+
+    lost = [rise for rise, values, _ in h.mon_log if rise > missing and values["ref_lost"] == 1]
+    level_name = "high" if level else "low"
+    if h.check(lost, "ref_lost did not rise while the reference was stopped %s" % level_name):
+        periods = (lost[0] - missing) * 1e-12 / h.plant.mon_period()
+        h.dut._log.info("stopped %s in %s: ref_lost %.2f mon periods after the first missing edge",
+                        level_name, STATES[stopped_in], periods)
+        h.check(periods <= LOST_MON_PERIODS,
+                "stopped %s in %s: ref_lost rose %.2f mon periods after the first missing edge"
+                % (level_name, STATES[stopped_in], periods))
+    frozen = all(values["coarse"] == before.coarse and values["fine"] == before.fine
+                 and values["prop"] == before.prop for _, values, _ in h.mon_log)
+    h.check(frozen, "codes moved while the reference was stopped")
+
+    entered = await h.run_until(lambda sample: sample.state == HOLD, 4)
+    if not h.check(entered is not None, "no HOLD after the reference returned"):
+        return
+    came_from = h.samples[-2].state if len(h.samples) > 1 else stopped_in
+    held = h.last.codes
+    left = await h.run_until(lambda sample: sample.state != HOLD or sample.codes != held, 20)
+    if not h.check(left is not None and h.last.state != HOLD,
+                   "codes moved in HOLD or HOLD lasted 20 cycles after the return"):
+        return
+    h.check(h.samples[-2].status_ref_lost == 0,
+            "HOLD ended while the reference-domain copy of ref_lost was set")
+
+    first = len(h.samples) - 1
+    if came_from == TRACK:
+        cycles = await h.run_until(lambda sample: sample.lock == 1 and sample.state == TRACK,
+                                   RELOCK_LIMIT)
+        visited = states_of(h.samples[first:])
+        h.check(visited[:2] == [ALIGN, ACQUIRE], "hold from TRACK resumed %s" % names(visited))
+        h.check(h.samples[first].coarse == held[0], "band not kept through the hold")
+        h.check(cycles is not None, "no relock within 1 us after a hold from TRACK")
+    else:
+        cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+        visited = states_of(h.samples[first:])
+        h.check(visited[:1] == [BAND], "hold from %s resumed %s"
+                % (STATES[came_from], names(visited)))
+        h.check(cycles is not None, "no lock within 4 us after a hold from %s" % STATES[came_from])
+
+
+async def reference_stop(dut, state, extras, n=24, bypass_mode=False, seed=21):
+    """The reference stopped high and then low, `extra` cycles into the state, for each extra."""
+    runs = []
+    for extra in extras:
+        for level in (1, 0):
+            h = Harness(dut, seed=seed + len(runs))
+            runs.append(h)
+            if not await reach(h, state, extra, n):
+                continue
+            if bypass_mode:
+                h.write(2, 2)
+                await h.run(20)
+            await stop_and_return(h, level)
+            if bypass_mode:
+                h.check(all(sample.sel_ref == 1 for sample in h.samples[-50:]),
+                        "sel_ref dropped in bypass")
+    finish_all(runs)
+
+
+@cocotb.test()
+async def reference_stop_band(dut):
+    await reference_stop(dut, BAND, [5], n=16)
+
+
+@cocotb.test()
+async def reference_stop_fine(dut):
+    await reference_stop(dut, FINE, [20], n=28)
+
+
+@cocotb.test()
+async def reference_stop_align(dut):
+    await reference_stop(dut, ALIGN, [0, 1, 2], seed=30)
+
+
+@cocotb.test()
+async def reference_stop_acquire(dut):
+    await reference_stop(dut, ACQUIRE, [5])
+
+
+@cocotb.test()
+async def reference_stop_track(dut):
+    await reference_stop(dut, TRACK, [50])
+
+
+@cocotb.test()
+async def reference_stop_bypass(dut):
+    await reference_stop(dut, TRACK, [20], bypass_mode=True)
+
+
+@cocotb.test()
+async def write_n_locked(dut):
+    h = Harness(dut, seed=13)
+    cycles, _ = await start(h, 24)
+    if cycles is None:
+        h.finish()
+    await h.run(50)
+
+    h.write(0, 28)
+    first = len(h.samples)
+    await h.run(3)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - 3)
+    visited = states_of(h.samples[first:])
+    h.check(BAND in visited[:3] and BIAS not in visited and FINE in visited,
+            "a valid N write went %s" % names(visited))
+    if not h.check(cycles is not None, "no lock within 4 us of writing N 28"):
+        h.finish()
+    check_band(h, 28)
+    await h.run(50)
+
+    for value in list(range(16)) + [29, 30, 31]:
+        h.write(0, value)
+        await h.run(3)
+        readback = await h.read(0)
+        h.check(readback == 28, "N %d written: N reads %s" % (value, readback))
+        h.check(h.last.p == 12, "N %d written: p is %d" % (value, h.last.p))
+        h.check(h.last.start_err == 1, "N %d written: start_err low" % value)
+        h.check(h.last.state == TRACK and h.last.lock == 1,
+                "N %d written: %s, lock %d" % (value, STATES[h.last.state], h.last.lock))
+    await hold_lock(h, 100, "after the refused writes")
+    h.finish()
+
+
+@cocotb.test()
+async def restart(dut):
+    h = Harness(dut, seed=14)
+    cycles, _ = await start(h, 16)
+    if cycles is None:
+        h.finish()
+    await h.run(50)
+
+    h.write(2, 3)
+    await h.run(3)
+    mode = await h.read(2)
+    h.check(mode == 0, "MODE 3 written: MODE reads %s" % mode)
+    h.check(h.last.start_err == 1, "MODE 3 written: start_err low")
+    h.check(h.last.state == TRACK and h.last.lock == 1, "MODE 3 written: lock lost")
+
+    h.write(2, 0x80)
+    first = len(h.samples)
+    await h.run(4)
+    h.check(h.last.start_err == 0, "RESTART left start_err set")
+    mode = await h.read(2)
+    h.check(mode == 0, "register 2 reads %s after RESTART" % mode)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+    visited = states_of(h.samples[first:])
+    h.check(BAND in visited[:3] and BIAS not in visited, "RESTART went %s" % names(visited))
+    h.check(cycles is not None, "no lock within 4 us of RESTART")
+    h.finish()
+
+
+@cocotb.test()
+async def gains(dut):
+    """Every KP and KI pair read back with its clamps, and lock held with the clamped gains."""
+    h = Harness(dut, seed=15)
+    cycles, _ = await start(h, 24)
+    if cycles is None:
+        h.finish()
+    readback = await h.read(1)
+    h.check(readback == (5 << 4) | 4, "gains read %s after reset" % readback)
+    for kp in range(16):
+        for ki in range(8):
+            h.write(1, (ki << 4) | kp)
+            await h.run(1)
+            readback = await h.read(1)
+            used_kp, used_ki = clamped_gains(kp, ki)
+            h.check(readback == (used_ki << 4) | used_kp,
+                    "KP %d KI %d read back as %s" % (kp, ki, readback))
+            errors = await hold_lock(h, 60, "with KP %d KI %d" % (kp, ki))
+            if len(errors) < 60:
+                h.finish()
+    h.finish()
+
+
+@cocotb.test()
+async def reset_values(dut):
+    """Reset values with no clock, the first states after release, and an asynchronous reset."""
+    h = Harness(dut, seed=17)
+    h.set_inputs_idle()
+    dut.rst_n.value = 0
+    await Timer(5 * REF_PS, "ps")
+    check_reset_values(h, "with no clock")
+    for addr, expected in ((0, 24), (1, (5 << 4) | 4), (2, 0)):
+        dut.cfg_addr.value = addr
+        await Timer(100, "ps")
+        value = str(dut.cfg_rdata.value)
+        h.check(value == format(expected, "08b"), "register %d reads %s in reset" % (addr, value))
+    dut.cfg_addr.value = 3
+    await Timer(100, "ps")
+
+    await h.reset()
+    first = len(h.samples)
+    await h.run(40)
+    visited = states_of(h.samples[first:])
+    h.check(visited in ([BIAS, BAND], [RESET, BIAS, BAND]), "after release went %s" % names(visited))
+    h.check(all(sample.ref_lost == 0 for sample in h.samples[-10:]),
+            "ref_lost did not clear with the reference running")
+
+    reached = await h.run_until(lambda sample: sample.state == FINE, 600)
+    h.check(reached is not None, "FINE not reached")
+    dut.ref_clk.value = 1
+    await Timer(HALF_PS // 2, "ps")
+    dut.rst_n.value = 0
+    await Timer(100, "ps")
+    check_reset_values(h, "after an asynchronous reset in FINE")
+    h.finish()
+
+
+def check_reset_values(h, when):
+    values, unknown = decode(h.handles)
+    h.check(not unknown, "unknown outputs %s: %s" % (when, ", ".join(unknown)))
+    for name, expected in RESET_CODES.items():
+        h.check(values[name] == expected, "%s is %s %s" % (name, values[name], when))
+    if values["cfg_rdata"] is not None:
+        h.check(values["cfg_rdata"] & 0x6F == 0, "STATUS reads %02x %s" % (values["cfg_rdata"], when))

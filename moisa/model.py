@@ -1,0 +1,847 @@
+import copy
+import os
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+from moisa import noise
+from moisa.logic import HOLD, TRACK, Logic, kick_sixteenths, min_ki
+
+BANDS = 64
+FINE_MAX = 1023
+PROP_REST = 3
+PROP_MAX = 6
+
+DIVIDE_RATIOS = range(16, 29)
+RESET_N = 24
+RESET_KP = 4
+RESET_KI = 5
+
+# the ring's white-FM part is given as L(1 MHz) at 6 GHz; its walk a reference cycle is taken
+# as the same in every band (equal timing noise)
+RING_CARRIER_HZ = 6e9
+RING_OFFSET_HZ = 1e6
+
+# the ref-domain copy of ref_lost clears 8 reference edges after reset release, plus about three
+# cycles of the mon_clk synchroniser and two of the ref-domain flip-flops
+REF_LOST_CLEAR = 13
+
+# divider and detector jitter at the compare, used when the parameters give no detector_noise_s
+DETECTOR_NOISE_S = 0.1e-12
+
+# drift of the kit ring with temperature: -0.066 %/C of frequency. a hold of 10 us sees 0.5 C
+# of warming or cooling (50 C/ms), and the ramp runs from the corner to the far end of -20 to
+# 110 C at 20 C/ms
+DRIFT_PER_C = 0.066e-2
+HOLD_DRIFT_C = 0.5
+HOLD_CYCLES = 2500
+TEMPERATURE_RANGE_C = (-20.0, 110.0)
+RAMP_C_PER_MS = 20.0
+
+STARTUP_PHASES = 32
+STARTUP_LIMIT = 4000
+RELOCK_PHASES = 8
+RELOCK_LIMIT = 2000
+SETTLE_CYCLES = 1000
+TRACK_CYCLES = 250000
+LONGEST_RUN_TARGET = 105
+BANDWIDTH_MARGIN_MHZ = (2.0, 5.0)
+
+# modulation tones for the bandwidth, each analysed over a whole number of periods; the gain
+# screen takes a quarter of the record
+TONES_HZ = (0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6, 11e6, 15e6)
+TONE_CYCLES = 2 ** 17
+SCREEN_TONE_CYCLES = 2 ** 15
+TONE_SETTLE = 1024
+TONE_SHARE = 0.5
+
+REQUIRED = ("temp", "ref_period_s", "band_period_s", "msb_to_32lsb", "prop_to_lsb", "detector_offset_s",
+            "restart_delay_s", "ring_white_dbc", "ring_flicker_corner_hz", "reference_floor_dbc")
+
+
+def _number(params, key, positive=False):
+    try:
+        value = float(params[key])
+    except KeyError:
+        raise ValueError("parameters lack %s" % key) from None
+    except (TypeError, ValueError):
+        raise ValueError("parameter %s is not a number: %r" % (key, params[key])) from None
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise ValueError("parameter %s out of range: %r" % (key, value))
+    return value
+
+
+def check_parameters(params):
+    """Validated copy of a corner's parameters dict; a missing or garbled key raises ValueError."""
+    if not isinstance(params, dict):
+        raise ValueError("parameters must be a dict")
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ValueError("parameters lack %s" % ", ".join(missing))
+    checked = dict(params)
+    for key in ("ref_period_s", "msb_to_32lsb", "prop_to_lsb"):
+        checked[key] = _number(params, key, positive=True)
+    for key in ("temp", "detector_offset_s", "ring_white_dbc", "reference_floor_dbc"):
+        checked[key] = _number(params, key)
+    checked["ring_flicker_corner_hz"] = _number(params, "ring_flicker_corner_hz")
+    if checked["ring_flicker_corner_hz"] < 0:
+        raise ValueError("ring_flicker_corner_hz must not be negative")
+    for key, default in (("detector_noise_s", DETECTOR_NOISE_S), ("detector_hysteresis_s", 0.0)):
+        checked[key] = _number(params, key) if key in params else default
+    if checked["detector_noise_s"] < 0:
+        raise ValueError("detector_noise_s must not be negative")
+
+    try:
+        bands = np.array(params["band_period_s"], dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("band_period_s is not a table of numbers") from None
+    if bands.shape != (BANDS, 2):
+        raise ValueError("band_period_s must hold %d (fine 0, fine 1023) pairs, got shape %s"
+                         % (BANDS, bands.shape))
+    if not np.all(np.isfinite(bands)) or np.any(bands <= 0):
+        raise ValueError("band_period_s holds a non-positive or non-finite period")
+    if np.any(bands[:, 1] <= bands[:, 0]):
+        raise ValueError("band_period_s has a band whose fine 1023 period is not longer than fine 0")
+    checked["band_period_s"] = bands
+
+    try:
+        low, high = (float(value) for value in params["restart_delay_s"])
+    except (TypeError, ValueError):
+        raise ValueError("restart_delay_s must be a (min, max) pair") from None
+    if not (np.isfinite(low) and np.isfinite(high)) or high < low:
+        raise ValueError("restart_delay_s must be a finite (min, max) pair with min <= max")
+    checked["restart_delay_s"] = (low, high)
+    return checked
+
+
+def effective_gains(kp, ki):
+    """Register gains as the logic reads them back."""
+    if not (0 <= kp <= 15 and 0 <= ki <= 7):
+        raise ValueError("KP must be 0..15 and KI 0..7, got %r, %r" % (kp, ki))
+    kp = max(int(kp), 3)
+    return kp, max(int(ki), min_ki(kp))
+
+
+def gain_register(kp, ki):
+    return (ki << 4) | kp
+
+
+class Plant:
+    """Oscillator, divider and detector once a reference cycle.
+
+    Call edge() at every rising reference edge with the codes the logic set at that
+    edge. It returns the sign of the compare at this edge, which the logic takes at
+    the next one, and then runs the oscillator for one reference period on the codes.
+    """
+
+    def __init__(self, params, n, seed=0, noise_on=True, phase=0.0, block=2 ** 16):
+        self.params = check_parameters(params)
+        if n not in DIVIDE_RATIOS:
+            raise ValueError("N must be 16 to 28, got %r" % n)
+        self.n = n
+        self.ref_period = self.params["ref_period_s"]
+        bands = self.params["band_period_s"]
+        self.t0 = bands[:, 0]
+        msb = 32 * self.params["msb_to_32lsb"]
+        self.msb_weight = msb
+        self.slope = (bands[:, 1] - bands[:, 0]) / (31 * msb + 31)
+        self.prop_to_lsb = self.params["prop_to_lsb"]
+        self.offset = self.params["detector_offset_s"]
+        self.hysteresis = self.params["detector_hysteresis_s"]
+        self.last_sign = 0
+        self.delay = self.params["restart_delay_s"]
+
+        self.period_scale = 1.0
+        self.modulation = None
+        self.theta = float(phase) % 1.0
+        self.x = 0.0
+        self.error = np.nan
+        self.reference = 0.0
+        self.edge_index = 0
+        self.running = False
+
+        self.noise_on = noise_on
+        self.rng = np.random.default_rng(seed)
+        self.block = int(block)
+        constant = noise.white_fm_constant(self.params["ring_white_dbc"], RING_OFFSET_HZ, RING_CARRIER_HZ)
+        self.walk = np.sqrt(constant * self.ref_period)
+        self.constant = constant
+        self.reference_jitter = noise.reference_jitter_s(self.params["reference_floor_dbc"], 1 / self.ref_period)
+        self.sources = {name: np.zeros(0) for name in ("ring_white", "ring_flicker", "reference", "detector")}
+
+    def _extend(self, count):
+        count = max(count, self.block)
+        fresh = {
+            "ring_white": self.walk * self.rng.standard_normal(count),
+            "ring_flicker": noise.flicker_increments(count, self.ref_period, self.constant,
+                                                     self.params["ring_flicker_corner_hz"], self.rng),
+            "reference": self.reference_jitter * self.rng.standard_normal(count),
+            "detector": self.params["detector_noise_s"] * self.rng.standard_normal(count),
+        }
+        for name, values in fresh.items():
+            if not self.noise_on:
+                values = np.zeros(count)
+            self.sources[name] = np.concatenate([self.sources[name], values])
+
+    def reserve(self, cycles):
+        """Draw the noise for the next cycles in one block, so the flicker spans the whole run."""
+        needed = self.edge_index + cycles - len(self.sources["ring_white"])
+        if needed > 0:
+            self._extend(needed)
+
+    def period(self, coarse, fine, prop=PROP_REST):
+        if not (0 <= coarse < BANDS and 0 <= fine <= FINE_MAX and 0 <= prop <= PROP_MAX):
+            raise ValueError("codes out of range: coarse %r, fine %r, prop %r" % (coarse, fine, prop))
+        msb, lsb = divmod(int(fine), 32)
+        units = msb * self.msb_weight + lsb + self.prop_to_lsb * (prop - PROP_REST)
+        return (self.t0[coarse] + units * self.slope[coarse]) * self.period_scale
+
+    def restart_phase(self):
+        """Fraction of a DCO period from the reference edge to the next rising DCO edge."""
+        return (-self.theta) % 1.0
+
+    def edge(self, coarse, fine, prop, div_rst_n=1):
+        k = self.edge_index
+        if k >= len(self.sources["ring_white"]):
+            self._extend(self.block)
+        reference = self.sources["reference"][k]
+        if self.modulation is not None:
+            amplitude, frequency = self.modulation
+            reference += amplitude * np.sin(2 * np.pi * frequency * k * self.ref_period)
+        self.reference = reference
+
+        # compare at this edge; the trip moves against the last sign by half the hysteresis
+        up = dn = 0
+        self.error = np.nan
+        if self.running:
+            self.error = self.x - reference
+            trip = self.offset - self.last_sign * self.hysteresis / 2
+            if self.error + self.sources["detector"][k] > trip:
+                up = 1
+            else:
+                dn = 1
+        self.last_sign = up - dn
+
+        # one reference period on the new codes
+        period = self.period(coarse, fine, prop)
+        gained = self.n * period - self.ref_period + self.sources["ring_white"][k] + self.sources["ring_flicker"][k]
+        if div_rst_n and not self.running:
+            # the delay range is measured at 6 GHz, and its span is the wait for the next DCO edge
+            low, high = self.delay
+            wait = (high - low) * RING_CARRIER_HZ * period
+            self.x = reference + gained + low + self.restart_phase() * wait
+        elif div_rst_n:
+            self.x += gained
+        self.running = bool(div_rst_n)
+        self.theta = (self.theta + self.ref_period / period) % 1.0
+        self.edge_index += 1
+        return up, dn
+
+
+class Loop:
+    """The logic's Python port closed around a plant."""
+
+    def __init__(self, logic, plant):
+        self.logic = logic
+        self.plant = plant
+        self.sign = (0, 0)
+        self.cycle = 0
+        self.out = None
+        self.trace = None
+        self.reference_returns = REF_LOST_CLEAR
+
+    def record(self):
+        self.trace = []
+
+    def step(self):
+        if self.cycle == self.reference_returns:
+            self.logic.set_ref_lost(False)
+        out = self.logic.step(*self.sign)
+        self.plant.n = 16 + out.p
+        self.sign = self.plant.edge(out.coarse, out.fine, out.prop, out.div_rst_n)
+        self.out = out
+        self.cycle += 1
+        if self.trace is not None:
+            self.trace.append((self.plant.error, self.plant.x, self.plant.reference, self.sign[0] - self.sign[1],
+                               out.coarse, out.fine, out.prop, out.lock, out.state))
+        return out
+
+    def run_until(self, condition, limit):
+        """Step until condition(out) holds; the cycles taken, or None at the limit."""
+        for count in range(1, limit + 1):
+            if condition(self.step()):
+                return count
+        return None
+
+    def arrays(self):
+        names = ("error", "x", "reference", "sign", "coarse", "fine", "prop", "lock", "state")
+        columns = list(zip(*self.trace)) if self.trace else [[] for _ in names]
+        return {name: np.array(column) for name, column in zip(names, columns)}
+
+
+def start(params, n, kp=RESET_KP, ki=RESET_KI, seed=0, phase=0.0, noise_on=True, reserve=0):
+    """A loop just after reset release, with the gains and N written in its first cycles."""
+    logic = Logic()
+    plant = Plant(params, n, seed=seed, noise_on=noise_on, phase=phase)
+    plant.reserve(STARTUP_LIMIT + reserve)
+    loop = Loop(logic, plant)
+    writes = []
+    if (kp, ki) != (RESET_KP, RESET_KI):
+        writes.append((1, gain_register(kp, ki)))
+    if n != RESET_N:
+        writes.append((0, n))
+    return loop, writes
+
+
+def lock_from_reset(loop, writes, limit=STARTUP_LIMIT):
+    """Cycles from reset release to the lock flag, or None if it never came or start_err rose."""
+    for count in range(1, limit + 1):
+        if count <= len(writes):
+            loop.logic.write(*writes[count - 1])
+        out = loop.step()
+        if out.start_err:
+            return None
+        if out.lock and count > len(writes):
+            return count
+    return None
+
+
+def worst_us(times, limit_us):
+    """Largest time in us, or the limit when any case missed (None)."""
+    if not times or any(time is None for time in times):
+        return limit_us
+    return max(times) * 1e6
+
+
+def _seed(*keys):
+    return int(np.random.SeedSequence(list(keys)).generate_state(1)[0])
+
+
+def startup_case(params, n, phase_index, kp=RESET_KP, ki=RESET_KI):
+    loop, writes = start(params, n, kp, ki, seed=_seed(1, n, phase_index),
+                         phase=phase_index / STARTUP_PHASES)
+    cycles = lock_from_reset(loop, writes)
+    return None if cycles is None else cycles * loop.plant.ref_period
+
+
+def relock_cases(params, n, kp=RESET_KP, ki=RESET_KI):
+    """(warming, relock time) pairs over restart phases, with warming, cooling and no drift
+    during the hold; a time is None for a miss."""
+    loop, writes = start(params, n, kp, ki, seed=_seed(2, n),
+                         reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
+    if lock_from_reset(loop, writes) is None:
+        return [(0.0, None)]
+    for _ in range(SETTLE_CYCLES):
+        loop.step()
+    cases = []
+    for phase_index in range(RELOCK_PHASES):
+        for delta_c in (HOLD_DRIFT_C, -HOLD_DRIFT_C, 0.0):
+            cases.append((delta_c, relock(copy.deepcopy(loop), delta_c, phase_index / RELOCK_PHASES)))
+    return cases
+
+
+def warmed(delta_c):
+    """Period scale of the ring after delta_c of warming."""
+    return 1 / (1 - DRIFT_PER_C * delta_c)
+
+
+def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
+    """Hold with the codes kept while the ring warms by delta_c, then release."""
+    plant = loop.plant
+    loop.logic.write(2, 1)
+    for k in range(hold):
+        plant.period_scale = warmed(delta_c * (k + 1) / hold)
+        loop.step()
+    plant.theta = (plant.theta + phase_shift) % 1.0
+    loop.logic.write(2, 0)
+    left = {"flag": False}
+
+    def relocked(out):
+        if out.state not in (TRACK, HOLD):
+            left["flag"] = True
+        return left["flag"] and out.state == TRACK and out.lock
+
+    cycles = loop.run_until(relocked, limit)
+    return None if cycles is None else cycles * plant.ref_period
+
+
+def ramp_run(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI):
+    """Locked loop while the ring warms or cools from the corner's temperature to the far end
+    of the range: lock drops, band steps, start_err and the longest run of one sign."""
+    params = check_parameters(params)
+    temperature = params["temp"]
+    low, high = TEMPERATURE_RANGE_C
+    end = low if temperature - low > high - temperature else high
+    cycles = int(abs(end - temperature) / RAMP_C_PER_MS * 1e-3 / params["ref_period_s"])
+    loop, writes = start(params, n, kp, ki, seed=_seed(6, n), reserve=SETTLE_CYCLES + cycles)
+    lock_from_reset(loop, writes)
+    for _ in range(SETTLE_CYCLES):
+        loop.step()
+    loop.record()
+    for k in range(cycles):
+        loop.plant.period_scale = warmed((end - temperature) * (k + 1) / cycles)
+        loop.step()
+    trace = loop.arrays()
+    return {
+        "ramp_c": end - temperature,
+        "ramp_lock_drops": lock_drops(trace["lock"]),
+        "ramp_band_steps": int(np.sum(np.diff(trace["coarse"]) != 0)),
+        "ramp_start_err": int(loop.out.start_err),
+        "ramp_longest_run": longest_run(trace["sign"]),
+    }
+
+
+def longest_run(signs):
+    """Longest run of one sign; a compare with no sign (0) ends a run, as in the logic."""
+    signs = np.asarray(signs)
+    if signs.size == 0:
+        return 0
+    change = np.flatnonzero(np.diff(signs) != 0)
+    edges = np.concatenate([[-1], change, [signs.size - 1]])
+    lengths = np.diff(edges)
+    return int(np.max(lengths[signs[edges[1:]] != 0], initial=0))
+
+
+def lock_drops(lock):
+    """Falls of the lock flag; a trace that starts low counts one, because it should start locked."""
+    lock = np.concatenate([[1], np.asarray(lock, dtype=int)])
+    return int(np.sum((lock[:-1] == 1) & (lock[1:] == 0)))
+
+
+def tracking_run(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, cycles=TRACK_CYCLES, seed=None):
+    """The trace of cycles after lock and SETTLE_CYCLES more. A loop that did not lock by
+    STARTUP_LIMIT is traced all the same, and its figures show it."""
+    loop, writes = start(params, n, kp, ki, seed=_seed(3, n) if seed is None else seed,
+                         reserve=SETTLE_CYCLES + cycles)
+    lock_from_reset(loop, writes)
+    for _ in range(SETTLE_CYCLES):
+        loop.step()
+    snapshot = copy.deepcopy(loop)
+    first = loop.plant.edge_index
+    loop.record()
+    for _ in range(cycles):
+        loop.step()
+    trace = loop.arrays()
+    trace["sources"] = {name: values[first:first + cycles] for name, values in loop.plant.sources.items()}
+    return trace, snapshot
+
+
+def jitter_figures(trace, params, n=RESET_N):
+    params = check_parameters(params)
+    period = params["ref_period_s"]
+    carrier = n / period
+    f, s_x = noise.time_error_psd(trace["x"], period)
+    total = noise.rms_jitter(f, s_x)
+    sources = trace["sources"]
+    split_sources = {
+        "ring white": np.asarray(sources["ring_white"]),
+        "ring flicker": np.asarray(sources["ring_flicker"]),
+        "reference": np.asarray(sources["reference"]),
+        "detector": np.asarray(sources["detector"]),
+    }
+    f_split, s_total, parts, residual = noise.split_by_source(trace["x"], split_sources, period)
+    parts["sign loop and shaper"] = residual
+    low = max(noise.JITTER_LOW_HZ, f_split[0])
+    split = {name: noise.rms_jitter(f_split, np.maximum(part, 1e-60), low) for name, part in parts.items()}
+    return {
+        "jitter_rms_s": total,
+        "carrier_hz": carrier,
+        "f": f, "s_x": s_x,
+        "split_f": f_split, "split_total": s_total, "split": parts, "split_rms_s": split,
+        "lock_drops": lock_drops(trace["lock"]),
+        "longest_run": longest_run(trace["sign"]),
+        "error_rms_s": float(np.sqrt(np.nanmean(trace["error"] ** 2))),
+    }
+
+
+def lock_in(x, reference, frequency, period):
+    """Complex ratio of x to reference at one tone, over a whole number of its periods."""
+    x = np.asarray(x, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    k = np.arange(x.size)
+    cycles = frequency * period * x.size
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError("the record is not a whole number of periods of %g Hz" % frequency)
+    basis = np.exp(-2j * np.pi * frequency * period * k)
+    trend = np.polyval(np.polyfit(k, x, 1), k)
+    return np.sum((x - trend) * basis) / np.sum((reference - reference.mean()) * basis)
+
+
+def tone(frequency, period, cycles=SCREEN_TONE_CYCLES):
+    """Nearest tone with a whole number of periods in the record."""
+    return max(1, round(frequency * period * cycles)) / (period * cycles)
+
+
+def corner_frequency(frequencies, gains, level=1 / np.sqrt(2)):
+    """First frequency where a low-pass gain falls through level, interpolated in log f.
+
+    Below the first tone or above the last the result is clamped to that tone.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.size < 2 or frequencies.size != gains.size:
+        raise ValueError("need at least two tones with one gain each")
+    if np.any(np.diff(frequencies) <= 0) or not np.all(np.isfinite(gains)):
+        raise ValueError("tones must increase and gains must be finite")
+    if gains[0] < level:
+        return float(frequencies[0])
+    below = np.flatnonzero(gains < level)
+    if below.size == 0:
+        return float(frequencies[-1])
+    i = below[0]
+    fraction = (gains[i - 1] - level) / (gains[i - 1] - gains[i])
+    return float(np.exp(np.log(frequencies[i - 1]) + fraction * np.log(frequencies[i] / frequencies[i - 1])))
+
+
+def tone_response(snapshot, frequency, amplitude):
+    loop = copy.deepcopy(snapshot)
+    plant = loop.plant
+    plant.reserve(TONE_SETTLE + TONE_CYCLES)
+    plant.modulation = (amplitude, frequency)
+    for _ in range(TONE_SETTLE):
+        loop.step()
+    loop.record()
+    for _ in range(TONE_CYCLES):
+        loop.step()
+    trace = loop.arrays()
+    k = np.arange(plant.edge_index - TONE_CYCLES, plant.edge_index)
+    modulation = amplitude * np.sin(2 * np.pi * frequency * k * plant.ref_period)
+    return lock_in(trace["x"], modulation, frequency, plant.ref_period)
+
+
+def _tone_job(arguments):
+    return abs(tone_response(*arguments))
+
+
+def bandwidth(snapshot, amplitude, tones=TONES_HZ, workers=1):
+    period = snapshot.plant.ref_period
+    frequencies = sorted({tone(f, period) for f in tones})
+    jobs = [(snapshot, f, amplitude) for f in frequencies]
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            gains = list(pool.map(_tone_job, jobs))
+    else:
+        gains = [_tone_job(job) for job in jobs]
+    return corner_frequency(frequencies, gains), frequencies, gains
+
+
+class Tracker:
+    """TRACK at fixed register gains: accumulator, band-scaled kick and the error-feedback shaper.
+
+    Used for the gain sweep and the phase-step prediction, where the sequencer has
+    nothing to do. It follows the logic's TRACK rules cycle for cycle.
+    """
+
+    def __init__(self, n, kp, ki, acc):
+        kp, ki = effective_gains(kp, ki)
+        self.kick = 64 * kick_sixteenths(kp, n)
+        self.increment = 1 << (8 - ki)
+        self.acc = int(acc)
+        self.carry = 0
+        self.decided = 0
+
+    def step(self, up, dn):
+        kick = 0
+        if up and not dn:
+            self.acc -= self.increment
+            kick = -self.kick
+        elif dn and not up:
+            self.acc += self.increment
+            kick = self.kick
+        fraction = self.acc & 1023
+        self.decided = fraction + kick
+        total = self.decided + self.carry
+        shaped = total >> 10
+        self.carry = total - (shaped << 10)
+        return self.acc >> 10, PROP_REST + shaped
+
+
+def _start_acc(start_acc):
+    if isinstance(start_acc, float) and not start_acc.is_integer():
+        raise ValueError("start_acc is a 10.10 integer (1/1024 LSB), got %r" % start_acc)
+    start_acc = int(start_acc)
+    if not 16 * 1024 <= start_acc <= 1008 * 1024 - 1:
+        raise ValueError("start_acc %d (1/1024 LSB) is outside TRACK's 16..1007 LSB" % start_acc)
+    return start_acc
+
+
+def step_response(params, n, kp, ki, start_acc, band, step_s, cycles, drift_s=0.0):
+    """Time error at each compare after a phase step, noise off, from a frequency-locked start in TRACK.
+
+    start_acc is the accumulator in 1/1024 LSB. The oscillator is trimmed so that
+    the start codes, fraction included, gain drift_s a reference cycle. The first
+    entry is the compare at the edge where the start codes are applied, at step_s.
+    """
+    start_acc = _start_acc(start_acc)
+    plant = Plant(params, n, noise_on=False)
+    if not 0 <= band < BANDS:
+        raise ValueError("band %r out of 0..%d" % (band, BANDS - 1))
+    fraction = (start_acc & 1023) / 1024
+    mean = plant.period(band, start_acc >> 10) + fraction * plant.prop_to_lsb * plant.slope[band]
+    plant.period_scale = (plant.ref_period + drift_s) / (n * mean)
+    plant.running = True
+    plant.x = float(step_s)
+    tracker = Tracker(n, kp, ki, start_acc)
+    errors = np.empty(int(cycles))
+    sign = (0, 0)
+    for k in range(int(cycles)):
+        fine, prop = tracker.step(*sign)
+        sign = plant.edge(band, fine, prop)
+        errors[k] = plant.error
+    return errors
+
+
+def tracker_run(params, n, kp, ki, cycles, seed, modulation=None):
+    """Noisy TRACK at fixed gains from a locked start, for the gain sweep; None if the
+    accumulator reaches a re-band rail, which this sweep does not follow."""
+    plant = Plant(params, n, seed=seed)
+    band, acc = lock_codes(plant)
+    plant.reserve(cycles)
+    plant.running = True
+    plant.modulation = modulation
+    tracker = Tracker(n, kp, ki, acc)
+    x = np.empty(cycles)
+    signs = np.empty(cycles, dtype=int)
+    sign = (0, 0)
+    for k in range(cycles):
+        fine, prop = tracker.step(*sign)
+        if not 16 <= fine <= 1007:
+            return None
+        sign = plant.edge(band, fine, prop)
+        x[k] = plant.x
+        signs[k] = sign[0] - sign[1]
+    return x, signs, plant.sources["reference"][:cycles]
+
+
+def lock_codes(plant):
+    """Band and 10.10 accumulator that put N periods at the reference period, the band nearest mid-scale."""
+    target = plant.ref_period / plant.n / plant.period_scale
+    best = None
+    for band in range(BANDS):
+        units = (target - plant.t0[band]) / plant.slope[band]
+        msb = int(np.clip(units // plant.msb_weight, 0, 31))
+        code = 32 * msb + units - msb * plant.msb_weight
+        if 16 <= code < 1008 and (best is None or abs(code - 511.5) < abs(best[1] - 511.5)):
+            best = (band, code)
+    if best is None:
+        raise ValueError("no band reaches %.4g GHz" % (1e-9 / target))
+    band, code = best
+    return band, int(round(code * 1024))
+
+
+def screen_gains(params, n=RESET_N, cycles=TRACK_CYCLES, candidates=None, workers=1):
+    """Bandwidth, longest run and rms error of gain pairs, from TRACK alone at fixed gains."""
+    params = check_parameters(params)
+    if candidates is None:
+        candidates = []
+        for kp in range(3, 9):
+            floor = min_ki(kp)
+            candidates += [(kp, ki) for ki in range(floor, min(floor + 2, 7) + 1)]
+    jobs = [(params, n, kp, ki, cycles) for kp, ki in candidates]
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(_screen_job, jobs))
+    else:
+        results = [_screen_job(job) for job in jobs]
+    return dict(zip(candidates, results))
+
+
+def _screen_job(arguments):
+    params, n, kp, ki, cycles = arguments
+    period = params["ref_period_s"]
+    lost = {"bandwidth_hz": np.nan, "longest_run": cycles, "error_rms_s": np.inf}
+    run = tracker_run(params, n, kp, ki, cycles, seed=_seed(4, kp, ki))
+    if run is None:
+        return lost
+    x, signs, reference = run
+    error = float(np.std(x - reference))
+    frequencies = sorted({tone(f, period) for f in TONES_HZ})
+    gains = []
+    for frequency in frequencies:
+        amplitude = TONE_SHARE * error
+        run = tracker_run(params, n, kp, ki, TONE_SETTLE + SCREEN_TONE_CYCLES, seed=_seed(5, kp, ki),
+                          modulation=(amplitude, frequency))
+        if run is None:
+            return lost
+        k = np.arange(TONE_SETTLE, TONE_SETTLE + SCREEN_TONE_CYCLES)
+        modulation = amplitude * np.sin(2 * np.pi * frequency * k * period)
+        gains.append(abs(lock_in(run[0][TONE_SETTLE:], modulation, frequency, period)))
+    return {
+        "bandwidth_hz": corner_frequency(frequencies, gains),
+        "longest_run": longest_run(signs),
+        "error_rms_s": error,
+    }
+
+
+def choose_gains(screen):
+    """Reset gains when they serve with margin, otherwise the serving pair with the smallest error."""
+    low, high = BANDWIDTH_MARGIN_MHZ
+
+    def serves(result):
+        return low <= result["bandwidth_hz"] / 1e6 <= high and result["longest_run"] <= LONGEST_RUN_TARGET
+
+    reset_serves = (RESET_KP, RESET_KI) in screen and serves(screen[(RESET_KP, RESET_KI)])
+    if reset_serves:
+        return (RESET_KP, RESET_KI), True
+    serving = [pair for pair, result in screen.items() if serves(result)]
+    if not serving:
+        return None, False
+    return min(serving, key=lambda pair: screen[pair]["error_rms_s"]), False
+
+
+def _workers():
+    return max(1, min(2, int(os.environ.get("MOISA_WORKERS", "2"))))
+
+
+def _held_job(params, n, kp, ki):
+    trace, _ = tracking_run(params, n, kp, ki)
+    return lock_drops(trace["lock"]), longest_run(trace["sign"])
+
+
+def _startup_job(arguments):
+    return startup_case(*arguments)
+
+
+def _relock_job(arguments):
+    return relock_cases(*arguments)
+
+
+def figures(params, plot_dir=None, workers=None):
+    """The model's figures at one corner, as a dict of name to value, and the plots if plot_dir is given."""
+    params = check_parameters(params)
+    period = params["ref_period_s"]
+    workers = workers or _workers()
+    result = {}
+
+    screen = screen_gains(params, workers=workers)
+    chosen, reset_serves = choose_gains(screen)
+    kp, ki = chosen if chosen is not None else (RESET_KP, RESET_KI)
+    result["kp"] = kp
+    result["ki"] = ki
+    result["reset_gains_serve"] = int(reset_serves)
+    result["gains_found"] = int(chosen is not None)
+
+    jobs = [(params, n, phase, kp, ki) for n in DIVIDE_RATIOS for phase in range(STARTUP_PHASES)]
+    relock_jobs = [(params, n, kp, ki) for n in DIVIDE_RATIOS]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        startups = list(pool.map(_startup_job, jobs))
+        relock_pairs = [pair for pairs in pool.map(_relock_job, relock_jobs) for pair in pairs]
+    relocks = [time for _, time in relock_pairs]
+    limit_us = STARTUP_LIMIT * period * 1e6
+    result["startup_lock_us"] = worst_us(startups, limit_us)
+    result["startup_cases"] = len(startups)
+    result["startup_misses"] = startups.count(None)
+    relock_limit_us = RELOCK_LIMIT * period * 1e6
+    result["relock_us"] = worst_us(relocks, relock_limit_us)
+    result["relock_still_us"] = worst_us([time for drift, time in relock_pairs if drift == 0], relock_limit_us)
+    result["relock_cases"] = len(relocks)
+    result["relock_misses"] = relocks.count(None)
+    result["hold_us"] = HOLD_CYCLES * period * 1e6
+    result["hold_drift_c"] = HOLD_DRIFT_C
+
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        locked = pool.submit(tracking_run, params, RESET_N, kp, ki)
+        ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
+        ramp = pool.submit(ramp_run, params, RESET_N, kp, ki)
+        trace, snapshot = locked.result()
+    jitter = jitter_figures(trace, params)
+    result["jitter_rms_ps"] = jitter["jitter_rms_s"] * 1e12
+    for name, value in jitter["split_rms_s"].items():
+        result["jitter_%s_ps" % name.replace(" and ", "_").replace(" ", "_")] = value * 1e12
+    result["lock_drops"] = jitter["lock_drops"]
+    result["longest_run"] = jitter["longest_run"]
+    result["error_rms_ps"] = jitter["error_rms_s"] * 1e12
+
+    for n, job in ends.items():
+        result["lock_drops_n%d" % n], result["longest_run_n%d" % n] = job.result()
+    result.update(ramp.result())
+
+    amplitude = TONE_SHARE * jitter["error_rms_s"]
+    corner, tones, gains = bandwidth(snapshot, amplitude, workers=workers)
+    result["bandwidth_mhz"] = corner / 1e6
+    result["peaking_db"] = 20 * np.log10(max(gains))
+    result["modulation_ps"] = amplitude * 1e12
+    result["detector_noise_ps"] = params["detector_noise_s"] * 1e12
+    result["detector_hysteresis_ps"] = params["detector_hysteresis_s"] * 1e12
+
+    if plot_dir is not None:
+        plot_startup(params, kp, ki, os.path.join(plot_dir, "model_startup.png"))
+        plot_phase_noise(jitter, os.path.join(plot_dir, "model_phase_noise.png"))
+    return result
+
+
+def startup_trace(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, phase=0.0):
+    loop, writes = start(params, n, kp, ki, seed=_seed(1, n, 0), phase=phase)
+    loop.record()
+    cycles = lock_from_reset(loop, writes)
+    for _ in range(200):
+        loop.step()
+    return loop.arrays(), cycles
+
+
+def plot_startup(params, kp, ki, path, n=RESET_N):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    trace, cycles = startup_trace(params, n, kp, ki)
+    period = check_parameters(params)["ref_period_s"]
+    time_us = np.arange(1, len(trace["fine"]) + 1) * period * 1e6
+    figure, axes = pyplot.subplots(3, 1, sharex=True, figsize=(8, 7))
+    axes[0].plot(time_us, trace["error"] * 1e12, ".", markersize=2)
+    axes[0].set_ylabel("time error (ps)")
+    axes[0].set_yscale("symlog", linthresh=10)
+    axes[1].step(time_us, trace["fine"] + (trace["prop"] - PROP_REST), where="post", label="fine + prop - 3")
+    axes[1].step(time_us, trace["coarse"] * 16, where="post", label="coarse x 16")
+    axes[1].set_ylabel("code")
+    axes[1].legend(loc="upper right")
+    axes[2].step(time_us, trace["lock"], where="post", label="lock")
+    axes[2].step(time_us, trace["state"] / 7, where="post", label="state / 7")
+    axes[2].set_ylabel("flag")
+    axes[2].set_xlabel("time from reset release (us)")
+    axes[2].legend(loc="center right")
+    locked = "lock at %.3f us" % (cycles * period * 1e6) if cycles else "no lock"
+    axes[0].set_title("model start-up, N = %d, KP %d, KI %d, corner %s: %s"
+                      % (n, kp, ki, params.get("corner", "?"), locked))
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def log_bins(f, psd, per_decade=20):
+    """Mean PSD in log-spaced bins, for plotting; empty or zero bins are dropped."""
+    edges = np.logspace(np.log10(f[0]), np.log10(f[-1]), int(per_decade * np.log10(f[-1] / f[0])) + 2)
+    index = np.digitize(f, edges)
+    centres, means = [], []
+    for k in np.unique(index):
+        chosen = index == k
+        mean = np.mean(psd[chosen])
+        if mean > 0:
+            centres.append(np.exp(np.mean(np.log(f[chosen]))))
+            means.append(mean)
+    return np.array(centres), np.array(means)
+
+
+def plot_phase_noise(jitter, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    carrier = jitter["carrier_hz"]
+    figure, axis = pyplot.subplots(figsize=(8, 5))
+    f, psd = log_bins(jitter["f"], jitter["s_x"])
+    axis.semilogx(f, noise.time_psd_dbc(psd, carrier), color="black",
+                  label="total, %.2f ps rms" % (jitter["jitter_rms_s"] * 1e12))
+    for name, part in jitter["split"].items():
+        f, psd = log_bins(jitter["split_f"], part)
+        axis.semilogx(f, noise.time_psd_dbc(psd, carrier),
+                      label="%s, %.2f ps" % (name, jitter["split_rms_s"][name] * 1e12))
+    axis.set_xlim(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("model phase noise by source at %.2f GHz, from estimated device noise" % (carrier / 1e9))
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)

@@ -33,6 +33,8 @@ FINE_HIGH = 32
 GEARS = (32, 8, 2)
 GEAR_CYCLES = 128
 SLIP_SIGNS = 32
+WIDE_SLIP_SIGNS = 8
+SLIP_STEPS = (64, 8, 2)
 SHAPED_CYCLES = 32
 SHAPED_KP, SHAPED_KI = 8, 3
 
@@ -154,6 +156,8 @@ class Registers:
     count_mean: int = 0
     balance: int = 0
     streak: int = 0
+    slipped: int = 0
+    landed: int = 0
     timeouts: int = 0
     shaped: int = 0
     reband: int = 0
@@ -304,6 +308,10 @@ class Logic:
         elif state == TRACK:
             fail = self._track(d, up, dn)
 
+        # a failed re-band is forgiven only by a restart from the register port
+        if restart:
+            d.reband_fails = 0
+
         # start error
         d.start_err = int((q.start_err and not clear) or refused or fail)
 
@@ -337,7 +345,6 @@ class Logic:
         d.parked = 0
         d.lock = 0
         d.reband = 0
-        d.reband_fails = 0
         d.band_step = BAND_STEP_RESET
         self._window(d)
 
@@ -418,6 +425,8 @@ class Logic:
         d.count_mean = 0
         d.balance = 0
         d.streak = 0
+        d.slipped = 0
+        d.landed = 0
         d.timeouts = 0
         d.fine = d.acc >> FRACTION_BITS
         d.prop = PROP_REST
@@ -447,21 +456,33 @@ class Logic:
         streak = q.streak
         if informed:
             streak = 1 if reversal or not q.last_valid else min(q.streak + 1, SLIP_SIGNS)
-        done = reversal and q.reversals == 3
+        done = reversal and q.reversals == 3 and not q.slipped
         timeout = not done and q.cycles == GEAR_CYCLES - 1
-        slip = not done and not timeout and q.gear > 0 and streak == SLIP_SIGNS
+        land = reversal and q.slipped and not timeout
+        # In gear 32 a run of 8 signs slips once the phase is known to have crossed zero,
+        # which a re-band's start, a reversal or an earlier slip shows. The first run after
+        # a start or a landing may only be unwinding a phase offset, so it needs 32.
+        wide = (q.gear == 0 and not q.landed
+                and (q.reband or q.reversals > 0 or q.slipped))
+        slip = (informed and not done and not land and not timeout
+                and streak == (WIDE_SLIP_SIGNS if wide else SLIP_SIGNS))
         d.div_rst_n = 1
         d.prop = PROP_REST
         d.kick = 0
 
-        if done:
+        if done or land:
+            # the mean applied code between two crossings of the same phase is the target
             d.acc = limit_cycle_mean(q.total, q.count_mean)
             d.fine = d.acc >> FRACTION_BITS
-            d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
-            d.streak = 0
-            if q.gear == len(GEARS) - 1:
+            d.reversals = d.last_valid = d.total = d.count_mean = d.streak = d.slipped = 0
+            d.landed = int(land)
+            if land:
+                d.cycles = q.cycles + 1
+            elif q.gear == len(GEARS) - 1:
+                d.cycles = d.balance = 0
                 self._start_track(d)
             else:
+                d.cycles = d.balance = 0
                 d.gear = q.gear + 1
             return False
 
@@ -475,9 +496,15 @@ class Logic:
             d.fine = d.acc >> FRACTION_BITS
             d.gear = 0
             d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
-            d.streak = 0
+            d.streak = d.slipped = d.landed = 0
             d.reband = 0
             d.lock = 0
+            if q.reband:
+                # the count survives the rerun from BAND, so a band that cannot be held
+                # ends in a park instead of a loop
+                if q.reband_fails:
+                    return self._park(d)
+                d.reband_fails = 1
             if not q.timeouts:
                 d.timeouts = 1
                 return False
@@ -487,28 +514,32 @@ class Logic:
             return False
 
         if slip:
-            # a run of 32 equal signs in the 8 or 2 LSB gear means the centre is off by more
-            # than the gear, so it moves one gear step with the signs and the reversals recount
+            # a long run of one sign means the target lies beyond the gear, so the centre
+            # moves with the signs until they reverse
+            step = SLIP_STEPS[q.gear] << FRACTION_BITS
             if slow:
-                d.acc = saturate(q.acc - (gear << FRACTION_BITS))
+                d.acc = saturate(q.acc - step)
             else:
-                d.acc = saturate(q.acc + (gear << FRACTION_BITS), high=FINE_MAX << FRACTION_BITS)
-            d.fine = d.acc >> FRACTION_BITS
-            d.cycles = q.cycles + 1
-            d.reversals = d.last_valid = d.total = d.count_mean = d.streak = 0
-            return False
+                d.acc = saturate(q.acc + step, high=FINE_MAX << FRACTION_BITS)
+            centre = d.acc >> FRACTION_BITS
+            code = max(centre - gear, 0) if slow else min(centre + gear, FINE_MAX)
+            streak = 0
+            d.slipped = 1
 
         d.fine = code
         d.cycles = q.cycles + 1
         d.streak = streak
         d.reversals = q.reversals + int(reversal)
+        if reversal:
+            d.landed = 0
         if informed:
             d.last_valid = 1
             d.last_slow = int(slow)
             d.balance = q.balance + (1 if slow else -1)
-        if d.reversals >= 2:
-            d.total = q.total + code
-            d.count_mean = q.count_mean + 1
+        if reversal and q.reversals == 1:
+            d.total, d.count_mean = code, 1
+        else:
+            d.total, d.count_mean = q.total + code, q.count_mean + 1
         return False
 
     def _track(self, d, up, dn):
@@ -562,7 +593,7 @@ class Logic:
                 d.acc = saturate(q.acc + q.band_step if down else q.acc - q.band_step)
                 d.reband = 1
                 d.reband_down = int(down)
-                self._start_acquire(d, gear=1)
+                self._start_acquire(d, gear=0)
                 return False
 
         # accumulator, kick and shaper

@@ -138,6 +138,7 @@ module moisa_logic (
     .ki            (ki),
     .coarse        (coarse_count),
     .acquire_retry (acquire_retry),
+    .restart       (restart),
     .drop          (drop),
     .fine_d        (fine_d),
     .prop_d        (prop_d),

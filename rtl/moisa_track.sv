@@ -12,6 +12,7 @@ module moisa_track (
   input  logic [2:0]         ki,
   input  logic [5:0]         coarse,
   input  logic               acquire_retry,
+  input  logic               restart,
   input  logic               drop,
   output logic [9:0]         fine_d,
   output logic [2:0]         prop_d,
@@ -63,8 +64,7 @@ module moisa_track (
 
   localparam logic [128*RECIPROCAL_BITS-1:0] RECIPROCALS = reciprocal_table();
 
-  // kick in sixteenths of an LSB scaled to N = 24, round(KP * 24 / N) with halves up,
-  // indexed by {KP, N - 16}
+  // kick in sixteenths scaled to N = 24, round(KP * 24 / N) halves up, by {KP, N - 16}
   function automatic logic [256*5-1:0] kick_table();
     logic [256*5-1:0] table_bits = '0;
     int sixteenths;
@@ -104,11 +104,13 @@ module moisa_track (
   logic [19:0]        acc_before, acc_before_d;
   logic [19:0]        band_step, band_step_d;
   logic [1:0]         reband_fails, reband_fails_d;
+  logic               slipped, slipped_d, landed, landed_d;
 
   // ACQUIRE gear step around the frozen accumulator
-  logic [9:0]  centre, code;
-  logic [5:0]  gear_size;
-  logic        reversal, gear_done, slip;
+  logic [9:0]  centre, centre_used, code;
+  logic [5:0]  gear_size, slip_signs;
+  logic [19:0] slip_size, acc_slip;
+  logic        reversal, gear_done, land, slip;
   logic [1:0]  reversals_next;
   logic [19:0] mean;
   // only bits 33:14 of the product carry the mean
@@ -118,23 +120,10 @@ module moisa_track (
 
   assign centre = acc[19:10];
 
-  always_comb begin
-    case (gear)
-      2'd0:    gear_size = 6'd32;
-      2'd1:    gear_size = 6'd8;
-      default: gear_size = 6'd2;
-    endcase
-
-    code = centre;
-    if (informed && slow)
-      code = (centre > {4'd0, gear_size}) ? centre - {4'd0, gear_size} : 10'd0;
-    else if (informed)
-      code = (FINE_MAX - centre > {4'd0, gear_size}) ? centre + {4'd0, gear_size} : FINE_MAX;
-  end
-
   assign reversal       = informed && last_valid && (slow != last_slow);
   assign reversals_next = reversals + {1'b0, reversal};
-  assign gear_done      = reversal && reversals == 2'd3;
+  assign gear_done      = reversal && reversals == 2'd3 && !slipped;
+  assign land           = reversal && slipped && cycles != GEAR_LAST;
   assign product        = total * RECIPROCALS[count_mean*RECIPROCAL_BITS +: RECIPROCAL_BITS]
                           + 41'd8192;
   assign mean           = product[33:14];
@@ -146,9 +135,45 @@ module moisa_track (
                   : ((streak == SLIP_SIGNS) ? SLIP_SIGNS : streak + 6'd1);
   end
 
-  // a run of 32 equal signs in the 8 or 2 LSB gear means the centre is off by more than
-  // the gear, so it moves one gear step with the signs and the reversals recount
-  assign slip = !gear_done && cycles != GEAR_LAST && gear != 2'd0 && streak_next == SLIP_SIGNS;
+  // A long run of one sign means the target lies beyond the gear, so the centre moves with
+  // the signs until they reverse. In gear 32 a run of 8 signs slips once the phase is known
+  // to have crossed zero, which a re-band's start, a reversal or an earlier slip shows. The
+  // first run after a start or a landing may only be unwinding a phase offset, so it needs 32.
+  always_comb begin
+    case (gear)
+      2'd0: begin
+        gear_size  = 6'd32;
+        slip_size  = {3'd0, 7'd64, 10'd0};
+        slip_signs = (!landed && (reband || reversals != 2'd0 || slipped)) ? 6'd8 : SLIP_SIGNS;
+      end
+      2'd1: begin
+        gear_size  = 6'd8;
+        slip_size  = {3'd0, 7'd8, 10'd0};
+        slip_signs = SLIP_SIGNS;
+      end
+      default: begin
+        gear_size  = 6'd2;
+        slip_size  = {3'd0, 7'd2, 10'd0};
+        slip_signs = SLIP_SIGNS;
+      end
+    endcase
+
+    slip = informed && !gear_done && !land && cycles != GEAR_LAST
+           && streak_next == slip_signs;
+
+    if (slow)
+      acc_slip = (acc > slip_size) ? acc - slip_size : 20'd0;
+    else
+      acc_slip = (acc < ACC_TOP && ACC_TOP - acc > slip_size) ? acc + slip_size : ACC_TOP;
+
+    centre_used = slip ? acc_slip[19:10] : centre;
+    code = centre_used;
+    if (informed && slow)
+      code = (centre_used > {4'd0, gear_size}) ? centre_used - {4'd0, gear_size} : 10'd0;
+    else if (informed)
+      code = (FINE_MAX - centre_used > {4'd0, gear_size}) ? centre_used + {4'd0, gear_size}
+                                                          : FINE_MAX;
+  end
 
   // TRACK kick, accumulator step and first-order shaper
   logic [3:0]         kp_used;
@@ -189,14 +214,12 @@ module moisa_track (
 
   // requested steps, applied below the decisions
   logic        go_acquire, go_track, clear_gear;
-  logic [1:0]  acquire_gear;
   logic [19:0] acquire_acc;
 
   always_comb begin
     go_acquire     = 1'b0;
     go_track       = 1'b0;
     clear_gear     = 1'b0;
-    acquire_gear   = 2'd0;
     acquire_acc    = acc;
     acc_d          = acc;
     fine_d         = fine;
@@ -219,6 +242,8 @@ module moisa_track (
     acc_before_d   = acc_before;
     band_step_d    = band_step;
     reband_fails_d = reband_fails;
+    slipped_d      = slipped;
+    landed_d       = landed;
     acquired       = 1'b0;
     reacquire      = 1'b0;
     retry_band     = 1'b0;
@@ -234,7 +259,6 @@ module moisa_track (
         prop_d         = PROP_REST;
         kick_d         = 12'sd0;
         reband_d       = 1'b0;
-        reband_fails_d = 2'd0;
         band_step_d    = BAND_STEP;
       end
 
@@ -288,41 +312,57 @@ module moisa_track (
             gear_d     = 2'd0;
             clear_gear = 1'b1;
             reband_d   = 1'b0;
-            if (!timeouts) begin
-              timeouts_d = 1'b1;
-            end else if (acquire_retry) begin
+            // the count survives the rerun from BAND, so a band that cannot be held ends
+            // in a park instead of a loop
+            if (reband && reband_fails != 2'd0) begin
               park = 1'b1;
               fail = 1'b1;
             end else begin
-              retry_band     = 1'b1;
-              fine_d         = FINE_MAX;
-              reband_fails_d = 2'd0;
-              band_step_d    = BAND_STEP;
+              if (reband)
+                reband_fails_d = 2'd1;
+              if (!timeouts) begin
+                timeouts_d = 1'b1;
+              end else if (acquire_retry) begin
+                park = 1'b1;
+                fail = 1'b1;
+              end else begin
+                retry_band  = 1'b1;
+                fine_d      = FINE_MAX;
+                band_step_d = BAND_STEP;
+              end
             end
-          end else if (slip) begin
-            if (slow)
-              acc_d = (acc > {4'd0, gear_size, 10'd0}) ? acc - {4'd0, gear_size, 10'd0} : 20'd0;
-            else
-              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {4'd0, gear_size, 10'd0})
-                      ? acc + {4'd0, gear_size, 10'd0} : ACC_TOP;
-            fine_d       = acc_d[19:10];
+          end else if (land) begin
+            // the mean applied code between two crossings of the same phase is the target
+            acc_d        = mean;
+            fine_d       = mean[19:10];
             cycles_d     = cycles + 7'd1;
             reversals_d  = 2'd0;
             last_valid_d = 1'b0;
             total_d      = 17'd0;
             count_mean_d = 7'd0;
             streak_d     = 6'd0;
+            slipped_d    = 1'b0;
+            landed_d     = 1'b1;
           end else begin
+            if (slip) begin
+              acc_d     = acc_slip;
+              slipped_d = 1'b1;
+            end
             fine_d      = code;
             cycles_d    = cycles + 7'd1;
-            streak_d    = streak_next;
+            streak_d    = slip ? 6'd0 : streak_next;
             reversals_d = reversals_next;
+            if (reversal)
+              landed_d = 1'b0;
             if (informed) begin
               last_valid_d = 1'b1;
               last_slow_d  = slow;
               balance_d    = slow ? balance + 8'sd1 : balance - 8'sd1;
             end
-            if (reversals_next >= 2'd2) begin
+            if (reversal && reversals == 2'd1) begin
+              total_d      = {7'd0, code};
+              count_mean_d = 7'd1;
+            end else begin
               total_d      = total + {7'd0, code};
               count_mean_d = count_mean + 7'd1;
             end
@@ -355,7 +395,6 @@ module moisa_track (
               reband_d      = 1'b1;
               reband_down_d = near_low;
               go_acquire    = 1'b1;
-              acquire_gear  = 2'd1;
               if (near_low)
                 acquire_acc = (ACC_MAX - acc > band_step) ? acc + band_step : ACC_MAX;
               else
@@ -378,7 +417,7 @@ module moisa_track (
     endcase
 
     if (go_acquire) begin
-      gear_d     = acquire_gear;
+      gear_d     = 2'd0;
       timeouts_d = 1'b0;
       acc_d      = acquire_acc;
       fine_d     = acquire_acc[19:10];
@@ -399,7 +438,13 @@ module moisa_track (
       count_mean_d = 7'd0;
       balance_d    = 8'sd0;
       streak_d     = 6'd0;
+      slipped_d    = 1'b0;
+      landed_d     = 1'b0;
     end
+
+    // a failed re-band is forgiven only by a restart from the register port
+    if (restart)
+      reband_fails_d = 2'd0;
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -425,6 +470,8 @@ module moisa_track (
       acc_before   <= 20'd0;
       band_step    <= BAND_STEP;
       reband_fails <= 2'd0;
+      slipped      <= 1'b0;
+      landed       <= 1'b0;
     end else begin
       acc          <= acc_d;
       fine         <= fine_d;
@@ -447,6 +494,8 @@ module moisa_track (
       acc_before   <= acc_before_d;
       band_step    <= band_step_d;
       reband_fails <= reband_fails_d;
+      slipped      <= slipped_d;
+      landed       <= landed_d;
     end
   end
 

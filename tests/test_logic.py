@@ -64,6 +64,26 @@ class Plant:
         return sign
 
 
+class GapPlant(Plant):
+    """Bands above `band` are slowed by `gap`, so a re-band from `band` upward lands outside
+    the next band while the band search still finds `band`."""
+
+    def __init__(self, n, rng, band, gap=1.06, **options):
+        self.gap_band = band
+        self.gap = gap
+        super().__init__(n, rng, **options)
+
+    def band_period(self, band, code):
+        period = super().band_period(band, code)
+        return period * self.gap if band > self.gap_band else period
+
+
+def ramp(plant, lsb_per_cycle, up):
+    """Period factor a cycle that moves the target by lsb_per_cycle fine LSB."""
+    lsb = 0.028 * plant.span / 1023
+    return 1 - lsb_per_cycle * lsb if up else 1 + lsb_per_cycle * lsb
+
+
 class Scenario:
     """Stimulus lines for the testbench, made by running the port against a plant."""
 
@@ -179,6 +199,34 @@ def scenario_fine_rail(seed):
     return scenario
 
 
+def scenario_reband_far(seed):
+    # a band step of 715 LSB against the starting estimate of 512, taken upward
+    scenario, plant, locked = startup(seed, n=24, span=1.43, target=(30, 1003))
+    assert locked
+    factor = ramp(plant, 0.003, up=True)
+    for cycle in range(2500):
+        if scenario.outputs.coarse == 30:
+            plant.scale *= factor
+        scenario.run(plant, 1)
+    return scenario
+
+
+def scenario_reband_fails(seed):
+    # every re-band upward misses, so the second one parks, and RESTART clears the count
+    scenario = Scenario(seed)
+    plant = GapPlant(24, scenario.rng, band=30, span=1.43, target=(30, 1003))
+    factor = ramp(plant, 0.003, up=True)
+    for cycle in range(6000):
+        if scenario.outputs.coarse == 30 and scenario.outputs.state == TRACK:
+            plant.scale *= factor
+        scenario.run(plant, 1, {0: (1, 5 << 4 | 4)} if cycle == 0 else None)
+        if scenario.outputs.start_err:
+            break
+    scenario.run(plant, 50)
+    scenario.run(plant, 300, {0: (2, 0x80)})
+    return scenario
+
+
 def scenario_no_band(seed):
     scenario, plant, _ = startup(seed, n=28, speed=0.3)
     scenario.run(plant, 100, {0: (2, 0x80)})
@@ -219,6 +267,8 @@ SCENARIOS = {
     "lock_hold_bypass": scenario_lock_hold_bypass,
     "registers": scenario_registers,
     "reband": scenario_reband,
+    "reband_far": scenario_reband_far,
+    "reband_fails": scenario_reband_fails,
     "no_band": scenario_no_band,
     "acquire_fail": scenario_acquire_fail,
     "fine_rail": scenario_fine_rail,
@@ -384,10 +434,77 @@ def test_band_search_flags_an_unreachable_target(speed, band):
 
 
 def test_startup_locks_over_ratio_and_phase():
-    for n in (16, 21, 28):
-        for phase in (0.0, 0.4, 0.9):
-            _, _, locked = startup(n * 10 + int(phase * 10), n=n, phase=phase)
-            assert locked, (n, phase)
+    # 4 us is 1000 reference cycles
+    for n in range(16, 29):
+        for index in range(8):
+            scenario = Scenario(n * 10 + index)
+            plant = Plant(n, scenario.rng, phase=index / 8)
+            locked = scenario.run(plant, 1000, {0: (1, 5 << 4 | 4), 1: (0, n)},
+                                  until=lambda out: out.lock)
+            assert locked and not scenario.outputs.start_err, (n, index)
+
+
+def reband_run(step, up, seed, cycles=2000):
+    """The port locked near a rail of band 30 while the target drifts across the rail, with
+    its outputs and the cycle of the first band change."""
+    start = 1005 if up else 18
+    plant = Plant(24, random.Random(seed), span=1023 / step, target=(30, start))
+    model = Logic.preset(ACQUIRE, 30, start << 10)
+    factor = ramp(plant, 0.002, up)
+    sign, outs, moved = (0, 0), [], None
+    for cycle in range(cycles):
+        if moved is None:
+            plant.scale *= factor
+        out = model.step(*sign)
+        sign = plant.sign(out, cycle)
+        outs.append(out)
+        if moved is None and out.coarse != 30:
+            moved = cycle
+    return model, plant, outs, moved
+
+
+@pytest.mark.parametrize("step", [400, 512, 640, 715, 800])
+@pytest.mark.parametrize("up", [True, False])
+def test_reband_holds_lock(step, up):
+    model, plant, outs, moved = reband_run(step, up, seed=step)
+    assert moved is not None and outs[moved - 1].lock and outs[moved - 1].state == TRACK
+    after = outs[moved:]
+    assert all(out.lock for out in after[:400])
+    assert {out.coarse for out in after} == {31 if up else 29}
+    assert not any(out.start_err for out in outs)
+    assert after[-1].state == TRACK and logic.RAIL <= after[-1].fine <= logic.FINE_MAX - logic.RAIL
+
+    # the settled difference replaces the starting band step
+    before = outs[moved - 1].acc / logic.ONE
+    slope = 0.028 * plant.span / 1023
+    ratio = 1.028 if up else 1 / 1.028
+    landed = ((1 + slope * before) / ratio - 1) / slope
+    assert abs(model.q.band_step / logic.ONE - abs(before - landed)) < 3
+
+
+def test_failed_reband_count_survives_the_band_search():
+    scenario = Scenario(4)
+    plant = GapPlant(24, scenario.rng, band=30, span=1.43, target=(30, 1003))
+    factor = ramp(plant, 0.003, up=True)
+    states = []
+    for cycle in range(8000):
+        if scenario.outputs.coarse == 30 and scenario.outputs.state == TRACK:
+            plant.scale *= factor
+        scenario.run(plant, 1)
+        states.append(scenario.outputs.state)
+        if scenario.outputs.start_err:
+            break
+    assert scenario.outputs.start_err and scenario.outputs.state == HOLD
+    searches = sum(1 for old, new in zip(states, states[1:]) if new == BAND and old != BAND)
+    assert searches == 2
+    parked = scenario.outputs
+    scenario.run(plant, 100)
+    assert (scenario.outputs.coarse, scenario.outputs.fine) == (parked.coarse, parked.fine)
+    assert scenario.outputs.state == HOLD and scenario.logic.q.reband_fails == 1
+
+    scenario.edge(write=(2, 0x80))
+    assert scenario.logic.q.reband_fails == 0 and not scenario.outputs.start_err
+    assert scenario.outputs.state == BAND
 
 
 def track_run(kp, n, signs, acc=517 * 1024 + 700):
@@ -430,6 +547,41 @@ def test_kick_scaling():
     assert logic.kick_sixteenths(5, 16) == 8
     assert logic.kick_sixteenths(3, 28) == 3
     assert logic.kick_sixteenths(15, 16) == 23
+
+
+def acquire_run(logic, signs):
+    return [logic.step(up, not up) for up in signs]
+
+
+def test_gear_32_slips_and_lands_on_the_mean():
+    model = Logic.preset(ACQUIRE, 20, 600 << 10)
+    outs = acquire_run(model, [True] * 31)
+    assert {out.fine for out in outs} == {568} and model.q.acc == 600 << 10
+
+    # the first run after a start slips after 32 signs, later ones after 8
+    out = acquire_run(model, [True])[0]
+    assert model.q.acc == 536 << 10 and out.fine == 504
+    outs = acquire_run(model, [True] * 8)
+    assert model.q.acc == 472 << 10 and outs[-1].fine == 440
+
+    # the reversal lands on the mean applied code since the gear started
+    expected = logic.limit_cycle_mean(31 * 568 + 8 * 504 + 440, 40)
+    out = acquire_run(model, [False])[0]
+    assert out.acc == expected and out.fine == expected >> 10 and out.state == ACQUIRE
+    assert model.q.gear == 0 and model.q.landed
+
+    # after a landing a run needs 32 signs again
+    outs = acquire_run(model, [False] * 31)
+    assert model.q.acc == expected and {out.fine for out in outs} == {(expected >> 10) + 32}
+
+
+def test_reband_start_slips_after_8_signs():
+    model = Logic.preset(ACQUIRE, 20, 600 << 10)
+    model.q.reband = 1
+    acquire_run(model, [False] * 7)
+    assert model.q.acc == 600 << 10
+    out = acquire_run(model, [False])[0]
+    assert model.q.acc == 664 << 10 and out.fine == 696
 
 
 def test_limit_cycle_mean():
@@ -543,49 +695,98 @@ def test_bad_port_use():
 # loss-of-reference monitor
 
 
-def refmon_events(folder, mon_period_ps):
-    vvp = folder / ("refmon_%d.vvp" % mon_period_ps)
+def refmon_events(folder, mon_period_ps, mon_delay_ps):
+    name = "refmon_%d_%d" % (mon_period_ps, mon_delay_ps)
+    vvp = folder / (name + ".vvp")
     proc = subprocess.run(
         ["iverilog", "-g2012", "-s", "moisa_refmon_tb", "-o", str(vvp),
          "-Pmoisa_refmon_tb.MON_PERIOD=%d" % mon_period_ps,
+         "-Pmoisa_refmon_tb.MON_DELAY=%d" % mon_delay_ps,
          str(ROOT / "tests" / "cases" / "moisa_refmon_tb.sv"),
          str(ROOT / "rtl" / "moisa_refmon.sv")],
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert proc.returncode == 0, proc.stdout
     proc = subprocess.run(["vvp", "-n", str(vvp)], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    assert proc.returncode == 0 and "done at" in proc.stdout, proc.stdout
+                          stderr=subprocess.STDOUT, text=True, timeout=600)
+    assert proc.returncode == 0 and "done at" in proc.stdout, proc.stdout[-2000:]
+    return parse_refmon(proc.stdout)
+
+
+def parse_refmon(text):
+    """Events of the monitor testbench as (name, value, time in ps)."""
     events = []
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         words = line.split()
-        if words and words[0] in ("lost", "sync", "ref", "stop", "start", "reset"):
-            events.append((words[0], words[1] if words[1] != "at" else None, int(words[-1])))
+        if not words or words[0] not in ("lost", "sync", "ref", "stop", "start", "reset", "done"):
+            continue
+        if words[-2] != "at" or not words[-1].isdigit():
+            raise ValueError("unreadable monitor line %r" % line)
+        value = words[1] if words[1] != "at" else None
+        events.append((words[0], value, int(words[-1])))
+    if not any(name == "done" for name, _, _ in events):
+        raise ValueError("monitor run has no end")
     return events
 
 
-@pytest.mark.parametrize("mon_period_ps", [4545, 8000])
-def test_refmon_timing(folder, mon_period_ps):
-    events = refmon_events(folder, mon_period_ps)
+def check_refmon(events, mon_period_ps):
+    """Loss within 5 mon periods of every missing edge, clear after 8 edges, no false alarm."""
     reset = next(event for event in events if event[0] == "reset")
     assert reset[1] == "1", "ref_lost not set in reset"
-    stop = next(time for name, _, time in events if name == "stop")
-    start = next(time for name, _, time in events if name == "start")
     refs = [time for name, _, time in events if name == "ref"]
-    lost = [(value, time) for name, value, time in events if name == "lost"]
-    sync = [(value, time) for name, value, time in events if name == "sync"]
+    stops = [time for name, _, time in events if name == "stop"]
+    starts = [time for name, _, time in events if name == "start"]
+    lost = [(value, time) for name, value, time in events if name == "lost" and time > reset[2]]
+    sync = [(value, time) for name, value, time in events if name == "sync" and time > reset[2]]
+    assert stops and len(stops) == len(starts)
 
-    # cleared after reset, raised once after the stop, cleared once after the return
-    assert [value for value, _ in lost] == ["1", "0", "1", "0"]
+    # cleared after reset, then raised once in every stop and cleared once after it
+    assert [value for value, _ in lost] == ["0"] + ["1", "0"] * len(stops), lost
 
-    # The toggle changes on every second edge after reset. A change passes two flip-flops
-    # and one compare, and four quiet mon periods after it raise ref_lost.
-    edges = [time for time in refs if time > reset[2]]
-    flips = edges[1::2]
-    last_flip = max(time for time in flips if time < stop)
-    assert 6 * mon_period_ps < lost[2][1] - last_flip <= 7 * mon_period_ps
-    fourth_flip = [time for time in flips if time >= start][3]
-    assert 2 * mon_period_ps < lost[3][1] - fourth_flip <= 3 * mon_period_ps
+    # A Gray count passes two flip-flops and one compare, and the second quiet mon edge
+    # after it raises ref_lost, so the loss comes 4 to 5 mon periods after the last edge.
+    latencies = []
+    for index, (stop, start) in enumerate(zip(stops, starts)):
+        missing = max(time for time in refs if time <= stop) + REF_PERIOD_PS
+        raised = lost[1 + 2 * index][1]
+        latency = raised - missing
+        assert stop <= raised <= start
+        assert 4 * mon_period_ps - REF_PERIOD_PS < latency <= 5 * mon_period_ps - REF_PERIOD_PS
+        latencies.append(latency / mon_period_ps)
 
-    # the reference-domain copy follows two reference edges later
-    after = [time for time in refs if time > lost[3][1]]
-    assert sync[-1] == ("0", after[1])
+        # eighth edge back, two flip-flops and one compare
+        eighth = [time for time in refs if time > start][7]
+        cleared = lost[2 + 2 * index][1]
+        assert 2 * mon_period_ps < cleared - eighth <= 3 * mon_period_ps
+
+        # the reference-domain copy follows two reference edges later
+        after = [time for time in refs if time > cleared]
+        assert ("0", after[1]) in sync
+    return latencies
+
+
+REF_PERIOD_PS = 4000
+
+
+@pytest.mark.parametrize("mon_period_ps,mon_delay_ps", [
+    (2400, 0), (2400, 1100), (2400, 2300), (4000, 700), (5300, 1234), (8000, 3000),
+    (15000, 0), (15000, 3700), (15000, 9100), (15000, 14200)])
+def test_refmon_timing(folder, mon_period_ps, mon_delay_ps):
+    latencies = check_refmon(refmon_events(folder, mon_period_ps, mon_delay_ps), mon_period_ps)
+    assert max(latencies) < 5
+
+
+def test_refmon_check_catches_a_slow_monitor(folder):
+    events = refmon_events(folder, 8000, 3000)
+    check_refmon(events, 8000)
+    late = [(name, value, time + 8000 if name == "lost" and value == "1" else time)
+            for name, value, time in events]
+    with pytest.raises(AssertionError):
+        check_refmon(late, 8000)
+    early = [(name, value, time - 8000 if name == "lost" and value == "0" else time)
+             for name, value, time in events]
+    with pytest.raises(AssertionError):
+        check_refmon(early, 8000)
+    with pytest.raises(ValueError):
+        parse_refmon("lost 1 at 5000\nref at 9000\n")
+    with pytest.raises(ValueError):
+        parse_refmon("lost 1 at five\ndone at 9000\n")

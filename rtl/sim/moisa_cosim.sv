@@ -153,14 +153,18 @@ module moisa_cosim #(
           || START_ACC > 1023 * 1024 + 1023)
         $fatal(1, "preset out of range");
 
+      // The monitor's last seen count is one behind the synchroniser, so its first mon edge
+      // counts an edge while the synchroniser fills.
       dut.reset_sync = 2'b11;
-      dut.refmon.ref_count = 2'd1;
-      dut.refmon.mon_reset = 2'b11;
-      dut.refmon.toggle    = 3'd0;
-      dut.refmon.quiet     = 3'd0;
-      dut.refmon.good      = 3'd4;
-      dut.refmon.ref_lost  = 1'b0;
-      dut.refmon.lost_sync = 2'b00;
+      dut.refmon.ref_gray    = 3'd0;
+      dut.refmon.mon_reset   = 2'b11;
+      dut.refmon.sync_first  = 3'd0;
+      dut.refmon.sync_second = 3'd0;
+      dut.refmon.seen        = 3'b100;
+      dut.refmon.quiet       = 1'b0;
+      dut.refmon.good        = 4'd8;
+      dut.refmon.ref_lost    = 1'b0;
+      dut.refmon.lost_sync   = 2'b00;
 
       dut.regs.n         = 5'(N);
       dut.regs.kp        = 4'(KP_KEPT);
@@ -202,6 +206,8 @@ module moisa_cosim #(
       dut.track.acc_before   = 20'd0;
       dut.track.band_step    = 20'(512 * 1024);
       dut.track.reband_fails = 2'd0;
+      dut.track.slipped      = 1'b0;
+      dut.track.landed       = 1'b0;
 
       dut.lockdet.up_history = 32'd0;
       dut.lockdet.dn_history = 32'd0;

@@ -29,14 +29,17 @@ BIAS_CYCLES = 16
 WINDOW_DECISION = 34
 BAND_HIGH = 64
 FINE_HIGH = 32
+# BAND trials run with three quarters of the MSB bank on, so the kept band reaches the target
+# with fine codes to spare at both ends
+BAND_FINE = 768
 
 GEARS = (32, 8, 2)
 GEAR_CYCLES = 128
-SLIP_SIGNS = 32
+SLIP_SIGNS = (32, 24, 20)
 WIDE_SLIP_SIGNS = 8
 SLIP_STEPS = (64, 8, 2)
 SHAPED_CYCLES = 32
-SHAPED_KP, SHAPED_KI = 8, 3
+SHAPED_KP, SHAPED_KI = 12, 2
 
 LOCK_WINDOW = 32
 LOCK_SUM = 16
@@ -59,6 +62,12 @@ def min_ki(kp):
 def kick_sixteenths(kp, n):
     """KP scaled by band to N = 24, rounded half up, at least one sixteenth."""
     return max(1, (kp * 48 + n) // (2 * n))
+
+
+def step_units(ki, n):
+    """Accumulator step 2^-(KI+2) LSB in 1/1024 LSB, scaled by band to N = 24 and rounded
+    like the kick."""
+    return max(1, ((1 << (8 - ki)) * 48 + n) // (2 * n))
 
 
 def reciprocal(count):
@@ -158,6 +167,8 @@ class Registers:
     streak: int = 0
     slipped: int = 0
     landed: int = 0
+    resumed: int = 0
+    unwinding: int = 0
     timeouts: int = 0
     shaped: int = 0
     reband: int = 0
@@ -286,6 +297,7 @@ class Logic:
             if not q.parked and not hold_request:
                 if q.resume_align:
                     self._start_align(d)
+                    d.resumed = 1
                 else:
                     self._start_band(d, acquire_retry=q.acquire_retry)
         elif hold_request:
@@ -303,6 +315,7 @@ class Logic:
                 fail = self._fine_decision(d, slow)
             else:
                 self._start_acquire(d, gear=0)
+                d.unwinding = q.resumed
         elif state == ACQUIRE:
             fail = self._acquire(d, up, dn)
         elif state == TRACK:
@@ -329,7 +342,7 @@ class Logic:
         d.state = BIAS
         d.count = 0
         d.coarse = BAND_HIGH // 2
-        d.fine = FINE_MAX
+        d.fine = BAND_FINE
         d.prop = PROP_REST
         d.kick = 0
 
@@ -337,7 +350,7 @@ class Logic:
         d.state = BAND
         d.low, d.high = 0, BAND_HIGH
         d.coarse = BAND_HIGH // 2
-        d.fine = FINE_MAX
+        d.fine = BAND_FINE
         d.prop = PROP_REST
         d.kick = 0
         d.fine_retry = 0
@@ -373,7 +386,7 @@ class Logic:
         return True
 
     def _band_decision(self, d, slow):
-        # smallest band whose slowest point is at or below the target
+        # smallest band that is slow at the trial fine code
         q = self.q
         low, high = (q.low, q.coarse) if slow else (q.coarse + 1, q.high)
         d.low, d.high = low, high
@@ -410,6 +423,7 @@ class Logic:
         d.acc = (32 * low) << FRACTION_BITS
         d.error = 0
         self._start_align(d)
+        d.resumed = 0
         return False
 
     # gears and tracking
@@ -427,6 +441,7 @@ class Logic:
         d.streak = 0
         d.slipped = 0
         d.landed = 0
+        d.unwinding = 0
         d.timeouts = 0
         d.fine = d.acc >> FRACTION_BITS
         d.prop = PROP_REST
@@ -455,17 +470,20 @@ class Logic:
         reversal = informed and q.last_valid and slow != q.last_slow
         streak = q.streak
         if informed:
-            streak = 1 if reversal or not q.last_valid else min(q.streak + 1, SLIP_SIGNS)
+            streak = 1 if reversal or not q.last_valid else min(q.streak + 1, SLIP_SIGNS[0])
         done = reversal and q.reversals == 3 and not q.slipped
         timeout = not done and q.cycles == GEAR_CYCLES - 1
         land = reversal and q.slipped and not timeout
         # In gear 32 a run of 8 signs slips once the phase is known to have crossed zero,
         # which a re-band's start, a reversal or an earlier slip shows. The first run after
-        # a start or a landing may only be unwinding a phase offset, so it needs 32.
+        # a start or a landing may only be unwinding a phase offset, so it needs 32. After a
+        # hold the divider restart can leave most of a DCO period, more than 32 cycles of
+        # gear 32 at low N, so that first run never slips.
         wide = (q.gear == 0 and not q.landed
                 and (q.reband or q.reversals > 0 or q.slipped))
-        slip = (informed and not done and not land and not timeout
-                and streak == (WIDE_SLIP_SIGNS if wide else SLIP_SIGNS))
+        needed = WIDE_SLIP_SIGNS if wide else SLIP_SIGNS[q.gear]
+        slip = (informed and not done and not land and not timeout and not q.unwinding
+                and streak == needed)
         d.div_rst_n = 1
         d.prop = PROP_REST
         d.kick = 0
@@ -475,6 +493,7 @@ class Logic:
             d.acc = limit_cycle_mean(q.total, q.count_mean)
             d.fine = d.acc >> FRACTION_BITS
             d.reversals = d.last_valid = d.total = d.count_mean = d.streak = d.slipped = 0
+            d.unwinding = 0
             d.landed = int(land)
             if land:
                 d.cycles = q.cycles + 1
@@ -496,7 +515,7 @@ class Logic:
             d.fine = d.acc >> FRACTION_BITS
             d.gear = 0
             d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
-            d.streak = d.slipped = d.landed = 0
+            d.streak = d.slipped = d.landed = d.unwinding = 0
             d.reband = 0
             d.lock = 0
             if q.reband:
@@ -532,6 +551,7 @@ class Logic:
         d.reversals = q.reversals + int(reversal)
         if reversal:
             d.landed = 0
+            d.unwinding = 0
         if informed:
             d.last_valid = 1
             d.last_slow = int(slow)
@@ -599,7 +619,7 @@ class Logic:
         # accumulator, kick and shaper
         kp, ki = (SHAPED_KP, SHAPED_KI) if q.shaped < SHAPED_CYCLES else (q.kp, q.ki)
         kick = kick_sixteenths(kp, q.n) << (FRACTION_BITS - 4)
-        step = 1 << (8 - ki)
+        step = step_units(ki, q.n)
         acc = q.acc
         if informed:
             acc = saturate(acc - step) if slow else saturate(acc + step)

@@ -127,7 +127,7 @@ module moisa_seq (
         if (count == 6'd1)
           div_rst_n_a = 1'b1;
       end else if (state == BAND) begin
-        // smallest band whose slowest point is at or below the target
+        // smallest band that is slow at the trial fine code
         if (slow)
           high_a = {1'b0, coarse};
         else

@@ -47,8 +47,8 @@ module moisa_track (
   localparam logic [6:0]  GEAR_LAST  = 7'd127;
   localparam logic [5:0]  SLIP_SIGNS = 6'd32;
   localparam logic [5:0]  SHAPED_END = 6'd32;
-  localparam logic [3:0]  SHAPED_KP  = 4'd8;
-  localparam logic [2:0]  SHAPED_KI  = 3'd3;
+  localparam logic [3:0]  SHAPED_KP  = 4'd12;
+  localparam logic [2:0]  SHAPED_KI  = 3'd2;
 
   // The limit-cycle mean divides by a cycle count of up to 127 through a table of
   // 2^24 / count, rounded, so the mean is ready on the edge that ends the gear.
@@ -105,6 +105,28 @@ module moisa_track (
   logic [19:0]        band_step, band_step_d;
   logic [1:0]         reband_fails, reband_fails_d;
   logic               slipped, slipped_d, landed, landed_d;
+  logic               resumed, resumed_d, unwinding, unwinding_d;
+
+  // accumulator step in 1/1024 LSB, round(2^(8 - KI) * 24 / N) halves up, by {KI, N - 16}
+  function automatic logic [128*9-1:0] step_table();
+    logic [128*9-1:0] table_bits = '0;
+    int units;
+    for (int gain = 0; gain < 8; gain++) begin
+      for (int ratio = 16; ratio < 32; ratio++) begin
+        units = ((1 << (8 - gain)) * 48 + ratio) / (2 * ratio);
+        if (units < 1)
+          units = 1;
+        table_bits[(gain * 16 + ratio - 16) * 9 +: 9] = 9'(units);
+      end
+    end
+    return table_bits;
+  endfunction
+
+  localparam logic [128*9-1:0] STEPS = step_table();
+
+  // BAND trials run with three quarters of the MSB bank on, so the kept band reaches the
+  // target with fine codes to spare at both ends
+  localparam logic [9:0] BAND_FINE = 10'd768;
 
   // ACQUIRE gear step around the frozen accumulator
   logic [9:0]  centre, centre_used, code;
@@ -139,6 +161,8 @@ module moisa_track (
   // the signs until they reverse. In gear 32 a run of 8 signs slips once the phase is known
   // to have crossed zero, which a re-band's start, a reversal or an earlier slip shows. The
   // first run after a start or a landing may only be unwinding a phase offset, so it needs 32.
+  // After a hold the divider restart can leave most of a DCO period, more than 32 cycles of
+  // gear 32 at low N, so that first run never slips.
   always_comb begin
     case (gear)
       2'd0: begin
@@ -149,16 +173,16 @@ module moisa_track (
       2'd1: begin
         gear_size  = 6'd8;
         slip_size  = {3'd0, 7'd8, 10'd0};
-        slip_signs = SLIP_SIGNS;
+        slip_signs = 6'd24;
       end
       default: begin
         gear_size  = 6'd2;
         slip_size  = {3'd0, 7'd2, 10'd0};
-        slip_signs = SLIP_SIGNS;
+        slip_signs = 6'd20;
       end
     endcase
 
-    slip = informed && !gear_done && !land && cycles != GEAR_LAST
+    slip = informed && !gear_done && !land && cycles != GEAR_LAST && !unwinding
            && streak_next == slip_signs;
 
     if (slow)
@@ -191,7 +215,7 @@ module moisa_track (
     ki_used    = (shaped == SHAPED_END) ? ki : SHAPED_KI;
     sixteenths = KICKS[{kp_used, p} * 5 +: 5];
     kick_size  = signed'({1'b0, sixteenths, 6'd0});
-    step       = 20'd1 << (4'd8 - {1'b0, ki_used});
+    step       = {11'd0, STEPS[{ki_used, p} * 9 +: 9]};
 
     acc_track  = acc;
     kick_track = 12'sd0;
@@ -244,6 +268,8 @@ module moisa_track (
     reband_fails_d = reband_fails;
     slipped_d      = slipped;
     landed_d       = landed;
+    resumed_d      = resumed;
+    unwinding_d    = unwinding;
     acquired       = 1'b0;
     reacquire      = 1'b0;
     retry_band     = 1'b0;
@@ -255,7 +281,7 @@ module moisa_track (
 
     case (action)
       BAND_START: begin
-        fine_d         = FINE_MAX;
+        fine_d         = BAND_FINE;
         prop_d         = PROP_REST;
         kick_d         = 12'sd0;
         reband_d       = 1'b0;
@@ -266,17 +292,19 @@ module moisa_track (
         fine_d = trial_fine;
 
       CENTRE: begin
-        acc_d   = {centre_msb, 15'd0};
-        error_d = 10'd0;
-        fine_d  = {centre_msb, 5'd0};
-        prop_d  = PROP_REST;
-        kick_d  = 12'sd0;
+        acc_d     = {centre_msb, 15'd0};
+        error_d   = 10'd0;
+        fine_d    = {centre_msb, 5'd0};
+        prop_d    = PROP_REST;
+        kick_d    = 12'sd0;
+        resumed_d = 1'b0;
       end
 
       ALIGN_START: begin
-        fine_d = centre;
-        prop_d = PROP_REST;
-        kick_d = 12'sd0;
+        fine_d    = centre;
+        prop_d    = PROP_REST;
+        kick_d    = 12'sd0;
+        resumed_d = 1'b1;
       end
 
       ACQUIRE_START:
@@ -327,7 +355,7 @@ module moisa_track (
                 fail = 1'b1;
               end else begin
                 retry_band  = 1'b1;
-                fine_d      = FINE_MAX;
+                fine_d      = BAND_FINE;
                 band_step_d = BAND_STEP;
               end
             end
@@ -343,6 +371,7 @@ module moisa_track (
             streak_d     = 6'd0;
             slipped_d    = 1'b0;
             landed_d     = 1'b1;
+            unwinding_d  = 1'b0;
           end else begin
             if (slip) begin
               acc_d     = acc_slip;
@@ -352,8 +381,10 @@ module moisa_track (
             cycles_d    = cycles + 7'd1;
             streak_d    = slip ? 6'd0 : streak_next;
             reversals_d = reversals_next;
-            if (reversal)
-              landed_d = 1'b0;
+            if (reversal) begin
+              landed_d    = 1'b0;
+              unwinding_d = 1'b0;
+            end
             if (informed) begin
               last_valid_d = 1'b1;
               last_slow_d  = slow;
@@ -440,7 +471,10 @@ module moisa_track (
       streak_d     = 6'd0;
       slipped_d    = 1'b0;
       landed_d     = 1'b0;
+      unwinding_d  = 1'b0;
     end
+    if (go_acquire)
+      unwinding_d = action == ACQUIRE_START && resumed;
 
     // a failed re-band is forgiven only by a restart from the register port
     if (restart)
@@ -472,6 +506,8 @@ module moisa_track (
       reband_fails <= 2'd0;
       slipped      <= 1'b0;
       landed       <= 1'b0;
+      resumed      <= 1'b0;
+      unwinding    <= 1'b0;
     end else begin
       acc          <= acc_d;
       fine         <= fine_d;
@@ -496,6 +532,8 @@ module moisa_track (
       reband_fails <= reband_fails_d;
       slipped      <= slipped_d;
       landed       <= landed_d;
+      resumed      <= resumed_d;
+      unwinding    <= unwinding_d;
     end
   end
 

@@ -146,6 +146,20 @@ def scenario_lock_hold_bypass(seed):
     return scenario
 
 
+def scenario_resume_unwinding(seed):
+    # the first run after a hold outlasts the slip count, then one in gear 32 slips
+    scenario, plant, locked = startup(seed, n=16)
+    assert locked
+    scenario.run(plant, 30, {0: (2, 1)})
+    scenario.edge(write=(2, 0))
+    while scenario.outputs.state != ACQUIRE:
+        scenario.edge(up=1, dn=0)
+    for sign in [1] * 70 + [0] * 3 + [1] * 40:
+        scenario.edge(up=sign, dn=1 - sign)
+    scenario.run(plant, 800, until=lambda out: out.lock)
+    return scenario
+
+
 def scenario_registers(seed):
     scenario, plant, _ = startup(seed, n=27, kp=0, ki=0)
     writes = {}
@@ -265,6 +279,7 @@ def scenario_random(seed):
 
 SCENARIOS = {
     "lock_hold_bypass": scenario_lock_hold_bypass,
+    "resume_unwinding": scenario_resume_unwinding,
     "registers": scenario_registers,
     "reband": scenario_reband,
     "reband_far": scenario_reband_far,
@@ -402,9 +417,9 @@ def test_one_module_a_file():
 
 
 def expected_codes(plant, n):
-    """Smallest band whose slowest point is at or below the target, and the fine code there."""
+    """Smallest band that is slow at the BAND trial code, and the fine code there."""
     target = REF_PERIOD / n / plant.scale
-    band = next(b for b in range(64) if plant.band_period(b, 1023) >= target)
+    band = next(b for b in range(64) if plant.band_period(b, logic.BAND_FINE) >= target)
     fine = min(range(1024), key=lambda code: abs(plant.band_period(band, code) - target))
     return band, fine
 
@@ -549,8 +564,38 @@ def test_kick_scaling():
     assert logic.kick_sixteenths(15, 16) == 23
 
 
+def test_step_scaling():
+    assert logic.step_units(5, 24) == 8
+    assert logic.step_units(3, 24) == 32
+    assert logic.step_units(3, 16) == 48
+    assert logic.step_units(3, 28) == 27
+    assert logic.step_units(7, 28) == 2
+    assert logic.step_units(0, 16) == 384
+
+
+def test_track_step_follows_the_ratio():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=16, kp=6, ki=3)
+    assert model.step(1, 0).acc == 600 * 1024 - 48
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=28, kp=6, ki=3)
+    assert model.step(0, 1).acc == 600 * 1024 + 27
+
+
 def acquire_run(logic, signs):
     return [logic.step(up, not up) for up in signs]
+
+
+def test_first_run_after_hold_never_slips():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=16, kp=6, ki=3)
+    model.write(2, 1)
+    model.step(1, 0)
+    model.write(2, 0)
+    while model.step(1, 0).state != ACQUIRE:
+        pass
+    kept = model.q.acc
+    outs = acquire_run(model, [True] * 80)
+    assert {out.fine for out in outs} == {(kept >> 10) - 32} and model.q.acc == kept
+    outs = acquire_run(model, [False] * 3 + [True] * 8)
+    assert model.q.acc == kept - (64 << 10) and outs[-1].fine == (kept >> 10) - 96
 
 
 def test_gear_32_slips_and_lands_on_the_mean():
@@ -675,7 +720,7 @@ def test_hold_before_track_reruns_from_band():
     assert model.step(1, 0).state == HOLD
     model.set_ref_lost(False)
     out = model.step(1, 0)
-    assert out.state == BAND and out.coarse == 32 and out.fine == 1023
+    assert out.state == BAND and out.coarse == 32 and out.fine == logic.BAND_FINE
 
 
 def test_bad_port_use():

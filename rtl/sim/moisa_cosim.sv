@@ -208,6 +208,8 @@ module moisa_cosim #(
       dut.track.reband_fails = 2'd0;
       dut.track.slipped      = 1'b0;
       dut.track.landed       = 1'b0;
+      dut.track.resumed      = 1'b0;
+      dut.track.unwinding    = 1'b0;
 
       dut.lockdet.up_history = 32'd0;
       dut.lockdet.dn_history = 32'd0;

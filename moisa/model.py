@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from moisa import noise
-from moisa.logic import HOLD, TRACK, Logic, kick_sixteenths, min_ki
+from moisa.logic import HOLD, KI_RESET, KP_RESET, N_RESET, TRACK, Logic, kick_sixteenths, min_ki, step_units
 
 BANDS = 64
 FINE_MAX = 1023
@@ -13,9 +13,6 @@ PROP_REST = 3
 PROP_MAX = 6
 
 DIVIDE_RATIOS = range(16, 29)
-RESET_N = 24
-RESET_KP = 4
-RESET_KI = 5
 
 # the ring's white-FM part is given as L(1 MHz) at 6 GHz; its walk a reference cycle is taken
 # as the same in every band (equal timing noise)
@@ -279,16 +276,16 @@ class Loop:
         return {name: np.array(column) for name, column in zip(names, columns)}
 
 
-def start(params, n, kp=RESET_KP, ki=RESET_KI, seed=0, phase=0.0, noise_on=True, reserve=0):
+def start(params, n, kp=KP_RESET, ki=KI_RESET, seed=0, phase=0.0, noise_on=True, reserve=0):
     """A loop just after reset release, with the gains and N written in its first cycles."""
     logic = Logic()
     plant = Plant(params, n, seed=seed, noise_on=noise_on, phase=phase)
     plant.reserve(STARTUP_LIMIT + reserve)
     loop = Loop(logic, plant)
     writes = []
-    if (kp, ki) != (RESET_KP, RESET_KI):
+    if (kp, ki) != (KP_RESET, KI_RESET):
         writes.append((1, gain_register(kp, ki)))
-    if n != RESET_N:
+    if n != N_RESET:
         writes.append((0, n))
     return loop, writes
 
@@ -317,14 +314,14 @@ def _seed(*keys):
     return int(np.random.SeedSequence(list(keys)).generate_state(1)[0])
 
 
-def startup_case(params, n, phase_index, kp=RESET_KP, ki=RESET_KI):
+def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET):
     loop, writes = start(params, n, kp, ki, seed=_seed(1, n, phase_index),
                          phase=phase_index / STARTUP_PHASES)
     cycles = lock_from_reset(loop, writes)
     return None if cycles is None else cycles * loop.plant.ref_period
 
 
-def relock_cases(params, n, kp=RESET_KP, ki=RESET_KI):
+def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET):
     """(warming, relock time) pairs over restart phases, with warming, cooling and no drift
     during the hold; a time is None for a miss."""
     loop, writes = start(params, n, kp, ki, seed=_seed(2, n),
@@ -365,7 +362,7 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
     return None if cycles is None else cycles * plant.ref_period
 
 
-def ramp_run(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI):
+def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET):
     """Locked loop while the ring warms or cools from the corner's temperature to the far end
     of the range: lock drops, band steps, start_err and the longest run of one sign."""
     params = check_parameters(params)
@@ -408,7 +405,7 @@ def lock_drops(lock):
     return int(np.sum((lock[:-1] == 1) & (lock[1:] == 0)))
 
 
-def tracking_run(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, cycles=TRACK_CYCLES, seed=None):
+def tracking_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, cycles=TRACK_CYCLES, seed=None):
     """The trace of cycles after lock and SETTLE_CYCLES more. A loop that did not lock by
     STARTUP_LIMIT is traced all the same, and its figures show it."""
     loop, writes = start(params, n, kp, ki, seed=_seed(3, n) if seed is None else seed,
@@ -426,7 +423,7 @@ def tracking_run(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, cycles=TRACK_CYCLE
     return trace, snapshot
 
 
-def jitter_figures(trace, params, n=RESET_N):
+def jitter_figures(trace, params, n=N_RESET):
     params = check_parameters(params)
     period = params["ref_period_s"]
     carrier = n / period
@@ -535,7 +532,7 @@ class Tracker:
     def __init__(self, n, kp, ki, acc):
         kp, ki = effective_gains(kp, ki)
         self.kick = 64 * kick_sixteenths(kp, n)
-        self.increment = 1 << (8 - ki)
+        self.increment = step_units(ki, n)
         self.acc = int(acc)
         self.carry = 0
         self.decided = 0
@@ -629,14 +626,20 @@ def lock_codes(plant):
     return band, int(round(code * 1024))
 
 
-def screen_gains(params, n=RESET_N, cycles=TRACK_CYCLES, candidates=None, workers=1):
+def gain_candidates():
+    """Every KP from 3 to 15 with its smallest KI and the two above it."""
+    candidates = []
+    for kp in range(3, 16):
+        floor = min_ki(kp)
+        candidates += [(kp, ki) for ki in range(floor, min(floor + 2, 7) + 1)]
+    return candidates
+
+
+def screen_gains(params, n=N_RESET, cycles=TRACK_CYCLES, candidates=None, workers=1):
     """Bandwidth, longest run and rms error of gain pairs, from TRACK alone at fixed gains."""
     params = check_parameters(params)
     if candidates is None:
-        candidates = []
-        for kp in range(3, 9):
-            floor = min_ki(kp)
-            candidates += [(kp, ki) for ki in range(floor, min(floor + 2, 7) + 1)]
+        candidates = gain_candidates()
     jobs = [(params, n, kp, ki, cycles) for kp, ki in candidates]
     if workers > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -680,9 +683,9 @@ def choose_gains(screen):
     def serves(result):
         return low <= result["bandwidth_hz"] / 1e6 <= high and result["longest_run"] <= LONGEST_RUN_TARGET
 
-    reset_serves = (RESET_KP, RESET_KI) in screen and serves(screen[(RESET_KP, RESET_KI)])
+    reset_serves = (KP_RESET, KI_RESET) in screen and serves(screen[(KP_RESET, KI_RESET)])
     if reset_serves:
-        return (RESET_KP, RESET_KI), True
+        return (KP_RESET, KI_RESET), True
     serving = [pair for pair, result in screen.items() if serves(result)]
     if not serving:
         return None, False
@@ -715,7 +718,7 @@ def figures(params, plot_dir=None, workers=None):
 
     screen = screen_gains(params, workers=workers)
     chosen, reset_serves = choose_gains(screen)
-    kp, ki = chosen if chosen is not None else (RESET_KP, RESET_KI)
+    kp, ki = chosen if chosen is not None else (KP_RESET, KI_RESET)
     result["kp"] = kp
     result["ki"] = ki
     result["reset_gains_serve"] = int(reset_serves)
@@ -740,9 +743,9 @@ def figures(params, plot_dir=None, workers=None):
     result["hold_drift_c"] = HOLD_DRIFT_C
 
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        locked = pool.submit(tracking_run, params, RESET_N, kp, ki)
+        locked = pool.submit(tracking_run, params, N_RESET, kp, ki)
         ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
-        ramp = pool.submit(ramp_run, params, RESET_N, kp, ki)
+        ramp = pool.submit(ramp_run, params, N_RESET, kp, ki)
         trace, snapshot = locked.result()
     jitter = jitter_figures(trace, params)
     result["jitter_rms_ps"] = jitter["jitter_rms_s"] * 1e12
@@ -770,7 +773,7 @@ def figures(params, plot_dir=None, workers=None):
     return result
 
 
-def startup_trace(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, phase=0.0):
+def startup_trace(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, phase=0.0):
     loop, writes = start(params, n, kp, ki, seed=_seed(1, n, 0), phase=phase)
     loop.record()
     cycles = lock_from_reset(loop, writes)
@@ -779,7 +782,7 @@ def startup_trace(params, n=RESET_N, kp=RESET_KP, ki=RESET_KI, phase=0.0):
     return loop.arrays(), cycles
 
 
-def plot_startup(params, kp, ki, path, n=RESET_N):
+def plot_startup(params, kp, ki, path, n=N_RESET):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot

@@ -6,11 +6,13 @@ from pathlib import Path
 import pytest
 
 from benches import logic
+from moisa.logic import step_units
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 
 import plant  # noqa: E402
+import scenarios  # noqa: E402
 
 EXPECTED = ["cold_start_n16", "calibration_too_fast", "hold_relock", "bypass", "gains"]
 
@@ -166,3 +168,31 @@ def test_plant_sign_and_skip():
     half = plant.REF_PERIOD / 2
     assert model.model.x == pytest.approx((expected + half) % plant.REF_PERIOD - half, abs=1e-18)
     assert model.mon_period() == pytest.approx(32 * slow)
+
+
+def test_warming_moves_the_ring_by_the_stated_lsb():
+    model = plant.Plant(plant.nominal_parameters(), noise=False)
+    lsb = model.model.slope[30]
+    before = model.period(30, 511)
+    per_lsb = model.lsb_in_c(30)
+    assert 0.01 < per_lsb < 1.0
+    model.warm(per_lsb)
+    assert model.period(30, 511) - before == pytest.approx(lsb, rel=0.01)
+    model.warm(-per_lsb)
+    assert model.period(30, 511) - before == pytest.approx(-lsb, rel=0.01)
+    model.warm(0.0)
+    assert model.period(30, 511) == pytest.approx(before, rel=1e-12)
+
+
+@pytest.mark.parametrize("span", [2.0, 1.43])
+@pytest.mark.parametrize("cooling", [True, False])
+def test_band_step_start_keeps_band_30_near_its_rail(span, cooling):
+    fine = scenarios.start_fine(span, cooling)
+    model = plant.Plant(plant.centred_parameters(24, 30, fine / 1023, span), noise=False)
+    target = plant.REF_PERIOD / 24
+    # BAND tries fine 768, where band 30 must be slow and band 29 fast
+    assert model.period(30, 768) >= target > model.period(29, 768)
+    # the drift must bring the accumulator to the rail well inside the scenario's limit
+    rail = 1007 - fine if cooling else fine - 16
+    per_cycle = scenarios.DRIFT_SHARE * step_units(scenarios.DRIFT_KI, 24) / 1024
+    assert 16 <= rail <= 0.8 * scenarios.DRIFT_LIMIT * per_cycle

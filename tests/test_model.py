@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from moisa import model
+from moisa import logic, model
 
 
 def datasheet_tt():
@@ -169,14 +169,16 @@ def test_lock_codes_hit_the_target():
     assert 20 * period == pytest.approx(4e-9, abs=20 * plant.slope[band])
 
 
-def test_tracker_follows_the_logic_in_track():
+@pytest.mark.parametrize("n", [16, 24, 28])
+def test_tracker_follows_the_logic_in_track(n):
     params = datasheet_tt()
-    loop, writes = model.start(params, 24, seed=7)
+    loop, writes = model.start(params, n, seed=7)
     assert model.lock_from_reset(loop, writes) is not None
     for _ in range(40):
         loop.step()
     state = loop.logic.q
-    tracker = model.Tracker(24, 4, 5, state.acc)
+    assert state.shaped == logic.SHAPED_CYCLES and not state.reband
+    tracker = model.Tracker(n, logic.KP_RESET, logic.KI_RESET, state.acc)
     tracker.carry = state.error
     rng = np.random.default_rng(1)
     for up in rng.integers(0, 2, 300):
@@ -250,6 +252,18 @@ def test_lock_in_needs_whole_periods():
 ])
 def test_corner_frequency_interpolates_and_clamps(gains, expected):
     assert model.corner_frequency([1e6, 2e6, 4e6, 8e6], gains) == pytest.approx(expected, rel=1e-3)
+
+
+def test_gain_candidates_cover_every_kp_with_its_ki_floor():
+    candidates = model.gain_candidates()
+    assert sorted({kp for kp, _ in candidates}) == list(range(3, 16))
+    assert len(set(candidates)) == len(candidates) == 39
+    for kp, ki in candidates:
+        assert model.effective_gains(kp, ki) == (kp, ki)
+    assert {ki for kp, ki in candidates if kp == 3} == {4, 5, 6}
+    assert {ki for kp, ki in candidates if kp == 7} == {3, 4, 5}
+    assert {ki for kp, ki in candidates if kp == 8} == {2, 3, 4}
+    assert {ki for kp, ki in candidates if kp == 15} == {2, 3, 4}
 
 
 def test_gain_choice_prefers_reset_gains_that_serve():

@@ -69,6 +69,18 @@ class Plant:
     def period(self, coarse, fine, prop=PROP_REST):
         return self.model.period(coarse, fine, prop)
 
+    def warm(self, delta_c):
+        """Ring temperature delta_c away from where the run started (warming slows it)."""
+        from moisa.model import warmed
+
+        self.model.period_scale = warmed(delta_c)
+
+    def lsb_in_c(self, band):
+        """Temperature change that moves the ring by one fine LSB in the band."""
+        from moisa.model import DRIFT_PER_C
+
+        return self.model.slope[band] / self.period(band, FINE_MAX // 2) / DRIFT_PER_C
+
     def mon_period(self):
         return PRESCALE * self.period(*self.codes)
 

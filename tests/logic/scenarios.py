@@ -11,6 +11,10 @@ START_LIMIT = 1000
 RELOCK_LIMIT = 250
 HELD_CYCLES = 400
 LOST_MON_PERIODS = 5
+DRIFT_KP, DRIFT_KI = 8, 2
+DRIFT_SHARE = 0.5
+DRIFT_LIMIT = 12000
+AFTER_BAND_STEP = 400
 MIN_KI = {3: 4, 4: 3, 5: 3, 6: 3, 7: 3}
 RESET_CODES = {"coarse": 32, "fine": 512, "prop": 3, "p": 8, "div_rst_n": 0, "bias_en": 1,
                "sel_ref": 0, "ref_lost": 1, "force_dco": 1, "lock": 0, "start_err": 0}
@@ -128,36 +132,77 @@ async def cold_start_band_edge(dut):
 
 
 async def band_step(dut, span, seed):
-    """Target 1.3 LSB over the upper rail of band 30: one band step up, lock held."""
-    h = Harness(dut, params=centred_parameters(24, 30, 1008.3 / 1023, span), seed=seed)
-    await h.reset()
-    first = len(h.samples)
-    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - RELEASE_EDGES)
-    h.check(cycles is not None, "no lock within %d cycles of reset release" % START_LIMIT)
-    if cycles is not None:
-        await hold_lock(h, 400, "across the band step")
+    """Locked in band 30, then the ring cooled and warmed until the accumulator reaches a rail."""
+    runs = []
+    for cooling in (True, False):
+        h = Harness(dut, params=centred_parameters(24, 30, start_fine(span, cooling) / 1023, span),
+                    seed=seed + len(runs))
+        runs.append(h)
+        await drift_across_band(h, -1 if cooling else 1)
+    finish_all(runs)
 
-    samples = h.samples[first:]
-    tracked = [index for index, sample in enumerate(samples) if sample.state == TRACK]
-    if not h.check(tracked, "TRACK not reached"):
-        h.finish()
-    after = samples[tracked[0]:]
+
+def start_fine(span, cooling):
+    """Fine code of the target in band 30 that start-up keeps nearest the rail the drift heads for.
+
+    BAND tries fine 768 and keeps the fastest band that is still slow there, so band 30 is kept
+    for a target between 768 less one band step and 768.
+    """
+    if cooling:
+        return 740
+    return 768 - 1023 / span + 24
+
+
+async def drift_across_band(h, direction):
+    await h.reset()
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - RELEASE_EDGES)
+    if not h.check(cycles is not None, "no lock within %d cycles of reset release" % START_LIMIT):
+        return
+    if not h.check(h.last.coarse == 30, "locked in band %d, not 30" % h.last.coarse):
+        return
+    first = len(h.samples)
+
+    from moisa.logic import step_units
+
+    # the drift stays at half of what the accumulator can follow. at the reset gains the walk to
+    # the rail would take about 60000 cycles, so the run tracks with KP 8, KI 2 instead
+    h.write(1, (DRIFT_KI << 4) | DRIFT_KP)
+    rate_c = DRIFT_SHARE * step_units(DRIFT_KI, 24) / 1024 * h.plant.lsb_in_c(30)
+    temperature = 0.0
+    stepped = None
+    for count in range(DRIFT_LIMIT):
+        temperature += direction * rate_c
+        h.plant.warm(temperature)
+        sample = await h.cycle_once()
+        if not h.check(sample.lock == 1, "lock dropped %.2f C into the drift" % temperature):
+            break
+        if stepped is None and sample.coarse != 30:
+            stepped = count
+            h.dut._log.info("band %d after %d cycles of drift, %.2f C", sample.coarse, count,
+                            temperature)
+        if stepped is not None and count - stepped == AFTER_BAND_STEP:
+            break
+    h.check(stepped is not None, "no band step within %d cycles of drift, fine %d"
+            % (DRIFT_LIMIT, h.last.fine))
+
+    after = h.samples[first:]
+    target = 30 - direction
     bands = [sample.coarse for sample in after]
     steps = sum(1 for old, new in zip(bands, bands[1:]) if old != new)
-    h.check(bands[0] == 30 and bands[-1] == 31 and steps == 1,
-            "band went %s from the first TRACK cycle, not once from 30 to 31"
-            % " ".join(str(band) for band in sorted(set(bands))))
+    h.check(bands[0] == 30 and bands[-1] == target and steps == 1,
+            "band went %s after lock, not once from 30 to %d"
+            % (" ".join(str(band) for band in sorted(set(bands))), target))
     h.check(any(sample.state == ACQUIRE for sample in after), "the band step passed no gear")
     h.check(all(sample.state in (ACQUIRE, TRACK) for sample in after),
             "the band step left the gears: %s" % names(states_of(after)))
+    h.check(all(sample.start_err == 0 for sample in after), "start_err raised by the band step")
     h.check(after[-1].state == TRACK and 16 <= after[-1].fine <= 1007,
             "after the band step: %s, fine %d" % (STATES[after[-1].state], after[-1].fine))
-    h.finish()
 
 
 @cocotb.test()
 async def reband_step_512(dut):
-    """Band step as the reset value of the logic's band step."""
+    """Fine span of two coarse steps, so the band step is its reset value."""
     await band_step(dut, 2.0, seed=8)
 
 

@@ -12,6 +12,15 @@ REF_PERIOD = 4e-9
 REF_START = 0.5e-9
 EDGE = 20e-12
 SETTLE = 3e-9
+SUPPLY_UP = 100e-12
+POWERUP_PERIODS = 8
+POWERUP_STOP = 8e-9
+
+# reference synchroniser left in the state that enables the reference leg, with the
+# oscillator leg off, as a supply ramp can leave it when no reference edge follows.
+# the dynamic nodes have almost no dc path, so the operating point at ff_cold needs a shunt.
+PRESET = (".ic v(xmux.ref_s)=0 v(xmux.dx)=%(vdd)g v(xmux.dy)=0 v(xmux.en_ref)=%(vdd)g"
+          " v(xmux.en_dco)=0\n.options rshunt=1e8\n")
 
 
 def clock_source(period, delay):
@@ -19,9 +28,10 @@ def clock_source(period, delay):
     return "pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (delay, EDGE, EDGE, high, period)
 
 
-def levels(steps, stop):
-    """PWL with 20 ps edges through (time, level) steps, starting low."""
-    points, level = ["0 0"], 0
+def levels(steps, stop, start=0):
+    """PWL with 20 ps edges through (time, level) steps from the start level."""
+    level = start
+    points = ["0 %s" % ("{vdd}" if level else "0")]
     for time, new in steps:
         if new != level:
             points += ["%.6g %s" % (time - EDGE / 2, "{vdd}" if level else "0"),
@@ -33,6 +43,8 @@ def levels(steps, stop):
 
 def reference(stop, gap=None):
     """Reference clock, optionally stopped at its level over gap = (start, end, level)."""
+    if gap == "absent":
+        return levels([], stop)
     steps, time = [], REF_START
     while time < stop:
         for edge, level in ((time, 1), (time + REF_PERIOD / 2, 0)):
@@ -46,7 +58,11 @@ def reference(stop, gap=None):
     return levels(steps, stop)
 
 
-def deck(env, title, dco_period, ref, sel, force, stop, data):
+def deck(env, title, dco_period, ref, sel, force, stop, data, preset=False):
+    if preset:
+        supply = "Vdd vdd 0 {vdd}\n" + PRESET % {"vdd": env["vdd"]}
+    else:
+        supply = "Vdd vdd 0 pwl(0 0 %.6g {vdd})\n" % SUPPLY_UP
     return spice.deck_head("* clkmux and outbuf bench, " + title, env) + """
 .subckt driver vdd vss in out
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3
@@ -56,8 +72,7 @@ Nmn2 out mid vss vss nmos_rvt l=20n nfin=3
 Cw mid vss {cwire*cfac}
 .ends driver
 
-Vdd vdd 0 pwl(0 0 100p {vdd})
-Vdco dco_src 0 %s
+%sVdco dco_src 0 %s
 Vref ref_src 0 %s
 Vsel sel_src 0 %s
 Vforce force_src 0 %s
@@ -81,7 +96,7 @@ wrdata %s v(clk_dco) v(ref) v(out)
 echo moisa-done
 .endc
 .end
-""" % (clock_source(dco_period, 0.13e-9), ref, sel, force, stop, data)
+""" % (supply, clock_source(dco_period, 0.13e-9), ref, sel, force, stop, data)
 
 
 CASES = {
@@ -102,14 +117,48 @@ CASES = {
 }
 
 
+# no reference edge at all from power-up, sel_ref low: force_dco level at power-up and whether
+# the reference synchroniser starts in its enabling state
+POWERUP_CASES = {
+    "powerup_low": (0, False),
+    "powerup_forced": (1, False),
+    "powerup_preset": (0, True),
+}
+POWERUP_GHZ = 7.0
+
+
+def settled_from(edges, period, tolerance=0.05):
+    """Index of the first edge from which every period is within tolerance of period, or None."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite one-dimensional array")
+    if not period > 0:
+        raise ValueError("period must be positive, got %r" % (period,))
+    if edges.size < 2:
+        return None
+    good = np.abs(np.diff(edges) / period - 1) <= tolerance
+    bad = np.flatnonzero(~good)
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    return int(first) if first < good.size else None
+
+
 def main():
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "clkmux"
+    cases = dict(CASES)
     jobs = []
     for name, (frequency, stop, gap, sel, force, _) in CASES.items():
         text = deck(env, name, 1 / frequency, reference(stop, gap), levels(sel, stop),
                     levels(force, stop), stop, name)
+        jobs.append((text, folder, name, [name]))
+    dco_period = 1e-9 / POWERUP_GHZ
+    for name, (force, preset) in POWERUP_CASES.items():
+        up = 0.0 if preset else SUPPLY_UP
+        window = [(up + POWERUP_PERIODS * dco_period, POWERUP_STOP, "dco")]
+        cases[name] = (1 / dco_period, POWERUP_STOP, "absent", [], [], window)
+        text = deck(env, name, dco_period, reference(POWERUP_STOP, "absent"), levels([], POWERUP_STOP),
+                    levels([], POWERUP_STOP, force), POWERUP_STOP, name, preset)
         jobs.append((text, folder, name, [name]))
     try:
         spice.run_many(jobs, count=2)
@@ -117,12 +166,16 @@ def main():
         print("clkmux: %s" % error, file=sys.stderr)
         return 1
 
-    figures, mode_errors, phases = {}, 0, []
-    for name, (frequency, stop, gap, sel, force, modes) in CASES.items():
+    figures, mode_errors, phases, powerup = {}, 0, [], []
+    for name, (frequency, stop, gap, sel, force, modes) in cases.items():
         time, (clock, ref, out) = spice.read_wrdata(folder / name, 3)
         keep = time >= SETTLE
         try:
-            phases.append(shortest_phase_pct(time[keep], out[keep], vdd / 2))
+            if name in POWERUP_CASES and crossings(time[keep], out[keep], vdd / 2, "rise").size < 3:
+                # a dead output is a mode error below, not a failed measurement
+                phases.append(np.inf)
+            else:
+                phases.append(shortest_phase_pct(time[keep], out[keep], vdd / 2))
             for start, end, mode in modes:
                 window = (time >= start) & (time < end)
                 edges = crossings(time[window], out[window], vdd / 2, "rise")
@@ -132,6 +185,15 @@ def main():
                     print("# %s: %s expected from %.1f ns, periods %s ns" % (
                         name, mode, start * 1e9, np.round(periods * 1e9, 4)))
                     mode_errors += 1
+            if name in POWERUP_CASES:
+                up = 0.0 if POWERUP_CASES[name][1] else SUPPLY_UP
+                edges = crossings(time, out, vdd / 2, "rise")
+                first = settled_from(edges, 1 / frequency)
+                if first is None:
+                    print("# %s: no oscillator clock at the output" % name)
+                else:
+                    powerup.append((edges[first] - up) * frequency)
+                    print("# %s: oscillator clock from %.2f periods" % (name, powerup[-1]))
             if name.startswith("duty"):
                 window = time >= stop - 6e-9
                 figures["%s_pct" % name] = 100 * np.mean(duty(time[window], out[window], vdd / 2))
@@ -153,6 +215,8 @@ def main():
     print("delay_7g_ps = %.1f" % figures["duty_7g_delay_ps"])
     print("min_phase_pct = %.1f" % min(phases))
     print("mode_errors = %d" % mode_errors)
+    if len(powerup) == len(POWERUP_CASES):
+        print("powerup_periods = %.2f" % max(powerup))
     return 0
 
 

@@ -1,24 +1,37 @@
 import random
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import measure, spice  # noqa: E402
+from moisa import dco, measure, spice  # noqa: E402
 
 DIVIDER = spice.ROOT / "spice" / "divider.sp"
+RATIOS = range(16, 29)
+LOW_GHZ = 2.5
 SWEEP_GHZ = 7.0
-CORNER_GHZ = (2.5, 4.0, 11.0)
-CORNER_RATIOS = {2.5: (28,), 4.0: (16, 24, 28), 11.0: (16, 24, 28)}
+TOP_MARGIN = 1.05
+# a middle point only where the top lies this far above the sweep frequency
+MIDDLE_GAP_GHZ = 2.0
 POWER_RATIO = 24
-OUTPUT_PERIODS = 4
+OUTPUT_PERIODS = 3
+STEPS_A_PERIOD = 50
+MAX_STEP_PS = 2.0
+# the kit models stall at steps above 1 ps at ff_cold, so a run whose step collapses is
+# repeated at this step
+FINE_STEP_PS = 1.0
 PRESCALE = 32
 SEED = 7
 RELEASE_BEFORE = 40e-12
 RELEASE_AFTER = 20e-12
+
+# without minbreak a pwl corner can stall the step at about 1e-24 s
+OPTIONS = ".options method=trap minbreak=1e-15\n"
 
 BENCH_CELLS = """
 .subckt bench_inv in out vdd vss nf=3
@@ -44,12 +57,16 @@ def pwl(times, levels):
     return "pwl(" + " ".join(points) + ")"
 
 
-def control(stop, vectors, output, uic=False):
+def step_ps(period):
+    return float(np.clip(period * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
+
+
+def control(stop, vectors, output, step, uic=False):
     return (".control\n"
-            "tran 1p %.5gn 0 1p%s\n"
+            "tran %gp %.5gn 0 %gp%s\n"
             "wrdata %s %s\n"
-            "echo moisa-done\n.endc\n.end\n" % (stop * 1e9, " uic" if uic else "", output,
-                                                  " ".join(vectors)))
+            "echo moisa-done\n.endc\n.end\n" % (step, stop * 1e9, step, " uic" if uic else "",
+                                                  output, " ".join(vectors)))
 
 
 def divider_case(env, ghz, ratio, phase, second_reset):
@@ -75,7 +92,7 @@ def divider_case(env, ghz, ratio, phase, second_reset):
     deck = spice.deck_head("* divider %s, N %d, %g GHz" % (env["name"], ratio, ghz), env)
     deck += ".include %s\n" % DIVIDER
     deck += BENCH_CELLS
-    deck += ".options method=trap\n"
+    deck += OPTIONS
     # power-up ramp from zero instead of an operating point, which floating dynamic nodes
     # make fail to converge at some corners
     deck += "Vdd vdd 0 pwl(0 0 50p {vdd})\nVdiv vdiv 0 pwl(0 0 50p {vdd})\n"
@@ -86,9 +103,11 @@ def divider_case(env, ghz, ratio, phase, second_reset):
     # detector input stand-in
     deck += "Xload div divl vdd 0 bench_inv nf=3\nCdiv div 0 {cwire*cfac}\n"
     output = name + ".dat"
-    deck += control(stop, ["v(clk)", "v(div)", "v(rst_n)", "i(vdiv)"], output, uic=True)
+    vectors = ["v(clk)", "v(div)", "v(rst_n)", "i(vdiv)"]
+    decks = [deck + control(stop, vectors, output, step, uic=True)
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="divider", name=name, ghz=ghz, ratio=ratio, period=period, stop=stop,
-                deck=deck, output=output, resets=len(edges))
+                decks=decks, output=output, resets=len(edges))
 
 
 def prescaler_case(env, ghz, start):
@@ -97,7 +116,7 @@ def prescaler_case(env, ghz, start):
     stop = 300e-12 + (PRESCALE * (OUTPUT_PERIODS + 2)) * period
     name = "pre_%gg_%s" % (ghz, start)
     deck = spice.deck_head("* prescaler %s, %g GHz, %s" % (env["name"], ghz, start), env)
-    deck += BENCH_CELLS + ".options method=trap\n"
+    deck += BENCH_CELLS + OPTIONS
     deck += "Vdd vdd 0 {vdd}\n"
     if start == "ramp":
         deck += "Vpre vpre 0 pwl(0 0 100p 0 300p {vdd})\n"
@@ -112,9 +131,31 @@ def prescaler_case(env, ghz, start):
         deck += ".ic %s\n" % " ".join(
             "v(xpre.%s)=%g" % (n, env["vdd"] * (generator.random() < 0.5)) for n in nodes)
     output = name + ".dat"
-    deck += control(stop, ["v(clk)", "v(mon)"], output, uic=start == "random")
+    decks = [deck + control(stop, ["v(clk)", "v(mon)"], output, step, uic=start == "random")
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="prescaler", name=name, ghz=ghz, period=period, stop=stop,
-                deck=deck, output=output)
+                decks=decks, output=output)
+
+
+def run_case(case, folder, fine_only=None):
+    """Run a case at its own step, and again at FINE_STEP_PS if the step collapses.
+
+    Once one case has needed the fine step, fine_only (a threading.Event) is set and later
+    cases start at the fine step, because the rest of the corner will stall too. Returns True
+    when the fine step was used.
+    """
+    coarse, fine = case["decks"]
+    if fine_only is None or not fine_only.is_set():
+        try:
+            spice.run(coarse, folder, case["name"], [case["output"]])
+            return False
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or coarse == fine:
+                raise
+            if fine_only is not None:
+                fine_only.set()
+    spice.run(fine, folder, case["name"], [case["output"]])
+    return True
 
 
 def analyse_divider(case, folder, vdd):
@@ -223,30 +264,68 @@ def device_count(path, subckt):
     return count
 
 
+def input_top(dco_ghz):
+    """Highest input frequency of the sweep, TOP_MARGIN above the oscillator's top, in 10 MHz."""
+    if not np.isfinite(dco_ghz) or dco_ghz <= 0:
+        raise ValueError("oscillator top of %r GHz" % (dco_ghz,))
+    return float(np.ceil(TOP_MARGIN * dco_ghz * 100) / 100)
+
+
+def plan(top_ghz):
+    """Divider cases (GHz, N, second reset) and prescaler cases (GHz, start) up to top_ghz.
+
+    The full cross product of N and frequency takes too long, so every N runs at the top,
+    where a slow cell fails first. The lower points, where a dynamic node leaks longest, run
+    the end ratios, with a mixed one added above the sweep frequency.
+    """
+    if not top_ghz > LOW_GHZ:
+        raise ValueError("top of %r GHz is not above %g GHz" % (top_ghz, LOW_GHZ))
+    lower = [ghz for ghz in (LOW_GHZ, 4.0, SWEEP_GHZ) if ghz < top_ghz]
+    if top_ghz - SWEEP_GHZ >= MIDDLE_GAP_GHZ:
+        lower.append(round((SWEEP_GHZ + top_ghz) / 2, 2))
+
+    cases = [(top_ghz, ratio, False) for ratio in RATIOS]
+    for ghz in lower:
+        if ghz == SWEEP_GHZ:
+            cases += [(ghz, 16, True), (ghz, POWER_RATIO, False), (ghz, 28, True)]
+        elif ghz > SWEEP_GHZ:
+            cases += [(ghz, 16, True), (ghz, 23, False), (ghz, 28, False)]
+        else:
+            cases += [(ghz, 16, True), (ghz, 28, False)]
+    prescaler = [(top_ghz, "ramp"), (top_ghz, "random")]
+    prescaler += [(ghz, "random" if index % 2 else "ramp") for index, ghz in enumerate(lower)]
+    return cases, prescaler
+
+
 def main():
     env = spice.corner()
     folder = env["dir"] / "divider_runs"
     vdd = env["vdd"]
-    sweep = list(range(16, 29))
+
+    # fastest setting of the oscillator at this corner
+    dco_ghz = dco.measure(env, env["dir"] / "dco_top", [(0, 0)], count=1)[0]
+    top_ghz = input_top(dco_ghz)
+    divider_plan, prescaler_plan = plan(top_ghz)
+    if SWEEP_GHZ not in {ghz for ghz, _, _ in divider_plan}:
+        raise spice.SimulationError("oscillator top of %.2f GHz lies below %g GHz" % (dco_ghz, SWEEP_GHZ))
 
     cases = []
-    for index, ratio in enumerate(sweep):
-        cases.append(divider_case(env, SWEEP_GHZ, ratio, index / len(sweep), False))
-    for ghz in CORNER_GHZ:
-        for index, ratio in enumerate(CORNER_RATIOS[ghz]):
-            cases.append(divider_case(env, ghz, ratio, 0.13 + 0.31 * index, True))
-    cases.append(prescaler_case(env, 11.0, "ramp"))
-    cases.append(prescaler_case(env, 2.5, "random"))
+    for ghz in sorted({ghz for ghz, _, _ in divider_plan}, reverse=True):
+        chosen = [(ratio, second) for g, ratio, second in divider_plan if g == ghz]
+        for index, (ratio, second) in enumerate(chosen):
+            cases.append(divider_case(env, ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
+    cases += [prescaler_case(env, ghz, start) for ghz, start in prescaler_plan]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    jobs = [(case["deck"], folder, case["name"], [case["output"]]) for case in cases]
-    spice.run_many(jobs, count=2)
+    with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
+        fine_only = threading.Event()
+        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder, fine_only) for case in cases]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     simulated_ns = sum(case["stop"] for case in cases) * 1e9
 
-    errors_by_ghz = {}
-    first_errors, offsets, delays, held, low_peak, high_dip = {}, [], [], 0, 0.0, vdd
+    errors_by_ghz, first_by_ghz = {}, {}
+    offsets, delays, held, low_peak, high_dip = [], [], 0, 0.0, vdd
     power = first_periods = first_ps = None
     prescaler_errors, prescaler_worst = 0, PRESCALE
     for case in cases:
@@ -262,7 +341,7 @@ def main():
               " ".join("%.2f" % p for p in result["first_periods"])))
         ghz = case["ghz"]
         errors_by_ghz[ghz] = errors_by_ghz.get(ghz, 0) + result["errors"]
-        first_errors[ghz] = first_errors.get(ghz, 0) + result["first_errors"]
+        first_by_ghz[ghz] = first_by_ghz.get(ghz, 0) + result["first_errors"]
         offsets += [offset / case["period"] for offset in result["first_offsets"]]
         if ghz == SWEEP_GHZ:
             delays += result["delays"]
@@ -275,9 +354,11 @@ def main():
             power = result["power"]
             first_periods = result["first_periods"][0]
             first_ps = (result["first_periods"][0] * case["period"]) * 1e12
+    for ghz in sorted(errors_by_ghz):
+        print("# %g GHz: %d count errors, %d first-edge errors" % (ghz, errors_by_ghz[ghz], first_by_ghz[ghz]))
 
     # the range that counts and restarts correctly, grown outward from the sweep frequency
-    failing = {ghz for ghz in errors_by_ghz if errors_by_ghz[ghz] or first_errors[ghz]}
+    failing = {ghz for ghz in errors_by_ghz if errors_by_ghz[ghz] or first_by_ghz[ghz]}
     top = bottom = 0.0
     if SWEEP_GHZ not in failing:
         for ghz in sorted(g for g in errors_by_ghz if g >= SWEEP_GHZ):
@@ -289,12 +370,15 @@ def main():
                 break
             bottom = ghz
 
-    print("count_errors = %d" % sum(errors_by_ghz.values()))
-    for ghz in sorted(errors_by_ghz):
-        print("count_errors_%sghz = %d" % (("%g" % ghz).replace(".", "p"), errors_by_ghz[ghz]))
+    # a wrong first count after a release is a divided count other than N too
+    print("count_errors = %d" % (sum(errors_by_ghz.values()) + sum(first_by_ghz.values())))
+    print("prescaler_errors = %d" % prescaler_errors)
+    print("dco_top_ghz = %.3f" % dco_ghz)
+    print("input_top_ghz = %.2f" % top_ghz)
+    print("top_count_errors = %d" % (errors_by_ghz[top_ghz] + first_by_ghz[top_ghz]))
     print("max_input_ghz_ok = %g" % top)
     print("min_input_ghz_ok = %g" % bottom)
-    print("first_edge_errors = %d" % sum(first_errors.values()))
+    print("first_edge_errors = %d" % sum(first_by_ghz.values()))
     print("held_errors = %d" % held)
     print("first_edge_periods = %.3f" % first_periods)
     print("first_edge_ps = %.1f" % first_ps)
@@ -305,9 +389,9 @@ def main():
     print("div_high_dip_mv = %.1f" % (high_dip * 1e3))
     print("power_uw = %.1f" % (power * 1e6))
     print("prescaler_ratio = %d" % prescaler_worst)
-    print("prescaler_errors = %d" % prescaler_errors)
     print("divider_devices = %d" % device_count(DIVIDER, "divider"))
     print("prescaler_devices = %d" % device_count(spice.ROOT / "spice" / "prescaler.sp", "prescaler"))
+    print("fine_step_runs = %d" % fine_runs)
     print("cpu_s_per_ns = %.2f" % (cpu / simulated_ns))
 
 

@@ -12,13 +12,15 @@ PERIOD = 4e-9
 START = 1e-9
 EDGE = 20e-12
 RELEASE = 0.15e-9
-SWEEP_PS = [-200, -100, -50, -30, -20, -10, -5, -3, -2, -1.5, -1, -0.7, -0.4, -0.2, 0,
-            0.2, 0.4, 0.7, 1, 1.5, 2, 3, 5, 10, 20, 30, 50, 100, 200]
+SWEEP_PS = [-500, -200, -100, -50, -30, -20, -10, -5, -3, -2, -1.5, -1, -0.7, -0.4, -0.2, 0,
+            0.2, 0.4, 0.7, 1, 1.5, 2, 3, 5, 10, 20, 30, 50, 100, 200, 500]
 FREQUENCY_CYCLES = 32
 FREQUENCY_OFFSET = 0.05
-RESET_ERROR = 5e-12
-# decisions closer to zero than this are not counted as sign errors
-WINDOW = 2e-12
+# first compared edge after a restart: name, time error, and the error of the edges before it
+RESTARTS = (("reset_late", 5e-12, -20e-12), ("reset_early", -5e-12, 20e-12),
+            ("reset_late_far", 150e-12, -20e-12), ("reset_early_far", -150e-12, 20e-12))
+# decisions closer to the trip offset than this are not judged
+WINDOW = 1e-12
 
 
 def levels(steps, stop):
@@ -125,6 +127,44 @@ def decided(rows):
     return sign
 
 
+def judge(error, balance, sign, window=WINDOW):
+    """Trip offset and wrong signs of a sweep, as (trip, wrong, worst).
+
+    The trip is the zero crossing of balance (up minus dn) that leaves the fewest wrong
+    signs, the one nearest zero on a tie. A decision at least window from the trip is wrong
+    when its sign is not that of error minus trip; an unclean one (sign 0) is wrong too.
+    worst is the largest distance from the trip of a wrong decision.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (error, balance, sign)]
+    if any(column.ndim != 1 or column.size != columns[0].size for column in columns):
+        raise ValueError("error, balance and sign must be one-dimensional and of equal length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ValueError("the sweep contains NaN or infinite values")
+    order = np.argsort(columns[0])
+    error, balance, sign = (column[order] for column in columns)
+    if np.any(np.diff(error) == 0):
+        raise ValueError("the sweep repeats a time error")
+
+    trips = []
+    for k in np.flatnonzero(np.diff(np.sign(balance)) != 0):
+        if balance[k] == 0:
+            trips.append(error[k])
+        elif balance[k + 1] != 0:
+            trips.append(error[k] - balance[k] * (error[k + 1] - error[k]) / (balance[k + 1] - balance[k]))
+    if not trips:
+        raise ValueError("the detector output never changes sign over the sweep")
+
+    best = None
+    for trip in trips:
+        judged = np.abs(error - trip) >= window
+        wrong = judged & (sign != np.sign(error - trip))
+        worst = float(np.max(np.abs(error[wrong] - trip))) if wrong.any() else 0.0
+        key = (int(wrong.sum()), abs(trip))
+        if best is None or key < best[0]:
+            best = (key, float(trip), int(wrong.sum()), worst)
+    return best[1:]
+
+
 def main():
     env = spice.corner()
     vdd = env["vdd"]
@@ -137,9 +177,9 @@ def main():
         "sweep_b": sweep_deck(env, errors[half:], "sweep_b"),
         "fast": frequency_deck(env, 1 + FREQUENCY_OFFSET, "fast"),
         "slow": frequency_deck(env, 1 - FREQUENCY_OFFSET, "slow"),
-        "reset_late": reset_deck(env, -20e-12, RESET_ERROR, "reset_late"),
-        "reset_early": reset_deck(env, 20e-12, -RESET_ERROR, "reset_early"),
     }
+    for name, after, before in RESTARTS:
+        decks[name] = reset_deck(env, before, after, name)
     try:
         spice.run_many([(text, folder, name, [name]) for name, text in decks.items()], count=2)
     except spice.SimulationError as error:
@@ -153,22 +193,14 @@ def main():
         print("pfd: %d of %d sweep edges compared" % (len(sweep), len(errors)), file=sys.stderr)
         return 1
     sweep = sweep[np.argsort(sweep[:, 0])]
-    error = sweep[:, 0]
     sign = decided(sweep)
-    wrong = (sign != np.sign(error)) & (error != 0)
-    sign_errors = int(np.sum(wrong & (np.abs(error) >= WINDOW)))
-    worst_wrong = float(np.max(np.abs(error[wrong]))) if wrong.any() else 0.0
-    for row, s in zip(sweep, sign):
-        print("# error %8.2f ps  up %.3f  dn %.3f  sign %+d" % (row[0] * 1e12, row[1], row[2], s))
-
-    # trip point, where up minus dn crosses zero
-    balance = sweep[:, 1] - sweep[:, 2]
-    flips = np.flatnonzero(np.diff(np.sign(balance)) != 0)
-    if flips.size != 1:
-        print("pfd: the output changes sign %d times over the sweep" % flips.size, file=sys.stderr)
+    for row, decision in zip(sweep, sign):
+        print("# error %8.2f ps  up %.3f  dn %.3f  sign %+d" % (row[0] * 1e12, row[1], row[2], decision))
+    try:
+        trip, sweep_errors, worst_wrong = judge(sweep[:, 0], sweep[:, 1] - sweep[:, 2], sign)
+    except ValueError as error:
+        print("pfd: %s" % error, file=sys.stderr)
         return 1
-    k = flips[0]
-    trip = error[k] - balance[k] * (error[k + 1] - error[k]) / (balance[k + 1] - balance[k])
 
     # frequency offset, a fast divider must read dn and a slow one up
     right = {}
@@ -179,7 +211,8 @@ def main():
 
     # first compared edge after a restart, which follows three edges of the other sign
     reset_errors = 0
-    for name, expected in (("reset_late", 1), ("reset_early", -1)):
+    for name, after, _ in RESTARTS:
+        expected = 1 if after > 0 else -1
         rows = decisions(folder / name, vdd)
         compared = np.flatnonzero(~np.isnan(rows[:, 0]))
         before, after = compared[compared < 6], compared[compared >= 6]
@@ -189,7 +222,8 @@ def main():
         reset_errors += int(decided(rows[before])[-1] != -expected)
         reset_errors += int(decided(rows[after])[0] != expected)
 
-    print("sign_errors = %d" % sign_errors)
+    print("sign_errors = %d" % (sweep_errors + reset_errors))
+    print("sweep_errors = %d" % sweep_errors)
     print("worst_wrong_ps = %.3f" % (worst_wrong * 1e12))
     print("trip_offset_ps = %.3f" % (trip * 1e12))
     print("fast_dn_pct = %.1f" % right["fast"])

@@ -58,7 +58,7 @@ Ndp6 dd close vdd vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
 Ndp4 dc ref dd vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
 Ndp5 en_ref dy dc vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
 Ndn4 en_ref dy vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ndn6 en_ref close vss vss nmos_rvt l=20n nfin=1 $ holds the leg shut while forced
+Ndn6 en_ref close vss vss nmos_rvt l=20n nfin=1 $ holds the leg shut while closed
 
 * reference high for longer than about 2 ns
 * The delay must stay above 1 ns at the fast corner, or a returning reference pulse could be cut short.
@@ -67,16 +67,20 @@ Ntn1 hold ref tr vss nmos_rvt l=20n nfin=1 $ on-resistance small against the res
 Rt tr vss {1.2e6*rfac} $ sets the delay with ct
 Ct hold vss {2f*cfac} $ large against the node's own 0.3 fF
 
-* close latch, set by force_dco while ref is low or has been high long enough
+* close latch, set by force_dco or a low sel_ref while ref is low or has been high long enough
+* sel_ref takes part so that the reference leg is shut at power-up without a reference edge,
+* because the reference synchroniser keeps whatever state the supply ramp left it in.
 Nsp1 setc ref vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum
 Nsp2 setc hold vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum
 Nsn1 setc ref sx vss nmos_rvt l=20n nfin=1 $ static control, minimum
 Nsn2 sx hold vss vss nmos_rvt l=20n nfin=1 $ static control, minimum
-Nlp1 closeb force_dco vdd vdd pmos_rvt l=20n nfin=1 $ releases as soon as force_dco falls
+Nlp1 closeb force_dco lf vdd pmos_rvt l=20n nfin=2 $ releases once force_dco is low and sel_ref high
+Nlp4 lf selb vdd vdd pmos_rvt l=20n nfin=2 $ releases once force_dco is low and sel_ref high
 Nlp2 lu setc vdd vdd pmos_rvt l=20n nfin=1 $ static control, minimum
 Nlp3 closeb close lu vdd pmos_rvt l=20n nfin=1 $ static control, minimum
 Nln1 closeb force_dco lm vss nmos_rvt l=20n nfin=2 $ sets faster than a reference edge reaches the output
 Nln2 lm setc vss vss nmos_rvt l=20n nfin=2 $ sets faster than a reference edge reaches the output
+Nln4 closeb selb lm vss nmos_rvt l=20n nfin=2 $ sets faster than a reference edge reaches the output
 Nln3 lm close vss vss nmos_rvt l=20n nfin=1 $ holding only
 Nmpc close closeb vdd vdd pmos_rvt l=20n nfin=1 $ feedback and three gates
 Nmnc close closeb vss vss nmos_rvt l=20n nfin=1 $ feedback and three gates
@@ -141,4 +145,5 @@ Cw42 gm1 vss {cwire*cfac}
 Cw43 nref vss {cwire*cfac}
 Cw44 gm2 vss {cwire*cfac}
 Cw45 gm3 vss {cwire*cfac}
+Cw46 lf vss {cwire*cfac}
 .ends clkmux

@@ -1,0 +1,330 @@
+import threading
+
+import numpy as np
+import pytest
+
+from benches import clkmux, divider, pfd
+from moisa import spice
+
+PS = 1e-12
+
+
+def detector(errors_ps, trip_ps, swap=False):
+    """Clean decisions of an ideal detector tripping at trip_ps, as (error, balance, sign)."""
+    error = np.asarray(errors_ps, dtype=float) * PS
+    sign = np.where(error > trip_ps * PS, 1.0, -1.0)
+    if swap:
+        sign = -sign
+    return error, 0.9 * sign, sign
+
+
+SWEEP = [-200, -20, -5, -2, -1, -0.4, 0, 0.4, 1, 2, 5, 20, 200]
+
+
+# detector sweep
+
+def test_judge_finds_trip_between_points():
+    error, balance, sign = detector(SWEEP, -0.2)
+    trip, wrong, worst = pfd.judge(error, balance, sign)
+    assert trip == pytest.approx(-0.2 * PS, abs=1e-18)
+    assert (wrong, worst) == (0, 0.0)
+
+
+def test_judge_interpolates_balance():
+    error = np.array([-2.0, -1.0, 1.0, 2.0]) * PS
+    balance = np.array([-0.9, -0.6, 0.2, 0.9])
+    trip, wrong, _ = pfd.judge(error, balance, np.sign(balance), window=0.1 * PS)
+    assert trip == pytest.approx(0.5 * PS)
+    assert wrong == 0
+
+
+def test_judge_counts_swapped_signs():
+    error, balance, sign = detector(SWEEP, 0.0, swap=True)
+    trip, wrong, worst = pfd.judge(error, balance, sign)
+    assert trip == pytest.approx(0.2 * PS)
+    assert wrong == sum(abs(value - 0.2) >= 1 for value in SWEEP)
+    assert worst == pytest.approx(200.2 * PS)
+
+
+@pytest.mark.parametrize("outlier", [-20, 20])
+def test_judge_counts_a_wrong_sign_on_either_side(outlier):
+    error, balance, sign = detector(SWEEP, 0.3)
+    index = SWEEP.index(outlier)
+    sign[index], balance[index] = -sign[index], -balance[index]
+    trip, wrong, worst = pfd.judge(error, balance, sign)
+    assert trip == pytest.approx(0.3 * PS, abs=0.11 * PS)
+    assert wrong == 1
+    assert worst == pytest.approx(abs(outlier * PS - trip))
+
+
+def test_judge_counts_unclean_decision_outside_window():
+    error, balance, sign = detector(SWEEP, 0.0)
+    sign[SWEEP.index(-5)] = 0
+    assert pfd.judge(error, balance, sign)[1] == 1
+    sign[SWEEP.index(-5)] = -1
+    sign[SWEEP.index(0.4)] = 0
+    assert pfd.judge(error, balance, sign)[1] == 0
+
+
+def test_judge_is_independent_of_order():
+    error, balance, sign = detector(SWEEP, -0.7)
+    order = np.random.default_rng(3).permutation(len(SWEEP))
+    assert pfd.judge(error[order], balance[order], sign[order]) == pfd.judge(error, balance, sign)
+
+
+def test_judge_fails_without_trip():
+    error = np.array(SWEEP, dtype=float) * PS
+    with pytest.raises(ValueError, match="never changes sign"):
+        pfd.judge(error, np.full(error.size, 0.9), np.ones(error.size))
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "repeat"])
+def test_judge_rejects_garbled_sweep(change):
+    error, balance, sign = detector(SWEEP, 0.0)
+    if change == "nan":
+        balance[3] = np.nan
+    elif change == "short":
+        sign = sign[:-1]
+    else:
+        error[4] = error[5]
+    with pytest.raises(ValueError):
+        pfd.judge(error, balance, sign)
+
+
+# multiplexer power-up
+
+def test_settled_from_skips_start_up_periods():
+    period = 143 * PS
+    edges = np.concatenate(([0.0, 300 * PS, 330 * PS], 500 * PS + period * np.arange(10)))
+    assert clkmux.settled_from(edges, period) == 3
+
+
+def test_settled_from_steady_clock():
+    edges = 1e-9 + 250 * PS * np.arange(8)
+    assert clkmux.settled_from(edges, 250 * PS) == 0
+    assert clkmux.settled_from(edges, 125 * PS) is None
+    assert clkmux.settled_from(edges, 500 * PS) is None
+
+
+def test_settled_from_late_runt():
+    period = 143 * PS
+    edges = list(period * np.arange(10))
+    edges.insert(8, edges[7] + 40 * PS)
+    first = clkmux.settled_from(np.array(edges), period)
+    assert first == 9
+
+
+def test_settled_from_dead_output():
+    assert clkmux.settled_from(np.array([]), 143 * PS) is None
+    assert clkmux.settled_from(np.array([1e-9]), 143 * PS) is None
+
+
+@pytest.mark.parametrize("edges, period", [
+    (np.array([0.0, np.nan, 2e-10]), 1e-10),
+    (np.zeros((2, 2)), 1e-10),
+    (np.array([0.0, 1e-10]), 0.0),
+])
+def test_settled_from_rejects_garbled_input(edges, period):
+    with pytest.raises(ValueError):
+        clkmux.settled_from(edges, period)
+
+
+# divider sweep plan
+
+@pytest.mark.parametrize("dco_ghz, top", [(10.58, 11.11), (13.04, 13.70), (8.26, 8.68)])
+def test_input_top_has_margin(dco_ghz, top):
+    assert divider.input_top(dco_ghz) == pytest.approx(top)
+    assert divider.input_top(dco_ghz) >= 1.05 * dco_ghz
+
+
+@pytest.mark.parametrize("dco_ghz", [0.0, -3.0, np.nan, np.inf])
+def test_input_top_rejects_bad_measurement(dco_ghz):
+    with pytest.raises(ValueError):
+        divider.input_top(dco_ghz)
+
+
+@pytest.mark.parametrize("top", [13.70, 11.11, 8.68])
+def test_plan_covers_every_ratio_and_the_range(top):
+    cases, prescaler = divider.plan(top)
+    assert sorted(ratio for ghz, ratio, _ in cases if ghz == top) == list(range(16, 29))
+    frequencies = {ghz for ghz, _, _ in cases}
+    assert min(frequencies) == 2.5 and max(frequencies) == top
+    assert {7.0, 4.0} <= frequencies
+    assert {ghz for ghz, _ in prescaler} == frequencies
+    assert {start for ghz, start in prescaler if ghz == top} == {"ramp", "random"}
+    assert any(second for _, _, second in cases)
+    assert (7.0, divider.POWER_RATIO, False) in cases
+
+
+def test_plan_adds_a_middle_point_for_a_fast_corner():
+    fast = {ghz for ghz, _, _ in divider.plan(13.70)[0]}
+    slow = {ghz for ghz, _, _ in divider.plan(8.68)[0]}
+    assert fast == {2.5, 4.0, 7.0, 10.35, 13.70}
+    assert slow == {2.5, 4.0, 7.0, 8.68}
+
+
+def test_plan_rejects_top_below_low_end():
+    with pytest.raises(ValueError):
+        divider.plan(2.0)
+
+
+# divider runs
+
+def fake_runs(monkeypatch, failures):
+    """Replace spice.run by a stub that fails with the given messages in turn, then passes."""
+    decks = []
+
+    def run(deck, folder, name, outputs=()):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise spice.SimulationError(failures[len(decks) - 1])
+        return "moisa-done"
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    return decks
+
+
+CASE = {"name": "div", "output": "div.dat", "decks": ["tran 2p", "tran 1p"]}
+
+
+def test_run_case_keeps_coarse_step(monkeypatch):
+    decks = fake_runs(monkeypatch, [])
+    assert divider.run_case(CASE, "folder") is False
+    assert decks == ["tran 2p"]
+
+
+def test_run_case_retries_a_collapsed_step(monkeypatch):
+    decks = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 5e-09"])
+    assert divider.run_case(CASE, "folder") is True
+    assert decks == ["tran 2p", "tran 1p"]
+
+
+@pytest.mark.parametrize("failures", [
+    ["singular matrix"],
+    ["Timestep too small", "Timestep too small"],
+])
+def test_run_case_raises_other_failures(monkeypatch, failures):
+    fake_runs(monkeypatch, failures)
+    with pytest.raises(spice.SimulationError):
+        divider.run_case(CASE, "folder")
+
+
+def test_run_case_does_not_repeat_the_same_deck(monkeypatch):
+    fake_runs(monkeypatch, ["Timestep too small"])
+    with pytest.raises(spice.SimulationError):
+        divider.run_case(dict(CASE, decks=["tran 1p", "tran 1p"]), "folder")
+
+
+@pytest.mark.parametrize("period, step", [(1 / 13.69e9, 1.4608), (400 * PS, 2.0), (20 * PS, 1.0)])
+def test_step_follows_the_input_period(period, step):
+    assert divider.step_ps(period) == pytest.approx(step, abs=1e-3)
+
+
+# divider and prescaler counts from waveforms
+
+VDD = 0.7
+
+
+def square(rises, width, stop, step=PS):
+    """Samples of a 0 to VDD signal high for width after each rise, with 4 ps ramps."""
+    time = np.arange(0.0, stop, step)
+    knots, levels = [0.0], [0.0]
+    for rise in rises:
+        knots += [rise - 2 * PS, rise + 2 * PS, rise + width - 2 * PS, rise + width + 2 * PS]
+        levels += [0.0, VDD, VDD, 0.0]
+    knots.append(stop)
+    levels.append(0.0)
+    return time, np.interp(time, knots, levels)
+
+
+def write_wrdata(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def divider_waves(tmp_path, ratio, counted, period=100 * PS, release=1012 * PS):
+    """Divider case whose output rises after `counted` input periods, first from the release."""
+    stop = release + (counted * (divider.OUTPUT_PERIODS + 1) + 3) * period
+    clock_rises = np.arange(period, stop, period)
+    time, clk = square(clock_rises, period / 2, stop)
+    taker = clock_rises[clock_rises > release][0]
+    first = taker + (counted - 1) * period + period / 2 + 20 * PS
+    div_rises = first + counted * period * np.arange(divider.OUTPUT_PERIODS + 1)
+    # output is held high before the release and falls half a count later
+    div = square(div_rises, counted * period / 2, stop)[1]
+    div[time < release] = VDD
+    div[(time >= release) & (time < first - 10 * PS)] = 0.0
+    rst_n = np.where(time > release, VDD, 0.0)
+    write_wrdata(tmp_path / "div.dat", time, [clk, div, rst_n, np.full(time.size, -1e-5)])
+    return dict(name="div", output="div.dat", period=period, ratio=ratio, resets=1)
+
+
+@pytest.mark.parametrize("ratio", [16, 28])
+def test_analyse_divider_counts_n(tmp_path, ratio):
+    case = divider_waves(tmp_path, ratio, ratio)
+    result = divider.analyse_divider(case, tmp_path, VDD)
+    assert result["counts"] == [ratio] * divider.OUTPUT_PERIODS
+    assert (result["errors"], result["first_errors"], result["held_errors"]) == (0, 0, 0)
+    assert result["first_periods"][0] == pytest.approx(ratio + 0.5, abs=0.5)
+
+
+@pytest.mark.parametrize("ratio, counted", [(24, 25), (25, 24)])
+def test_analyse_divider_flags_a_wrong_count(tmp_path, ratio, counted):
+    case = divider_waves(tmp_path, ratio, counted)
+    result = divider.analyse_divider(case, tmp_path, VDD)
+    assert result["errors"] == divider.OUTPUT_PERIODS
+    assert result["first_errors"] >= 1
+
+
+def test_analyse_divider_needs_its_release(tmp_path):
+    case = divider_waves(tmp_path, 20, 20)
+    with pytest.raises(spice.SimulationError, match="rst_n"):
+        divider.analyse_divider(dict(case, resets=3), tmp_path, VDD)
+
+
+def test_analyse_divider_rejects_garbled_file(tmp_path):
+    (tmp_path / "div.dat").write_text("0 0 0\n1e-12 0.7 0.7\n")
+    with pytest.raises((ValueError, spice.SimulationError)):
+        divider.analyse_divider(dict(name="div", output="div.dat", period=1e-10, ratio=16, resets=1),
+                                tmp_path, VDD)
+    with pytest.raises(OSError):
+        divider.analyse_divider(dict(name="div", output="none.dat", period=1e-10, ratio=16, resets=1),
+                                tmp_path, VDD)
+
+
+def prescaler_waves(tmp_path, counts, period=100 * PS):
+    clock_rises = period * np.arange(1, sum(counts) + 40)
+    stop = clock_rises[-1] + period
+    time, clk = square(clock_rises, period / 2, stop)
+    mon_rises = clock_rises[np.cumsum([5] + list(counts))] + 30 * PS
+    mon = square(mon_rises, 10 * period, stop)[1]
+    write_wrdata(tmp_path / "pre.dat", time, [clk, mon])
+    return dict(name="pre", output="pre.dat", period=period)
+
+
+def test_analyse_prescaler_counts_32(tmp_path):
+    case = prescaler_waves(tmp_path, [32] * 5)
+    result = divider.analyse_prescaler(case, tmp_path, VDD)
+    assert result["counts"] == [32] * 4
+    assert (result["errors"], result["worst"]) == (0, 32)
+
+
+@pytest.mark.parametrize("counts, worst", [([32, 32, 31, 33, 32], 31), ([32, 33, 32, 30, 32], 30)])
+def test_analyse_prescaler_flags_the_worst_count(tmp_path, counts, worst):
+    result = divider.analyse_prescaler(prescaler_waves(tmp_path, counts), tmp_path, VDD)
+    assert result["errors"] == 2
+    assert result["worst"] == worst
+
+
+def test_analyse_prescaler_counts_missing_periods(tmp_path):
+    result = divider.analyse_prescaler(prescaler_waves(tmp_path, [32, 32]), tmp_path, VDD)
+    assert result["errors"] == divider.OUTPUT_PERIODS - 1
+
+
+def test_run_case_keeps_the_fine_step_for_the_corner(monkeypatch):
+    decks = fake_runs(monkeypatch, ["Timestep too small"])
+    fine_only = threading.Event()
+    assert divider.run_case(CASE, "folder", fine_only) is True
+    assert fine_only.is_set()
+    assert divider.run_case(CASE, "folder", fine_only) is True
+    assert decks == ["tran 2p", "tran 1p", "tran 1p"]

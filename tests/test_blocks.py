@@ -1,0 +1,540 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moisa import blocks, dco, spice
+
+PERIOD = 160e-12
+
+
+def write_wrdata(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+    return path
+
+
+# impulse sensitivity
+
+def ring_waves(time, phase_of_time):
+    """Three sine ring nodes, ring1 2/3 and ring2 1/3 of a period behind ring0."""
+    phase = phase_of_time(time)
+    return [0.3 + 0.3 * np.sin(phase - 2 * np.pi * lag) for lag in (0.0, 2 / 3, 1 / 3)]
+
+
+def kicked_runs(folder, ring_steps, supply_steps, charge=1e-15):
+    """Reference and kicked files in which each kick advances the phase by a known step."""
+    centres, _, stop = blocks.kick_plan(PERIOD)
+    time = np.arange(0, stop + PERIOD, 0.5e-12)
+    steps = np.concatenate([ring_steps, supply_steps])
+
+    def plain(t):
+        return 2 * np.pi * t / PERIOD + 0.3
+
+    def kicked(t):
+        jumps = np.zeros_like(t)
+        for centre, step in zip(centres, steps):
+            jumps += step * np.clip((t - centre) / 2e-12 + 0.5, 0, 1)
+        return plain(t) + jumps
+
+    supply = np.full_like(time, 0.55)
+    current = np.full_like(time, -8e-3)
+    reference = write_wrdata(Path(folder) / "reference.txt", time, ring_waves(time, plain) + [supply, current])
+    waves = ring_waves(time, kicked)
+    # the kicked node jumps by charge over 0.25 pF at the end of each ring0 kick
+    waves[0] = waves[0] + charge / 0.25e-12 * sum(
+        ((time >= c - 2e-12) & (time <= c + 2e-12)) * np.clip((time - c + 2e-12) / 4e-12, 0, 1)
+        for c in centres[:blocks.RING_KICKS])
+    kicked_path = write_wrdata(Path(folder) / "kicked.txt", time, waves + [supply, current])
+    return reference, kicked_path, charge
+
+
+def test_isf_recovers_known_phase_steps(tmp_path):
+    phases = 2 * np.pi * np.arange(blocks.RING_KICKS) / blocks.RING_KICKS
+    ring = 0.03 * np.sin(phases) + 0.01
+    supply = np.full(blocks.SUPPLY_KICKS, -0.02)
+    reference, kicked, charge = kicked_runs(tmp_path, ring, supply)
+    isf = blocks.analyse_isf(reference, kicked, PERIOD, charge)
+
+    assert isf["period_s"] == pytest.approx(PERIOD, rel=1e-4)
+    assert isf["ring_sensitivity"] * charge == pytest.approx(ring, abs=2e-4)
+    assert isf["supply_sensitivity"] * charge == pytest.approx(supply, abs=2e-4)
+    assert isf["lags"] == pytest.approx([2 / 3, 1 / 3], abs=1e-3)
+    # ring0 rises through mid swing 0.3 rad before each slot starts, and the kicks walk once
+    # through the cycle from there
+    expected = 2 * np.pi * np.arange(blocks.RING_KICKS) / blocks.RING_KICKS + 0.3
+    assert np.angle(np.exp(1j * (isf["ring_phase"] - expected))) == pytest.approx(0, abs=0.01)
+    assert isf["capacitance_f"] == pytest.approx(0.25e-12, rel=0.02)
+
+
+def test_isf_rejects_a_short_or_mismatched_run(tmp_path):
+    reference, kicked, charge = kicked_runs(tmp_path, np.zeros(blocks.RING_KICKS), np.zeros(blocks.SUPPLY_KICKS))
+    data = np.loadtxt(kicked)
+    np.savetxt(kicked, data[: len(data) // 2])
+    with pytest.raises(spice.SimulationError):
+        blocks.analyse_isf(reference, kicked, PERIOD, charge)
+    with pytest.raises(ValueError):
+        blocks.edge_shift([1e-9, 2e-9, 3e-9], [1e-9, 3e-9], PERIOD)
+    with pytest.raises(ValueError):
+        blocks.edge_shift([1e-9], [], PERIOD)
+
+
+def test_edge_shift_pairs_nearest_and_forgives_the_last():
+    reference = np.array([1.0, 1.5, 2.0, 2.5]) * PERIOD
+    kicked = np.array([0.98, 1.47, 1.97]) * PERIOD
+    edges, shift = blocks.edge_shift(reference, kicked, PERIOD)
+    assert edges == pytest.approx(reference[:3])
+    assert shift == pytest.approx(np.array([-0.02, -0.03, -0.03]) * PERIOD)
+
+
+def test_kick_plan_spaces_every_kick():
+    times, nodes, stop = blocks.kick_plan(PERIOD)
+    assert nodes.count("ring0") == blocks.RING_KICKS and nodes.count("vring") == blocks.SUPPLY_KICKS
+    assert np.diff(times).min() >= blocks.KICK_SPACING * PERIOD * 0.999
+    assert times[0] == pytest.approx(blocks.KICK_SETTLE * PERIOD)
+    assert stop - times[-1] >= blocks.KICK_SPACING * PERIOD
+
+
+def test_phase_steps_sign_and_drift():
+    centres = np.array([1e-9, 2e-9])
+    edges = np.arange(0.4e-9, 3e-9, PERIOD / 6)
+    # a kick that makes the edges 1 ps later is a phase lag, on a drift of 2 fs a period
+    shifts = 2e-15 * (edges / PERIOD) + 1e-12 * (edges > centres[0]) - 0.5e-12 * (edges > centres[1])
+    steps, drift = blocks.phase_steps(edges, shifts, centres, PERIOD, recovery=0.1)
+    assert steps == pytest.approx([-2 * np.pi * 1e-12 / PERIOD, 2 * np.pi * 0.5e-12 / PERIOD], rel=1e-6)
+    assert drift == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_kick_phases_follow_the_last_rise():
+    rises = np.arange(5) * PERIOD
+    phases = blocks.kick_phases(rises, [PERIOD * 1.25, PERIOD * 3.5], PERIOD)
+    assert phases == pytest.approx([np.pi / 2, np.pi])
+    with pytest.raises(ValueError):
+        blocks.kick_phases(rises, [-1e-12], PERIOD)
+
+
+def test_periodic_interpolation_wraps():
+    assert blocks.periodic([0.0, np.pi], [1.0, 3.0], [np.pi / 2, 3 * np.pi / 2, 2 * np.pi]) == pytest.approx([2, 2, 1])
+
+
+# device noise
+
+RAW = """Title: * probe
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_n.xdco.nrn0\tvoltage-density
+\t2\tonoise_n.xdco.nrn0_1overf\tvoltage-density
+\t3\tonoise_n.xdco.nrn0_id\tvoltage-density
+\t4\tonoise_n.xdco.nrn0_id\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e5
+\t5.0e-11
+\t4.0e-11
+\t0
+\t3.0e-11
+\t5.0e-11
+ 1\t1.0e10
+\t3.0e-11
+\t1.0e-16
+\t0
+\t3.0e-11
+\t3.0e-11
+"""
+
+
+def test_read_raw_and_device_noise(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    vectors = blocks.read_raw(path)
+    assert "onoise_n.xdco.nrn0_id" not in vectors
+    assert vectors["frequency"] == pytest.approx([1e5, 1e10])
+    frequency, devices = blocks.device_noise(vectors)
+    total, flicker = devices["n.xdco.nrn0"]
+    assert total == pytest.approx([5e-11, 3e-11]) and flicker == pytest.approx([4e-11, 1e-16])
+    assert list(devices) == ["n.xdco.nrn0"]
+
+
+@pytest.mark.parametrize("cut", ["Values:", "\t3.0e-11\n\t3.0e-11\n"])
+def test_read_raw_rejects_garbled(tmp_path, cut):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace(cut, ""))
+    with pytest.raises(ValueError):
+        blocks.read_raw(path)
+
+
+NETLIST = """* cells
+.subckt dco vdd vss vstarve ring0
+Nhead vring vstarve vdd vdd pmos_rvt l=40n nfin=4
+Nrp0 ring1 ring0 vring vdd pmos_rvt l=20n nfin=4
++ m=2
+.ends dco
+.subckt other a b
+Nx a b a a nmos_rvt l=20n nfin=1
+.ends other
+"""
+
+
+def test_terminals_and_injection_sign(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    terminals = blocks.subckt_terminals(path)
+    assert terminals == {"n.xdco.nhead": ("vring", "vdd"), "n.xdco.nrp0": ("ring1", "vring")}
+    assert blocks.injection_sign(terminals, "n.xdco.nrp0", "ring1") == -1
+    assert blocks.injection_sign(terminals, "n.xdco.nrp0", "vring") == 1
+    assert blocks.injection_sign(terminals, "n.xdco.nhead", "vring") == -1
+    assert blocks.injection_sign(terminals, "r.xbias.rf", "vring") == 1
+
+
+def flat_isf(ring, supply, ring_slope=0.0):
+    phases = 2 * np.pi * np.arange(24) / 24
+    return {"ring_phase": phases, "ring_sensitivity": ring + ring_slope * np.sin(phases),
+            "supply_phase": phases, "supply_sensitivity": np.full(24, supply), "lags": [2 / 3, 1 / 3]}
+
+
+def bias_points_with(devices, count=12):
+    """Every bias point with the same per-node noise: devices[node] = {device: (total, flicker)}."""
+    frequency = np.array([1e5, 1e6, 1e7])
+    point = {node: (frequency, devices.get(node, {})) for node in blocks.HELD_NODES}
+    return 2 * np.pi * np.arange(count) / count, [point] * count
+
+
+def test_white_noise_gives_the_isf_equation():
+    # 1e12 rad/C on ring0 and 1e-11 A/sqrt(Hz) white: S_phi(1 MHz) = 1e2 / (2 pi 1e6)^2
+    isf = flat_isf(1e12, 0.0)
+    white = np.array([1e-11, 1e-11, 1e-11])
+    flicker = np.array([1e-12, 1e-12 / np.sqrt(10), 1e-12 / np.sqrt(100)])
+    total = np.sqrt(white ** 2 + flicker ** 2)
+    phases, points = bias_points_with({"ring0": {"n.xdco.nrn2": (total, flicker)}})
+    terminals = {"n.xdco.nrn2": ("ring0", "vss")}
+    frequency, white_rates, flicker_rates = blocks.phase_rates(isf, phases, points, terminals)
+    assert white_rates["n.xdco.nrn2"] == pytest.approx(1e2, rel=1e-6)
+    result = blocks.phase_noise(frequency, white_rates, flicker_rates, 6e9)
+    assert result["white_dbc"] == pytest.approx(10 * np.log10(1e2 / (2 * np.pi * 1e6) ** 2 / 2), abs=1e-6)
+    # flicker power 1 at 100 kHz falling as 1/f meets the white 100 at 1 kHz
+    assert result["flicker_slope"] == pytest.approx(1.0, rel=1e-6)
+    assert result["flicker_corner_hz"] == pytest.approx(1e3, rel=1e-6)
+    # twice the sensitivity is four times the power, 6 dB
+    double = blocks.phase_rates(flat_isf(2e12, 0.0), phases, points, terminals)
+    assert blocks.phase_noise(double[0], double[1], double[2], 6e9)["white_dbc"] == pytest.approx(
+        result["white_dbc"] + 6.0206, abs=1e-3)
+    # the same timing noise on a 3 GHz carrier reads 6 dB lower there, so 6 dB higher at 6 GHz
+    assert blocks.phase_noise(frequency, white_rates, flicker_rates, 3e9)["white_dbc"] == pytest.approx(
+        result["white_dbc"] + 6.0206, abs=1e-3)
+
+
+def test_current_through_two_held_nodes_cancels_when_they_match():
+    # one device between ring0 (drain) and vring (source) with equal sensitivities injects
+    # as much charge into one as it takes from the other
+    flicker = np.array([1e-12, 3e-13, 1e-15])
+    total = np.sqrt(1e-22 + flicker ** 2)
+    devices = {"n.xdco.nrp2": (total, flicker)}
+    phases, points = bias_points_with({"ring0": devices, "vring": devices})
+    terminals = {"n.xdco.nrp2": ("ring0", "vring")}
+    _, white, slow = blocks.phase_rates(flat_isf(1e12, 1e12), phases, points, terminals)
+    assert white["n.xdco.nrp2"] == pytest.approx(0, abs=1e-12)
+    _, white, slow = blocks.phase_rates(flat_isf(1e12, -1e12), phases, points, terminals)
+    assert white["n.xdco.nrp2"] == pytest.approx(4e2, rel=1e-6)
+
+
+def test_indirect_noise_counts_only_through_the_mean():
+    # on an ISF of zero mean, noise that reaches the ring through the bias converts to
+    # nothing, while a ring transistor's own channel noise converts through the ISF's rms
+    noise = (np.full(3, 1e-11), np.array([1e-13, 1e-14, 1e-15]))
+    isf = flat_isf(0.0, 0.0, ring_slope=1e12)
+    phases, points = bias_points_with({"ring0": {"r.xbias.rf": noise, "n.xdco.nrn2": noise}})
+    terminals = {"n.xdco.nrn2": ("ring0", "vss")}
+    _, rates, slow = blocks.phase_rates(isf, phases, points, terminals)
+    assert rates["r.xbias.rf"] == pytest.approx(0, abs=1e-9)
+    assert slow["r.xbias.rf"][0] == pytest.approx(0, abs=1e-9)
+    assert rates["n.xdco.nrn2"] == pytest.approx(0.5 * 1e2, rel=1e-3)
+    # on a flat ISF both convert alike
+    _, rates, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, terminals)
+    assert rates["r.xbias.rf"] == pytest.approx(rates["n.xdco.nrn2"], rel=1e-9)
+
+
+def test_direct_devices_end_on_a_held_node():
+    terminals = {"n.xdco.nhead": ("vring", "vdd"), "n.xdco.ntn1": ("osc_out", "vss")}
+    assert blocks.direct(terminals, "n.xdco.nhead")
+    assert not blocks.direct(terminals, "n.xdco.ntn1")
+    assert not blocks.direct(terminals, "r.xbias.rf")
+    assert blocks.counted(terminals, "r.xbias.rf") and blocks.counted(terminals, "n.xdco.nhead")
+    assert not blocks.counted(terminals, "n.xdco.ntn1") and not blocks.counted(terminals, "nosc_out_n")
+
+
+def test_uncounted_devices_are_left_out():
+    huge = (np.full(3, 1e-5), np.zeros(3))
+    ring = (np.full(3, 1e-11), np.full(3, 1e-12))
+    phases, points = bias_points_with({"ring1": {"nosc_out_n": huge, "n.xdco.nrn0": ring}})
+    _, white, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, {"n.xdco.nrn0": ("ring1", "vss")})
+    assert list(white) == ["n.xdco.nrn0"]
+
+
+def test_phase_rates_reject_missing_nodes():
+    phases, points = bias_points_with({"ring0": {}})
+    broken = [dict(point) for point in points]
+    del broken[3]["vring"]
+    with pytest.raises(ValueError):
+        blocks.phase_rates(flat_isf(1e12, 0.0), phases, broken, {})
+    with pytest.raises(ValueError):
+        blocks.phase_rates(flat_isf(1e12, 0.0), phases[:-1], points, {})
+
+
+def test_device_groups():
+    assert blocks.device_group("r.xbias.rf") == "bias"
+    assert blocks.device_group("n.xdco.nrn1") == "ring nmos"
+    assert blocks.device_group("n.xdco.nrp0") == "ring pmos"
+    assert blocks.device_group("n.xdco.nhead") == "header"
+    assert blocks.device_group("n.xdco.xcoarse3.ncap") == "other"
+
+
+def test_bias_points_sample_one_period(tmp_path):
+    centres, _, stop = blocks.kick_plan(PERIOD)
+    time = np.arange(0, stop, 0.5e-12)
+    waves = ring_waves(time, lambda t: 2 * np.pi * t / PERIOD)
+    path = write_wrdata(tmp_path / "run.txt", time, waves + [np.full_like(time, 0.55), np.zeros_like(time)])
+    phases, points = blocks.bias_points(path, PERIOD, count=4)
+    assert phases == pytest.approx([0, np.pi / 2, np.pi, 3 * np.pi / 2])
+    # each point starts at a rising mid crossing of ring0
+    assert [point["ring0"] for point in points] == pytest.approx([0.3, 0.6, 0.3, 0.0], abs=2e-3)
+    assert points[1]["vring"] == pytest.approx(0.55)
+
+
+# detector
+
+def test_trip_point_in_any_order():
+    errors = np.array([-2, -1, -0.5, 0.5, 1, 2]) * 1e-12
+    signs = np.array([-1, -1, -1, 1, 1, 1])
+    order = np.random.default_rng(1).permutation(errors.size)
+    offset, bracket = blocks.trip_point(errors[order], signs[order])
+    assert offset == pytest.approx(0.0, abs=1e-18) and bracket == pytest.approx((-0.5e-12, 0.5e-12))
+    offset, _ = blocks.trip_point(errors + 1.5e-12, signs)
+    assert offset == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("signs", [[-1, -1, 0, 1], [-1, -1, -1, -1], [1, 1, 1, 1], [-1, 1, -1, 1]])
+def test_trip_point_rejects_bad_sweeps(signs):
+    with pytest.raises(ValueError):
+        blocks.trip_point(np.array([-2, -1, 1, 2]) * 1e-12, np.array(signs))
+
+
+def fake_detector(trip_after_up, trip_after_dn, vdd=0.7):
+    """A run function that writes what a detector with memory would give for a trip deck:
+    up when the error exceeds the trip that follows its previous decision."""
+
+    def rising(deck, source):
+        words = deck.split(source + " 0 pwl(")[1].split(")")[0].split()
+        points = list(zip(map(float, words[0::2]), words[1::2]))
+        return [0.5 * (a[0] + b[0]) for a, b in zip(points, points[1:]) if a[1] == "0" and b[1] == "{vdd}"]
+
+    def run(deck, folder, name, outputs):
+        rises = rising(deck, "Vref ref_src")
+        divided = rising(deck, "Vdiv div_src")
+        time = np.arange(0, rises[-1] + 2e-9, 2e-12)
+
+        def pulse(start):
+            return vdd * (np.clip((time - start) / 20e-12 + 0.5, 0, 1)
+                          - np.clip((time - start - 2e-9) / 20e-12 + 0.5, 0, 1))
+
+        up = np.zeros_like(time)
+        last = -1
+        for k, edge in enumerate(divided):
+            trip = trip_after_up if last > 0 else trip_after_dn
+            last = 1 if edge - rises[k + 1] > trip else -1
+            window = (time >= rises[k + 1] + 2e-9) & (time < rises[k + 1] + 6e-9)
+            up[window] = vdd if last > 0 else 0.0
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_wrdata(Path(folder) / name, time, [sum(pulse(t) for t in rises), sum(pulse(t) for t in divided),
+                                                 up, vdd - up])
+        return "moisa-done"
+
+    return run
+
+
+def test_detector_offset_splits_the_hysteresis(tmp_path):
+    env = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+    run = fake_detector(-0.5e-12, 0.3e-12)
+    offset, hysteresis, step = blocks.detector_offset(env, tmp_path, run, span=2e-12, points=41)
+    assert step == pytest.approx(0.1e-12, rel=0.01)
+    assert offset == pytest.approx(-0.1e-12, abs=0.06e-12)
+    assert hysteresis == pytest.approx(0.8e-12, abs=0.11e-12)
+    offset, hysteresis, _ = blocks.detector_offset(env, tmp_path, fake_detector(0.6e-12, 0.6e-12),
+                                                   span=2e-12, points=41)
+    assert offset == pytest.approx(0.6e-12, abs=0.06e-12)
+    assert hysteresis == pytest.approx(0.0, abs=0.11e-12)
+
+
+def test_detector_signs_read_the_next_edge(tmp_path):
+    vdd = 0.7
+    time = np.arange(0, 13e-9, 1e-12)
+    rises = np.array([1e-9, 5e-9, 9e-9])
+    errors = [3e-12, -4e-12]
+
+    def pulse(start):
+        return vdd * (np.clip((time - start) / 20e-12 + 0.5, 0, 1)
+                      - np.clip((time - start - 2e-9) / 20e-12 + 0.5, 0, 1))
+
+    ref = sum(pulse(r) for r in rises)
+    div = sum(pulse(r + e) for r, e in zip(rises, errors))
+    # up for a late divided edge, from the falling reference edge to the next one
+    up = vdd * ((time >= 3e-9) & (time < 7e-9))
+    dn = vdd - up
+    path = write_wrdata(tmp_path / "trip", time, [ref, div, up, dn])
+    measured, signs = blocks.detector_signs(path, vdd)
+    assert measured == pytest.approx(errors, abs=1e-15)
+    assert list(signs) == [1, -1]
+
+
+# divider restart
+
+def test_restart_range_from_release_phases():
+    period = 1 / 6e9
+    clock = np.arange(0, 30e-9, period) + 10e-12
+    releases = 1e-9 + (30 * np.arange(4) + np.array([0.1, 0.3, 0.55, 0.8])) * period
+    fixed = 25e-12
+    ticks = np.array([clock[clock > r][0] for r in releases])
+    # the release at 0.8 falls in the latch's setup window and is taken one period later
+    ticks[3] += period
+    divided = ticks + 24 * period + fixed
+    offsets, parts = blocks.restart_offsets(clock, divided, releases, 24, period)
+    assert offsets == pytest.approx(divided - releases - 24 * period)
+    assert blocks.restart_range(parts, period) == pytest.approx((fixed, fixed + period))
+    assert blocks.restart_range(parts[::-1], period) == pytest.approx((fixed, fixed + period))
+
+
+def test_restart_rejects_missing_or_spread_edges():
+    period = 1 / 6e9
+    clock = np.arange(0, 10e-9, period)
+    with pytest.raises(ValueError):
+        blocks.restart_offsets(clock, np.array([0.5e-9]), [1e-9], 24, period)
+    with pytest.raises(ValueError):
+        blocks.restart_offsets(clock, np.array([1e-9 + 30 * period]), [1e-9], 24, period)
+    with pytest.raises(ValueError):
+        blocks.restart_range([0.0, 0.4 * period], period)
+    with pytest.raises(ValueError):
+        blocks.restart_range([], period)
+
+
+# oscillator tuning
+
+def band_rows(skip=None, swap=None):
+    rows = []
+    for band in range(64):
+        for fine in (0, dco.FINE_MAX):
+            period = 100.0 + 4.0 * band + (6.0 if fine else 0.0)
+            if band == swap:
+                period = 100.0 + 4.0 * band + (0.0 if fine else 6.0)
+            if (band, fine) != skip:
+                rows.append({"coarse": band, "fine": fine, "prop": dco.PROP_REST, "period_ps": period})
+    return rows
+
+
+def test_band_table_pairs_and_checks():
+    table, measured = blocks.band_table(band_rows()[::-1])
+    assert len(table) == 64 and measured == list(range(64))
+    assert table[5] == pytest.approx((120e-12, 126e-12))
+    with pytest.raises(ValueError):
+        blocks.band_table(band_rows(skip=(7, dco.FINE_MAX)))
+    with pytest.raises(ValueError):
+        blocks.band_table(band_rows(swap=9))
+    with pytest.raises(ValueError):
+        blocks.band_table([row for row in band_rows() if row["coarse"] != 63])
+
+
+def test_band_table_interpolates_left_out_bands():
+    rows = [row for row in band_rows() if row["coarse"] % 4 == 0 or row["coarse"] == 63]
+    rows = [dict(row, period_ps=row["period_ps"] + 0.01 * row["coarse"] ** 2) for row in rows]
+    table, measured = blocks.band_table(rows)
+    assert 6 not in measured and len(measured) == 17
+    # halfway between bands 4 and 8
+    assert table[6][0] == pytest.approx(0.5 * (116.16 + 132.64) * 1e-12)
+    assert table[8][1] == pytest.approx((132.64 + 6.0) * 1e-12)
+
+
+def test_band_groups_cover_the_bands_rising():
+    runs = blocks.band_groups(range(64))
+    covered = sorted(point for run in runs for point in run)
+    assert covered == [(band, fine) for band in range(64) for fine in (0, dco.FINE_MAX)]
+    for run in runs:
+        coarse = [point[0] for point in run]
+        assert coarse == sorted(coarse)
+    assert runs[0][0][0] > runs[-1][0][0]
+
+
+def test_sparse_bands_hold_both_ends():
+    assert blocks.sparse_bands() == [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    assert blocks.sparse_bands(1) == list(range(64))
+
+
+def test_uncovered_finds_bands_in_the_span():
+    # bands 0, 4, 8 and 63 measured, 4.2 GHz falls between the tops of bands 6 and 7
+    measured = {0: (1 / 5.0e9, 1 / 4.6e9), 4: (1 / 4.5e9, 1 / 4.1e9), 8: (1 / 4.0e9, 1 / 3.6e9),
+                63: (1 / 2.7e9, 1 / 2.5e9)}
+    assert blocks.uncovered(measured, cover=(4.2, 7.1)) == [1, 2, 3, 5, 6]
+    assert blocks.uncovered(measured, cover=(4.7, 7.1)) == [1, 2]
+
+
+def test_target_setting_prefers_the_band_centred_on_the_target():
+    target = 1 / 6e9
+    table = [(target - 10e-12, target + 2e-12), (target - 6e-12, target + 6e-12), (target + 1e-12, target + 9e-12)]
+    assert blocks.target_setting(table) == (1, 512, 512)
+    assert blocks.target_setting(table[::-1]) == (1, 512, 512)
+    band, fine, _ = blocks.target_setting(table, bands=[0, 2])
+    assert band == 0 and abs(fine - 10 / 12 * dco.FINE_MAX) <= 1
+    with pytest.raises(ValueError):
+        blocks.target_setting([(1e-10, 1.1e-10)])
+
+
+def test_unit_steps_known_ratios():
+    lsb = 8e-15
+    periods = [160e-12, 160e-12 + 31 * lsb, 160e-12 + 32 * 0.98 * lsb, 160e-12 + 3 * 1.1 * lsb]
+    assert blocks.unit_steps(periods) == pytest.approx((lsb, 0.98, 1.1))
+    with pytest.raises(ValueError):
+        blocks.unit_steps([periods[1], periods[0]] + periods[2:])
+    with pytest.raises(ValueError):
+        blocks.unit_steps(periods[:3])
+
+
+def test_step_settings_stay_in_one_segment():
+    settings = blocks.step_settings(20, 480)
+    assert settings[0] == (20, 480, dco.PROP_REST)
+    assert settings[1][1] // 32 == settings[0][1] // 32
+    assert settings[2][1] // 32 == settings[0][1] // 32 + 1
+    assert settings[3] == (20, 480, dco.PROP_UNITS)
+
+
+# decks
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+
+
+def test_noise_deck_reads_each_spectrum_plot():
+    points = [{node: 0.1 * k for k, node in enumerate(blocks.HELD_NODES)}] * 2
+    deck = blocks.noise_deck(ENV, (20, 400), points, "part0")
+    analyses = [line for line in deck.splitlines() if line.startswith("noise ")]
+    plots = [line for line in deck.splitlines() if line.startswith("setplot ")]
+    assert len(analyses) == 8 and plots == ["setplot noise%d" % (2 * k + 1) for k in range(8)]
+    assert "write noise_part0_01_vring.raw" in deck
+    assert " sparse" in deck and "klu" not in deck.lower()
+    assert deck.count("alter Vhold_ring0") == 2
+
+
+def test_reference_run_keeps_the_kick_breakpoints():
+    reference = blocks.isf_deck(ENV, (20, 400), PERIOD, 4e-15, False)
+    kicked = blocks.isf_deck(ENV, (20, 400), PERIOD, 4e-15, True)
+
+    def source(deck, node):
+        line = [line for line in deck.splitlines() if line.startswith("Ikick_" + node)][0]
+        words = line.split("pwl(")[1].rstrip(")").split()
+        return words[0::2], [float(value) for value in words[1::2]]
+
+    for node in ("ring0", "vring"):
+        times, levels = source(reference, node)
+        kicked_times, kicked_levels = source(kicked, node)
+        assert times == kicked_times and not any(levels)
+        # each triangle carries the charge: peak times half the base
+        assert max(kicked_levels) * blocks.KICK_WIDTH / 2 == pytest.approx(4e-15)

@@ -15,9 +15,22 @@ MSB_BAND = 30
 MSB_CODES = range(30, 35)
 MSB_STEP_PS = 1.0
 MSB_PERIODS = 4
-BAND_GROUP = 4
+BAND_GROUP = 8
 BAND_PERIODS = 2
 RATIO_N = 24
+
+# measured after the start-up and each code change have settled to well under 0.1 ps; the
+# start-up is common to the msb runs, so it cancels from their steps
+LEAD_S = 2e-9
+MSB_LEAD_S = 1e-9
+SETTLE_S = 0.5e-9
+
+# band step for settling, one coarse unit switched off after the start-up has settled
+STEP_FROM = (31, 30)
+STEP_TO = (30, 30)
+STEP_HOLD_S = 20e-9
+STEP_AFTER_S = 80e-9
+STARTUP_FINAL_S = 5e-9
 
 
 def at_frequency(rows, key, ghz):
@@ -45,6 +58,45 @@ def plot(path, table, corner):
     pyplot.close(figure)
 
 
+def settling(env, folder):
+    """Start-up and band-step settling of the period at core_clk, and the drift from 5 to 30 ns
+    after the step. Returns the figures and the rising edges."""
+    stop = STEP_HOLD_S + STEP_AFTER_S
+    edges, _, _, _ = dco.step_run(env, folder, [STEP_FROM, STEP_TO], [0.0, STEP_HOLD_S], stop)
+    startup, _ = dco.settling(edges, 0.0, STEP_HOLD_S, final=STARTUP_FINAL_S)
+    step, _ = dco.settling(edges, STEP_HOLD_S, stop)
+    figures = {
+        "settle_startup_ns": startup * 1e9,
+        "settle_band_step_ns": step * 1e9,
+        "drift_5_30ns_fs": dco.drift(edges, STEP_HOLD_S) * 1e15,
+    }
+    return figures, edges
+
+
+def plot_settling(path, edges, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 1, figsize=(5, 4.5), dpi=100)
+    segments = ((axes[0], 0.0, STEP_HOLD_S, STARTUP_FINAL_S),
+                (axes[1], STEP_HOLD_S, edges[-1], dco.SETTLE_FINAL_S))
+    for axis, start, end, final in segments:
+        middle, periods = dco.fitted_periods(edges[(edges > start) & (edges <= end)])
+        settled = dco.mean_period(edges, end - final, end)
+        axis.plot((middle - start) * 1e9, (periods - settled) * 1e15, linewidth=0.8)
+        axis.axhspan(-1e15 * dco.SETTLE_TOLERANCE_S, 1e15 * dco.SETTLE_TOLERANCE_S, color="0.9", zorder=0)
+        axis.set_ylabel("period - final (fs)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title("dco settling, %s: start-up at %d/%d, then band %d to %d"
+                      % (corner, STEP_FROM[0], STEP_FROM[1], STEP_FROM[0], STEP_TO[0]), fontsize=9)
+    axes[0].set_xlabel("time after start (ns)")
+    axes[1].set_xlabel("time after band step (ns)")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main():
     env = spice.corner()
     folder = env["dir"] / "dco"
@@ -54,11 +106,12 @@ def main():
     groups = [list(BANDS)[start:start + BAND_GROUP] for start in range(0, len(BANDS), BAND_GROUP)]
     with ThreadPoolExecutor(max_workers=count) as pool:
         msb_jobs = [pool.submit(dco.run_settings, env, folder / ("msb%02d" % code),
-                                [(MSB_BAND, code)], MSB_PERIODS, 1, MSB_STEP_PS)
+                                [(MSB_BAND, code)], MSB_PERIODS, 1, MSB_STEP_PS,
+                                lead_s=MSB_LEAD_S)
                     for code in MSB_CODES]
         band_jobs = [pool.submit(dco.run_settings, env, folder / ("bands%02d" % group[0]),
                                  [(band, fine) for band in group for fine in (0, dco.FINE_MAX)],
-                                 BAND_PERIODS)
+                                 BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S)
                      for group in reversed(groups)]
         results = dco.gather(msb_jobs + band_jobs)
     msb_rows = [rows[0] for rows in results[:len(msb_jobs)]]
@@ -115,9 +168,22 @@ def main():
         print("%s = %.6g" % (name, value))
 
 
+def main_settling():
+    env = spice.corner()
+    figures, edges = settling(env, env["dir"] / "dco" / "step")
+    plot_settling(env["dir"] / "dco_settling.png", edges, env["name"])
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["settle"]:
+            main_settling()
+        elif sys.argv[1:]:
+            raise ValueError("unknown arguments %s, the only one is settle" % " ".join(sys.argv[1:]))
+        else:
+            main()
     except (spice.SimulationError, OSError, ValueError) as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -172,22 +172,26 @@ def guess_ghz(coarse, fine, prop=PROP_REST):
     return TOP_GHZ / (1.0 + COARSE_STEP * coarse + FINE_SPAN * fine_total / FINE_MAX)
 
 
-def _plan(env, settings, periods, settle, stretch):
+def _plan(env, settings, periods, settle, stretch, settle_s=0.0, lead_s=0.0):
     speed = SPEED.get(env.get("process", ""), 0.9)
     guesses = [1e-9 / (guess_ghz(*item) * speed) for item in settings]
-    spans = [(settle + periods + 1.0) * period * stretch for period in guesses]
-    spans[0] += guesses[0] * stretch
+    spans = [(max(settle, settle_s / period) + periods + 1.0) * period * stretch for period in guesses]
+    spans[0] += guesses[0] * stretch + lead_s
     times = [0.0]
     for span in spans[:-1]:
         times.append(times[-1] + span)
     return guesses, times, times[-1] + spans[-1]
 
 
-def run_deck(env, settings, times, stop, step_ps, title=None):
-    """Deck for one transient through `settings`, writing run.txt (core_clk, dco and load
-    supply currents, and the ring's virtual supply)."""
+RUN_VECTORS = ("v(core_clk)", "i(vdco)", "i(vload)", "v(xdco.vring)")
+
+
+def run_deck(env, settings, times, stop, step_ps, title=None, vectors=RUN_VECTORS):
+    """Deck for one transient through `settings`, writing run.txt with `vectors` (by default
+    core_clk, the dco and load supply currents, and the ring's virtual supply)."""
     first = settings[0]
     title = title or "* dco at coarse %d fine %d prop %d" % first
+    probes = " ".join(vectors)
     return (spice.deck_head(title, env)
             + load_chain()
             + code_sequence(settings, times)
@@ -197,9 +201,9 @@ def run_deck(env, settings, times, stop, step_ps, title=None):
             + ".options method=trap rshunt=1e8\n"
             + ".tran %gp %.6gn 0 %gp\n" % (step_ps, stop * 1e9, step_ps)
             + ".control\n"
-            + "save v(core_clk) i(vdco) i(vload) v(xdco.vring)\n"
+            + "save %s\n" % probes
             + "run\n"
-            + "wrdata run.txt v(core_clk) i(vdco) i(vload) v(xdco.vring)\n"
+            + "wrdata run.txt %s\n" % probes
             + "echo moisa-done\n"
             + ".endc\n"
             + ".end\n")
@@ -212,10 +216,11 @@ def _window_mean(time, values, start, end):
     return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def analyse_run(path, vdd, settings, times, stop, periods, settle):
+def analyse_run(path, vdd, settings, times, stop, periods, settle, settle_s=0.0, lead_s=0.0):
     """Rows (see run_settings) from a run.txt of one transient through `settings`, setting k
     starting at times[k] (s). None when a setting has fewer than settle + periods + 1 rising
-    edges at core_clk."""
+    edges at core_clk, or when its last periods + 1 edges start sooner than settle_s (s) after
+    its code change (settle_s + lead_s for the first setting)."""
     time, (clock, i_dco, i_load, vring) = spice.read_wrdata(path, 4)
     level = vdd / 2
     rises = crossings(time, clock, level, "rise")
@@ -227,6 +232,8 @@ def analyse_run(path, vdd, settings, times, stop, periods, settle):
         if inside.size < settle + periods + 1:
             return None
         edges = inside[-(periods + 1):]
+        if edges[0] - bounds[k] < settle_s + (lead_s if k == 0 else 0.0):
+            return None
         period = (edges[-1] - edges[0]) / periods
         highs = [falls[(falls > a) & (falls < b)] for a, b in zip(edges[:-1], edges[1:])]
         spread = np.max(np.abs(np.diff(edges) - period)) / period
@@ -246,12 +253,11 @@ def analyse_run(path, vdd, settings, times, stop, periods, settle):
     return rows
 
 
-def run_settings(env, folder, settings, periods=3, settle=1, step_ps=None, retries=2):
+def run_settings(env, folder, settings, periods=3, settle=1, step_ps=None, retries=2,
+                 settle_s=0.0, lead_s=0.0):
     """Run the oscillator through `settings` in one transient and measure each setting at
-    core_clk over its last `periods` periods, after at least `settle` periods.
-
-    The coarse code should only rise along a sequence: a coarse unit switched off keeps its
-    bottom plate near vdd for tens of ns, so it is not yet the held off state.
+    core_clk over its last `periods` periods, after at least `settle` periods and `settle_s`
+    seconds. The first setting gets `lead_s` more for the start-up.
 
     Each row holds f_ghz and period_ps after the buffer, duty_pct, dco_mw (bias and
     oscillator), load_mw and vring, the header's output. A run whose window holds too few
@@ -261,10 +267,11 @@ def run_settings(env, folder, settings, periods=3, settle=1, step_ps=None, retri
     settings = [setting(item) for item in settings]
     stretch = 1.0
     for attempt in range(retries + 1):
-        guesses, times, stop = _plan(env, settings, periods, settle, stretch)
+        guesses, times, stop = _plan(env, settings, periods, settle, stretch, settle_s, lead_s)
         step = step_ps or float(np.clip(min(guesses) * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
         spice.run(run_deck(env, settings, times, stop, step), folder, "run", ["run.txt"])
-        rows = analyse_run(Path(folder) / "run.txt", env["vdd"], settings, times, stop, periods, settle)
+        rows = analyse_run(Path(folder) / "run.txt", env["vdd"], settings, times, stop, periods, settle,
+                           settle_s, lead_s)
         if rows is not None:
             return rows
         stretch *= _slowness(Path(folder) / "run.txt", env["vdd"], times[1] if len(times) > 1 else stop,
@@ -348,3 +355,86 @@ def msb_steps(periods):
     if not lsb > 0:
         raise ValueError("fine codes 30 to 34 give no LSB step")
     return steps / lsb, (steps[1] + 31 * lsb) / (32 * lsb), lsb
+
+
+SETTLE_TOLERANCE_S = 20e-15
+SETTLE_FINAL_S = 10e-9
+SETTLE_EDGES = 16
+
+# At 3 ps the time step leaves an error of up to 0.1 ps on single edges, which beats slowly with
+# the period and survives the fits. A 2 ps step keeps it well inside the tolerance.
+SETTLE_STEP_PS = 2.0
+STEP_VECTORS = ("v(core_clk)", "v(vstarve)", "v(xdco.vring)")
+
+
+def step_run(env, folder, settings, times, stop, step_ps=None):
+    """One transient through `settings`, setting k from times[k] (s) until the next or `stop`.
+
+    Returns the rising edges of core_clk and the run's time axis with vstarve and vring.
+    """
+    settings = [setting(item) for item in settings]
+    deck = run_deck(env, settings, times, stop, step_ps or SETTLE_STEP_PS, vectors=STEP_VECTORS)
+    spice.run(deck, folder, "run", ["run.txt"])
+    time, (clock, vstarve, vring) = spice.read_wrdata(Path(folder) / "run.txt", 3)
+    if time[-1] < 0.999 * stop:
+        raise spice.SimulationError("%s: run ends at %g s, before %g s" % (folder, time[-1], stop))
+    return crossings(time, clock, env["vdd"] / 2, "rise"), time, vstarve, vring
+
+
+def _edges_between(edges, start, end, minimum):
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= end)]
+    if inside.size < minimum:
+        raise ValueError("%d rising edges between %g and %g s, at least %d needed"
+                         % (inside.size, start, end, minimum))
+    return inside
+
+
+def _slope_weights(count):
+    index = np.arange(count) - 0.5 * (count - 1)
+    return index / np.sum(index * index)
+
+
+def mean_period(edges, start, end):
+    """Period between the rising edges inside (start, end], fitted by least squares."""
+    inside = _edges_between(edges, start, end, 2)
+    return float(np.dot(_slope_weights(inside.size), inside))
+
+
+def fitted_periods(edges, count=SETTLE_EDGES):
+    """Period fitted over every `count` rising edges in a row, and the middle of each fit (s)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < count:
+        raise ValueError("%d rising edges, at least %d needed" % (edges.size, count))
+    fits = np.convolve(edges, _slope_weights(count)[::-1], "valid")
+    return 0.5 * (edges[:fits.size] + edges[count - 1:]), fits
+
+
+def settling(edges, start, end, tolerance=SETTLE_TOLERANCE_S, final=SETTLE_FINAL_S,
+             count=SETTLE_EDGES):
+    """Settling of the period after a change at `start`, with the record ending at `end`.
+
+    The period is fitted over every `count` edges in a row, which averages out the error that
+    the time step leaves on single edges. The settled period is the fit over the last `final`
+    seconds. The settling time runs from `start` to the middle of the first fit after which
+    every fit stays within `tolerance` of it. Returns (settling time, settled period) in s.
+    """
+    if not 0 < final < end - start:
+        raise ValueError("final window of %g s does not fit between %g and %g s" % (final, start, end))
+    inside = _edges_between(edges, start, end, count + 1)
+    settled = mean_period(inside, end - final, end)
+    middle, fits = fitted_periods(inside, count)
+    outside = np.flatnonzero(np.abs(fits - settled) > tolerance)
+    if outside.size == 0:
+        return middle[0] - start, settled
+    if outside[-1] == fits.size - 1:
+        return end - start, settled
+    return middle[outside[-1] + 1] - start, settled
+
+
+def drift(edges, start, early=5e-9, late=30e-9, width=2e-9):
+    """Period fitted around `late` after `start` less the period around `early` after it,
+    each over a window of `width` (s)."""
+    half = 0.5 * width
+    return (mean_period(edges, start + late - half, start + late + half)
+            - mean_period(edges, start + early - half, start + early + half))

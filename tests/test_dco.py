@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -165,3 +167,145 @@ def test_analyse_run_missing_or_garbled(tmp_path):
     np.savetxt(tmp_path / "run.txt", np.zeros((10, 6)))
     with pytest.raises(spice.SimulationError, match="columns"):
         dco.analyse_run(tmp_path / "run.txt", 0.7, [(0, 0, 3)], [0.0], 1e-9, 3, 1)
+
+
+def _settling_edges(period, step, tau, start=20e-9, end=100e-9, before=None):
+    """Rising edges of a clock whose period moves by `step` at `start` and then decays
+    towards `period` with time constant `tau`."""
+    edges, now = [], 0.0
+    while now < end:
+        edges.append(now)
+        if now < start:
+            now += before or period
+        else:
+            now += period + step * np.exp(-(now - start) / tau)
+    return np.array(edges)
+
+
+def test_settling_time_of_an_exponential_tail():
+    edges = _settling_edges(200e-12, 1e-12, 5e-9)
+    settle, settled = dco.settling(edges, 20e-9, 100e-9)
+    # 1 ps decays to 20 fs after tau * ln(50)
+    assert settle == pytest.approx(5e-9 * np.log(50), abs=0.3e-9)
+    assert settled == pytest.approx(200e-12, abs=0.01e-15)
+
+
+def test_settling_is_the_same_for_a_fall():
+    rise = dco.settling(_settling_edges(200e-12, 1e-12, 5e-9), 20e-9, 100e-9)[0]
+    fall = dco.settling(_settling_edges(200e-12, -1e-12, 5e-9), 20e-9, 100e-9)[0]
+    assert fall == pytest.approx(rise, abs=0.3e-9)
+    slow = dco.settling(_settling_edges(200e-12, 1e-12, 10e-9), 20e-9, 100e-9)[0]
+    assert slow == pytest.approx(2 * rise, rel=0.1)
+
+
+def test_settling_ignores_the_period_before_the_change():
+    edges = _settling_edges(200e-12, 0.0, 5e-9, before=250e-12)
+    settle, settled = dco.settling(edges, 20e-9, 100e-9)
+    # the first fit can end no earlier than its last edge
+    assert settle < 0.5 * dco.SETTLE_EDGES * 200e-12 + 250e-12
+    assert settled == pytest.approx(200e-12, abs=0.01e-15)
+
+
+def test_settling_that_never_ends_reports_the_record():
+    edges = np.cumsum(200e-12 + 5e-15 * np.arange(500))
+    settle, _ = dco.settling(edges, edges[10], edges[-1])
+    assert settle == pytest.approx(edges[-1] - edges[10])
+
+
+@pytest.mark.parametrize("start, end, final", [(20e-9, 25e-9, 10e-9), (20e-9, 100e-9, 0.0),
+                                               (99.5e-9, 100e-9, 0.2e-9)])
+def test_settling_rejects_short_records(start, end, final):
+    edges = _settling_edges(200e-12, 1e-12, 5e-9)
+    with pytest.raises(ValueError):
+        dco.settling(edges, start, end, final=final)
+
+
+def test_drift_sign_and_size():
+    # the period grows by 1 fs a ns
+    edges = _settling_edges(200e-12, 0.0, 1e-9)
+    assert dco.drift(edges, 20e-9) == pytest.approx(0.0, abs=1e-18)
+    ramp = [0.0]
+    while ramp[-1] < 100e-9:
+        ramp.append(ramp[-1] + 200e-12 + 1e-6 * ramp[-1])
+    ramp = np.array(ramp)
+    assert dco.drift(ramp, 20e-9) == pytest.approx(25e-15, rel=0.02)
+    assert dco.drift(ramp[::-1].max() - ramp[::-1], 20e-9) < 0
+
+
+def test_mean_period_needs_two_edges():
+    assert dco.mean_period([0.0, 1e-9, 2e-9, 3e-9], 0.5e-9, 3e-9) == pytest.approx(1e-9)
+    with pytest.raises(ValueError):
+        dco.mean_period([0.0, 1e-9, 2e-9], 1.5e-9, 2.5e-9)
+
+
+def _fake_step_run(tmp_path, monkeypatch, stop, columns):
+    env = {"header": "h.spice", "netlist": "n.spice", "process": "tt", "vdd": 0.7}
+
+    def run(deck, folder, name, outputs):
+        assert "wrdata run.txt v(core_clk) v(vstarve) v(xdco.vring)" in deck
+        time = np.arange(0, stop, 0.5e-12)
+        edges = 20e-12 + 200e-12 * np.arange(int(stop / 200e-12))
+        data = [_clock(time, edges, 0.5)] + [np.full_like(time, 0.3)] * (columns - 1)
+        np.savetxt(Path(folder) / "run.txt", np.column_stack([v for c in data for v in (time, c)]))
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    return dco.step_run(env, tmp_path, [(31, 30), (30, 30)], [0.0, 1e-9], 2e-9, step_ps=1.0)
+
+
+def test_step_run_returns_edges(tmp_path, monkeypatch):
+    edges, time, vstarve, vring = _fake_step_run(tmp_path, monkeypatch, 2.001e-9, 3)
+    assert np.diff(edges) == pytest.approx(200e-12, rel=1e-6)
+    assert vstarve.size == time.size == vring.size
+
+
+def test_step_run_rejects_short_or_garbled_runs(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimulationError, match="before"):
+        _fake_step_run(tmp_path, monkeypatch, 1.5e-9, 3)
+    with pytest.raises(spice.SimulationError, match="columns"):
+        _fake_step_run(tmp_path, monkeypatch, 2.001e-9, 4)
+
+
+def test_analyse_run_waits_for_the_settling_time(tmp_path):
+    edges = list(20e-12 + 200e-12 * np.arange(6))
+    edges += list(edges[-1] + 250e-12 * np.arange(1, 7))
+    stop = _write_run(tmp_path / "run.txt", np.array(edges), 0.4)
+    settings = [(10, 0, 3), (10, 1023, 3)]
+    # setting 0 is measured from 0.42 ns, setting 1 from 1.77 ns, 0.67 ns after its change
+    args = (tmp_path / "run.txt", 0.7, settings, [0.0, 1.1e-9], stop, 3, 1)
+    assert dco.analyse_run(*args, settle_s=0.4e-9) is not None
+    assert dco.analyse_run(*args, settle_s=0.4e-9, lead_s=0.1e-9) is None
+    assert dco.analyse_run(*args, settle_s=0.7e-9) is None
+    assert dco.analyse_run(*args, settle_s=0.0, lead_s=0.4e-9) is not None
+
+
+def test_plan_makes_room_for_settling():
+    env = {"process": "tt"}
+    settings = [(10, 0, 3), (10, 1023, 3)]
+    guesses, times, stop = dco._plan(env, settings, 2, 1, 1.0)
+    _, slow_times, slow_stop = dco._plan(env, settings, 2, 1, 1.0, settle_s=2e-9, lead_s=3e-9)
+    assert slow_times[1] == pytest.approx(3e-9 + 2e-9 + 4 * guesses[0])
+    assert slow_stop - slow_times[1] == pytest.approx(2e-9 + 3 * guesses[1])
+    assert times[1] == pytest.approx(5 * guesses[0])
+
+
+def test_bench_settling_figures(monkeypatch):
+    from benches import dco as bench
+
+    def step_run(env, folder, settings, times, stop):
+        assert settings == [bench.STEP_FROM, bench.STEP_TO] and times == [0.0, bench.STEP_HOLD_S]
+        edges, now = [], 0.0
+        while now < stop:
+            edges.append(now)
+            if now < bench.STEP_HOLD_S:
+                now += 210e-12 - 0.5e-12 * np.exp(-now / 1e-9)
+            else:
+                now += 200e-12 + 1e-12 * np.exp(-(now - bench.STEP_HOLD_S) / 2e-9)
+        return np.array(edges), None, None, None
+
+    monkeypatch.setattr(bench.dco, "step_run", step_run)
+    figures, _ = bench.settling({}, "unused")
+    # 0.5 ps falls to 20 fs after ln(25) ns; a 16-edge fit spreads a 1 ns tail a little later
+    assert np.log(25) < figures["settle_startup_ns"] < np.log(25) + 0.8
+    assert 2 * np.log(50) < figures["settle_band_step_ns"] < 2 * np.log(50) + 0.8
+    # the tail of 1 ps * exp(-2.5) at 5 ns, averaged over 4 to 6 ns, is gone by 30 ns
+    assert figures["drift_5_30ns_fs"] == pytest.approx(-1e3 * np.exp(-2.5) * np.sinh(0.5) / 0.5, abs=2)

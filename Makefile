@@ -52,6 +52,8 @@ dco settle loop model: build
 plots:
 	mkdir -p doc/plots
 	cp build/signoff/moisa.sim.dco/spec/dco/$(CORNER)/dco_tuning.png doc/plots/
+	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_startup.png doc/plots/
+	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_phase_noise.png doc/plots/
 	cp build/signoff/moisa.sim.settle/spec/settle/$(CORNER)/settle_lock.png doc/plots/
 
 clean:

@@ -108,3 +108,93 @@ Cases of the second reading
      - hides a missing reference
      - ref_lost resets to 1 and clears only after the monitor has seen good reference edges.
      - Open: ref_monitor and its logic case are not built.
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first closed loop was reviewed after it landed, by reading its netlists, benches and plots, by rerunning its CI, by an 80 ns oscillator run and by per-cycle sign-loop models. Findings 19 to 23 came from a further reading of the changed loop dynamics, finding 24 is the first loop's pending duty figure, and finding 25 came from the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - From +20 ps the tt transistor run ended at +28.1 ps and from -20 ps the ss_hot run at -27.4 ps, so the oscillator sat 4 to 6 LSB off its start codes.
+     - the transistor runs do not show a loop that holds lock
+     - The start codes, fraction included, are taken in the whole-loop deck from settled voltages.
+     - loop bench, row loop_start_in_lock (drift_ps).
+   * - 12
+     - After a code change an off coarse unit's bottom plate decayed on a 2 MΩ bleeder for tens of nanoseconds and moved the period by 0.02%.
+     - BAND and re-band see a drifting oscillator
+     - Each bank unit is one subcircuit, and an off coarse unit's bottom plate is tied to a rail through its own switch.
+     - dco bench on settled periods, and the band-step settling run of 80 ns at tt and ss_hot.
+   * - 13
+     - A whole-LSB kick against the loop's own limit cycle gives an effective bandwidth of 20 to 30 MHz.
+     - misses the bandwidth
+     - Noise-shaped tracking: the fine bank carries the accumulator's integer part and the proportional bank its fraction plus a kick of KP sixteenths of an LSB, through a first-order shaper.
+     - model bench, row loop_bandwidth; tests/test_logic.py for the shaper's range and running sum.
+   * - 14
+     - The lock flag rose 120 to 200 cycles after the phase had settled.
+     - leaves no room for relock
+     - ACQUIRE ends each gear on the mean applied code over one whole limit cycle, and TRACK is entered through a shaped gear.
+     - model bench, row relock_from_hold; logic bench, hold and relock case.
+   * - 15
+     - On a fresh clone the main job needed four commands and failed for want of matplotlib.
+     - the IP cannot be tried in two commands
+     - make main and make test each build the virtual environment and the logic that they use.
+     - .ci/run, which calls make test alone on a fresh clone.
+   * - 16
+     - The committed lock-transient plot showed the flag at cycle 290 against cycle 195 in the table.
+     - a figure whose run cannot be named
+     - Every plot is written by the bench run whose figures it shows and names that run in its title.
+     - make main copies the plots from the runs it has just made.
+   * - 17
+     - The fastest band reaches 13 GHz at ff_cold, and the divider and prescaler were checked to 11 GHz.
+     - a wrong band decision at the fast corner
+     - The divider bench measures the top of the fastest band at the corner and checks both counters up to it.
+     - divider bench, rows divider_counts and prescaler_counts.
+   * - 18
+     - With no reference from power-up the multiplexer stayed in its reference leg.
+     - no core clock without a reference
+     - The cell takes the oscillator leg without a reference edge, and the logic resets sel_ref to 0 and force_dco to 1.
+     - clkmux bench, case with no reference at power-up.
+   * - 19
+     - Under a small kick the sum of the last 64 signs passes 48 hundreds of times in 1 ms.
+     - breaks lock_flag_held
+     - Lock asserts on the last 32 signs within 16 and drops on a run of 120 equal signs.
+     - model bench, row lock_flag_held.
+   * - 20
+     - With a small kick the lock flag takes a median of 96 cycles to assert and relock passes 1 µs in half the runs.
+     - breaks relock_from_hold
+     - TRACK is entered through a shaped gear (KP 8, KI 3) for 32 cycles.
+     - model bench, row relock_from_hold.
+   * - 21
+     - KP of 1 with KI of 2 diverges to hundreds of picoseconds.
+     - a legal write loses lock
+     - KP below 3 acts as 3, and KI is raised until the kick is at least eight accumulator steps.
+     - logic bench, sweep of every KP and KI pair.
+   * - 22
+     - With an integer start code the shaped code stays unchanged in 9 of 12 cycles although every sign agrees.
+     - a correct controller would fail loop_lock
+     - The loop bench judges the decided value and the running sum of the applied code, and the start codes carry their fraction.
+     - loop bench, rows loop_lock and loop_start_in_lock.
+   * - 23
+     - A re-band offset 0.5 LSB wrong gives runs of up to 139 equal signs.
+     - every re-band drops the flag
+     - A re-band passes through the gears from 32 LSB and the shaped gear with the flag held, and the settled accumulator difference is kept as the next band step.
+     - tests/test_logic.py, re-band over band steps of 400 to 800 LSB; logic bench, band-step cases; model bench, temperature ramp.
+   * - 24
+     - The duty after the buffer was 44.2% at ss_hot and 7 GHz before mismatch.
+     - breaks duty_low
+     - Open: a duty-robust tap or a slow duty-correcting stage, with the duty bench.
+     - Open: the duty bench is not built (listed in signoff/pending).
+   * - 25
+     - CI printed that the divider, pfd and clkmux benches were not run, while the README gave their figures as CI's.
+     - figures whose run is not the one named
+     - Rows divider_counts, prescaler_counts and detector_signs put the divider and detector benches into every run.
+     - The CI run itself.

@@ -11,11 +11,13 @@ def _inverse_fit(codes, frequencies):
     return slope, intercept
 
 
-def find(env, folder, n, count=3):
-    """Coarse band and fine code that put the oscillator at n times the reference.
+def find(env, folder, n, count=3, span=16, refine=True):
+    """Coarse band and fine code that put the oscillator near n times the reference, from
+    oscillator runs at the corner, with the fine LSB and the proportional unit there.
 
-    Three rounds of at most three parallel runs: a band table sketch, the bands
-    around the target, then the fine code by interpolation over a narrow span.
+    A band table sketch and the bands around the target give the band and a first fine
+    code. With refine, two fine codes `span` apart and the proportional bank empty and full
+    between them give the fine code, the LSB and the proportional unit.
     """
     target = n * REF_GHZ
     folder = spice.Path(folder)
@@ -27,12 +29,11 @@ def find(env, folder, n, count=3):
     guess = int(round((1.0 / target - intercept) / slope))
     bands = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= dco.COARSE_UNITS]
 
-    rows = []
-    for band in bands:
-        rows.append((band, dco.measure(env, folder / ("band%02d" % band),
-                                       [(band, 0), (band, middle), (band, dco.FINE_MAX)], count)))
+    points = [(band, code) for band in bands for code in (0, middle, dco.FINE_MAX)]
+    frequencies = dco.measure(env, folder / "near", points, count)
     best = None
-    for band, (f_low_code, f_mid, f_high_code) in rows:
+    for index, band in enumerate(bands):
+        f_low_code, f_mid, f_high_code = frequencies[3 * index:3 * index + 3]
         # inside the band's fine range, nearest its middle
         if not f_high_code <= target <= f_low_code:
             continue
@@ -45,21 +46,29 @@ def find(env, folder, n, count=3):
         raise spice.SimulationError("no band near %d reaches %.3f GHz" % (guess, target))
 
     band, fine = best
-    span = 16
-    codes = [int(np.clip(round(fine) + offset, 0, dco.FINE_MAX)) for offset in (-span, 0, span)]
-    # the bias filter and the off coarse bottom plates settle over several ns after the ring
-    # starts, so the fine code is fitted on periods 40 to 52, where the loop runs track
-    rows = dco.simulate(env, folder / "fine", [(band, code) for code in codes], count,
-                        periods=12, settle=40)
-    fine_slope, fine_intercept = _inverse_fit(codes, [row["f_ghz"] for row in rows])
+    if not refine:
+        return {"band": band, "fine": int(np.clip(round(fine), 0, dco.FINE_MAX)),
+                "fine_exact": fine, "target_ghz": target}
+    centre = int(np.clip(round(fine), span, dco.FINE_MAX - span))
+    points = [(band, centre - span), (band, centre + span), (band, centre, 0),
+              (band, centre, dco.PROP_UNITS)]
+    # the bias filter settles over several ns after the ring starts, so every point is measured
+    # after 40 periods; the proportional step is about 50 fs, so the step is 1 ps and the window
+    # 24 periods, because a 3 ps step beats with the period by more than 10 fs
+    rows = dco.simulate(env, folder / "fine", points, count, periods=24, settle=40, step_ps=1.0)
+    periods = [1.0 / row["f_ghz"] for row in rows]
+    fine_slope, fine_intercept = _inverse_fit([centre - span, centre + span],
+                                              [row["f_ghz"] for row in rows[:2]])
+    if not fine_slope > 0:
+        raise spice.SimulationError("the period does not rise with the fine code in band %d" % band)
     fine = (1.0 / target - fine_intercept) / fine_slope
-    code = int(np.clip(round(fine), 0, dco.FINE_MAX))
     return {
         "band": band,
-        "fine": code,
+        "fine": int(np.clip(round(fine), 0, dco.FINE_MAX)),
         "fine_exact": fine,
         "target_ghz": target,
-        "lsb_ps_per_ref": abs(fine_slope) * 1e3 * n,
+        "lsb_ps_per_ref": fine_slope * 1e3 * n,
+        "lsb_fs": fine_slope * 1e6,
+        "prop_to_lsb": (periods[3] - periods[2]) / dco.PROP_UNITS / fine_slope,
         "rows": rows,
-        "lsb_fs": abs(fine_slope) * 1e6,
     }

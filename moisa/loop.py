@@ -75,6 +75,20 @@ def code_sum_lines():
     return lines
 
 
+def word_lines(name, prefix, width):
+    """Control lines that read the bits prefix0 .. prefix{width-1} as an unsigned integer."""
+    nets = ["%s%d" % (prefix, bit) for bit in range(width)]
+    parts = []
+    lines = []
+    for index in range(0, width, 16):
+        part = "%s_%d" % (name, index // 16)
+        lines.append("let %s = %s" % (part, " + ".join(
+            "%d * v(%s)" % (1 << bit, nets[bit]) for bit in range(index, min(index + 16, width)))))
+        parts.append(part)
+    lines.append("let %s = (%s) / vdd_value" % (name, " + ".join(parts)))
+    return lines
+
+
 def behavioural_oscillator(fit, n, latency):
     """Behavioural oscillator and divider, fitted at the corner, with its output at div_model.
 
@@ -127,3 +141,172 @@ def cycles(t, ref, div, clock, vdd, codes=None, lock=None):
 def check_run(log):
     if "moisa-done" not in log:
         raise spice.SimulationError("run ended before its analysis finished")
+
+
+def _series(values, name, minimum=2):
+    array = np.asarray(values)
+    if array.dtype.kind not in "iuf":
+        raise ValueError("%s is not numeric (dtype %s)" % (name, array.dtype))
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError("%s needs at least %d values in one dimension, got shape %s"
+                         % (name, minimum, array.shape))
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError("%s contains NaN or infinite values" % name)
+    return array
+
+
+def _pair(plus, minus):
+    plus = _series(plus, "errors of the positive step")
+    minus = _series(minus, "errors of the negative step")
+    if plus.size != minus.size:
+        raise ValueError("the two runs have %d and %d compares" % (plus.size, minus.size))
+    return plus, minus
+
+
+def mean_change(errors):
+    """Mean change of the time error a cycle over a run."""
+    errors = _series(errors, "errors")
+    return (errors[-1] - errors[0]) / (errors.size - 1)
+
+
+def drift(plus, minus):
+    """Time error gained a cycle at the start codes, from a positive and a negative phase step.
+
+    The two runs correct in opposite directions by the same kicks and accumulator steps, so
+    half the sum of their mean error changes leaves the oscillator's own offset.
+    """
+    plus, minus = _pair(plus, minus)
+    return 0.5 * (mean_change(plus) + mean_change(minus))
+
+
+def step_response(plus, minus):
+    """Correction of a phase step, cycle by cycle, from the two runs.
+
+    Half the difference of the error changes; the start offset and the drift cancel.
+    """
+    plus, minus = _pair(plus, minus)
+    return 0.5 * ((plus - plus[0]) - (minus - minus[0]))
+
+
+def model_error_pct(model, transistor):
+    """Largest model error over the run as a share of the largest transistor response (%)."""
+    model = _series(model, "model response", 1)
+    transistor = _series(transistor, "transistor response", 1)
+    if model.size != transistor.size:
+        raise ValueError("model gives %d cycles, transistor run %d" % (model.size, transistor.size))
+    scale = np.max(np.abs(transistor))
+    if not scale > 0:
+        raise ValueError("the transistor run shows no response")
+    return 100.0 * np.max(np.abs(model - transistor)) / scale
+
+
+def start_code(fines, props, changes):
+    """Effective fine code at which the open-loop error stops changing, with the LSB and the
+    proportional unit, from runs at held codes.
+
+    fines and props are the mean fine code and the mean proportional units above rest in
+    force over each run's window, and changes the mean error change a cycle measured there.
+    The change is taken as slope * (fine + prop_to_lsb * prop) + offset. The slope is the
+    error gained a cycle per LSB and must be positive, because a larger code slows the
+    oscillator, and the answer may lie at most one span of the fine codes outside them.
+    Returns (code, slope, prop_to_lsb).
+    """
+    fines = _series(fines, "fine codes", 3)
+    props = _series(props, "proportional units", 3)
+    changes = _series(changes, "error changes", 3)
+    if not fines.size == props.size == changes.size:
+        raise ValueError("%d fine codes, %d proportional units and %d error changes"
+                         % (fines.size, props.size, changes.size))
+    span = np.ptp(fines)
+    if not span > 0 or not np.ptp(props) > 0:
+        raise ValueError("the fine codes and the proportional units must both vary")
+    basis = np.column_stack([fines, props, np.ones(fines.size)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError("the held codes cannot separate the fine and proportional steps")
+    (slope, prop_slope, offset), *_ = np.linalg.lstsq(basis, changes, rcond=None)
+    if not slope > 0:
+        raise ValueError("the error change does not rise with the fine code (slope %g)" % slope)
+    prop_to_lsb = prop_slope / slope
+    if not 0.25 <= prop_to_lsb <= 4:
+        raise ValueError("a proportional unit of %.3f LSB is not plausible" % prop_to_lsb)
+    code = -offset / slope
+    if not fines.min() - span <= code <= fines.max() + span:
+        raise ValueError("the start code %.2f lies far outside the codes %s" % (code, fines))
+    return float(code), float(slope), float(prop_to_lsb)
+
+
+def start_acc(code, prop_to_lsb):
+    """Accumulator (1/1024 LSB) whose integer part and shaped fraction come nearest the
+    effective code. The fraction acts through the proportional bank, so it is scaled by
+    the unit; a unit below one LSB leaves part of each LSB out of reach.
+    """
+    whole = int(np.floor(code))
+    fraction = min(int(round((code - whole) / prop_to_lsb * 1024)), 1023)
+    below = whole * 1024 + fraction
+    reached = whole + prop_to_lsb * fraction / 1024
+    if abs(whole + 1 - code) < abs(reached - code):
+        return (whole + 1) * 1024
+    return below
+
+
+def wrong_signs(errors, kicks):
+    """Cycles whose correction does not oppose the error of the compare before it.
+
+    kicks[j] is the decided value minus the fraction alone in force after reference edge j,
+    which carries the sign taken from compare j - 1. The first cycle has no compare before
+    it and is never flagged. A missing correction counts as wrong.
+    """
+    errors = _series(errors, "errors", 1)
+    kicks = _series(kicks, "kicks", 1)
+    if errors.size != kicks.size:
+        raise ValueError("%d errors but %d kicks" % (errors.size, kicks.size))
+    flags = np.zeros(errors.size, dtype=bool)
+    flags[1:] = (np.sign(kicks[1:]) != -np.sign(errors[:-1])) | (errors[:-1] == 0)
+    return flags
+
+
+def sums_apart(applied, decided):
+    """Distance between the running sums of the applied and the decided code (LSB cycles)."""
+    applied = _series(applied, "applied codes", 1)
+    decided = _series(decided, "decided codes", 1)
+    if applied.size != decided.size:
+        raise ValueError("%d applied but %d decided codes" % (applied.size, decided.size))
+    return np.abs(np.cumsum(applied) - np.cumsum(decided))
+
+
+def whole_numbers(values, name, tolerance=0.05):
+    """Codes read from bridged bits as integers; a level between two codes is an error."""
+    values = _series(values, name, 1)
+    rounded = np.round(values)
+    worst = np.max(np.abs(values - rounded))
+    if worst > tolerance:
+        raise ValueError("%s holds a value %.3f from a whole number" % (name, worst))
+    return rounded.astype(int)
+
+
+def held_cycles(flags):
+    """Cycles at the end of a run with the flag high."""
+    flags = np.asarray(flags)
+    if flags.dtype != bool or flags.ndim != 1 or flags.size == 0:
+        raise ValueError("the flag must be a non-empty run of booleans")
+    if flags.all():
+        return int(flags.size)
+    return int(flags.size - (np.flatnonzero(~flags)[-1] + 1))
+
+
+def first_edge(codes, edges, code, tolerance=2e-12):
+    """First divided edge at `code`, from a line through the edges of runs at held codes.
+
+    Every run must lie within `tolerance` of the line; otherwise ValueError.
+    """
+    codes = _series(codes, "codes", 3)
+    edges = _series(edges, "edges", 3)
+    if codes.size != edges.size or not np.ptp(codes) > 0:
+        raise ValueError("the runs need distinct codes, one edge each")
+    line = np.polyfit(codes, edges, 1)
+    worst = np.max(np.abs(edges - np.polyval(line, codes)))
+    if worst > tolerance:
+        raise ValueError("the first edges leave the line by %.3g s" % worst)
+    return float(np.polyval(line, code))
+

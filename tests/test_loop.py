@@ -65,3 +65,332 @@ def test_cycles_pairs_and_counts(late):
     result = loop.cycles(t, ref, div, fast, 0.7)
     assert result["error"] * 1e12 == pytest.approx([late * 1e12] * 6, abs=0.01)
     assert set(result["counts"]) == {24}
+
+
+def _run(start, drift, kicks):
+    """Time errors of a run: a start error, a drift a cycle, and corrections applied from the
+    third compare on."""
+    errors = [start]
+    for k in range(len(kicks)):
+        errors.append(errors[-1] + drift - kicks[k])
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("offset", [0.07, -0.4])
+def test_drift_leaves_the_offset_of_opposite_corrections(offset):
+    kicks = np.linspace(0.2, 0.5, 11)
+    plus = _run(20.3, offset, kicks)
+    minus = _run(-19.7, offset, -kicks)
+    assert loop.drift(plus, minus) == pytest.approx(offset)
+    assert loop.drift(minus, plus) == pytest.approx(offset)
+
+
+def test_mean_change_uses_the_whole_run():
+    assert loop.mean_change([1.0, 5.0, 2.0, 4.0]) == pytest.approx(1.0)
+
+
+def test_step_response_cancels_start_offset_and_drift():
+    kicks = np.array([0.0, 0.0, 0.3, 0.4, 0.5])
+    plus = _run(21.0, 0.2, kicks)
+    minus = _run(-19.0, 0.2, -kicks)
+    expected = -np.concatenate(([0.0], np.cumsum(kicks)))
+    assert loop.step_response(plus, minus) == pytest.approx(expected)
+    assert loop.step_response(minus, plus) == pytest.approx(-expected)
+
+
+@pytest.mark.parametrize("function", [loop.drift, loop.step_response])
+@pytest.mark.parametrize("plus, minus", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, np.nan, 3.0], [1.0, 2.0, 3.0]),
+    ([1.0], [1.0]),
+    (["1", "2"], [1.0, 2.0]),
+    ([[1.0, 2.0]], [[1.0, 2.0]]),
+])
+def test_run_pairs_reject_garbled_input(function, plus, minus):
+    with pytest.raises(ValueError):
+        function(plus, minus)
+
+
+def test_model_error_is_the_worst_cycle_over_the_largest_response():
+    transistor = np.array([0.0, -1.0, -2.0, -4.0])
+    model = np.array([0.0, -1.5, -2.1, -3.0])
+    assert loop.model_error_pct(model, transistor) == pytest.approx(25.0)
+    assert loop.model_error_pct(model[::-1], transistor[::-1]) == pytest.approx(25.0)
+    assert loop.model_error_pct(transistor, model) == pytest.approx(1 / 3 * 100)
+
+
+def test_model_error_doubled_response_reads_100_percent():
+    transistor = np.array([0.0, -0.5, -1.0])
+    assert loop.model_error_pct(2 * transistor, transistor) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 0.0], [0.0, 0.0]),
+    ([0.0, np.inf], [0.0, 1.0]),
+    ([], []),
+])
+def test_model_error_rejects_garbled_input(model, transistor):
+    with pytest.raises(ValueError):
+        loop.model_error_pct(model, transistor)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_start_code_separates_the_fine_and_proportional_steps(order):
+    fines = np.array([500.0, 524.0, 512.0])[order]
+    props = np.array([0.0, 0.0, 1.0])[order]
+    changes = 0.2 * (fines + 0.9 * props - 517.3)
+    code, slope, prop_to_lsb = loop.start_code(fines, props, changes)
+    assert code == pytest.approx(517.3)
+    assert slope == pytest.approx(0.2)
+    assert prop_to_lsb == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("fines, props, changes", [
+    ([500, 524, 512], [0, 0, 1], [0.5, -0.5, 0.0]),
+    ([500, 524, 512], [0, 0, 0], [-0.5, 0.5, 0.1]),
+    ([512, 512, 512], [0, 0, 1], [0.1, 0.2, 0.3]),
+    ([500, 524, 512], [0, 0, 1], [10.0, 14.8, 12.6]),
+    ([500, 524, 512], [0, 0, 1], [-2.0, 2.8, 3.0]),
+    ([500, 524], [0, 0], [-0.5, 0.5]),
+    ([500, 524, 512], [0, 0, 1], [np.nan, 0.5, 0.1]),
+])
+def test_start_code_rejects_garbled_or_implausible_runs(fines, props, changes):
+    with pytest.raises(ValueError):
+        loop.start_code(fines, props, changes)
+
+
+def test_start_acc_scales_the_fraction_by_the_unit():
+    assert loop.start_acc(517.25, 1.0) == 517 * 1024 + 256
+    assert loop.start_acc(517.25, 0.5) == 517 * 1024 + 512
+    assert loop.start_acc(517.0, 0.5) == 517 * 1024
+
+
+def test_start_acc_takes_the_nearer_code_out_of_reach():
+    assert loop.start_acc(517.9, 0.5) == 518 * 1024
+    assert loop.start_acc(517.6, 0.5) == 517 * 1024 + 1023
+
+
+def test_wrong_signs_judge_the_compare_before():
+    errors = np.array([20.0, 19.0, 18.0, -1.0, -2.0])
+    kicks = np.array([0.0, -0.5, -0.5, -0.5, 0.5])
+    assert list(loop.wrong_signs(errors, kicks)) == [False, False, False, False, False]
+    swapped = -kicks
+    assert list(loop.wrong_signs(errors, swapped)) == [False, True, True, True, True]
+
+
+def test_wrong_signs_count_a_missing_correction():
+    errors = np.array([-20.0, -19.0, -18.0])
+    kicks = np.array([0.3, 0.0, 0.3])
+    assert list(loop.wrong_signs(errors, kicks)) == [False, True, False]
+
+
+def test_wrong_signs_reject_unequal_lengths():
+    with pytest.raises(ValueError):
+        loop.wrong_signs([1.0, 2.0], [1.0])
+
+
+def test_running_sums_of_a_shaped_code_stay_within_one():
+    decided = np.full(12, 0.3)
+    carried, applied = 0.0, []
+    for value in decided:
+        total = value + carried
+        applied.append(np.floor(total))
+        carried = total - applied[-1]
+    apart = loop.sums_apart(applied, decided)
+    assert apart.max() < 1.0
+    assert applied[:3] == [0.0, 0.0, 0.0]
+
+
+def test_running_sums_part_when_the_code_is_dropped():
+    decided = np.full(6, 0.5)
+    apart = loop.sums_apart(np.zeros(6), decided)
+    assert apart == pytest.approx([0.5, 1.0, 1.5, 2.0, 2.5, 3.0])
+    assert loop.sums_apart(decided, np.zeros(6)) == pytest.approx(apart)
+
+
+def test_whole_numbers_refuse_a_level_between_codes():
+    assert list(loop.whole_numbers([511.98, 3.01, -1.0], "codes")) == [512, 3, -1]
+    with pytest.raises(ValueError):
+        loop.whole_numbers([511.5], "codes")
+
+
+def test_word_lines_weight_each_bit_by_its_place():
+    lines = loop.word_lines("acc_word", "acc", 20)
+    assert lines[0].startswith("let acc_word_0 = 1 * v(acc0) + 2 * v(acc1)")
+    assert "32768 * v(acc15)" in lines[0]
+    assert lines[1] == "let acc_word_1 = 65536 * v(acc16) + 131072 * v(acc17) + 262144 * v(acc18) + 524288 * v(acc19)"
+    assert lines[-1] == "let acc_word = (acc_word_0 + acc_word_1) / vdd_value"
+
+
+def test_held_cycles_count_the_last_run_only():
+    flags = np.array([False, True, True, False, True, True, True])
+    assert loop.held_cycles(flags) == 3
+    assert loop.held_cycles(flags[::-1]) == 0
+    assert loop.held_cycles(np.ones(5, dtype=bool)) == 5
+
+
+@pytest.mark.parametrize("flags", [np.array([], dtype=bool), np.array([0.0, 1.0]), np.ones((2, 2), dtype=bool)])
+def test_held_cycles_refuse_garbled_flags(flags):
+    with pytest.raises(ValueError):
+        loop.held_cycles(flags)
+
+
+def test_model_parameters_put_the_start_code_at_the_target_period():
+    from benches import loop as bench
+    from moisa import model
+
+    env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    params = bench.model_parameters(env, 517.25, 8e-15, 1.1)
+    plant = model.Plant(params, bench.N, noise_on=False)
+    band = 20
+    at_start = plant.period(band, 517) + 0.25 * plant.slope[band]
+    assert at_start == pytest.approx(loop.REF_PERIOD / bench.N, rel=1e-12)
+    assert plant.slope[band] == pytest.approx(8e-15)
+    assert plant.period(band, 517, 4) - plant.period(band, 517) == pytest.approx(1.1 * 8e-15)
+
+
+def _square(t, rises, high, slope=2e-12):
+    """0.7 V pulses of `high` seconds starting at each of `rises`."""
+    knots, levels = [0.0], [0.0]
+    for rise in rises:
+        knots += [rise - slope / 2, rise + slope / 2, rise + high - slope / 2, rise + high + slope / 2]
+        levels += [0.0, 0.7, 0.7, 0.0]
+    knots.append(t[-1] + 1.0)
+    levels.append(0.0)
+    return np.interp(t, knots, levels)
+
+
+def _held(t, changes, values):
+    """Step trace taking values[k] from changes[k] on, and values[0] before."""
+    return np.asarray(values, dtype=float)[np.clip(np.searchsorted(changes, t, side="right") - 1, 0, None)]
+
+
+def _synthetic_run(errors, kicks, applied_offset=0.0, extra_edge=None, count=24):
+    period = loop.REF_PERIOD
+    cycles = len(errors)
+    refs = 1e-9 + period * np.arange(cycles + 1)
+    divs = refs + np.append(errors, errors[-1])
+    t = np.arange(0.0, refs[-1] + 1.5e-9, 1e-12)
+    oscillator = []
+    for k in range(cycles):
+        step = (divs[k + 1] - divs[k]) / count
+        oscillator += list(divs[k] + 3e-12 + step * np.arange(count))
+    if extra_edge is not None:
+        oscillator.append(divs[extra_edge] + 20e-12)
+        oscillator.sort()
+    acc = 512 * 1024 + 200 + np.cumsum(np.where(np.asarray(kicks) < 0, -64, np.where(np.asarray(kicks) > 0, 64, 0)))
+    decided = (acc & 1023) + np.round(np.asarray(kicks) * 1024).astype(int)
+    carried, prop = 0, []
+    for value in decided:
+        total = value + carried
+        prop.append(3 + (total >> 10))
+        carried = total - ((total >> 10) << 10)
+    changes = refs[:cycles] + 40e-12
+    run = {
+        "t": t,
+        "ref": _square(t, refs, 2e-9),
+        "div": _square(t, divs, 2e-9),
+        "osc_div": _square(t, np.array(oscillator), 40e-12),
+        "fine": _held(t, changes, acc >> 10),
+        "prop": _held(t, changes, np.array(prop) + applied_offset),
+        "acc": _held(t, changes, acc),
+        "decided": _held(t, changes, np.where(decided < 0, decided + 8192, decided)),
+        "state": _held(t, changes, [6] * cycles),
+        "ref_lost": np.zeros_like(t),
+        "start_err": np.zeros_like(t),
+    }
+    return run, divs[0]
+
+
+def _kicks_against(errors):
+    return np.concatenate(([0.0], -np.sign(errors[:-1]) * 15 / 16))
+
+
+def test_judge_passes_a_correct_run_and_counts_each_fault():
+    from benches import loop as bench
+
+    errors = np.array([20.0, 19.9, 19.6, 19.0, 18.2, 17.3]) * 1e-12
+    kicks = _kicks_against(errors)
+    run, first = _synthetic_run(errors, kicks)
+    result = bench.judge(run, 0.7, first, len(errors))
+    assert result["error"] == pytest.approx(errors, abs=0.01e-12)
+    assert result["errors"] == 0
+    assert result["kick"] == pytest.approx(kicks)
+    assert result["apart"].max() < 1.0
+
+    run, first = _synthetic_run(errors, -kicks)
+    assert np.sum(bench.judge(run, 0.7, first, len(errors))["wrong_sign"]) == len(errors) - 1
+
+    run, first = _synthetic_run(errors, kicks, extra_edge=2)
+    result = bench.judge(run, 0.7, first, len(errors))
+    assert list(np.flatnonzero(result["wrong_count"])) == [2]
+    assert result["errors"] == 1
+
+    run, first = _synthetic_run(errors, kicks, applied_offset=-1.0)
+    result = bench.judge(run, 0.7, first, len(errors))
+    assert list(np.flatnonzero(result["wrong_sum"])) == [0, 1, 2, 3, 4, 5]
+
+
+def test_judge_passes_a_negative_step():
+    from benches import loop as bench
+
+    errors = -np.array([20.0, 19.9, 19.6, 19.0, 18.2]) * 1e-12
+    run, first = _synthetic_run(errors, _kicks_against(errors))
+    assert bench.judge(run, 0.7, first, len(errors))["errors"] == 0
+
+
+def test_judge_refuses_a_run_that_left_track():
+    from benches import loop as bench
+    from moisa import spice
+
+    errors = np.array([20.0, 19.9, 19.6, 19.0]) * 1e-12
+    run, first = _synthetic_run(errors, _kicks_against(errors))
+    run["state"][run["t"] > 6e-9] = 5
+    with pytest.raises(spice.SimulationError):
+        bench.judge(run, 0.7, first, len(errors))
+    run, first = _synthetic_run(errors, _kicks_against(errors))
+    with pytest.raises(spice.SimulationError):
+        bench.judge(run, 0.7, first, len(errors) + 3)
+
+
+def test_prediction_matches_the_model_step_response_without_a_fraction():
+    from benches import loop as bench
+    from moisa import model
+
+    env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    params = bench.model_parameters(env, 512.0, 8e-15, 1.0)
+    ours = bench.predicted(params, 512 * 1024, 20, 20e-12, 0.01e-12, 8)
+    theirs = model.step_response(params, bench.N, bench.KP, bench.KI, 512 * 1024, 20, 20e-12, 8,
+                                 drift_s=0.01e-12)
+    assert ours == pytest.approx(theirs, abs=1e-18)
+    assert np.diff(ours)[0] == pytest.approx(0.01e-12)
+    assert np.diff(ours)[1] == pytest.approx(0.01e-12 - bench.N * 8e-15, rel=1e-6)
+
+
+def test_prediction_corrects_against_the_step():
+    from benches import loop as bench
+
+    env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    params = bench.model_parameters(env, 512.5, 8e-15, 1.0)
+    plus = bench.predicted(params, 512 * 1024 + 512, 20, 20e-12, 0.0, 10)
+    minus = bench.predicted(params, 512 * 1024 + 512, 20, -20e-12, 0.0, 10)
+    response = loop.step_response(plus, minus)
+    assert response[1] == pytest.approx(0.0, abs=1e-18)
+    assert np.all(np.diff(response[1:]) < 0)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_first_edge_follows_the_line_through_the_held_codes(order):
+    codes = np.array([463.0, 475.0, 487.0])[order]
+    edges = 14.1e-9 + 0.67e-12 * (codes - 463.0)
+    assert loop.first_edge(codes, edges, 500.0) == pytest.approx(14.1e-9 + 0.67e-12 * 37, abs=1e-16)
+
+
+def test_first_edge_refuses_a_wrapped_phase():
+    codes = [463.0, 475.0, 487.0]
+    edges = [14.1e-9, 14.1e-9 + 8e-12 - 166e-12, 14.1e-9 + 16e-12]
+    with pytest.raises(ValueError):
+        loop.first_edge(codes, edges, 500.0)
+    with pytest.raises(ValueError):
+        loop.first_edge([463.0, 463.0, 463.0], [1e-9, 1e-9, 1e-9], 470.0)

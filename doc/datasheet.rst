@@ -1,18 +1,79 @@
 Moisa datasheet
 ===============
 
-Moisa is a bang-bang digital PLL that multiplies a 250 MHz reference by an integer N of 16 to 28 and delivers a 4.0 to 7.0 GHz core clock. It is a pre-layout design on the ASAP7 predictive models at 0.7 V, for -20 to 110 °C. Every figure below names the run that made it and whether it comes from the schematic (transistor level, every local net loaded with 0.15 fF), from a run with behavioural blocks, or from the model. Nothing here is extracted from a layout, because no analog layout is drawn on ASAP7.
+Moisa is a bang-bang digital PLL that multiplies a 250 MHz reference by an integer N of 16 to 28 and delivers a 4.0 to 7.0 GHz core clock. It is a pre-layout design on the ASAP7 predictive models at 0.7 V, for -20 to 110 °C. Every figure below names the run that made it and whether it comes from the schematic (transistor level, every local net loaded with 0.15 fF), from a run with behavioural blocks, or from the phase-domain model. Nothing here is extracted from a layout, because no analog layout is drawn on ASAP7.
 
 Operation
 ---------
 
-The synchronous phase-frequency detector compares the reference with the divided clock. Its tri-state core of two TSPC flip-flops is reset through a NOR gate with a delay in the reset path. A sign flip-flop clocked by the divided side records which edge came first, and an output flip-flop on the falling reference edge holds it as up (the divided clock was late) or dn. The controller registers the sign on the next rising reference edge. In TRACK it sets the proportional bank to 3 - KP units for up and 3 + KP for dn, and steps a 10.10 accumulator by 2^-(KI+2) LSB against the sign. The integer part of the accumulator is the fine code. A code change reaches the oscillator two reference cycles after the compare that caused it.
+The synchronous phase-frequency detector compares the reference with the divided clock. Its tri-state core of two TSPC flip-flops is reset through a NOR gate with a delay in the reset path, a sign flip-flop clocked by the divided side records which edge came first, and an output flip-flop on the falling reference edge holds the sign as up (the divided clock was late) or dn. The logic registers the sign on the next rising reference edge, so a code change reaches the oscillator two reference cycles after the compare that caused it.
 
-The oscillator is a three-stage inverter ring behind a PMOS header whose gate is held by the bias block. Its capacitor banks are unit-weighted and thermometer coded: 63 switched coarse units set the band, and the fine bank has 31 LSB units and 31 MSB units of 32 LSB each (codes 0 to 1023). The six proportional units are LSB-sized and rest with three on. A code line that is high adds capacitance and lowers the frequency. Three tap inverters drive the divider, the clock multiplexer and the prescaler, so the ring sees the same load in every mode.
+The oscillator is a three-stage inverter ring behind a PMOS header whose gate is held by the bias block. Its capacitor banks are unit-weighted and thermometer coded. The 63 coarse units are PMOS capacitors whose plate is switched to vdd when on and tied to vss through a one-fin NMOS when off, so a band step settles within about 2 ns. The fine bank has 31 LSB units and 31 MSB units of 32 LSB each (codes 0 to 1023), and the six proportional units are LSB-sized. Fine and proportional units are NMOS capacitors driven from their code lines. A code line that is high adds capacitance and lowers the frequency. Three tap inverters drive the divider, the clock multiplexer and the prescaler, so the ring sees the same load in every mode.
 
-The divider is a chain of four TSPC 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. While div_rst_n is low the divider output is held high and the detector's tri-state core is held cleared. The release is taken on a rising input edge, and the first divided edge comes N input periods later, within -0.4 to +0.8 periods. The prescaler is a free-running divide-by-32 that nothing resets.
+The bias block mirrors a 129 µA reference branch onto the header gate through a 30 kΩ and 800 pF filter (a pole at 6.6 kHz). The filter keeps the bias's noise 14 dB under the ring's own, and it takes about 0.25 ms to settle after enable rises. The logic keeps the bias enabled from power-up, so rst_n must be held low for at least 0.25 ms after the supply is up.
 
-The clock multiplexer switches between the oscillator and the reference with a synchroniser in each clock's domain. force_dco closes the reference leg only while the reference is low, or once it has been high for longer than a timer of about 2 ns, and that decision is latched inside the cell. The output buffer drives the 30 fF core clock load.
+The divider is a chain of four TSPC 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. While div_rst_n is low the divider output is held high and the detector is held cleared. The release is taken on a rising input edge, and the first divided edge comes N input periods later, within -0.4 to +0.8 periods. The prescaler is a free-running divide-by-32 that nothing resets, and it clocks the loss-of-reference monitor.
+
+The clock multiplexer switches between the oscillator and the reference with a synchroniser in each clock's domain. A low sel_ref or a high force_dco closes the reference leg while the reference is low, or once it has been high for longer than a timer of about 2 ns, and that decision is latched inside the cell, so the oscillator leg is taken at power-up without any reference edge. The output buffer drives the 30 fF core clock load.
+
+Logic
+-----
+
+The logic is clocked by the reference, except for the loss-of-reference monitor, which runs on mon_clk. Every flip-flop is reset asynchronously and released on the reference.
+
+Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAND and FINE take each decision from the detector's sign at the 32nd compare of a window that starts with a divider restart, which resolves 1/(32 N) of frequency. BAND searches the coarse count with the fine code at 768 and keeps the fastest band whose point there lies at or below the target, so the target lands with margin from both rails of the fine range. FINE searches the five fine MSBs. If FINE rails, the band steps once and FINE repeats, and a second rail raises start_err. If no band reaches the target, start_err is raised and the loop parks in HOLD.
+
+ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles restarts ACQUIRE, and a second time reruns start-up from BAND.
+
+TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs, after which the loop returns to ACQUIRE.
+
+An accumulator within 16 LSB of a rail in TRACK steps the band by one unit, offsets the accumulator by the band step, and passes through ACQUIRE from the 32 LSB gear and the shaped gear with the lock flag held. The settled accumulator difference across the step is kept as the next band step (512 LSB after reset). A re-band whose gear times out counts as failed, and the second failed re-band raises start_err.
+
+The loss-of-reference monitor synchronises a 3-bit Gray count of reference edges into mon_clk. ref_lost rises on the second mon_clk edge in a row without a count, which is at most 5 mon_clk periods after the first missing reference edge, and clears after 8 reference edges with no such gap. ref_lost resets to 1. A hold, written or caused by ref_lost, freezes the codes. Leaving a hold that was entered in TRACK resumes through ALIGN and ACQUIRE with the kept codes, and leaving any other hold reruns start-up from BAND. In bypass sel_ref is high and the multiplexer passes the reference, the loop keeps running, and force_dco (equal to ref_lost) forces the core clock back to the oscillator.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - bits
+     - name
+     - reset
+     - meaning
+   * - 0
+     - 4:0
+     - N
+     - 24
+     - divide ratio, 16 to 28. Another value is refused, the old one is kept and start_err is raised. A valid write reruns start-up from BAND.
+   * - 1
+     - 3:0
+     - KP
+     - 4
+     - tracking kick in sixteenths of an LSB at N = 24. 0 to 2 read back and act as 3.
+   * - 1
+     - 6:4
+     - KI
+     - 5
+     - accumulator step of 2^-(KI+2) LSB a cycle at N = 24, raised to at least 4 for KP 3, 3 for KP 4 to 7 and 2 for KP 8 to 15.
+   * - 2
+     - 1:0
+     - MODE
+     - 0
+     - 0 run, 1 hold, 2 bypass. 3 is refused and raises start_err.
+   * - 2
+     - 7
+     - RESTART
+     - 0
+     - writing 1 reruns start-up from BAND and clears start_err. Reads 0.
+   * - 3
+     - 7:0
+     - STATUS
+     - 
+     - read only: state (2:0), lock (3), ref_lost (4), start_err (5), sel_ref (6).
+
+The states are RESET 0, BIAS 1, BAND 2, FINE 3, ALIGN 4, ACQUIRE 5, TRACK 6 and HOLD 7.
 
 Ports
 -----
@@ -38,15 +99,15 @@ Ports
      - vdd vss clk_dco ref sel_ref force_dco out
    * - outbuf
      - vdd vss in out
-   * - moisa_ctrl
-     - ref_clk rst_n up dn n[4:0] kp[1:0] ki[2:0] init_band[5:0] init_fine[9:0] init_track; coarse[62:0] fine_lsb[30:0] fine_msb[30:0] prop[5:0] p[3:0] div_rst_n lock acq_fail state[2:0]
+   * - moisa_logic
+     - ref_clk rst_n cfg_we cfg_addr[1:0] cfg_wdata[7:0] up dn mon_clk; cfg_rdata[7:0] coarse[62:0] fine_lsb[30:0] fine_msb[30:0] prop[5:0] p[3:0] div_rst_n bias_en sel_ref force_dco ref_lost lock start_err
 
-The detector has an rst_n port that the plan's port list did not have. It is driven by div_rst_n, so that a divider restart cannot leave the detector a reference period out.
+The detector has an rst_n port driven by div_rst_n, so that a divider restart cannot leave the detector a reference period out.
 
 Results
 -------
 
-All figures below come from one whole ``signoff run signoff/moisa.toml`` on a fresh clone (the CI run of this revision). The oscillator figures are from bench dco, the loop figures from bench loop (every analog block as transistors, controller co-simulated) and the settling figures from bench settle (behavioural oscillator and divider fitted at the corner, transistor detector and buffers).
+All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -57,42 +118,49 @@ All figures below come from one whole ``signoff run signoff/moisa.toml`` on a fr
      - ff_cold
      - limit
    * - lowest frequency, band 63, fine 1023 (GHz)
-     - 2.70
-     - 2.14
-     - 3.23
+     - 2.68
+     - 2.13
+     - 3.20
      - at most 4.0
    * - highest frequency, band 0, fine 0 (GHz)
-     - 10.58
-     - 8.26
-     - 13.04
+     - 10.68
+     - 8.34
+     - 13.12
      - at least 7.0
    * - smallest overlap of adjacent bands (%)
-     - 46.3
-     - 38.9
-     - 51.5
+     - 47.0
+     - 39.7
+     - 52.2
      - at least 15
+   * - coarse step, largest and smallest (%)
+     - 3.81, 1.21
+     - 3.68, 1.21
+     - 3.91, 1.20
+     - 
    * - fine LSB step at 6 GHz (fs a period)
-     - 8.25
-     - 8.94
-     - 8.16
+     - 8.24
+     - 8.98
+     - 8.19
      - 
    * - MSB against 32 LSB, fine 30 to 34
-     - 0.997
-     - 0.997
+     - 0.998
+     - 0.998
      - 0.996
      - 
-   * - oscillator and bias power at 6 GHz (mW)
-     - 5.58
-     - 3.62
-     - 8.62
+   * - oscillator and bias power at 7 GHz (mW)
+     - 5.66
+     - 3.69
+     - 8.68
      - 
    * - duty after the buffer at 4 and 7 GHz, no mismatch (%)
-     - 50.2, 48.0
-     - 47.2, 44.2
-     - 52.1, 49.1
-     - 46 to 54 over mismatch (duty bench)
+     - 49.8, 47.8
+     - 47.2, 44.0
+     - 51.8, 49.2
+     - 46 to 54 over mismatch (duty bench, not built)
 
-.. list-table:: Closed loop
+After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
+
+.. list-table:: Divider, prescaler and detector, schematic, benches divider and pfd
    :header-rows: 1
 
    * - figure
@@ -100,64 +168,153 @@ All figures below come from one whole ``signoff run signoff/moisa.toml`` on a fr
      - ss_hot
      - ff_cold
      - limit
-   * - lock codes for N = 24 (band, fine)
-     - 17, 390
-     - 8, 716
-     - 25, 448
+   * - top of the fastest band measured in the bench (GHz)
+     - 10.62
+     - 8.29
+     - 13.06
      - 
-   * - cycles with a wrong count or a wrong-signed correction, transistor loop
+   * - divided counts other than N, N = 16 to 28, 2.5 GHz to 1.05 times the top
      - 0
      - 0
      - 0
      - 0
-   * - starting phase step, transistor loop (ps)
-     - 20.0
-     - 20.0
-     - 20.0
-     - at least 15
-   * - error after 12 cycles from +20 and -20 ps, transistor loop (ps)
-     - +28.1, -1.1
-     - +0.8, -27.4
-     - +18.4, -10.8
+   * - prescaler counts other than 32, same frequencies
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first divided edge after release, against N periods (periods)
+     - -0.31 to +0.72
+     - -0.27 to +0.66
+     - -0.27 to +0.66
      - 
-   * - largest reference spur, transistor loop (dBc)
-     - -78.2
-     - -77.3
-     - -71.1
-     - at most -35
-   * - CPU seconds a reference cycle, transistor loop (801 devices)
-     - 57
-     - 55
-     - 64
+   * - detector sign errors, sweep of ±500 ps and four restarts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector trip offset (ps)
+     - -0.47
+     - -0.15
+     - -0.33
      - 
-   * - settling run start error (ps)
-     - 40.0
-     - 39.6
-     - 40.0
-     - at least 30
-   * - settling run residual over the last 16 cycles (ps peak to peak)
-     - 2.38
-     - 1.34
-     - 3.39
-     - at most 10
-   * - settling run, first lock flag and cycles held at the end
-     - cycle 195, 255 held
-     - cycle 205, 245 held
-     - cycle 69, 381 held
-     - at least 16 held
 
-The ff_cold settling run stalled at the 10 and 5 ps maximum steps and ran at the 2 ps step, which took about 15 minutes against 3 at tt.
+.. list-table:: Model, fitted to the blocks measured in bench model at the corner
+   :header-rows: 1
 
-The detector's trip point lies within 0.3 ps of zero at every corner (bench pfd), the divider counts N = 16 to 28 without error from 2.5 to 11 GHz at every corner and its first edge after a restart lands within -0.4 to +0.8 input periods of N (bench divider), and the multiplexer keeps every output phase above 49% of the shorter period through its switches (bench clkmux). These block benches were run while designing and are not rows of the specification.
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - start-up, reset release to lock, worst of N = 16 to 28 and 32 phases (µs)
+     - 2.71
+     - 2.68
+     - 2.87
+     - at most 4
+   * - relock from hold with kept codes, worst of N (µs)
+     - 0.94
+     - 0.88
+     - 0.90
+     - at most 1
+   * - integrated jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate)
+     - 0.92
+     - 1.28
+     - 1.05
+     - at most 5 at tt (stretch 4)
+   * - effective bandwidth at 6 GHz (MHz) and its peaking (dB)
+     - 3.51, 4.2
+     - 3.99, 3.7
+     - 4.28, 4.4
+     - 1.5 to 6
+   * - lock flag drops in 1 ms, and longest run of one sign
+     - 0, 111
+     - 0, 87
+     - 0, 103
+     - 0
+   * - gains chosen by the model (KP, KI)
+     - 3, 4
+     - 3, 4
+     - 3, 5
+     - 
+   * - ring phase noise at 1 MHz, 6 GHz (dBc/Hz, estimate), and the bias's share of it (%)
+     - -97.0, 3.9
+     - -95.0, 0.8
+     - -97.8, 13.1
+     - 
+   * - ring flicker corner (kHz)
+     - 250
+     - 215
+     - 234
+     - 
+   * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
+     - 0.61, 0.20, 0.06, 0.05, 0.66
+     - 
+     - 
+     - 
+   * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps
+     - 2, 2
+     - 11, 2
+     - 25, 4
+     - 
+
+The model measures 36, 30 and 39 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 4, KI 5) do not pass the model's gain screen at any corner, because their longest run of one sign in 1 ms exceeds 105, so the figures above are made with the gains that the model chose, and software should write those gains after reset.
+
+@@LOOPTABLE@@
+
+.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - scenarios run
+     - 20
+     - at least 8
+   * - failed checks under Icarus
+     - 0
+     - 0
+   * - failed checks under Verilator
+     - 0
+     - 0
+   * - unknown output bits after reset, Icarus
+     - 0
+     - 0
+
+The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span either side of a band's mid-scale, re-band after lock through a drift with band steps of 512 and 715 LSB in both directions, no reachable band (too fast and too slow), hold and relock, bypass and back, the reference stopped high and low in BAND, FINE, each ALIGN cycle, ACQUIRE, TRACK and bypass, N written while locked (valid and invalid), MODE 3 and RESTART, every KP and KI pair, and the reset values. Every cycle is also compared with the logic's Python port.
 
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the controller co-simulated in Icarus through ngspice's d_cosim. It first finds the lock codes for N = 24 from oscillator runs at the corner, then restarts the divider once to find the first divided edge, and then runs twice from the lock codes with the reference edge placed 20 ps before and 20 ps after that divided edge. Each run lasts 13 reference cycles after the first compare. A cycle counts as an error when the number of oscillator edges between two divided edges is not N, or when the code in force after a reference edge does not oppose the sign of the error measured at the compare before it.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. Three open-loop runs of the same deck with held codes (two fine codes and one with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator and the divider by a behavioural model fitted at the corner: the frequency at the lock codes, the slope per fine LSB, per proportional unit and per band, and an exact count of N. It starts 40 ps off in TRACK with the reset gains (KP = 2, KI = 4) and runs 450 reference cycles.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the reset gains, the reference starts 40 ps off, and the run lasts 300 reference cycles.
+
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model picks KP and KI for the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms), and the start-up, relock, jitter, bandwidth and lock-drop figures are made with those gains. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by
+   * - controller_sign_swap
+     - the controller reads the detector's sign the wrong way round
+     - logic bench, row logic_icarus
+   * - prop_units_from_msb
+     - the proportional units are pasted from the MSB lines and keep units=32
+     - model bench, row lock_flag_held
 
 Known limits
 ------------
 
-The oscillator's bias filter and the bottom plates of the off coarse units settle over several nanoseconds after the ring starts. The lock codes are therefore fitted on oscillator periods 40 to 52, but the transistor loop runs still see a slow frequency drift that the loop has to absorb, so their end errors are not yet a measure of the loop's correction. The ACQUIRE gears load the accumulator with the mean of the last eight applied codes, which is biased when the limit cycle is not eight cycles long; the settling run therefore starts in TRACK, and the fix is listed in signoff/pending.
+The bias filter is an ideal 800 pF capacitor behind 30 kΩ. It keeps the bias's noise 14 dB under the ring's own, but it takes about 0.25 ms to settle after enable rises, so the reset must be held that long after power-up, and a MOS capacitor of that size and a fast-charge path are not designed yet. With enable low the header takes about 0.36 µs to turn off.
+
+The model's temperature ramp (20 °C/ms from the corner to the far end of -20 to 110 °C) drops the lock flag 2, 11 and 25 times at tt, ss_hot and ff_cold, with runs of one sign up to 122 cycles around each band step, so a re-band under a fast drift is not yet hitless. The model's 1 ms of locked tracking, which is the row lock_flag_held, has no drop at any corner.
+
+The detector's and the divider's own noise are not estimated from device noise, and the model takes 0.1 ps rms at the compare. The ISF's q_max and rms value depend on the time step of the kicked run by about 25% and are given for reference only, while L(f) uses the measured phase per injected charge. Taps, bank switches and the benches' own loads are left out of the noise sum.
+
+The duty cycle after the buffer is 44.0% at ss_hot and 7 GHz with no mismatch, because the tap inverters switch at a fixed trip point while the starved ring's swing moves with corner and band. The duty, glitch, power and supply benches, the OpenROAD flow, the crossing corners and the margins at twice the wire load are not built or run yet, and signoff/pending lists them.

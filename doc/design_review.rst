@@ -19,37 +19,37 @@ Findings of the first review
      - At tt, N = 24, a 32-cycle edge count resolves 3.1%, coarser than a band step, so BAND can keep a band whose slowest point lies above the target and the loop cycles through ACQUIRE with no flag.
      - breaks start-up
      - BAND searches with every fine unit on, takes each decision from the detector's sign at the end of a 32-cycle window that starts with a divider restart, and keeps the fastest band whose slowest point is at or below the target. A rail steps the band and retries, and two failures raise start_err.
-     - Open: the sequencer and the model start-up sweep are not built.
+     - model bench, row startup_to_lock (N = 16 to 28, 32 restart phases each); logic bench, cases with the target 0.6 of a fine span either side of a band's mid-scale and with no reachable band.
    * - 2
      - A hold entered during BAND, a write of N, or 7 C of drift after lock leaves the loop in a band that cannot reach the target, with no flag.
      - breaks relock and lock
      - Hold before TRACK, a write of N and RESTART rerun start-up from BAND. In TRACK an accumulator near a rail steps the band by one unit and offsets the accumulator by the band step measured in FINE.
-     - Open: sequencer, logic bench and temperature-ramp model run are not built.
+     - logic bench, the reference stopped in each state and N written while locked; logic bench, re-band cases driven by a drift after lock. The model's temperature ramp at 20 °C/ms still drops the flag 2, 11 and 25 times at tt, ss_hot and ff_cold around its band steps, which is open and listed in signoff/pending (temperature-ramp).
    * - 3
      - The loss-of-reference monitor was clocked by the divider, which a dead reference can hold in reset, so force_dco never rises and the core clock stops.
      - breaks loss of reference
      - ref_monitor runs on mon_clk from a free-running prescaler that nothing resets.
-     - Prescaler built (spice/prescaler.sp, divider bench checks the ratio of 32). The monitor logic and its bench cases are open.
+     - divider bench, row prescaler_counts; logic bench, the reference stopped high and low in each ALIGN cycle (ref_lost within 5 mon_clk periods); tests/test_logic.py, monitor timing from 2.4 to 15 ns mon_clk periods.
    * - 4
      - In bypass, force_dco can cut a returning reference pulse into a runt.
      - breaks no_glitch
      - force_dco closes the reference leg only while the reference is low, or once it has been high for more than 1 ns, latched inside clkmux.
-     - clkmux built with this rule (clkmux bench). The glitch bench sweep is open.
+     - clkmux built with this rule (clkmux bench). The glitch bench sweep is open (listed in signoff/pending).
    * - 5
      - The register block accepts KP = 0, KI = 0 and N = 29 to 31, and a 16-sign loss-of-lock rule fires falsely about every 140 us.
      - breaks lock and output range
      - KP of 1 to 3 (0 reads as 1), KI of 2 or more, invalid N refused with start_err, and loss of lock judged on the last 64 signs only after lock.
-     - Controller gains and lock detector built (tests/test_ctrl.py). The register block and its sweep are open.
+     - logic bench, every KP and KI pair and N = 0 to 31 written while locked. The loss-of-lock rule was replaced after finding 19.
    * - 6
      - The ACQUIRE to TRACK handover leaves a 1 to 3 LSB accumulator error, and relock passes 1 us in most starting phases.
      - breaks relock_from_hold
      - Proportional gears of 32, 8 and 2 LSB with a frozen accumulator, each ending after four sign reversals, then the accumulator is loaded with its recent mean.
-     - Gears built in the controller (tests/test_ctrl.py). The settle bench showed that the mean of the last eight codes can sit a gear step off, so the next gear stalls; that fix and the model relock sweep are open.
+     - model bench, row relock_from_hold (N = 16 to 28, 8 phases, drift during the hold). The gear mean is taken over one whole limit cycle.
    * - 7
      - The planned ring walks 0.6 ps a reference cycle against a 0.2 to 0.3 ps tracking kick, so the lock flag chatters and jitter reaches 4.9 ps.
      - jitter at the limit
      - The ring is sized for noise (about 0.3 ps a cycle, 4 to 6 mW), and the kick is scaled by band to 0.35 to 0.6 ps.
-     - Open: the ring's noise estimate and the model's 1 ms TRACK runs are not built.
+     - model bench, rows integrated_jitter, lock_flag_held and loop_bandwidth, with the ring's noise estimated from its ISF and device noise.
    * - 8
      - A small switched unit loses most of its step to its 0.15 fF inner net, so the fine span falls short of a coarse step and bands leave gaps.
      - breaks band overlap
@@ -64,7 +64,7 @@ Findings of the first review
      - A sign check started exactly in lock is ambiguous, because the detector's trip point can sit further from zero than the limit cycle.
      - blocks verification
      - The transistor loop starts frequency-locked with a +20 ps and a -20 ps phase step, so the error keeps its sign for the whole run.
-     - loop bench. A planted sign swap in the controller (tests/faults/controller_sign_swap.patch) is aimed at settle_lock_flag, the cheaper run, rather than at loop_lock.
+     - loop bench. A planted sign swap in the controller (tests/faults/controller_sign_swap.patch) is aimed at the logic bench's row logic_icarus, the cheapest run that sees it.
 
 Cases of the second reading
 ---------------------------
@@ -82,32 +82,32 @@ Cases of the second reading
      - The detector had no reset, so a divider restart with no divided edge at reference edge k leaves it a whole reference period out, and BAND or ALIGN decides on a wrong sign.
      - breaks start-up and relock
      - The detector has an rst_n input driven by div_rst_n, which holds both tri-state flops cleared. It is released just after edge k, before any divided edge.
-     - pfd bench: a restart followed by a late and an early first divided edge. The detector state in the model is open.
+     - pfd bench, row detector_signs (restarts with the first divided edge 5 and 150 ps late and early). The model takes no compare on the release edge and starts from the measured restart delay.
    * - R2
      - A frequency drift of 0.3% during hold stalls an ACQUIRE gear, because the kick never reverses the sign, and nothing times out.
      - breaks relock
-     - The accumulator is reloaded after each gear. A gear that sees fewer than four reversals in 128 cycles raises acq_fail and restarts the gears. The rerun from BAND and start_err on a second failure belong to the sequencer.
-     - Controller: tests/test_ctrl.py. Sequencer reaction and a relock model run with drift are open.
+     - The accumulator is reloaded after each gear. A gear that sees fewer than four reversals in 128 cycles restarts the gears, a second timeout reruns start-up from BAND, and a failure of that run raises start_err. A run of equal signs also moves the gear's centre, which follows a drift.
+     - tests/test_logic.py; logic bench, hold and relock; model bench, relock with drift during the hold.
    * - R3
      - With every fine unit on during BAND, a band 0.1% fast at its slowest point is kept when the restart lands late, and FINE can only go faster.
      - breaks start-up in a few starts in a hundred
      - To be decided with the band search: search with part of the fine bank off so the target has margin at both ends, and sweep the restart phase in the model start-up bench.
-     - Open: sequencer and model start-up bench are not built.
+     - BAND searches at fine 768, so the target has margin at both rails, and a FINE rail steps the band once. Model bench, row startup_to_lock over 32 restart phases.
    * - R4
      - A band step in TRACK is compensated one unit a cycle or with an offset good to 1/(32 N), which slips phase and drops lock.
      - breaks lock under drift
      - To be decided with the re-band logic: switch the coarse unit and its compensating fine code on one edge, measure the step in the neighbouring band, and use a large gear briefly after the step.
-     - Open: re-band logic and its lock-through-step run are not built.
+     - The coarse unit and its accumulator offset change on one edge, followed by the 32 LSB gear with slips. tests/test_logic.py over band steps of 400 to 800 LSB; logic bench, re-band cases.
    * - R5
      - With a 0.4 ps kick and two cycles of latency the linearised bang-bang gain gives about 15 MHz, not 3 MHz, and no row checks it.
      - misses the loop bandwidth
      - The model will report the effective bandwidth, and the proportional unit will be resized if it confirms the case.
-     - Open: the model is not built.
+     - Confirmed by the review of the first loop (finding 13). Model bench, row loop_bandwidth.
    * - R6
      - With no reference at reset release, the sequencer never leaves RESET, the oscillator never starts, and ref_lost stays low.
      - hides a missing reference
      - ref_lost resets to 1 and clears only after the monitor has seen good reference edges.
-     - Open: ref_monitor and its logic case are not built.
+     - logic bench, reset-value case and the reference stopped in BAND, FINE, ALIGN, ACQUIRE, TRACK and bypass.
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -187,7 +187,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - A re-band offset 0.5 LSB wrong gives runs of up to 139 equal signs.
      - every re-band drops the flag
      - A re-band passes through the gears from 32 LSB and the shaped gear with the flag held, and the settled accumulator difference is kept as the next band step.
-     - tests/test_logic.py, re-band over band steps of 400 to 800 LSB; logic bench, band-step cases; model bench, temperature ramp.
+     - tests/test_logic.py, re-band over band steps of 400 to 800 LSB with the flag held; logic bench, re-band cases after lock. The model's faster temperature ramp still drops the flag around its band steps (listed in signoff/pending as temperature-ramp).
    * - 24
      - The duty after the buffer was 44.2% at ss_hot and 7 GHz before mismatch.
      - breaks duty_low

@@ -28,10 +28,10 @@ Slow behavioural divider edge shifted the detector's trip point
    The behavioural divider drove the detector straight from a tanh edge of about 30 ps, and the TSPC flip-flop fired later on it than on the buffered reference. The detector read up for errors down to -5 ps. The behavioural output now passes through two kit-size inverters like the reference.
 
 ACQUIRE mean is biased by the limit cycle
-   At the end of a gear the accumulator is loaded with the mean of the last eight applied codes. With a six-cycle limit cycle this mean can sit a whole gear step off, and the next gear then kicks exactly to the neutral code, sees no reversal and waits 128 cycles for acq_fail. This is open: the mean has to be taken over one whole limit cycle. The settling run starts in TRACK meanwhile.
+   At the end of a gear the accumulator was loaded with the mean of the last eight applied codes. With a six-cycle limit cycle this mean can sit a whole gear step off, and the next gear then kicks exactly to the neutral code, sees no reversal and waits 128 cycles for a timeout. The mean is now taken over one whole limit cycle, between the second and the fourth reversal, through a table of reciprocals of the cycle count.
 
 Oscillator drifts after start-up in the transistor loop
-   After the ring starts, the bias filter and the floating bottom plates of the off coarse units take several nanoseconds to settle, and the period keeps drifting by about 0.01 ps a nanosecond during the 55 ns loop run. The +20 ps run ends at +26 ps and the -20 ps run at -4 ps, although every correction has the right sign. This is open: a start from settled voltages, or faster settling in the oscillator, is needed before the loop runs can be compared with the model.
+   After the ring starts, the bias filter and the floating bottom plates of the off coarse units took several nanoseconds to settle, and the period kept drifting by about 0.01 ps a nanosecond during the 55 ns loop run. The +20 ps run ended at +26 ps and the -20 ps run at -4 ps, although every correction had the right sign. The off plates are now tied to vss, the loop deck lets the ring settle for 10 ns with the divider held, and the start code is fitted in the whole-loop deck itself.
 
 Detector read up for early divided edges in its first cut
    The first detector read up with the divided clock up to 3.7 ps early, because a late ref-side output could stop the sign flip-flop from sampling. Slowing the ref-side output inverter and the sign flip-flop's input device (32 nm gates) centred the trip point within 0.3 ps at every corner.
@@ -71,3 +71,39 @@ Speed guess at ff_cold
 
 Lock codes fitted on unsettled periods
    The lock-code search first measured the oscillator over its first periods after start-up, before the bias filter and the coarse bottom plates had settled. In the transistor loop the oscillator then ran 2 to 3 ps a reference cycle slow, about 14 LSB, and the -20 ps run crossed zero. The fine code is now fitted on periods 40 to 52, which put the restart run at tt within 0.06 ps a reference cycle of N times the reference.
+
+Bottom plates of off coarse units drifted for tens of nanoseconds
+   An off coarse unit's plate floated on a 2 MΩ bleeder, so after a band step its average decayed over about 80 ns and moved the period by 0.02%, about 1 ps a reference cycle at N = 24. The plate is now tied to vss through a one-fin NMOS of about 6 kΩ, which is still far above the plate net's reactance at the band frequencies. The period settles within about 2 ns of a band step.
+
+Multiplier on a subcircuit instance was ignored
+   An MSB unit written as one fine-unit instance with m = 32 simulated as a single LSB, because the kit's devices ignore an m passed to the subcircuit. The unit takes a units parameter that sets m on each device inside.
+
+Bias noise dominated the ring's phase noise
+   The model bench estimated -79 dBc/Hz at 1 MHz and 6 GHz at tt, 98.6% of it from the bias block. The header's transconductance is tens of millisiemens, and the bias mirrored its reference branch 88 times onto the header gate through a filter with its pole near 80 MHz, so the filter resistor's and the mirror's noise reached the ring above the loop bandwidth. The filter is now 30 kΩ and 800 pF, with its pole at 6.6 kHz, and the ring estimates -97.3 dBc/Hz with 3.6% from the bias. The cost is about 0.25 ms of settling after enable, which the reset covers.
+
+Loss of reference was flagged late
+   The first monitor synchronised a toggle that flipped on every second reference edge and waited for four quiet mon_clk periods, so ref_lost came up to 6 mon_clk periods after the first missing edge. The monitor now synchronises a 3-bit Gray count of every edge and raises ref_lost on the second quiet mon_clk edge in a row, which no mon_clk period from 2.4 to 15 ns can mistake for a running reference.
+
+Re-band landed far from the target with a real band step
+   A re-band offset the accumulator by 512 LSB and passed through the 8 and 2 LSB gears. With a band step of 715 LSB it landed 200 LSB off, both gears timed out, start-up reran from BAND and the same plant then looped through BAND and TRACK without a flag. A re-band now enters the 32 LSB gear, a run of 8 equal signs moves the gear's centre, and a failed re-band count survives the rerun from BAND.
+
+BAND left the target next to the top fine rail
+   BAND searched with every fine unit on, so the target always lay in the upper half of the kept band. At N = 26 it landed at fine 1019.7, the 32 LSB gear clamped at 1023, and 3 of 32 restart phases ended in start_err. BAND now searches at fine 768.
+
+Lock dropped after the handover to TRACK
+   The shaped gear (KP 8, KI 3) wound the accumulator up while the phase left at TRACK entry unwound, and KI 5 then needed about 120 cycles to walk back, so the run-of-120 rule dropped lock in a few percent of hand-overs. The shaped gear is now KP 12, KI 2, and the tracking step is scaled by N like the kick, which removed the drops at N = 16 in the model.
+
+Transistor loop started 3 ps off instead of 20 ps
+   The reference edge was placed from the first divided edge of an open-loop run at a code 26 LSB away from the start code, and the ring's phase at the divider release differs between codes. The +20 ps run started at +37 ps and the -20 ps run at -3.1 ps. The first divided edge is now predicted from a line through the three open-loop runs that fit the start code.
+
+Proportional step read a third of its size at ff_cold
+   The settling bench fitted the proportional unit from 12 oscillator periods at a 3 ps time step, and at ff_cold it read 0.32 LSB, so the behavioural loop's kick was too weak and its lock flag dropped at cycle 216. A 3 ps step beats with the period by more than 10 fs, against a 50 fs step for the six units. The fit now uses a 1 ps step and 24 periods.
+
+Divider runs stalled at ff_cold
+   At ff_cold the kit models stopped with a time step too small at any maximum step above 1 ps in the divider bench. A stalled run is repeated at 1 ps, and every later run at that corner starts at 1 ps.
+
+Multiplexer stayed in its reference leg at power-up
+   With no reference edge the reference synchroniser never clocks, and the old cell kept whatever leg its operating point found, which gave no core clock at all. A low sel_ref now closes the reference leg under the same rule as force_dco.
+
+Noise operating points failed with tied plates
+   With the new coarse unit the operating point of the held-bias noise decks failed at some bias points. The noise decks set rshunt to 10 MΩ, which is invisible at the analysis frequencies.

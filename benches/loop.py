@@ -268,7 +268,8 @@ def main():
     wall_start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "loop_run"
-    workers = spice.workers(3)
+    # the three open runs are the longest step of the longest bench, so they go in one round
+    workers = max(3, spice.workers(3))
     vdd = env["vdd"]
 
     # a first fine code is enough, because the start code is fitted in the loop deck itself

@@ -306,7 +306,9 @@ Faults
      - logic bench, row logic_icarus
    * - prop_units_from_msb
      - the proportional units are pasted from the MSB lines and keep units=32
-     - model bench, row lock_flag_held
+     - model bench, row lock_flag_held, through ``make fault-model`` and not in the signoff run
+
+The proportional-unit fault reruns the whole model bench, about 25 minutes a corner under CI's load, so it is a make target rather than a [[fault]] entry of the signoff run. Its one run, at ff_cold with the bias filter before its last change, printed 15 lock drops in 1 ms and a relock of 2.71 µs, against 0 and 0.90 µs for the clean design, with the proportional unit measured at 31.8 LSB.
 
 Known limits
 ------------

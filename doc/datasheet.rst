@@ -260,7 +260,59 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
 
 The model measures 36, 30 and 39 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 4, KI 5) do not pass the model's gain screen at any corner, because their longest run of one sign in 1 ms exceeds 105, so the figures above are made with the gains that the model chose, and software should write those gains after reset.
 
-@@LOOPTABLE@@
+.. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - time error when the run starts (ps)
+     - 40.0
+     - 39.5
+     - 38.7
+     - at least 30
+   * - peak-to-peak time error over the last 16 cycles (ps)
+     - 0.29
+     - 0.20
+     - 0.43
+     - at most 10
+   * - first lock cycle, and cycles held at the end of 300
+     - 95, 205
+     - 89, 211
+     - 119, 181
+     - at least 16 held
+
+.. list-table:: Transistor loop, bench loop at tt, from a run of the bench before its last change
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - limit
+   * - cycles with a wrong count, a wrong-signed kick or parted running sums
+     - 0
+     - 0
+   * - frequency offset at the start codes (ps a cycle)
+     - 0.009
+     - at most 0.15
+   * - largest reference spur (dBc)
+     - -79.7
+     - at most -35
+   * - model against the transistor response to the ±20 ps steps (%)
+     - 7.2
+     - at most 20
+   * - starting phase step (ps)
+     - 3.1
+     - at least 15
+   * - response after 12 cycles, transistors and model (ps)
+     - -2.99, -2.77
+     - 
+   * - devices, CPU seconds a reference cycle
+     - 866, 61.8
+     - 
+
+The transistor-loop figures above come from one ``signoff sim`` run of bench loop at tt made while the bench was written. In that run the two phase steps started at +37.0 and -3.1 ps instead of ±20 ps, because the reference edge was placed from an open-loop run at another code, and the placement was then changed to the line through the three open-loop runs (doc/failures.rst). The signoff run of this revision had not finished the loop bench at any corner when this datasheet was written, so the loop figures of this revision at tt, ss_hot and ff_cold are those of the CI run.
 
 .. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
    :header-rows: 1

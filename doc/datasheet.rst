@@ -107,7 +107,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle.
+All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle, except where a table names another run.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -314,7 +314,7 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
 
 The transistor-loop figures above come from one ``signoff sim`` run of bench loop at tt made while the bench was written. In that run the two phase steps started at +37.0 and -3.1 ps instead of ±20 ps, because the reference edge was placed from an open-loop run at another code, and the placement was then changed to the line through the three open-loop runs (doc/failures.rst). The signoff run of this revision had not finished the loop bench at any corner when this datasheet was written, so the loop figures of this revision at tt, ss_hot and ff_cold are those of the CI run.
 
-.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
+.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb), from a signoff sim run of the bench on this logic
    :header-rows: 1
 
    * - figure

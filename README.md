@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from one whole `signoff run signoff/moisa.toml` of this revision on a fresh clone (the run that `.ci/run` makes), at tt, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from one whole `signoff run signoff/moisa.toml` of this revision on a fresh clone (the run that `.ci/run` makes), at tt, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Figures are from one whole `signoff run signoff/moisa.toml` of this revision on 
 | ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -97.0 dBc/Hz | | schematic, model |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 300 | 40.0 ps, 0.29 ps, 95, 205 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
 | transistor loop: wrong cycles, start offset, spur, model error | 0, 0.009 ps a cycle, -79.7 dBc, 7.2% | 0, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop (a run before the bench's last change, see the datasheet) |
-| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
+| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of the bench) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 
 The glitch, duty, power and supply benches and the flow are not built yet.

@@ -284,35 +284,41 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 119, 181
      - at least 16 held
 
-.. list-table:: Transistor loop, bench loop at tt, from a run of the bench before its last change
+.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_hot
+     - ff_cold
      - limit
    * - cycles with a wrong count, a wrong-signed kick or parted running sums
      - 0
      - 0
+     - no figure
+     - 0
    * - frequency offset at the start codes (ps a cycle)
-     - 0.009
+     - 0.014
+     - 0.450
+     - no figure
      - at most 0.15
+   * - starting phase step (ps)
+     - 19.98
+     - 19.89
+     - no figure
+     - at least 15
    * - largest reference spur (dBc)
-     - -79.7
+     - -77.4
+     - -83.4
+     - no figure
      - at most -35
    * - model against the transistor response to the ±20 ps steps (%)
-     - 7.2
+     - 8.3
+     - 37.9
+     - no figure
      - at most 20
-   * - starting phase step (ps)
-     - 3.1
-     - at least 15
-   * - response after 12 cycles, transistors and model (ps)
-     - -2.99, -2.77
-     - 
-   * - devices, CPU seconds a reference cycle
-     - 866, 61.8
-     - 
 
-The transistor-loop figures above come from one ``signoff sim`` run of bench loop at tt made while the bench was written. In that run the two phase steps started at +37.0 and -3.1 ps instead of ±20 ps, because the reference edge was placed from an open-loop run at another code, and the placement was then changed to the line through the three open-loop runs (doc/failures.rst). The signoff run of this revision had not finished the loop bench at any corner when this datasheet was written, so the loop figures of this revision at tt, ss_hot and ff_cold are those of the CI run.
+At ff_cold the +20 ps step run stops at its operating point (timestep too small at the initial point), so the bench prints no figure there. At ss_hot the plane fit of the start code leaves 0.45 ps a cycle of frequency offset, which also enters the model comparison. Both are listed in signoff/pending. An earlier run of the bench at tt, before the placement of the phase step was changed, gave 866 devices and 61.8 CPU seconds a reference cycle.
 
 .. list-table:: Logic, bench logic (RTL around the model's plant, cocotb), from a signoff sim run of the bench on this logic
    :header-rows: 1

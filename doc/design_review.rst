@@ -127,7 +127,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - From +20 ps the tt transistor run ended at +28.1 ps and from -20 ps the ss_hot run at -27.4 ps, so the oscillator sat 4 to 6 LSB off its start codes.
      - the transistor runs do not show a loop that holds lock
      - The start codes, fraction included, are taken in the whole-loop deck from settled voltages.
-     - loop bench, row loop_start_in_lock (drift_ps).
+     - loop bench, row loop_start_in_lock (drift_ps): 0.014 ps a cycle at tt, but 0.45 at ss_hot and no figure at ff_cold, which stay open in signoff/pending.
    * - 12
      - After a code change an off coarse unit's bottom plate decayed on a 2 MΩ bleeder for tens of nanoseconds and moved the period by 0.02%.
      - BAND and re-band see a drifting oscillator

@@ -107,3 +107,9 @@ Multiplexer stayed in its reference leg at power-up
 
 Noise operating points failed with tied plates
    With the new coarse unit the operating point of the held-bias noise decks failed at some bias points. The noise decks set rshunt to 10 MΩ, which is invisible at the analysis frequencies.
+
+Closed-loop deck lost its operating point at ff_cold
+   At ff_cold the +20 ps step run of the transistor loop stopped at time zero with a time step too small, so the loop bench printed no figure at that corner, where the first loop had met every row. The open-loop runs of the same deck at that corner solved. This is open, and the loop rows stand in signoff/pending until the closed-loop deck is given an operating-point aid at that corner.
+
+Start code off by 0.45 ps a cycle at ss_hot
+   The plane fit of the start code through three open-loop runs left the ss_hot loop 0.45 ps a cycle from frequency lock, against 0.014 at tt, and that drift entered the model comparison (37.9%). This is open and listed in signoff/pending.

@@ -88,7 +88,9 @@ def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
     lines += [
         dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
         ".tran 2p %.6gn 0 2p" % (t_stop * 1e9 + 0.0003),
-        ".options method=trap minbreak=1e-14",
+        # at ff_cold the closed deck's operating point failed (timestep too small) on floating
+        # gate nodes of the coarse bank; the shunt the dco bench measures with finds it
+        ".options method=trap minbreak=1e-14 rshunt=1e8",
         ".control",
         "save %s" % " ".join("v(%s)" % net for net in saves),
         "run",
@@ -272,8 +274,9 @@ def main():
     workers = max(3, spice.workers(3))
     vdd = env["vdd"]
 
-    # a first fine code is enough, because the start code is fitted in the loop deck itself
-    codes = lockcodes.find(env, folder / "lock_codes", N, workers, refine=False)
+    # the whole-range sketch misses by up to 64 codes at ss_hot, and a plane fit stretched that
+    # far left 0.45 ps a cycle of drift, so the guess is refined on the oscillator alone
+    codes = lockcodes.find(env, folder / "lock_codes", N, workers)
     band = codes["band"]
     print("lock_band = %d" % band)
     print("lock_fine_guess = %.2f" % codes["fine_exact"])
@@ -285,11 +288,6 @@ def main():
     first_guess = release + loop.REF_PERIOD
     t_stop = first_guess + CYCLES * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
 
-    # open-loop runs measured over the same window as the loop runs: two fine codes, and
-    # one whose fraction keeps a proportional unit on
-    guess = int(np.clip(round(codes["fine_exact"]), 16 + SPAN, 1007 - SPAN))
-    held = {"low": (guess - SPAN) * 1024, "high": (guess + SPAN) * 1024, "unit": guess * 1024 + 1023}
-
     def open_run(acc):
         name = "open_%d" % acc
         vvp = cosim.build(folder / name / "rtl", N=N, KP=KP, KI=KI,
@@ -297,30 +295,46 @@ def main():
         return simulate(env, folder / name, vvp, nominal, t_stop,
                         "* moisa loop, open at acc %d" % acc, band, acc >> 10, closed=False)
 
-    cpu_start = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        opened = dict(zip(held, pool.map(open_run, held.values())))
-    open_cpu = cpu_seconds() - cpu_start
+    # open-loop runs measured over the same window as the loop runs: two fine codes, and
+    # one whose fraction keeps a proportional unit on; a fit outside the held codes gets a
+    # second round around it, so the start code is always interpolated
+    open_cpu = 0.0
+    guess = codes["fine_exact"]
+    for round_index in range(2):
+        guess = int(np.clip(round(guess), 16 + SPAN, 1007 - SPAN))
+        held = {"low": (guess - SPAN) * 1024, "high": (guess + SPAN) * 1024,
+                "unit": guess * 1024 + 1023}
+        cpu_start = cpu_seconds()
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            opened = dict(zip(held, pool.map(open_run, held.values())))
+        open_cpu += cpu_seconds() - cpu_start
+
+        fines, props, changes, trends, firsts = [], [], [], [], []
+        for run in opened.values():
+            firsts.append(first_divided(run, vdd, release, first_guess))
+            paired, errors, _ = compares(run, vdd, firsts[-1], CYCLES + 1)
+            # the codes set at each compare act until the next one
+            words = tracking(run, paired[:-1], vdd)
+            fines.append(np.mean(words["fine"]))
+            props.append(np.mean(words["prop"]) - dco.PROP_REST)
+            changes.append(loop.mean_change(errors))
+            half = CYCLES // 2
+            trends.append(loop.mean_change(errors[half:]) - loop.mean_change(errors[:half + 1]))
+        start, slope, prop_to_lsb = loop.start_code(fines, props, changes)
+        if guess - SPAN <= start <= guess + SPAN:
+            break
+        guess = start
+    open_rounds = round_index + 1
+    print("open_rounds = %d" % open_rounds)
+    for label, change, trend in zip(held, changes, trends):
+        print("open_change_%s_ps = %.4f" % (label, change * 1e12))
+        print("open_trend_%s_ps = %.4f" % (label, trend * 1e12))
 
     # the source edge reaches the detector through the reference buffer
     unit = opened["unit"]
     ref_edges = measure.crossings(unit["t"], unit["ref"], vdd / 2)
     buffer_delay = ref_edges[np.argmin(np.abs(ref_edges - first_guess))] - first_guess
 
-    fines, props, changes, firsts = [], [], [], []
-    for label, run in opened.items():
-        firsts.append(first_divided(run, vdd, release, first_guess))
-        paired, errors, _ = compares(run, vdd, firsts[-1], CYCLES + 1)
-        # the codes set at each compare act until the next one
-        words = tracking(run, paired[:-1], vdd)
-        fines.append(np.mean(words["fine"]))
-        props.append(np.mean(words["prop"]) - dco.PROP_REST)
-        changes.append(loop.mean_change(errors))
-        print("open_change_%s_ps = %.4f" % (label, changes[-1] * 1e12))
-        half = CYCLES // 2
-        print("open_trend_%s_ps = %.4f" % (label, (loop.mean_change(errors[half:])
-                                                   - loop.mean_change(errors[:half + 1])) * 1e12))
-    start, slope, prop_to_lsb = loop.start_code(fines, props, changes)
     start_acc = loop.start_acc(start, prop_to_lsb)
     lsb_s = slope / N
     print("start_code = %.4f" % start)
@@ -393,7 +407,7 @@ def main():
                np.column_stack([np.arange(CYCLES + 1), response * 1e12, predicted_response * 1e12]),
                delimiter=",", header="cycle,transistor_ps,model_ps", comments="")
 
-    simulated = (len(opened) + len(runs)) * t_stop / loop.REF_PERIOD
+    simulated = (open_rounds * len(held) + len(runs)) * t_stop / loop.REF_PERIOD
     print("response_end_ps = %.3f" % (response[-1] * 1e12))
     print("model_response_end_ps = %.3f" % (predicted_response[-1] * 1e12))
     print("lock_errors = %d" % lock_errors)

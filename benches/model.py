@@ -1,3 +1,4 @@
+import json
 import resource
 import sys
 import time
@@ -13,6 +14,9 @@ def main():
     start = time.monotonic()
     params, extras = blocks.measure(env, env["dir"] / "blocks", spice.workers())
     measured = time.monotonic() - start
+    # the measured blocks, so that a model sweep can rerun without the transistor runs
+    with open(env["dir"] / "model_params.json", "w") as out:
+        json.dump(params, out, indent=1, default=lambda value: getattr(value, "tolist", str)())
 
     # block figures first, so that a failing model still leaves them in the log
     for name, value in blocks.figures(params, extras).items():

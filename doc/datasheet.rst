@@ -25,7 +25,7 @@ Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAN
 
 ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles restarts ACQUIRE, and a second time reruns start-up from BAND.
 
-TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs, after which the loop returns to ACQUIRE.
+TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. From the 49th equal sign of a run until the sign turns, the kick is four times larger, at most one LSB (or the kick itself where that is larger), which follows slow wander such as a fast temperature ramp without touching the small-signal loop; the accumulator step is not boosted, because a step that grows during a run winds the integrator up. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs, after which the loop returns to ACQUIRE.
 
 An accumulator within 16 LSB of a rail in TRACK steps the band by one unit, offsets the accumulator by the band step, and passes through ACQUIRE from the 32 LSB gear and the shaped gear with the lock flag held. The settled accumulator difference across the step is kept as the next band step (512 LSB after reset). A re-band whose gear times out counts as failed, and the second failed re-band raises start_err.
 
@@ -50,12 +50,12 @@ Registers
    * - 1
      - 3:0
      - KP
-     - 4
+     - 3
      - tracking kick in sixteenths of an LSB at N = 24. 0 to 2 read back and act as 3.
    * - 1
      - 6:4
      - KI
-     - 5
+     - 4
      - accumulator step of 2^-(KI+2) LSB a cycle at N = 24, raised to at least 4 for KP 3, 3 for KP 4 to 7 and 2 for KP 8 to 15.
    * - 2
      - 1:0
@@ -344,11 +344,11 @@ The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. Three open-loop runs of the same deck with held codes (two fine codes and one with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess 24 codes either side, and the guess with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a plane that puts the start code outside the held codes is measured again around it. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the reset gains, the reference starts 40 ps off, and the run lasts 300 reference cycles.
 
-The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model picks KP and KI for the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms), and the start-up, relock, jitter, bandwidth and lock-drop figures are made with those gains. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C.
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C.
 
 Faults
 ------
@@ -368,12 +368,22 @@ Faults
 
 The proportional-unit fault reruns the whole model bench, about 25 minutes a corner under CI's load, so it is a make target rather than a [[fault]] entry of the signoff run. Its one run, at ff_cold with the bias filter before its last change, printed 15 lock drops in 1 ms and a relock of 2.71 µs, against 0 and 0.90 µs for the clean design, with the proportional unit measured at 31.8 LSB.
 
+Changes from the plan
+---------------------
+
+Where a measurement showed the plan wrong, the design was changed; "Design failures" gives each cause and fix.
+
+- BAND searches with the fine code at 768, not with every fine unit on, which had left the target next to the top fine rail at N = 26.
+- TRACK is entered through a shaped gear of KP 12 and KI 2, not KP 8 and KI 3, whose accumulator wound up while the entry phase unwound.
+- The tracking step is scaled by N like the kick.
+- The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
+- The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
+- The oscillator bias has an 800 pF filter behind 30 kΩ, after the model showed 98.6% of the ring's phase noise coming from the bias.
+
 Known limits
 ------------
 
 The bias filter is an ideal 800 pF capacitor behind 30 kΩ. It keeps the bias's noise 14 dB under the ring's own, but it takes about 0.25 ms to settle after enable rises, so the reset must be held that long after power-up, and a MOS capacitor of that size and a fast-charge path are not designed yet. With enable low the header takes about 0.36 µs to turn off.
-
-The model's temperature ramp (20 °C/ms from the corner to the far end of -20 to 110 °C) drops the lock flag 2, 11 and 25 times at tt, ss_hot and ff_cold, with runs of one sign up to 122 cycles around each band step, so a re-band under a fast drift is not yet hitless. The model's 1 ms of locked tracking, which is the row lock_flag_held, has no drop at any corner.
 
 The detector's and the divider's own noise are not estimated from device noise, and the model takes 0.1 ps rms at the compare. The ISF's q_max and rms value depend on the time step of the kicked run by about 25% and are given for reference only, while L(f) uses the measured phase per injected charge. Taps, bank switches and the benches' own loads are left out of the noise sum.
 

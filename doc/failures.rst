@@ -109,7 +109,14 @@ Noise operating points failed with tied plates
    With the new coarse unit the operating point of the held-bias noise decks failed at some bias points. The noise decks set rshunt to 10 MΩ, which is invisible at the analysis frequencies.
 
 Closed-loop deck lost its operating point at ff_cold
-   At ff_cold the +20 ps step run of the transistor loop stopped at time zero with a time step too small, so the loop bench printed no figure at that corner, where the first loop had met every row. The open-loop runs of the same deck at that corner solved. This is open, and the loop rows stand in signoff/pending until the closed-loop deck is given an operating-point aid at that corner.
+   At ff_cold the +20 ps step run of the transistor loop stopped at time zero with a time step too small, so the loop bench printed no figure at that corner, where the first loop had met every row. The open-loop runs of the same deck at that corner solved. The log named floating inner nodes of the coarse units, which the oscillator decks already shunt. The loop deck now sets rshunt to 100 MΩ like them (a few nA a node at 0.7 V), and in a `signoff sim ... loop --corner ff_cold` run both step runs solved and every loop row was met (0 wrong cycles, 19.75 ps step, 0.014 ps a cycle, -74.3 dBc, model error 2.5%).
 
 Start code off by 0.45 ps a cycle at ss_hot
-   The plane fit of the start code through three open-loop runs left the ss_hot loop 0.45 ps a cycle from frequency lock, against 0.014 at tt, and that drift entered the model comparison (37.9%). This is open and listed in signoff/pending.
+   The plane fit of the start code through three open-loop runs left the ss_hot loop 0.45 ps a cycle from frequency lock, against 0.014 at tt, and that drift entered the model comparison (37.9%). The fine guess came from a band sketch over the whole fine range, 64 codes below the answer at ss_hot, so the fit reached 40 codes beyond the held codes and its proportional unit came out 1.56 LSB instead of about 1. The guess is now refined on the oscillator alone (two fine codes 32 apart), and a fit that lands outside the held codes gets a second round of open runs around it. In a `signoff sim ... loop --corner ss_hot` run one round sufficed: start code 860.4, drift 0.025 ps a cycle, model error 1.9%.
+
+Lock dropped during a fast temperature ramp
+   The model's ramp at 20 °C/ms from the corner to the far end of the range dropped the lock flag 2, 11 and 25 times at tt, ss_hot and ff_cold. The drops were not at the band steps: reading the ff_cold trace, they fell in TRACK at any code, where the ramp asks the integrator for about 0.001 LSB a cycle and tilts the noise-driven signs enough that a run reached 120. With KI 5, the model's first choice at ff_cold, the held 1 ms at N = 28 also reached a run of 120. A larger accumulator step in long runs was tried first and made it far worse (633 drops at ss_hot), because a step that grows during a run winds the integrator up and overshoots. The kick is now four times larger (at most one LSB) from the 49th equal sign until the sign turns, which leaves the small-signal loop alone and shortens the long runs: with KP 3 and KI 4 the ramp's longest run is 78, 90 and 76 and no flag drops, in model runs on the blocks measured by `signoff sim ... model` at each corner.
+
+Register reset gains failed the model's screen
+   The register reset gains KP 4 and KI 5 did not pass the model's gain screen at any corner (longest run above 105). KP 3 with KI 4 passes it at every corner with the boosted kick (bandwidth 3.8 to 4.5 MHz, longest run 67 to 75 in 1 ms), so they are the reset values now, and the model's figures use them.
+

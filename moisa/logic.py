@@ -14,7 +14,7 @@ STATE_NAMES = ("RESET", "BIAS", "BAND", "FINE", "ALIGN", "ACQUIRE", "TRACK", "HO
 MODE_RUN, MODE_HOLD, MODE_BYPASS = 0, 1, 2
 
 N_MIN, N_MAX = 16, 28
-N_RESET, KP_RESET, KI_RESET = 24, 4, 5
+N_RESET, KP_RESET, KI_RESET = 24, 3, 4
 
 FRACTION_BITS = 10
 ONE = 1 << FRACTION_BITS
@@ -44,6 +44,8 @@ SHAPED_KP, SHAPED_KI = 12, 2
 LOCK_WINDOW = 32
 LOCK_SUM = 16
 RUN_LIMIT = 120
+# from the 49th equal sign on, TRACK's kick is four times larger, at most one LSB
+BOOST_RUN = 48
 
 RAIL = 16
 BAND_STEP_RESET = 512 << FRACTION_BITS
@@ -62,6 +64,13 @@ def min_ki(kp):
 def kick_sixteenths(kp, n):
     """KP scaled by band to N = 24, rounded half up, at least one sixteenth."""
     return max(1, (kp * 48 + n) // (2 * n))
+
+
+def boosted_sixteenths(sixteenths):
+    """Kick in a long run: four times the kick, at most 16 sixteenths unless the kick is larger."""
+    if sixteenths >= 16:
+        return sixteenths
+    return min(4 * sixteenths, 16)
 
 
 def step_units(ki, n):
@@ -618,7 +627,12 @@ class Logic:
 
         # accumulator, kick and shaper
         kp, ki = (SHAPED_KP, SHAPED_KI) if q.shaped < SHAPED_CYCLES else (q.kp, q.ki)
-        kick = kick_sixteenths(kp, q.n) << (FRACTION_BITS - 4)
+        sixteenths = kick_sixteenths(kp, q.n)
+        # slow wander that the small kick follows too slowly shows as a long run; the
+        # integrator is not boosted, because a larger step in a run winds up and overshoots
+        if settled and d.run > BOOST_RUN:
+            sixteenths = boosted_sixteenths(sixteenths)
+        kick = sixteenths << (FRACTION_BITS - 4)
         step = step_units(ki, q.n)
         acc = q.acc
         if informed:

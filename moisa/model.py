@@ -5,7 +5,8 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from moisa import noise
-from moisa.logic import HOLD, KI_RESET, KP_RESET, N_RESET, TRACK, Logic, kick_sixteenths, min_ki, step_units
+from moisa.logic import (BOOST_RUN, HOLD, KI_RESET, KP_RESET, N_RESET, RUN_LIMIT, TRACK, Logic,
+                         boosted_sixteenths, kick_sixteenths, min_ki, step_units)
 
 BANDS = 64
 FINE_MAX = 1023
@@ -532,19 +533,32 @@ class Tracker:
     def __init__(self, n, kp, ki, acc):
         kp, ki = effective_gains(kp, ki)
         self.kick = 64 * kick_sixteenths(kp, n)
+        self.boosted = 64 * boosted_sixteenths(kick_sixteenths(kp, n))
         self.increment = step_units(ki, n)
         self.acc = int(acc)
         self.carry = 0
         self.decided = 0
+        self.run = 0
+        self.run_slow = False
 
     def step(self, up, dn):
         kick = 0
+        informed = bool(up) != bool(dn)
+        slow = bool(up) and not dn
+        if not informed:
+            self.run = 0
+        elif self.run and slow == self.run_slow:
+            self.run = min(self.run + 1, RUN_LIMIT)
+        else:
+            self.run = 1
+        self.run_slow = slow
+        size = self.boosted if self.run > BOOST_RUN else self.kick
         if up and not dn:
             self.acc -= self.increment
-            kick = -self.kick
+            kick = -size
         elif dn and not up:
             self.acc += self.increment
-            kick = self.kick
+            kick = size
         fraction = self.acc & 1023
         self.decided = fraction + kick
         total = self.decided + self.carry

@@ -8,11 +8,13 @@ module moisa_lockdet (
   input  logic clear,
   input  logic reband,
   output logic lock,
-  output logic drop
+  output logic drop,
+  output logic long_run
 );
 
   localparam logic [5:0] WINDOW = 6'd32;
   localparam logic [6:0] RUN_LIMIT = 7'd120;
+  localparam logic [6:0] BOOST_RUN = 7'd48;
 
   logic [31:0]       up_history, dn_history;
   logic [5:0]        fill, fill_d;
@@ -47,7 +49,9 @@ module moisa_lockdet (
     end
   end
 
-  assign drop = run && !reband && run_length_d == RUN_LIMIT;
+  assign drop     = run && !reband && run_length_d == RUN_LIMIT;
+  // from the 49th equal sign on, TRACK kicks harder (see moisa_track)
+  assign long_run = run_length_d > BOOST_RUN;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

@@ -122,7 +122,7 @@ module moisa_logic (
   // gears, accumulator and shaper
   logic [9:0] fine_d;
   logic [2:0] prop_d;
-  logic       reband, drop;
+  logic       reband, drop, long_run;
 
   moisa_track track (
     .clk           (ref_clk),
@@ -140,6 +140,7 @@ module moisa_logic (
     .acquire_retry (acquire_retry),
     .restart       (restart),
     .drop          (drop),
+    .long_run      (long_run),
     .fine_d        (fine_d),
     .prop_d        (prop_d),
     .reband        (reband),
@@ -164,7 +165,8 @@ module moisa_logic (
     .clear   (action == BAND_START || action == HOLD_START || timeout),
     .reband  (reband),
     .lock    (lock),
-    .drop    (drop)
+    .drop    (drop),
+    .long_run(long_run)
   );
 
   // thermometer code registers

@@ -78,8 +78,8 @@ module moisa_regs (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       n         <= 5'd24;
-      kp        <= 4'd4;
-      ki        <= 3'd5;
+      kp        <= 4'd3;
+      ki        <= 3'd4;
       mode      <= 2'd0;
       sel_ref   <= 1'b0;
       start_err <= 1'b0;

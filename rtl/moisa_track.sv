@@ -14,6 +14,7 @@ module moisa_track (
   input  logic               acquire_retry,
   input  logic               restart,
   input  logic               drop,
+  input  logic               long_run,
   output logic [9:0]         fine_d,
   output logic [2:0]         prop_d,
   output logic               reband,
@@ -202,7 +203,7 @@ module moisa_track (
   // TRACK kick, accumulator step and first-order shaper
   logic [3:0]         kp_used;
   logic [2:0]         ki_used;
-  logic [4:0]         sixteenths;
+  logic [4:0]         sixteenths, boosted;
   logic signed [11:0] kick_size, kick_track;
   logic [19:0]        step, acc_track;
   logic signed [12:0] shaped_sum;
@@ -214,6 +215,14 @@ module moisa_track (
     kp_used    = (shaped == SHAPED_END) ? kp : SHAPED_KP;
     ki_used    = (shaped == SHAPED_END) ? ki : SHAPED_KI;
     sixteenths = KICKS[{kp_used, p} * 5 +: 5];
+    // A run of 49 equal signs is slow wander (flicker, a temperature ramp) that the small
+    // kick follows too slowly, so the kick is four times larger, at most one LSB (or the
+    // kick itself if larger), until the sign turns. The integrator is not boosted: a larger
+    // step in a run winds up and overshoots.
+    boosted    = (sixteenths >= 5'd16) ? sixteenths
+               : (sixteenths >= 5'd4) ? 5'd16 : {sixteenths[2:0], 2'd0};
+    if (shaped == SHAPED_END && long_run)
+      sixteenths = boosted;
     kick_size  = signed'({1'b0, sixteenths, 6'd0});
     step       = {11'd0, STEPS[{ki_used, p} * 9 +: 9]};
 

@@ -264,6 +264,18 @@ def scenario_reference_gaps(seed):
     return scenario
 
 
+def scenario_long_runs(seed):
+    # forced runs either side of the boosted kick's threshold, then the plant again
+    scenario, plant, locked = startup(seed, n=20, kp=3, ki=4)
+    assert locked
+    for length in (47, 48, 49, 60, 110):
+        for up in (1, 0):
+            for _ in range(length):
+                scenario.edge(up=up, dn=1 - up)
+    scenario.run(plant, 300)
+    return scenario
+
+
 def scenario_random(seed):
     scenario = Scenario(seed)
     rng = scenario.rng
@@ -289,6 +301,7 @@ SCENARIOS = {
     "fine_rail": scenario_fine_rail,
     "stuck": scenario_stuck,
     "reference_gaps": scenario_reference_gaps,
+    "long_runs": scenario_long_runs,
     "random": scenario_random,
 }
 
@@ -553,6 +566,17 @@ def test_track_step_and_kick_signs():
     assert out.acc == 600 * 1024 and out.kick == 4 * 64
     out = model.step(1, 1)
     assert out.acc == 600 * 1024 and out.kick == 0 and out.decided == 0
+
+
+def test_long_run_boosts_the_kick():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=24, kp=3, ki=4)
+    for cycle in range(1, 61):
+        out = model.step(1, 0)
+        assert out.kick == -(12 if cycle > logic.BOOST_RUN else 3) * 64
+    assert out.acc == 600 * 1024 - 60 * logic.step_units(4, 24)
+    out = model.step(0, 1)
+    assert out.kick == 3 * 64
+    assert [logic.boosted_sixteenths(k) for k in (1, 3, 4, 15, 16, 23)] == [4, 12, 16, 16, 16, 23]
 
 
 def test_kick_scaling():

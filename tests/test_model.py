@@ -181,7 +181,8 @@ def test_tracker_follows_the_logic_in_track(n):
     tracker = model.Tracker(n, logic.KP_RESET, logic.KI_RESET, state.acc)
     tracker.carry = state.error
     rng = np.random.default_rng(1)
-    for up in rng.integers(0, 2, 300):
+    # random signs, then runs long enough for the boosted kick
+    for up in list(rng.integers(0, 2, 300)) + [1] * 70 + [0] * 70 + [1] * 20:
         out = loop.logic.step(up, 1 - up)
         assert tracker.step(up, 1 - up) == (out.fine, out.prop)
         assert tracker.decided == out.decided
@@ -269,12 +270,13 @@ def test_gain_candidates_cover_every_kp_with_its_ki_floor():
 def test_gain_choice_prefers_reset_gains_that_serve():
     good = {"bandwidth_hz": 3e6, "longest_run": 80, "error_rms_s": 0.6e-12}
     better = {"bandwidth_hz": 4e6, "longest_run": 60, "error_rms_s": 0.4e-12}
-    assert model.choose_gains({(4, 5): good, (6, 4): better}) == ((4, 5), True)
+    reset = (logic.KP_RESET, logic.KI_RESET)
+    assert model.choose_gains({reset: good, (6, 4): better}) == (reset, True)
     long_runs = dict(good, longest_run=130)
-    assert model.choose_gains({(4, 5): long_runs, (6, 4): better}) == ((6, 4), False)
-    assert model.choose_gains({(6, 4): better, (4, 5): long_runs}) == ((6, 4), False)
+    assert model.choose_gains({reset: long_runs, (6, 4): better}) == ((6, 4), False)
+    assert model.choose_gains({(6, 4): better, reset: long_runs}) == ((6, 4), False)
     wide = dict(better, bandwidth_hz=7e6)
-    assert model.choose_gains({(4, 5): long_runs, (6, 4): wide}) == (None, False)
+    assert model.choose_gains({reset: long_runs, (6, 4): wide}) == (None, False)
 
 
 def test_locked_run_gives_jitter_and_its_split():

@@ -486,8 +486,10 @@ async def gains(dut):
     cycles, _ = await start(h, 24)
     if cycles is None:
         h.finish()
+    from moisa.logic import KI_RESET, KP_RESET
+
     readback = await h.read(1)
-    h.check(readback == (5 << 4) | 4, "gains read %s after reset" % readback)
+    h.check(readback == (KI_RESET << 4) | KP_RESET, "gains read %s after reset" % readback)
     for kp in range(16):
         for ki in range(8):
             h.write(1, (ki << 4) | kp)
@@ -505,12 +507,14 @@ async def gains(dut):
 @cocotb.test()
 async def reset_values(dut):
     """Reset values with no clock, the first states after release, and an asynchronous reset."""
+    from moisa.logic import KI_RESET, KP_RESET, N_RESET
+
     h = Harness(dut, seed=17)
     h.set_inputs_idle()
     dut.rst_n.value = 0
     await Timer(5 * REF_PS, "ps")
     check_reset_values(h, "with no clock")
-    for addr, expected in ((0, 24), (1, (5 << 4) | 4), (2, 0)):
+    for addr, expected in ((0, N_RESET), (1, (KI_RESET << 4) | KP_RESET), (2, 0)):
         dut.cfg_addr.value = addr
         await Timer(100, "ps")
         value = str(dut.cfg_rdata.value)

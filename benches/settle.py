@@ -5,8 +5,9 @@ import numpy as np
 from moisa import cosim, dco, lockcodes, logic, loop, measure, spice
 
 N = 24
-KP = 4
-KI = 5
+# the register reset gains, which the part runs with until software writes others
+KP = logic.KP_RESET
+KI = logic.KI_RESET
 START_PS = 40.0
 CYCLES = 300
 HELD = 16

@@ -346,7 +346,7 @@ Loop runs
 
 The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess 24 codes either side, and the guess with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a plane that puts the start code outside the held codes is measured again around it. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the reset gains, the reference starts 40 ps off, and the run lasts 300 reference cycles.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 300 reference cycles.
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C.
 

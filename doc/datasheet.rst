@@ -107,7 +107,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle, except where a table names another run.
+All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone, the run that `.ci/run` made (104 minutes on 8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle, except where a table names another run.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -213,29 +213,34 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 2.87
      - at most 4
    * - relock from hold with kept codes, worst of N (µs)
-     - 0.94
-     - 0.88
+     - 0.92
      - 0.90
+     - 0.83
      - at most 1
    * - integrated jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate)
-     - 0.92
-     - 1.28
-     - 1.05
+     - 0.88
+     - 1.25
+     - 1.30
      - at most 5 at tt (stretch 4)
    * - effective bandwidth at 6 GHz (MHz) and its peaking (dB)
-     - 3.51, 4.2
-     - 3.99, 3.7
-     - 4.28, 4.4
+     - 3.79, 5.6
+     - 4.24, 5.4
+     - 4.46, 6.8
      - 1.5 to 6
-   * - lock flag drops in 1 ms, and longest run of one sign
-     - 0, 111
-     - 0, 87
-     - 0, 103
+   * - lock flag drops in 1 ms, and longest run of one sign, at N = 24
+     - 0, 72
+     - 0, 67
+     - 0, 67
      - 0
-   * - gains chosen by the model (KP, KI)
+   * - the same at N = 16 and N = 28
+     - 0, 69; 0, 75
+     - 0, 72; 0, 68
+     - 0, 74; 0, 75
+     - 
+   * - gains kept by the model (KP, KI): the register reset gains, which pass its screen
      - 3, 4
      - 3, 4
-     - 3, 5
+     - 3, 4
      - 
    * - ring phase noise at 1 MHz, 6 GHz (dBc/Hz, estimate), and the bias's share of it (%)
      - -97.0, 3.9
@@ -248,17 +253,17 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 234
      - 
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
-     - 0.61, 0.20, 0.06, 0.05, 0.66
+     - 0.62, 0.21, 0.06, 0.05, 0.57
      - 
      - 
      - 
-   * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps
-     - 2, 2
-     - 11, 2
-     - 25, 4
+   * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps, longest run
+     - 0, 2, 78
+     - 0, 2, 90
+     - 0, 4, 76
      - 
 
-The model measures 36, 30 and 39 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 4, KI 5) do not pass the model's gain screen at any corner, because their longest run of one sign in 1 ms exceeds 105, so the figures above are made with the gains that the model chose, and software should write those gains after reset.
+The model measures 36, 30 and 39 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The peaking is 5.4 to 6.8 dB, against 3.7 to 4.4 dB in the earlier signoff run with the gains KP 3 and KI 4 or 5 and no boosted kick; no row bounds it.
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -274,9 +279,9 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 38.7
      - at least 30
    * - peak-to-peak time error over the last 16 cycles (ps)
-     - 0.29
-     - 0.20
-     - 0.43
+     - 0.37
+     - 0.21
+     - 0.36
      - at most 10
    * - first lock cycle, and cycles held at the end of 300
      - 95, 205
@@ -295,32 +300,37 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
    * - cycles with a wrong count, a wrong-signed kick or parted running sums
      - 0
      - 0
-     - no figure
+     - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
+     - 0.095
+     - 0.025
      - 0.014
-     - 0.450
-     - no figure
      - at most 0.15
    * - starting phase step (ps)
-     - 19.98
-     - 19.89
-     - no figure
+     - 19.95
+     - 19.90
+     - 19.75
      - at least 15
    * - largest reference spur (dBc)
-     - -77.4
-     - -83.4
-     - no figure
+     - -78.5
+     - -83.9
+     - -74.3
      - at most -35
    * - model against the transistor response to the ±20 ps steps (%)
-     - 8.3
-     - 37.9
-     - no figure
+     - 45.5
+     - 1.9
+     - 2.5
      - at most 20
+   * - start code and proportional unit fitted in the deck (LSB)
+     - 425.68, 0.31
+     - 860.42, 0.96
+     - 393.83, 1.02
+     - 
 
-At ff_cold the +20 ps step run stops at its operating point (timestep too small at the initial point), so the bench prints no figure there. At ss_hot the plane fit of the start code leaves 0.45 ps a cycle of frequency offset, which also enters the model comparison. Both are listed in signoff/pending. An earlier run of the bench at tt, before the placement of the phase step was changed, gave 866 devices and 61.8 CPU seconds a reference cycle.
+At tt the fitted proportional unit is 0.31 LSB where the oscillator alone measures 1.00, so the model predicts a kick a third the size and model_agreement misses there; the row stands in signoff/pending with its attempts. The bench ran 866 devices at 61 to 76 CPU seconds a reference cycle and took 61 to 70 minutes a corner in that run.
 
-.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb), from a signoff sim run of the bench on this logic
+.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
    :header-rows: 1
 
    * - figure
@@ -344,7 +354,7 @@ The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess 24 codes either side, and the guess with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a plane that puts the start code outside the held codes is measured again around it. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess 24 codes either side, and the guess with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a plane that puts the start code outside the held codes is measured again around it. The plane is exact, so the fine bank's MSB step errors between the far codes go into the unit: 0.31 LSB at tt against 1.00 on the oscillator alone, which is why model_agreement misses at tt. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 300 reference cycles.
 
@@ -367,6 +377,27 @@ Faults
      - model bench, row lock_flag_held, through ``make fault-model`` and not in the signoff run
 
 The proportional-unit fault reruns the whole model bench, about 25 minutes a corner under CI's load, so it is a make target rather than a [[fault]] entry of the signoff run. Its one run, at ff_cold with the bias filter before its last change, printed 15 lock drops in 1 ms and a relock of 2.71 µs, against 0 and 0.90 µs for the clean design, with the proportional unit measured at 31.8 LSB.
+
+Plots
+-----
+
+Each plot was written by the signoff run that `.ci/run` made of this revision, at tt, by the bench named.
+
+.. figure:: plots/dco_tuning.png
+
+   Oscillator frequency after the buffer against the fine code for every band, schematic, bench dco.
+
+.. figure:: plots/model_startup.png
+
+   Start-up from reset release at N = 24 with the reset gains, model, bench model.
+
+.. figure:: plots/model_phase_noise.png
+
+   Phase noise at 6 GHz by source, estimated from simulated device noise, model, bench model.
+
+.. figure:: plots/settle_lock.png
+
+   Settling from a 40 ps phase error with the logic co-simulated, transistor detector and behavioural oscillator and divider, bench settle.
 
 Changes from the plan
 ---------------------

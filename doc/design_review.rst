@@ -24,7 +24,7 @@ Findings of the first review
      - A hold entered during BAND, a write of N, or 7 C of drift after lock leaves the loop in a band that cannot reach the target, with no flag.
      - breaks relock and lock
      - Hold before TRACK, a write of N and RESTART rerun start-up from BAND. In TRACK an accumulator near a rail steps the band by one unit and offsets the accumulator by the band step measured in FINE.
-     - logic bench, the reference stopped in each state and N written while locked; logic bench, re-band cases driven by a drift after lock. The model's temperature ramp at 20 °C/ms still drops the flag 2, 11 and 25 times at tt, ss_hot and ff_cold around its band steps, which is open and listed in signoff/pending (temperature-ramp).
+     - logic bench, the reference stopped in each state and N written while locked; logic bench, re-band cases driven by a drift after lock; model bench, temperature ramp at 20 °C/ms to the far end of the range: no lock drop at tt, ss_hot and ff_cold through 2, 2 and 4 band steps, longest run 78, 90 and 76 (signoff run). The ramp first dropped the flag 2, 11 and 25 times, which the kick boosted in long runs mended ("Design failures").
    * - 3
      - The loss-of-reference monitor was clocked by the divider, which a dead reference can hold in reset, so force_dco never rises and the core clock stops.
      - breaks loss of reference
@@ -127,7 +127,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - From +20 ps the tt transistor run ended at +28.1 ps and from -20 ps the ss_hot run at -27.4 ps, so the oscillator sat 4 to 6 LSB off its start codes.
      - the transistor runs do not show a loop that holds lock
      - The start codes, fraction included, are taken in the whole-loop deck from settled voltages.
-     - loop bench, row loop_start_in_lock (drift_ps): 0.014 ps a cycle at tt, but 0.45 at ss_hot and no figure at ff_cold, which stay open in signoff/pending.
+     - loop bench, row loop_start_in_lock (drift_ps): 0.095, 0.025 and 0.014 ps a cycle at tt, ss_hot and ff_cold (signoff run), after the start guess was refined on the oscillator and the closed deck given a 100 MΩ node shunt at ff_cold.
    * - 12
      - After a code change an off coarse unit's bottom plate decayed on a 2 MΩ bleeder for tens of nanoseconds and moved the period by 0.02%.
      - BAND and re-band see a drifting oscillator
@@ -166,13 +166,13 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
    * - 19
      - Under a small kick the sum of the last 64 signs passes 48 hundreds of times in 1 ms.
      - breaks lock_flag_held
-     - Lock asserts on the last 32 signs within 16 and drops on a run of 120 equal signs.
-     - model bench, row lock_flag_held.
+     - Lock asserts on the last 32 signs within 16 and drops on a run of 120 equal signs. The kick is four times larger from the 49th equal sign of a run.
+     - model bench, row lock_flag_held: no drop in 1 ms at any corner, longest run 67 to 75 at N = 16, 24 and 28 with the reset gains KP 3 and KI 4 (signoff run); tests/test_logic.py, a run of 120 drops the flag.
    * - 20
      - With a small kick the lock flag takes a median of 96 cycles to assert and relock passes 1 µs in half the runs.
      - breaks relock_from_hold
-     - TRACK is entered through a shaped gear (KP 8, KI 3) for 32 cycles.
-     - model bench, row relock_from_hold.
+     - TRACK is entered through a shaped gear for 32 cycles, built as KP 12 and KI 2 because KP 8 and KI 3 wound the accumulator up ("Design failures").
+     - model bench, row relock_from_hold: 0.92, 0.90 and 0.83 µs at tt, ss_hot and ff_cold, worst of N (signoff run).
    * - 21
      - KP of 1 with KI of 2 diverges to hundreds of picoseconds.
      - a legal write loses lock
@@ -182,12 +182,12 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - With an integer start code the shaped code stays unchanged in 9 of 12 cycles although every sign agrees.
      - a correct controller would fail loop_lock
      - The loop bench judges the decided value and the running sum of the applied code, and the start codes carry their fraction.
-     - loop bench, rows loop_lock and loop_start_in_lock.
+     - loop bench, rows loop_lock and loop_start_in_lock: 0 wrong cycles at tt, ss_hot and ff_cold (signoff run). The model comparison on the same runs misses at tt (45.5%) because the fitted proportional unit is wrong there; listed in signoff/pending.
    * - 23
      - A re-band offset 0.5 LSB wrong gives runs of up to 139 equal signs.
      - every re-band drops the flag
      - A re-band passes through the gears from 32 LSB and the shaped gear with the flag held, and the settled accumulator difference is kept as the next band step.
-     - tests/test_logic.py, re-band over band steps of 400 to 800 LSB with the flag held; logic bench, re-band cases after lock. The model's faster temperature ramp still drops the flag around its band steps (listed in signoff/pending as temperature-ramp).
+     - tests/test_logic.py, re-band over band steps of 400 to 800 LSB with the flag held; logic bench, re-band cases after lock; model bench, temperature ramp with no lock drop through every band step at the three corners (signoff run).
    * - 24
      - The duty after the buffer was 44.2% at ss_hot and 7 GHz before mismatch.
      - breaks duty_low

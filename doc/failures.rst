@@ -120,3 +120,6 @@ Lock dropped during a fast temperature ramp
 Register reset gains failed the model's screen
    The register reset gains KP 4 and KI 5 did not pass the model's gain screen at any corner (longest run above 105). KP 3 with KI 4 passes it at every corner with the boosted kick (bandwidth 3.8 to 4.5 MHz, longest run 67 to 75 in 1 ms), so they are the reset values now, and the model's figures use them.
 
+
+Proportional unit misfit at tt
+   In the signoff run that .ci/run made of this revision the tt loop met every row but model_agreement (45.5%, against 8.3% in the run before). The exact plane through the guess, the codes 24 either side and the guess with a unit on gave a proportional unit of 0.31 LSB where the oscillator alone measures 1.00, because the fine bank's MSB steps between the far codes (406 to 454 at tt) went into the one run that carried the unit. The start code then came out a third of an LSB off its applied value, and the model predicted a kick a third the size. A third attempt held the guess, the guess with a unit on and the guess plus 24, so that the unit is the difference of two runs at one fine code: in `signoff sim ... loop` runs it gave 5.1% at ss_hot and 8.5% at ff_cold, with units of 1.04 and 1.15, but at tt the first divided edge, now extrapolated from two distinct codes, crossed a wrap of the ring's phase at release (the run at guess plus 24 counted from one ring period earlier), so the steps started 27.6 ps off and the run gave 100%. That attempt is not kept. This is open and listed in signoff/pending; the next attempt holds four codes (the unit pair at the guess and a code either side), so that both the unit and the first-edge line are checked.

@@ -32,13 +32,13 @@ Figures are from one whole `signoff run signoff/moisa.toml` of this revision on 
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
 | start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 2.71 µs | at most 4 µs | model, model |
-| relock from hold with kept codes, worst of N | 0.94 µs | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz (estimate from device noise) | 0.92 ps rms | at most 5 (stretch 4) ps | model, model |
-| effective bandwidth at 6 GHz | 3.51 MHz | 1.5 to 6 MHz | model, model |
-| lock flag drops in 1 ms of tracking | 0 | 0 | model, model |
+| relock from hold with kept codes, worst of N | 0.92 µs | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz (estimate from device noise) | 0.88 ps rms | at most 5 (stretch 4) ps | model, model |
+| effective bandwidth at 6 GHz | 3.79 MHz | 1.5 to 6 MHz | model, model |
+| lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range | 0 and 0 | 0 | model, model |
 | ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -97.0 dBc/Hz | | schematic, model |
-| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 300 | 40.0 ps, 0.29 ps, 95, 205 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 19.98 ps, 0.014 ps a cycle, -77.4 dBc, 8.3% | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop (ss_hot misses drift and model error, ff_cold stops at its operating point; see signoff/pending) |
+| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 300 | 40.0 ps, 0.37 ps, 95, 205 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
+| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 19.95 ps, 0.095 ps a cycle, -78.5 dBc, 45.5% | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop (model error met at ss_hot and ff_cold, 1.9 and 2.5%, missed at tt, where the fitted proportional unit is wrong; see signoff/pending) |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of the bench) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 

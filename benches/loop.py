@@ -288,25 +288,33 @@ def main():
     first_guess = release + loop.REF_PERIOD
     t_stop = first_guess + CYCLES * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
 
-    def open_run(acc):
+    def open_run(acc, stop=t_stop):
         name = "open_%d" % acc
         vvp = cosim.build(folder / name / "rtl", N=N, KP=KP, KI=KI,
                           START_STATE=logic.TRACK, START_BAND=band, START_ACC=acc)
-        return simulate(env, folder / name, vvp, nominal, t_stop,
+        return simulate(env, folder / name, vvp, nominal, stop,
                         "* moisa loop, open at acc %d" % acc, band, acc >> 10, closed=False)
 
-    # open-loop runs measured over the same window as the loop runs: two fine codes, and
-    # one whose fraction keeps a proportional unit on; a fit outside the held codes gets a
-    # second round around it, so the start code is always interpolated
+    # open-loop runs measured over the same window as the loop runs: the guess, the guess
+    # with a fraction that keeps a proportional unit on, and a code SPAN above. The unit is
+    # the difference of two runs at one fine code and the start code is reached from the
+    # guess with the slope, so the fine bank's MSB step errors between far codes enter only
+    # the slope (a plane through the guess and codes SPAN either side put them into the
+    # unit, 0.31 LSB at tt). A short run a SPAN below gives only its first divided edge, so
+    # that a start code on either side of the guess lies between two held codes. A start
+    # code farther than SPAN from the guess gets a second round around it.
     open_cpu = 0.0
     guess = codes["fine_exact"]
     for round_index in range(2):
         guess = int(np.clip(round(guess), 16 + SPAN, 1007 - SPAN))
-        held = {"low": (guess - SPAN) * 1024, "high": (guess + SPAN) * 1024,
-                "unit": guess * 1024 + 1023}
+        held = {"centre": guess * 1024, "unit": guess * 1024 + 1023,
+                "high": (guess + SPAN) * 1024}
+        below = (guess - SPAN) * 1024
         cpu_start = cpu_seconds()
-        with ThreadPoolExecutor(max_workers=workers) as pool:
+        with ThreadPoolExecutor(max_workers=workers + 1) as pool:
+            edge_run = pool.submit(open_run, below, first_guess + 0.5e-9)
             opened = dict(zip(held, pool.map(open_run, held.values())))
+            edge_run = edge_run.result()
         open_cpu += cpu_seconds() - cpu_start
 
         fines, props, changes, trends, firsts = [], [], [], [], []
@@ -346,16 +354,23 @@ def main():
     vvp = cosim.build(folder / "rtl", N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
                       START_BAND=band, START_ACC=start_acc)
 
-    # The first divided edge moves with the ring's phase at the release, which is nearly
-    # linear in the fine code held before it. A phase that wraps over a ring period breaks
-    # the line, and then a short run at the start codes finds the edge.
-    held_fines = [acc >> 10 for acc in held.values()]
+    # The first divided edge moves with the ring's phase at the release, nearly linearly in
+    # the fine code held before it, so it is interpolated between the held codes around the
+    # start code. When the phase wraps over a ring period between them, a short run at the
+    # start codes finds the edge.
+    held_fines = [below >> 10, held["centre"] >> 10, held["high"] >> 10]
+    held_firsts = [first_divided(edge_run, vdd, release, first_guess), firsts[0], firsts[2]]
+    for fine, first in zip(held_fines, held_firsts):
+        print("first_divided_%d_ns = %.4f" % (fine, first * 1e9))
     try:
-        first_div = loop.first_edge(held_fines, firsts, start_fine)
-    except ValueError:
+        first_div = loop.first_edge(held_fines, held_firsts, start_fine, loop.REF_PERIOD / N)
+        print("first_divided_run = 0")
+    except ValueError as reason:
+        print("first divided edge from a short run: %s" % reason, file=sys.stderr)
         pre = simulate(env, folder / "pre", vvp, nominal[:3], first_guess + 0.5e-9,
                        "* moisa loop, first divided edge", band, start_fine, closed=False)
         first_div = first_divided(pre, vdd, release, first_guess)
+        print("first_divided_run = 1")
     print("first_divided_ns = %.4f" % (first_div * 1e9))
 
     def stepped(step_ps):
@@ -408,6 +423,7 @@ def main():
                delimiter=",", header="cycle,transistor_ps,model_ps", comments="")
 
     simulated = (open_rounds * len(held) + len(runs)) * t_stop / loop.REF_PERIOD
+    simulated += open_rounds * (first_guess + 0.5e-9) / loop.REF_PERIOD
     print("response_end_ps = %.3f" % (response[-1] * 1e12))
     print("model_response_end_ps = %.3f" % (predicted_response[-1] * 1e12))
     print("lock_errors = %d" % lock_errors)

@@ -303,32 +303,32 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
-     - 0.095
-     - 0.025
-     - 0.014
+     - 0.018
+     - 0.043
+     - 0.015
      - at most 0.15
    * - starting phase step (ps)
-     - 19.95
-     - 19.90
-     - 19.75
+     - 20.01
+     - 19.88
+     - 19.83
      - at least 15
    * - largest reference spur (dBc)
-     - -78.5
-     - -83.9
-     - -74.3
+     - -77.7
+     - -81.6
+     - -75.7
      - at most -35
    * - model against the transistor response to the ±20 ps steps (%)
-     - 45.5
-     - 1.9
-     - 2.5
+     - 2.0
+     - 5.0
+     - 8.4
      - at most 20
    * - start code and proportional unit fitted in the deck (LSB)
-     - 425.68, 0.31
-     - 860.42, 0.96
-     - 393.83, 1.02
+     - 426.51, 1.00
+     - 860.53, 1.04
+     - 394.00, 1.15
      - 
 
-At tt the fitted proportional unit is 0.31 LSB where the oscillator alone measures 1.00, so the model predicts a kick a third the size and model_agreement misses there; the row stands in signoff/pending with its attempts. The bench ran 866 devices at 61 to 76 CPU seconds a reference cycle and took 61 to 70 minutes a corner in that run.
+The proportional unit is the difference of two open runs at one fine code, so the fine bank's MSB step errors between far codes enter only the slope; the fitted units lie within 15% of the oscillator alone (1.00 LSB at tt). The bench ran 866 devices at 54 to 62 CPU seconds a reference cycle and took 43 to 47 minutes a corner in that run.
 
 .. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
    :header-rows: 1
@@ -354,7 +354,7 @@ The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess 24 codes either side, and the guess with a proportional unit on) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a plane that puts the start code outside the held codes is measured again around it. The plane is exact, so the fine bank's MSB step errors between the far codes go into the unit: 0.31 LSB at tt against 1.00 on the oscillator alone, which is why model_agreement misses at tt. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess, the guess with a proportional unit on, and the guess plus 24 codes) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a start code more than 24 codes from the guess is measured again around it. The unit comes from the two runs at one fine code, because a plane through codes 24 either side put the fine bank's MSB step errors into the unit (0.31 LSB at tt against 1.00 on the oscillator alone). The first divided edge moves with the ring's phase at the release; it is interpolated between the two held codes around the start code, with a short run at the guess minus 24 giving the third code, and a wrap of that phase between them (an edge jump of more than a quarter of a ring period, as between 430 and 454 at tt) sends the bench to a short run at the start codes. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 300 reference cycles.
 

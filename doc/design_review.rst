@@ -127,7 +127,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - From +20 ps the tt transistor run ended at +28.1 ps and from -20 ps the ss_hot run at -27.4 ps, so the oscillator sat 4 to 6 LSB off its start codes.
      - the transistor runs do not show a loop that holds lock
      - The start codes, fraction included, are taken in the whole-loop deck from settled voltages.
-     - loop bench, row loop_start_in_lock (drift_ps): 0.095, 0.025 and 0.014 ps a cycle at tt, ss_hot and ff_cold (signoff run), after the start guess was refined on the oscillator and the closed deck given a 100 MΩ node shunt at ff_cold.
+     - loop bench, row loop_start_in_lock (drift_ps): 0.018, 0.043 and 0.015 ps a cycle at tt, ss_hot and ff_cold (signoff run), after the start guess was refined on the oscillator and the closed deck given a 100 MΩ node shunt at ff_cold.
    * - 12
      - After a code change an off coarse unit's bottom plate decayed on a 2 MΩ bleeder for tens of nanoseconds and moved the period by 0.02%.
      - BAND and re-band see a drifting oscillator
@@ -182,7 +182,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - With an integer start code the shaped code stays unchanged in 9 of 12 cycles although every sign agrees.
      - a correct controller would fail loop_lock
      - The loop bench judges the decided value and the running sum of the applied code, and the start codes carry their fraction.
-     - loop bench, rows loop_lock and loop_start_in_lock: 0 wrong cycles at tt, ss_hot and ff_cold (signoff run). The model comparison on the same runs misses at tt (45.5%) because the fitted proportional unit is wrong there; listed in signoff/pending.
+     - loop bench, rows loop_lock and loop_start_in_lock: 0 wrong cycles at tt, ss_hot and ff_cold (signoff run). The model comparison on the same runs is within 2.0, 5.0 and 8.4% (row model_agreement).
    * - 23
      - A re-band offset 0.5 LSB wrong gives runs of up to 139 equal signs.
      - every re-band drops the flag

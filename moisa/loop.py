@@ -295,18 +295,27 @@ def held_cycles(flags):
     return int(flags.size - (np.flatnonzero(~flags)[-1] + 1))
 
 
-def first_edge(codes, edges, code, tolerance=2e-12):
-    """First divided edge at `code`, from a line through the edges of runs at held codes.
+def first_edge(codes, edges, code, period):
+    """First divided edge at `code`, interpolated between the two held codes around it.
 
-    Every run must lie within `tolerance` of the line; otherwise ValueError.
+    The edge moves nearly linearly with the fine code held before the release, by far less
+    than a ring period between neighbouring held codes, until the ring's phase at the
+    release wraps over a period and the edge jumps by almost a period. Two neighbours that
+    differ by more than a quarter period have a wrap between them, and a code outside the
+    held codes has no neighbours on both sides; both raise ValueError.
     """
-    codes = _series(codes, "codes", 3)
-    edges = _series(edges, "edges", 3)
-    if codes.size != edges.size or not np.ptp(codes) > 0:
+    codes = _series(codes, "codes", 2)
+    edges = _series(edges, "edges", 2)
+    if codes.size != edges.size or np.unique(codes).size != codes.size:
         raise ValueError("the runs need distinct codes, one edge each")
-    line = np.polyfit(codes, edges, 1)
-    worst = np.max(np.abs(edges - np.polyval(line, codes)))
-    if worst > tolerance:
-        raise ValueError("the first edges leave the line by %.3g s" % worst)
-    return float(np.polyval(line, code))
-
+    order = np.argsort(codes)
+    codes, edges = codes[order], edges[order]
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError("code %g lies outside the held codes %s" % (code, codes))
+    upper = min(int(np.searchsorted(codes, code, side="right")), codes.size - 1)
+    lower = upper - 1
+    if abs(edges[upper] - edges[lower]) > period / 4:
+        raise ValueError("the ring's phase wraps between codes %g and %g"
+                         % (codes[lower], codes[upper]))
+    share = (code - codes[lower]) / (codes[upper] - codes[lower])
+    return float(edges[lower] + share * (edges[upper] - edges[lower]))

@@ -380,17 +380,35 @@ def test_prediction_corrects_against_the_step():
     assert np.all(np.diff(response[1:]) < 0)
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
-def test_first_edge_follows_the_line_through_the_held_codes(order):
-    codes = np.array([463.0, 475.0, 487.0])[order]
-    edges = 14.1e-9 + 0.67e-12 * (codes - 463.0)
-    assert loop.first_edge(codes, edges, 500.0) == pytest.approx(14.1e-9 + 0.67e-12 * 37, abs=1e-16)
+RING = 4e-9 / 24
 
 
-def test_first_edge_refuses_a_wrapped_phase():
-    codes = [463.0, 475.0, 487.0]
-    edges = [14.1e-9, 14.1e-9 + 8e-12 - 166e-12, 14.1e-9 + 16e-12]
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_first_edge_interpolates_between_the_held_codes_around_it(order):
+    codes = np.array([406.0, 430.0, 454.0])[order]
+    edges = 14.1e-9 + 0.75e-12 * (codes - 430.0)
+    assert loop.first_edge(codes, edges, 426.0, RING) == pytest.approx(14.1e-9 - 3e-12, abs=1e-16)
+    assert loop.first_edge(codes, edges, 440.0, RING) == pytest.approx(14.1e-9 + 7.5e-12, abs=1e-16)
+    assert loop.first_edge(codes, edges, 454.0, RING) == pytest.approx(14.1e-9 + 18e-12, abs=1e-16)
+
+
+def test_first_edge_uses_the_side_without_a_wrap():
+    # the ring's phase at the release wraps between 430 and 454: the run at 454 counts from
+    # one ring period earlier, as the transistor run at tt did
+    codes = [406.0, 430.0, 454.0]
+    edges = [14.125e-9, 14.143e-9, 13.994e-9]
+    assert loop.first_edge(codes, edges, 426.5, RING) == pytest.approx(14.140375e-9, abs=1e-16)
+    with pytest.raises(ValueError, match="wraps"):
+        loop.first_edge(codes, edges, 440.0, RING)
+
+
+@pytest.mark.parametrize("codes, edges, code", [
+    ([406.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 400.0),
+    ([406.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 460.0),
+    ([430.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 440.0),
+    ([430.0], [14.1e-9], 430.0),
+    ([406.0, 430.0], [14.1e-9], 420.0),
+])
+def test_first_edge_refuses_codes_it_cannot_bracket(codes, edges, code):
     with pytest.raises(ValueError):
-        loop.first_edge(codes, edges, 500.0)
-    with pytest.raises(ValueError):
-        loop.first_edge([463.0, 463.0, 463.0], [1e-9, 1e-9, 1e-9], 470.0)
+        loop.first_edge(codes, edges, code, RING)

@@ -38,7 +38,7 @@ Figures are from one whole `signoff run signoff/moisa.toml` of this revision on 
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range | 0 and 0 | 0 | model, model |
 | ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -97.0 dBc/Hz | | schematic, model |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 300 | 40.0 ps, 0.37 ps, 95, 205 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 19.95 ps, 0.095 ps a cycle, -78.5 dBc, 45.5% | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop (model error met at ss_hot and ff_cold, 1.9 and 2.5%, missed at tt, where the fitted proportional unit is wrong; see signoff/pending) |
+| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.01 ps, 0.018 ps a cycle, -77.7 dBc, 2.0% | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of the bench) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 

@@ -328,7 +328,7 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 394.00, 1.15
      - 
 
-The proportional unit is the difference of two open runs at one fine code, so the fine bank's MSB step errors between far codes enter only the slope; the fitted units lie within 15% of the oscillator alone (1.00 LSB at tt). The bench ran 866 devices at 54 to 62 CPU seconds a reference cycle and took 43 to 47 minutes a corner in that run.
+The proportional unit is the difference of two open runs at one fine code, so the fine bank's MSB step errors between far codes enter only the slope; the fitted units lie within 15% of the oscillator alone (1.00 LSB at tt). The bench ran 866 devices at 62 to 72 CPU seconds a reference cycle and took 64 to 72 minutes a corner in that run.
 
 .. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
    :header-rows: 1

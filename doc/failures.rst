@@ -122,4 +122,4 @@ Register reset gains failed the model's screen
 
 
 Proportional unit misfit at tt
-   In the signoff run that .ci/run made of this revision the tt loop met every row but model_agreement (45.5%, against 8.3% in the run before). The exact plane through the guess, the codes 24 either side and the guess with a unit on gave a proportional unit of 0.31 LSB where the oscillator alone measures 1.00, because the fine bank's MSB steps between the far codes (406 to 454 at tt) went into the one run that carried the unit. The start code then came out a third of an LSB off its applied value, and the model predicted a kick a third the size. A third attempt held the guess, the guess with a unit on and the guess plus 24, so that the unit is the difference of two runs at one fine code: in `signoff sim ... loop` runs it gave 5.1% at ss_hot and 8.5% at ff_cold, with units of 1.04 and 1.15, but at tt the first divided edge, now extrapolated from two distinct codes, crossed a wrap of the ring's phase at release (the run at guess plus 24 counted from one ring period earlier), so the steps started 27.6 ps off and the run gave 100%. That attempt is not kept. Fix: the open runs hold the guess, the guess with a unit on and the guess plus 24, as in the third attempt, and a short run at the guess minus 24 gives only its first divided edge. The first divided edge at the start code is interpolated between the two held codes around it, and two neighbours whose edges differ by more than a quarter of a ring period have a wrap between them, which sends the bench to a short run at the start codes instead (tests/test_loop.py has the tt case). In `signoff sim ... loop` runs at the three corners the tt run interpolated between 406 and 430 (the wrap lies between 430 and 454) and the model error came out 2.0% at tt, 5.0% at ss_hot and 8.4% at ff_cold, with units of 1.00, 1.04 and 1.15 LSB and drifts of 0.018, 0.043 and 0.015 ps a cycle. The signoff run that .ci/run made of the fix printed the same figures, and neither it nor the `signoff sim` runs needed the short run at the start codes.
+   In the signoff run that .ci/run made of the revision before this fix the tt loop met every row but model_agreement (45.5%, against 8.3% in the run before). The exact plane through the guess, the codes 24 either side and the guess with a unit on gave a proportional unit of 0.31 LSB where the oscillator alone measures 1.00, because the fine bank's MSB steps between the far codes (406 to 454 at tt) went into the one run that carried the unit. The start code then came out a third of an LSB off its applied value, and the model predicted a kick a third the size. A third attempt held the guess, the guess with a unit on and the guess plus 24, so that the unit is the difference of two runs at one fine code: in `signoff sim ... loop` runs it gave 5.1% at ss_hot and 8.5% at ff_cold, with units of 1.04 and 1.15, but at tt the first divided edge, now extrapolated from two distinct codes, crossed a wrap of the ring's phase at release (the run at guess plus 24 counted from one ring period earlier), so the steps started 27.6 ps off and the run gave 100%. That attempt is not kept. Fix: the open runs hold the guess, the guess with a unit on and the guess plus 24, as in the third attempt, and a short run at the guess minus 24 gives only its first divided edge. The first divided edge at the start code is interpolated between the two held codes around it, and two neighbours whose edges differ by more than a quarter of a ring period have a wrap between them, which sends the bench to a short run at the start codes instead (tests/test_loop.py has the tt case). In `signoff sim ... loop` runs at the three corners the tt run interpolated between 406 and 430 (the wrap lies between 430 and 454) and the model error came out 2.0% at tt, 5.0% at ss_hot and 8.4% at ff_cold, with units of 1.00, 1.04 and 1.15 LSB and drifts of 0.018, 0.043 and 0.015 ps a cycle. The signoff run that .ci/run made of the fix printed the same figures, and neither it nor the `signoff sim` runs needed the short run at the start codes.

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots fault-model clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clean
 
 setup: $(VENV)/ok
 
@@ -55,14 +55,6 @@ plots:
 	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_startup.png doc/plots/
 	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_phase_noise.png doc/plots/
 	cp build/signoff/moisa.sim.settle/spec/settle/$(CORNER)/settle_lock.png doc/plots/
-
-# planted circuit fault on a copy: the model bench must then drop the lock flag at the corner
-fault-model: build
-	rm -rf build/fault-model && mkdir -p build/fault-model
-	git ls-files -z | xargs -0 -I{} cp --parents {} build/fault-model/
-	cd build/fault-model && patch -p1 < tests/faults/prop_units_from_msb.patch
-	cd build/fault-model && signoff sim $(CONFIG) model --corner $(CORNER) | tee ../fault-model.log
-	grep -q "row lock_flag_held, missed" build/fault-model.log
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 import csv
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import dco, spice  # noqa: E402
+from moisa import blocks, dco, spice  # noqa: E402
 
 BANDS = range(dco.COARSE_UNITS + 1)
 MSB_BAND = 30
@@ -24,6 +25,11 @@ RATIO_N = 24
 LEAD_S = 2e-9
 MSB_LEAD_S = 1e-9
 SETTLE_S = 0.5e-9
+
+# bank units folded for each run, checked against a written-out run at one setting
+FOLD_CHECK = (0, 0)
+FOLD_CHECK_PERIODS = 4
+FOLD_CHECK_LEAD_S = 0.5e-9
 
 # band step for settling, one coarse unit switched off after the start-up has settled
 STEP_FROM = (31, 30)
@@ -97,26 +103,49 @@ def plot_settling(path, edges, corner):
     pyplot.close(figure)
 
 
+def band_runs():
+    """Settings of every band run, several bands a run with both ends of their fine range,
+    slowest runs first so that the pool stays full."""
+    groups = [list(BANDS)[start:start + BAND_GROUP] for start in range(0, len(BANDS), BAND_GROUP)]
+    return [[(band, fine) for band in group for fine in (0, dco.FINE_MAX)] for group in reversed(groups)]
+
+
+def folded_runs(env, folder, fold_settings, settings, folded, **options):
+    """dco.run_settings through `settings` with the bank units folded as for a run through
+    fold_settings (see blocks.folded_dco)."""
+    return folded.run(env, folder, "run", fold_settings,
+                      lambda deck_env: dco.run_settings(deck_env, folder, settings, **options))
+
+
 def main():
+    start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "dco"
-    count = spice.workers()
+    folded = blocks.Folded()
 
-    # several bands a run, slowest runs first so that the pool stays full
-    groups = [list(BANDS)[start:start + BAND_GROUP] for start in range(0, len(BANDS), BAND_GROUP)]
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        msb_jobs = [pool.submit(dco.run_settings, env, folder / ("msb%02d" % code),
-                                [(MSB_BAND, code)], MSB_PERIODS, 1, MSB_STEP_PS,
-                                lead_s=MSB_LEAD_S)
-                    for code in MSB_CODES]
-        band_jobs = [pool.submit(dco.run_settings, env, folder / ("bands%02d" % group[0]),
-                                 [(band, fine) for band in group for fine in (0, dco.FINE_MAX)],
-                                 BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S)
-                     for group in reversed(groups)]
-        results = dco.gather(msb_jobs + band_jobs)
-    msb_rows = [rows[0] for rows in results[:len(msb_jobs)]]
+    # the msb runs share one folding, so that their decks differ in the held levels alone
+    msb_settings = [(MSB_BAND, code) for code in MSB_CODES]
+    check = dict(periods=FOLD_CHECK_PERIODS, lead_s=FOLD_CHECK_LEAD_S)
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        band_jobs = [pool.submit(folded_runs, env, folder / ("bands%02d" % settings[0][0]), settings,
+                                 settings, folded, periods=BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S)
+                     for settings in band_runs()]
+        check_jobs = [pool.submit(dco.run_settings, env, folder / "check_written", [FOLD_CHECK], **check),
+                      pool.submit(folded_runs, env, folder / "check_folded", [FOLD_CHECK], [FOLD_CHECK],
+                                  folded, **check)]
+        msb_jobs = [pool.submit(folded_runs, env, folder / ("msb%02d" % point[1]), msb_settings, [point],
+                                folded, periods=MSB_PERIODS, step_ps=MSB_STEP_PS, lead_s=MSB_LEAD_S)
+                    for point in msb_settings]
+        results = dco.gather(band_jobs + check_jobs + msb_jobs)
+    written, folded_check = (rows[0] for rows in results[len(band_jobs):-len(msb_jobs)])
+    fold_error_fs = 1e3 * (folded_check["period_ps"] - written["period_ps"])
+    if not abs(fold_error_fs) <= 1e15 * blocks.FOLD_LIMIT_S:
+        raise spice.SimulationError("the folded dco runs %.3f fs a period off the written-out one"
+                                    % fold_error_fs)
+
+    msb_rows = [rows[0] for rows in results[-len(msb_jobs):]]
     band_rows = {}
-    for rows in results[len(msb_jobs):]:
+    for rows in results[:len(band_jobs)]:
         for k in range(0, len(rows), 2):
             band_rows[rows[k]["coarse"]] = rows[k:k + 2]
 
@@ -143,6 +172,7 @@ def main():
     plot(env["dir"] / "dco_tuning.png", table, env["name"])
 
     steps = [(table[band][0] - table[band + 1][0]) / table[band][0] for band in BANDS[:-1]]
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "f_low_ghz": table[-1][1],
         "f_high_ghz": table[0][0],
@@ -161,17 +191,29 @@ def main():
         "header_drop_pct": 100.0 * (1 - at_frequency(rows, "vring", 6.0) / env["vdd"]),
         "duty_4ghz_pct": at_frequency(rows, "duty_pct", 4.0),
         "duty_7ghz_pct": at_frequency(rows, "duty_pct", 7.0),
-        "cpu_s_per_point": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        / (len(rows) + len(msb_rows)),
+        "fold_error_fs": fold_error_fs,
+        "fold_retries": folded.retries,
+        "cpu_s_per_point": children.ru_utime / (len(rows) + len(msb_rows)),
     }
+    figures.update(cost(start))
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 
 
+def cost(start):
+    """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return {"cpu_s": cpu, "wall_min": (time.monotonic() - start) / 60.0}
+
+
 def main_settling():
+    start = time.monotonic()
     env = spice.corner()
     figures, edges = settling(env, env["dir"] / "dco" / "step")
     plot_settling(env["dir"] / "dco_settling.png", edges, env["name"])
+    figures.update(cost(start))
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 

@@ -2,6 +2,7 @@ import random
 import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import dco, measure, spice  # noqa: E402
+from moisa import blocks, dco, measure, spice  # noqa: E402
 
 DIVIDER = spice.ROOT / "spice" / "divider.sp"
 RATIOS = range(16, 29)
@@ -27,6 +28,7 @@ MAX_STEP_PS = 2.0
 FINE_STEP_PS = 1.0
 PRESCALE = 32
 SEED = 7
+TOP_SETTING = (0, 0)
 RELEASE_BEFORE = 40e-12
 RELEASE_AFTER = 20e-12
 
@@ -63,10 +65,11 @@ def step_ps(period):
 
 def control(stop, vectors, output, step, uic=False):
     return (".control\n"
+            "save %s\n"
             "tran %gp %.5gn 0 %gp%s\n"
             "wrdata %s %s\n"
-            "echo moisa-done\n.endc\n.end\n" % (step, stop * 1e9, step, " uic" if uic else "",
-                                                  output, " ".join(vectors)))
+            "echo moisa-done\n.endc\n.end\n" % (" ".join(vectors), step, stop * 1e9, step,
+                                                  " uic" if uic else "", output, " ".join(vectors)))
 
 
 def divider_case(env, ghz, ratio, phase, second_reset):
@@ -297,13 +300,28 @@ def plan(top_ghz):
     return cases, prescaler
 
 
+def top_ghz_of_dco(env, folder):
+    """Frequency of the oscillator's fastest setting, its bank units folded."""
+    rows = blocks.Folded().run(env, folder, "run", [TOP_SETTING],
+                               lambda deck_env: dco.run_settings(deck_env, folder, [TOP_SETTING]))
+    return rows[0]["f_ghz"]
+
+
+def cost(start):
+    """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return cpu, (time.monotonic() - start) / 60.0
+
+
 def main():
+    start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "divider_runs"
     vdd = env["vdd"]
 
-    # fastest setting of the oscillator at this corner
-    dco_ghz = dco.measure(env, env["dir"] / "dco_top", [(0, 0)], count=1)[0]
+    dco_ghz = top_ghz_of_dco(env, env["dir"] / "dco_top")
     top_ghz = input_top(dco_ghz)
     divider_plan, prescaler_plan = plan(top_ghz)
     if SWEEP_GHZ not in {ghz for ghz, _, _ in divider_plan}:
@@ -393,6 +411,9 @@ def main():
     print("prescaler_devices = %d" % device_count(spice.ROOT / "spice" / "prescaler.sp", "prescaler"))
     print("fine_step_runs = %d" % fine_runs)
     print("cpu_s_per_ns = %.2f" % (cpu / simulated_ns))
+    cpu_s, wall_min = cost(start)
+    print("cpu_s = %.0f" % cpu_s)
+    print("wall_min = %.2f" % wall_min)
 
 
 if __name__ == "__main__":

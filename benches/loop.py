@@ -5,19 +5,38 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import cosim, dco, lockcodes, logic, loop, measure, model, spice
+from moisa import blocks, cosim, dco, fold, lockcodes, logic, loop, measure, model, spice
 
 N = 24
 # the largest legal tracking gains give the largest correction a cycle, so the step
 # response stands well above the shaper's one-LSB granularity
 KP = 15
 KI = 2
+# the smallest accumulator step leaves the kick and the latency to set the limit cycle
+REVERSING_KI = 7
 STEP_PS = 20.0
-CYCLES = 12
-# the ring's period settles to within 1 fs about 10 ns after power-up at tt
-SETTLE_NS = 10.0
-SPAN = 24
+STEP_COMPARES = 11
+REVERSING_START_PS = 1.0
+REVERSALS = 4
+REVERSING_LIMIT = 40
+OFFSET_COMPARES = 3
+# the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
+SETTLE_NS = 5.0
 SAMPLE_DELAY = 1e-9
+# the folded and the written-out deck are compared over the first ns; 1 fs a period is 0.12 LSB,
+# and a constant gap is taken out with the deck's own offset
+FOLD_CHECK_S = 4e-9
+FOLD_TOLERANCE_S = 1e-15
+FOLD_MARGIN = 3
+# the deck's offset at the oscillator's own code has been 3.6 LSB at tt
+MAX_SHIFT = 24
+# the detector's trip sits a few ps off in the loop, behind the divider, so a wide sweep
+# brackets it and a fine one resolves it
+TRIP_RELEASE = 1e-9
+TRIP_ROUNDS = ((6e-12, 7), (0.6e-12, 11))
+TRIP_PLACEMENT_S = 1e-12
+# the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
+RING_SWING = 0.84
 WORD_FIELDS = (("acc", 20), ("decided", 13), ("state", 3))
 COLUMNS = ("ref", "div", "osc_div", "core_clk", "fine", "prop", "coarse", "lock", "ref_lost",
            "start_err", "acc", "decided", "state")
@@ -30,10 +49,11 @@ def start_levels(band, fine):
     return levels
 
 
-def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
+def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None):
     """Every analog block as transistors around the co-simulated logic.
 
-    An open deck feeds the logic no detector sign, so it holds its start codes.
+    An open deck feeds the logic no detector sign, so it holds its start codes. folded is
+    the text of a dco_folded subcircuit that stands in for the dco.
     """
     vdd = env["vdd"]
     outputs = {name: name for name in loop.CODE_NETS}
@@ -45,9 +65,13 @@ def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
     saves = ["ref", "div", "osc_div", "core_clk", "lock", "ref_lost", "start_err"] + loop.CODE_NETS
     saves += ["%s%d" % (field, bit) for field, width in WORD_FIELDS for bit in range(width)]
     release = rises[0]
+    oscillator = dco.instance(name="xdco", supply="vdd_osc").rstrip()
+    if folded is not None:
+        oscillator = oscillator[:oscillator.rindex(" dco")] + " " + fold.FOLDED
     lines = [
         spice.deck_head(title, env).rstrip(),
         ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
+        folded or "",
         "vdd vdd 0 pwl(0 0 100p {vdd})",
         "vdd_osc vdd_osc 0 {vdd}",
         "vno_sign no_sign 0 0",
@@ -57,7 +81,7 @@ def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
         # at the first reference edge, so the gate is tied high as in the dco bench
         "rbias_en bias_en vdd_osc 1k",
         "xbias vdd_osc 0 bias_en vstarve bias",
-        dco.instance(name="xdco", supply="vdd_osc").rstrip(),
+        oscillator,
         "xdiv vdd 0 osc_div div_rst_n p0 p1 p2 p3 div divider",
         "xpre vdd 0 osc_mon mon prescaler",
         "cmon mon 0 {0.5f*cfac}",
@@ -83,7 +107,7 @@ def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
             "bdn_logic dn_logic 0 v = v(dn) * v(sign_on)",
         ]
     signs = ["up_logic", "dn_logic"] if closed else ["no_sign", "no_sign"]
-    lines += cosim.spice_lines(vvp, ["ref", "rst_n"] + signs + ["mon_clk"], outputs,
+    lines += cosim.spice_lines(vvp, ["ref", "rst_n"] + signs + ["mon_clk"], outputs, folder,
                                undefined=start_levels(band, fine))
     lines += [
         dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
@@ -106,17 +130,19 @@ def loop_deck(env, vvp, rises, t_stop, title, band, fine, closed=True):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True):
+def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(loop_deck(env, vvp, rises, t_stop, title, band, fine, closed), folder, "loop",
-              ["loop.txt"])
+    spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded),
+              folder, "loop", ["loop.txt"])
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
     run["t"] = t
@@ -148,8 +174,9 @@ def first_divided(run, vdd, release, expected):
     return edges[0]
 
 
-def tracking(run, times, vdd):
-    """Logic words at each time, after checking that the logic stayed in TRACK."""
+def tracking(run, times, vdd, fine_range=None):
+    """Logic words at each time, after checking that the logic stayed in TRACK and, for a
+    folded deck, that the fine code stayed where the units were written out."""
     words = {}
     for field in ("acc", "decided", "state", "fine", "prop"):
         words[field] = loop.whole_numbers(sampled(run, times, field), field)
@@ -158,18 +185,24 @@ def tracking(run, times, vdd):
             raise spice.SimulationError("%s was raised during the run" % flag)
     if np.any(words["state"] != logic.TRACK):
         raise spice.SimulationError("the logic left TRACK (states %s)" % sorted(set(words["state"])))
+    if fine_range is not None:
+        low, high = fine_range
+        if words["fine"].min() < low or words["fine"].max() > high:
+            raise spice.SimulationError("the fine code left %d to %d, the codes written out in the "
+                                        "folded oscillator" % (low, high))
     return words
 
 
-def judge(run, vdd, first_div, count):
+def judge(run, vdd, first_div, count, fine_range=None, trip=None):
     """Per cycle: time error, applied and decided codes, and the cycles in error.
 
     The sign is judged on the decided value against the fraction alone, and the applied
     code on its running sum against the decided one, which the shaper keeps within one
-    LSB-cycle.
+    LSB-cycle. With trip = (offset, band), a sign is judged only where the error lies more
+    than band from the detector's trip offset, as in a run that starts near it.
     """
     paired, errors, div_edges = compares(run, vdd, first_div, count)
-    words = tracking(run, paired, vdd)
+    words = tracking(run, paired, vdd, fine_range)
 
     decided = np.where(words["decided"] >= 4096, words["decided"] - 8192, words["decided"])
     fraction = words["acc"] & 1023
@@ -181,48 +214,149 @@ def judge(run, vdd, first_div, count):
     counts = measure.counts_between(oscillator, div_edges[:count + 1])
     wrong_count = np.zeros(count, dtype=bool)
     wrong_count[:counts.size] = counts != N
-    wrong_sign = loop.wrong_signs(errors, kicks)
+    if trip is None:
+        wrong_sign = loop.wrong_signs(errors, kicks)
+    else:
+        offset, band = trip
+        wrong_sign = loop.wrong_signs(errors - offset, kicks)
+        wrong_sign[1:] &= np.abs(errors[:-1] - offset) > band
     apart = loop.sums_apart(applied, decided_code)
     wrong_sum = apart > 1.0
+    signs = -np.sign(kicks[1:]).astype(int)
     return {
         "ref": paired, "error": errors, "applied": applied, "decided": decided_code,
-        "kick": kicks, "apart": apart, "counts": counts,
+        "kick": kicks, "apart": apart, "counts": counts, "signs": signs,
         "wrong_count": wrong_count, "wrong_sign": wrong_sign, "wrong_sum": wrong_sum,
         "errors": int(np.sum(wrong_count | wrong_sign | wrong_sum)),
     }
 
 
-def device_count(env):
-    text = open(env["netlist"]).read() + open(spice.ROOT / "spice" / "divider.sp").read()
-    devices, calls, name = {}, {}, None
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            devices[name], calls[name] = 0, []
-        elif words[0].lower().startswith(".ends"):
-            name = None
-        elif name and words[0][0] in "Nn":
-            devices[name] += 1
-        elif name and words[0][0] in "Xx":
-            calls[name].append([w for w in words if "=" not in w][-1].lower())
-
-    def total(cell):
-        return devices[cell] + sum(total(child) for child in calls[cell])
-
-    top = ["bias", "dco", "divider", "prescaler", "pfd", "clkmux", "outbuf"]
-    return sum(total(cell) for cell in top) + 4
+def ring_levels(steps, stop):
+    """PWL like a ring node behind the header: swinging to RING_SWING of vdd with edges of a
+    third of the clock period, which set the tap's and so the divider's edges."""
+    edge = loop.REF_PERIOD / N / 3
+    points, level = ["0 0"], 0
+    for time, new in sorted(steps):
+        if new != level:
+            points += ["%.12g %s" % (time - edge / 2, "{vdd*%g}" % RING_SWING if level else "0"),
+                       "%.12g %s" % (time + edge / 2, "{vdd*%g}" % RING_SWING if new else "0")]
+            level = new
+    points.append("%.12g %s" % (stop, "{vdd*%g}" % RING_SWING if level else "0"))
+    return "pwl(%s)" % " ".join(points)
 
 
-def model_parameters(env, code, lsb_s, prop_to_lsb):
+def trip_deck(env, rises, stop, output, source=False):
+    """Detector between the loop's reference buffer and the divider, as in the loop deck.
+
+    The divider counts a steady clock of N times the reference through an inverter like the
+    oscillator's tap, released at the first reference edge, so its divided edges repeat every
+    reference period and the reference edges set the time errors.
+    """
+    release = rises[0]
+    clock_period = loop.REF_PERIOD / N
+    steps = []
+    t = 0.5 * clock_period
+    while t < stop:
+        steps += [(t, 1), (t + clock_period / 2, 0)]
+        t += clock_period
+    bits = [(N - 16) >> bit & 1 for bit in range(4)]
+    return "\n".join([
+        spice.deck_head("* moisa loop, detector trip behind the divider", env).rstrip(),
+        ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
+        "vdd vdd 0 pwl(0 0 100p {vdd})",
+        loop.reference_source(rises, stop),
+        "vclk clk_src 0 %s" % ring_levels(steps, stop),
+        "ntap_n clk clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
+        "ntap_p clk clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "cclk clk 0 {cwire*cfac}",
+        "vrelease div_rst_n 0 pwl(0 0 %.6gp 0 %.6gp {vdd})" % ((release + 30e-12) * 1e12,
+                                                             (release + 40e-12) * 1e12),
+    ] + ["vp%d p%d 0 %s" % (bit, bit, "{vdd}" if level else "0") for bit, level in enumerate(bits)] + [
+        "xdiv vdd 0 clk div_rst_n p0 p1 p2 p3 div divider",
+        "xpfd vdd 0 ref div div_rst_n up dn pfd",
+        "cup up 0 {0.5f*cfac}",
+        "cdn dn 0 {0.5f*cfac}",
+        # the multiplexer also hangs on the reference, in its oscillator leg as in TRACK
+        "ntap_mux_n osc_out clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
+        "ntap_mux_p osc_out clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "cosc_out osc_out 0 {cwire*cfac}",
+        "vsel sel_ref 0 0",
+        "vforce force_dco 0 0",
+        "xmux vdd 0 osc_out ref sel_ref force_dco mux_out clkmux",
+        "xbuf vdd 0 mux_out core_clk outbuf",
+        "ccore core_clk 0 {30f*cfac}",
+        ".tran 2p %.6gn 0 2p" % (stop * 1e9),
+        ".options method=trap minbreak=1e-14 rshunt=1e8",
+        ".control",
+        "save v(ref) v(div) v(up) v(dn) v(ref_src)",
+        "run",
+        "wrdata %s v(ref) v(div) v(up) v(dn)%s" % (output, " v(ref_src)" if source else ""),
+        "echo moisa-done",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def detector_trip(env, folder):
+    """Trip offset and hysteresis of the detector behind the loop's own drivers, and the
+    finest sweep step, from a falling and a rising sweep of time errors, in two rounds.
+
+    A short run at the nominal reference gives the divided edges, which repeat every
+    reference period, and the reference buffer's delay; each sweep then places its
+    reference edges against them.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    release = TRIP_RELEASE
+    nominal = [release + k * loop.REF_PERIOD for k in range(4)]
+    spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base", source=True), folder, "base",
+              ["base"])
+    t, (ref, div, _, _, source) = spice.read_wrdata(folder / "base", 5)
+    divided = measure.crossings(t, div, vdd / 2)
+    divided = divided[divided > release + loop.REF_PERIOD / 2]
+    ref_edges, source_edges = measure.crossings(t, ref, vdd / 2), measure.crossings(t, source, vdd / 2)
+    if divided.size < 2 or ref_edges.size != source_edges.size or ref_edges.size < 2:
+        raise spice.SimulationError("the detector's base run gave %d divided edges" % divided.size)
+    delay = float(np.median(ref_edges - source_edges))
+    first = divided[0]
+
+    centre, trips, step = 0.0, {}, None
+    for round_index, (span, points) in enumerate(TRIP_ROUNDS):
+        ramps = {"falling": np.linspace(centre + span, centre - span, points),
+                 "rising": np.linspace(centre - span, centre + span, points)}
+        jobs = []
+        for name, errors in ramps.items():
+            rises = [release] + [first + k * loop.REF_PERIOD - error - delay
+                                 for k, error in enumerate(errors)]
+            label = "%s%d" % (name, round_index)
+            jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label), folder, label, [label]))
+        spice.run_many(jobs, 2)
+        steps = []
+        for name, errors in ramps.items():
+            label = "%s%d" % (name, round_index)
+            # the divided output rises once at power-up, before the release edge, and the
+            # last reference edge has no next one to sample the sign
+            measured, signs = blocks.detector_signs(folder / label, vdd)
+            if measured.size < points - 1:
+                raise spice.SimulationError("the %s sweep compared %d of %d edges"
+                                            % (name, measured.size, points - 1))
+            measured, signs = measured[-(points - 1):], signs[-(points - 1):]
+            if np.max(np.abs(measured - errors[:-1])) > TRIP_PLACEMENT_S:
+                raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
+                                            % (name, np.max(np.abs(measured - errors[:-1])) * 1e12))
+            trips[name], (low, high) = blocks.trip_point(measured, signs)
+            steps.append(high - low)
+        step = max(steps)
+        centre = 0.5 * (trips["falling"] + trips["rising"])
+    return centre, trips["rising"] - trips["falling"], step
+
+
+def model_parameters(env, code, lsb_s, prop_to_lsb, offset=0.0, hysteresis=0.0):
     """Phase-domain model parameters for a step response at the start codes.
 
     Only the lock band enters a step response, and the model trims its period to the
-    measured offset, so every band row carries the LSB measured in the whole-loop deck.
-    Noise is off, so the noise entries keep the plan's values. The runs stay far from
-    the detector's trip point, so its offset does not enter.
+    offset measured at the start codes, so every band row carries the oscillator's LSB.
+    Noise is off, so the noise entries keep the plan's values.
     """
     t0 = loop.REF_PERIOD / N - code * lsb_s
     return {
@@ -233,7 +367,9 @@ def model_parameters(env, code, lsb_s, prop_to_lsb):
         "band_period_s": [(t0, t0 + dco.FINE_MAX * lsb_s)] * model.BANDS,
         "msb_to_32lsb": 1.0,
         "prop_to_lsb": prop_to_lsb,
-        "detector_offset_s": 0.0,
+        "detector_offset_s": offset,
+        "detector_hysteresis_s": hysteresis,
+        "detector_noise_s": 0.0,
         "restart_delay_s": (0.0, 0.0),
         "ring_white_dbc": -91.0,
         "ring_flicker_corner_hz": 0.0,
@@ -241,203 +377,221 @@ def model_parameters(env, code, lsb_s, prop_to_lsb):
     }
 
 
-def predicted(params, start_acc, band, step_s, drift_s, cycles):
-    """Time error at each compare from the phase-domain model, as model.step_response, with
-    the logic's release edge a period before the first compare.
-
-    The shaper runs once with no sign on that edge, so its carried error enters the first
-    compare as it does in the loop deck.
-    """
-    plant = model.Plant(params, N, noise_on=False)
-    fraction = (start_acc & 1023) / 1024
-    mean = (plant.period(band, start_acc >> 10)
-            + fraction * plant.prop_to_lsb * plant.slope[band])
-    plant.period_scale = (plant.ref_period + drift_s) / (N * mean)
-    plant.running = True
-    plant.x = float(step_s)
-    tracker = model.Tracker(N, KP, KI, start_acc)
-    tracker.step(0, 0)
-    errors = np.empty(cycles)
-    sign = (0, 0)
-    for k in range(cycles):
-        fine, prop = tracker.step(*sign)
-        sign = plant.edge(band, fine, prop)
-        errors[k] = plant.error
-    return errors
+def reached(acc, prop_to_lsb):
+    """Effective code of an accumulator whose fraction acts through the proportional bank."""
+    return (acc >> 10) + prop_to_lsb * (acc & 1023) / 1024
 
 
 def main():
     wall_start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "loop_run"
-    # the three open runs are the longest step of the longest bench, so they go in one round
     workers = max(3, spice.workers(3))
     vdd = env["vdd"]
+    netlist = open(env["netlist"]).read()
 
-    # the whole-range sketch misses by up to 64 codes at ss_hot, and a plane fit stretched that
-    # far left 0.45 ps a cycle of drift, so the guess is refined on the oscillator alone
-    codes = lockcodes.find(env, folder / "lock_codes", N, workers)
+    # The detector's trip runs alongside everything up to the closed runs. The band search
+    # runs its nine points around the target side by side, because this bench is the longest.
+    trip_pool = ThreadPoolExecutor(max_workers=1)
+    trip_job = trip_pool.submit(detector_trip, env, folder / "detector")
+    codes = lockcodes.find_band(env, folder / "lock_codes", N, 9)
     band = codes["band"]
+    first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
     print("lock_band = %d" % band)
-    print("lock_fine_guess = %.2f" % codes["fine_exact"])
+    print("lock_fine_first = %.3f" % codes["fine_exact"])
 
     # the ring settles from power-up with the divider held, then the first reference edge
     # releases the divider and the first compare follows one period later
     release = SETTLE_NS * 1e-9
-    nominal = [release + k * loop.REF_PERIOD for k in range(CYCLES + 3)]
     first_guess = release + loop.REF_PERIOD
-    t_stop = first_guess + CYCLES * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+    nominal = [release + k * loop.REF_PERIOD for k in range(OFFSET_COMPARES + 2)]
+    offset_stop = first_guess + (OFFSET_COMPARES - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
 
-    def open_run(acc, stop=t_stop):
-        name = "open_%d" % acc
-        vvp = cosim.build(folder / name / "rtl", N=N, KP=KP, KI=KI,
-                          START_STATE=logic.TRACK, START_BAND=band, START_ACC=acc)
-        return simulate(env, folder / name, vvp, nominal, stop,
-                        "* moisa loop, open at acc %d" % acc, band, acc >> 10, closed=False)
+    def open_run(name, fine, stop, folded_text):
+        vvp = cosim.build(folder / ("rtl_" + name), N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
+                          START_BAND=band, START_ACC=fine * 1024)
+        return simulate(env, folder / name, vvp, nominal, stop, "* moisa loop, open at fine %d" % fine,
+                        band, fine, closed=False, folded=folded_text)
 
-    # open-loop runs measured over the same window as the loop runs: the guess, the guess
-    # with a fraction that keeps a proportional unit on, and a code SPAN above. The unit is
-    # the difference of two runs at one fine code and the start code is reached from the
-    # guess with the slope, so the fine bank's MSB step errors between far codes enter only
-    # the slope (a plane through the guess and codes SPAN either side put them into the
-    # unit, 0.31 LSB at tt). A short run a SPAN below gives only its first divided edge, so
-    # that a start code on either side of the guess lies between two held codes. A start
-    # code farther than SPAN from the guess gets a second round around it.
-    open_cpu = 0.0
-    guess = codes["fine_exact"]
-    for round_index in range(2):
-        guess = int(np.clip(round(guess), 16 + SPAN, 1007 - SPAN))
-        held = {"centre": guess * 1024, "unit": guess * 1024 + 1023,
-                "high": (guess + SPAN) * 1024}
-        below = (guess - SPAN) * 1024
-        cpu_start = cpu_seconds()
-        with ThreadPoolExecutor(max_workers=workers + 1) as pool:
-            edge_run = pool.submit(open_run, below, first_guess + 0.5e-9)
-            opened = dict(zip(held, pool.map(open_run, held.values())))
-            edge_run = edge_run.result()
-        open_cpu += cpu_seconds() - cpu_start
+    def folded_at(fine, low, high):
+        return fold.folded(netlist, dco.code_levels(band, fine), fold.moving_ports(low, high))[0]
 
-        fines, props, changes, trends, firsts = [], [], [], [], []
-        for run in opened.values():
-            firsts.append(first_divided(run, vdd, release, first_guess))
-            paired, errors, _ = compares(run, vdd, firsts[-1], CYCLES + 1)
-            # the codes set at each compare act until the next one
-            words = tracking(run, paired[:-1], vdd)
-            fines.append(np.mean(words["fine"]))
-            props.append(np.mean(words["prop"]) - dco.PROP_REST)
-            changes.append(loop.mean_change(errors))
-            half = CYCLES // 2
-            trends.append(loop.mean_change(errors[half:]) - loop.mean_change(errors[:half + 1]))
-        start, slope, prop_to_lsb = loop.start_code(fines, props, changes)
-        if guess - SPAN <= start <= guess + SPAN:
-            break
-        guess = start
-    open_rounds = round_index + 1
-    print("open_rounds = %d" % open_rounds)
-    for label, change, trend in zip(held, changes, trends):
-        print("open_change_%s_ps = %.4f" % (label, change * 1e12))
-        print("open_trend_%s_ps = %.4f" % (label, trend * 1e12))
-
-    # the source edge reaches the detector through the reference buffer
-    unit = opened["unit"]
-    ref_edges = measure.crossings(unit["t"], unit["ref"], vdd / 2)
-    buffer_delay = ref_edges[np.argmin(np.abs(ref_edges - first_guess))] - first_guess
-
-    start_acc = loop.start_acc(start, prop_to_lsb)
-    lsb_s = slope / N
-    print("start_code = %.4f" % start)
-    print("start_acc = %d" % start_acc)
-    print("lsb_ps_per_ref = %.4f" % (slope * 1e12))
+    # The oscillator alone gives its LSB and proportional unit around the first code, while the
+    # folded and the written-out deck run side by side there for the fold check. The period
+    # settles to within 0.2 fs in 16 periods at tt.
+    check_folded = folded_at(first_fine, first_fine - FOLD_MARGIN, first_fine + FOLD_MARGIN)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        check_jobs = [pool.submit(open_run, name, first_fine, FOLD_CHECK_S, text)
+                      for name, text in (("folded", check_folded), ("written_out", None))]
+        units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, 4,
+                                settle=20, periods=16)
+        check_runs = [job.result() for job in check_jobs]
+    slope = units["lsb_ps_per_ref"] * 1e-12
+    prop_to_lsb = units["prop_to_lsb"]
+    settle_fine = int(np.clip(round(units["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
+    print("lock_fine_oscillator = %.3f" % units["fine_exact"])
+    print("lsb_ps_per_ref = %.5f" % (slope * 1e12))
     print("prop_to_lsb = %.4f" % prop_to_lsb)
 
-    start_fine = start_acc >> 10
-    vvp = cosim.build(folder / "rtl", N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
-                      START_BAND=band, START_ACC=start_acc)
+    # Folding must not move the ring: the mean period over the check run, after its first
+    # periods, agrees with the written-out deck's. The first edges part by a fixed few tens of
+    # fs from the start-up's time steps, which no later run measures against.
+    gaps = []
+    for net in ("osc_div", "core_clk"):
+        edges = [measure.crossings(run["t"], run[net], vdd / 2) for run in check_runs]
+        edges = [times[(times > FOLD_CHECK_S / 4) & (times < FOLD_CHECK_S - 0.1e-9)] for times in edges]
+        if edges[0].size != edges[1].size or edges[0].size < 10:
+            raise spice.SimulationError("the folded deck gave %d %s edges, the written-out one %d"
+                                        % (edges[0].size, net, edges[1].size))
+        gaps.append(abs(np.polyfit(np.arange(edges[0].size), edges[0] - edges[1], 1)[0]))
+    print("fold_period_gap_fs = %.3f" % (max(gaps) * 1e15))
+    if max(gaps) > FOLD_TOLERANCE_S:
+        raise spice.SimulationError("the folded deck's period parts from the written-out deck's by "
+                                    "%.2f fs" % (max(gaps) * 1e15))
 
-    # The first divided edge moves with the ring's phase at the release, nearly linearly in
-    # the fine code held before it, so it is interpolated between the held codes around the
-    # start code. When the phase wraps over a ring period between them, a short run at the
-    # start codes finds the edge.
-    held_fines = [below >> 10, held["centre"] >> 10, held["high"] >> 10]
-    held_firsts = [first_divided(edge_run, vdd, release, first_guess), firsts[0], firsts[2]]
-    for fine, first in zip(held_fines, held_firsts):
-        print("first_divided_%d_ns = %.4f" % (fine, first * 1e9))
-    try:
-        first_div = loop.first_edge(held_fines, held_firsts, start_fine, loop.REF_PERIOD / N)
-        print("first_divided_run = 0")
-    except ValueError as reason:
-        print("first divided edge from a short run: %s" % reason, file=sys.stderr)
-        pre = simulate(env, folder / "pre", vvp, nominal[:3], first_guess + 0.5e-9,
-                       "* moisa loop, first divided edge", band, start_fine, closed=False)
-        first_div = first_divided(pre, vdd, release, first_guess)
-        print("first_divided_run = 1")
+    # whole deck held at the oscillator's integer code, so that no fraction dithers the offset
+    offset_run = open_run("offset", settle_fine, offset_stop,
+                          folded_at(settle_fine, settle_fine - FOLD_MARGIN, settle_fine + FOLD_MARGIN))
+
+    # residual offset and first divided edge at the integer code, in the whole deck
+    first_open = first_divided(offset_run, vdd, release, first_guess)
+    _, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
+    residual = loop.mean_change(open_errors)
+    ref_edges = measure.crossings(offset_run["t"], offset_run["ref"], vdd / 2)
+    buffer_delay = ref_edges[np.argmin(np.abs(ref_edges - first_guess))] - first_guess
+    print("residual_offset_ps = %.4f" % (residual * 1e12))
+
+    # The start code takes the residual off with the oscillator's own LSB. The ring settles on
+    # the integer code as in the open run, so its phase at the release is the same, and the
+    # first divided edge moves only by what the first period's code adds.
+    start = settle_fine - residual / slope
+    start_acc = loop.start_acc(start, prop_to_lsb)
+    if abs((start_acc >> 10) - settle_fine) > MAX_SHIFT - FOLD_MARGIN:
+        raise spice.SimulationError("the start code %.2f lies far from the oscillator's %d"
+                                    % (start, settle_fine))
+    drift = residual + slope * (reached(start_acc, prop_to_lsb) - settle_fine)
+    first_div = first_open + slope * ((start_acc >> 10) - settle_fine)
+    print("start_code = %.4f" % start)
+    print("start_acc = %d" % start_acc)
+    print("start_drift_ps = %.4f" % (drift * 1e12))
     print("first_divided_ns = %.4f" % (first_div * 1e9))
 
-    def stepped(step_ps):
-        rises = loop.stepped_rises([release], first_div - buffer_delay, step_ps * 1e-12, CYCLES + 2)
-        name = "step_%+d" % int(step_ps)
-        return name, simulate(env, folder / name, vvp, rises, t_stop,
-                              "* moisa loop, phase step %+g ps" % step_ps, band, start_fine)
+    # the closed runs hold the settling code and the start code, with room around both
+    fine_range = (min(settle_fine, start_acc >> 10) - FOLD_MARGIN,
+                  max(settle_fine, start_acc >> 10) + FOLD_MARGIN)
+    folded, folded_units, written_units = fold.folded(netlist, dco.code_levels(band, settle_fine),
+                                                      fold.moving_ports(*fine_range))
+    divider_text = open(spice.ROOT / "spice" / "divider.sp").read()
+    top = ["bias", "divider", "prescaler", "pfd", "clkmux", "outbuf"]
+    others = sum(fold.device_count(netlist + divider_text, cell) for cell in top) + 4
+    print("devices = %d" % (others + fold.device_count(netlist, "dco")))
+    print("devices_folded = %d" % (others + fold.device_count(netlist + folded, fold.FOLDED)))
+    print("units_folded = %d" % folded_units)
+    print("units_written_out = %d" % written_units)
 
-    cpu_start = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
-        runs = dict(pool.map(stepped, (STEP_PS, -STEP_PS)))
-    loop_cpu = cpu_seconds() - cpu_start
+    trip_offset, hysteresis, trip_step = trip_job.result()
+    trip_pool.shutdown()
+    print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
+    print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
+    print("detector_sweep_step_ps = %.4f" % (trip_step * 1e12))
+
+    # The reversing run starts 1 ps from the trip and runs until the model's fourth reversal
+    # and four compares more, so the transistors have room to reverse later than predicted.
+    params = model_parameters(env, start, slope / N, prop_to_lsb, trip_offset, hysteresis)
+    reversing_start = trip_offset + REVERSING_START_PS * 1e-12
+    _, signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing_start, drift,
+                                 REVERSING_LIMIT)
+    turns = loop.reversals(signs)
+    if turns.size < REVERSALS:
+        raise spice.SimulationError("the model reverses %d times in %d compares" % (turns.size, REVERSING_LIMIT))
+    reversing_compares = int(turns[REVERSALS - 1]) + 5
+
+    plans = {"step_p20": (STEP_PS * 1e-12, STEP_COMPARES, KI),
+             "step_m20": (-STEP_PS * 1e-12, STEP_COMPARES, KI),
+             "reversing": (reversing_start, reversing_compares, REVERSING_KI)}
+    vvps = {ki: cosim.build(folder / ("rtl_ki%d" % ki), N=N, KP=KP, KI=ki, START_STATE=logic.TRACK,
+                            START_BAND=band, START_ACC=start_acc, SETTLE_FINE=settle_fine)
+            for ki in sorted({plan[2] for plan in plans.values()})}
+
+    def closed(name):
+        step, compares_run, ki = plans[name]
+        rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
+        stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+        return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
+                              band, settle_fine, folded=folded)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = dict(pool.map(closed, plans))
 
     lock_errors = 0
-    results = {}
-    spurs = []
+    results, spurs = {}, []
+    band_ps = hysteresis / 2 + trip_step
     for name, run in runs.items():
-        label = name.replace("+", "p").replace("-", "m")
-        result = judge(run, vdd, first_div, CYCLES + 1)
+        step, compares_run, ki = plans[name]
+        trip = (trip_offset, band_ps) if name == "reversing" else None
+        result = judge(run, vdd, first_div, compares_run, fine_range, trip)
         results[name] = result
         lock_errors += result["errors"]
         errors_ps = result["error"] * 1e12
-        print("%s_start_ps = %.3f" % (label, errors_ps[0]))
-        print("%s_end_ps = %.3f" % (label, errors_ps[-1]))
-        print("%s_count_errors = %d" % (label, np.sum(result["wrong_count"])))
-        print("%s_sign_errors = %d" % (label, np.sum(result["wrong_sign"])))
-        print("%s_sum_errors = %d" % (label, np.sum(result["wrong_sum"])))
-        print("%s_sums_apart_max = %.4f" % (label, result["apart"].max()))
+        print("%s_start_ps = %.3f" % (name, errors_ps[0]))
+        print("%s_end_ps = %.3f" % (name, errors_ps[-1]))
+        print("%s_count_errors = %d" % (name, np.sum(result["wrong_count"])))
+        print("%s_sign_errors = %d" % (name, np.sum(result["wrong_sign"])))
+        print("%s_sum_errors = %d" % (name, np.sum(result["wrong_sum"])))
         clock_edges = measure.crossings(run["t"], run["core_clk"], vdd / 2)
         settled = clock_edges[clock_edges > result["ref"][2]]
         worst, _ = measure.spur_dbc(settled, loop.REF_PERIOD, harmonics=3, detrend=2)
         spurs.append(worst)
+
+    plus, minus = results["step_p20"]["error"], results["step_m20"]["error"]
+    reversing = results["reversing"]
+
+    # the model runs the same three starts from the same codes on the oscillator's LSB and unit,
+    # the detector's trip and the offset measured at the start code, never on a closed-loop fit
+    predicted = []
+    for name, result in results.items():
+        step, compares_run, ki = plans[name]
+        errors, _ = loop.model_errors(params, N, KP, ki, start_acc, band, result["error"][0], drift,
+                                      compares_run)
+        predicted.append(errors)
         np.savetxt(folder / (name + "_cycles.csv"),
-                   np.column_stack([result["ref"] * 1e9, errors_ps, result["applied"],
-                                    result["decided"], result["kick"], result["apart"]]),
-                   delimiter=",", header="ref_ns,error_ps,applied_lsb,decided_lsb,kick_lsb,apart",
+                   np.column_stack([result["ref"] * 1e9, result["error"] * 1e12, errors * 1e12,
+                                    result["applied"], result["decided"], result["kick"]]),
+                   delimiter=",", header="ref_ns,error_ps,model_ps,applied_lsb,decided_lsb,kick_lsb",
                    comments="")
+    kick = logic.kick_sixteenths(KP, N) / 16 * slope
+    starts = [0.0, 0.0, trip_offset]
+    compared = loop.agreement(predicted, [result["error"] for result in results.values()], starts,
+                              slope, drift, kick)
+    # a transistor run that reverses fewer times than the model has not shown its limit cycle
+    measured_turns = loop.reversals(reversing["signs"])
+    if measured_turns.size < REVERSALS:
+        compared["pct"] = max(compared["pct"], 100.0)
 
-    plus, minus = results["step_+20"]["error"], results["step_-20"]["error"]
-    drift = loop.drift(plus, minus)
-    response = loop.step_response(plus, minus)
-
-    # the model runs the same two steps from the same start codes, with the offset measured
-    params = model_parameters(env, start, lsb_s, prop_to_lsb)
-    prediction = [predicted(params, start_acc, band, errors[0], drift, CYCLES + 1)
-                  for errors in (plus, minus)]
-    predicted_response = loop.step_response(*prediction)
-    np.savetxt(folder / "response.csv",
-               np.column_stack([np.arange(CYCLES + 1), response * 1e12, predicted_response * 1e12]),
-               delimiter=",", header="cycle,transistor_ps,model_ps", comments="")
-
-    simulated = (open_rounds * len(held) + len(runs)) * t_stop / loop.REF_PERIOD
-    simulated += open_rounds * (first_guess + 0.5e-9) / loop.REF_PERIOD
-    print("response_end_ps = %.3f" % (response[-1] * 1e12))
-    print("model_response_end_ps = %.3f" % (predicted_response[-1] * 1e12))
+    print("reversing_compares = %d" % reversing_compares)
+    print("reversals = %d" % measured_turns.size)
+    print("model_reversal_compares = %s" % " ".join(str(turn) for turn in turns[:REVERSALS]))
+    print("reversal_compares = %s" % " ".join(str(turn) for turn in measured_turns))
+    for name, (measured, expected) in zip(results, compared["first_corrections"]):
+        print("%s_first_correction = %d" % (name, measured))
+        print("%s_model_first_correction = %d" % (name, expected))
     print("lock_errors = %d" % lock_errors)
-    print("drift_ps = %.4f" % abs(drift * 1e12))
-    print("drift_signed_ps = %.4f" % (drift * 1e12))
+    print("drift_ps = %.4f" % abs(loop.drift(plus, minus) * 1e12))
+    print("drift_signed_ps = %.4f" % (loop.drift(plus, minus) * 1e12))
     print("start_error_ps = %.3f" % (min(abs(plus[0]), abs(minus[0])) * 1e12))
     print("spur_dbc = %.2f" % max(spurs))
-    print("model_error_pct = %.2f" % loop.model_error_pct(predicted_response, response))
-    print("cycles_run = %d" % (plus.size + minus.size))
-    print("cpu_s_per_cycle = %.1f" % ((open_cpu + loop_cpu) / simulated))
-    print("devices = %d" % device_count(env))
+    print("model_gap_lsb_cycles = %.3f" % compared["lsb_cycles"])
+    print("model_error_pct = %.2f" % compared["pct"])
+    simulated = sum(run["t"][-1] for run in runs.values()) + offset_run["t"][-1]
+    print("cycles_simulated = %.1f" % (simulated / loop.REF_PERIOD))
+    print("cpu_s = %.0f" % cpu_seconds())
     print("wall_min = %.1f" % ((time.monotonic() - wall_start) / 60))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, cosim.CosimError, OSError, ValueError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,4 +1,6 @@
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,9 @@ RESTARTS = (("reset_late", 5e-12, -20e-12), ("reset_early", -5e-12, 20e-12),
             ("reset_late_far", 150e-12, -20e-12), ("reset_early_far", -150e-12, 20e-12))
 # decisions closer to the trip offset than this are not judged
 WINDOW = 1e-12
+# The sign flop resolves time errors of a fraction of a ps, so the step must resolve its race:
+# steps of 1 to 4 ps give the same decisions, 5 ps moves the trip by over 1 ps.
+STEP_PS = 2.0
 
 
 def levels(steps, stop):
@@ -37,6 +42,13 @@ def levels(steps, stop):
 
 def clock(rises, stop):
     return levels([(t, 1) for t in rises] + [(t + PERIOD / 2, 0) for t in rises], stop)
+
+
+def end(stop):
+    """Stop time of a run, a fraction of a step past `stop`. The steps after a source edge
+    fall on a grid of round times, and a run that ends on it can be left a last step of
+    almost nothing, which fails to converge."""
+    return stop + 0.37e-12 * STEP_PS
 
 
 def deck(env, title, ref_rises, div_rises, reset_steps, stop, data):
@@ -70,14 +82,16 @@ Xldn vdd 0 dn load
 
 * without minbreak a pwl corner can stall the step at about 1e-24 s
 .options method=trap minbreak=1e-15
-.tran 0.5p %.6g 0 1p
+.tran 0.5p %.9g 0 %gp
 .control
+save v(ref) v(div) v(up) v(dn)
 run
 wrdata %s v(ref) v(div) v(up) v(dn)
 echo moisa-done
 .endc
 .end
-""" % (clock(ref_rises, stop), clock(div_rises, stop), levels(reset_steps, stop), stop, data)
+""" % (clock(ref_rises, stop), clock(div_rises, stop), levels(reset_steps, stop),
+       end(stop), STEP_PS, data)
 
 
 def sweep_deck(env, errors, name):
@@ -165,23 +179,33 @@ def judge(error, balance, sign, window=WINDOW):
     return best[1:]
 
 
+def cost(start):
+    """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return cpu, (time.monotonic() - start) / 60.0
+
+
 def main():
+    start = time.monotonic()
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "pfd"
     rng = np.random.default_rng(11)
     errors = np.array(SWEEP_PS)[rng.permutation(len(SWEEP_PS))] * 1e-12
     half = len(errors) // 2
+    # longest runs first, so that the pool stays full
     decks = {
-        "sweep_a": sweep_deck(env, errors[:half], "sweep_a"),
-        "sweep_b": sweep_deck(env, errors[half:], "sweep_b"),
         "fast": frequency_deck(env, 1 + FREQUENCY_OFFSET, "fast"),
         "slow": frequency_deck(env, 1 - FREQUENCY_OFFSET, "slow"),
+        "sweep_b": sweep_deck(env, errors[half:], "sweep_b"),
+        "sweep_a": sweep_deck(env, errors[:half], "sweep_a"),
     }
     for name, after, before in RESTARTS:
         decks[name] = reset_deck(env, before, after, name)
     try:
-        spice.run_many([(text, folder, name, [name]) for name, text in decks.items()], count=2)
+        spice.run_many([(text, folder, name, [name]) for name, text in decks.items()], count=spice.workers())
     except spice.SimulationError as error:
         print("pfd: %s" % error, file=sys.stderr)
         return 1
@@ -229,6 +253,9 @@ def main():
     print("fast_dn_pct = %.1f" % right["fast"])
     print("slow_up_pct = %.1f" % right["slow"])
     print("reset_errors = %d" % reset_errors)
+    cpu_s, wall_min = cost(start)
+    print("cpu_s = %.0f" % cpu_s)
+    print("wall_min = %.2f" % wall_min)
     return 0
 
 

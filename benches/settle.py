@@ -1,42 +1,210 @@
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import cosim, dco, lockcodes, logic, loop, measure, spice
+from moisa import cosim, dco, logic, loop, measure, spice
 
 N = 24
 # the register reset gains, which the part runs with until software writes others
 KP = logic.KP_RESET
 KI = logic.KI_RESET
 START_PS = 40.0
-CYCLES = 300
+CYCLES = 200
 HELD = 16
 RELEASE = 0.5e-9
 DIVIDER_DELAY = 0.02
-MAX_STEPS_PS = (10, 5, 2)
+
+# oscillator fit
+MIDDLE = dco.FINE_MAX // 2
+SKETCH = [(0, MIDDLE), (31, MIDDLE), (63, MIDDLE)]
+SPAN = 32
+# a 2 or 3 ps step beats with the ring period by tens of fs, against 50 fs for the six
+# proportional units
+FIT_STEP_PS = 1.0
+FIT_FIRST = 2
+FIT_PERIODS = 8
+
+# Above a 5 ps maximum step the run stalls (timestep too small) at the supply ramp or at
+# detector and logic events. Breakpoints every 5 ps around each reference edge keep the steps
+# there short while the rest of the cycle runs at 40 ps. A stalled run is repeated with a plain
+# 5 ps and then 2 ps maximum step.
+STEPS_PS = ((40, 5), (5, None), (2, None))
+RISE_WINDOW = (50e-12, 190e-12)
+FALL_WINDOW = (20e-12, 90e-12)
+RAMP_WINDOW = 200e-12
+
+SAVES = ["ref", "div", "lock", "ref_lost", "start_err", "sum_lsb", "sum_msb", "sum_prp"]
 
 
-def fit_oscillator(env, folder, codes, workers):
-    """Linear oscillator model around the lock codes, from transistor runs at this corner."""
-    band, fine = codes["band"], codes["fine"]
-    low, high, empty, full = codes["rows"]
-    fine_slope = (high["f_ghz"] - low["f_ghz"]) / (high["fine"] - low["fine"])
-    points = [(max(band - 1, 0), fine), (min(band + 1, dco.COARSE_UNITS), fine)]
-    band_low, band_high = dco.measure(env, folder, points, workers)
-    return {
-        "f0": "%.9g" % (low["f_ghz"] + fine_slope * (fine - low["fine"])),
-        "kf": "%.9g" % fine_slope,
-        "fine0": "%d" % fine,
-        "kp": "%.9g" % ((full["f_ghz"] - empty["f_ghz"]) / (full["prop"] - empty["prop"])),
-        "kc": "%.9g" % ((band_high - band_low) / (points[1][0] - points[0][0])),
-        "coarse0": "%d" % band,
-    }
+def coarse_curve(bands, periods):
+    """Quadratic through the period against the coarse code; it must rise over every band."""
+    bands = np.asarray(bands, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if bands.ndim != 1 or bands.size < 3 or periods.shape != bands.shape:
+        raise ValueError("need one period for each of at least three bands")
+    if not np.all(np.isfinite(periods)) or not np.all(periods > 0):
+        raise ValueError("periods must be finite and positive")
+    curve = np.polyfit(bands, periods, 2)
+    if np.any(np.diff(np.polyval(curve, np.arange(dco.COARSE_UNITS + 1))) <= 0):
+        raise ValueError("the period does not rise with the coarse code")
+    return curve
 
 
-def settle_deck(env, vvp, fit, rises, t_stop, title, step_ps, band, fine):
+def guess_band(curve, period):
+    """Band whose period at the middle fine code comes nearest `period`."""
+    bands = np.arange(dco.COARSE_UNITS + 1)
+    return int(bands[np.argmin(np.abs(np.polyval(curve, bands) - period))])
+
+
+def lock_band(curve, band, empty, full, period):
+    """Band next to `band` or `band` itself whose fine code for `period` lies nearest the
+    middle, at least SPAN codes from either end, and that code.
+
+    empty and full are the periods of `band` at fine codes 0 and FINE_MAX; its neighbours
+    are shifted by the coarse step that the curve gives.
+    """
+    step = (full - empty) / dco.FINE_MAX
+    if not step > 0:
+        raise ValueError("the period does not rise with the fine code in band %d" % band)
+    best = None
+    for neighbour in (band - 1, band, band + 1):
+        if not 0 <= neighbour <= dco.COARSE_UNITS:
+            continue
+        shift = np.polyval(curve, neighbour) - np.polyval(curve, band)
+        code = (period - empty - shift) / step
+        if SPAN <= code <= dco.FINE_MAX - SPAN and (best is None
+                                                     or abs(code - MIDDLE) < abs(best[1] - MIDDLE)):
+            best = (neighbour, float(code))
+    if best is None:
+        raise ValueError("no band next to %d reaches a period of %.4g s" % (band, period))
+    return best
+
+
+def _window(edges, name, first, periods):
+    edges = np.asarray(edges)
+    if edges.dtype.kind not in "iuf" or edges.ndim != 1:
+        raise ValueError("%s must be a one-dimensional run of edge times" % name)
+    edges = edges.astype(float)
+    if edges.size < first + periods + 1:
+        raise ValueError("%s has %d edges, %d needed" % (name, edges.size, first + periods + 1))
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("%s is not a rising run of finite edge times" % name)
+    return edges[first + periods] - edges[first]
+
+
+def fine_fit(runs, low, high, target, first=FIT_FIRST, periods=FIT_PERIODS):
+    """Lock code and period steps from three oscillator runs started together.
+
+    runs holds the rising edges at fine code `low` with the proportional bank empty, the same
+    with it full, and at `high` with the bank at rest. The runs are compared over the same
+    edges, so the start-up drift they share cancels in the steps. Returns the exact code for
+    the `target` period, the period at `low` with the bank at rest, the period step of one
+    fine code and of one proportional unit, and the unit in fine codes.
+    """
+    if len(runs) != 3:
+        raise ValueError("need three runs, got %d" % len(runs))
+    if not high > low:
+        raise ValueError("the high code %r must lie above the low code %r" % (high, low))
+    empty, full, upper = (_window(run, name, first, periods) / periods
+                           for run, name in zip(runs, ("empty bank", "full bank", "high code")))
+    unit = (full - empty) / dco.PROP_UNITS
+    rest = empty + unit * dco.PROP_REST
+    step = (upper - rest) / (high - low)
+    if not step > 0:
+        raise ValueError("the period does not rise with the fine code (%g s a code)" % step)
+    ratio = unit / step
+    if not 0.25 <= ratio <= 4:
+        raise ValueError("a proportional unit of %.3f fine codes is not plausible" % ratio)
+    return {"code": low + (target - rest) / step, "rest": rest, "step": step, "unit": unit,
+            "unit_codes": ratio}
+
+
+def model_terms(period, step, unit, coarse_step):
+    """Behavioural oscillator terms in GHz around a period (s), from the period steps of one
+    fine code, one proportional unit and one coarse unit (s)."""
+    f0 = 1e-9 / period
+    scale = -f0 * f0 * 1e9
+    return {"f0": "%.9g" % f0, "kf": "%.9g" % (scale * step), "kp": "%.9g" % (scale * unit),
+            "kc": "%.9g" % (scale * coarse_step)}
+
+
+def fine_runs(env, folder, band, low, high, period, workers):
+    settings = [(band, low, 0), (band, low, dco.PROP_UNITS), (band, high, dco.PROP_REST)]
+    stop = (FIT_FIRST + FIT_PERIODS + 2) * period * 1.02
+
+    def run(index):
+        edges, *_ = dco.step_run(env, folder / ("run%d" % index), [settings[index]], [0.0], stop,
+                                 FIT_STEP_PS)
+        return edges
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dco.gather([pool.submit(run, index) for index in range(len(settings))])
+
+
+def fit_oscillator(env, folder, workers):
+    """Lock codes and a linear oscillator model around them, from transistor runs at the corner."""
+    target = loop.REF_PERIOD / N
+    rows = dco.simulate(env, folder / "sketch", SKETCH, workers)
+    curve = coarse_curve([point[0] for point in SKETCH], [row["period_ps"] * 1e-12 for row in rows])
+    guess = guess_band(curve, target)
+    rows = dco.simulate(env, folder / "near", [(guess, 0), (guess, dco.FINE_MAX)], workers)
+    band, code = lock_band(curve, guess, rows[0]["period_ps"] * 1e-12,
+                           rows[1]["period_ps"] * 1e-12, target)
+
+    # a second round around the code found when the first missed it by far
+    for attempt in range(2):
+        centre = int(np.clip(round(code), SPAN, dco.FINE_MAX - SPAN))
+        low, high = centre - SPAN, centre + SPAN
+        runs = fine_runs(env, folder / ("fine%d" % attempt), band, low, high, target, workers)
+        result = fine_fit(runs, low, high, target)
+        code = result["code"]
+        if abs(code - centre) <= 3 * SPAN:
+            break
+    if not (abs(code - centre) <= 3 * SPAN and 0 <= code <= dco.FINE_MAX):
+        raise ValueError("band %d puts the lock code at %.1f, far from the runs at %d"
+                         % (band, code, centre))
+
+    fine = int(round(code))
+    period = result["rest"] + result["step"] * (fine - low)
+    coarse_step = (np.polyval(curve, band + 1) - np.polyval(curve, band - 1)) / 2
+    fit = model_terms(period, result["step"], result["unit"], coarse_step)
+    fit.update({"fine0": "%d" % fine, "coarse0": "%d" % band})
+    return fit, band, fine, result["unit_codes"]
+
+
+def edge_windows(rises, t_stop, spacing):
+    """Breakpoint times every `spacing` over the supply ramp and around each reference edge."""
+    spans = [(0.0, RAMP_WINDOW)]
+    rises = [rise for rise in rises if rise < t_stop]
+    for index, rise in enumerate(rises):
+        gap = rises[index + 1] - rise if index + 1 < len(rises) else loop.REF_PERIOD
+        fall = rise + min(loop.REF_PERIOD, gap) / 2
+        spans += [(rise - RISE_WINDOW[0], rise + RISE_WINDOW[1]),
+                  (fall - FALL_WINDOW[0], fall + FALL_WINDOW[1])]
+    times = []
+    for start, end in sorted(spans):
+        moment = max(start, times[-1] + spacing) if times else start
+        while moment <= min(end, t_stop):
+            if moment > 0:
+                times.append(moment)
+            moment += spacing
+    return times
+
+
+def window_source(times):
+    # the level alternates so that every point is a corner of the waveform
+    points = ["0 0"] + ["%.3fp %s" % (moment * 1e12, "1m" if index % 2 else "0")
+                        for index, moment in enumerate(times)]
+    return "vwindow edge_window 0 pwl(%s)" % " ".join(points)
+
+
+def settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine):
+    max_step, spacing = steps
     outputs = {name: name for name in loop.CODE_NETS}
     outputs.update({name: name for name in ("div_rst_n", "lock", "ref_lost", "start_err")})
-    saves = ["ref", "div", "lock", "up", "div_rst_n"] + loop.CODE_NETS
     mon_period = 32 * loop.REF_PERIOD / N
     levels = dco.code_levels(band, fine)
     lines = [
@@ -60,17 +228,20 @@ def settle_deck(env, vvp, fit, rises, t_stop, title, step_ps, band, fine):
         "bdn_logic dn_logic 0 v = v(dn) * v(sign_on)",
     ]
     lines += cosim.spice_lines(vvp, ["ref", "rst_n", "up_logic", "dn_logic", "mon_clk"], outputs,
-                               undefined=levels)
+                               folder, undefined=levels)
+    stop_ns = t_stop * 1e9 + 0.0003
+    if spacing:
+        lines += [window_source(edge_windows(rises, t_stop, spacing * 1e-12)),
+                  ".tran 1p %.6gn 0 %gp" % (stop_ns, max_step)]
+    else:
+        lines.append(".tran {0}p {1:.6g}n 0 {0}p".format(max_step, stop_ns))
     lines += [
-        ".tran {0}p {1:.6g}n 0 {0}p".format(step_ps, t_stop * 1e9 + 0.0003),
         ".options method=trap minbreak=1e-14",
         ".control",
-        "save %s" % " ".join("v(%s)" % net for net in saves + ["ref_lost", "start_err"]),
+        "save %s" % " ".join("v(%s)" % net for net in SAVES),
         "run",
-        "let vdd_value = %g" % env["vdd"],
-    ]
-    lines += loop.code_sum_lines()
-    lines += [
+        "let fine_code = v(sum_lsb) + 32 * v(sum_msb)",
+        "let prop_sum = v(sum_prp)",
         "wrdata settle.txt v(ref) v(div) fine_code prop_sum v(lock) v(ref_lost) v(start_err)",
         "echo moisa-done",
         ".endc",
@@ -81,18 +252,16 @@ def settle_deck(env, vvp, fit, rises, t_stop, title, step_ps, band, fine):
 
 def simulate(env, folder, vvp, fit, rises, t_stop, title, band, fine):
     folder.mkdir(parents=True, exist_ok=True)
-    # the behavioural edge can stall the step control at a detector event; a smaller
-    # maximum step has always cleared it, so the run is retried twice with one
-    for attempt, step_ps in enumerate(MAX_STEPS_PS):
+    for attempt, steps in enumerate(STEPS_PS):
         try:
-            spice.run(settle_deck(env, vvp, fit, rises, t_stop, title, step_ps, band, fine),
+            spice.run(settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine),
                       folder, "settle", ["settle.txt"])
             break
         except spice.SimulationError:
-            if attempt + 1 == len(MAX_STEPS_PS):
+            if attempt + 1 == len(STEPS_PS):
                 raise
     t, (ref, div, fine_code, prop, lock, lost, failed) = spice.read_wrdata(folder / "settle.txt", 7)
-    return t, ref, div, fine_code + prop, lock, (lost, failed), step_ps
+    return t, ref, div, fine_code + prop, lock, (lost, failed), steps
 
 
 def plot(path, cycles, errors, codes, lock, title):
@@ -117,17 +286,29 @@ def plot(path, cycles, errors, codes, lock, title):
     plt.close(figure)
 
 
+def cpu_seconds():
+    """User and system time of this process and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
+    started = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "settle_run"
     workers = spice.workers(3)
     vdd = env["vdd"]
 
-    codes = lockcodes.find(env, folder / "lock_codes", N, workers)
-    band, fine = codes["band"], codes["fine"]
-    fit = fit_oscillator(env, folder / "fit", codes, workers)
+    fit, band, fine, unit_codes = fit_oscillator(env, folder / "fit", workers)
+    fit_cpu = cpu_seconds()
     for key in ("f0", "kf", "kp", "kc"):
         print("fit_%s = %s" % (key, fit[key]))
+    print("fit_band = %d" % band)
+    print("fit_fine = %d" % fine)
+    print("fit_prop_lsb = %.3f" % unit_codes)
 
     # ACQUIRE from the lock codes, with the reference moved against the divided clock
     vvp = cosim.build(folder / "rtl", N=N, KP=KP, KI=KI, START_STATE=logic.ACQUIRE,
@@ -147,7 +328,7 @@ def main():
     buffer_delay = measure.crossings(t, ref, vdd / 2)[-1] - pre_rises[-1]
     rises = loop.stepped_rises([RELEASE], div_edges[0] - buffer_delay, START_PS * 1e-12, CYCLES)
     t_stop = rises[-1] + 0.5e-9
-    t, ref, div, code, lock, flags, step_ps = simulate(
+    t, ref, div, code, lock, flags, steps = simulate(
         env, folder / "run", vvp, fit, rises, t_stop, "* moisa settle, %g ps start" % START_PS,
         band, fine)
     lost, failed = flags
@@ -178,7 +359,11 @@ def main():
     print("first_lock_cycle = %d" % first_lock)
     print("cycles_run = %d" % len(errors))
     print("start_err = %d" % int(failed[-1] > vdd / 2))
-    print("max_step_ps = %g" % step_ps)
+    print("max_step_ps = %g" % steps[0])
+    print("edge_breakpoint_ps = %g" % (steps[1] or 0))
+    print("fit_cpu_s = %.0f" % fit_cpu)
+    print("cpu_s = %.0f" % cpu_seconds())
+    print("wall_min = %.1f" % ((time.monotonic() - started) / 60))
     return 0
 
 

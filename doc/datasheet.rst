@@ -283,7 +283,7 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 0.21
      - 0.36
      - at most 10
-   * - first lock cycle, and cycles held at the end of 300
+   * - first lock cycle, and cycles held at the end of 200
      - 95, 205
      - 89, 211
      - 119, 181
@@ -354,11 +354,11 @@ The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The ring first settles for 10 ns with the divider held in reset. A fine guess comes from oscillator runs alone (the band sketch, then two fine codes 32 apart after 40 periods of settling). Three open-loop runs of the whole deck with held codes (the guess, the guess with a proportional unit on, and the guess plus 24 codes) measure the mean error change a cycle, and a plane through them gives the start code with its fraction, the LSB and the proportional unit in that deck; a start code more than 24 codes from the guess is measured again around it. The unit comes from the two runs at one fine code, because a plane through codes 24 either side put the fine bank's MSB step errors into the unit (0.31 LSB at tt against 1.00 on the oscillator alone). The first divided edge moves with the ring's phase at the release; it is interpolated between the two held codes around the start code, with a short run at the guess minus 24 giving the third code, and a wrap of that phase between them (an edge jump of more than a quarter of a ring period, as between 430 and 454 at tt) sends the bench to a short run at the start codes. The deck shunts every node with 100 MΩ, as the oscillator decks do, for its operating point. The logic is then deposited in TRACK at that code with KP 15 and KI 2, the largest legal kick, and the deck runs twice with the reference edge placed 20 ps before and 20 ps after the predicted first divided edge. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it, or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two runs' mean error change a cycle, and model_error_pct compares the response (half the difference of the two runs' error changes) with the model's step response at the parameters measured in the same bench.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling and a rising sweep of time errors, first in 2 ps and then in 0.12 ps steps, give the trip after an up and after a dn. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps from the detector's trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more, so that the trip, the hysteresis and the limit cycle act on transistors. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than half the hysteresis and one sweep step from the trip), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 1 fs (0.12 LSB), and every run checks that the fine code stayed among the units written out.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 300 reference cycles.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 90 ps after each falling one. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
-The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C.
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 1 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count. The detector is swept over ±2.5 ps in 0.5 ps steps.
 
 Faults
 ------
@@ -374,9 +374,9 @@ Faults
      - logic bench, row logic_icarus
    * - prop_units_from_msb
      - the proportional units are pasted from the MSB lines and keep units=32
-     - model bench, row lock_flag_held, through ``make fault-model`` and not in the signoff run
+     - model bench, row loop_bandwidth, in the fault stage of the signoff run
 
-The proportional-unit fault reruns the whole model bench, about 25 minutes a corner under CI's load, so it is a make target rather than a [[fault]] entry of the signoff run. Its one run, at ff_cold with the bias filter before its last change, printed 15 lock drops in 1 ms and a relock of 2.71 µs, against 0 and 0.90 µs for the clean design, with the proportional unit measured at 31.8 LSB.
+The proportional-unit fault reruns the model bench at every corner. In a `signoff sim ... model --corner tt` run of a patched copy the unit measured 32.4 LSB, no gain pair passed the screen, and the bandwidth came out at the 15 MHz top tone, against 3.67 MHz for the clean design. The lock flag held, so the fault is aimed at the bandwidth.
 
 Plots
 -----

@@ -198,3 +198,93 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - figures whose run is not the one named
      - Rows divider_counts, prescaler_counts and detector_signs put the divider and detector benches into every run.
      - The CI run itself.
+
+Findings of the review of the logic and the model
+-------------------------------------------------
+
+The logic, the model and the repaired transistor loop were reviewed after they landed, by reading their netlists, benches, model and RTL, by rerunning CI on fresh clones, by short runs at tt and ss_hot, and by a self-checking bench of the logic with its own plant. "Open" names the part of the design that will carry the fix and its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - In a clone whose path holds a capital letter, ngspice lowercased the d_cosim path, printed "Unable to open input file" and ran the loop with no logic.
+     - CI red, and a co-simulated run could judge a loop with no controller
+     - The compiled logic is named by its path relative to the run folder, a relative path with a capital letter is refused, and every run fails when ngspice reports the logic file unopened or a port-count mismatch.
+     - tests/test_cosim.py: the smoke deck in a folder named Cosim-Capitals-*, a deck whose logic file is missing, and a relative path with capitals; the CI run on a clone in a folder named Moisa.
+   * - 27
+     - A proportional unit built twice too large was fitted in the whole deck and handed to the model, so model_agreement could not fail on a gain or latency error, and the ±20 ps runs never reversed the sign.
+     - model_agreement cannot fail
+     - The model takes the LSB and the proportional unit from oscillator-alone runs and the detector's trip from a deck that drives the detector through the loop's own reference buffer, multiplexer and divider, never from the closed loop. A third closed run starts 1 ps from the trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more. All three runs are compared cycle by cycle, and a first correction on another compare than the model's counts as 100%.
+     - loop bench, rows model_agreement and loop_lock (CI_FIGURES_27); tests/test_loop.py, a model with one more cycle of latency and one with twice the unit fail the comparison.
+   * - 28
+     - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
+     - the rest of the specification cannot enter CI
+     - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs, and the benches print their CPU seconds.
+     - the CI run's bench times (CI_FIGURES_28).
+   * - 29
+     - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
+     - breaks duty_low
+     - Open: a tap that switches at the ring's mean, with the duty bench.
+     - Open: rows duty_low and duty_high and part tap-duty in signoff/pending.
+   * - 30
+     - The 800 pF bias filter cannot be built and settles 0.25 ms after enable.
+     - unbuildable, and start-up is met only by a long reset
+     - Open: a filter of at most 50 pF from vstarve to vdd, a bypass switch in the BIAS state and bias_en from the sequencer.
+     - Open: row bias_settle and parts bias-filter and bias-disable in signoff/pending.
+   * - 31
+     - The divider and multiplexer benches are clocked through symmetric inverters, not through the oscillator's tap.
+     - block figures that need not hold in place
+     - Open: both benches clocked through a copy of the tap, fed with the ring's swing.
+     - Open: part bench-clocking in signoff/pending.
+   * - 32
+     - The detector's trip points lie on a sweep grid of 0.25 to 0.5 ps, and the jitter and peaking move with the hysteresis.
+     - the headline jitter rests on a quantised input
+     - The loop bench resolves the trip behind the loop's own drivers to 0.12 ps for its comparison, and found it about 2 ps later there than behind the detector bench's drivers. Open: bisection to 50 fs in the model bench, with the jitter and peaking at zero hysteresis beside the measured case.
+     - Open: part detector-trip in signoff/pending.
+   * - 33
+     - Relock is judged after a typed 0.5 °C of drift; 2 °C gives 3.04 µs at N = 16.
+     - relock_from_hold holds only for short, cool holds
+     - Open: the oscillator's temperature coefficient measured at the corner, relock judged after a 100 µs hold at 20 °C/ms, and gears that absorb that drift.
+     - Open: part relock-drift in signoff/pending.
+   * - 34
+     - The ring's noise sum leaves out every device inside the bank units, the ties, the code buffers and the taps.
+     - optimistic jitter
+     - Open: the noise walk counts every device of the oscillator hierarchy and prints L(1 MHz) with flicker and the figure of merit.
+     - Open: part ring-noise-devices in signoff/pending.
+   * - 35
+     - The detector's and divider's 0.1 ps and the drift coefficient are typed values, called estimates from device noise.
+     - assumptions shown as simulated figures
+     - Open: measure what can be measured at the corner and list every typed value with its basis.
+     - Open: parts typed-values and detector-noise in signoff/pending.
+   * - 36
+     - A single missing reference edge leaves the detector a period out, and lock returns 3 µs later through the gear timeouts and BAND.
+     - a single missing pulse costs microseconds of lock
+     - Open: a loss of lock in TRACK passes through ALIGN with the kept codes.
+     - Open: part missing-edge in signoff/pending.
+   * - 37
+     - STATUS and the lock flag read stale while the reference is missing.
+     - the lock flag stays high with no reference
+     - Open: lock low while ref_lost is high, and STATUS read where the flags are current.
+     - Open: part stale-status in signoff/pending.
+   * - 38
+     - A hold that starts during a re-band reruns start-up from BAND and relocks in about 2 µs.
+     - relock_from_hold missed after a hold that began with the flag high
+     - Open: a hold during a re-band keeps the stepped band and accumulator and resumes through ALIGN and ACQUIRE.
+     - Open: part hold-in-reband in signoff/pending.
+   * - 39
+     - Beyond its tracking rate the loop parks in HOLD with start_err until RESTART.
+     - the parked state is permanent
+     - Open: the largest ramp tracked is stated, and a parked HOLD reruns start-up from BAND once the reference is steady.
+     - Open: part parked-hold in signoff/pending.
+   * - 40
+     - The circuit fault aimed at a model row ran only as a make target.
+     - the fault is not part of CI
+     - CI_FIX_40
+     - CI_COVER_40

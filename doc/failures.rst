@@ -123,3 +123,36 @@ Register reset gains failed the model's screen
 
 Proportional unit misfit at tt
    In the signoff run that .ci/run made of the revision before this fix the tt loop met every row but model_agreement (45.5%, against 8.3% in the run before). The exact plane through the guess, the codes 24 either side and the guess with a unit on gave a proportional unit of 0.31 LSB where the oscillator alone measures 1.00, because the fine bank's MSB steps between the far codes (406 to 454 at tt) went into the one run that carried the unit. The start code then came out a third of an LSB off its applied value, and the model predicted a kick a third the size. A third attempt held the guess, the guess with a unit on and the guess plus 24, so that the unit is the difference of two runs at one fine code: in `signoff sim ... loop` runs it gave 5.1% at ss_hot and 8.5% at ff_cold, with units of 1.04 and 1.15, but at tt the first divided edge, now extrapolated from two distinct codes, crossed a wrap of the ring's phase at release (the run at guess plus 24 counted from one ring period earlier), so the steps started 27.6 ps off and the run gave 100%. That attempt is not kept. Fix: the open runs hold the guess, the guess with a unit on and the guess plus 24, as in the third attempt, and a short run at the guess minus 24 gives only its first divided edge. The first divided edge at the start code is interpolated between the two held codes around it, and two neighbours whose edges differ by more than a quarter of a ring period have a wrap between them, which sends the bench to a short run at the start codes instead (tests/test_loop.py has the tt case). In `signoff sim ... loop` runs at the three corners the tt run interpolated between 406 and 430 (the wrap lies between 430 and 454) and the model error came out 2.0% at tt, 5.0% at ss_hot and 8.4% at ff_cold, with units of 1.00, 1.04 and 1.15 LSB and drifts of 0.018, 0.043 and 0.015 ps a cycle. The signoff run that .ci/run made of the fix printed the same figures, and neither it nor the `signoff sim` runs needed the short run at the start codes.
+
+Co-simulated logic was not loaded from a path with capitals
+   ngspice lowercases the d_cosim model line, so in a clone whose path held a capital letter it could not open the compiled logic, printed "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", and ran on with every logic output at its preset level. The logic is now named by its path relative to the run folder, a relative path with a capital letter is refused before the run, and a run whose log holds either message fails.
+
+Loop bench could not fail on a gain or latency error
+   The proportional unit and the start code were fitted in the closed deck itself and handed to the model, so a unit built twice too large was simply measured as such, and the two ±20 ps runs, which never reverse the sign, left one more cycle of latency within 14%. The model now takes the LSB and the unit from the oscillator alone and the detector's trip from a detector run, a third run starts 1 ps from the trip and lasts past the fourth sign reversal, and a first correction on another compare than the model's counts as a disagreement.
+
+A coarser time step moves the ring
+   To shorten the transistor loop, its deck was run for 8 ns at a 3 ps maximum step against 2 ps at tt. It took 31% less CPU, but the ring's period came out 52 fs (about 6 LSB) longer, so the loop deck keeps its 2 ps step, and the start code is taken in the deck at that step.
+
+First-code estimate too far from the oscillator's code
+   The loop bench first ran its open whole-deck run at the fine code of the band search (380.8 at tt), 49 codes from the refined oscillator code (430.0), so the start code would have been extrapolated over 45 codes and the folded units would not have covered it. The open run now waits for the refined code, and the fold check runs at the first code alongside the refinement.
+
+Settling bench spent most of its time on the oscillator fit
+   The settling bench took 23 to 31 minutes a corner under CI's load, about 2300 CPU seconds at tt, and about 1800 of them went to 18 oscillator runs, four of them 64 periods long at a 1 ps step while the start-up drift settled. Three runs of 12 periods now start together, and the fine and proportional steps come from the difference of their edges over the same periods, where the shared drift cancels. The proportional unit read 1.00 LSB at tt both ways. The main run was cut from 300 to 200 reference cycles and saves 8 vectors instead of 138.
+
+Settling run stalled above a 5 ps step
+   With a maximum step above 5 ps the settling run stopped with a time step too small within a few cycles, at the supply ramp, at the divider release or after a detector compare, and a plain 5 ps step took about 830 time points a cycle, almost all of them between edges. Breakpoints every 5 ps now keep the steps short around each reference edge, and the rest of the cycle runs at 40 ps, about 410 points a cycle. Over the first nine compares the time errors agree with a run at a plain 1 ps step within 0.9 ps, against 0.7 ps for a plain 2 ps step. A stalled run is repeated at a plain 5 ps and then 2 ps maximum step.
+
+Model bench past its time
+   The model bench took 20 to 24 minutes a corner under CI's load and about 2190 CPU seconds at tt. About 1750 of them went to oscillator runs with all 131 bank units written out, and another 270 to screening 39 gain pairs, although the register reset gains are kept whenever they pass. Alike bank units are now folded, the reset gains are screened first, and settled TRACK and HOLD run in a lean copy of the logic that gives the same trace. The bench took 5.0 minutes and 846 CPU seconds at tt in a `signoff sim` run.
+
+Folded decks without an operating point
+   Folding puts m in the thousands on a few devices. ngspice then found no operating point at the bias diode node for a few decks that converge written out, and no single pivot threshold suited all 186 decks of a sweep. Group ports are tied through 1 Ω instead of 0 V sources. A deck that finds no operating point runs again at pivrel 1e-5 and 1e-7 and at last written out.
+
+Relock worst case moves with the block figures
+   The band runs at their 3 ps step move a band period by up to 0.27 ps between two copies of the same circuit. The worst of the 312 relock cases at tt moved between 0.78 and 1.12 µs under such changes, while the median stayed at 0.45 µs. The margin of relock_from_hold at tt therefore rests on simulator noise in the band table, and the repair of the relock path with the measured temperature drift is listed as relock-drift in signoff/pending.
+
+Detector trip lies 2 ps late in the loop
+   The first run of the loop bench that starts near the trip at tt took the trip from a detector deck whose inputs both come through identical inverter pairs (-0.18 ps). On transistors the logic read dn up to +2.6 ps, so the run reversed three times in 24 compares instead of four, 14 of its signs were counted wrong against that trip, and the model, fed with it, missed by 164%. With the detector behind the divider, clocked through a tap-like inverter, the trip came out at +0.79 ps; with the multiplexer also hanging on the reference, as it does in the loop, it came out at +2.29 ps with 0.12 ps of hysteresis, where the transistor run reverses (between 2.17 and 2.61 ps). The loop bench now measures the trip in that deck. The detector bench's own drivers stay as they are for its sign rows, because its sweep leaves the ±1 ps around the trip unjudged.
+
+Model disagrees with the transistor loop near the trip
+   Three attempts at model_agreement with the run near the trip, all at tt in `signoff sim ... loop` runs. First, with the trip of a detector deck whose inputs both come through inverter pairs (-0.18 ps): 164%, with 14 signs counted wrong, because the trip in the loop lies near +2.3 ps ("Detector trip lies 2 ps late in the loop"). Second, with the detector behind the divider alone (+0.79 ps): 224%, 9 signs counted wrong. Third, with the multiplexer on the reference as well (+2.29 ps, hysteresis 0.12 ps): no sign counted wrong, first corrections on the predicted compares in all three runs, the step runs within 0.07 ps of the model, but near the trip the transistor error moved 10 to 15% less a cycle than the model's at the same applied codes (0.22 to 0.26 ps against 0.27 ps for a code 1.37 LSB below the start), so the reversals came at compares 8, 12 and 16 against the model's 7, 10 and 13, with a worst gap of 3.0 LSB-cycles (26% of the step runs' response) and the fourth reversal outside the 20 compares that were run. Applying the logic's own codes to the model's plant gives the same codes as the transistor run, so the gap lies in the plant. The step runs, whose codes change at another phase of the ring, agree, which points at the charge that a switching code line injects into the ring through the driven unit's gate, whose phase kick depends on where in the ring's cycle the switch falls. The row stays pending with that figure, and the run is now four compares longer than the model's fourth reversal.

@@ -1,3 +1,6 @@
+import contextlib
+import heapq
+import itertools
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -5,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moisa import dco, noise, spice
+from moisa import dco, fold, noise, spice
 from moisa.measure import crossings
 
 REF_PERIOD = 4e-9
@@ -87,8 +90,9 @@ def kick_source(name, node, centres, charge, width=KICK_WIDTH):
     return "I%s 0 %s pwl(%s)\n" % (name, node, " ".join(points))
 
 
-def isf_deck(env, point, period, charge, kicked, title=None):
-    times, nodes, stop = kick_plan(period)
+def isf_deck(env, point, period, charge, kicked, title=None, stop=None):
+    times, nodes, end = kick_plan(period)
+    stop = stop or end
     step = period / ISF_STEPS_A_PERIOD
     sources = ""
     for node in (RING_NODES[0], SUPPLY_NODE):
@@ -103,9 +107,9 @@ def isf_deck(env, point, period, charge, kicked, title=None):
             + ".options method=trap rshunt=1e8 reltol=1e-4\n"
             + ".tran %.4gp %.6gn 0 %.4gp\n" % (step * 1e12, stop * 1e9, step * 1e12)
             + ".control\n"
-            + "save v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring) i(vdco)\n"
+            + "save v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring)\n"
             + "run\n"
-            + "wrdata run.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring) i(vdco)\n"
+            + "wrdata run.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring)\n"
             + "echo moisa-done\n"
             + ".endc\n"
             + ".end\n")
@@ -180,8 +184,8 @@ def phase_steps(edge_times, shifts, centres, period, recovery=KICK_RECOVERY):
 def analyse_isf(reference_path, kicked_path, period, charge):
     """Sensitivity of phase to charge (rad/C) against kick phase for ring0 and the ring
     supply, with the node capacitance, swing and lags of the other ring nodes."""
-    time_ref, (ring0, ring1, ring2, _, _) = spice.read_wrdata(reference_path, 5)
-    time_kick, (kring0, kring1, kring2, _, _) = spice.read_wrdata(kicked_path, 5)
+    time_ref, (ring0, ring1, ring2, _) = spice.read_wrdata(reference_path, 4)
+    time_kick, (kring0, kring1, kring2, _) = spice.read_wrdata(kicked_path, 4)
     centres, nodes, stop = kick_plan(period)
     if time_ref[-1] < 0.99 * stop or time_kick[-1] < 0.99 * stop:
         raise spice.SimulationError("kick runs end at %.4g and %.4g s, before %.4g s"
@@ -492,8 +496,8 @@ def phase_noise(frequency, white, flicker, carrier_hz, target_hz=TARGET_GHZ * 1e
 DETECTOR_EDGE = 20e-12
 DETECTOR_START = 1e-9
 DETECTOR_RELEASE = 0.15e-9
-TRIP_SPAN = 4e-12
-TRIP_POINTS = 17
+TRIP_SPAN = 2.5e-12
+TRIP_POINTS = 11
 
 DETECTOR_CELLS = """
 .subckt trip_driver vdd vss in out
@@ -833,7 +837,7 @@ def bias_points(path, period, count=BIAS_POINTS):
     """Node voltages at `count` phases evenly over the last whole period of a reference run,
     which has no kicks and has settled longest there, with the phases (rad) after the rising
     edge of ring0."""
-    time, (ring0, ring1, ring2, supply, _) = spice.read_wrdata(path, 5)
+    time, (ring0, ring1, ring2, supply) = spice.read_wrdata(path, 4)
     running = time > time[-1] - 3 * period
     level = 0.5 * (ring0[running].max() + ring0[running].min())
     rises = crossings(time, ring0, level, "rise")
@@ -858,40 +862,210 @@ def read_bias_noise(folder, tag, count):
     return results
 
 
+# bank units folded for a run
+
+def folded_dco(netlist_text, settings):
+    """The dco subcircuit, still named dco, for a run through `settings`, with every group of
+    alike bank units (one cell, size and ring node) whose code follows the same levels through
+    the run folded into one instance of their summed units and wire loads. The group's code
+    ports are tied together inside through 1 Ohm, far below their 1 kOhm drive, so the drive
+    resistors act in parallel as before and the folded unit sees the same code line as each
+    of the units it replaces. Returns the subcircuit text and the unit instances before and
+    after."""
+    header, body = fold.subckt_lines(netlist_text, "dco")
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    if ports != [port.lower() for port in dco.PORTS]:
+        raise ValueError("the dco's ports differ from the ones the benches drive")
+    columns = [dco.code_levels(*dco.setting(item)) for item in settings]
+    if not columns:
+        raise ValueError("a run needs at least one setting")
+    kept, groups, seen = [], {}, set()
+    for line in body:
+        call = fold.unit_call(line)
+        if call is None:
+            kept.append(line)
+            continue
+        name, code, ring, cell, units, nets = call
+        if code not in dco.CODE_PORTS or code in seen:
+            raise ValueError("bank unit %s is driven from %s, not its own code port" % (name, code))
+        seen.add(code)
+        pattern = tuple(column[code] for column in columns)
+        group = groups.setdefault((cell, ring, units, nets, pattern), [])
+        group.append(code)
+    missing = set(dco.CODE_PORTS) - seen
+    if missing:
+        raise ValueError("code ports %s drive no unit" % ", ".join(sorted(missing)))
+
+    lines = [" ".join(header[:2] + ports)] + kept
+    for index, ((cell, ring, units, nets, _), codes) in enumerate(sorted(groups.items())):
+        lines.append("Xfold%d vdd vss %s %s %s units=%d nets=%d"
+                     % (index, codes[0], ring, cell, units * len(codes), nets * len(codes)))
+        # ties are resistors, because 0 V sources kept some folded operating points from converging
+        lines += ["Rtie_%s %s %s 1" % (code, code, codes[0]) for code in codes[1:]]
+    lines.append(".ends dco")
+    return "\n".join(lines) + "\n", len(seen), len(groups)
+
+
+def without_subckt(text, name):
+    """Netlist text with one subcircuit, its continuation lines included, taken out."""
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == name:
+            inside = True
+        if not inside:
+            out.append(line)
+        elif words and words[0].startswith(".ends"):
+            inside = False
+    return "\n".join(out) + "\n"
+
+
+def folded_env(env, path, settings, pivrel=None):
+    """A copy of env whose netlist, written to path, holds the dco folded for a run through
+    `settings`, with the solver's pivot threshold set when pivrel is given."""
+    path = Path(path).resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    subckt, _, _ = folded_dco(text, settings)
+    options = ".options pivrel=%g\n" % pivrel if pivrel else ""
+    path.write_text(without_subckt(text, "dco") + subckt + options)
+    return dict(env, netlist=str(path))
+
+
+# A folded unit's devices carry m in the thousands, and ngspice then finds no operating point
+# for some decks that converge written out, with no setting that suits every deck. Such a deck
+# is run again at smaller pivot thresholds, and at last written out.
+FOLD_PIVRELS = (None, 1e-5, 1e-7)
+
+
+def no_operating_point(log_path):
+    log = Path(log_path)
+    text = log.read_text().lower() if log.is_file() else ""
+    return "source stepping failed" in text or "operating point could not be simulated" in text
+
+
+class Folded:
+    """Runs with the bank units folded, and a count of the decks that needed a fallback."""
+
+    def __init__(self):
+        self.retries = 0
+        self.lock = threading.Lock()
+
+    def run(self, env, folder, name, settings, run):
+        """run(env of the deck) for each fallback in turn, while ngspice finds no operating
+        point for the deck `name` in folder."""
+        attempts = [(pivrel, True) for pivrel in FOLD_PIVRELS] + [(None, False)]
+        netlist = Path(folder) / ("%s_cells.spice" % name)
+        for index, (pivrel, folded) in enumerate(attempts):
+            try:
+                return run(folded_env(env, netlist, settings, pivrel) if folded else env)
+            except spice.SimulationError:
+                if index == len(attempts) - 1 or not no_operating_point(Path(folder) / (name + ".log")):
+                    raise
+                with self.lock:
+                    self.retries += 1
+
+
 # all blocks at one corner
 
 class Gate:
-    """spice.run with at most `count` ngspice runs at once, shared by every thread."""
+    """spice.run with at most `count` ngspice runs at once, shared by every thread. Of the
+    runs that wait, those of the lowest rank go first, in the order they came."""
 
     def __init__(self, count):
-        self.lock = threading.BoundedSemaphore(count)
+        self.folded = Folded()
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
 
-    def __call__(self, deck, folder, name, outputs=()):
-        with self.lock:
+    @contextlib.contextmanager
+    def slot(self, rank=0):
+        ticket = (rank, next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+    def __call__(self, deck, folder, name, outputs=(), rank=0):
+        with self.slot(rank):
             return spice.run(deck, folder, name, outputs)
 
-    def settings(self, env, folder, settings, periods, settle, step_ps=None):
-        with self.lock:
-            return dco.run_settings(env, folder, settings, periods, settle, step_ps)
+    def ranked(self, rank):
+        return lambda deck, folder, name, outputs=(): self(deck, folder, name, outputs, rank)
+
+    def settings(self, env, folder, settings, periods, settle, step_ps=None, rank=0):
+        """dco.run_settings with the bank units folded."""
+        with self.slot(rank):
+            return self.folded.run(env, folder, "run", settings, lambda deck_env: dco.run_settings(
+                deck_env, folder, settings, periods, settle, step_ps))
+
+    def folded_run(self, env, folder, name, outputs, point, deck):
+        """One run of deck(env) for a held point, with the bank units folded."""
+        return self.folded.run(env, folder, name, [point],
+                               lambda deck_env: self(deck(deck_env), folder, name, outputs))
 
 
-def ring_noise(env, folder, point, period, current, gate):
-    """ISF and bias-point noise of the ring at one setting near the target frequency."""
+# folding check over the first periods of the ring, to an eighth of a fine LSB
+FOLD_CHECK_S = 1.5e-9
+FOLD_SKIP_PERIODS = 2
+FOLD_LIMIT_S = 1e-15
+
+
+def fold_error(plain_path, folded_path, vdd, period, span=FOLD_CHECK_S):
+    """Mean period of the folded run less that of the written-out run (s), from the ring0
+    rising edges over the first `span` seconds after the first few periods."""
+    periods = []
+    for path in (plain_path, folded_path):
+        time, (ring0, *_) = spice.read_wrdata(path, 4)
+        if time[-1] < 0.99 * span:
+            raise spice.SimulationError("%s ends at %.4g s, before %.4g s" % (path, time[-1], span))
+        rises = crossings(time, ring0, vdd / 2, "rise")
+        rises = rises[(rises > FOLD_SKIP_PERIODS * period) & (rises < span - 0.25 * period)]
+        if rises.size < 4:
+            raise spice.SimulationError("%s has %d ring edges to compare" % (path, rises.size))
+        periods.append((rises[-1] - rises[0]) / (rises.size - 1))
+    return float(periods[1] - periods[0])
+
+
+def ring_runs(env, folder, point, period, charge, gate, pool):
+    """Start the reference and kicked ring runs, with the held bank units folded, and a short
+    written-out reference run to check the folding against."""
     folder = Path(folder)
-    charge = KICK_SHARE * current / (3 / period)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(gate, isf_deck(env, point, period, charge, kicked), folder / name, "run", ["run.txt"])
-                for name, kicked in (("reference", False), ("kicked", True))]
-        dco.gather(jobs)
+    runs = [pool.submit(gate.folded_run, env, folder / name, "run", ["run.txt"], point,
+                        lambda deck_env, kicked=kicked: isf_deck(deck_env, point, period, charge, kicked))
+            for name, kicked in (("reference", False), ("kicked", True))]
+    check = isf_deck(env, point, period, charge, False, stop=FOLD_CHECK_S,
+                     title="* ring at coarse %d fine %d prop %d, written out" % dco.setting(point))
+    return runs + [pool.submit(gate, check, folder / "written_out", "run", ["run.txt"])]
+
+
+def ring_noise(env, folder, point, period, charge, runs, gate):
+    """ISF and bias-point noise of the ring at one setting near the target frequency, from the
+    runs that ring_runs started, and the folded ring's period against the written-out one."""
+    folder = Path(folder)
+    dco.gather(runs)
     isf = analyse_isf(folder / "reference" / "run.txt", folder / "kicked" / "run.txt", period, charge)
+    error = fold_error(folder / "written_out" / "run.txt", folder / "reference" / "run.txt", env["vdd"], period)
+    if abs(error) > FOLD_LIMIT_S:
+        raise spice.SimulationError("the folded ring's period differs from the written-out one by %.3g s" % error)
 
     phases, points = bias_points(folder / "reference" / "run.txt", isf["period_s"])
     halves = [list(range(0, len(points), 2)), list(range(1, len(points), 2))]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(gate, noise_deck(env, point, [points[k] for k in half], "part%d" % part),
-                            folder / "noise", "part%d" % part,
+        jobs = [pool.submit(gate.folded_run, env, folder / "noise", "part%d" % part,
                             ["noise_part%d_%02d_%s.raw" % (part, k, node)
-                             for k in range(len(half)) for node in HELD_NODES])
+                             for k in range(len(half)) for node in HELD_NODES], point,
+                            lambda deck_env, part=part, half=half: noise_deck(
+                                deck_env, point, [points[k] for k in half], "part%d" % part))
                 for part, half in enumerate(halves)]
         dco.gather(jobs)
     bias_noise = [None] * len(points)
@@ -904,38 +1078,49 @@ def ring_noise(env, folder, point, period, current, gate):
     result = phase_noise(frequency, white, flicker, 1 / isf["period_s"])
     result["isf"] = isf
     result["bias_phases"] = phases
+    result["fold_error_s"] = error
     return result
 
 
-def measure(env, folder, count=2):
+def measure(env, folder, count=3):
     """Measure every block at the corner of env and return (parameters, extras): the
     parameters dict of the phase-domain model and the raw results behind it."""
     folder = Path(folder)
     gate = Gate(count)
+    # the band table and then the ring make the longest path, so the restart, the detector and
+    # the unit steps take the slots that those runs leave free
+    late = gate.ranked(1)
     with ThreadPoolExecutor(max_workers=16) as pool:
-        detector = pool.submit(detector_offset, env, folder / "detector", gate)
-        restart = pool.submit(restart_delay, env, folder / "restart", run=gate)
+        restart = detector = None
         # sparse bands, then the bands they show in the span, and any the denser table adds
         rows, extra, passes = [], sparse_bands(), 0
         while extra:
             runs = [pool.submit(gate.settings, env, folder / ("bands%02d" % run[0][0]), run,
                                 BAND_PERIODS, BAND_SETTLE) for run in band_groups(extra)]
+            if restart is None:
+                restart = pool.submit(restart_delay, env, folder / "restart", run=late)
+            elif detector is None:
+                detector = pool.submit(detector_offset, env, folder / "detector", late)
             rows += [row for result in dco.gather(runs) for row in result]
             table, measured = band_table(rows)
             extra = uncovered({band: table[band] for band in measured})
             passes += 1
             if passes > 3:
                 raise ValueError("bands %s still uncovered after three passes" % extra)
+        if detector is None:
+            detector = pool.submit(detector_offset, env, folder / "detector", late)
         band, fine, base = target_setting(table, measured)
 
-        # unit steps, one held setting a run, so that every run drifts alike from its start
-        steps = [pool.submit(gate.settings, env, folder / ("step%d" % k), [item],
-                             STEP_PERIODS, STEP_SETTLE, STEP_PS)
-                 for k, item in enumerate(step_settings(band, base))]
         near = min(rows, key=lambda row: abs(row["f_ghz"] - TARGET_GHZ))
         period = table[band][0] + fine / dco.FINE_MAX * (table[band][1] - table[band][0])
         current = near["dco_mw"] * 1e-3 / env["vdd"]
-        ring = ring_noise(env, folder / "ring", (band, fine), period, current, gate)
+        charge = KICK_SHARE * current / (3 / period)
+        runs = ring_runs(env, folder / "ring", (band, fine), period, charge, gate, pool)
+        # unit steps, one held setting a run, so that every run drifts alike from its start
+        steps = [pool.submit(gate.settings, env, folder / ("step%d" % k), [item],
+                             STEP_PERIODS, STEP_SETTLE, STEP_PS, rank=1)
+                 for k, item in enumerate(step_settings(band, base))]
+        ring = ring_noise(env, folder / "ring", (band, fine), period, charge, runs, gate)
         lsb, msb_to_32lsb, prop_to_lsb = unit_steps([result[0]["period_ps"] * 1e-12
                                                      for result in dco.gather(steps)])
         offset, hysteresis, resolution = detector.result()
@@ -970,6 +1155,8 @@ def measure(env, folder, count=2):
         "ring": ring,
         "detector_resolution_s": resolution,
         "restart_offsets_s": offsets,
+        "fold_error_s": ring["fold_error_s"],
+        "fold_retries": gate.folded.retries,
     }
     return params, extras
 
@@ -1004,6 +1191,8 @@ def figures(params, extras):
         "q_max_fc": params["q_max_c"] * 1e15,
         "node_ff": isf["capacitance_f"] * 1e15,
         "isf_drift_fs": isf["drift_s"] * 1e15,
+        "fold_error_fs": extras["fold_error_s"] * 1e15,
+        "fold_retries": extras["fold_retries"],
     }
     others = 1.0 - ring["split"].get("bias", {"white_share": 0.0})["white_share"]
     values["ring_white_without_bias_dbc"] = params["ring_white_dbc"] + 10 * np.log10(max(others, 1e-30))

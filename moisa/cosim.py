@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -9,7 +10,8 @@ WRAPPER = RTL / "sim" / "moisa_cosim.sv"
 TOP = "moisa_cosim"
 # START_STATE is 0 for a start from reset, or ACQUIRE (5) or TRACK (6) for a preset loop,
 # whose accumulator START_ACC carries 10 fractional bits.
-PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC")
+# SETTLE_FINE, when given, is the fine code held before the first reference edge.
+PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC", "SETTLE_FINE")
 
 # dout fields from bit 0 upwards, the last three for debug
 FIELDS = (
@@ -106,9 +108,12 @@ def _output_map(outputs):
     return outputs
 
 
-def spice_lines(vvp, inputs, outputs, vdd_param="vdd", prefix="ctrl",
+def spice_lines(vvp, inputs, outputs, run_folder, vdd_param="vdd", prefix="ctrl",
                 bridge_delay=1e-12, clock_to_output=30e-12, edge=10e-12, undefined=None):
     """XSPICE lines that place the co-simulated controller between analog nets.
+
+    ngspice lowercases the model line, so the compiled logic is named by its path relative
+    to run_folder, where ngspice runs, and a relative path with a capital letter is refused.
 
     inputs names the five analog nets in din order (ref_clk, rst_n, up, dn, mon_clk). outputs
     is a list of 178 nets indexed by dout bit, or a dict keyed by output_names(); a missing or
@@ -123,6 +128,9 @@ def spice_lines(vvp, inputs, outputs, vdd_param="vdd", prefix="ctrl",
     vvp = Path(vvp).resolve()
     if not vvp.is_file():
         raise CosimError("no compiled controller at %s" % vvp)
+    relative = os.path.relpath(vvp, Path(run_folder).resolve())
+    if relative != relative.lower() or '"' in relative:
+        raise CosimError("ngspice cannot open the logic at %s from %s" % (relative, run_folder))
 
     lines = [
         ".model %s_adc adc_bridge(in_low={%s/2} in_high={%s/2} rise_delay=%g fall_delay=%g)"
@@ -134,7 +142,7 @@ def spice_lines(vvp, inputs, outputs, vdd_param="vdd", prefix="ctrl",
         ".model %s_dac_high dac_bridge(out_low=0 out_high={%s} out_undef={%s} t_rise=%g t_fall=%g)"
         % (prefix, vdd_param, vdd_param, edge, edge),
         ".model %s_logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=%g)"
-        % (prefix, vvp, clock_to_output),
+        % (prefix, relative, clock_to_output),
     ]
 
     digital_in = ["%s_din%d" % (prefix, bit) for bit in range(len(INPUTS))]

@@ -11,7 +11,7 @@ def _inverse_fit(codes, frequencies):
     return slope, intercept
 
 
-def find(env, folder, n, count=3, span=16, refine=True):
+def find(env, folder, n, count=3, span=16, refine=True, settle=40, periods=24):
     """Coarse band and fine code that put the oscillator near n times the reference, from
     oscillator runs at the corner, with the fine LSB and the proportional unit there.
 
@@ -19,6 +19,14 @@ def find(env, folder, n, count=3, span=16, refine=True):
     code. With refine, two fine codes `span` apart and the proportional bank empty and full
     between them give the fine code, the LSB and the proportional unit.
     """
+    codes = find_band(env, folder, n, count)
+    if not refine:
+        return codes
+    return units(env, folder, n, codes["band"], codes["fine_exact"], count, span, settle, periods)
+
+
+def find_band(env, folder, n, count=3):
+    """Band and first fine code from the band sketch and the bands around the target."""
     target = n * REF_GHZ
     folder = spice.Path(folder)
     middle = dco.FINE_MAX // 2
@@ -44,19 +52,24 @@ def find(env, folder, n, count=3, span=16, refine=True):
             best = (band, fine)
     if best is None:
         raise spice.SimulationError("no band near %d reaches %.3f GHz" % (guess, target))
-
     band, fine = best
-    if not refine:
-        return {"band": band, "fine": int(np.clip(round(fine), 0, dco.FINE_MAX)),
-                "fine_exact": fine, "target_ghz": target}
+    return {"band": band, "fine": int(np.clip(round(fine), 0, dco.FINE_MAX)),
+            "fine_exact": fine, "target_ghz": target}
+
+
+def units(env, folder, n, band, fine, count=3, span=16, settle=40, periods=24):
+    """Fine code, fine LSB and proportional unit around a first fine code in one band, from
+    two fine codes `span` apart and the proportional bank empty and full between them."""
+    target = n * REF_GHZ
+    folder = spice.Path(folder)
     centre = int(np.clip(round(fine), span, dco.FINE_MAX - span))
     points = [(band, centre - span), (band, centre + span), (band, centre, 0),
               (band, centre, dco.PROP_UNITS)]
-    # the bias filter settles over several ns after the ring starts, so every point is measured
-    # after 40 periods; the proportional step is about 50 fs, so the step is 1 ps and the window
-    # 24 periods, because a 3 ps step beats with the period by more than 10 fs
-    rows = dco.simulate(env, folder / "fine", points, count, periods=24, settle=40, step_ps=1.0)
-    periods = [1.0 / row["f_ghz"] for row in rows]
+    # the proportional step is about 50 fs, so the step is 1 ps, because a 3 ps step beats with
+    # the period by more than 10 fs
+    rows = dco.simulate(env, folder / "fine", points, count, periods=periods, settle=settle,
+                        step_ps=1.0)
+    periods_ns = [1.0 / row["f_ghz"] for row in rows]
     fine_slope, fine_intercept = _inverse_fit([centre - span, centre + span],
                                               [row["f_ghz"] for row in rows[:2]])
     if not fine_slope > 0:
@@ -69,6 +82,6 @@ def find(env, folder, n, count=3, span=16, refine=True):
         "target_ghz": target,
         "lsb_ps_per_ref": fine_slope * 1e3 * n,
         "lsb_fs": fine_slope * 1e6,
-        "prop_to_lsb": (periods[3] - periods[2]) / dco.PROP_UNITS / fine_slope,
+        "prop_to_lsb": (periods_ns[3] - periods_ns[2]) / dco.PROP_UNITS / fine_slope,
         "rows": rows,
     }

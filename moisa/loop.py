@@ -1,6 +1,6 @@
 import numpy as np
 
-from moisa import measure, spice
+from moisa import measure, model, spice
 
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
@@ -189,53 +189,6 @@ def step_response(plus, minus):
     return 0.5 * ((plus - plus[0]) - (minus - minus[0]))
 
 
-def model_error_pct(model, transistor):
-    """Largest model error over the run as a share of the largest transistor response (%)."""
-    model = _series(model, "model response", 1)
-    transistor = _series(transistor, "transistor response", 1)
-    if model.size != transistor.size:
-        raise ValueError("model gives %d cycles, transistor run %d" % (model.size, transistor.size))
-    scale = np.max(np.abs(transistor))
-    if not scale > 0:
-        raise ValueError("the transistor run shows no response")
-    return 100.0 * np.max(np.abs(model - transistor)) / scale
-
-
-def start_code(fines, props, changes):
-    """Effective fine code at which the open-loop error stops changing, with the LSB and the
-    proportional unit, from runs at held codes.
-
-    fines and props are the mean fine code and the mean proportional units above rest in
-    force over each run's window, and changes the mean error change a cycle measured there.
-    The change is taken as slope * (fine + prop_to_lsb * prop) + offset. The slope is the
-    error gained a cycle per LSB and must be positive, because a larger code slows the
-    oscillator, and the answer may lie at most one span of the fine codes outside them.
-    Returns (code, slope, prop_to_lsb).
-    """
-    fines = _series(fines, "fine codes", 3)
-    props = _series(props, "proportional units", 3)
-    changes = _series(changes, "error changes", 3)
-    if not fines.size == props.size == changes.size:
-        raise ValueError("%d fine codes, %d proportional units and %d error changes"
-                         % (fines.size, props.size, changes.size))
-    span = np.ptp(fines)
-    if not span > 0 or not np.ptp(props) > 0:
-        raise ValueError("the fine codes and the proportional units must both vary")
-    basis = np.column_stack([fines, props, np.ones(fines.size)])
-    if np.linalg.matrix_rank(basis) < 3:
-        raise ValueError("the held codes cannot separate the fine and proportional steps")
-    (slope, prop_slope, offset), *_ = np.linalg.lstsq(basis, changes, rcond=None)
-    if not slope > 0:
-        raise ValueError("the error change does not rise with the fine code (slope %g)" % slope)
-    prop_to_lsb = prop_slope / slope
-    if not 0.25 <= prop_to_lsb <= 4:
-        raise ValueError("a proportional unit of %.3f LSB is not plausible" % prop_to_lsb)
-    code = -offset / slope
-    if not fines.min() - span <= code <= fines.max() + span:
-        raise ValueError("the start code %.2f lies far outside the codes %s" % (code, fines))
-    return float(code), float(slope), float(prop_to_lsb)
-
-
 def start_acc(code, prop_to_lsb):
     """Accumulator (1/1024 LSB) whose integer part and shaped fraction come nearest the
     effective code. The fraction acts through the proportional bank, so it is scaled by
@@ -295,27 +248,81 @@ def held_cycles(flags):
     return int(flags.size - (np.flatnonzero(~flags)[-1] + 1))
 
 
-def first_edge(codes, edges, code, period):
-    """First divided edge at `code`, interpolated between the two held codes around it.
+def model_errors(params, n, kp, ki, start_acc, band, first_error, drift, cycles, latency=0):
+    """Time error and detector sign at each compare from the phase-domain model, noise off.
 
-    The edge moves nearly linearly with the fine code held before the release, by far less
-    than a ring period between neighbouring held codes, until the ring's phase at the
-    release wraps over a period and the edge jumps by almost a period. Two neighbours that
-    differ by more than a quarter period have a wrap between them, and a code outside the
-    held codes has no neighbours on both sides; both raise ValueError.
+    The logic is deposited in TRACK at start_acc, and its release edge comes a period before
+    the first compare, at which the error is first_error. The oscillator is trimmed so that
+    the start codes, fraction included, gain drift a cycle. The shaper runs once with no
+    sign on the release edge, so its carried error enters the first compare as in the loop
+    deck. latency adds cycles between a compare and the code it sets.
     """
-    codes = _series(codes, "codes", 2)
-    edges = _series(edges, "edges", 2)
-    if codes.size != edges.size or np.unique(codes).size != codes.size:
-        raise ValueError("the runs need distinct codes, one edge each")
-    order = np.argsort(codes)
-    codes, edges = codes[order], edges[order]
-    if not codes[0] <= code <= codes[-1]:
-        raise ValueError("code %g lies outside the held codes %s" % (code, codes))
-    upper = min(int(np.searchsorted(codes, code, side="right")), codes.size - 1)
-    lower = upper - 1
-    if abs(edges[upper] - edges[lower]) > period / 4:
-        raise ValueError("the ring's phase wraps between codes %g and %g"
-                         % (codes[lower], codes[upper]))
-    share = (code - codes[lower]) / (codes[upper] - codes[lower])
-    return float(edges[lower] + share * (edges[upper] - edges[lower]))
+    plant = model.Plant(params, n, noise_on=False)
+    fraction = (start_acc & 1023) / 1024
+    mean = plant.period(band, start_acc >> 10) + fraction * plant.prop_to_lsb * plant.slope[band]
+    plant.period_scale = (plant.ref_period + drift) / (n * mean)
+    plant.running = True
+    plant.x = float(first_error)
+    tracker = model.Tracker(n, kp, ki, start_acc)
+    tracker.step(0, 0)
+    errors, signs = np.empty(cycles), np.empty(cycles, dtype=int)
+    pending = [(0, 0)] * (1 + latency)
+    for k in range(cycles):
+        fine, prop = tracker.step(*pending.pop(0))
+        up, dn = plant.edge(band, fine, prop)
+        pending.append((up, dn))
+        errors[k], signs[k] = plant.error, up - dn
+    return errors, signs
+
+
+def reversals(signs):
+    """Compares at which the detector's sign differs from the one before."""
+    signs = _series(signs, "signs", 1)
+    if np.any((signs != 1) & (signs != -1)):
+        raise ValueError("a sign is neither +1 nor -1")
+    return np.flatnonzero(np.diff(signs) != 0) + 1
+
+
+def first_correction(errors, drift, kick):
+    """First compare at which the error has moved back towards the first one's trip by more
+    than half a kick beyond the drift, or -1 when none has."""
+    errors = _series(errors, "errors")
+    direction = -np.sign(errors[0])
+    if direction == 0:
+        raise ValueError("a run that starts at zero error has no direction of correction")
+    moved = direction * (np.diff(errors) - drift)
+    hits = np.flatnonzero(moved > kick / 2)
+    return int(hits[0]) + 1 if hits.size else -1
+
+
+def agreement(model_runs, transistor_runs, starts, slope, drift, kick):
+    """The model against the transistor runs, cycle by cycle.
+
+    The worst gap over every run and compare is given in LSB-cycles (slope is the error
+    gained a cycle by one LSB) and as a share of the largest transistor response of any run.
+    A run near the detector's trip follows a limit cycle whose reversals a small gap can move
+    by a cycle, so it is weighed against the step runs' response rather than its own. Each
+    run's first correction is found against its start (starts[k], the detector's trip for a
+    run that starts near it, else zero), and one on another compare than the model's means
+    a latency that the model does not have, and counts as 100%.
+    """
+    if len(model_runs) != len(transistor_runs) or len(starts) != len(model_runs) or not model_runs:
+        raise ValueError("one model run, transistor run and start for each run")
+    if not slope > 0 or not kick > 0:
+        raise ValueError("the LSB's error a cycle and the kick must be positive")
+    scale, worst, firsts = 0.0, 0.0, []
+    for predicted, measured, start in zip(model_runs, transistor_runs, starts):
+        predicted = _series(predicted, "model errors")
+        measured = _series(measured, "transistor errors")
+        if predicted.size != measured.size:
+            raise ValueError("model gives %d compares, transistor run %d" % (predicted.size, measured.size))
+        scale = max(scale, np.max(np.abs(measured - measured[0])))
+        worst = max(worst, np.max(np.abs(predicted - measured)))
+        firsts.append((first_correction(measured - start, drift, kick),
+                       first_correction(predicted - start, drift, kick)))
+    if not scale > 0:
+        raise ValueError("the transistor runs show no response")
+    pct, gap = 100.0 * worst / scale, worst / slope
+    if any(measured != predicted for measured, predicted in firsts):
+        pct = max(pct, 100.0)
+    return {"pct": pct, "lsb_cycles": gap, "first_corrections": firsts}

@@ -5,8 +5,9 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from moisa import noise
-from moisa.logic import (BOOST_RUN, HOLD, KI_RESET, KP_RESET, N_RESET, RUN_LIMIT, TRACK, Logic,
-                         boosted_sixteenths, kick_sixteenths, min_ki, step_units)
+from moisa.logic import (ACC_MAX, BOOST_RUN, FRACTION_BITS, HOLD, KI_RESET, KP_RESET, LOCK_SUM,
+                         LOCK_WINDOW, MODE_HOLD, MODE_RUN, N_RESET, RAIL, RUN_LIMIT, SHAPED_CYCLES,
+                         TRACK, Logic, boosted_sixteenths, kick_sixteenths, min_ki, step_units)
 
 BANDS = 64
 FINE_MAX = 1023
@@ -236,6 +237,10 @@ class Plant:
         return up, dn
 
 
+# longest stretch of a fast run between two looks at the noise arrays
+FAST_CHUNK = 8192
+
+
 class Loop:
     """The logic's Python port closed around a plant."""
 
@@ -263,6 +268,159 @@ class Loop:
             self.trace.append((self.plant.error, self.plant.x, self.plant.reference, self.sign[0] - self.sign[1],
                                out.coarse, out.fine, out.prop, out.lock, out.state))
         return out
+
+    def advance(self, cycles, scales=None):
+        """Step `cycles` times, with the ring's period scale set to scales[k] before step k when
+        scales is given. Settled TRACK and a requested HOLD run in a lean copy of the logic's
+        rules and the plant's edge, which keeps the order of every floating-point operation, so
+        the trace equals one made step by step."""
+        done = 0
+        while done < cycles:
+            if self._plain():
+                done += self._fast(cycles - done, scales, done)
+            if done < cycles:
+                if scales is not None:
+                    self.plant.period_scale = scales[done]
+                self.step()
+                done += 1
+
+    def _plain(self):
+        """True in settled TRACK and in a requested HOLD, with no write or lost reference."""
+        if not isinstance(self.logic, Logic) or self.logic.writes:
+            return False
+        q = self.logic.q
+        if q.ref_lost:
+            return False
+        if q.state == HOLD:
+            return q.mode == MODE_HOLD
+        return q.state == TRACK and q.mode == MODE_RUN and not q.reband and q.shaped == SHAPED_CYCLES
+
+    def _fast(self, count, scales, index):
+        """Up to `count` steps while the loop stays plain; the count taken. A step that would
+        drop to ACQUIRE or re-band is left to the logic itself."""
+        plant, q = self.plant, self.logic.q
+        count = min(count, FAST_CHUNK)
+        first = plant.edge_index
+        while len(plant.sources["ring_white"]) < first + count:
+            plant._extend(plant.block)
+        reference_noise, detector_noise, white, flicker = (
+            plant.sources[name][first:first + count].tolist()
+            for name in ("reference", "detector", "ring_white", "ring_flicker"))
+
+        # plant
+        t0, slopes = plant.t0.tolist(), plant.slope.tolist()
+        msb_weight, prop_to_lsb = plant.msb_weight, plant.prop_to_lsb
+        ref_period, trip_offset, hysteresis = plant.ref_period, plant.offset, plant.hysteresis
+        low, high = plant.delay
+        modulation = plant.modulation
+        scale = float(plant.period_scale)
+        theta, x = float(plant.theta), float(plant.x)
+        error_s, reference = float(plant.error), float(plant.reference)
+        last_sign, running = plant.last_sign, plant.running
+        n = plant.n = q.n
+
+        # logic
+        tracking = q.state == TRACK
+        coarse, fine, prop, lock, state, div_rst_n = q.coarse, q.fine, q.prop, q.lock, q.state, q.div_rst_n
+        kick_size = kick_sixteenths(q.kp, n) << (FRACTION_BITS - 4)
+        boosted_size = boosted_sixteenths(kick_sixteenths(q.kp, n)) << (FRACTION_BITS - 4)
+        increment = step_units(q.ki, n)
+        acc, carried, kick = q.acc, q.error, q.kick
+        up_history, dn_history, fill, sign_sum = q.up_history, q.dn_history, q.fill, q.sign_sum
+        run, run_slow = q.run, q.run_slow
+        mask = (1 << LOCK_WINDOW) - 1
+        fraction_mask = (1 << FRACTION_BITS) - 1
+        up, dn = self.sign
+        trace = self.trace
+
+        done = 0
+        for k in range(count):
+            if tracking:
+                informed = bool(up) != bool(dn)
+                slow = bool(up) and not dn
+                if informed:
+                    next_run = min(run + 1, RUN_LIMIT) if (run and int(slow) == run_slow) else 1
+                else:
+                    next_run = 0
+                whole = acc >> FRACTION_BITS
+                if next_run >= RUN_LIMIT or whole < RAIL or whole > FINE_MAX - RAIL:
+                    break
+
+                # lock detector
+                sign = (1 if slow else -1) if informed else 0
+                oldest = ((up_history >> 31 & 1) - (dn_history >> 31 & 1)) if fill == LOCK_WINDOW else 0
+                sign_sum += sign - oldest
+                fill = min(fill + 1, LOCK_WINDOW)
+                up_history = (up_history << 1 | int(sign > 0)) & mask
+                dn_history = (dn_history << 1 | int(sign < 0)) & mask
+                if fill == LOCK_WINDOW and abs(sign_sum) <= LOCK_SUM:
+                    lock = 1
+                run = next_run
+                if informed:
+                    run_slow = int(slow)
+
+                # accumulator, kick and shaper
+                size = boosted_size if run > BOOST_RUN else kick_size
+                if informed:
+                    if slow:
+                        acc = max(acc - increment, 0)
+                        kick = -size
+                    else:
+                        acc = min(acc + increment, ACC_MAX)
+                        kick = size
+                else:
+                    kick = 0
+                shaped = (acc & fraction_mask) + kick + carried
+                carried = shaped & fraction_mask
+                fine = acc >> FRACTION_BITS
+                prop = PROP_REST + (shaped >> FRACTION_BITS)
+                div_rst_n = 1
+                if not 0 <= prop <= PROP_MAX:
+                    raise ValueError("codes out of range: coarse %r, fine %r, prop %r" % (coarse, fine, prop))
+
+            # compare at this edge, then one reference period on the codes
+            if scales is not None:
+                scale = scales[index + k]
+            reference = reference_noise[k]
+            if modulation is not None:
+                amplitude, frequency = modulation
+                reference += float(amplitude * np.sin(2 * np.pi * frequency * (first + k) * ref_period))
+            up = dn = 0
+            error_s = np.nan
+            if running:
+                error_s = x - reference
+                if error_s + detector_noise[k] > trip_offset - last_sign * hysteresis / 2:
+                    up = 1
+                else:
+                    dn = 1
+            last_sign = up - dn
+            msb, lsb = divmod(fine, 32)
+            units = msb * msb_weight + lsb + prop_to_lsb * (prop - PROP_REST)
+            period = (t0[coarse] + units * slopes[coarse]) * scale
+            gained = n * period - ref_period + white[k] + flicker[k]
+            if div_rst_n and not running:
+                x = reference + gained + low + ((-theta) % 1.0) * ((high - low) * RING_CARRIER_HZ * period)
+            elif div_rst_n:
+                x += gained
+            running = bool(div_rst_n)
+            theta = (theta + ref_period / period) % 1.0
+            if trace is not None:
+                trace.append((error_s, x, reference, up - dn, coarse, fine, prop, lock, state))
+            done += 1
+
+        if done:
+            if tracking:
+                q.acc, q.error, q.kick, q.fine, q.prop, q.div_rst_n = acc, carried, kick, fine, prop, 1
+                q.up_history, q.dn_history, q.fill, q.sign_sum = up_history, dn_history, fill, sign_sum
+                q.run, q.run_slow, q.lock = run, run_slow, lock
+            plant.period_scale = scale
+            plant.theta, plant.x, plant.error, plant.reference = theta, x, error_s, reference
+            plant.last_sign, plant.running = last_sign, running
+            plant.edge_index = first + done
+            self.sign = (up, dn)
+            self.out = self.logic.outputs()
+            self.cycle += done
+        return done
 
     def run_until(self, condition, limit):
         """Step until condition(out) holds; the cycles taken, or None at the limit."""
@@ -329,8 +487,7 @@ def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET):
                          reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
     if lock_from_reset(loop, writes) is None:
         return [(0.0, None)]
-    for _ in range(SETTLE_CYCLES):
-        loop.step()
+    loop.advance(SETTLE_CYCLES)
     cases = []
     for phase_index in range(RELOCK_PHASES):
         for delta_c in (HOLD_DRIFT_C, -HOLD_DRIFT_C, 0.0):
@@ -347,9 +504,7 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
     """Hold with the codes kept while the ring warms by delta_c, then release."""
     plant = loop.plant
     loop.logic.write(2, 1)
-    for k in range(hold):
-        plant.period_scale = warmed(delta_c * (k + 1) / hold)
-        loop.step()
+    loop.advance(hold, [warmed(delta_c * (k + 1) / hold) for k in range(hold)])
     plant.theta = (plant.theta + phase_shift) % 1.0
     loop.logic.write(2, 0)
     left = {"flag": False}
@@ -373,12 +528,9 @@ def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET):
     cycles = int(abs(end - temperature) / RAMP_C_PER_MS * 1e-3 / params["ref_period_s"])
     loop, writes = start(params, n, kp, ki, seed=_seed(6, n), reserve=SETTLE_CYCLES + cycles)
     lock_from_reset(loop, writes)
-    for _ in range(SETTLE_CYCLES):
-        loop.step()
+    loop.advance(SETTLE_CYCLES)
     loop.record()
-    for k in range(cycles):
-        loop.plant.period_scale = warmed((end - temperature) * (k + 1) / cycles)
-        loop.step()
+    loop.advance(cycles, [warmed((end - temperature) * (k + 1) / cycles) for k in range(cycles)])
     trace = loop.arrays()
     return {
         "ramp_c": end - temperature,
@@ -412,13 +564,11 @@ def tracking_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, cycles=TRACK_CYCLE
     loop, writes = start(params, n, kp, ki, seed=_seed(3, n) if seed is None else seed,
                          reserve=SETTLE_CYCLES + cycles)
     lock_from_reset(loop, writes)
-    for _ in range(SETTLE_CYCLES):
-        loop.step()
+    loop.advance(SETTLE_CYCLES)
     snapshot = copy.deepcopy(loop)
     first = loop.plant.edge_index
     loop.record()
-    for _ in range(cycles):
-        loop.step()
+    loop.advance(cycles)
     trace = loop.arrays()
     trace["sources"] = {name: values[first:first + cycles] for name, values in loop.plant.sources.items()}
     return trace, snapshot
@@ -496,11 +646,9 @@ def tone_response(snapshot, frequency, amplitude):
     plant = loop.plant
     plant.reserve(TONE_SETTLE + TONE_CYCLES)
     plant.modulation = (amplitude, frequency)
-    for _ in range(TONE_SETTLE):
-        loop.step()
+    loop.advance(TONE_SETTLE)
     loop.record()
-    for _ in range(TONE_CYCLES):
-        loop.step()
+    loop.advance(TONE_CYCLES)
     trace = loop.arrays()
     k = np.arange(plant.edge_index - TONE_CYCLES, plant.edge_index)
     modulation = amplitude * np.sin(2 * np.pi * frequency * k * plant.ref_period)
@@ -511,15 +659,13 @@ def _tone_job(arguments):
     return abs(tone_response(*arguments))
 
 
-def bandwidth(snapshot, amplitude, tones=TONES_HZ, workers=1):
+def bandwidth(snapshot, amplitude, tones=TONES_HZ, pool=None):
+    """-3 dB frequency of the locked loop from a run at each tone, with the tones and their
+    gains; the runs go to pool when one is given."""
     period = snapshot.plant.ref_period
     frequencies = sorted({tone(f, period) for f in tones})
     jobs = [(snapshot, f, amplitude) for f in frequencies]
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            gains = list(pool.map(_tone_job, jobs))
-    else:
-        gains = [_tone_job(job) for job in jobs]
+    gains = list(pool.map(_tone_job, jobs)) if pool is not None else [_tone_job(job) for job in jobs]
     return corner_frequency(frequencies, gains), frequencies, gains
 
 
@@ -611,17 +757,75 @@ def tracker_run(params, n, kp, ki, cycles, seed, modulation=None):
     plant.running = True
     plant.modulation = modulation
     tracker = Tracker(n, kp, ki, acc)
-    x = np.empty(cycles)
-    signs = np.empty(cycles, dtype=int)
-    sign = (0, 0)
+    run = _tracker_cycles(plant, tracker, band, cycles)
+    if run is None:
+        return None
+    x, signs = run
+    return np.array(x), np.array(signs), plant.sources["reference"][:cycles]
+
+
+def _tracker_cycles(plant, tracker, band, cycles):
+    """Tracker.step and Plant.edge in one loop of plain floats, in the same order of
+    operations, on noise already reserved; the time error and sign of every compare, or None
+    at a rail. The plant and the tracker are left as they were."""
+    first = plant.edge_index
+    reference_noise, detector_noise, white, flicker = (
+        plant.sources[name][first:first + cycles].tolist()
+        for name in ("reference", "detector", "ring_white", "ring_flicker"))
+    t0, slope = float(plant.t0[band]), float(plant.slope[band])
+    msb_weight, prop_to_lsb, scale = plant.msb_weight, plant.prop_to_lsb, plant.period_scale
+    ref_period, offset, hysteresis, n = plant.ref_period, plant.offset, plant.hysteresis, plant.n
+    modulation = plant.modulation
+    x, last_sign = float(plant.x), plant.last_sign
+    kick_size, boosted, increment = tracker.kick, tracker.boosted, tracker.increment
+    acc, carry, run, run_slow = tracker.acc, tracker.carry, tracker.run, tracker.run_slow
+    xs, signs = [0.0] * cycles, [0] * cycles
+    up = dn = 0
     for k in range(cycles):
-        fine, prop = tracker.step(*sign)
+        # tracker
+        kick = 0
+        informed = bool(up) != bool(dn)
+        slow = bool(up) and not dn
+        if not informed:
+            run = 0
+        elif run and slow == run_slow:
+            run = min(run + 1, RUN_LIMIT)
+        else:
+            run = 1
+        run_slow = slow
+        size = boosted if run > BOOST_RUN else kick_size
+        if up and not dn:
+            acc -= increment
+            kick = -size
+        elif dn and not up:
+            acc += increment
+            kick = size
+        total = (acc & 1023) + kick + carry
+        shaped = total >> 10
+        carry = total - (shaped << 10)
+        fine, prop = acc >> 10, PROP_REST + shaped
         if not 16 <= fine <= 1007:
             return None
-        sign = plant.edge(band, fine, prop)
-        x[k] = plant.x
-        signs[k] = sign[0] - sign[1]
-    return x, signs, plant.sources["reference"][:cycles]
+        if not 0 <= prop <= PROP_MAX:
+            raise ValueError("codes out of range: coarse %r, fine %r, prop %r" % (band, fine, prop))
+
+        # plant
+        reference = reference_noise[k]
+        if modulation is not None:
+            amplitude, frequency = modulation
+            reference += float(amplitude * np.sin(2 * np.pi * frequency * (first + k) * ref_period))
+        if x - reference + detector_noise[k] > offset - last_sign * hysteresis / 2:
+            up, dn = 1, 0
+        else:
+            up, dn = 0, 1
+        last_sign = up - dn
+        msb, lsb = divmod(fine, 32)
+        units = msb * msb_weight + lsb + prop_to_lsb * (prop - PROP_REST)
+        period = (t0 + units * slope) * scale
+        x += n * period - ref_period + white[k] + flicker[k]
+        xs[k] = x
+        signs[k] = last_sign
+    return xs, signs
 
 
 def lock_codes(plant):
@@ -649,18 +853,26 @@ def gain_candidates():
     return candidates
 
 
-def screen_gains(params, n=N_RESET, cycles=TRACK_CYCLES, candidates=None, workers=1):
+def screen_gains(params, n=N_RESET, cycles=TRACK_CYCLES, candidates=None, pool=None):
     """Bandwidth, longest run and rms error of gain pairs, from TRACK alone at fixed gains."""
     params = check_parameters(params)
     if candidates is None:
         candidates = gain_candidates()
     jobs = [(params, n, kp, ki, cycles) for kp, ki in candidates]
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            results = list(pool.map(_screen_job, jobs))
-    else:
-        results = [_screen_job(job) for job in jobs]
+    results = list(pool.map(_screen_job, jobs)) if pool is not None else [_screen_job(job) for job in jobs]
     return dict(zip(candidates, results))
+
+
+def select_gains(params, pool=None):
+    """choose_gains over the screen, with the reset gains screened first. Where they serve,
+    no other pair can be chosen, so the rest of the screen is not run."""
+    reset = (KP_RESET, KI_RESET)
+    first = screen_gains(params, candidates=[reset])
+    chosen, reset_serves = choose_gains(first)
+    if reset_serves:
+        return chosen, reset_serves
+    others = [pair for pair in gain_candidates() if pair != reset]
+    return choose_gains({**first, **screen_gains(params, candidates=others, pool=pool)})
 
 
 def _screen_job(arguments):
@@ -707,7 +919,7 @@ def choose_gains(screen):
 
 
 def _workers():
-    return max(1, min(2, int(os.environ.get("MOISA_WORKERS", "2"))))
+    return max(1, min(3, int(os.environ.get("MOISA_WORKERS", "3"))))
 
 
 def _held_job(params, n, kp, ki):
@@ -715,34 +927,41 @@ def _held_job(params, n, kp, ki):
     return lock_drops(trace["lock"]), longest_run(trace["sign"])
 
 
-def _startup_job(arguments):
-    return startup_case(*arguments)
-
-
-def _relock_job(arguments):
-    return relock_cases(*arguments)
+def _startup_job(params, n, kp, ki):
+    return [startup_case(params, n, phase, kp, ki) for phase in range(STARTUP_PHASES)]
 
 
 def figures(params, plot_dir=None, workers=None):
     """The model's figures at one corner, as a dict of name to value, and the plots if plot_dir is given."""
     params = check_parameters(params)
     period = params["ref_period_s"]
-    workers = workers or _workers()
     result = {}
 
-    screen = screen_gains(params, workers=workers)
-    chosen, reset_serves = choose_gains(screen)
-    kp, ki = chosen if chosen is not None else (KP_RESET, KI_RESET)
-    result["kp"] = kp
-    result["ki"] = ki
-    result["reset_gains_serve"] = int(reset_serves)
-    result["gains_found"] = int(chosen is not None)
+    with ProcessPoolExecutor(max_workers=workers or _workers()) as pool:
+        chosen, reset_serves = select_gains(params, pool)
+        kp, ki = chosen if chosen is not None else (KP_RESET, KI_RESET)
+        result["kp"] = kp
+        result["ki"] = ki
+        result["reset_gains_serve"] = int(reset_serves)
+        result["gains_found"] = int(chosen is not None)
 
-    jobs = [(params, n, phase, kp, ki) for n in DIVIDE_RATIOS for phase in range(STARTUP_PHASES)]
-    relock_jobs = [(params, n, kp, ki) for n in DIVIDE_RATIOS]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        startups = list(pool.map(_startup_job, jobs))
-        relock_pairs = [pair for pairs in pool.map(_relock_job, relock_jobs) for pair in pairs]
+        # longest runs first, so that the pool stays full to the end
+        locked = pool.submit(tracking_run, params, N_RESET, kp, ki)
+        ramp = pool.submit(ramp_run, params, N_RESET, kp, ki)
+        ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
+        relock_jobs = [pool.submit(relock_cases, params, n, kp, ki) for n in DIVIDE_RATIOS]
+        startup_jobs = [pool.submit(_startup_job, params, n, kp, ki) for n in DIVIDE_RATIOS]
+
+        trace, snapshot = locked.result()
+        jitter = jitter_figures(trace, params)
+        amplitude = TONE_SHARE * jitter["error_rms_s"]
+        corner, _, gains = bandwidth(snapshot, amplitude, pool=pool)
+
+        startups = [time for job in startup_jobs for time in job.result()]
+        relock_pairs = [pair for job in relock_jobs for pair in job.result()]
+        held = {n: job.result() for n, job in ends.items()}
+        ramped = ramp.result()
+
     relocks = [time for _, time in relock_pairs]
     limit_us = STARTUP_LIMIT * period * 1e6
     result["startup_lock_us"] = worst_us(startups, limit_us)
@@ -756,12 +975,6 @@ def figures(params, plot_dir=None, workers=None):
     result["hold_us"] = HOLD_CYCLES * period * 1e6
     result["hold_drift_c"] = HOLD_DRIFT_C
 
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        locked = pool.submit(tracking_run, params, N_RESET, kp, ki)
-        ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
-        ramp = pool.submit(ramp_run, params, N_RESET, kp, ki)
-        trace, snapshot = locked.result()
-    jitter = jitter_figures(trace, params)
     result["jitter_rms_ps"] = jitter["jitter_rms_s"] * 1e12
     for name, value in jitter["split_rms_s"].items():
         result["jitter_%s_ps" % name.replace(" and ", "_").replace(" ", "_")] = value * 1e12
@@ -769,12 +982,10 @@ def figures(params, plot_dir=None, workers=None):
     result["longest_run"] = jitter["longest_run"]
     result["error_rms_ps"] = jitter["error_rms_s"] * 1e12
 
-    for n, job in ends.items():
-        result["lock_drops_n%d" % n], result["longest_run_n%d" % n] = job.result()
-    result.update(ramp.result())
+    for n, (drops, run) in held.items():
+        result["lock_drops_n%d" % n], result["longest_run_n%d" % n] = drops, run
+    result.update(ramped)
 
-    amplitude = TONE_SHARE * jitter["error_rms_s"]
-    corner, tones, gains = bandwidth(snapshot, amplitude, workers=workers)
     result["bandwidth_mhz"] = corner / 1e6
     result["peaking_db"] = 20 * np.log10(max(gains))
     result["modulation_ps"] = amplitude * 1e12
@@ -791,8 +1002,7 @@ def startup_trace(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, phase=0.0):
     loop, writes = start(params, n, kp, ki, seed=_seed(1, n, 0), phase=phase)
     loop.record()
     cycles = lock_from_reset(loop, writes)
-    for _ in range(200):
-        loop.step()
+    loop.advance(200)
     return loop.arrays(), cycles
 
 

@@ -48,9 +48,27 @@ def deck_head(title, env):
     return "%s\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])
 
 
+# d_cosim prints these and then runs on with the logic's outputs at their preset levels
+_NO_LOGIC = re.compile(r"(unable to open input file|mismatched xspice/co-simulator)", re.IGNORECASE)
+
 _FATAL = re.compile(r"(error|aborted|timestep too small|singular matrix|"
                     r"simulation interrupted|could not find|unknown (model|subckt))",
                     re.IGNORECASE)
+
+
+def check_log(log, returncode, deck_path, done_marker="moisa-done"):
+    """Raise SimulationError unless an ngspice log shows a whole, clean run."""
+    unloaded = [line.strip() for line in log.splitlines() if _NO_LOGIC.search(line)]
+    if unloaded:
+        raise SimulationError("%s ran without its co-simulated logic: %s"
+                              % (deck_path, "; ".join(unloaded[:2])))
+    # the echoed title is the deck's own text, not a message
+    bad = [line for line in log.splitlines()
+           if _FATAL.search(line) and "warning" not in line.lower()
+           and not line.startswith("Circuit:")]
+    if returncode != 0 or bad or done_marker not in log:
+        raise SimulationError("%s failed (exit %d): %s" % (
+            deck_path, returncode, "; ".join(bad[:3]) or "no end marker"))
 
 
 def run(deck, folder, name, outputs=(), done_marker="moisa-done"):
@@ -69,13 +87,7 @@ def run(deck, folder, name, outputs=(), done_marker="moisa-done"):
     proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log_path.write_text(proc.stdout)
-    # the echoed title is the deck's own text, not a message
-    bad = [line for line in proc.stdout.splitlines()
-           if _FATAL.search(line) and "warning" not in line.lower()
-           and not line.startswith("Circuit:")]
-    if proc.returncode != 0 or bad or done_marker not in proc.stdout:
-        raise SimulationError("%s failed (exit %d): %s" % (
-            deck_path, proc.returncode, "; ".join(bad[:3]) or "no end marker"))
+    check_log(proc.stdout, proc.returncode, deck_path, done_marker)
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError("%s wrote no %s" % (deck_path, output))

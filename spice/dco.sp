@@ -4,22 +4,23 @@
 * An off unit's plate is tied to vss through about 6 kOhm. That is far above the reactance of the
 * plate's own net at the band frequencies, so the plate still floats for the ring, but it settles
 * within a few ns of a band step instead of drifting on a bleeder for tens of ns.
-.subckt dco_coarse vdd vss code ring
-Nbufn gate code vss vss nmos_rvt l=20n nfin=2 $ static, drives the plate switches
-Nbufp gate code vdd vdd pmos_rvt l=20n nfin=2
-Nsw plate gate vdd vdd pmos_rvt l=20n nfin=4 m=26 $ ron small against the unit at the top band
-Ntie plate gate vss vss nmos_rvt l=20n nfin=1
-Ncap plate ring plate vdd pmos_rvt l=20n nfin=4 m=320 $ one band, half the fine range
-Cw1 gate vss {cwire*cfac}
-Cw2 plate vss {cwire*cfac}
+* units and nets let a loop bench fold units whose code is held into one instance
+.subckt dco_coarse vdd vss code ring units=1 nets=1
+Nbufn gate code vss vss nmos_rvt l=20n nfin=2 m={units} $ static, drives the plate switches
+Nbufp gate code vdd vdd pmos_rvt l=20n nfin=2 m={units}
+Nsw plate gate vdd vdd pmos_rvt l=20n nfin=4 m={26*units} $ ron small against the unit at the top band
+Ntie plate gate vss vss nmos_rvt l=20n nfin=1 m={units}
+Ncap plate ring plate vdd pmos_rvt l=20n nfin=4 m={320*units} $ one band, half the fine range
+Cw1 gate vss {nets*cwire*cfac}
+Cw2 plate vss {nets*cwire*cfac}
 .ends dco_coarse
 
 * fine unit, an nmos capacitor driven from its code line; an msb unit is one instance of 32
-.subckt dco_fine vdd vss code ring units=1
+.subckt dco_fine vdd vss code ring units=1 nets=1
 Nbufn plate code vss vss nmos_rvt l=20n nfin=2 m={units} $ static, keeps the line ripple small
 Nbufp plate code vdd vdd pmos_rvt l=20n nfin=2 m={units}
 Ncap plate ring plate vss nmos_rvt l=20n nfin=6 m={units} $ one lsb, about 8 fs of period
-Cw plate vss {cwire*cfac}
+Cw plate vss {nets*cwire*cfac}
 .ends dco_fine
 
 .subckt dco vdd vss vstarve coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8

@@ -1,4 +1,7 @@
+import subprocess
+import sys
 import threading
+import time
 
 import numpy as np
 import pytest
@@ -220,6 +223,11 @@ def test_step_follows_the_input_period(period, step):
     assert divider.step_ps(period) == pytest.approx(step, abs=1e-3)
 
 
+def test_deck_saves_only_what_it_writes():
+    text = divider.control(10e-9, ["v(clk)", "v(mon)"], "pre.dat", 2.0)
+    assert "save v(clk) v(mon)\ntran 2p 10n 0 2p\nwrdata pre.dat v(clk) v(mon)" in text
+
+
 # divider and prescaler counts from waveforms
 
 VDD = 0.7
@@ -328,3 +336,27 @@ def test_run_case_keeps_the_fine_step_for_the_corner(monkeypatch):
     assert fine_only.is_set()
     assert divider.run_case(CASE, "folder", fine_only) is True
     assert decks == ["tran 2p", "tran 1p", "tran 1p"]
+
+
+# bench cost
+
+@pytest.mark.parametrize("bench", [divider, pfd])
+def test_cost_counts_the_simulations_and_the_minutes(bench):
+    before, _ = bench.cost(time.monotonic())
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    after, wall = bench.cost(time.monotonic() - 90.0)
+    assert 0.25 < after - before < 2.0
+    assert wall == pytest.approx(1.5, abs=0.05)
+
+
+def test_detector_deck_saves_its_outputs_at_the_race_step():
+    text = pfd.sweep_deck({"header": "h.spice", "netlist": "n.spice"}, np.array([1e-12, -1e-12]), "sweep")
+    assert "\n.tran 0.5p 1.330074e-08 0 2p\n" in text
+    assert "\nsave v(ref) v(div) v(up) v(dn)\nrun\nwrdata sweep v(ref) v(div) v(up) v(dn)\n" in text
+
+
+def test_detector_runs_end_off_their_step_grid():
+    assert pfd.end(29.3e-9) == pytest.approx(29.30074e-9, abs=1e-18)
+    text = pfd.reset_deck({"header": "h.spice", "netlist": "n.spice"}, 20e-12, -5e-12, "reset")
+    assert "\n.tran 0.5p 2.930074e-08 0 2p\n" in text

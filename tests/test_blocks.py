@@ -1,9 +1,11 @@
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from moisa import blocks, dco, spice
+from moisa import blocks, dco, fold, spice
 
 PERIOD = 160e-12
 
@@ -38,14 +40,13 @@ def kicked_runs(folder, ring_steps, supply_steps, charge=1e-15):
         return plain(t) + jumps
 
     supply = np.full_like(time, 0.55)
-    current = np.full_like(time, -8e-3)
-    reference = write_wrdata(Path(folder) / "reference.txt", time, ring_waves(time, plain) + [supply, current])
+    reference = write_wrdata(Path(folder) / "reference.txt", time, ring_waves(time, plain) + [supply])
     waves = ring_waves(time, kicked)
     # the kicked node jumps by charge over 0.25 pF at the end of each ring0 kick
     waves[0] = waves[0] + charge / 0.25e-12 * sum(
         ((time >= c - 2e-12) & (time <= c + 2e-12)) * np.clip((time - c + 2e-12) / 4e-12, 0, 1)
         for c in centres[:blocks.RING_KICKS])
-    kicked_path = write_wrdata(Path(folder) / "kicked.txt", time, waves + [supply, current])
+    kicked_path = write_wrdata(Path(folder) / "kicked.txt", time, waves + [supply])
     return reference, kicked_path, charge
 
 
@@ -296,7 +297,7 @@ def test_bias_points_sample_one_period(tmp_path):
     centres, _, stop = blocks.kick_plan(PERIOD)
     time = np.arange(0, stop, 0.5e-12)
     waves = ring_waves(time, lambda t: 2 * np.pi * t / PERIOD)
-    path = write_wrdata(tmp_path / "run.txt", time, waves + [np.full_like(time, 0.55), np.zeros_like(time)])
+    path = write_wrdata(tmp_path / "run.txt", time, waves + [np.full_like(time, 0.55)])
     phases, points = blocks.bias_points(path, PERIOD, count=4)
     assert phases == pytest.approx([0, np.pi / 2, np.pi, 3 * np.pi / 2])
     # each point starts at a rising mid crossing of ring0
@@ -538,3 +539,146 @@ def test_reference_run_keeps_the_kick_breakpoints():
         assert times == kicked_times and not any(levels)
         # each triangle carries the charge: peak times half the base
         assert max(kicked_levels) * blocks.KICK_WIDTH / 2 == pytest.approx(4e-15)
+
+
+# folded bank units
+
+DCO_NETLIST = (spice.ROOT / "spice" / "dco.sp").read_text()
+BAND_RUN = [(20, 0), (20, dco.FINE_MAX), (21, 0), (21, dco.FINE_MAX)]
+
+
+def folded_calls(text):
+    calls = [fold.unit_call(line) for line in text.splitlines()]
+    ties = [line.split() for line in text.splitlines() if line.startswith("Rtie_")]
+    return [call for call in calls if call], ties
+
+
+def test_folding_keeps_every_unit_and_its_wire_load():
+    text, before, after = blocks.folded_dco(DCO_NETLIST, [(17, 435, 3)])
+    calls, ties = folded_calls(text)
+    assert before == dco.COARSE_UNITS + 2 * dco.FINE_UNITS + dco.PROP_UNITS and after == len(calls) < 20
+    units = {"dco_coarse": 0, "dco_fine": 0}
+    for _, _, _, cell, count, _ in calls:
+        units[cell] += count
+    assert units == {"dco_coarse": 63, "dco_fine": 31 + 31 * 32 + 6}
+    assert sum(call[5] for call in calls) == before
+    # every port stays driven: one through its unit, the rest tied to it
+    assert len(ties) + len(calls) == before
+
+
+def test_folding_joins_only_codes_that_move_alike():
+    text, _, _ = blocks.folded_dco(DCO_NETLIST, BAND_RUN)
+    calls, ties = folded_calls(text)
+    by_code = {call[1]: call for call in calls}
+    # coarse20 alone turns on between the bands
+    assert by_code["coarse20"][4] == 1
+    tied = {words[1]: words[2] for words in ties}
+    assert "coarse20" not in tied and tied["coarse19"] != "coarse20"
+    levels = [dco.code_levels(*dco.setting(item)) for item in BAND_RUN]
+    for words in ties:
+        port, first = words[1], words[2]
+        assert [column[port] for column in levels] == [column[first] for column in levels]
+        assert words[3] == "1"
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Xlsb5 vdd vss fine_lsb5", "Xlsb5 vdd vss fine_lsb4"),
+    lambda text: text.replace("Xcoarse7 vdd vss coarse7 ring1 dco_coarse", ""),
+    lambda text: text.replace(".subckt dco vdd", ".subckt dcox vdd"),
+])
+def test_folding_refuses_a_garbled_netlist(change):
+    with pytest.raises(ValueError):
+        blocks.folded_dco(change(DCO_NETLIST), [(17, 435, 3)])
+
+
+def test_netlist_loses_one_subcircuit_whole():
+    before = ".subckt a x\nR1 x 0 1\n.ends a\n"
+    after = ".subckt b y\n+ z\n.ends b\n"
+    text = before + ".subckt dco p q\n+ r s\nN1 p q r s nmos\n.ends dco\n" + after
+    assert blocks.without_subckt(text, "dco") == before + after
+
+
+def ring_run(path, period, stop=2e-9):
+    time = np.arange(0, stop, 0.25e-12)
+    return write_wrdata(path, time, ring_waves(time, lambda t: 2 * np.pi * t / period) + [np.full_like(time, 0.55)])
+
+
+def test_fold_error_is_the_folded_period_less_the_written_out_one(tmp_path):
+    plain = ring_run(tmp_path / "plain.txt", PERIOD)
+    slower = ring_run(tmp_path / "slower.txt", PERIOD + 2e-15)
+    assert blocks.fold_error(plain, slower, 0.6, PERIOD) == pytest.approx(2e-15, abs=0.05e-15)
+    assert blocks.fold_error(slower, plain, 0.6, PERIOD) == pytest.approx(-2e-15, abs=0.05e-15)
+
+
+def test_fold_error_refuses_a_short_or_garbled_run(tmp_path):
+    plain = ring_run(tmp_path / "plain.txt", PERIOD)
+    short = ring_run(tmp_path / "short.txt", PERIOD, stop=1e-9)
+    with pytest.raises(spice.SimulationError):
+        blocks.fold_error(plain, short, 0.6, PERIOD)
+    garbled = tmp_path / "garbled.txt"
+    np.savetxt(garbled, np.loadtxt(plain)[:, :5])
+    with pytest.raises(spice.SimulationError):
+        blocks.fold_error(plain, garbled, 0.6, PERIOD)
+
+
+def test_gate_lets_the_lowest_rank_go_first():
+    gate = blocks.Gate(1)
+    order, threads = [], []
+
+    def take(rank, name):
+        with gate.slot(rank):
+            order.append(name)
+
+    with gate.slot():
+        for rank, name in ((1, "late"), (0, "early"), (1, "later")):
+            threads.append(threading.Thread(target=take, args=(rank, name)))
+            threads[-1].start()
+            deadline = time.monotonic() + 5
+            while len(gate.waiting) < len(threads):
+                assert time.monotonic() < deadline, "a run never queued"
+                time.sleep(0.005)
+    for thread in threads:
+        thread.join(5)
+    assert order == ["early", "late", "later"]
+
+
+def failing_runs(tmp_path, failures, message="Warning: source stepping failed"):
+    """A run that fails `failures` times with the given log line, then succeeds, and the
+    netlists it was handed with their text."""
+    handed = []
+
+    def run(env):
+        handed.append((env["netlist"], Path(env["netlist"]).read_text()))
+        if len(handed) <= failures:
+            (tmp_path / "run.log").write_text(message + "\n")
+            raise spice.SimulationError("no operating point")
+        return "rows"
+
+    return run, handed
+
+
+def test_folded_run_falls_back_while_there_is_no_operating_point(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DCO_NETLIST)
+    env = {"netlist": str(netlist)}
+    folded = blocks.Folded()
+    run, handed = failing_runs(tmp_path, 2)
+    assert folded.run(env, tmp_path, "run", [(17, 435, 3)], run) == "rows" and folded.retries == 2
+    assert "pivrel=1e-07" in handed[2][1] and "pivrel" not in handed[0][1] and "Xfold0" in handed[0][1]
+    run, handed = failing_runs(tmp_path, 3)
+    assert folded.run(env, tmp_path, "run", [(17, 435, 3)], run) == "rows"
+    assert handed[-1][0] == str(netlist) and folded.retries == 5
+
+
+def test_folded_run_passes_other_failures_on(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DCO_NETLIST)
+    env = {"netlist": str(netlist)}
+    run, handed = failing_runs(tmp_path, 1, "Error: timestep too small")
+    with pytest.raises(spice.SimulationError):
+        blocks.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
+    assert len(handed) == 1
+    run, handed = failing_runs(tmp_path, 5)
+    with pytest.raises(spice.SimulationError):
+        blocks.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
+    assert len(handed) == 4

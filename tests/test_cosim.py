@@ -9,7 +9,7 @@ import pytest
 
 from moisa import cosim
 from moisa.logic import ACQUIRE, TRACK, Logic
-from moisa.spice import ROOT, read_wrdata, run
+from moisa.spice import ROOT, SimulationError, check_log, read_wrdata, run
 
 VDD = 0.7
 N = 22
@@ -67,19 +67,19 @@ def test_bad_arguments(folder):
     with pytest.raises(cosim.CosimError):
         cosim.build(folder, START_STATE=3)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(folder / "missing.vvp", INPUTS, {"lock": "lock"})
+        cosim.spice_lines(folder / "missing.vvp", INPUTS, {"lock": "lock"}, folder)
     vvp = cosim.build(folder)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, INPUTS[:4], {"lock": "lock"})
+        cosim.spice_lines(vvp, INPUTS[:4], {"lock": "lock"}, folder)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, INPUTS, {"locked": "lock"})
+        cosim.spice_lines(vvp, INPUTS, {"locked": "lock"}, folder)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, INPUTS, ["x"] * 177)
+        cosim.spice_lines(vvp, INPUTS, ["x"] * 177, folder)
 
 
 def test_spice_lines_order(folder):
     vvp = cosim.build(folder)
-    lines = cosim.spice_lines(vvp, INPUTS, cosim.output_names())
+    lines = cosim.spice_lines(vvp, INPUTS, cosim.output_names(), folder)
     instance = next(line for line in lines if line.startswith("actrl_logic "))
     inputs, outputs = [group.split() for group in instance.split("[")[1:3]]
     assert inputs == ["ctrl_din4", "ctrl_din3", "ctrl_din2", "ctrl_din1", "ctrl_din0]"]
@@ -157,13 +157,10 @@ def level(time, wave, at):
     return np.interp(at, time, wave) > VDD / 2
 
 
-def test_smoke(folder):
-    vvp = cosim.build(folder, N=N, KP=KP, KI=KI, START_STATE=TRACK, START_BAND=START_BAND,
-                      START_ACC=START_ACC)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+def smoke_deck(vvp, run_folder):
     lines = cosim.spice_lines(vvp, ["ref_clk", "rst_n", "up", "dn", "mon_clk"],
-                              {name: name for name in PROBES}, vdd_param="vdd")
-    deck = "\n".join([
+                              {name: name for name in PROBES}, run_folder, vdd_param="vdd")
+    return "\n".join([
         "moisa logic co-simulation smoke test",
         ".param vdd=%g" % VDD,
         "vsupply vdd 0 {vdd}",
@@ -182,6 +179,43 @@ def test_smoke(folder):
         ".end",
         "",
     ])
+
+
+def build_smoke(folder):
+    return cosim.build(folder / "rtl", N=N, KP=KP, KI=KI, START_STATE=TRACK,
+                       START_BAND=START_BAND, START_ACC=START_ACC)
+
+
+def test_relative_path_with_capitals_is_refused(folder):
+    vvp = cosim.build(folder / "Logic")
+    with pytest.raises(cosim.CosimError):
+        cosim.spice_lines(vvp, INPUTS, {"lock": "lock"}, folder / "run")
+
+
+@pytest.mark.parametrize("case", ["cosim_unopened.log", "cosim_port_counts.log"])
+def test_a_log_without_the_logic_fails(case):
+    log = (ROOT / "tests" / "cases" / case).read_text()
+    assert "moisa-done" in log
+    with pytest.raises(SimulationError, match="without its co-simulated logic"):
+        check_log(log, 0, "smoke.sp")
+    check_log(log.replace("Unable to open", "Opened").replace("mismatched", "matched"), 0, "smoke.sp")
+
+
+@pytest.fixture(params=["cosim-", "Cosim-Capitals-"])
+def smoke_folder(request):
+    base = ROOT / "build" / "tests"
+    base.mkdir(parents=True, exist_ok=True)
+    path = Path(tempfile.mkdtemp(prefix=request.param, dir=base))
+    yield path
+    shutil.rmtree(path, ignore_errors=True)
+
+
+def test_smoke(smoke_folder):
+    folder = smoke_folder
+    vvp = build_smoke(folder)
+    folder = folder / "run"
+    folder.mkdir()
+    deck = smoke_deck(vvp, folder)
     run(deck, folder, "smoke", outputs=["waves.txt"])
     time, waves = read_wrdata(folder / "waves.txt", len(PROBES))
     wave = dict(zip(PROBES, waves))

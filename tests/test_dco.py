@@ -1,3 +1,6 @@
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -309,3 +312,42 @@ def test_bench_settling_figures(monkeypatch):
     assert 2 * np.log(50) < figures["settle_band_step_ns"] < 2 * np.log(50) + 0.8
     # the tail of 1 ps * exp(-2.5) at 5 ns, averaged over 4 to 6 ns, is gone by 30 ns
     assert figures["drift_5_30ns_fs"] == pytest.approx(-1e3 * np.exp(-2.5) * np.sinh(0.5) / 0.5, abs=2)
+
+
+def test_band_runs_cover_every_band_at_both_fine_ends():
+    from benches import dco as bench
+
+    runs = bench.band_runs()
+    measured = sorted(point for settings in runs for point in settings)
+    assert measured == sorted((band, fine) for band in bench.BANDS for fine in (0, dco.FINE_MAX))
+    assert runs[0][0] == (56, 0) and runs[-1][-1] == (7, dco.FINE_MAX)
+    assert all(len(settings) == 2 * bench.BAND_GROUP for settings in runs)
+
+
+def test_folded_runs_fold_for_one_run_and_measure_another(monkeypatch):
+    from benches import dco as bench
+
+    calls = []
+
+    class Folded:
+        def run(self, env, folder, name, settings, run):
+            calls.append((name, settings))
+            return run(dict(env, netlist="folded.spice"))
+
+    monkeypatch.setattr(bench.dco, "run_settings",
+                        lambda env, folder, settings, **options: (env["netlist"], folder, settings, options))
+    result = bench.folded_runs({"netlist": "cells.spice"}, "msb31", [(30, 30), (30, 31)], [(30, 31)],
+                               Folded(), periods=4, lead_s=1e-9)
+    assert calls == [("run", [(30, 30), (30, 31)])]
+    assert result == ("folded.spice", "msb31", [(30, 31)], {"periods": 4, "lead_s": 1e-9})
+
+
+def test_bench_cost_counts_the_simulations_and_the_minutes():
+    from benches import dco as bench
+
+    before = bench.cost(time.monotonic())["cpu_s"]
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    after = bench.cost(time.monotonic() - 90.0)
+    assert 0.25 < after["cpu_s"] - before < 2.0
+    assert after["wall_min"] == pytest.approx(1.5, abs=0.05)

@@ -111,55 +111,6 @@ def test_run_pairs_reject_garbled_input(function, plus, minus):
         function(plus, minus)
 
 
-def test_model_error_is_the_worst_cycle_over_the_largest_response():
-    transistor = np.array([0.0, -1.0, -2.0, -4.0])
-    model = np.array([0.0, -1.5, -2.1, -3.0])
-    assert loop.model_error_pct(model, transistor) == pytest.approx(25.0)
-    assert loop.model_error_pct(model[::-1], transistor[::-1]) == pytest.approx(25.0)
-    assert loop.model_error_pct(transistor, model) == pytest.approx(1 / 3 * 100)
-
-
-def test_model_error_doubled_response_reads_100_percent():
-    transistor = np.array([0.0, -0.5, -1.0])
-    assert loop.model_error_pct(2 * transistor, transistor) == pytest.approx(100.0)
-
-
-@pytest.mark.parametrize("model, transistor", [
-    ([0.0, 1.0], [0.0, 1.0, 2.0]),
-    ([0.0, 0.0], [0.0, 0.0]),
-    ([0.0, np.inf], [0.0, 1.0]),
-    ([], []),
-])
-def test_model_error_rejects_garbled_input(model, transistor):
-    with pytest.raises(ValueError):
-        loop.model_error_pct(model, transistor)
-
-
-@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
-def test_start_code_separates_the_fine_and_proportional_steps(order):
-    fines = np.array([500.0, 524.0, 512.0])[order]
-    props = np.array([0.0, 0.0, 1.0])[order]
-    changes = 0.2 * (fines + 0.9 * props - 517.3)
-    code, slope, prop_to_lsb = loop.start_code(fines, props, changes)
-    assert code == pytest.approx(517.3)
-    assert slope == pytest.approx(0.2)
-    assert prop_to_lsb == pytest.approx(0.9)
-
-
-@pytest.mark.parametrize("fines, props, changes", [
-    ([500, 524, 512], [0, 0, 1], [0.5, -0.5, 0.0]),
-    ([500, 524, 512], [0, 0, 0], [-0.5, 0.5, 0.1]),
-    ([512, 512, 512], [0, 0, 1], [0.1, 0.2, 0.3]),
-    ([500, 524, 512], [0, 0, 1], [10.0, 14.8, 12.6]),
-    ([500, 524, 512], [0, 0, 1], [-2.0, 2.8, 3.0]),
-    ([500, 524], [0, 0], [-0.5, 0.5]),
-    ([500, 524, 512], [0, 0, 1], [np.nan, 0.5, 0.1]),
-])
-def test_start_code_rejects_garbled_or_implausible_runs(fines, props, changes):
-    with pytest.raises(ValueError):
-        loop.start_code(fines, props, changes)
-
-
 def test_start_acc_scales_the_fraction_by_the_unit():
     assert loop.start_acc(517.25, 1.0) == 517 * 1024 + 256
     assert loop.start_acc(517.25, 0.5) == 517 * 1024 + 512
@@ -241,13 +192,14 @@ def test_model_parameters_put_the_start_code_at_the_target_period():
     from moisa import model
 
     env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
-    params = bench.model_parameters(env, 517.25, 8e-15, 1.1)
+    params = bench.model_parameters(env, 517.25, 8e-15, 1.1, -0.4e-12, 0.2e-12)
     plant = model.Plant(params, bench.N, noise_on=False)
     band = 20
     at_start = plant.period(band, 517) + 0.25 * plant.slope[band]
     assert at_start == pytest.approx(loop.REF_PERIOD / bench.N, rel=1e-12)
     assert plant.slope[band] == pytest.approx(8e-15)
     assert plant.period(band, 517, 4) - plant.period(band, 517) == pytest.approx(1.1 * 8e-15)
+    assert plant.offset == -0.4e-12 and plant.hysteresis == 0.2e-12
 
 
 def _square(t, rises, high, slope=2e-12):
@@ -354,61 +306,130 @@ def test_judge_refuses_a_run_that_left_track():
         bench.judge(run, 0.7, first, len(errors) + 3)
 
 
-def test_prediction_matches_the_model_step_response_without_a_fraction():
-    from benches import loop as bench
-    from moisa import model
-
-    env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
-    params = bench.model_parameters(env, 512.0, 8e-15, 1.0)
-    ours = bench.predicted(params, 512 * 1024, 20, 20e-12, 0.01e-12, 8)
-    theirs = model.step_response(params, bench.N, bench.KP, bench.KI, 512 * 1024, 20, 20e-12, 8,
-                                 drift_s=0.01e-12)
-    assert ours == pytest.approx(theirs, abs=1e-18)
-    assert np.diff(ours)[0] == pytest.approx(0.01e-12)
-    assert np.diff(ours)[1] == pytest.approx(0.01e-12 - bench.N * 8e-15, rel=1e-6)
-
-
-def test_prediction_corrects_against_the_step():
+def test_judge_leaves_signs_near_the_trip_unjudged():
     from benches import loop as bench
 
+    errors = np.array([0.6, 0.4, -0.1, -0.3, -0.2, 0.1]) * 1e-12
+    kicks = np.concatenate(([0.0], -np.sign(errors[:-1] + 0.4e-12) * 15 / 16))
+    run, first = _synthetic_run(errors, kicks)
+    result = bench.judge(run, 0.7, first, len(errors), trip=(-0.4e-12, 0.2e-12))
+    assert result["errors"] == 0
+    assert list(result["signs"]) == [1, 1, 1, 1, 1]
+    result = bench.judge(run, 0.7, first, len(errors), trip=(-0.4e-12, 0.05e-12))
+    assert list(np.flatnonzero(result["wrong_sign"])) == []
+    run, first = _synthetic_run(errors, -kicks)
+    result = bench.judge(run, 0.7, first, len(errors), trip=(-0.4e-12, 0.2e-12))
+    assert list(np.flatnonzero(result["wrong_sign"])) == [1, 2, 3]
+    result = bench.judge(run, 0.7, first, len(errors), trip=(-0.4e-12, 0.05e-12))
+    assert list(np.flatnonzero(result["wrong_sign"])) == [1, 2, 3, 4, 5]
+
+
+def test_judge_refuses_a_fine_code_outside_the_written_out_units():
+    from benches import loop as bench
+    from moisa import spice
+
+    errors = np.array([20.0, 19.9, 19.6, 19.0]) * 1e-12
+    run, first = _synthetic_run(errors, _kicks_against(errors))
+    assert bench.judge(run, 0.7, first, len(errors), fine_range=(500, 520))["errors"] == 0
+    with pytest.raises(spice.SimulationError, match="folded"):
+        bench.judge(run, 0.7, first, len(errors), fine_range=(513, 520))
+
+
+SLOPE = 24 * 8.2e-15
+START_ACC = 426 * 1024 + 300
+
+
+def _model_runs(prop_to_lsb=1.0, latency=0, offset=-0.4e-12, drift=0.0, compares=(11, 11, 14)):
+    from benches import loop as bench
+
     env = {"name": "tt", "vdd": 0.7, "temp": 25.0}
-    params = bench.model_parameters(env, 512.5, 8e-15, 1.0)
-    plus = bench.predicted(params, 512 * 1024 + 512, 20, 20e-12, 0.0, 10)
-    minus = bench.predicted(params, 512 * 1024 + 512, 20, -20e-12, 0.0, 10)
-    response = loop.step_response(plus, minus)
-    assert response[1] == pytest.approx(0.0, abs=1e-18)
-    assert np.all(np.diff(response[1:]) < 0)
+    params = bench.model_parameters(env, 426.3, SLOPE / 24, prop_to_lsb, offset, 0.3e-12)
+    starts = (20e-12, -20e-12, offset + 1e-12)
+    kis = (bench.KI, bench.KI, bench.REVERSING_KI)
+    return [loop.model_errors(params, 24, bench.KP, ki, START_ACC, 20, start, drift, count, latency)[0]
+            for start, count, ki in zip(starts, compares, kis)]
 
 
-RING = 4e-9 / 24
+def _agreement(model_runs, transistor_runs):
+    kick = 15 / 16 * SLOPE
+    return loop.agreement(model_runs, transistor_runs, [0.0, 0.0, -0.4e-12], SLOPE, 0.0, kick)
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
-def test_first_edge_interpolates_between_the_held_codes_around_it(order):
-    codes = np.array([406.0, 430.0, 454.0])[order]
-    edges = 14.1e-9 + 0.75e-12 * (codes - 430.0)
-    assert loop.first_edge(codes, edges, 426.0, RING) == pytest.approx(14.1e-9 - 3e-12, abs=1e-16)
-    assert loop.first_edge(codes, edges, 440.0, RING) == pytest.approx(14.1e-9 + 7.5e-12, abs=1e-16)
-    assert loop.first_edge(codes, edges, 454.0, RING) == pytest.approx(14.1e-9 + 18e-12, abs=1e-16)
+def test_agreement_of_a_model_with_itself():
+    runs = _model_runs()
+    result = _agreement(runs, runs)
+    assert result["pct"] == 0.0 and result["lsb_cycles"] == 0.0
+    assert [pair[0] for pair in result["first_corrections"]] == [2, 2, 2]
 
 
-def test_first_edge_uses_the_side_without_a_wrap():
-    # the ring's phase at the release wraps between 430 and 454: the run at 454 counts from
-    # one ring period earlier, as the transistor run at tt did
-    codes = [406.0, 430.0, 454.0]
-    edges = [14.125e-9, 14.143e-9, 13.994e-9]
-    assert loop.first_edge(codes, edges, 426.5, RING) == pytest.approx(14.140375e-9, abs=1e-16)
-    with pytest.raises(ValueError, match="wraps"):
-        loop.first_edge(codes, edges, 440.0, RING)
+def test_agreement_fails_one_more_cycle_of_latency():
+    result = _agreement(_model_runs(latency=1), _model_runs())
+    assert result["pct"] >= 100.0
+    assert any(measured != expected for measured, expected in result["first_corrections"])
 
 
-@pytest.mark.parametrize("codes, edges, code", [
-    ([406.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 400.0),
-    ([406.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 460.0),
-    ([430.0, 430.0, 454.0], [14.1e-9, 14.1e-9, 14.1e-9], 440.0),
-    ([430.0], [14.1e-9], 430.0),
-    ([406.0, 430.0], [14.1e-9], 420.0),
+@pytest.mark.parametrize("order", [0, 1])
+def test_agreement_fails_twice_the_proportional_unit(order):
+    runs = [_model_runs(prop_to_lsb=2.0), _model_runs()]
+    result = _agreement(runs[order], runs[1 - order])
+    assert result["pct"] > 20.0
+
+
+def test_agreement_of_the_step_runs_tolerates_a_small_drift():
+    runs = _model_runs(drift=0.01e-12, compares=(11, 11, 2))[:2]
+    truth = _model_runs(compares=(11, 11, 2))[:2]
+    result = loop.agreement(runs, truth, [0.0, 0.0], SLOPE, 0.0, 15 / 16 * SLOPE)
+    assert 0.0 < result["pct"] < 10.0
+    assert result["lsb_cycles"] == pytest.approx(10 * 0.01e-12 / SLOPE, rel=0.05)
+
+
+@pytest.mark.parametrize("model_runs, transistor_runs, starts", [
+    ([[1.0, 2.0]], [[1.0, 2.0], [1.0, 2.0]], [0.0]),
+    ([[1.0, 2.0, 3.0]], [[1.0, 2.0]], [0.0]),
+    ([[1.0, np.nan]], [[1.0, 2.0]], [0.0]),
+    ([[1.0, 1.0]], [[1.0, 1.0]], [0.0]),
+    ([], [], []),
 ])
-def test_first_edge_refuses_codes_it_cannot_bracket(codes, edges, code):
+def test_agreement_rejects_garbled_runs(model_runs, transistor_runs, starts):
     with pytest.raises(ValueError):
-        loop.first_edge(codes, edges, code, RING)
+        loop.agreement(model_runs, transistor_runs, starts, SLOPE, 0.0, 0.1e-12)
+
+
+def test_reversals_mark_each_change_of_sign():
+    assert list(loop.reversals([1, 1, -1, -1, 1, -1])) == [2, 4, 5]
+    assert list(loop.reversals([-1, -1, -1])) == []
+    with pytest.raises(ValueError):
+        loop.reversals([1, 0, -1])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_correction_finds_the_first_move_against_the_step(sign):
+    errors = sign * np.array([20.0, 20.1, 20.1, 19.8, 19.5]) * 1e-12
+    assert loop.first_correction(errors, 0.0, 0.2e-12) == 3
+    assert loop.first_correction(errors, 0.0, 0.8e-12) == -1
+    assert loop.first_correction(errors, sign * 0.1e-12, 0.2e-12) == 3
+
+
+def test_first_correction_needs_a_direction():
+    with pytest.raises(ValueError):
+        loop.first_correction([0.0, -0.2, -0.4], 0.0, 0.1)
+
+
+def test_trip_deck_places_the_reference_and_a_steady_clock():
+    from benches import loop as bench
+
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    rises = [1e-9, 5.1e-9, 9.0e-9]
+    deck = bench.trip_deck(env, rises, 9.5e-9, "sweep")
+    assert "xpfd vdd 0 ref div div_rst_n up dn pfd" in deck
+    assert "xmux vdd 0 osc_out ref sel_ref force_dco mux_out clkmux" in deck
+    assert "wrdata sweep v(ref) v(div) v(up) v(dn)\n" in deck
+    points = _points(deck.split("vref ref_src 0 pwl(")[1].split(")")[0])
+    rising = points[1:][np.diff(points[:, 1]) > 0]
+    assert rising[:, 0] == pytest.approx([1010.0, 5110.0, 9010.0])
+    clock = deck.split("vclk clk_src 0 pwl(")[1].split(")")[0].replace("{vdd*0.84}", "0.84").split()
+    times = np.array(clock[0::2], dtype=float).reshape(-1)
+    levels = np.array(clock[1::2], dtype=float)
+    starts = times[1:][np.diff(levels) > 0]
+    assert np.diff(starts) == pytest.approx(4e-9 / 24, rel=1e-9)
+    assert levels.max() == pytest.approx(0.84)

@@ -1,3 +1,4 @@
+import copy
 from types import SimpleNamespace
 
 import numpy as np
@@ -384,3 +385,88 @@ def test_ramp_too_fast_to_follow_shows_as_a_failure(monkeypatch, temp, ramp):
     result = model.ramp_run(dict(datasheet_tt(), temp=temp))
     assert result["ramp_c"] == pytest.approx(ramp)
     assert result["ramp_start_err"] or result["ramp_lock_drops"]
+
+
+def assert_same_run(slow, fast):
+    for name, column in slow.arrays().items():
+        assert np.array_equal(column, fast.arrays()[name], equal_nan=True), name
+    assert vars(slow.logic.q) == vars(fast.logic.q)
+    assert (slow.plant.x, slow.plant.theta, slow.plant.edge_index) == (fast.plant.x, fast.plant.theta,
+                                                                        fast.plant.edge_index)
+    assert slow.out == fast.out and slow.sign == fast.sign
+
+
+@pytest.mark.parametrize("n", [16, 24])
+def test_advance_equals_stepping_through_drops_rebands_holds_and_tones(n):
+    loop, writes = model.start(datasheet_tt(), n, seed=5, reserve=30000)
+    assert model.lock_from_reset(loop, writes) is not None
+    slow, fast = copy.deepcopy(loop), copy.deepcopy(loop)
+    slow.record()
+    fast.record()
+
+    def both(cycles, scales=None, before=None):
+        for run in (slow, fast):
+            if before:
+                before(run)
+        for k in range(cycles):
+            if scales is not None:
+                slow.plant.period_scale = scales[k]
+            slow.step()
+        fast.advance(cycles, scales)
+
+    # a ramp far too fast to follow, so that lock drops and the band steps
+    ramp = [model.warmed(300.0 * (k + 1) / 12000) for k in range(12000)]
+    both(12000, ramp)
+    states = slow.arrays()
+    assert model.lock_drops(states["lock"]) and np.any(np.diff(states["coarse"]))
+    both(1500, [ramp[-1] * model.warmed(0.5 * (k + 1) / 1500) for k in range(1500)],
+         lambda run: run.logic.write(2, 1))
+    assert slow.out.state == model.HOLD
+    both(2000, before=lambda run: run.logic.write(2, 0))
+    both(3000, before=lambda run: setattr(run.plant, "modulation", (0.3e-12, model.tone(2e6, 4e-9))))
+    assert_same_run(slow, fast)
+
+
+def test_fast_tracker_run_equals_the_tracker_and_the_plant():
+    params, n, kp, ki = datasheet_tt(), 20, 9, 3
+    modulation = (0.4e-12, model.tone(3e6, 4e-9))
+    x, signs, reference = model.tracker_run(params, n, kp, ki, 5000, seed=3, modulation=modulation)
+
+    plant = model.Plant(params, n, seed=3)
+    band, acc = model.lock_codes(plant)
+    plant.reserve(5000)
+    plant.running = True
+    plant.modulation = modulation
+    tracker = model.Tracker(n, kp, ki, acc)
+    sign = (0, 0)
+    for k in range(5000):
+        sign = plant.edge(band, *tracker.step(*sign))
+        assert (x[k], signs[k]) == (plant.x, sign[0] - sign[1])
+    assert np.array_equal(reference, plant.sources["reference"][:5000])
+
+
+def screen_counting(monkeypatch, serving):
+    screened = []
+
+    def screen(arguments):
+        pair = arguments[2:4]
+        screened.append(pair)
+        good = pair in serving
+        return {"bandwidth_hz": 3e6 if good else 9e6, "longest_run": 60,
+                "error_rms_s": 1e-12 - 1e-15 * pair[0]}
+
+    monkeypatch.setattr(model, "_screen_job", screen)
+    return screened
+
+
+def test_gain_screen_stops_at_reset_gains_that_serve(monkeypatch):
+    reset = (logic.KP_RESET, logic.KI_RESET)
+    screened = screen_counting(monkeypatch, {reset, (9, 2)})
+    assert model.select_gains(datasheet_tt()) == (reset, True)
+    assert screened == [reset]
+
+
+def test_gain_screen_visits_every_pair_when_the_reset_gains_fail(monkeypatch):
+    screened = screen_counting(monkeypatch, {(9, 2), (5, 3)})
+    assert model.select_gains(datasheet_tt()) == ((9, 2), False)
+    assert sorted(screened) == sorted(model.gain_candidates())

@@ -6,7 +6,8 @@ module moisa_cosim #(
   parameter int KI          = 5,
   parameter int START_STATE = 0,
   parameter int START_BAND  = 32,
-  parameter int START_ACC   = 512 * 1024
+  parameter int START_ACC   = 512 * 1024,
+  parameter int SETTLE_FINE = -1
 ) (
   input  logic [4:0]  din,
   output logic [31:0] dout0,
@@ -27,6 +28,10 @@ module moisa_cosim #(
   localparam int KI_KEPT = (KI < KI_MIN) ? KI_MIN : KI;
   localparam bit PRESET_START = START_STATE != 0;
 
+  // A loop bench can let the ring settle on another fine code than the deposit, so that
+  // the ring's phase at the release matches a run it has already made.
+  localparam int HELD_FINE = (SETTLE_FINE >= 0) ? SETTLE_FINE : START_ACC / 1024;
+
   function automatic logic [62:0] units(input int count);
     logic [62:0] levels = '0;
     for (int k = 0; k < 63; k++)
@@ -43,8 +48,8 @@ module moisa_cosim #(
     logic [BITS-1:0] levels = '0;
     if (PRESET_START) begin
       levels[62:0]    = units(START_BAND);
-      levels[93:63]   = fine_units((START_ACC / 1024) % 32);
-      levels[124:94]  = fine_units(START_ACC / 32768);
+      levels[93:63]   = fine_units(HELD_FINE % 32);
+      levels[124:94]  = fine_units(HELD_FINE / 32);
       levels[134:131] = 4'(N - 16);
       levels[144:142] = 3'(START_STATE);
       levels[164:145] = 20'(START_ACC);

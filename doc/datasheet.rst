@@ -107,7 +107,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-All figures below come from one whole ``signoff run signoff/moisa.toml`` of this revision on a fresh clone, the run that `.ci/run` made (104 minutes on 8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle, except where a table names another run.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made of the previous revision (104 minutes on 8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. Since that run the oscillator, model and settling benches fold their held bank units or run shorter, which moved some of their tt figures within their resolution ("Design failures" gives each move), and the transistor loop bench was rebuilt; its table gives a `signoff sim ... loop --corner tt` run of this revision. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -157,6 +157,8 @@ All figures below come from one whole ``signoff run signoff/moisa.toml`` of this
      - 47.2, 44.0
      - 51.8, 49.2
      - 46 to 54 over mismatch (duty bench, not built)
+
+Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 1 fs. A 3 ps step leaves up to 0.1 ps on each band's period, which sets the resolution of the overlap, the coarse steps and the LSB step at 6 GHz.
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
 
@@ -283,73 +285,55 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
      - 0.21
      - 0.36
      - at most 10
-   * - first lock cycle, and cycles held at the end of 200
+   * - first lock cycle, and cycles held at the end of 300
      - 95, 205
      - 89, 211
      - 119, 181
      - at least 16 held
 
-.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop
+The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this revision gave 39.9 ps, 0.42 ps, first lock at cycle 98 and 102 cycles held at tt, and 40.2 ps, 0.44 ps, 101 and 99 at ff_cold.
+
+.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop, a `signoff sim ... loop --corner tt` run of this revision
    :header-rows: 1
 
    * - figure
      - tt
-     - ss_hot
-     - ff_cold
      - limit
-   * - cycles with a wrong count, a wrong-signed kick or parted running sums
-     - 0
-     - 0
+   * - cycles with a wrong count, a wrong-signed kick or parted running sums, three runs
      - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
-     - 0.018
-     - 0.043
-     - 0.015
+     - 0.0045
      - at most 0.15
    * - starting phase step (ps)
-     - 20.01
-     - 19.88
-     - 19.83
+     - 20.00
      - at least 15
    * - largest reference spur (dBc)
-     - -77.7
-     - -81.6
-     - -75.7
+     - -78.0
      - at most -35
-   * - model against the transistor response to the ±20 ps steps (%)
-     - 2.0
-     - 5.0
-     - 8.4
+   * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
+     - 100, 3.0
      - at most 20
-   * - start code and proportional unit fitted in the deck (LSB)
-     - 426.51, 1.00
-     - 860.53, 1.04
-     - 394.00, 1.15
+   * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
+     - 3, 2, 3 and 3, 2, 3
+     - 
+   * - sign reversals of the near-trip run, transistors and model (compare)
+     - 8, 12, 16 and 7, 10, 13, 17
+     - 
+   * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
+     - 429.96, 0.198, 0.99
+     - 
+   * - whole deck: residual offset at fine 430 (ps a cycle), start code
+     - 0.72, 426.37
+     - 
+   * - detector behind the loop's drivers: trip offset and hysteresis (ps)
+     - 2.29, 0.12
+     - 
+   * - devices written out and folded, CPU seconds, wall minutes
+     - 866, 461, 5347, 31.9
      - 
 
-The proportional unit is the difference of two open runs at one fine code, so the fine bank's MSB step errors between far codes enter only the slope; the fitted units lie within 15% of the oscillator alone (1.00 LSB at tt). The bench ran 866 devices at 62 to 72 CPU seconds a reference cycle and took 64 to 72 minutes a corner in that run.
-
-.. list-table:: Logic, bench logic (RTL around the model's plant, cocotb)
-   :header-rows: 1
-
-   * - figure
-     - value
-     - limit
-   * - scenarios run
-     - 20
-     - at least 8
-   * - failed checks under Icarus
-     - 0
-     - 0
-   * - failed checks under Verilator
-     - 0
-     - 0
-   * - unknown output bits after reset, Icarus
-     - 0
-     - 0
-
-The 20 scenarios are cold start at N = 16, 24 and 28, targets 0.6 of a fine span either side of a band's mid-scale, re-band after lock through a drift with band steps of 512 and 715 LSB in both directions, no reachable band (too fast and too slow), hold and relock, bypass and back, the reference stopped high and low in BAND, FINE, each ALIGN cycle, ACQUIRE, TRACK and bypass, N written while locked (valid and invalid), MODE 3 and RESTART, every KP and KI pair, and the reset values. Every cycle is also compared with the logic's Python port.
+The near-trip run in that table lasted 20 compares, two past the model's fourth reversal; it now lasts four past it. The model misses that run because the transistor error moves 10 to 15% less a cycle than the model's at the same codes ("Design failures"), and the row is listed in signoff/pending with this figure.
 
 Loop runs
 ---------

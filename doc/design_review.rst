@@ -222,12 +222,12 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - A proportional unit built twice too large was fitted in the whole deck and handed to the model, so model_agreement could not fail on a gain or latency error, and the ±20 ps runs never reversed the sign.
      - model_agreement cannot fail
      - The model takes the LSB and the proportional unit from oscillator-alone runs and the detector's trip from a deck that drives the detector through the loop's own reference buffer, multiplexer and divider, never from the closed loop. A third closed run starts 1 ps from the trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more. All three runs are compared cycle by cycle, and a first correction on another compare than the model's counts as 100%.
-     - loop bench, rows model_agreement and loop_lock (CI_FIGURES_27); tests/test_loop.py, a model with one more cycle of latency and one with twice the unit fail the comparison.
+     - loop bench, rows model_agreement and loop_lock: in a `signoff sim ... loop --corner tt` run no cycle was wrong in the three runs, every first correction fell on the predicted compare, and the step runs agreed with the model within 0.07 ps, but near the trip the transistor limit cycle ran slower than the model's (100%, pending, "Model disagrees with the transistor loop near the trip" in doc/failures.rst). tests/test_loop.py: a model with one more cycle of latency and one with twice the unit fail the comparison.
    * - 28
      - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
      - the rest of the specification cannot enter CI
      - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs, and the benches print their CPU seconds.
-     - the CI run's bench times (CI_FIGURES_28).
+     - each bench prints cpu_s and wall_min. In `signoff sim` runs at tt on a shared machine: loop 32 minutes and 5350 CPU seconds (over its 20-minute budget), model 5.0 and 846, settle 6.6 and 517, dco 13.2 and 1530, divider 9.9 and 1155, pfd 3.75 and 408.
    * - 29
      - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
      - breaks duty_low
@@ -286,5 +286,5 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 40
      - The circuit fault aimed at a model row ran only as a make target.
      - the fault is not part of CI
-     - CI_FIX_40
-     - CI_COVER_40
+     - The fault is a [[fault]] entry aimed at row loop_bandwidth, now that the model bench takes about 5 minutes a corner.
+     - the fault stage of the signoff run. A `signoff sim ... model --corner tt` run of a patched copy measured the unit at 32.4 LSB and the bandwidth at the 15 MHz top tone, against 3.67 MHz.

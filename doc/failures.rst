@@ -156,3 +156,12 @@ Detector trip lies 2 ps late in the loop
 
 Model disagrees with the transistor loop near the trip
    Three attempts at model_agreement with the run near the trip, all at tt in `signoff sim ... loop` runs. First, with the trip of a detector deck whose inputs both come through inverter pairs (-0.18 ps): 164%, with 14 signs counted wrong, because the trip in the loop lies near +2.3 ps ("Detector trip lies 2 ps late in the loop"). Second, with the detector behind the divider alone (+0.79 ps): 224%, 9 signs counted wrong. Third, with the multiplexer on the reference as well (+2.29 ps, hysteresis 0.12 ps): no sign counted wrong, first corrections on the predicted compares in all three runs, the step runs within 0.07 ps of the model, but near the trip the transistor error moved 10 to 15% less a cycle than the model's at the same applied codes (0.22 to 0.26 ps against 0.27 ps for a code 1.37 LSB below the start), so the reversals came at compares 8, 12 and 16 against the model's 7, 10 and 13, with a worst gap of 3.0 LSB-cycles (26% of the step runs' response) and the fourth reversal outside the 20 compares that were run. Applying the logic's own codes to the model's plant gives the same codes as the transistor run, so the gap lies in the plant. The step runs, whose codes change at another phase of the ring, agree, which points at the charge that a switching code line injects into the ring through the driven unit's gate, whose phase kick depends on where in the ring's cycle the switch falls. The row stays pending with that figure, and the run is now four compares longer than the model's fourth reversal.
+
+Oscillator bench took 30 minutes a corner
+   The dco bench took 30 minutes a corner under CI's load and 3030 CPU seconds at tt, with all 131 bank units written out in each of its 13 runs. Its runs now fold the bank units as bench model does, the five MSB runs with one folding for all of them, so that their decks differ in the held levels alone. A `signoff sim` run took 13.2 minutes and 1530 CPU seconds at tt and 14.3 minutes and 1660 CPU seconds at ss_hot. The divider, multiplexer, prescaler and buffer that load the ring are now two thirds of each folded deck.
+
+Detector runs stalled in their last step
+   At a 2 ps step one restart run of the detector bench stopped at its stop time with a time step too small. The steps after the last reference edge fall on a grid of round times, and the stop time lay on it. The detector runs now stop 0.37 of a step after their last window. At 2 ps the bench makes the same decisions as at 1 ps (1 to 4 ps agree, 5 ps moves the trip by more than 1 ps) and took 408 CPU seconds at tt instead of 608.
+
+Divider runs stalled at 3 and 4 ps
+   With a 4 ps step for the clocks of 5 GHz and below, three of the four divider runs at 2.5 and 4 GHz stopped at tt with a time step too small at the clock inverter (ck1), as did one run at 3 ps. The reruns at 2 ps cost more than the coarser step saved, so the divider bench keeps its steps. Its 1155 CPU seconds at tt are set by the 13 ratios at the top of the sweep at 50 steps a period.

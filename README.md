@@ -23,26 +23,26 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from one whole `signoff run signoff/moisa.toml` of this revision on a fresh clone (the run that `.ci/run` makes), at tt, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from `signoff sim` runs of each bench of this revision at tt, on a machine shared with other runs, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
 | oscillator range after the buffer, every band, fine 0 to 1023 | 2.68 to 10.68 GHz | 4.0 to 7.0 GHz covered | schematic, dco |
-| smallest overlap of adjacent bands | 47.0% | at least 15% | schematic, dco |
+| smallest overlap of adjacent bands | 46.6% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 2.71 µs | at most 4 µs | model, model |
-| relock from hold with kept codes, worst of N | 0.92 µs | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz (estimate from device noise) | 0.88 ps rms | at most 5 (stretch 4) ps | model, model |
-| effective bandwidth at 6 GHz | 3.79 MHz | 1.5 to 6 MHz | model, model |
+| start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 3.06 µs | at most 4 µs | model, model |
+| relock from hold with kept codes, worst of N | 0.78 µs | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz (estimate from device noise) | 0.90 ps rms | at most 5 (stretch 4) ps | model, model |
+| effective bandwidth at 6 GHz | 3.67 MHz | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range | 0 and 0 | 0 | model, model |
-| ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -97.0 dBc/Hz | | schematic, model |
-| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 300 | 40.0 ps, 0.37 ps, 95, 205 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.01 ps, 0.018 ps a cycle, -77.7 dBc, 2.0% | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
-| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of the bench) |
+| ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -96.9 dBc/Hz | | schematic, model |
+| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.42 ps, 98, 102 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
+| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -78.0 dBc, 100% (not met, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (the signoff run of the previous revision; the logic is unchanged) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 
-The glitch, duty, power and supply benches and the flow are not built yet.
+The glitch, duty, power and supply benches and the flow are not built yet. The transistor loop meets every row but the model's agreement, which misses near the detector's trip, where the transistor limit cycle runs slower than the model's; doc/failures.rst records the three attempts.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

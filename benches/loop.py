@@ -236,10 +236,10 @@ def ring_levels(steps, stop):
     third of the clock period, which set the tap's and so the divider's edges."""
     edge = loop.REF_PERIOD / N / 3
     points, level = ["0 0"], 0
-    for time, new in sorted(steps):
+    for moment, new in sorted(steps):
         if new != level:
-            points += ["%.12g %s" % (time - edge / 2, "{vdd*%g}" % RING_SWING if level else "0"),
-                       "%.12g %s" % (time + edge / 2, "{vdd*%g}" % RING_SWING if new else "0")]
+            points += ["%.12g %s" % (moment - edge / 2, "{vdd*%g}" % RING_SWING if level else "0"),
+                       "%.12g %s" % (moment + edge / 2, "{vdd*%g}" % RING_SWING if new else "0")]
             level = new
     points.append("%.12g %s" % (stop, "{vdd*%g}" % RING_SWING if level else "0"))
     return "pwl(%s)" % " ".join(points)

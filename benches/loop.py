@@ -30,10 +30,11 @@ FOLD_TOLERANCE_S = 1e-15
 FOLD_MARGIN = 3
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24
-# the detector's trip sits a few ps off in the loop, behind the divider, so a wide sweep
-# brackets it and a fine one resolves it
+# The detector's trip sits a few ps off in the loop, behind the divider, so a wide sweep
+# brackets it and finer ones resolve it. Each span covers half the step before it with margin,
+# because the trip can lie anywhere within the bracket that the last round found.
 TRIP_RELEASE = 1e-9
-TRIP_ROUNDS = ((6e-12, 7), (0.6e-12, 11))
+TRIP_ROUNDS = ((6e-12, 5), (1.8e-12, 7), (0.45e-12, 9))
 TRIP_PLACEMENT_S = 1e-12
 # the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
 RING_SWING = 0.84
@@ -299,7 +300,7 @@ def trip_deck(env, rises, stop, output, source=False):
 
 def detector_trip(env, folder):
     """Trip offset and hysteresis of the detector behind the loop's own drivers, and the
-    finest sweep step, from a falling and a rising sweep of time errors, in two rounds.
+    finest sweep step, from a falling and a rising sweep of time errors in each round.
 
     A short run at the nominal reference gives the divided edges, which repeat every
     reference period, and the reference buffer's delay; each sweep then places its
@@ -326,24 +327,24 @@ def detector_trip(env, folder):
                  "rising": np.linspace(centre - span, centre + span, points)}
         jobs = []
         for name, errors in ramps.items():
+            # one more edge samples the sign of the last point
             rises = [release] + [first + k * loop.REF_PERIOD - error - delay
-                                 for k, error in enumerate(errors)]
+                                 for k, error in enumerate(list(errors) + [0.0])]
             label = "%s%d" % (name, round_index)
             jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label), folder, label, [label]))
         spice.run_many(jobs, 2)
         steps = []
         for name, errors in ramps.items():
             label = "%s%d" % (name, round_index)
-            # the divided output rises once at power-up, before the release edge, and the
-            # last reference edge has no next one to sample the sign
+            # the divided output rises once at power-up, before the release edge
             measured, signs = blocks.detector_signs(folder / label, vdd)
-            if measured.size < points - 1:
+            if measured.size < points:
                 raise spice.SimulationError("the %s sweep compared %d of %d edges"
-                                            % (name, measured.size, points - 1))
-            measured, signs = measured[-(points - 1):], signs[-(points - 1):]
-            if np.max(np.abs(measured - errors[:-1])) > TRIP_PLACEMENT_S:
+                                            % (name, measured.size, points))
+            measured, signs = measured[-points:], signs[-points:]
+            if np.max(np.abs(measured - errors)) > TRIP_PLACEMENT_S:
                 raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
-                                            % (name, np.max(np.abs(measured - errors[:-1])) * 1e12))
+                                            % (name, np.max(np.abs(measured - errors)) * 1e12))
             trips[name], (low, high) = blocks.trip_point(measured, signs)
             steps.append(high - low)
         step = max(steps)

@@ -246,7 +246,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 32
      - The detector's trip points lie on a sweep grid of 0.25 to 0.5 ps, and the jitter and peaking move with the hysteresis.
      - the headline jitter rests on a quantised input
-     - The loop bench resolves the trip behind the loop's own drivers to 0.12 ps for its comparison, and found it about 2 ps later there than behind the detector bench's drivers. Open: bisection to 50 fs in the model bench, with the jitter and peaking at zero hysteresis beside the measured case.
+     - The loop bench resolves the trip behind the loop's own drivers to 0.11 ps for its comparison, and found it about 2 ps later there than behind the detector bench's drivers. Open: bisection to 50 fs in the model bench, with the jitter and peaking at zero hysteresis beside the measured case.
      - Open: part detector-trip in signoff/pending.
    * - 33
      - Relock is judged after a typed 0.5 °C of drift; 2 °C gives 3.04 µs at N = 16.

@@ -23,10 +23,11 @@ OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
 SETTLE_NS = 5.0
 SAMPLE_DELAY = 1e-9
-# the folded and the written-out deck are compared over the first ns; 1 fs a period is 0.12 LSB,
-# and a constant gap is taken out with the deck's own offset
+# The folded and the written-out deck are compared over the first ns. Their 2 ps steps part by
+# up to 3.4 fs a period at ff_cold, which the offset run in the same deck takes out, so the
+# check is set below one fine unit (8 fs), which a unit lost or doubled in folding would move.
 FOLD_CHECK_S = 4e-9
-FOLD_TOLERANCE_S = 1e-15
+FOLD_TOLERANCE_S = 5e-15
 FOLD_MARGIN = 3
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24

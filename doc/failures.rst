@@ -165,3 +165,6 @@ Detector runs stalled in their last step
 
 Divider runs stalled at 3 and 4 ps
    With a 4 ps step for the clocks of 5 GHz and below, three of the four divider runs at 2.5 and 4 GHz stopped at tt with a time step too small at the clock inverter (ck1), as did one run at 3 ps. The reruns at 2 ps cost more than the coarser step saved, so the divider bench keeps its steps. Its 1155 CPU seconds at tt are set by the 13 ratios at the top of the sweep at 50 steps a period.
+
+Fold check failed at ff_cold
+   The loop bench first required the folded deck's mean period to agree with the written-out deck's within 1 fs. At tt and ss_hot they agreed within 0.37 and 0.10 fs, but at ff_cold they parted by 3.38 fs, and the bench stopped. Both decks run at a 2 ps step, and a coarser step moved the ring by 52 fs at tt, so two decks that differ in their matrices part by a few fs where the ring is fastest. The offset run in the folded deck takes a constant gap out, so the check is now 5 fs, still below one fine unit (8 fs), which a unit lost or doubled in folding would move.

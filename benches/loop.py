@@ -37,6 +37,7 @@ MAX_SHIFT = 24
 TRIP_RELEASE = 1e-9
 TRIP_ROUNDS = ((6e-12, 5), (1.8e-12, 7), (0.45e-12, 9))
 TRIP_PLACEMENT_S = 1e-12
+TRIP_WINDOW_S = 1e-12
 # the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
 RING_SWING = 0.84
 WORD_FIELDS = (("acc", 20), ("decided", 13), ("state", 3))
@@ -527,7 +528,10 @@ def main():
 
     lock_errors = 0
     results, spurs = {}, []
-    band_ps = hysteresis / 2 + trip_step
+    # the trip behind the bench's drivers lands within a few tenths of a ps of the loop's own,
+    # so the run near it judges a sign only more than 1 ps from the trip, as the detector
+    # bench leaves its own ps around the trip unjudged
+    band_ps = TRIP_WINDOW_S
     for name, run in runs.items():
         step, compares_run, ki = plans[name]
         trip = (trip_offset, band_ps) if name == "reversing" else None

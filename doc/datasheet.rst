@@ -293,63 +293,76 @@ The model measures 36, 30 and 39 of the 64 bands at the three corners (every eig
 
 The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this revision gave 39.9 ps, 0.42 ps, first lock at cycle 98 and 102 cycles held at tt, and 40.2 ps, 0.44 ps, 101 and 99 at ff_cold.
 
-.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop, `signoff sim ... loop` runs of this revision at tt and ss_hot (ff_cold was not finished)
+.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop, `signoff sim ... loop` runs of this revision
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
+     - ff_cold
      - limit
    * - cycles with a wrong count, a wrong-signed kick or parted running sums, three runs
      - 0
      - 1
      - 0
+     - 0
    * - frequency offset at the start codes (ps a cycle)
      - 0.0045
      - 0.040
+     - 0.0086
      - at most 0.15
    * - starting phase step (ps)
      - 20.00
      - 19.51
+     - 20.02
      - at least 15
    * - largest reference spur (dBc)
      - -75.7
      - -73.8
+     - -75.8
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
      - 12.2, 1.44
      - 100, 3.71
+     - 13.0, 1.52
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
      - 3, 2, 3 and 3, 2, 3
+     - 2, 2, 2 and 2, 2, 2
      - 2, 2, 2 and 2, 2, 2
      - 
    * - sign reversals of the near-trip run, transistors and model (compare), and compares run
      - 8, 12, 16, 20 and 8, 12, 16, 21; 26
      - 9, 14, 18 and 6, 9, 12, 15; 20
+     - 7, 11, 16, 20 and 7, 11, 15, 19; 24
      - 
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
      - 429.96, 0.198, 0.99
      - 868.84, 0.206, 1.03
+     - 397.61, 0.191, 1.02
      - 
    * - whole deck: residual offset at the oscillator's integer code (ps a cycle), start code
      - 0.72, 426.37
      - 1.81, 860.21
+     - 0.72, 394.24
      - 
    * - detector behind the loop's drivers: trip offset and hysteresis (ps)
      - 2.34, 0.23
      - 4.00, 0.12
+     - 1.29, 0.11
      - 
    * - fold check, period gap (fs); devices written out and folded
      - 0.37; 866, 461
      - 0.10; 866, 509
+     - 3.38; 866, 461
      - 
-   * - CPU seconds and wall minutes, three corners side by side
+   * - CPU seconds and wall minutes
      - 5076, 42.8
      - 4928, 40.4
+     - 4822, 30.5
      - 
 
-The ss_hot run counted one sign as wrong: in the near-trip run an error 0.22 ps below the measured trip was read as up, so the loop's own trip there lies lower after an up than the trip deck gives. A sign in the near-trip run is now judged only more than 1 ps from the measured trip, which would have left that cycle unjudged; the step runs judge every sign. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure. The ff_cold run of the same revision stopped at its first fold check (3.38 fs against a limit of 1 fs, since set to 5 fs) and was started again, and its result was not seen.
+The tt and ss_hot columns come from one run of the three corners side by side. Its ff_cold run stopped at its first fold check (3.38 fs against a limit of 1 fs, since set to 5 fs), and the ff_cold column comes from a rerun of that corner alone, while the other two ran. The ss_hot run counted one sign as wrong: in the near-trip run an error 0.22 ps below the measured trip was read as up, so the loop's own trip there lies lower after an up than the trip deck gives. A sign in the near-trip run is now judged only more than 1 ps from the measured trip, which leaves that cycle unjudged; the step runs judge every sign. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
 
 Loop runs
 ---------

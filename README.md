@@ -42,7 +42,7 @@ Figures are from `signoff sim` runs of each bench of this revision at tt, on a m
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (the signoff run of the previous revision; the logic is unchanged) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 
-The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop at tt, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
+The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 12.2% at tt and 13.0% at ff_cold, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

@@ -394,7 +394,7 @@ The proportional-unit fault reruns the model bench at every corner. In a `signof
 Plots
 -----
 
-Each plot was written by the signoff run that `.ci/run` made of this revision, at tt, by the bench named.
+Each plot was written at tt by the bench named, in the signoff run that `.ci/run` made of the previous revision; the benches of this revision were not yet run whole to renew them.
 
 .. figure:: plots/dco_tuning.png
 

@@ -170,3 +170,6 @@ Fold check failed at ff_cold
    The loop bench first required the folded deck's mean period to agree with the written-out deck's within 1 fs. At tt and ss_hot they agreed within 0.37 and 0.10 fs, but at ff_cold they parted by 3.38 fs, and the bench stopped. Both decks run at a 2 ps step, and a coarser step moved the ring by 52 fs at tt, so two decks that differ in their matrices part by a few fs where the ring is fastest. The offset run in the folded deck takes a constant gap out, so the check is now 5 fs, still below one fine unit (8 fs), which a unit lost or doubled in folding would move.
 
    A fourth attempt measured the trip in three rounds, each span covering the bracket before it (2.34 ps with 0.23 ps of hysteresis at tt), and ran the near-trip run four compares past the model's fourth reversal. At tt the transistor reversals came at compares 8, 12, 16 and 20 against the model's 8, 12, 16 and 21, and the model agreed within 12.2% (a worst gap of 1.44 LSB-cycles). At ff_cold they came at 7, 11, 16 and 20 against 7, 11, 15 and 19, and the model agreed within 13.0%. At ss_hot (trip 4.00 ps, hysteresis 0.12 ps) they came at 9, 14 and 18 against 6, 9, 12 and 15, and the row missed at 100%, so it stays pending there.
+
+Unit test hung on a missing logic file
+   A first test of the rule that fails a run without its logic deleted the compiled logic after writing the deck. Once, in a full test run, ngspice then waited with no output and no CPU until it was stopped after 15 minutes, instead of printing "Unable to open input file" and running on. The test now checks the rule on two logs in tests/cases, and the smoke deck runs with its logic present, in a folder with capitals and in one without.

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import blocks, dco, spice  # noqa: E402
+from moisa import blocks, dco, fold, spice  # noqa: E402
 
 BANDS = range(dco.COARSE_UNITS + 1)
 MSB_BAND = 30
@@ -139,7 +139,7 @@ def main():
         results = dco.gather(band_jobs + check_jobs + msb_jobs)
     written, folded_check = (rows[0] for rows in results[len(band_jobs):-len(msb_jobs)])
     fold_error_fs = 1e3 * (folded_check["period_ps"] - written["period_ps"])
-    if not abs(fold_error_fs) <= 1e15 * blocks.FOLD_LIMIT_S:
+    if not abs(fold_error_fs) <= 1e15 * fold.TOLERANCE_S:
         raise spice.SimulationError("the folded dco runs %.3f fs a period off the written-out one"
                                     % fold_error_fs)
 

@@ -23,11 +23,9 @@ OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
 SETTLE_NS = 5.0
 SAMPLE_DELAY = 1e-9
-# The folded and the written-out deck are compared over the first ns. Their 2 ps steps part by
-# up to 3.4 fs a period at ff_cold, which the offset run in the same deck takes out, so the
-# check is set below one fine unit (8 fs), which a unit lost or doubled in folding would move.
+# The folded and the written-out deck are compared over their first 4 ns, to the limit set in
+# moisa.fold; the offset run in the folded deck takes out the gap that remains.
 FOLD_CHECK_S = 4e-9
-FOLD_TOLERANCE_S = 5e-15
 FOLD_MARGIN = 3
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24
@@ -448,7 +446,7 @@ def main():
                                         % (edges[0].size, net, edges[1].size))
         gaps.append(abs(np.polyfit(np.arange(edges[0].size), edges[0] - edges[1], 1)[0]))
     print("fold_period_gap_fs = %.3f" % (max(gaps) * 1e15))
-    if max(gaps) > FOLD_TOLERANCE_S:
+    if max(gaps) > fold.TOLERANCE_S:
         raise spice.SimulationError("the folded deck's period parts from the written-out deck's by "
                                     "%.2f fs" % (max(gaps) * 1e15))
 

@@ -158,7 +158,7 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - 51.8, 49.2
      - 46 to 54 over mismatch (duty bench, not built)
 
-Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 1 fs. A 3 ps step leaves up to 0.1 ps on each band's period, which sets the resolution of the overlap, the coarse steps and the LSB step at 6 GHz.
+Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. A 3 ps step leaves up to 0.1 ps on each band's period, which sets the resolution of the overlap, the coarse steps and the LSB step at 6 GHz.
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
 
@@ -371,7 +371,7 @@ The transistor loop (bench loop) runs every analog block as transistors, with th
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 90 ps after each falling one. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
-The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 1 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count. The detector is swept over ±2.5 ps in 0.5 ps steps.
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count. The detector is swept over ±2.5 ps in 0.5 ps steps.
 
 Faults
 ------

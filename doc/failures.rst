@@ -173,3 +173,6 @@ Fold check failed at ff_cold
 
 Unit test hung on a missing logic file
    A first test of the rule that fails a run without its logic deleted the compiled logic after writing the deck. Once, in a full test run, ngspice then waited with no output and no CPU until it was stopped after 15 minutes, instead of printing "Unable to open input file" and running on. The test now checks the rule on two logs in tests/cases, and the smoke deck runs with its logic present, in a folder with capitals and in one without.
+
+Model bench stopped at ff_cold in CI
+   The first CI run of the folded benches ended SIGNOFF FAIL after 63 minutes. The model bench at ff_cold stopped at its fold check, because its folded ring ran 1.47 fs a period off the written-out one against a limit of 1 fs, so the five model rows had no figure there and the proportional-unit fault could catch nothing. The model and dco benches had not been run at ff_cold since their runs were folded. This is the same parting of two decks that differ in their matrices that the loop bench met at ff_cold (3.38 fs). The model, dco and loop benches now share one limit of 5 fs, below the fine unit of 8.2 fs at ff_cold.

@@ -1014,10 +1014,9 @@ class Gate:
                                lambda deck_env: self(deck(deck_env), folder, name, outputs))
 
 
-# folding check over the first periods of the ring, to an eighth of a fine LSB
+# folding check over the first periods of the ring, to the limit set in moisa.fold
 FOLD_CHECK_S = 1.5e-9
 FOLD_SKIP_PERIODS = 2
-FOLD_LIMIT_S = 1e-15
 
 
 def fold_error(plain_path, folded_path, vdd, period, span=FOLD_CHECK_S):
@@ -1055,7 +1054,7 @@ def ring_noise(env, folder, point, period, charge, runs, gate):
     dco.gather(runs)
     isf = analyse_isf(folder / "reference" / "run.txt", folder / "kicked" / "run.txt", period, charge)
     error = fold_error(folder / "written_out" / "run.txt", folder / "reference" / "run.txt", env["vdd"], period)
-    if abs(error) > FOLD_LIMIT_S:
+    if abs(error) > fold.TOLERANCE_S:
         raise spice.SimulationError("the folded ring's period differs from the written-out one by %.3g s" % error)
 
     phases, points = bias_points(folder / "reference" / "run.txt", isf["period_s"])

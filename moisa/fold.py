@@ -5,6 +5,12 @@ from moisa import dco
 UNIT_CELLS = ("dco_coarse", "dco_fine")
 FOLDED = "dco_folded"
 
+# Largest mean-period gap between a folded deck and its written-out twin. Two decks that differ
+# in their matrices part by a few fs a period at the same time step (1.47 fs in the model bench
+# and 3.38 fs in the loop bench at ff_cold), while a unit lost or doubled in folding moves the
+# period by at least one fine unit (8.2 fs at ff_cold), so the limit lies between the two.
+TOLERANCE_S = 5e-15
+
 
 def subckt_lines(text, name):
     """Lines of one subcircuit, continuation lines joined, without its .subckt and .ends."""

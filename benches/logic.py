@@ -1,12 +1,17 @@
 import ast
 import json
 import os
+import resource
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
+MISSES = TESTS / "misses.txt"
+# cocotb's own message for a case marked expect_fail that passed
+PASSED_MARKED = "passed but we expected a failure"
 TOP = "moisa_logic"
 SIMULATORS = ("icarus", "verilator")
 BUILD_JOBS = 2
@@ -16,8 +21,9 @@ class ResultsError(RuntimeError):
     pass
 
 
-def scenario_names(module):
-    """Names of the cocotb tests in a test module, in file order."""
+def scenario_names(module, marked=False):
+    """Names of the cocotb tests in a test module, in file order; with marked, only those
+    marked expect_fail."""
     tree = ast.parse(Path(module).read_text())
     found = []
     for node in tree.body:
@@ -26,10 +32,54 @@ def scenario_names(module):
         for decorator in node.decorator_list:
             target = decorator.func if isinstance(decorator, ast.Call) else decorator
             if isinstance(target, ast.Attribute) and target.attr == "test":
-                found.append(node.name)
-    if not found:
+                expect_fail = isinstance(decorator, ast.Call) and any(
+                    keyword.arg == "expect_fail" and isinstance(keyword.value, ast.Constant)
+                    and keyword.value.value is True for keyword in decorator.keywords)
+                if expect_fail or not marked:
+                    found.append(node.name)
+    if not found and not marked:
         raise ResultsError("no cocotb tests in %s" % module)
     return found
+
+
+def read_misses(path, names, marked):
+    """Listed misses by name, each with its reason. Every listed case must exist and be marked
+    expect_fail, and every marked case must be listed."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError("no list of misses %s" % path)
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, colon, reason = line.partition(":")
+        name, reason = name.strip(), reason.strip()
+        if not colon or not name or not reason:
+            raise ResultsError("%s line %d is not 'case: reason'" % (path, number))
+        if name not in names:
+            raise ResultsError("%s line %d names no case: %s" % (path, number, name))
+        if name in misses:
+            raise ResultsError("%s lists %s twice" % (path, name))
+        misses[name] = reason
+    unlisted = sorted(set(marked) - set(misses))
+    unmarked = sorted(set(misses) - set(marked))
+    if unlisted or unmarked:
+        raise ResultsError("misses and expect_fail marks differ: marked but not listed %s, "
+                           "listed but not marked %s" % (unlisted or "none", unmarked or "none"))
+    return misses
+
+
+def outcome(name, results, misses):
+    """pass, miss (a listed case that failed as marked), listed_pass (a listed case that
+    passed) or fail, with the message."""
+    status, message = results.get(name, ("missing", "no result"))
+    if name not in misses:
+        return ("pass", "") if status == "pass" else (status, message)
+    if status == "pass":
+        return "miss", misses[name]
+    if status == "fail" and message.startswith(PASSED_MARKED):
+        return "listed_pass", ""
+    return status, message
 
 
 def read_results(path):
@@ -63,17 +113,27 @@ def read_results(path):
     return results
 
 
-def count_failures(results, expected):
-    """Expected scenarios that did not pass; a missing or skipped one counts."""
-    return sum(1 for name in expected if results.get(name, ("missing", ""))[0] != "pass")
+def count_failures(results, expected, misses=None):
+    """Expected scenarios that did not pass; a missing or skipped one counts, and a listed miss
+    counts only if it crashed or did not run."""
+    misses = misses or {}
+    return sum(1 for name in expected
+               if outcome(name, results, misses)[0] not in ("pass", "miss", "listed_pass"))
 
 
-def scenario_lines(simulator, results, expected):
+def count_outcomes(results, expected, misses, kind):
+    return sum(1 for name in expected if outcome(name, results, misses)[0] == kind)
+
+
+def scenario_lines(simulator, results, expected, misses=None):
+    misses = misses or {}
     lines = []
     for name in expected:
-        status, message = results.get(name, ("missing", "no result"))
+        status, message = outcome(name, results, misses)
         if status == "pass":
             lines.append("%s %s: pass" % (simulator, name))
+        elif status == "listed_pass":
+            lines.append("%s %s: pass, but listed as a miss" % (simulator, name))
         else:
             text = " ".join(message.replace("=", " is ").split())
             lines.append("%s %s: %s, %s" % (simulator, name, status, text[:300]))
@@ -126,13 +186,25 @@ def run(simulator, folder, modules, extra_env):
     return files
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
+    start = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for path in (str(ROOT), str(TESTS)):
         if path not in sys.path:
             sys.path.insert(0, path)
     expected = scenario_names(TESTS / "scenarios.py")
+    try:
+        misses = read_misses(MISSES, expected, scenario_names(TESTS / "scenarios.py", marked=True))
+    except ResultsError as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
     reset_report = folder / "reset_unknowns.json"
     reset_report.unlink(missing_ok=True)
     env = {"MOISA_RESET_REPORT": str(reset_report), "PYTHONDONTWRITEBYTECODE": "1"}
@@ -148,9 +220,12 @@ def main():
         except ResultsError as error:
             errors.append(str(error))
             continue
-        for line in scenario_lines(simulator, results, expected):
+        for line in scenario_lines(simulator, results, expected, misses):
             print(line)
-        figures[simulator + "_failures"] = count_failures(results, expected)
+        figures[simulator + "_failures"] = count_failures(results, expected, misses)
+        figures[simulator + "_misses"] = count_outcomes(results, expected, misses, "miss")
+        figures[simulator + "_listed_passes"] = count_outcomes(results, expected, misses,
+                                                               "listed_pass")
         run_counts.append(sum(1 for name in expected if name in results))
         if simulator == "icarus":
             try:
@@ -165,11 +240,16 @@ def main():
             else:
                 figures["reset_unknowns"] = count
 
+    for name, reason in misses.items():
+        print("listed miss %s: %s" % (name, reason.replace("=", " is ")))
     if len(run_counts) == len(SIMULATORS):
         print("cases = %d" % min(run_counts))
-    for name in ("icarus_failures", "verilator_failures", "reset_unknowns"):
+    for name in ("icarus_failures", "verilator_failures", "icarus_misses", "verilator_misses",
+                 "icarus_listed_passes", "verilator_listed_passes", "reset_unknowns"):
         if name in figures:
             print("%s = %d" % (name, figures[name]))
+    print("cpu_s = %.1f" % cpu_seconds())
+    print("wall_min = %.2f" % ((time.monotonic() - start) / 60))
     for error in errors:
         print("error: %s" % error, file=sys.stderr)
     return 1 if errors else 0

@@ -1,8 +1,8 @@
 """Cycle-exact port of the reference-domain logic (rtl/moisa_logic.sv and below).
 
 Each call of Logic.step is one rising reference edge. The loss-of-reference monitor
-runs on mon_clk and is not ported; its reference-domain copy of ref_lost is set from
-outside with set_ref_lost.
+runs on mon_clk and is not ported; its output and the reference-domain copy of it are set
+from outside with set_ref_lost.
 """
 
 from collections import deque
@@ -32,12 +32,18 @@ FINE_HIGH = 32
 # BAND trials run with three quarters of the MSB bank on, so the kept band reaches the target
 # with fine codes to spare at both ends
 BAND_FINE = 768
+# a park by the gears is rerun after this many good reference edges (4.1 us), longer than a
+# whole start-up, so a reference that keeps dropping out leaves the loop parked on steady codes
+STEADY_EDGES = 1024
 
-GEARS = (32, 8, 2)
+# gears by index; a resume starts in gear 64 (index 3), which is followed by 32, 8 and 2
+GEARS = (32, 8, 2, 64)
+LAST_GEAR = 2
+RESUME_GEAR = 3
 GEAR_CYCLES = 128
-SLIP_SIGNS = (32, 24, 20)
+SLIP_SIGNS = (32, 24, 20, 16)
 WIDE_SLIP_SIGNS = 8
-SLIP_STEPS = (64, 8, 2)
+SLIP_STEPS = (64, 8, 2, 128)
 SHAPED_CYCLES = 32
 SHAPED_KP, SHAPED_KI = 12, 2
 
@@ -146,6 +152,7 @@ class Registers:
     mode: int = MODE_RUN
     start_err: int = 0
     sel_ref: int = 0
+    recovering: int = 0
 
     # sequencer
     state: int = RESET
@@ -157,6 +164,8 @@ class Registers:
     fine_retry: int = 0
     acquire_retry: int = 0
     parked: int = 0
+    recover: int = 0
+    steady: int = 0
     resume_align: int = 0
 
     # codes, gears and tracking
@@ -210,6 +219,7 @@ class Logic:
     def __init__(self):
         self.q = Registers()
         self.writes = deque()
+        self.monitor_lost = 1
 
     @classmethod
     def preset(cls, state, band, acc, n=N_RESET, kp=KP_RESET, ki=KI_RESET):
@@ -228,6 +238,7 @@ class Logic:
         q.fine = acc >> FRACTION_BITS
         q.shaped = SHAPED_CYCLES if state == TRACK else 0
         q.ref_lost = 0
+        logic.monitor_lost = 0
         return logic
 
     # register port
@@ -247,7 +258,8 @@ class Logic:
         if addr == 2:
             return q.mode
         if addr == 3:
-            return (q.state | q.lock << 3 | q.ref_lost << 4 | q.start_err << 5
+            # lock and ref_lost as they are now, not as the reference last clocked them
+            return (q.state | self.lock << 3 | self.monitor_lost << 4 | q.start_err << 5
                     | q.sel_ref << 6)
         raise ValueError("bad register address %r" % addr)
 
@@ -255,8 +267,15 @@ class Logic:
     def ref_lost(self):
         return bool(self.q.ref_lost)
 
-    def set_ref_lost(self, lost):
+    @property
+    def lock(self):
+        """Lock flag at the pin, low while the monitor reports the reference lost."""
+        return int(self.q.lock and not self.monitor_lost)
+
+    def set_ref_lost(self, lost, monitor=None):
+        """Reference-domain copy of ref_lost, and the monitor's own output (the same by default)."""
         self.q.ref_lost = int(bool(lost))
+        self.monitor_lost = self.q.ref_lost if monitor is None else int(bool(monitor))
 
     @property
     def state(self):
@@ -266,9 +285,9 @@ class Logic:
         q = self.q
         return Outputs(
             coarse=q.coarse, fine=q.fine, prop=q.prop, p=q.n - N_MIN, div_rst_n=q.div_rst_n,
-            bias_en=1, sel_ref=q.sel_ref, lock=q.lock, start_err=q.start_err, state=q.state,
+            bias_en=1, sel_ref=q.sel_ref, lock=self.lock, start_err=q.start_err, state=q.state,
             acc=q.acc, kick=q.kick, decided=(q.acc & (ONE - 1)) + q.kick,
-            ref_lost=q.ref_lost)
+            ref_lost=self.monitor_lost)
 
     # one rising reference edge
 
@@ -287,6 +306,8 @@ class Logic:
         d.sel_ref = int(d.mode == MODE_BYPASS)
         hold_request = q.mode == MODE_HOLD or q.ref_lost
         fail = False
+        rerun = False
+        d.steady = 0
 
         # sequencer
         state = q.state
@@ -309,8 +330,18 @@ class Logic:
                     d.resumed = 1
                 else:
                     self._start_band(d, acquire_retry=q.acquire_retry)
+            elif q.parked and q.recover and not q.ref_lost:
+                # MODE 1 pauses the count, and a lost reference starts it again
+                d.steady = q.steady
+                if not hold_request:
+                    d.steady = q.steady + 1
+                    if q.steady == STEADY_EDGES - 1:
+                        self._start_band(d, acquire_retry=0)
+                        rerun = True
         elif hold_request:
-            self._enter_hold(d, resume_align=int(state == TRACK))
+            # TRACK, a re-band and a resume keep their codes through the hold
+            kept = state == TRACK or (state in (ALIGN, ACQUIRE) and (q.reband or q.resumed))
+            self._enter_hold(d, resume_align=int(kept))
         elif state in (BAND, FINE, ALIGN):
             last = 2 if state == ALIGN else WINDOW_DECISION
             if q.count < last:
@@ -323,19 +354,26 @@ class Logic:
             elif state == FINE:
                 fail = self._fine_decision(d, slow)
             else:
-                self._start_acquire(d, gear=0)
-                d.unwinding = q.resumed
+                # a re-band resumed after a hold keeps its own start, because its band step
+                # can be hundreds of LSB out
+                resume = q.resumed and not q.reband
+                self._start_acquire(d, gear=RESUME_GEAR if resume else 0)
+                d.unwinding = int(resume)
         elif state == ACQUIRE:
             fail = self._acquire(d, up, dn)
         elif state == TRACK:
             fail = self._track(d, up, dn)
 
-        # a failed re-band is forgiven only by a restart from the register port
-        if restart:
+        # a failed re-band is forgiven only by a restart, written or after a park
+        if restart or rerun:
             d.reband_fails = 0
 
-        # start error
-        d.start_err = int((q.start_err and not clear) or refused or fail)
+        # start error, which a start-up rerun after a park clears once its gears hand over
+        # to TRACK
+        acquired = state == ACQUIRE and d.state == TRACK
+        recovered = q.recovering and acquired
+        d.start_err = int((q.start_err and not clear and not recovered) or refused or fail)
+        d.recovering = int(rerun or (q.recovering and not clear and not acquired))
 
         self.q = d
         return self.outputs()
@@ -365,8 +403,10 @@ class Logic:
         d.fine_retry = 0
         d.acquire_retry = acquire_retry
         d.parked = 0
+        d.recover = 0
         d.lock = 0
         d.reband = 0
+        d.resumed = 0
         d.band_step = BAND_STEP_RESET
         self._window(d)
 
@@ -383,15 +423,16 @@ class Logic:
         d.kick = 0
         self._window(d)
 
-    def _enter_hold(self, d, resume_align, parked=0):
+    def _enter_hold(self, d, resume_align, parked=0, recover=0):
         d.state = HOLD
         d.resume_align = resume_align
         d.parked = parked
+        d.recover = recover
         d.lock = 0
-        d.reband = 0
 
-    def _park(self, d):
-        self._enter_hold(d, resume_align=0, parked=1)
+    def _park(self, d, recover=0):
+        """HOLD with start_err; a park by the gears reruns start-up once the reference is steady."""
+        self._enter_hold(d, resume_align=0, parked=1, recover=recover)
         return True
 
     def _band_decision(self, d, slow):
@@ -486,8 +527,9 @@ class Logic:
         # In gear 32 a run of 8 signs slips once the phase is known to have crossed zero,
         # which a re-band's start, a reversal or an earlier slip shows. The first run after
         # a start or a landing may only be unwinding a phase offset, so it needs 32. After a
-        # hold the divider restart can leave most of a DCO period, more than 32 cycles of
-        # gear 32 at low N, so that first run never slips.
+        # hold or a lost lock the divider restart can leave most of a DCO period, and the ring
+        # may have drifted by more than 32 LSB (2 C at N = 16), so a resume starts in gear 64
+        # and its first run never slips.
         wide = (q.gear == 0 and not q.landed
                 and (q.reband or q.reversals > 0 or q.slipped))
         needed = WIDE_SLIP_SIGNS if wide else SLIP_SIGNS[q.gear]
@@ -506,12 +548,12 @@ class Logic:
             d.landed = int(land)
             if land:
                 d.cycles = q.cycles + 1
-            elif q.gear == len(GEARS) - 1:
+            elif q.gear == LAST_GEAR:
                 d.cycles = d.balance = 0
                 self._start_track(d)
             else:
                 d.cycles = d.balance = 0
-                d.gear = q.gear + 1
+                d.gear = (q.gear + 1) % len(GEARS)
             return False
 
         if timeout:
@@ -531,13 +573,13 @@ class Logic:
                 # the count survives the rerun from BAND, so a band that cannot be held
                 # ends in a park instead of a loop
                 if q.reband_fails:
-                    return self._park(d)
+                    return self._park(d, recover=1)
                 d.reband_fails = 1
             if not q.timeouts:
                 d.timeouts = 1
                 return False
             if q.acquire_retry:
-                return self._park(d)
+                return self._park(d, recover=1)
             self._start_band(d, acquire_retry=1)
             return False
 
@@ -597,8 +639,11 @@ class Logic:
             d.run = 0
 
         if d.run >= RUN_LIMIT and not q.reband:
+            # back through ALIGN with the kept codes, because a missed reference edge can
+            # leave the detector a whole period out
             d.lock = 0
-            self._start_acquire(d, gear=0)
+            self._start_align(d)
+            d.resumed = 1
             return False
 
         acc_int = q.acc >> FRACTION_BITS

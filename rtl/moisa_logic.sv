@@ -58,11 +58,16 @@ module moisa_logic (
 
   assign force_dco = ref_lost;
 
+  // the lock flag is low while the reference is missing
+  logic locked;
+
+  assign lock = locked & ~ref_lost;
+
   // registers
   logic [3:0] kp;
   logic [2:0] ki;
   logic [1:0] mode;
-  logic       restart, seq_fail, track_fail;
+  logic       restart, rerun, acquired, seq_fail, track_fail;
   logic [2:0] state;
 
   moisa_regs regs (
@@ -74,8 +79,10 @@ module moisa_logic (
     .cfg_rdata (cfg_rdata),
     .state     (state),
     .lock      (lock),
-    .ref_lost  (ref_lost_sync),
+    .ref_lost  (ref_lost),
+    .acquired  (acquired),
     .fail      (seq_fail | track_fail),
+    .rerun     (rerun),
     .p         (p),
     .kp        (kp),
     .ki        (ki),
@@ -87,7 +94,7 @@ module moisa_logic (
 
   // sequencer
   logic       hold_request;
-  logic       acquired, reacquire, retry_band, park, timeout, band_down, band_up;
+  logic       reacquire, realign, kept, retry_band, park, timeout, band_down, band_up;
   logic [5:0] coarse_count, coarse_d;
   logic       acquire_retry;
   logic [2:0] action;
@@ -101,9 +108,12 @@ module moisa_logic (
     .reset_n       (reset_n),
     .restart       (restart),
     .hold_request  (hold_request),
+    .ref_lost      (ref_lost_sync),
     .slow          (up & ~dn),
     .acquired      (acquired),
     .reacquire     (reacquire),
+    .realign       (realign),
+    .kept          (kept),
     .retry_band    (retry_band),
     .park          (park),
     .band_down     (band_down),
@@ -113,6 +123,7 @@ module moisa_logic (
     .coarse_d      (coarse_d),
     .div_rst_n     (div_rst_n),
     .acquire_retry (acquire_retry),
+    .rerun         (rerun),
     .action        (action),
     .trial_fine    (trial_fine),
     .centre_msb    (centre_msb),
@@ -139,6 +150,7 @@ module moisa_logic (
     .coarse        (coarse_count),
     .acquire_retry (acquire_retry),
     .restart       (restart),
+    .rerun         (rerun),
     .drop          (drop),
     .long_run      (long_run),
     .fine_d        (fine_d),
@@ -146,6 +158,8 @@ module moisa_logic (
     .reband        (reband),
     .acquired      (acquired),
     .reacquire     (reacquire),
+    .realign       (realign),
+    .kept          (kept),
     .retry_band    (retry_band),
     .park          (park),
     .timeout       (timeout),
@@ -164,7 +178,7 @@ module moisa_logic (
     .start   (acquired),
     .clear   (action == BAND_START || action == HOLD_START || timeout),
     .reband  (reband),
-    .lock    (lock),
+    .lock    (locked),
     .drop    (drop),
     .long_run(long_run)
   );

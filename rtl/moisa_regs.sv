@@ -8,7 +8,9 @@ module moisa_regs (
   input  logic [2:0] state,
   input  logic       lock,
   input  logic       ref_lost,
+  input  logic       acquired,
   input  logic       fail,
+  input  logic       rerun,
   output logic [3:0] p,
   output logic [3:0] kp,
   output logic [2:0] ki,
@@ -25,6 +27,7 @@ module moisa_regs (
   logic [2:0] ki_d, ki_min;
   logic [1:0] mode_d;
   logic       clear, refused;
+  logic       recovering, recovered;
 
   // write decode
   always_comb begin
@@ -77,25 +80,31 @@ module moisa_regs (
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      n         <= 5'd24;
-      kp        <= 4'd3;
-      ki        <= 3'd4;
-      mode      <= 2'd0;
-      sel_ref   <= 1'b0;
-      start_err <= 1'b0;
+      n          <= 5'd24;
+      kp         <= 4'd3;
+      ki         <= 3'd4;
+      mode       <= 2'd0;
+      sel_ref    <= 1'b0;
+      start_err  <= 1'b0;
+      recovering <= 1'b0;
     end else begin
-      n         <= n_d;
-      kp        <= kp_d;
-      ki        <= ki_d;
-      mode      <= mode_d;
-      sel_ref   <= mode_d == BYPASS;
-      start_err <= (start_err & ~clear) | refused | fail;
+      n          <= n_d;
+      kp         <= kp_d;
+      ki         <= ki_d;
+      mode       <= mode_d;
+      sel_ref    <= mode_d == BYPASS;
+      start_err  <= (start_err & ~clear & ~recovered) | refused | fail;
+      recovering <= rerun | (recovering & ~clear & ~acquired);
     end
   end
 
+  // a start-up rerun after a park clears start_err once its gears hand over to TRACK
+  assign recovered = recovering & acquired;
+
   assign p = n[3:0];
 
-  // read back
+  // read back, with lock and ref_lost taken where they are current, because the reference
+  // that clocks the registers may be missing
   always_comb begin
     case (cfg_addr)
       2'd0:    cfg_rdata = {3'd0, n};

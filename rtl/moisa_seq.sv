@@ -3,9 +3,12 @@ module moisa_seq (
   input  logic       reset_n,
   input  logic       restart,
   input  logic       hold_request,
+  input  logic       ref_lost,
   input  logic       slow,
   input  logic       acquired,
   input  logic       reacquire,
+  input  logic       realign,
+  input  logic       kept,
   input  logic       retry_band,
   input  logic       park,
   input  logic       band_down,
@@ -15,6 +18,7 @@ module moisa_seq (
   output logic [5:0] coarse_d,
   output logic       div_rst_n,
   output logic       acquire_retry,
+  output logic       rerun,
   output logic [2:0] action,
   output logic [9:0] trial_fine,
   output logic [4:0] centre_msb,
@@ -47,6 +51,10 @@ module moisa_seq (
   localparam logic [5:0] ALIGN_LAST  = 6'd2;
   localparam logic [6:0] BAND_NONE   = 7'd64;
   localparam logic [6:0] FINE_NONE   = 7'd32;
+  // A park by the gears is rerun after 1024 good reference edges (4.1 us). That is longer
+  // than a whole start-up, so a reference that keeps dropping out leaves the loop parked on
+  // steady codes instead of restarting it again and again.
+  localparam logic [9:0] STEADY_LAST = 10'd1023;
 
   logic [2:0] state_a, state_d;
   logic [5:0] count, count_a, count_d;
@@ -57,6 +65,8 @@ module moisa_seq (
   logic       fine_retry, fine_retry_a, fine_retry_d;
   logic       acquire_retry_a, acquire_retry_d;
   logic       parked, parked_a, parked_d;
+  logic       recover, recover_a, recover_d;
+  logic [9:0] steady, steady_a;
   logic       resume_align, resume_align_a, resume_align_d;
   logic [4:0] trial_msb, trial_msb_a;
   logic [5:0] window_last;
@@ -83,6 +93,8 @@ module moisa_seq (
     fine_retry_a    = fine_retry;
     acquire_retry_a = acquire_retry;
     parked_a        = parked;
+    recover_a       = recover;
+    steady_a        = 10'd0;
     resume_align_a  = resume_align;
     trial_msb_a     = trial_msb;
     action          = KEEP;
@@ -97,6 +109,7 @@ module moisa_seq (
     hold_resume     = 1'b0;
     hold_park       = 1'b0;
     running         = 1'b0;
+    rerun           = 1'b0;
 
     if (state == RESET) begin
       state_a  = BIAS;
@@ -117,10 +130,21 @@ module moisa_seq (
         go_align   = resume_align;
         go_band    = !resume_align;
         band_retry = acquire_retry;
+      end else if (parked && recover && !ref_lost) begin
+        // MODE 1 pauses the count, and a lost reference starts it again
+        steady_a = steady;
+        if (!hold_request) begin
+          steady_a = steady + 10'd1;
+          if (steady == STEADY_LAST) begin
+            go_band = 1'b1;
+            rerun   = 1'b1;
+          end
+        end
       end
     end else if (hold_request) begin
+      // TRACK, a re-band and a resume keep their codes through the hold
       go_hold     = 1'b1;
-      hold_resume = state == TRACK;
+      hold_resume = state == TRACK || ((state == ALIGN || state == ACQUIRE) && kept);
     end else if (state == BAND || state == FINE || state == ALIGN) begin
       if (count != window_last) begin
         count_a = count + 6'd1;
@@ -192,6 +216,7 @@ module moisa_seq (
       fine_retry_a    = 1'b0;
       acquire_retry_a = band_retry;
       parked_a        = 1'b0;
+      recover_a       = 1'b0;
       action          = BAND_START;
       go_window       = 1'b1;
     end
@@ -212,6 +237,7 @@ module moisa_seq (
       state_a        = HOLD;
       resume_align_a = hold_resume;
       parked_a       = hold_park;
+      recover_a      = 1'b0;
       action         = HOLD_START;
     end
     if (go_window) begin
@@ -231,6 +257,7 @@ module moisa_seq (
     fine_retry_d    = fine_retry_a;
     acquire_retry_d = acquire_retry_a;
     parked_d        = parked_a;
+    recover_d       = recover_a;
     resume_align_d  = resume_align_a;
 
     if (running) begin
@@ -238,6 +265,7 @@ module moisa_seq (
         state_d        = HOLD;
         resume_align_d = 1'b0;
         parked_d       = 1'b1;
+        recover_d      = 1'b1;
       end else if (retry_band) begin
         state_d         = BAND;
         count_d         = 6'd0;
@@ -250,6 +278,11 @@ module moisa_seq (
       end else if (acquired) begin
         state_d         = TRACK;
         acquire_retry_d = 1'b0;
+      end else if (realign) begin
+        // a lost lock restarts the divider, which also clears the detector
+        state_d     = ALIGN;
+        count_d     = 6'd0;
+        div_rst_n_d = 1'b0;
       end else if (reacquire) begin
         state_d = ACQUIRE;
         if (band_down)
@@ -271,6 +304,8 @@ module moisa_seq (
       fine_retry    <= 1'b0;
       acquire_retry <= 1'b0;
       parked        <= 1'b0;
+      recover       <= 1'b0;
+      steady        <= 10'd0;
       resume_align  <= 1'b0;
       trial_msb     <= 5'd16;
     end else begin
@@ -283,6 +318,8 @@ module moisa_seq (
       fine_retry    <= fine_retry_d;
       acquire_retry <= acquire_retry_d;
       parked        <= parked_d;
+      recover       <= recover_d;
+      steady        <= steady_a;
       resume_align  <= resume_align_d;
       trial_msb     <= trial_msb_a;
     end

@@ -13,6 +13,7 @@ module moisa_track (
   input  logic [5:0]         coarse,
   input  logic               acquire_retry,
   input  logic               restart,
+  input  logic               rerun,
   input  logic               drop,
   input  logic               long_run,
   output logic [9:0]         fine_d,
@@ -20,6 +21,8 @@ module moisa_track (
   output logic               reband,
   output logic               acquired,
   output logic               reacquire,
+  output logic               realign,
+  output logic               kept,
   output logic               retry_band,
   output logic               park,
   output logic               timeout,
@@ -35,7 +38,6 @@ module moisa_track (
   localparam logic [2:0] CENTRE        = 3'd3;
   localparam logic [2:0] ALIGN_START   = 3'd4;
   localparam logic [2:0] ACQUIRE_START = 3'd5;
-  localparam logic [2:0] HOLD_START    = 3'd6;
   localparam logic [2:0] RUN           = 3'd7;
 
   localparam logic [2:0]  PROP_REST  = 3'd3;
@@ -131,7 +133,8 @@ module moisa_track (
 
   // ACQUIRE gear step around the frozen accumulator
   logic [9:0]  centre, centre_used, code;
-  logic [5:0]  gear_size, slip_signs;
+  logic [6:0]  gear_size;
+  logic [5:0]  slip_signs;
   logic [19:0] slip_size, acc_slip;
   logic        reversal, gear_done, land, slip;
   logic [1:0]  reversals_next;
@@ -162,24 +165,30 @@ module moisa_track (
   // the signs until they reverse. In gear 32 a run of 8 signs slips once the phase is known
   // to have crossed zero, which a re-band's start, a reversal or an earlier slip shows. The
   // first run after a start or a landing may only be unwinding a phase offset, so it needs 32.
-  // After a hold the divider restart can leave most of a DCO period, more than 32 cycles of
-  // gear 32 at low N, so that first run never slips.
+  // After a hold or a lost lock the divider restart can leave most of a DCO period, and the
+  // ring may have drifted by more than 32 LSB (2 C at N = 16), so a resume starts in gear 64
+  // and its first run never slips.
   always_comb begin
     case (gear)
       2'd0: begin
-        gear_size  = 6'd32;
+        gear_size  = 7'd32;
         slip_size  = {3'd0, 7'd64, 10'd0};
         slip_signs = (!landed && (reband || reversals != 2'd0 || slipped)) ? 6'd8 : SLIP_SIGNS;
       end
       2'd1: begin
-        gear_size  = 6'd8;
+        gear_size  = 7'd8;
         slip_size  = {3'd0, 7'd8, 10'd0};
         slip_signs = 6'd24;
       end
-      default: begin
-        gear_size  = 6'd2;
+      2'd2: begin
+        gear_size  = 7'd2;
         slip_size  = {3'd0, 7'd2, 10'd0};
         slip_signs = 6'd20;
+      end
+      default: begin
+        gear_size  = 7'd64;
+        slip_size  = {2'd0, 8'd128, 10'd0};
+        slip_signs = 6'd16;
       end
     endcase
 
@@ -194,9 +203,9 @@ module moisa_track (
     centre_used = slip ? acc_slip[19:10] : centre;
     code = centre_used;
     if (informed && slow)
-      code = (centre_used > {4'd0, gear_size}) ? centre_used - {4'd0, gear_size} : 10'd0;
+      code = (centre_used > {3'd0, gear_size}) ? centre_used - {3'd0, gear_size} : 10'd0;
     else if (informed)
-      code = (FINE_MAX - centre_used > {4'd0, gear_size}) ? centre_used + {4'd0, gear_size}
+      code = (FINE_MAX - centre_used > {3'd0, gear_size}) ? centre_used + {3'd0, gear_size}
                                                           : FINE_MAX;
   end
 
@@ -281,6 +290,7 @@ module moisa_track (
     unwinding_d    = unwinding;
     acquired       = 1'b0;
     reacquire      = 1'b0;
+    realign        = 1'b0;
     retry_band     = 1'b0;
     park           = 1'b0;
     timeout        = 1'b0;
@@ -295,6 +305,7 @@ module moisa_track (
         kick_d         = 12'sd0;
         reband_d       = 1'b0;
         band_step_d    = BAND_STEP;
+        resumed_d      = 1'b0;
       end
 
       TRIAL:
@@ -319,9 +330,6 @@ module moisa_track (
       ACQUIRE_START:
         go_acquire = 1'b1;
 
-      HOLD_START:
-        reband_d = 1'b0;
-
       RUN: begin
         if (state == ACQUIRE) begin
           prop_d = PROP_REST;
@@ -334,6 +342,7 @@ module moisa_track (
               acquired = 1'b1;
               go_track = 1'b1;
             end else begin
+              // 64, then 32, 8 and 2
               gear_d = gear + 2'd1;
             end
           end else if (cycles == GEAR_LAST) begin
@@ -341,10 +350,10 @@ module moisa_track (
             // the dominant sign before the gears restart
             timeout = 1'b1;
             if (balance > 8'sd0)
-              acc_d = (acc > {4'd0, gear_size, 10'd0}) ? acc - {4'd0, gear_size, 10'd0} : 20'd0;
+              acc_d = (acc > {3'd0, gear_size, 10'd0}) ? acc - {3'd0, gear_size, 10'd0} : 20'd0;
             else if (balance < 8'sd0)
-              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {4'd0, gear_size, 10'd0})
-                      ? acc + {4'd0, gear_size, 10'd0} : ACC_TOP;
+              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {3'd0, gear_size, 10'd0})
+                      ? acc + {3'd0, gear_size, 10'd0} : ACC_TOP;
             fine_d     = acc_d[19:10];
             gear_d     = 2'd0;
             clear_gear = 1'b1;
@@ -366,6 +375,7 @@ module moisa_track (
                 retry_band  = 1'b1;
                 fine_d      = BAND_FINE;
                 band_step_d = BAND_STEP;
+                resumed_d   = 1'b0;
               end
             end
           end else if (land) begin
@@ -408,8 +418,13 @@ module moisa_track (
             end
           end
         end else if (drop) begin
-          reacquire  = 1'b1;
-          go_acquire = 1'b1;
+          // back through ALIGN with the kept codes, because a missed reference edge can
+          // leave the detector a whole period out
+          realign   = 1'b1;
+          fine_d    = centre;
+          prop_d    = PROP_REST;
+          kick_d    = 12'sd0;
+          resumed_d = 1'b1;
         end else begin
           if (settled && reband) begin
             // a settled re-band keeps its measured band step and is judged by where it landed
@@ -482,13 +497,19 @@ module moisa_track (
       landed_d     = 1'b0;
       unwinding_d  = 1'b0;
     end
-    if (go_acquire)
-      unwinding_d = action == ACQUIRE_START && resumed;
+    // a re-band resumed after a hold keeps its own start, because its band step can be
+    // hundreds of LSB out
+    if (go_acquire && action == ACQUIRE_START && resumed && !reband) begin
+      gear_d      = 2'd3;
+      unwinding_d = 1'b1;
+    end
 
-    // a failed re-band is forgiven only by a restart from the register port
-    if (restart)
+    // a failed re-band is forgiven only by a restart, written or after a park
+    if (restart || rerun)
       reband_fails_d = 2'd0;
   end
+
+  assign kept = reband | resumed;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

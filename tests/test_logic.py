@@ -241,6 +241,76 @@ def scenario_reband_fails(seed):
     return scenario
 
 
+def scenario_park_rerun(seed):
+    # gears that time out twice after a band retry park the loop, which reruns start-up after
+    # 1024 good edges, counted again after a gap and paused while MODE 1 holds, and start_err
+    # stays set until the rerun reaches TRACK
+    scenario, plant, locked = startup(seed, n=25)
+    assert locked
+    for _ in range(400):
+        scenario.edge(up=1, dn=0)
+    assert scenario.logic.q.acquire_retry
+    scenario.run(plant, 1500, until=lambda out: out.state == ACQUIRE)
+    for _ in range(300):
+        scenario.edge(up=0, dn=1)
+    assert scenario.outputs.state == HOLD and scenario.outputs.start_err
+    scenario.run(plant, 600)
+    scenario.edge(gap=12)
+    scenario.run(plant, 300, {100: (2, 1), 200: (2, 0)})
+    assert scenario.outputs.state == HOLD
+    scenario.run(plant, logic.STEADY_EDGES + 1500, until=lambda out: out.lock)
+    scenario.run(plant, 100)
+    return scenario
+
+
+def scenario_drop_realign(seed):
+    # a run of 120 signs in TRACK restarts the divider, and a hold in the ACQUIRE that follows
+    # keeps the codes
+    scenario, plant, locked = startup(seed, n=18)
+    assert locked
+    scenario.run(plant, 100)
+    for _ in range(125):
+        scenario.edge(up=1, dn=0)
+    scenario.run(plant, 20, until=lambda out: out.state == ACQUIRE)
+    scenario.run(plant, 10)
+    scenario.run(plant, 40, {0: (2, 1), 20: (2, 0)})
+    scenario.run(plant, 1000, until=lambda out: out.lock)
+    for _ in range(130):
+        scenario.edge(up=0, dn=1)
+    scenario.run(plant, 1000, until=lambda out: out.lock)
+    scenario.run(plant, 50)
+    return scenario
+
+
+def scenario_reband_hold(seed):
+    # the reference stops, and MODE 1 is written, in a re-band's ACQUIRE and its shaped TRACK
+    runs = []
+    for delay, gap in ((3, 12), (20, 0), (60, 12), (75, 0)):
+        scenario, plant, locked = startup(seed + delay, n=24, kp=8, ki=2, span=1.43,
+                                          target=(30, 70))
+        assert locked and scenario.outputs.coarse == 30
+        factor = ramp(plant, 0.02, up=False)
+        for cycle in range(4000):
+            plant.scale *= factor
+            scenario.run(plant, 1)
+            if scenario.logic.q.reband:
+                break
+        assert scenario.logic.q.reband
+        scenario.run(plant, delay)
+        if gap:
+            scenario.edge(gap=gap)
+            scenario.run(plant, 30)
+        else:
+            scenario.run(plant, 30, {0: (2, 1), 20: (2, 0)})
+        scenario.run(plant, 500)
+        runs.append(scenario)
+    merged = runs[0]
+    for scenario in runs[1:]:
+        scenario.lines[0] = scenario.lines[0][:-1] + "1"
+        merged.lines += scenario.lines
+    return merged
+
+
 def scenario_no_band(seed):
     scenario, plant, _ = startup(seed, n=28, speed=0.3)
     scenario.run(plant, 100, {0: (2, 0x80)})
@@ -296,6 +366,9 @@ SCENARIOS = {
     "reband": scenario_reband,
     "reband_far": scenario_reband_far,
     "reband_fails": scenario_reband_fails,
+    "park_rerun": scenario_park_rerun,
+    "drop_realign": scenario_drop_realign,
+    "reband_hold": scenario_reband_hold,
     "no_band": scenario_no_band,
     "acquire_fail": scenario_acquire_fail,
     "fine_rail": scenario_fine_rail,
@@ -342,7 +415,8 @@ FIELDS = ("state", "coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "sel_r
 
 
 def compare(lines, log):
-    """Replay the stimulus on the port with the testbench's ref_lost and compare every edge."""
+    """Replay the stimulus on the port with the testbench's ref_lost, its reference-domain copy
+    and the monitor's pin alike, and compare every edge."""
     assert log and log[-1].startswith("end "), "testbench log truncated"
     assert log[-1].split()[1] == str(len(lines)), log[-1]
     assert log[-1].split()[3] == "0", [line for line in log if line.startswith("FAIL")][:5]
@@ -357,13 +431,13 @@ def compare(lines, log):
         values = [int(word) for word in next(rows).split()]
         lost, lost_after, rtl = values[0], values[1], dict(zip(FIELDS, values[2:14]))
         rdata, force_dco, ref_lost, fine, prop = values[14:]
-        model.set_ref_lost(lost)
+        model.set_ref_lost(lost, ref_lost)
         if we:
             model.write(addr, data)
         out = model.step(up, dn)
         expected = {field: getattr(out, field) for field in FIELDS}
         assert rtl == expected, "edge %d (%s): rtl %s, port %s" % (index, line, rtl, expected)
-        model.set_ref_lost(lost_after)
+        model.set_ref_lost(lost_after, ref_lost)
         assert rdata == model.read(addr), "edge %d: read of %d" % (index, addr)
         assert (fine, prop) == (out.fine, out.prop)
         assert force_dco == ref_lost
@@ -608,7 +682,7 @@ def acquire_run(logic, signs):
     return [logic.step(up, not up) for up in signs]
 
 
-def test_first_run_after_hold_never_slips():
+def test_resume_starts_in_gear_64_and_its_first_run_never_slips():
     model = Logic.preset(TRACK, 20, 600 * 1024, n=16, kp=6, ki=3)
     model.write(2, 1)
     model.step(1, 0)
@@ -616,10 +690,102 @@ def test_first_run_after_hold_never_slips():
     while model.step(1, 0).state != ACQUIRE:
         pass
     kept = model.q.acc
+    assert model.q.gear == logic.RESUME_GEAR
     outs = acquire_run(model, [True] * 80)
-    assert {out.fine for out in outs} == {(kept >> 10) - 32} and model.q.acc == kept
-    outs = acquire_run(model, [False] * 3 + [True] * 8)
-    assert model.q.acc == kept - (64 << 10) and outs[-1].fine == (kept >> 10) - 96
+    assert {out.fine for out in outs} == {(kept >> 10) - 64} and model.q.acc == kept
+    outs = acquire_run(model, [False] * 3 + [True] * 15)
+    assert model.q.acc == kept
+    out = acquire_run(model, [True])[0]
+    assert model.q.acc == kept - (128 << 10) and out.fine == (kept >> 10) - 192
+
+    # the reversal after the slip lands, and gear 64 hands over to gear 32 four reversals later
+    acquire_run(model, [False, True, False, True, False])
+    assert model.q.gear == logic.RESUME_GEAR
+    acquire_run(model, [True])
+    assert model.q.gear == 0
+
+
+def test_lost_lock_resumes_like_a_hold():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=16, kp=6, ki=3)
+    for cycle in range(logic.RUN_LIMIT):
+        out = model.step(0, 1)
+    assert out.state == ALIGN and model.q.resumed
+    while out.state != ACQUIRE:
+        out = model.step(0, 0)
+    assert model.q.gear == logic.RESUME_GEAR and model.q.unwinding and out.acc == model.q.acc
+
+
+def test_hold_in_a_reband_keeps_the_stepped_codes():
+    model = Logic.preset(TRACK, 20, 1010 * 1024, n=24, kp=4, ki=5)
+    out = model.step(0, 1)
+    assert out.state == ACQUIRE and out.coarse == 21 and model.q.reband and out.lock == 0
+    for up in (1, 1, 0, 0, 1):
+        model.step(up, 1 - up)
+    stepped = model.q.acc
+    model.write(2, 1)
+    model.step(1, 0)
+    held = model.step(1, 0)
+    assert held.state == HOLD and (held.coarse, held.acc) == (21, stepped) and model.q.reband
+    model.write(2, 0)
+    outs = [model.step(0, 0) for _ in range(5)]
+    assert [out.state for out in outs] == [HOLD, ALIGN, ALIGN, ALIGN, ACQUIRE]
+    assert all((out.coarse, out.acc) == (21, stepped) for out in outs)
+    # a re-band keeps its own start, gear 32 with the short slip count
+    assert model.q.gear == 0 and not model.q.unwinding and model.q.reband
+
+
+def test_parked_gears_rerun_start_up_once_the_reference_is_steady():
+    model = Logic.preset(ACQUIRE, 20, 600 * 1024, n=24)
+    model.q.acquire_retry = 1
+    for cycle in range(2 * logic.GEAR_CYCLES):
+        out = model.step(1, 0)
+    assert out.state == HOLD and out.start_err and model.q.parked and model.q.recover
+
+    # a lost reference starts the count again, and MODE 1 pauses it
+    for cycle in range(logic.STEADY_EDGES - 10):
+        assert model.step(1, 0).state == HOLD
+    model.set_ref_lost(True)
+    model.step(1, 0)
+    assert model.q.steady == 0
+    model.set_ref_lost(False)
+    for cycle in range(logic.STEADY_EDGES - 20):
+        assert model.step(1, 0).state == HOLD
+    model.write(2, 1)
+    for cycle in range(50):
+        assert model.step(1, 0).state == HOLD
+    assert model.q.steady == logic.STEADY_EDGES - 19
+    model.write(2, 0)
+    for cycle in range(19):
+        assert model.step(1, 0).state == HOLD
+    out = model.step(1, 0)
+    assert out.state == BAND and out.start_err and model.q.recovering
+
+    # start_err stays set until the rerun's gears hand over to TRACK
+    q = model.q
+    q.state, q.gear, q.reversals, q.last_valid, q.last_slow = ACQUIRE, logic.LAST_GEAR, 3, 1, 0
+    q.total, q.count_mean = 600 * 3, 3
+    out = model.step(1, 0)
+    assert out.state == TRACK and not out.start_err and not model.q.recovering
+
+
+def test_band_search_park_waits_for_restart():
+    model = Logic()
+    model.set_ref_lost(False)
+    for cycle in range(2000):
+        out = model.step(0, 1)
+    assert out.state == HOLD and out.start_err and not model.q.recover
+    assert model.q.steady == 0
+
+
+def test_lock_and_status_follow_the_monitor():
+    model = Logic.preset(TRACK, 20, 600 * 1024, n=24, kp=4, ki=5)
+    for cycle in range(32):
+        out = model.step(cycle % 2, 1 - cycle % 2)
+    assert out.lock and model.read(3) & 0x18 == 0x08
+    model.set_ref_lost(False, monitor=True)
+    assert model.outputs().lock == 0 and model.read(3) & 0x18 == 0x10
+    model.set_ref_lost(True)
+    assert model.step(1, 0).state == HOLD and model.read(3) & 0x18 == 0x10
 
 
 def test_gear_32_slips_and_lands_on_the_mean():
@@ -707,8 +873,10 @@ def test_lock_window_and_run():
     for cycle in range(119):
         out = model.step(1, 0)
         assert out.lock and out.state == TRACK
+    kept = model.q.acc
     out = model.step(1, 0)
-    assert not out.lock and out.state == ACQUIRE
+    assert not out.lock and out.state == ALIGN and out.div_rst_n == 0
+    assert out.acc == kept and out.fine == kept >> 10 and out.prop == logic.PROP_REST
 
 
 def test_lock_needs_a_balanced_window():

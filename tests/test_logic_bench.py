@@ -59,6 +59,65 @@ def test_scenario_lines_print_no_figure():
     assert not any(re.match(r"^\s*\w+\s*=", line) or "=" in line for line in lines)
 
 
+def test_listed_misses_match_the_marks():
+    names = logic.scenario_names(logic.TESTS / "scenarios.py")
+    marked = logic.scenario_names(logic.TESTS / "scenarios.py", marked=True)
+    misses = logic.read_misses(logic.MISSES, names, marked)
+    assert set(misses) == set(marked) and set(marked) <= set(names)
+
+
+def test_marked_cases_found(tmp_path):
+    module = tmp_path / "cases.py"
+    module.write_text("import cocotb\n\n\n@cocotb.test()\nasync def a(dut):\n    pass\n\n\n"
+                      "@cocotb.test(expect_fail=True)\nasync def b(dut):\n    pass\n")
+    assert logic.scenario_names(module) == ["a", "b"]
+    assert logic.scenario_names(module, marked=True) == ["b"]
+
+
+@pytest.mark.parametrize("text,marked", [
+    ("a reason without a colon\n", ["a"]),
+    ("a:\n", ["a"]),
+    ("c: no such case\n", ["a"]),
+    ("a: twice\na: twice\n", ["a"]),
+    ("a: listed but not marked\n", []),
+    ("", ["a"]),
+])
+def test_bad_list_of_misses_fails(tmp_path, text, marked):
+    path = tmp_path / "misses.txt"
+    path.write_text(text)
+    with pytest.raises(logic.ResultsError):
+        logic.read_misses(path, ["a", "b"], marked)
+
+
+def test_list_of_misses(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("b: relock 1.2 us at N 16, the budget is 1 us\n\n")
+    assert logic.read_misses(path, ["a", "b"], ["b"]) == {"b": "relock 1.2 us at N 16, the budget is 1 us"}
+    with pytest.raises(logic.ResultsError):
+        logic.read_misses(tmp_path / "absent.txt", ["a"], [])
+
+
+def test_misses_do_not_count_but_crashes_and_listed_passes_show():
+    misses = {"a": "relock 1.2 us", "b": "lock held", "c": "start-up 4.2 us"}
+    results = {
+        "a": ("pass", ""),
+        "b": ("fail", "passed but we expected a failure"),
+        "c": ("fail", "errored but we expected a failure"),
+        "d": ("fail", "AssertionError: 1 failed checks"),
+        "e": ("pass", ""),
+    }
+    expected = ["a", "b", "c", "d", "e", "f"]
+    assert logic.count_failures(results, expected, misses) == 3
+    assert logic.count_failures(results, expected) == 4
+    assert logic.count_outcomes(results, expected, misses, "miss") == 1
+    assert logic.count_outcomes(results, expected, misses, "listed_pass") == 1
+    lines = logic.scenario_lines("icarus", results, expected, misses)
+    assert lines[0] == "icarus a: miss, relock 1.2 us"
+    assert lines[1] == "icarus b: pass, but listed as a miss"
+    assert lines[2].startswith("icarus c: fail, errored")
+    assert lines[5] == "icarus f: missing, no result"
+
+
 @pytest.mark.parametrize("text", [
     None,
     "",

@@ -112,6 +112,8 @@ class Harness:
         self.watching = False
         self.mon_log = []
         self.in_reset = True
+        self.forced = None
+        self.read_lost = None
 
     # checks
 
@@ -170,14 +172,26 @@ class Harness:
         self.mon_log.append((rise, values, unknown))
         if unknown:
             self.fail("unknown outputs at a mon edge: %s" % ", ".join(unknown))
-        elif values["force_dco"] != values["ref_lost"]:
-            self.fail("force_dco %d differs from ref_lost %d at a mon edge"
-                      % (values["force_dco"], values["ref_lost"]))
+        else:
+            self._flags(values, "at a mon edge")
+
+    def _flags(self, values, when):
+        """Flags that must agree whether or not the reference is running."""
+        self.check(values["force_dco"] == values["ref_lost"], "force_dco %d differs from ref_lost %d %s"
+                   % (values["force_dco"], values["ref_lost"], when))
+        self.check(not (values["lock"] and values["ref_lost"]), "lock high with ref_lost %s" % when)
+        if values["cfg_rdata"] is not None and str(self.dut.cfg_addr.value) == format(STATUS, "02b"):
+            self.check(values["status_lock"] == values["lock"]
+                       and values["status_ref_lost"] == values["ref_lost"],
+                       "STATUS reads lock %d, ref_lost %d against pins %d, %d %s"
+                       % (values["status_lock"], values["status_ref_lost"], values["lock"],
+                          values["ref_lost"], when))
 
     # reset
 
-    async def reset(self, cycles=4):
-        """Reset with the reference running, released half a period after an edge."""
+    async def reset(self, cycles=4, stop_level=None, missed=24):
+        """Reset with the reference running, released half a period after an edge. With a
+        stop level, the reference stops after the first edge of the release."""
         self.set_inputs_idle()
         self.dut.rst_n.value = 0
         await Timer(HALF_PS, "ps")
@@ -188,8 +202,11 @@ class Harness:
         self.dut.rst_n.value = 1
 
         # the release passes a two-stage synchroniser on the reference
-        for _ in range(RELEASE_EDGES):
-            await self.cycle_once()
+        for index in range(RELEASE_EDGES):
+            if index == 0 and stop_level is not None:
+                await self.stop_reference(stop_level, missed)
+            else:
+                await self.cycle_once()
         self.in_reset = False
         logic, reason = reference_logic()
         if logic is None:
@@ -223,6 +240,7 @@ class Harness:
             if read_addr is not None:
                 text = str(dut.cfg_rdata.value)
                 self.read_value = None if set(text) - {"0", "1"} else int(text, 2)
+                self.read_lost = str(dut.ref_lost.value) == "1"
                 dut.cfg_addr.value = STATUS
             await Timer(HALF_PS // 4, "ps")
         else:
@@ -230,7 +248,9 @@ class Harness:
 
         sample = self._sample()
         if read_addr is not None and self.port is not None:
+            self.port.set_ref_lost(self.port.ref_lost, self.read_lost)
             expected = self.port.read(read_addr)
+            self.port.set_ref_lost(self.port.ref_lost, sample.ref_lost)
             if self.read_value != expected:
                 self.mismatch("register %d reads %s, moisa.logic %s"
                               % (read_addr, self.read_value, expected))
@@ -238,11 +258,18 @@ class Harness:
         if not self.in_reset:
             if self.pending_skip:
                 self.plant.skip(self.pending_skip)
-            self.pending_skip = missed
             self.sign = self.plant.step(sample.coarse or 0, sample.fine or 0,
                                         3 if sample.prop is None else sample.prop,
                                         sample.p or 0, sample.div_rst_n or 0)
+            if self.forced is not None:
+                self.sign = self.forced
             dut.up.value, dut.dn.value = self.sign
+            # a callable decides the missed edges from the plant's next compare
+            if callable(missed):
+                missed = missed(self.plant)
+            self.pending_skip = missed
+        elif callable(missed):
+            missed = 0
         if self.pending_write is not None:
             addr, data = self.pending_write
             dut.cfg_we.value = 1
@@ -271,6 +298,9 @@ class Harness:
 
     def _sample(self):
         values, unknown = decode(self.handles)
+        # the reference-domain copy of ref_lost, which the STATUS register no longer shows
+        text = str(self.dut.refmon.ref_lost_sync.value)
+        values["lost_sync"] = None if text not in ("0", "1") else int(text)
         sample = Sample(self.cycle, get_sim_time("ps"), values, unknown)
         if self.port is not None and not self.in_reset:
             self._compare(sample)
@@ -287,8 +317,10 @@ class Harness:
 
     def _compare(self, sample):
         previous = self.samples[-1] if self.samples else None
-        if previous is not None and previous.status_ref_lost is not None:
-            self.port.set_ref_lost(bool(previous.status_ref_lost))
+        lost = self.port.ref_lost
+        if previous is not None and previous.lost_sync is not None:
+            lost = bool(previous.lost_sync)
+        self.port.set_ref_lost(lost, sample.ref_lost)
         out = self.port.step(*self.sign)
         differences = []
         for name in COMPARED:
@@ -302,11 +334,9 @@ class Harness:
         if sample.unknown:
             self.fail("unknown outputs: %s" % ", ".join(sample.unknown))
             return
-        self.check(sample.force_dco == sample.ref_lost,
-                   "force_dco %d differs from ref_lost %d" % (sample.force_dco, sample.ref_lost))
+        self._flags(sample.values, "at a reference edge")
         if sample.state in (RESET, BIAS, BAND, FINE):
             self.check(not sample.lock, "lock asserted in %s" % STATES[sample.state])
-        self.check(sample.status_lock == sample.lock, "STATUS lock differs from the lock output")
         self.check(sample.status_start_err == sample.start_err,
                    "STATUS start_err differs from the start_err output")
         self.check(sample.status_sel_ref == sample.sel_ref,
@@ -334,8 +364,8 @@ class Harness:
         if self.port is None:
             return None
         port = copy.deepcopy(self.port)
-        if self.last.status_ref_lost is not None:
-            port.set_ref_lost(bool(self.last.status_ref_lost))
+        if self.last.lost_sync is not None:
+            port.set_ref_lost(bool(self.last.lost_sync), self.last.ref_lost)
         return port.step(*self.sign).state
 
     # running

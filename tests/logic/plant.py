@@ -57,6 +57,7 @@ class Plant:
         self.model = ModelPlant(params, 24, seed=seed, noise_on=noise)
         self.ref_period = self.model.ref_period
         self.codes = (32, 512, PROP_REST)
+        self.period_out = False
 
     @property
     def error(self):
@@ -88,10 +89,21 @@ class Plant:
         self.model.n = 16 + p
         sign = self.model.edge(coarse, fine, prop, div_rst_n)
         self.codes = (coarse, fine, prop)
+        if not self.model.running:
+            self.period_out = False
+        elif self.period_out and sign != (0, 0):
+            sign = (0, 1)
         return sign
 
     def skip(self, cycles):
-        """Reference edges missed: the divider runs on, and its phase wraps into one period."""
+        """Reference edges missed: the divider runs on, and its phase wraps into one period.
+
+        The detector pairs each divided edge with the next reference edge. A divided edge that
+        comes after the returning reference edge therefore finds the detector still waiting on
+        the divided edge of the missing period, and every compare from then on reads early (a
+        whole period out) until a divider restart resets the detector. One that comes before
+        it is swallowed, and the detector stays in step.
+        """
         model = self.model
         if not model.running:
             return
@@ -100,6 +112,8 @@ class Plant:
         model.x += cycles * (model.n * period - self.ref_period)
         model.x = (model.x + half) % self.ref_period - half
         model.theta = (model.theta + cycles * self.ref_period / period) % 1.0
+        if model.x > model.reference:
+            self.period_out = True
 
     def target_band(self, n):
         """Smallest band whose slowest point lies at or below n times the reference."""

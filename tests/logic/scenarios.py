@@ -322,24 +322,23 @@ async def reach(h, state, extra, n):
 
 
 async def stop_and_return(h, level):
-    """Reference stopped at `level` for 24 edges; checks the loss, the hold and the way back."""
+    """Reference stopped at `level` for 24 edges; checks the loss, STATUS during the outage, the
+    hold and the way back, within the relock budget where the codes are kept."""
     h.check(h.last.ref_lost == 0, "ref_lost set before the reference stopped")
+    # a re-band holds the lock flag through its gears
+    reband = h.last.state in (ACQUIRE, TRACK) and h.port is not None and bool(h.port.q.reband)
     before = await h.stop_reference(level, missed=24)
     stopped_in = before.state
-    missing = before.time_ps - HALF_PS + REF_PS
-
-    lost = [rise for rise, values, _ in h.mon_log if rise > missing and values["ref_lost"] == 1]
     level_name = "high" if level else "low"
-    if h.check(lost, "ref_lost did not rise while the reference was stopped %s" % level_name):
-        periods = (lost[0] - missing) * 1e-12 / h.plant.mon_period()
-        h.dut._log.info("stopped %s in %s: ref_lost %.2f mon periods after the first missing edge",
-                        level_name, STATES[stopped_in], periods)
-        h.check(periods <= LOST_MON_PERIODS,
-                "stopped %s in %s: ref_lost rose %.2f mon periods after the first missing edge"
-                % (level_name, STATES[stopped_in], periods))
-    frozen = all(values["coarse"] == before.coarse and values["fine"] == before.fine
-                 and values["prop"] == before.prop for _, values, _ in h.mon_log)
-    h.check(frozen, "codes moved while the reference was stopped")
+    check_outage(h, before, level_name)
+
+    if stopped_in == BIAS:
+        first = len(h.samples)
+        cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+        visited = states_of(h.samples[first:])
+        h.check(BAND in visited and visited[-1:] == [TRACK], "stop in BIAS went on %s" % names(visited))
+        h.check(cycles is not None, "no lock within 4 us after a stop in BIAS")
+        return
 
     entered = await h.run_until(lambda sample: sample.state == HOLD, 4)
     if not h.check(entered is not None, "no HOLD after the reference returned"):
@@ -350,23 +349,50 @@ async def stop_and_return(h, level):
     if not h.check(left is not None and h.last.state != HOLD,
                    "codes moved in HOLD or HOLD lasted 20 cycles after the return"):
         return
-    h.check(h.samples[-2].status_ref_lost == 0,
+    h.check(h.samples[-2].lost_sync == 0,
             "HOLD ended while the reference-domain copy of ref_lost was set")
 
     first = len(h.samples) - 1
-    if came_from == TRACK:
+    if came_from == TRACK or reband:
+        what = "a re-band" if reband else "TRACK"
         cycles = await h.run_until(lambda sample: sample.lock == 1 and sample.state == TRACK,
                                    RELOCK_LIMIT)
         visited = states_of(h.samples[first:])
-        h.check(visited[:2] == [ALIGN, ACQUIRE], "hold from TRACK resumed %s" % names(visited))
-        h.check(h.samples[first].coarse == held[0], "band not kept through the hold")
-        h.check(cycles is not None, "no relock within 1 us after a hold from TRACK")
+        h.check(visited[:2] == [ALIGN, ACQUIRE], "hold from %s resumed %s" % (what, names(visited)))
+        h.check(all(sample.coarse == held[0] for sample in h.samples[first:]),
+                "band not kept through a hold from %s" % what)
+        if h.check(cycles is not None, "no relock within 1 us after a hold from %s" % what):
+            h.dut._log.info("relock %.3f us after a hold from %s", cycles * REF_PS * 1e-6, what)
     else:
         cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
         visited = states_of(h.samples[first:])
         h.check(visited[:1] == [BAND], "hold from %s resumed %s"
                 % (STATES[came_from], names(visited)))
         h.check(cycles is not None, "no lock within 4 us after a hold from %s" % STATES[came_from])
+
+
+def check_outage(h, before, level_name):
+    """Loss within LOST_MON_PERIODS, codes frozen, and the flags and STATUS current while lost."""
+    stopped_in = before.state
+    missing = before.time_ps - HALF_PS + REF_PS
+    lost = [rise for rise, values, _ in h.mon_log if rise > missing and values["ref_lost"] == 1]
+    if h.check(lost, "ref_lost did not rise while the reference was stopped %s in %s"
+               % (level_name, STATES[stopped_in])):
+        periods = (lost[0] - missing) * 1e-12 / h.plant.mon_period()
+        h.dut._log.info("stopped %s in %s: ref_lost %.2f mon periods after the first missing edge",
+                        level_name, STATES[stopped_in], periods)
+        h.check(periods <= LOST_MON_PERIODS,
+                "stopped %s in %s: ref_lost rose %.2f mon periods after the first missing edge"
+                % (level_name, STATES[stopped_in], periods))
+        status = [values["cfg_rdata"] for rise, values, _ in h.mon_log if rise >= lost[0]]
+        expected = 0x10 | (before.start_err << 5) | (before.sel_ref << 6) | stopped_in
+        h.check(status and all(value == expected for value in status),
+                "stopped %s in %s: STATUS read %s during the outage, not %02x"
+                % (level_name, STATES[stopped_in],
+                   " ".join("%02x" % value for value in sorted(set(status))), expected))
+    frozen = all(values["coarse"] == before.coarse and values["fine"] == before.fine
+                 and values["prop"] == before.prop for _, values, _ in h.mon_log)
+    h.check(frozen, "codes moved while the reference was stopped")
 
 
 async def reference_stop(dut, state, extras, n=24, bypass_mode=False, seed=21):
@@ -416,6 +442,254 @@ async def reference_stop_track(dut):
 @cocotb.test()
 async def reference_stop_bypass(dut):
     await reference_stop(dut, TRACK, [20], bypass_mode=True)
+
+
+@cocotb.test()
+async def reference_stop_reset(dut):
+    """The reference stops inside the reset synchroniser, and start-up runs on its return."""
+    runs = []
+    for level in (1, 0):
+        h = Harness(dut, seed=40 + level)
+        runs.append(h)
+        await h.reset(stop_level=level)
+        h.check(h.mon_log, "no mon edge while the reference was stopped")
+        for rise, values, _ in h.mon_log:
+            h.check(values["ref_lost"] == 1 and values["lock"] == 0 and values["cfg_rdata"] == 0x10,
+                    "stopped in RESET: ref_lost %s, lock %s, STATUS %s"
+                    % (values["ref_lost"], values["lock"], values["cfg_rdata"]))
+        first = len(h.samples)
+        cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+        visited = states_of(h.samples[first:])
+        h.check(visited[:2] == [BIAS, BAND] and visited[-1:] == [TRACK],
+                "start-up after a stop in RESET went %s" % names(visited))
+        h.check(cycles is not None, "no lock within 4 us after a stop in RESET")
+    finish_all(runs)
+
+
+@cocotb.test()
+async def reference_stop_bias(dut):
+    await reference_stop(dut, BIAS, [13], seed=44)
+
+
+@cocotb.test()
+async def reference_stop_hold(dut):
+    """The reference stops in a hold written from TRACK, and MODE 0 later relocks in 1 us."""
+    runs = []
+    for level in (1, 0):
+        h = Harness(dut, seed=46 + level)
+        runs.append(h)
+        cycles, _ = await start(h, 20)
+        if cycles is None:
+            continue
+        await h.run(50)
+        h.write(2, 1)
+        await h.run(10)
+        held = h.last.codes
+        if not h.check(h.last.state == HOLD, "MODE 1 did not enter HOLD"):
+            continue
+        before = await h.stop_reference(level)
+        check_outage(h, before, "high" if level else "low")
+        await h.run(40)
+        h.check(all(sample.state == HOLD and sample.codes == held for sample in h.samples[-40:]),
+                "MODE 1 hold left or its codes moved after the reference returned")
+        h.write(2, 0)
+        await relock_after(h, "a hold with the reference stopped", held[0])
+    finish_all(runs)
+
+
+async def relock_after(h, what, band):
+    """Lock in TRACK within the relock budget through ALIGN and ACQUIRE, on the kept band."""
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1 and sample.state == TRACK,
+                               RELOCK_LIMIT)
+    visited = [state for state in states_of(h.samples[first:]) if state != HOLD]
+    h.check(visited[:3] == [ALIGN, ACQUIRE, TRACK], "relock after %s went %s" % (what, names(visited)))
+    h.check(all(sample.coarse == band for sample in h.samples[first:]),
+            "band not kept through %s" % what)
+    if h.check(cycles is not None, "no relock within 1 us after %s" % what):
+        h.dut._log.info("relock %.3f us after %s", cycles * REF_PS * 1e-6, what)
+    return cycles
+
+
+REBAND_FINE = 60
+REBAND_LIMIT = 3000
+
+
+async def reach_reband(h):
+    """Locked in band 30 near its low rail, then warmed until the first re-band starts."""
+    await h.reset()
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT - RELEASE_EDGES)
+    if not h.check(cycles is not None, "no lock within %d cycles of reset release" % START_LIMIT):
+        return False
+    if not h.check(h.last.coarse == 30, "locked in band %d, not 30" % h.last.coarse):
+        return False
+    from moisa.logic import step_units
+
+    h.write(1, (DRIFT_KI << 4) | DRIFT_KP)
+    rate_c = DRIFT_SHARE * step_units(DRIFT_KI, 24) / 1024 * h.plant.lsb_in_c(30)
+    temperature = 0.0
+    for _ in range(REBAND_LIMIT):
+        temperature += rate_c
+        h.plant.warm(temperature)
+        sample = await h.cycle_once()
+        if not h.check(sample.lock == 1, "lock dropped %.2f C into the drift" % temperature):
+            return False
+        if sample.coarse != 30:
+            h.dut._log.info("re-band to %d after %.2f C", sample.coarse, temperature)
+            return True
+    h.check(False, "no re-band within %d cycles of drift" % REBAND_LIMIT)
+    return False
+
+
+def reband_parameters():
+    return centred_parameters(24, 30, REBAND_FINE / 1023, 1.43)
+
+
+@cocotb.test()
+async def reference_stop_reband(dut):
+    """The reference stops in a re-band's ACQUIRE, which resumes with the stepped band."""
+    h = Harness(dut, params=reband_parameters(), seed=48)
+    if await reach_reband(h):
+        await h.run(5)
+        h.check(h.last.state == ACQUIRE and h.port is not None and h.port.q.reband,
+                "not in the re-band's ACQUIRE five cycles after the band step")
+        await stop_and_return(h, 1)
+    h.finish()
+
+
+@cocotb.test()
+async def hold_during_reband(dut):
+    """MODE 1 written in a re-band's ACQUIRE keeps the stepped band and accumulator."""
+    h = Harness(dut, params=reband_parameters(), seed=49)
+    if await reach_reband(h):
+        await h.run(5)
+        stepped = h.last.coarse
+        h.write(2, 1)
+        entered = await h.run_until(lambda sample: sample.state == HOLD, 3)
+        if h.check(entered is not None, "MODE 1 in a re-band did not enter HOLD"):
+            held = h.last.codes
+            h.check(held[0] == stepped, "band %d in HOLD, the re-band stepped to %d"
+                    % (held[0], stepped))
+            await h.run(30)
+            h.check(all(sample.state == HOLD and sample.codes == held
+                        for sample in h.samples[-30:]), "codes moved in a hold from a re-band")
+            h.write(2, 0)
+            await relock_after(h, "a hold in a re-band", stepped)
+    h.finish()
+
+
+async def miss_one_edge(h, late, limit=400):
+    """One reference edge missed, at the first edge whose next divided edge lands more than
+    1 ps after (late) or before the returning reference edge; the sample before the miss."""
+    def wanted(plant):
+        error = plant.model.x - plant.model.reference
+        return int(error > 1e-12 if late else error < -1e-12)
+
+    for _ in range(limit):
+        sample = await h.cycle_once(missed=wanted)
+        if h.pending_skip:
+            return sample
+    return None
+
+
+async def missing_edge(dut, n, seed):
+    """A single missing reference edge while locked, with the next divided edge just before
+    and just after the returning reference edge. After it, the detector is either in step or
+    a whole period out, and then the lost lock must come back within the relock budget."""
+    h = Harness(dut, seed=seed)
+    cycles, _ = await start(h, n)
+    if cycles is None:
+        h.finish()
+    await h.run(100)
+    for late in (False, True):
+        side = "after" if late else "before"
+        before = await miss_one_edge(h, late)
+        if not h.check(before is not None, "no divided edge %s the reference edge in 400 cycles"
+                       % side):
+            break
+        await h.cycle_once()
+        h.check(h.plant.period_out == late, "detector %s after an edge missed with the divided "
+                "edge %s" % ("in step" if late else "a period out", side))
+        first = len(h.samples) - 1
+        dropped = await h.run_until(lambda sample: sample.lock == 0, 130)
+        if dropped is None:
+            h.check(not late, "lock held with the detector a period out")
+            h.dut._log.info("N %d, divided edge %s: lock held", n, side)
+        else:
+            drop = len(h.samples) - 1
+            cycles = await relock_after(h, "a lost lock at N %d" % n, before.coarse)
+            if cycles is not None:
+                total = len(h.samples) - first
+                h.dut._log.info("N %d, divided edge %s: lock dropped %d cycles after the "
+                                "missing edge and back %d cycles later, %.3f us in all",
+                                n, side, drop - first, cycles, total * REF_PS * 1e-6)
+        await h.run(200)
+        h.check(h.last.lock == 1 and h.last.state == TRACK, "not locked 200 cycles on")
+    h.finish()
+
+
+@cocotb.test()
+async def missing_edge_n16(dut):
+    await missing_edge(dut, 16, seed=56)
+
+
+@cocotb.test()
+async def missing_edge_n24(dut):
+    await missing_edge(dut, 24, seed=57)
+
+
+@cocotb.test()
+async def missing_edge_n28(dut):
+    await missing_edge(dut, 28, seed=58)
+
+
+@cocotb.test()
+async def parked_rerun(dut):
+    """Gears that fail before and after a band retry park the loop with start_err. A stop in the
+    parked HOLD restarts the count, and 1024 good edges later start-up reruns from BAND, with
+    start_err set until its gears hand over to TRACK."""
+    from moisa.logic import STEADY_EDGES
+
+    h = Harness(dut, seed=59)
+    cycles, _ = await start(h, 24)
+    if cycles is None:
+        h.finish()
+    await h.run(50)
+    h.forced = (1, 0)
+    await h.run(400)
+    h.forced = None
+    reached = await h.run_until(lambda sample: sample.state == ACQUIRE, START_LIMIT)
+    if not h.check(reached is not None and h.port.q.acquire_retry,
+                   "no ACQUIRE after a band retry"):
+        h.finish()
+    h.forced = (0, 1)
+    parked = await h.run_until(lambda sample: sample.state == HOLD, 300)
+    h.forced = None
+    if not h.check(parked is not None and h.last.start_err == 1, "gears failing twice did not park"):
+        h.finish()
+    held = h.last.codes
+
+    await h.run(500)
+    before = await h.stop_reference(1)
+    check_outage(h, before, "high")
+    first = len(h.samples)
+    rerun = await h.run_until(lambda sample: sample.state != HOLD, STEADY_EDGES + 100)
+    if h.check(rerun is not None, "parked HOLD not rerun after %d cycles" % (STEADY_EDGES + 100)):
+        after = h.samples[first:]
+        h.check(all(sample.codes == held for sample in after[:-1]), "codes moved while parked")
+        steady = 1 + max((index for index, sample in enumerate(after) if sample.lost_sync == 1),
+                         default=-1)
+        h.check(len(after) - 1 - steady == STEADY_EDGES and h.last.state == BAND,
+                "rerun in %s %d edges after the reference-domain ref_lost cleared, not %d"
+                % (STATES[h.last.state], len(after) - 1 - steady, STEADY_EDGES))
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+    if h.check(cycles is not None, "no lock within 4 us of the rerun"):
+        h.dut._log.info("rerun locked %.3f us after it started", cycles * REF_PS * 1e-6)
+        flags = [(sample.state, sample.start_err) for sample in h.samples[first:]]
+        h.check(all(err == (state != TRACK) for state, err in flags),
+                "start_err not set exactly until the rerun reached TRACK")
+    h.finish()
 
 
 @cocotb.test()

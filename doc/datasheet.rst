@@ -25,11 +25,17 @@ Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAN
 
 ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles restarts ACQUIRE, and a second time reruns start-up from BAND.
 
-TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. From the 49th equal sign of a run until the sign turns, the kick is four times larger, at most one LSB (or the kick itself where that is larger), which follows slow wander such as a fast temperature ramp without touching the small-signal loop; the accumulator step is not boosted, because a step that grows during a run winds the integrator up. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs, after which the loop returns to ACQUIRE.
+TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. From the 49th equal sign of a run until the sign turns, the kick is four times larger, at most one LSB (or the kick itself where that is larger), which follows slow wander such as a fast temperature ramp without touching the small-signal loop; the accumulator step is not boosted, because a step that grows during a run winds the integrator up. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs. The loop then passes through ALIGN with the kept codes, so the divider restarts and the detector is cleared, and resumes in ACQUIRE. A missing reference edge can leave the detector a whole reference period out, and this path unwinds it within the relock time.
 
 An accumulator within 16 LSB of a rail in TRACK steps the band by one unit, offsets the accumulator by the band step, and passes through ACQUIRE from the 32 LSB gear and the shaped gear with the lock flag held. The settled accumulator difference across the step is kept as the next band step (512 LSB after reset). A re-band whose gear times out counts as failed, and the second failed re-band raises start_err.
 
-The loss-of-reference monitor synchronises a 3-bit Gray count of reference edges into mon_clk. ref_lost rises on the second mon_clk edge in a row without a count, which is at most 5 mon_clk periods after the first missing reference edge, and clears after 8 reference edges with no such gap. ref_lost resets to 1. A hold, written or caused by ref_lost, freezes the codes. Leaving a hold that was entered in TRACK resumes through ALIGN and ACQUIRE with the kept codes, and leaving any other hold reruns start-up from BAND. In bypass sel_ref is high and the multiplexer passes the reference, the loop keeps running, and force_dco (equal to ref_lost) forces the core clock back to the oscillator.
+The loss-of-reference monitor synchronises a 3-bit Gray count of reference edges into mon_clk. ref_lost rises on the second mon_clk edge in a row without a count, which is at most 5 mon_clk periods after the first missing reference edge, and clears after 8 reference edges with no such gap. ref_lost resets to 1. The lock pin is low while ref_lost is high, and STATUS reads ref_lost and lock from the pins, because the registers are clocked by the reference that may be missing. The state field of STATUS keeps the state the loop stopped in.
+
+A hold, written or caused by ref_lost, freezes the codes. Leaving a hold that was entered in TRACK, during a re-band, or in the ALIGN or ACQUIRE of a resume passes through ALIGN and ACQUIRE with the kept band and accumulator, and leaving any other hold reruns start-up from BAND. A resume starts in a gear of 64 LSB before the 32, 8 and 2 LSB gears, because a 100 µs hold at 20 °C/ms moves the ring by 31 to 45 LSB at N = 16, which the 32 LSB gear cannot pull while it unwinds up to one oscillator period of phase. The first run of the 64 LSB gear never moves its centre, and a later run of 16 equal signs moves it by 128 LSB. A held re-band keeps its flag and resumes in the 32 LSB gear, because its band step can still be hundreds of LSB out.
+
+A HOLD that the gears parked after two failed re-bands reruns start-up from BAND once 1024 reference edges (4.1 µs) have come with no loss of reference, longer than a whole start-up, so a reference that keeps dropping out leaves the loop parked on steady codes. A loss of reference restarts the count and a written hold pauses it. start_err stays set until the rerun's gears hand over to TRACK. A park from the band or fine search waits for RESTART.
+
+In bypass sel_ref is high and the multiplexer passes the reference, the loop keeps running, and force_dco (equal to ref_lost) forces the core clock back to the oscillator.
 
 Registers
 ---------
@@ -373,6 +379,35 @@ The settling run (bench settle) keeps the detector and the reference and divider
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count. The detector is swept over ±2.5 ps in 0.5 ps steps.
 
+Logic bench
+-----------
+
+The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from a `signoff sim ... logic` run of this revision (1.55 minutes, 102 CPU seconds).
+
+.. list-table:: Logic bench, RTL
+   :header-rows: 1
+
+   * - cases
+     - what they check
+   * - cold_start_n16, cold_start_n24, cold_start_n28, cold_start_band_edge
+     - start-up from reset to lock within 4 µs
+   * - reband_step_512, reband_step_715
+     - re-band at a rail with the lock flag held, and the kept band step
+   * - calibration_too_fast, calibration_too_slow
+     - start_err and the park when no band or fine code reaches the target
+   * - hold_relock, hold_during_reband
+     - relock within 1 µs after a written hold, also one that starts during a re-band
+   * - reference_stop_reset, _bias, _band, _fine, _align, _acquire, _track, _hold, _reband, _bypass
+     - the reference stopped in every state: ref_lost within 5 mon_clk periods, lock low and STATUS read at every mon_clk edge of the outage, and the resume after it
+   * - missing_edge_n16, missing_edge_n24, missing_edge_n28
+     - one missing reference edge at both phases of the next divided edge, relock within 1 µs of the missing edge
+   * - parked_rerun
+     - a HOLD parked by two failed re-bands reruns start-up after 1024 steady reference edges, with start_err set until TRACK
+   * - write_n_locked, restart, gains, reset_values, bypass
+     - register writes, RESTART, the gain floors, reset values and bypass
+
+All 29 cases passed under both simulators, and the reset test found 0 unknown outputs. After a missing edge lock returned 0.92, 0.88 and 0.90 µs after the edge at N = 16, 24 and 28, and a resumed hold during a re-band relocked in 0.62 µs.
+
 Faults
 ------
 
@@ -422,6 +457,7 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 - The tracking step is scaled by N like the kick.
 - The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
 - The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
+- A resume from a hold or a lost lock starts in a gear of 64 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 and relocked in up to 3.66 µs.
 - The oscillator bias has an 800 pF filter behind 30 kΩ, after the model showed 98.6% of the ring's phase noise coming from the bias.
 
 Known limits

@@ -217,7 +217,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - In a clone whose path holds a capital letter, ngspice lowercased the d_cosim path, printed "Unable to open input file" and ran the loop with no logic.
      - CI red, and a co-simulated run could judge a loop with no controller
      - The compiled logic is named by its path relative to the run folder, a relative path with a capital letter is refused, and every run fails when ngspice reports the logic file unopened or a port-count mismatch.
-     - tests/test_cosim.py: the smoke deck in a folder named Cosim-Capitals-*, a deck whose logic file is missing, and a relative path with capitals; the CI run on a clone in a folder named Moisa.
+     - tests/test_cosim.py: the smoke deck in a folder named Cosim-Capitals-*, the refusal of a relative path with capitals, and the log rule on two logs in tests/cases that hold each message.
    * - 27
      - A proportional unit built twice too large was fitted in the whole deck and handed to the model, so model_agreement could not fail on a gain or latency error, and the ±20 ps runs never reversed the sign.
      - model_agreement cannot fail
@@ -266,23 +266,23 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 36
      - A single missing reference edge leaves the detector a period out, and lock returns 3 µs later through the gear timeouts and BAND.
      - a single missing pulse costs microseconds of lock
-     - Open: a loss of lock in TRACK passes through ALIGN with the kept codes.
-     - Open: part missing-edge in signoff/pending.
+     - A loss of lock in TRACK passes through ALIGN with the kept codes, which restarts the divider and clears the detector, and resumes in ACQUIRE.
+     - logic bench cases missing_edge_n16, _n24 and _n28, a missing edge at both phases of the next divided edge: lock back 0.92, 0.88 and 0.90 µs after the missing edge; tests/test_logic.py scenario drop_realign against Icarus.
    * - 37
      - STATUS and the lock flag read stale while the reference is missing.
      - the lock flag stays high with no reference
-     - Open: lock low while ref_lost is high, and STATUS read where the flags are current.
-     - Open: part stale-status in signoff/pending.
+     - The lock pin is the lock register gated by ref_lost, and STATUS reads lock and ref_lost from the pins.
+     - logic bench: the reference stopped in each of the ten states, STATUS read and lock checked low at every mon_clk edge of each outage.
    * - 38
      - A hold that starts during a re-band reruns start-up from BAND and relocks in about 2 µs.
      - relock_from_hold missed after a hold that began with the flag high
-     - Open: a hold during a re-band keeps the stepped band and accumulator and resumes through ALIGN and ACQUIRE.
-     - Open: part hold-in-reband in signoff/pending.
+     - A hold during a re-band keeps the stepped band and accumulator and resumes through ALIGN and the 32 LSB gear with the re-band flag.
+     - logic bench cases hold_during_reband (relock 0.62 µs) and reference_stop_reband; tests/test_logic.py scenario reband_hold against Icarus.
    * - 39
      - Beyond its tracking rate the loop parks in HOLD with start_err until RESTART.
      - the parked state is permanent
-     - Open: the largest ramp tracked is stated, and a parked HOLD reruns start-up from BAND once the reference is steady.
-     - Open: part parked-hold in signoff/pending.
+     - A HOLD parked by the gears reruns start-up from BAND after 1024 steady reference edges, with start_err set until TRACK. Open: the largest ramp tracked.
+     - logic bench case parked_rerun (relocked 1.92 µs after the rerun started); tests/test_logic.py scenario park_rerun. Open: part parked-hold in signoff/pending.
    * - 40
      - The circuit fault aimed at a model row ran only as a make target.
      - the fault is not part of CI

@@ -39,7 +39,7 @@ Figures are from `signoff sim` runs of each bench of this revision at tt, on a m
 | ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -96.9 dBc/Hz | | schematic, model |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.42 ps, 98, 102 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
 | transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -75.7 dBc, 12.2% (100% at ss_hot, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
-| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 20 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (the signoff run of the previous revision; the logic is unchanged) |
+| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 29 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of this revision) |
 | oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
 
 The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 12.2% at tt and 13.0% at ff_cold, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.

@@ -32,6 +32,9 @@ def main():
     # block figures first, so that a failing model still leaves them in the log
     for name, value in blocks.figures(params, extras).items():
         print("%s = %.6g" % (name, value))
+    for name, value, basis in model.typed_values():
+        print("typed_%s = %.6g" % (name, value))
+        print("typed_%s basis: %s" % (name, basis))
     sys.stdout.flush()
 
     results = model.figures(params, plot_dir=str(env["dir"]), workers=workers)

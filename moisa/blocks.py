@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from moisa import dco, fold, noise, spice
+from moisa import dco, fold, model, noise, spice
 from moisa.measure import crossings
 
 REF_PERIOD = 4e-9
 TARGET_GHZ = 6.0
-REFERENCE_FLOOR_DBC = -155.0
 
 # ring nodes held or kicked, as nets of the instance Xdco
 RING_NODES = ("ring0", "ring1", "ring2")
@@ -33,7 +32,8 @@ KICK_RECOVERY = 0.6
 
 # bias points over one period
 BIAS_POINTS = 12
-NOISE_FREQUENCIES = (1e5, 1e7)
+# a decade apart, from below the offset to above the carrier
+NOISE_FREQUENCIES = (1e5, 1e10)
 OFFSET_HZ = 1e6
 
 
@@ -90,7 +90,10 @@ def kick_source(name, node, centres, charge, width=KICK_WIDTH):
     return "I%s 0 %s pwl(%s)\n" % (name, node, " ".join(points))
 
 
-def isf_deck(env, point, period, charge, kicked, title=None, stop=None):
+def isf_deck(env, point, period, charge, kicked, title=None, stop=None, temp=None):
+    """Ring run with charge kicks (or the same breakpoints and none), at the corner's
+    temperature or at temp (C). It prints the mean current of the bias and oscillator supply
+    from the first kick to the end as supply_current."""
     times, nodes, end = kick_plan(period)
     stop = stop or end
     step = period / ISF_STEPS_A_PERIOD
@@ -104,11 +107,14 @@ def isf_deck(env, point, period, charge, kicked, title=None, stop=None):
             + ring_circuit(point)
             + sources
             + dco.start_conditions(vdd=env["vdd"])
+            # the last .temp card is the one ngspice keeps
+            + (".temp %g\n" % temp if temp is not None else "")
             + ".options method=trap rshunt=1e8 reltol=1e-4\n"
             + ".tran %.4gp %.6gn 0 %.4gp\n" % (step * 1e12, stop * 1e9, step * 1e12)
             + ".control\n"
-            + "save v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring)\n"
+            + "save v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring) vdco#branch\n"
             + "run\n"
+            + "meas tran supply_current avg i(vdco) from=%.6gn to=%.6gn\n" % (times[0] * 1e9, stop * 1e9)
             + "wrdata run.txt v(xdco.ring0) v(xdco.ring1) v(xdco.ring2) v(xdco.vring)\n"
             + "echo moisa-done\n"
             + ".endc\n"
@@ -336,31 +342,77 @@ def device_noise(vectors):
     return vectors["frequency"], devices
 
 
-def subckt_terminals(netlist, names=("dco", "bias")):
-    """Drain and source nets of every transistor in the named subcircuits, keyed by the
-    device name that ngspice gives inside the instance X<subckt> (n.x<subckt>.<name>)."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    terminals = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
+def netlist_cells(text):
+    """Subcircuits of a netlist text as name: (ports, elements), each element its words in
+    lower case, with continuation lines joined and comments dropped."""
+    cells, current = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].lower().split()
         if not words or words[0].startswith("*"):
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower() if words[1].lower() in names else None
-        elif keyword == ".ends":
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].startswith(".ends"):
             current = None
-        elif current and keyword[0] == "n" and len(words) >= 5:
-            terminals["n.x%s.%s" % (current, keyword)] = (words[1].lower(), words[3].lower())
+        elif current and not words[0].startswith("."):
+            cells[current][1].append(words)
+    return cells
+
+
+def device_terminals(text, tops=(("xdco", "dco"), ("xbias", "bias")), skip=()):
+    """Channel ends of every transistor and both ends of every resistor under the instances
+    `tops`, through every level of subcircuit, keyed by the name that ngspice gives the
+    device's noise (n.xdco.xlsb3.ncap) and valued (first end, second end, its cell). Nets are
+    named as in the top cell, a lower cell's own net with its instance path in front
+    (xlsb3.plate). Devices whose names start with one of `skip` are left out."""
+    cells = netlist_cells(text)
+    terminals = {}
+
+    def walk(cell, path, nets, local):
+        if cell not in cells:
+            raise ValueError("subcircuit %s is not in the netlist" % cell)
+
+        def net(name):
+            return nets.get(name, name if name in ("0", "gnd") else local + name)
+
+        for words in cells[cell][1]:
+            name, kind = words[0], words[0][0]
+            nodes = [word for word in words[1:] if "=" not in word]
+            if kind == "x":
+                child = nodes[-1]
+                ports = cells.get(child, ([], []))[0]
+                if child in cells and len(ports) != len(nodes) - 1:
+                    raise ValueError("%s.%s has %d nodes, %s has %d ports"
+                                     % (path, name, len(nodes) - 1, child, len(ports)))
+                walk(child, path + "." + name, dict(zip(ports, map(net, nodes[:-1]))), local + name + ".")
+            elif kind in "mnr" and not name.startswith(tuple(skip)):
+                ends = (nodes[0], nodes[1]) if kind == "r" else (nodes[0], nodes[2])
+                terminals["%s.%s.%s" % (kind, path, name)] = tuple(map(net, ends)) + (cell,)
+
+    for instance, cell in tops:
+        if cell not in cells:
+            raise ValueError("subcircuit %s is not in the netlist" % cell)
+        walk(cell, instance, {port: port for port in cells[cell][0]}, "")
     return terminals
+
+
+def unwalked(bias_noise, terminals, tops=("xdco", "xbias"), skip=()):
+    """Devices of the oscillator or the bias that gave noise but are not in the walk."""
+    names = set()
+    for nodes in bias_noise:
+        for _, devices in nodes.values():
+            names.update(devices)
+    inside = [name for name in names if name.split(".")[1:2] and name.split(".")[1] in tops]
+    return sorted(name for name in inside if name not in terminals
+                  and not name.split(".")[-1].startswith(tuple(skip)))
 
 
 def injection_sign(terminals, device, node):
     """Sign of the charge into a held node per unit of the device's channel noise current:
     -1 at its drain, +1 at its source. A device that reaches the node another way keeps
     one sign over the cycle, taken as +1."""
-    drain, _ = terminals.get(device, (None, None))
+    drain = terminals.get(device, (None, None))[0]
     return -1.0 if drain == node else 1.0
 
 
@@ -374,55 +426,47 @@ def node_sensitivity(isf, node, phase):
     return periodic(isf["ring_phase"], isf["ring_sensitivity"], phase - 2 * np.pi * shift)
 
 
-def device_group(device):
+UNIT_GROUPS = {"dco_coarse": "coarse units", "dco_fine": "fine units"}
+
+
+def device_group(device, terminals=None):
     if ".xbias." in device:
         return "bias"
     for prefix, group in (("n.xdco.nrn", "ring nmos"), ("n.xdco.nrp", "ring pmos"),
-                          ("n.xdco.nhead", "header")):
+                          ("n.xdco.nhead", "header"), ("n.xdco.nt", "taps"), ("n.xdco.nfix", "fixed load")):
         if device.startswith(prefix):
             return group
-    return "other"
+    entry = (terminals or {}).get(device, ())
+    return UNIT_GROUPS.get(entry[2] if len(entry) > 2 else None, "other")
 
 
 def _log_interp(frequency, values, at):
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(values, 1e-300)))))
 
 
-def direct(terminals, device):
-    """True for a transistor whose channel ends on a held node, so that its white noise
-    enters the ring as it is, at every frequency."""
-    drain, source = terminals.get(device, (None, None))
-    return drain in HELD_NODES or source in HELD_NODES
-
-
-def counted(terminals, device):
-    """Devices whose noise reaches the ring: those that end on a held node, and the bias,
-    through the header gate. Everything else (taps, bank switches and buffers, the bench's
-    own sources and loads) couples in through capacitance only, which the held operating
-    point cannot show; a tap held at its trip point even reads as a huge false source."""
-    return direct(terminals, device) or ".xbias." in device
-
-
-def phase_rates(isf, bias_phases, bias_noise, terminals, offset_hz=OFFSET_HZ):
-    """Phase-rate noise power ((rad/s)^2/Hz) of every device, white and flicker.
+def phase_rates(isf, bias_phases, bias_noise, terminals, offset_hz=OFFSET_HZ, carrier_hz=None):
+    """Phase-rate noise power ((rad/s)^2/Hz) of every device in terminals, white and flicker.
 
     bias_noise[m][node] is (frequency, devices) from device_noise at bias point m. At each bias
     point a device's current into every held node is weighted by that node's sensitivity and
-    summed, g(m). A transistor whose channel ends on a held node has white noise up to the
-    carrier and beyond, and converts through the rms of g over the cycle. The bias reaches
-    the ring through the header gate behind its filter, which a held operating point does not
-    show at the carrier, so it converts through the mean of g alone. Flicker is slow against
-    the cycle and always converts through the mean. Devices that are not counted are left
-    out.
+    summed, once from its white part at offset_hz, g_low(m), and once from its density at the
+    carrier, g_high(m). White noise near the offset converts through the mean of g_low over the
+    cycle, and white noise near the carrier and its harmonics through the variance of g_high.
+    A transistor whose channel ends on a held node gives the same current at both frequencies,
+    so this is the rms of its g. The bias reaches the ring through the header gate behind its
+    filter and shows at the offset alone, and a device that couples in through a capacitance
+    (bank unit ties, switches and buffers, taps) shows at the carrier alone. Flicker is slow
+    against the cycle and converts through the mean. Devices not in terminals are left out.
 
     Returns (frequency, white, flicker): white[device] a number, flicker[device] an array
     over frequency.
     """
     if len(bias_noise) != len(bias_phases) or not bias_noise:
         raise ValueError("one noise result a bias point is needed")
+    carrier_hz = carrier_hz or 1 / isf["period_s"]
     frequency = None
     points = len(bias_phases)
-    low, slow = {}, {}
+    low, high, slow = {}, {}, {}
     for index, (phase, nodes) in enumerate(zip(bias_phases, bias_noise)):
         missing = [node for node in HELD_NODES if node not in nodes]
         if missing:
@@ -431,38 +475,42 @@ def phase_rates(isf, bias_phases, bias_noise, terminals, offset_hz=OFFSET_HZ):
             axis, devices = nodes[node]
             if frequency is None:
                 frequency = np.asarray(axis, dtype=float)
-                if not frequency[0] <= offset_hz <= frequency[-1]:
-                    raise ValueError("noise frequencies %g..%g Hz miss the offset" % (frequency[0], frequency[-1]))
+                if not frequency[0] <= offset_hz < carrier_hz <= frequency[-1]:
+                    raise ValueError("noise frequencies %g..%g Hz miss the offset or the carrier"
+                                     % (frequency[0], frequency[-1]))
             elif not np.allclose(axis, frequency):
                 raise ValueError("bias points were analysed at different frequencies")
             weight = float(node_sensitivity(isf, node, phase))
             for device, (total, flicker) in devices.items():
-                if not counted(terminals, device):
+                if device not in terminals:
                     continue
                 total, flicker = np.asarray(total), np.asarray(flicker)
                 white = np.sqrt(np.maximum(total ** 2 - flicker ** 2, 0.0))
                 factor = injection_sign(terminals, device, node) * weight
                 if device not in low:
-                    low[device] = np.zeros(points)
+                    low[device], high[device] = np.zeros(points), np.zeros(points)
                     slow[device] = np.zeros((points, frequency.size))
                 low[device][index] += factor * _log_interp(frequency, white, offset_hz)
+                high[device][index] += factor * _log_interp(frequency, total, carrier_hz)
                 slow[device][index] += factor * flicker
-    white = {device: float(np.mean(values ** 2) if direct(terminals, device) else np.mean(values) ** 2)
-             for device, values in low.items()}
+    white = {device: float(np.mean(low[device]) ** 2 + np.var(high[device])) for device in low}
     flicker = {device: np.mean(slow[device], axis=0) ** 2 for device in slow}
     return frequency, white, flicker
 
 
 def phase_noise(frequency, white, flicker, carrier_hz, target_hz=TARGET_GHZ * 1e9,
-                offset_hz=OFFSET_HZ):
-    """White phase noise at offset_hz (dBc/Hz) and the flicker corner (Hz) of the ring, scaled
-    from its own carrier to target_hz at equal timing noise, with the split by device group."""
+                offset_hz=OFFSET_HZ, terminals=None):
+    """White phase noise at offset_hz (dBc/Hz), the same with flicker, and the flicker corner
+    (Hz) of the ring, scaled from its own carrier to target_hz at equal timing noise, with the
+    split by device group."""
     white_rate = sum(white.values())
     if not white_rate > 0:
         raise ValueError("the ring has no white noise")
     flicker_rate = sum(flicker.values())
     scale = (target_hz / carrier_hz) ** 2
     white_dbc = noise.dbc(scale * white_rate / (2 * np.pi * offset_hz) ** 2)
+    at_offset = white_rate + _log_interp(frequency, flicker_rate, offset_hz)
+    total_dbc = noise.dbc(scale * at_offset / (2 * np.pi * offset_hz) ** 2)
 
     # 1/f^gamma over the lowest decade, then its crossing with the white part
     first, second = flicker_rate[0], flicker_rate[1]
@@ -475,13 +523,14 @@ def phase_noise(frequency, white, flicker, carrier_hz, target_hz=TARGET_GHZ * 1e
 
     groups = {}
     for device, value in white.items():
-        entry = groups.setdefault(device_group(device), [0.0, 0.0])
+        entry = groups.setdefault(device_group(device, terminals), [0.0, 0.0])
         entry[0] += value
         entry[1] += flicker[device][0]
     split = {group: {"white_share": entry[0] / white_rate, "flicker_share": entry[1] / first}
              for group, entry in groups.items()}
     return {
         "white_dbc": float(white_dbc),
+        "total_dbc": float(total_dbc),
         "flicker_corner_hz": float(corner),
         "flicker_slope": float(gamma),
         "white_rate": float(white_rate),
@@ -491,13 +540,20 @@ def phase_noise(frequency, white, flicker, carrier_hz, target_hz=TARGET_GHZ * 1e
     }
 
 
+def figure_of_merit(l_dbc, carrier_hz, power_w, offset_hz=OFFSET_HZ):
+    """Oscillator figure of merit (dB) for L(offset) at a carrier and the power it takes."""
+    return float(-l_dbc + 20 * np.log10(carrier_hz / offset_hz) - 10 * np.log10(power_w / 1e-3))
+
+
 # detector trip offset
 
 DETECTOR_EDGE = 20e-12
 DETECTOR_START = 1e-9
 DETECTOR_RELEASE = 0.15e-9
 TRIP_SPAN = 2.5e-12
-TRIP_POINTS = 11
+TRIP_POINTS = 5
+TRIP_RESOLUTION = 50e-15
+TRIP_ROUNDS = 4
 
 DETECTOR_CELLS = """
 .subckt trip_driver vdd vss in out
@@ -591,30 +647,87 @@ def trip_point(errors, signs):
     return 0.5 * (highest_dn + lowest_up), (highest_dn, lowest_up)
 
 
-def detector_offset(env, folder, run=spice.run, span=TRIP_SPAN, points=TRIP_POINTS):
-    """Trip offset (s) of the transistor detector, its hysteresis and the sweep step.
+def trip_ramps(brackets, points, span, shifts=None):
+    """Programmed errors of one search round: for each ramp a first compare at the end of the
+    span, which gives the ramp's own sign (up for the falling ramp, dn for the rising one)
+    whatever came before it, and then `points` errors strictly inside the bracket, moving away
+    from that end. shifts[name] is the measured less the programmed error of the round before,
+    taken off so that the points land inside the measured bracket."""
+    ramps = {}
+    for name, (low, high) in brackets.items():
+        inner = np.linspace(low, high, points + 2)[1:-1]
+        if name == "falling":
+            ramp = np.concatenate([[span], inner[::-1]])
+        else:
+            ramp = np.concatenate([[-span], inner])
+        ramps[name] = ramp - (shifts or {}).get(name, 0.0)
+    return ramps
 
-    The detector keeps some memory of its last decision, so the trip is measured twice: on a
-    falling ramp of time errors, where every compare follows an up, and on a rising one,
-    where every compare follows a dn. The offset is the middle of the two trips and the
-    hysteresis their distance.
+
+def search_trips(compare, span=TRIP_SPAN, points=TRIP_POINTS, resolution=TRIP_RESOLUTION,
+                 rounds=TRIP_ROUNDS):
+    """Trip after an up and after a dn (s), each held between a dn and an up at most
+    `resolution` apart, and the two brackets.
+
+    compare(ramps) runs a falling and a rising ramp of programmed errors and returns, for each,
+    the errors measured at the pins and the signs. The first round sweeps the span. Each later
+    round sweeps the bracket left by the one before with `points` errors, a k-ary bisection that
+    narrows the bracket points + 1 times in one run, because the runs are serial and their
+    start-up costs as much as a few compares. Along a falling ramp every compare up to the
+    first dn follows an up, so the first dn and the up before it hold the trip after an up;
+    the rising ramp holds the trip after a dn likewise.
+    """
+    brackets = {"falling": (-span, span), "rising": (-span, span)}
+    ramps = {"falling": np.linspace(span, -span, points), "rising": np.linspace(-span, span, points)}
+    for index in range(rounds):
+        results = compare(ramps)
+        shifts, trips = {}, {}
+        for name, programmed in ramps.items():
+            measured, signs = (np.asarray(values, dtype=float) for values in results[name])
+            if measured.size != programmed.size:
+                raise spice.SimulationError("%s trip ramp compared %d of %d edges"
+                                            % (name, measured.size, programmed.size))
+            if index:
+                # the bracket's own ends stand as measured in the round before
+                low, high = brackets[name]
+                measured = np.concatenate([measured, [low, high]])
+                signs = np.concatenate([signs, [-1, 1]])
+            trips[name], brackets[name] = trip_point(measured, signs)
+            shifts[name] = float(np.median(measured[:programmed.size] - programmed))
+        if max(high - low for low, high in brackets.values()) <= resolution:
+            return trips["falling"], trips["rising"], brackets
+        ramps = trip_ramps(brackets, points, span, shifts)
+    raise ValueError("the trip brackets are still %s after %d rounds"
+                     % (", ".join("%.3g s" % (high - low) for low, high in brackets.values()), rounds))
+
+
+def detector_offset(env, folder, run=spice.run, span=TRIP_SPAN, points=TRIP_POINTS,
+                    resolution=TRIP_RESOLUTION):
+    """Trip offset (s) of the transistor detector, its hysteresis, the width of the wider
+    trip bracket, and the trips after an up and after a dn.
+
+    The detector keeps some memory of its last decision, so the trip is found twice: on
+    falling ramps of time errors, where each compare up to the first dn follows an up, and on
+    rising ones, where each compare follows a dn. The offset is the middle of the two trips
+    and the hysteresis their distance.
     """
     folder = Path(folder)
-    ramps = {"falling": np.linspace(span, -span, points), "rising": np.linspace(-span, span, points)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run, trip_deck(env, errors, name), folder, name, [name])
-                for name, errors in ramps.items()]
-        for job in jobs:
-            job.result()
-    trips, steps = {}, []
-    for name, errors in ramps.items():
-        measured, signs = detector_signs(folder / name, env["vdd"])
-        if measured.size != errors.size:
-            raise spice.SimulationError("%s trip ramp compared %d of %d edges" % (name, measured.size, errors.size))
-        trips[name], (low, high) = trip_point(measured, signs)
-        steps.append(high - low)
-    offset = 0.5 * (trips["falling"] + trips["rising"])
-    return offset, trips["rising"] - trips["falling"], max(steps)
+    rounds = []
+
+    def compare(ramps):
+        tag = len(rounds)
+        names = {name: "%s%d" % (name, tag) for name in ramps}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(run, trip_deck(env, ramps[name], label), folder, label, [label])
+                    for name, label in names.items()]
+            for job in jobs:
+                job.result()
+        rounds.append(tag)
+        return {name: detector_signs(folder / label, env["vdd"]) for name, label in names.items()}
+
+    after_up, after_dn, brackets = search_trips(compare, span, points, resolution)
+    width = max(high - low for low, high in brackets.values())
+    return 0.5 * (after_up + after_dn), after_dn - after_up, width, (after_up, after_dn)
 
 
 # divider restart
@@ -864,6 +977,9 @@ def read_bias_noise(folder, tag, count):
 
 # bank units folded for a run
 
+FOLD_TIE = "Rtie_"
+
+
 def folded_dco(netlist_text, settings):
     """The dco subcircuit, still named dco, for a run through `settings`, with every group of
     alike bank units (one cell, size and ring node) whose code follows the same levels through
@@ -901,7 +1017,7 @@ def folded_dco(netlist_text, settings):
         lines.append("Xfold%d vdd vss %s %s %s units=%d nets=%d"
                      % (index, codes[0], ring, cell, units * len(codes), nets * len(codes)))
         # ties are resistors, because 0 V sources kept some folded operating points from converging
-        lines += ["Rtie_%s %s %s 1" % (code, code, codes[0]) for code in codes[1:]]
+        lines += ["%s%s %s %s 1" % (FOLD_TIE, code, code, codes[0]) for code in codes[1:]]
     lines.append(".ends dco")
     return "\n".join(lines) + "\n", len(seen), len(groups)
 
@@ -1008,10 +1124,10 @@ class Gate:
             return self.folded.run(env, folder, "run", settings, lambda deck_env: dco.run_settings(
                 deck_env, folder, settings, periods, settle, step_ps))
 
-    def folded_run(self, env, folder, name, outputs, point, deck):
+    def folded_run(self, env, folder, name, outputs, point, deck, rank=0):
         """One run of deck(env) for a held point, with the bank units folded."""
         return self.folded.run(env, folder, name, [point],
-                               lambda deck_env: self(deck(deck_env), folder, name, outputs))
+                               lambda deck_env: self(deck(deck_env), folder, name, outputs, rank))
 
 
 # folding check over the first periods of the ring, to the limit set in moisa.fold
@@ -1019,43 +1135,75 @@ FOLD_CHECK_S = 1.5e-9
 FOLD_SKIP_PERIODS = 2
 
 
+def window_period(path, vdd, period, span=FOLD_CHECK_S):
+    """Mean period of ring0 (s) from its rising edges over the first `span` seconds of a ring
+    run, after the first few periods."""
+    time, (ring0, *_) = spice.read_wrdata(path, 4)
+    if time[-1] < 0.99 * span:
+        raise spice.SimulationError("%s ends at %.4g s, before %.4g s" % (path, time[-1], span))
+    rises = crossings(time, ring0, vdd / 2, "rise")
+    rises = rises[(rises > FOLD_SKIP_PERIODS * period) & (rises < span - 0.25 * period)]
+    if rises.size < 4:
+        raise spice.SimulationError("%s has %d ring edges to compare" % (path, rises.size))
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
 def fold_error(plain_path, folded_path, vdd, period, span=FOLD_CHECK_S):
     """Mean period of the folded run less that of the written-out run (s), from the ring0
     rising edges over the first `span` seconds after the first few periods."""
-    periods = []
-    for path in (plain_path, folded_path):
-        time, (ring0, *_) = spice.read_wrdata(path, 4)
-        if time[-1] < 0.99 * span:
-            raise spice.SimulationError("%s ends at %.4g s, before %.4g s" % (path, time[-1], span))
-        rises = crossings(time, ring0, vdd / 2, "rise")
-        rises = rises[(rises > FOLD_SKIP_PERIODS * period) & (rises < span - 0.25 * period)]
-        if rises.size < 4:
-            raise spice.SimulationError("%s has %d ring edges to compare" % (path, rises.size))
-        periods.append((rises[-1] - rises[0]) / (rises.size - 1))
-    return float(periods[1] - periods[0])
+    return window_period(folded_path, vdd, period, span) - window_period(plain_path, vdd, period, span)
+
+
+# temperature coefficient: the ring again a few degrees towards the middle of the range
+TEMPERATURE_STEP_C = 5.0
+
+
+def other_temperature(temp, step=TEMPERATURE_STEP_C):
+    low, high = model.TEMPERATURE_RANGE_C
+    return temp + step if temp <= 0.5 * (low + high) else temp - step
 
 
 def ring_runs(env, folder, point, period, charge, gate, pool):
-    """Start the reference and kicked ring runs, with the held bank units folded, and a short
-    written-out reference run to check the folding against."""
+    """Start the reference and kicked ring runs, with the held bank units folded, a short
+    written-out reference run to check the folding against, and the same short pair at
+    another temperature. Returns the runs by name."""
     folder = Path(folder)
-    runs = [pool.submit(gate.folded_run, env, folder / name, "run", ["run.txt"], point,
-                        lambda deck_env, kicked=kicked: isf_deck(deck_env, point, period, charge, kicked))
-            for name, kicked in (("reference", False), ("kicked", True))]
+    setting = dco.setting(point)
+    runs = {name: pool.submit(gate.folded_run, env, folder / name, "run", ["run.txt"], point,
+                              lambda deck_env, kicked=kicked: isf_deck(deck_env, point, period, charge, kicked))
+            for name, kicked in (("reference", False), ("kicked", True))}
     check = isf_deck(env, point, period, charge, False, stop=FOLD_CHECK_S,
-                     title="* ring at coarse %d fine %d prop %d, written out" % dco.setting(point))
-    return runs + [pool.submit(gate, check, folder / "written_out", "run", ["run.txt"])]
+                     title="* ring at coarse %d fine %d prop %d, written out" % setting)
+    runs["written_out"] = pool.submit(gate, check, folder / "written_out", "run", ["run.txt"])
+
+    # these wait for the runs that the noise needs
+    temp = other_temperature(env["temp"])
+    title = "* ring at coarse %d fine %d prop %d, %g C" % (setting + (temp,))
+    runs["warm"] = pool.submit(gate.folded_run, env, folder / "warm", "run", ["run.txt"], point,
+                               lambda deck_env: isf_deck(deck_env, point, period, charge, False,
+                                                         title=title, stop=FOLD_CHECK_S, temp=temp),
+                               rank=1)
+    check = isf_deck(env, point, period, charge, False, stop=FOLD_CHECK_S, temp=temp,
+                     title=title + ", written out")
+    runs["warm_written_out"] = pool.submit(gate, check, folder / "warm_written_out", "run", ["run.txt"], rank=1)
+    return runs
+
+
+def supply_power(log, vdd):
+    """Bias and oscillator supply power (W) from the supply_current that an ISF run prints."""
+    current = spice.measures(log).get("supply_current")
+    if current is None:
+        raise spice.SimulationError("the ring run printed no supply current")
+    return abs(current) * vdd
 
 
 def ring_noise(env, folder, point, period, charge, runs, gate):
     """ISF and bias-point noise of the ring at one setting near the target frequency, from the
-    runs that ring_runs started, and the folded ring's period against the written-out one."""
+    runs that ring_runs started, its supply power and temperature coefficient, and the folded
+    ring's period against the written-out one at both temperatures."""
     folder = Path(folder)
-    dco.gather(runs)
+    reference_log, _ = dco.gather([runs["reference"], runs["kicked"]])
     isf = analyse_isf(folder / "reference" / "run.txt", folder / "kicked" / "run.txt", period, charge)
-    error = fold_error(folder / "written_out" / "run.txt", folder / "reference" / "run.txt", env["vdd"], period)
-    if abs(error) > fold.TOLERANCE_S:
-        raise spice.SimulationError("the folded ring's period differs from the written-out one by %.3g s" % error)
 
     phases, points = bias_points(folder / "reference" / "run.txt", isf["period_s"])
     halves = [list(range(0, len(points), 2)), list(range(1, len(points), 2))]
@@ -1072,12 +1220,36 @@ def ring_noise(env, folder, point, period, charge, runs, gate):
         for k, result in zip(half, read_bias_noise(folder / "noise", "part%d" % part, len(half))):
             bias_noise[k] = result
 
-    terminals = subckt_terminals(env["netlist"])
+    # every device under the bias and the oscillator, in the netlist as written and as folded
+    text = Path(env["netlist"]).read_text()
+    terminals = device_terminals(text)
+    terminals.update(device_terminals(without_subckt(text, "dco") + folded_dco(text, [point])[0],
+                                      skip=(FOLD_TIE.lower(),)))
+    missing = unwalked(bias_noise, terminals, skip=(FOLD_TIE.lower(),))
+    if missing:
+        raise ValueError("devices %s gave noise but are not in the netlist walk" % ", ".join(missing[:5]))
     frequency, white, flicker = phase_rates(isf, phases, bias_noise, terminals)
-    result = phase_noise(frequency, white, flicker, 1 / isf["period_s"])
+    result = phase_noise(frequency, white, flicker, 1 / isf["period_s"], terminals=terminals)
+    result["devices"] = len(white)
+    result["power_w"] = supply_power(reference_log, env["vdd"])
+    result["fom_db"] = figure_of_merit(result["total_dbc"], TARGET_GHZ * 1e9, result["power_w"])
     result["isf"] = isf
     result["bias_phases"] = phases
-    result["fold_error_s"] = error
+
+    dco.gather([runs["written_out"], runs["warm"], runs["warm_written_out"]])
+    vdd = env["vdd"]
+    periods = {name: window_period(folder / name / "run.txt", vdd, period)
+               for name in ("reference", "written_out", "warm", "warm_written_out")}
+    result["fold_error_s"] = periods["reference"] - periods["written_out"]
+    result["fold_error_warm_s"] = periods["warm"] - periods["warm_written_out"]
+    for name in ("fold_error_s", "fold_error_warm_s"):
+        if abs(result[name]) > fold.TOLERANCE_S:
+            raise spice.SimulationError("the folded ring's period differs from the written-out one by %.3g s%s"
+                                        % (result[name], " at the other temperature" if "warm" in name else ""))
+    step = other_temperature(env["temp"]) - env["temp"]
+    result["warm_c"] = step
+    result["frequency_per_c"] = (periods["reference"] / periods["warm"] - 1) / step
+    result["frequency_per_c_written_out"] = (periods["written_out"] / periods["warm_written_out"] - 1) / step
     return result
 
 
@@ -1122,7 +1294,7 @@ def measure(env, folder, count=3):
         ring = ring_noise(env, folder / "ring", (band, fine), period, charge, runs, gate)
         lsb, msb_to_32lsb, prop_to_lsb = unit_steps([result[0]["period_ps"] * 1e-12
                                                      for result in dco.gather(steps)])
-        offset, hysteresis, resolution = detector.result()
+        offset, hysteresis, resolution, (after_up, after_dn) = detector.result()
         (low, high), offsets = restart.result()
 
     isf = ring["isf"]
@@ -1140,19 +1312,22 @@ def measure(env, folder, count=3):
         "prop_to_lsb": prop_to_lsb,
         "detector_offset_s": offset,
         "detector_hysteresis_s": hysteresis,
+        "detector_noise_s": model.TYPED["detector_noise_s"].value,
         "restart_delay_s": (low, high),
         "ring_white_dbc": ring["white_dbc"],
         "ring_flicker_corner_hz": ring["flicker_corner_hz"],
         "isf_rms": isf_rms,
         "isf_dc": isf_dc,
         "q_max_c": q_max,
-        "reference_floor_dbc": REFERENCE_FLOOR_DBC,
+        "reference_floor_dbc": model.TYPED["reference_floor_dbc"].value,
+        "frequency_per_c": ring["frequency_per_c"],
     }
     extras = {
         "target": (band, fine, base),
         "measured_bands": measured,
         "ring": ring,
         "detector_resolution_s": resolution,
+        "detector_trips_s": (after_up, after_dn),
         "restart_offsets_s": offsets,
         "fold_error_s": ring["fold_error_s"],
         "fold_retries": gate.folded.retries,
@@ -1179,10 +1354,19 @@ def figures(params, extras):
         "detector_offset_ps": params["detector_offset_s"] * 1e12,
         "detector_resolution_ps": extras["detector_resolution_s"] * 1e12,
         "detector_hysteresis_ps": params["detector_hysteresis_s"] * 1e12,
+        "detector_trip_after_up_ps": extras["detector_trips_s"][0] * 1e12,
+        "detector_trip_after_dn_ps": extras["detector_trips_s"][1] * 1e12,
         "restart_delay_min_ps": params["restart_delay_s"][0] * 1e12,
         "restart_delay_max_ps": params["restart_delay_s"][1] * 1e12,
         "ring_ghz": 1e-9 / isf["period_s"],
         "ring_white_dbc": params["ring_white_dbc"],
+        "ring_l1mhz_dbc": ring["total_dbc"],
+        "ring_power_mw": ring["power_w"] * 1e3,
+        "ring_fom_db": ring["fom_db"],
+        "ring_noise_devices": ring["devices"],
+        "ring_ppm_per_c": ring["frequency_per_c"] * 1e6,
+        "ring_ppm_per_c_written_out": ring["frequency_per_c_written_out"] * 1e6,
+        "ring_other_temp_c": params["temp"] + ring["warm_c"],
         "ring_flicker_corner_khz": params["ring_flicker_corner_hz"] * 1e-3,
         "ring_flicker_slope": ring["flicker_slope"],
         "isf_rms": params["isf_rms"],
@@ -1191,6 +1375,7 @@ def figures(params, extras):
         "node_ff": isf["capacitance_f"] * 1e15,
         "isf_drift_fs": isf["drift_s"] * 1e15,
         "fold_error_fs": extras["fold_error_s"] * 1e15,
+        "fold_error_other_temp_fs": ring["fold_error_warm_s"] * 1e15,
         "fold_retries": extras["fold_retries"],
     }
     others = 1.0 - ring["split"].get("bias", {"white_share": 0.0})["white_share"]

@@ -1,6 +1,7 @@
 import copy
 import os
 from concurrent.futures import ProcessPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
@@ -25,17 +26,44 @@ RING_OFFSET_HZ = 1e6
 # cycles of the mon_clk synchroniser and two of the ref-domain flip-flops
 REF_LOST_CLEAR = 13
 
-# divider and detector jitter at the compare, used when the parameters give no detector_noise_s
-DETECTOR_NOISE_S = 0.1e-12
 
-# drift of the kit ring with temperature: -0.066 %/C of frequency. a hold of 10 us sees 0.5 C
-# of warming or cooling (50 C/ms), and the ramp runs from the corner to the far end of -20 to
-# 110 C at 20 C/ms
-DRIFT_PER_C = 0.066e-2
-HOLD_DRIFT_C = 0.5
-HOLD_CYCLES = 2500
-TEMPERATURE_RANGE_C = (-20.0, 110.0)
-RAMP_C_PER_MS = 20.0
+class Typed(NamedTuple):
+    value: float
+    unit: str
+    basis: str
+
+
+# typed inputs with their basis, printed by the model bench, which measures all else it uses
+TYPED = {
+    "reference_floor_dbc": Typed(
+        -155.0, "dBc/Hz",
+        "white phase-noise floor of the 250 MHz reference at the detector, assumed by the plan; "
+        "no reference source is simulated"),
+    "detector_noise_s": Typed(
+        0.1e-12, "s rms",
+        "jitter of the divider and the detector at the compare, an allowance of the plan; "
+        "the noise of neither block is simulated"),
+    "ramp_c_per_ms": Typed(
+        20.0, "C/ms",
+        "die temperature ramp of the relock hold and of the ramp run, the rate of the plan"),
+    "hold_cycles": Typed(
+        25000, "reference cycles",
+        "hold before each relock case, 100 us, which drifts 2 C at the ramp rate"),
+    "temperature_low_c": Typed(-20.0, "C", "low end of the operating range of the specification"),
+    "temperature_high_c": Typed(110.0, "C", "high end of the operating range of the specification"),
+    "kit_frequency_per_c": Typed(
+        -0.066e-2, "1/C",
+        "frequency drift of a kit ring, typed before the oscillator existed; only a plant without "
+        "a measured coefficient (the logic bench) uses it, the model bench measures its own"),
+}
+
+HOLD_CYCLES = int(TYPED["hold_cycles"].value)
+TEMPERATURE_RANGE_C = (TYPED["temperature_low_c"].value, TYPED["temperature_high_c"].value)
+RAMP_C_PER_MS = TYPED["ramp_c_per_ms"].value
+DRIFT_PER_C = -TYPED["kit_frequency_per_c"].value
+
+# rates of the ramp runs, for the largest ramp tracked
+RAMP_RATES_C_PER_MS = (20.0, 50.0, 100.0, 200.0)
 
 STARTUP_PHASES = 32
 STARTUP_LIMIT = 4000
@@ -85,7 +113,8 @@ def check_parameters(params):
     checked["ring_flicker_corner_hz"] = _number(params, "ring_flicker_corner_hz")
     if checked["ring_flicker_corner_hz"] < 0:
         raise ValueError("ring_flicker_corner_hz must not be negative")
-    for key, default in (("detector_noise_s", DETECTOR_NOISE_S), ("detector_hysteresis_s", 0.0)):
+    for key, default in (("detector_noise_s", TYPED["detector_noise_s"].value), ("detector_hysteresis_s", 0.0),
+                         ("frequency_per_c", TYPED["kit_frequency_per_c"].value)):
         checked[key] = _number(params, key) if key in params else default
     if checked["detector_noise_s"] < 0:
         raise ValueError("detector_noise_s must not be negative")
@@ -480,31 +509,47 @@ def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET):
     return None if cycles is None else cycles * loop.plant.ref_period
 
 
+def hold_drift_c(params, rate=None):
+    """Temperature change (C) over a hold of HOLD_CYCLES at the ramp rate (C/ms)."""
+    return (rate or RAMP_C_PER_MS) * 1e3 * HOLD_CYCLES * params["ref_period_s"]
+
+
 def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET):
     """(warming, relock time) pairs over restart phases, with warming, cooling and no drift
-    during the hold; a time is None for a miss."""
+    during the hold; a time is None for a miss. Each hold is run once and released at every
+    phase from a copy."""
+    per_c = params.get("frequency_per_c", TYPED["kit_frequency_per_c"].value)
+    drift = hold_drift_c(params)
     loop, writes = start(params, n, kp, ki, seed=_seed(2, n),
                          reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
     if lock_from_reset(loop, writes) is None:
         return [(0.0, None)]
     loop.advance(SETTLE_CYCLES)
     cases = []
-    for phase_index in range(RELOCK_PHASES):
-        for delta_c in (HOLD_DRIFT_C, -HOLD_DRIFT_C, 0.0):
-            cases.append((delta_c, relock(copy.deepcopy(loop), delta_c, phase_index / RELOCK_PHASES)))
+    for delta_c in (drift, -drift, 0.0):
+        held = hold_loop(copy.deepcopy(loop), delta_c, per_c=per_c)
+        for phase_index in range(RELOCK_PHASES):
+            cases.append((delta_c, release(copy.deepcopy(held), phase_index / RELOCK_PHASES)))
     return cases
 
 
-def warmed(delta_c):
-    """Period scale of the ring after delta_c of warming."""
-    return 1 / (1 - DRIFT_PER_C * delta_c)
+def warmed(delta_c, per_c=None):
+    """Period scale of the ring after delta_c of warming, for a frequency change of per_c (1/C),
+    by default the typed kit figure."""
+    per_c = TYPED["kit_frequency_per_c"].value if per_c is None else per_c
+    return 1 / (1 + per_c * delta_c)
 
 
-def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
-    """Hold with the codes kept while the ring warms by delta_c, then release."""
-    plant = loop.plant
+def hold_loop(loop, delta_c, cycles=HOLD_CYCLES, per_c=None):
+    """Hold with the codes kept while the ring warms by delta_c."""
     loop.logic.write(2, 1)
-    loop.advance(hold, [warmed(delta_c * (k + 1) / hold) for k in range(hold)])
+    loop.advance(cycles, [warmed(delta_c * (k + 1) / cycles, per_c) for k in range(cycles)])
+    return loop
+
+
+def release(loop, phase_shift, limit=RELOCK_LIMIT):
+    """Shift the ring's phase, release the hold and count to the lock flag in TRACK."""
+    plant = loop.plant
     plant.theta = (plant.theta + phase_shift) % 1.0
     loop.logic.write(2, 0)
     left = {"flag": False}
@@ -518,19 +563,27 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
     return None if cycles is None else cycles * plant.ref_period
 
 
-def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET):
-    """Locked loop while the ring warms or cools from the corner's temperature to the far end
-    of the range: lock drops, band steps, start_err and the longest run of one sign."""
+def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT, per_c=None):
+    """Hold with the codes kept while the ring warms by delta_c, then release."""
+    return release(hold_loop(loop, delta_c, hold, per_c), phase_shift, limit)
+
+
+def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, rate=None):
+    """Locked loop while the ring warms or cools at `rate` (C/ms) from the corner's temperature
+    to the far end of the range: lock drops, band steps, start_err and the longest run of one
+    sign."""
     params = check_parameters(params)
+    rate = rate or RAMP_C_PER_MS
     temperature = params["temp"]
     low, high = TEMPERATURE_RANGE_C
     end = low if temperature - low > high - temperature else high
-    cycles = int(abs(end - temperature) / RAMP_C_PER_MS * 1e-3 / params["ref_period_s"])
+    cycles = int(abs(end - temperature) / rate * 1e-3 / params["ref_period_s"])
     loop, writes = start(params, n, kp, ki, seed=_seed(6, n), reserve=SETTLE_CYCLES + cycles)
     lock_from_reset(loop, writes)
     loop.advance(SETTLE_CYCLES)
     loop.record()
-    loop.advance(cycles, [warmed((end - temperature) * (k + 1) / cycles) for k in range(cycles)])
+    per_c = params["frequency_per_c"]
+    loop.advance(cycles, [warmed((end - temperature) * (k + 1) / cycles, per_c) for k in range(cycles)])
     trace = loop.arrays()
     return {
         "ramp_c": end - temperature,
@@ -539,6 +592,17 @@ def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET):
         "ramp_start_err": int(loop.out.start_err),
         "ramp_longest_run": longest_run(trace["sign"]),
     }
+
+
+def largest_rate(ramps):
+    """Largest ramp rate (C/ms) up to which no ramp dropped the lock flag or raised start_err,
+    from {rate: ramp_run result}; 0 when the slowest one already did."""
+    tracked = 0.0
+    for rate in sorted(ramps):
+        if ramps[rate]["ramp_lock_drops"] or ramps[rate]["ramp_start_err"]:
+            break
+        tracked = rate
+    return tracked
 
 
 def longest_run(signs):
@@ -931,9 +995,26 @@ def _startup_job(params, n, kp, ki):
     return [startup_case(params, n, phase, kp, ki) for phase in range(STARTUP_PHASES)]
 
 
+def _locked_job(params, kp, ki):
+    """Jitter figures and the snapshot for the tones, of 1 ms of tracking at N_RESET."""
+    trace, snapshot = tracking_run(params, N_RESET, kp, ki)
+    return jitter_figures(trace, params), snapshot
+
+
+def _tone_futures(snapshot, amplitude, pool, tones=TONES_HZ):
+    period = snapshot.plant.ref_period
+    frequencies = sorted({tone(f, period) for f in tones})
+    return frequencies, [pool.submit(_tone_job, (snapshot, f, amplitude)) for f in frequencies]
+
+
 def figures(params, plot_dir=None, workers=None):
-    """The model's figures at one corner, as a dict of name to value, and the plots if plot_dir is given."""
+    """The model's figures at one corner, as a dict of name to value, and the plots if plot_dir
+    is given. The parameters must carry the ring's measured temperature coefficient."""
+    if "frequency_per_c" not in params:
+        raise ValueError("parameters lack frequency_per_c, the ring's measured temperature coefficient")
     params = check_parameters(params)
+    # the same loop with a detector that has no memory of its last decision
+    plain = dict(params, detector_hysteresis_s=0.0)
     period = params["ref_period_s"]
     result = {}
 
@@ -946,21 +1027,26 @@ def figures(params, plot_dir=None, workers=None):
         result["gains_found"] = int(chosen is not None)
 
         # longest runs first, so that the pool stays full to the end
-        locked = pool.submit(tracking_run, params, N_RESET, kp, ki)
-        ramp = pool.submit(ramp_run, params, N_RESET, kp, ki)
+        locked = {name: pool.submit(_locked_job, case, kp, ki) for name, case in (("", params), ("plain", plain))}
+        ramps = {rate: pool.submit(ramp_run, params, N_RESET, kp, ki, rate) for rate in RAMP_RATES_C_PER_MS}
         ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
         relock_jobs = [pool.submit(relock_cases, params, n, kp, ki) for n in DIVIDE_RATIOS]
         startup_jobs = [pool.submit(_startup_job, params, n, kp, ki) for n in DIVIDE_RATIOS]
 
-        trace, snapshot = locked.result()
-        jitter = jitter_figures(trace, params)
-        amplitude = TONE_SHARE * jitter["error_rms_s"]
-        corner, _, gains = bandwidth(snapshot, amplitude, pool=pool)
+        jitters, tones = {}, {}
+        for name, job in locked.items():
+            jitters[name], snapshot = job.result()
+            amplitude = TONE_SHARE * jitters[name]["error_rms_s"]
+            tones[name] = (amplitude,) + _tone_futures(snapshot, amplitude, pool)
+        responses = {}
+        for name, (amplitude, frequencies, jobs) in tones.items():
+            gains = [job.result() for job in jobs]
+            responses[name] = (amplitude, corner_frequency(frequencies, gains), gains)
 
         startups = [time for job in startup_jobs for time in job.result()]
         relock_pairs = [pair for job in relock_jobs for pair in job.result()]
         held = {n: job.result() for n, job in ends.items()}
-        ramped = ramp.result()
+        ramped = {rate: job.result() for rate, job in ramps.items()}
 
     relocks = [time for _, time in relock_pairs]
     limit_us = STARTUP_LIMIT * period * 1e6
@@ -969,12 +1055,15 @@ def figures(params, plot_dir=None, workers=None):
     result["startup_misses"] = startups.count(None)
     relock_limit_us = RELOCK_LIMIT * period * 1e6
     result["relock_us"] = worst_us(relocks, relock_limit_us)
-    result["relock_still_us"] = worst_us([time for drift, time in relock_pairs if drift == 0], relock_limit_us)
+    for name, chosen_sign in (("warm", 1), ("cool", -1), ("still", 0)):
+        result["relock_%s_us" % name] = worst_us([time for drift, time in relock_pairs
+                                                 if np.sign(drift) == chosen_sign], relock_limit_us)
     result["relock_cases"] = len(relocks)
     result["relock_misses"] = relocks.count(None)
     result["hold_us"] = HOLD_CYCLES * period * 1e6
-    result["hold_drift_c"] = HOLD_DRIFT_C
+    result["hold_drift_c"] = hold_drift_c(params)
 
+    jitter = jitters[""]
     result["jitter_rms_ps"] = jitter["jitter_rms_s"] * 1e12
     for name, value in jitter["split_rms_s"].items():
         result["jitter_%s_ps" % name.replace(" and ", "_").replace(" ", "_")] = value * 1e12
@@ -984,18 +1073,34 @@ def figures(params, plot_dir=None, workers=None):
 
     for n, (drops, run) in held.items():
         result["lock_drops_n%d" % n], result["longest_run_n%d" % n] = drops, run
-    result.update(ramped)
+    result.update(ramped[RAMP_C_PER_MS])
+    for rate, ramp in ramped.items():
+        result["ramp_drops_at_%d" % rate] = ramp["ramp_lock_drops"]
+        result["ramp_start_err_at_%d" % rate] = ramp["ramp_start_err"]
+    result["ramp_max_c_per_ms"] = largest_rate(ramped)
 
+    amplitude, corner, gains = responses[""]
     result["bandwidth_mhz"] = corner / 1e6
     result["peaking_db"] = 20 * np.log10(max(gains))
     result["modulation_ps"] = amplitude * 1e12
     result["detector_noise_ps"] = params["detector_noise_s"] * 1e12
     result["detector_hysteresis_ps"] = params["detector_hysteresis_s"] * 1e12
 
+    _, corner, gains = responses["plain"]
+    result["jitter_rms_no_hysteresis_ps"] = jitters["plain"]["jitter_rms_s"] * 1e12
+    result["peaking_no_hysteresis_db"] = 20 * np.log10(max(gains))
+    result["bandwidth_no_hysteresis_mhz"] = corner / 1e6
+    result["lock_drops_no_hysteresis"] = jitters["plain"]["lock_drops"]
+
     if plot_dir is not None:
         plot_startup(params, kp, ki, os.path.join(plot_dir, "model_startup.png"))
         plot_phase_noise(jitter, os.path.join(plot_dir, "model_phase_noise.png"))
     return result
+
+
+def typed_values():
+    """name, value and basis of every typed input, for the bench log."""
+    return [(name, entry.value, "%s, %s" % (entry.unit, entry.basis)) for name, entry in TYPED.items()]
 
 
 def startup_trace(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, phase=0.0):
@@ -1066,7 +1171,8 @@ def plot_phase_noise(jitter, path):
     axis.set_xlim(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title("model phase noise by source at %.2f GHz, from estimated device noise" % (carrier / 1e9))
+    axis.set_title("model phase noise by source at %.2f GHz: ring from simulated device noise,\n"
+                   "reference floor and detector jitter typed" % (carrier / 1e9))
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()

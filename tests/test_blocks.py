@@ -169,46 +169,96 @@ def test_read_raw_rejects_garbled(tmp_path, cut):
 
 
 NETLIST = """* cells
+.subckt unit vdd vss code ring
+Ncap plate ring plate vdd pmos_rvt l=20n nfin=4 $ a comment
+Ntie plate code vss vss nmos_rvt l=20n nfin=1
+.ends unit
 .subckt dco vdd vss vstarve ring0
 Nhead vring vstarve vdd vdd pmos_rvt l=40n nfin=4
 Nrp0 ring1 ring0 vring vdd pmos_rvt l=20n nfin=4
 + m=2
+Xu3 vdd vss code3 ring1 unit
+Rtie_code4 code4 code3 1
 .ends dco
+.subckt bias vdd vss enable vstarve
+Rf dio vstarve 30k
+.ends bias
 .subckt other a b
 Nx a b a a nmos_rvt l=20n nfin=1
 .ends other
 """
 
 
-def test_terminals_and_injection_sign(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST)
-    terminals = blocks.subckt_terminals(path)
-    assert terminals == {"n.xdco.nhead": ("vring", "vdd"), "n.xdco.nrp0": ("ring1", "vring")}
+def test_walk_reaches_every_level_and_names_nets_as_in_the_top_cell():
+    terminals = blocks.device_terminals(NETLIST, skip=("rtie_",))
+    assert terminals == {"n.xdco.nhead": ("vring", "vdd", "dco"), "n.xdco.nrp0": ("ring1", "vring", "dco"),
+                         "n.xdco.xu3.ncap": ("xu3.plate", "xu3.plate", "unit"),
+                         "n.xdco.xu3.ntie": ("xu3.plate", "vss", "unit"),
+                         "r.xbias.rf": ("dio", "vstarve", "bias")}
+    assert "r.xdco.rtie_code4" in blocks.device_terminals(NETLIST)
+    with pytest.raises(ValueError):
+        blocks.device_terminals(NETLIST.replace(".subckt unit", ".subckt unitx"))
+    with pytest.raises(ValueError):
+        blocks.device_terminals(NETLIST.replace("Xu3 vdd vss code3", "Xu3 vdd code3"))
+
+
+def test_walk_counts_every_device_of_the_oscillator():
+    text = (spice.ROOT / "spice" / "dco.sp").read_text() + (spice.ROOT / "spice" / "bias.sp").read_text()
+    terminals = blocks.device_terminals(text)
+    assert fold.device_count(text, "dco") + fold.device_count(text, "bias") == sum(
+        1 for name in terminals if name[0] == "n")
+    assert terminals["n.xdco.xcoarse7.ntie"][2] == "dco_coarse"
+    assert terminals["n.xdco.xmsb2.ncap"][:2] == ("xmsb2.plate", "xmsb2.plate")
+    folded, _, _ = blocks.folded_dco(text, [(17, 435, 3)])
+    walked = blocks.device_terminals(blocks.without_subckt(text, "dco") + folded, skip=("rtie_",))
+    assert not any(".rtie_" in name for name in walked)
+    assert any(name.startswith("n.xdco.xfold") for name in walked)
+
+
+def test_unwalked_devices_of_the_oscillator_are_named():
+    noise = (np.ones(6), np.zeros(6))
+    point = {"ring0": (np.ones(6), {"n.xdco.nrn0": noise, "n.xdco.xnew.nx": noise, "r.xdco.rtie_code4": noise,
+                                    "nosc_out_n": noise, "r.xbias.rf": noise})}
+    terminals = {"n.xdco.nrn0": ("ring1", "vss"), "r.xbias.rf": ("dio", "vstarve")}
+    assert blocks.unwalked([point], terminals, skip=("rtie_",)) == ["n.xdco.xnew.nx"]
+
+
+def test_injection_sign_follows_the_channel():
+    terminals = blocks.device_terminals(NETLIST)
     assert blocks.injection_sign(terminals, "n.xdco.nrp0", "ring1") == -1
     assert blocks.injection_sign(terminals, "n.xdco.nrp0", "vring") == 1
     assert blocks.injection_sign(terminals, "n.xdco.nhead", "vring") == -1
     assert blocks.injection_sign(terminals, "r.xbias.rf", "vring") == 1
 
 
+CARRIER = 6e9
+
+
 def flat_isf(ring, supply, ring_slope=0.0):
     phases = 2 * np.pi * np.arange(24) / 24
     return {"ring_phase": phases, "ring_sensitivity": ring + ring_slope * np.sin(phases),
-            "supply_phase": phases, "supply_sensitivity": np.full(24, supply), "lags": [2 / 3, 1 / 3]}
+            "supply_phase": phases, "supply_sensitivity": np.full(24, supply), "lags": [2 / 3, 1 / 3],
+            "period_s": 1 / CARRIER}
+
+
+FREQUENCY = np.array([1e5, 1e6, 1e7, 1e8, 1e9, 1e10])
 
 
 def bias_points_with(devices, count=12):
     """Every bias point with the same per-node noise: devices[node] = {device: (total, flicker)}."""
-    frequency = np.array([1e5, 1e6, 1e7])
-    point = {node: (frequency, devices.get(node, {})) for node in blocks.HELD_NODES}
+    point = {node: (FREQUENCY, devices.get(node, {})) for node in blocks.HELD_NODES}
     return 2 * np.pi * np.arange(count) / count, [point] * count
+
+
+def one_over_f(at_1e5):
+    return at_1e5 / np.sqrt(FREQUENCY / 1e5)
 
 
 def test_white_noise_gives_the_isf_equation():
     # 1e12 rad/C on ring0 and 1e-11 A/sqrt(Hz) white: S_phi(1 MHz) = 1e2 / (2 pi 1e6)^2
     isf = flat_isf(1e12, 0.0)
-    white = np.array([1e-11, 1e-11, 1e-11])
-    flicker = np.array([1e-12, 1e-12 / np.sqrt(10), 1e-12 / np.sqrt(100)])
+    white = np.full(FREQUENCY.size, 1e-11)
+    flicker = one_over_f(1e-12)
     total = np.sqrt(white ** 2 + flicker ** 2)
     phases, points = bias_points_with({"ring0": {"n.xdco.nrn2": (total, flicker)}})
     terminals = {"n.xdco.nrn2": ("ring0", "vss")}
@@ -216,9 +266,10 @@ def test_white_noise_gives_the_isf_equation():
     assert white_rates["n.xdco.nrn2"] == pytest.approx(1e2, rel=1e-6)
     result = blocks.phase_noise(frequency, white_rates, flicker_rates, 6e9)
     assert result["white_dbc"] == pytest.approx(10 * np.log10(1e2 / (2 * np.pi * 1e6) ** 2 / 2), abs=1e-6)
-    # flicker power 1 at 100 kHz falling as 1/f meets the white 100 at 1 kHz
+    # flicker power 1 at 100 kHz falling as 1/f meets the white 100 at 1 kHz, and adds 0.1 at 1 MHz
     assert result["flicker_slope"] == pytest.approx(1.0, rel=1e-6)
     assert result["flicker_corner_hz"] == pytest.approx(1e3, rel=1e-6)
+    assert result["total_dbc"] - result["white_dbc"] == pytest.approx(10 * np.log10(1.001), abs=1e-6)
     # twice the sensitivity is four times the power, 6 dB
     double = blocks.phase_rates(flat_isf(2e12, 0.0), phases, points, terminals)
     assert blocks.phase_noise(double[0], double[1], double[2], 6e9)["white_dbc"] == pytest.approx(
@@ -231,7 +282,7 @@ def test_white_noise_gives_the_isf_equation():
 def test_current_through_two_held_nodes_cancels_when_they_match():
     # one device between ring0 (drain) and vring (source) with equal sensitivities injects
     # as much charge into one as it takes from the other
-    flicker = np.array([1e-12, 3e-13, 1e-15])
+    flicker = one_over_f(1e-12)
     total = np.sqrt(1e-22 + flicker ** 2)
     devices = {"n.xdco.nrp2": (total, flicker)}
     phases, points = bias_points_with({"ring0": devices, "vring": devices})
@@ -242,40 +293,39 @@ def test_current_through_two_held_nodes_cancels_when_they_match():
     assert white["n.xdco.nrp2"] == pytest.approx(4e2, rel=1e-6)
 
 
-def test_indirect_noise_counts_only_through_the_mean():
-    # on an ISF of zero mean, noise that reaches the ring through the bias converts to
-    # nothing, while a ring transistor's own channel noise converts through the ISF's rms
-    noise = (np.full(3, 1e-11), np.array([1e-13, 1e-14, 1e-15]))
-    isf = flat_isf(0.0, 0.0, ring_slope=1e12)
-    phases, points = bias_points_with({"ring0": {"r.xbias.rf": noise, "n.xdco.nrn2": noise}})
-    terminals = {"n.xdco.nrn2": ("ring0", "vss")}
-    _, rates, slow = blocks.phase_rates(isf, phases, points, terminals)
-    assert rates["r.xbias.rf"] == pytest.approx(0, abs=1e-9)
+def test_noise_converts_by_where_it_reaches_the_ring():
+    # on an ISF of zero mean, noise that is gone at the carrier (the bias behind its filter)
+    # converts to nothing, noise that is white to the carrier (a ring transistor) through the
+    # ISF's rms, and noise that a capacitance lets in at the carrier alone (a bank unit's tie)
+    # through its variance, which here is its rms too
+    quiet = np.array([1e-13, 1e-14, 1e-15, 1e-16, 1e-17, 1e-18])
+    filtered = (np.array([1e-11, 1e-11, 1e-12, 1e-13, 1e-14, 1e-15]), quiet)
+    white = (np.full(FREQUENCY.size, 1e-11), quiet)
+    coupled = (1e-11 * np.minimum(FREQUENCY / 1e9, 1.0), quiet * 1e-6)
+    devices = {"r.xbias.rf": filtered, "n.xdco.nrn2": white, "n.xdco.xfold3.ntie": coupled}
+    terminals = {"n.xdco.nrn2": ("ring0", "vss"), "r.xbias.rf": ("dio", "vstarve"),
+                 "n.xdco.xfold3.ntie": ("xfold3.plate", "vss")}
+    phases, points = bias_points_with({"ring0": devices})
+    _, rates, slow = blocks.phase_rates(flat_isf(0.0, 0.0, ring_slope=1e12), phases, points, terminals)
+    assert rates["r.xbias.rf"] == pytest.approx(0, abs=1e-5)
     assert slow["r.xbias.rf"][0] == pytest.approx(0, abs=1e-9)
     assert rates["n.xdco.nrn2"] == pytest.approx(0.5 * 1e2, rel=1e-3)
-    # on a flat ISF both convert alike
+    assert rates["n.xdco.xfold3.ntie"] == pytest.approx(0.5 * 1e2, rel=1e-3)
+    # on a flat ISF the bias and the ring transistor convert alike, and the tie not at all
     _, rates, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, terminals)
     assert rates["r.xbias.rf"] == pytest.approx(rates["n.xdco.nrn2"], rel=1e-9)
+    assert rates["n.xdco.xfold3.ntie"] == pytest.approx(0, abs=1e-3)
 
 
-def test_direct_devices_end_on_a_held_node():
-    terminals = {"n.xdco.nhead": ("vring", "vdd"), "n.xdco.ntn1": ("osc_out", "vss")}
-    assert blocks.direct(terminals, "n.xdco.nhead")
-    assert not blocks.direct(terminals, "n.xdco.ntn1")
-    assert not blocks.direct(terminals, "r.xbias.rf")
-    assert blocks.counted(terminals, "r.xbias.rf") and blocks.counted(terminals, "n.xdco.nhead")
-    assert not blocks.counted(terminals, "n.xdco.ntn1") and not blocks.counted(terminals, "nosc_out_n")
-
-
-def test_uncounted_devices_are_left_out():
-    huge = (np.full(3, 1e-5), np.zeros(3))
-    ring = (np.full(3, 1e-11), np.full(3, 1e-12))
+def test_devices_outside_the_walk_are_left_out():
+    huge = (np.full(FREQUENCY.size, 1e-5), np.zeros(FREQUENCY.size))
+    ring = (np.full(FREQUENCY.size, 1e-11), np.full(FREQUENCY.size, 1e-12))
     phases, points = bias_points_with({"ring1": {"nosc_out_n": huge, "n.xdco.nrn0": ring}})
     _, white, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, {"n.xdco.nrn0": ("ring1", "vss")})
     assert list(white) == ["n.xdco.nrn0"]
 
 
-def test_phase_rates_reject_missing_nodes():
+def test_phase_rates_reject_missing_nodes_and_a_short_sweep():
     phases, points = bias_points_with({"ring0": {}})
     broken = [dict(point) for point in points]
     del broken[3]["vring"]
@@ -283,14 +333,28 @@ def test_phase_rates_reject_missing_nodes():
         blocks.phase_rates(flat_isf(1e12, 0.0), phases, broken, {})
     with pytest.raises(ValueError):
         blocks.phase_rates(flat_isf(1e12, 0.0), phases[:-1], points, {})
+    short = [{node: (FREQUENCY[:3], {}) for node in blocks.HELD_NODES}] * len(phases)
+    with pytest.raises(ValueError):
+        blocks.phase_rates(flat_isf(1e12, 0.0), phases, short, {})
 
 
 def test_device_groups():
+    terminals = {"n.xdco.xfold3.ntie": ("xfold3.plate", "vss", "dco_coarse"),
+                 "n.xdco.xlsb2.nbufn": ("xlsb2.plate", "vss", "dco_fine")}
     assert blocks.device_group("r.xbias.rf") == "bias"
     assert blocks.device_group("n.xdco.nrn1") == "ring nmos"
     assert blocks.device_group("n.xdco.nrp0") == "ring pmos"
     assert blocks.device_group("n.xdco.nhead") == "header"
+    assert blocks.device_group("n.xdco.ntp2") == "taps"
+    assert blocks.device_group("n.xdco.nfix0") == "fixed load"
+    assert blocks.device_group("n.xdco.xfold3.ntie", terminals) == "coarse units"
+    assert blocks.device_group("n.xdco.xlsb2.nbufn", terminals) == "fine units"
     assert blocks.device_group("n.xdco.xcoarse3.ncap") == "other"
+
+
+def test_figure_of_merit():
+    # -100 dBc/Hz at 1 MHz from 6 GHz on 5 mW
+    assert blocks.figure_of_merit(-100.0, 6e9, 5e-3) == pytest.approx(100 + 75.563 - 6.990, abs=1e-3)
 
 
 def test_bias_points_sample_one_period(tmp_path):
@@ -358,15 +422,67 @@ def fake_detector(trip_after_up, trip_after_dn, vdd=0.7):
 
 def test_detector_offset_splits_the_hysteresis(tmp_path):
     env = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
-    run = fake_detector(-0.5e-12, 0.3e-12)
-    offset, hysteresis, step = blocks.detector_offset(env, tmp_path, run, span=2e-12, points=41)
-    assert step == pytest.approx(0.1e-12, rel=0.01)
-    assert offset == pytest.approx(-0.1e-12, abs=0.06e-12)
-    assert hysteresis == pytest.approx(0.8e-12, abs=0.11e-12)
-    offset, hysteresis, _ = blocks.detector_offset(env, tmp_path, fake_detector(0.6e-12, 0.6e-12),
-                                                   span=2e-12, points=41)
-    assert offset == pytest.approx(0.6e-12, abs=0.06e-12)
-    assert hysteresis == pytest.approx(0.0, abs=0.11e-12)
+    offset, hysteresis, width, (after_up, after_dn) = blocks.detector_offset(
+        env, tmp_path, fake_detector(-0.5e-12, 0.3e-12))
+    assert width <= blocks.TRIP_RESOLUTION
+    assert after_up == pytest.approx(-0.5e-12, abs=0.05e-12) and after_dn == pytest.approx(0.3e-12, abs=0.05e-12)
+    assert offset == pytest.approx(-0.1e-12, abs=0.05e-12)
+    assert hysteresis == pytest.approx(0.8e-12, abs=0.05e-12)
+    offset, hysteresis, _, _ = blocks.detector_offset(env, tmp_path, fake_detector(0.6e-12, 0.6e-12))
+    assert offset == pytest.approx(0.6e-12, abs=0.05e-12)
+    assert hysteresis == pytest.approx(0.0, abs=0.05e-12)
+
+
+def sign_function(after_up, after_dn, first=-1, shift=0.0):
+    """compare() for search_trips: a detector that reads up when the error exceeds the trip
+    that follows its previous sign, with `first` the sign it starts from, and pins that see
+    each programmed error `shift` late."""
+    calls = []
+
+    def compare(ramps):
+        calls.append({name: np.array(errors) for name, errors in ramps.items()})
+        results = {}
+        for name, errors in ramps.items():
+            last, signs = first, []
+            for error in np.asarray(errors) + shift:
+                last = 1 if error > (after_up if last > 0 else after_dn) else -1
+                signs.append(last)
+            results[name] = (np.asarray(errors) + shift, np.array(signs))
+        return results
+
+    return compare, calls
+
+
+@pytest.mark.parametrize("after_up, after_dn, first, shift", [
+    (-0.47e-12, -0.03e-12, -1, 0.0),
+    (0.2437e-12, 0.7512e-12, 1, 0.013e-12),
+    (-1.9e-12, 2.2e-12, -1, -0.02e-12),
+    (0.31e-12, 0.31e-12, 1, 0.0),
+])
+def test_trip_search_finds_known_trips(after_up, after_dn, first, shift):
+    compare, calls = sign_function(after_up, after_dn, first, shift)
+    found_up, found_dn, brackets = blocks.search_trips(compare)
+    for found, known, (low, high) in ((found_up, after_up, brackets["falling"]),
+                                      (found_dn, after_dn, brackets["rising"])):
+        assert low <= known < high and high - low <= blocks.TRIP_RESOLUTION
+        assert found == pytest.approx(known, abs=blocks.TRIP_RESOLUTION / 2)
+    # a few short runs, each opening at the span's end so that its first sign is known
+    assert len(calls) <= 3 and all(len(errors) <= blocks.TRIP_POINTS + 1 for call in calls for errors in call.values())
+    assert all(call["falling"][0] == pytest.approx(blocks.TRIP_SPAN - shift * (k > 0)) for k, call in enumerate(calls))
+
+
+@pytest.mark.parametrize("after_up, after_dn", [(3e-12, 3.5e-12), (-0.2e-12, -0.9e-12)])
+def test_trip_search_refuses_a_trip_outside_the_span_or_a_reversed_memory(after_up, after_dn):
+    compare, _ = sign_function(after_up, after_dn)
+    with pytest.raises(ValueError):
+        blocks.search_trips(compare)
+
+
+def test_trip_search_stops_after_its_rounds():
+    compare, calls = sign_function(-0.5e-12, 0.3e-12)
+    with pytest.raises(ValueError):
+        blocks.search_trips(compare, resolution=1e-18, rounds=3)
+    assert len(calls) == 3
 
 
 def test_detector_signs_read_the_next_edge(tmp_path):

@@ -377,6 +377,46 @@ def test_closed_loop_startup_reaches_track():
 def test_warming_slows_the_ring():
     assert model.warmed(10.0) == pytest.approx(1 / (1 - 0.0066))
     assert model.warmed(-10.0) < 1 < model.warmed(1.0)
+    assert model.warmed(10.0, -0.001) == pytest.approx(1 / 0.99)
+    assert model.warmed(10.0, 0.001) < 1
+
+
+def test_hold_drifts_two_degrees_at_the_ramp_rate():
+    assert model.HOLD_CYCLES == 25000
+    assert model.hold_drift_c(datasheet_tt()) == pytest.approx(2.0)
+    assert model.hold_drift_c(datasheet_tt(), rate=50.0) == pytest.approx(5.0)
+
+
+def test_relock_cases_hold_once_for_each_drift_and_release_at_every_phase(monkeypatch):
+    held, released = [], []
+    monkeypatch.setattr(model, "hold_loop", lambda loop, delta_c, per_c: held.append((delta_c, per_c)) or loop)
+    monkeypatch.setattr(model, "release", lambda loop, phase: released.append(phase) or 1e-6)
+    cases = model.relock_cases(dict(datasheet_tt(), frequency_per_c=-0.0005), 24)
+    assert held == [(pytest.approx(2.0), -0.0005), (pytest.approx(-2.0), -0.0005), (0.0, -0.0005)]
+    assert len(cases) == 3 * model.RELOCK_PHASES and released == [k / model.RELOCK_PHASES for k in range(8)] * 3
+    assert sorted({drift for drift, _ in cases}) == pytest.approx([-2.0, 0.0, 2.0])
+
+
+def test_largest_rate_tracked():
+    clean = {"ramp_lock_drops": 0, "ramp_start_err": 0}
+    dropped = dict(clean, ramp_lock_drops=2)
+    parked = dict(clean, ramp_start_err=1)
+    assert model.largest_rate({20.0: clean, 50.0: clean, 100.0: dropped, 200.0: clean}) == 50.0
+    assert model.largest_rate({200.0: clean, 20.0: clean}) == 200.0
+    assert model.largest_rate({20.0: parked, 50.0: clean}) == 0.0
+
+
+def test_figures_need_the_measured_temperature_coefficient():
+    with pytest.raises(ValueError, match="frequency_per_c"):
+        model.figures(datasheet_tt())
+
+
+def test_typed_values_carry_their_basis():
+    names = [name for name, _, _ in model.typed_values()]
+    assert {"reference_floor_dbc", "detector_noise_s", "ramp_c_per_ms", "hold_cycles"} <= set(names)
+    for _, value, basis in model.typed_values():
+        assert np.isfinite(value) and basis and "=" not in basis
+    assert model.check_parameters(dict(datasheet_tt()))["detector_noise_s"] == model.TYPED["detector_noise_s"].value
 
 
 @pytest.mark.parametrize("temp, ramp", [(100.0, -120.0), (0.0, 110.0)])

@@ -216,62 +216,97 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - ff_cold
      - limit
    * - start-up, reset release to lock, worst of N = 16 to 28 and 32 phases (µs)
-     - 2.71
-     - 2.68
-     - 2.87
+     - 2.79
+     - 2.92
+     - 2.78
      - at most 4
-   * - relock from hold with kept codes, worst of N (µs)
-     - 0.92
-     - 0.90
-     - 0.83
+   * - relock after a 100 µs hold with 2 °C of warming, cooling or none, worst of N = 16 to 28 and 8 phases (µs)
+     - 0.81
+     - 0.84
+     - 0.84
      - at most 1
-   * - integrated jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate)
-     - 0.88
-     - 1.25
-     - 1.30
+   * - integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured hysteresis and at none (ps rms)
+     - 0.72, 0.62
+     - 1.01, 0.84
+     - 0.67, 0.56
      - at most 5 at tt (stretch 4)
-   * - effective bandwidth at 6 GHz (MHz) and its peaking (dB)
-     - 3.79, 5.6
-     - 4.24, 5.4
-     - 4.46, 6.8
+   * - effective bandwidth at 6 GHz (MHz) and its peaking (dB), at the measured hysteresis
+     - 3.76, 4.5
+     - 3.48, 5.1
+     - 3.77, 4.8
      - 1.5 to 6
+   * - the same at no hysteresis
+     - 3.83, 4.0
+     - 3.53, 4.3
+     - 3.84, 4.2
+     - 
    * - lock flag drops in 1 ms, and longest run of one sign, at N = 24
-     - 0, 72
-     - 0, 67
-     - 0, 67
+     - 0, 69
+     - 0, 84
+     - 0, 70
      - 0
    * - the same at N = 16 and N = 28
-     - 0, 69; 0, 75
-     - 0, 72; 0, 68
-     - 0, 74; 0, 75
+     - 0, 67; 0, 67
+     - 0, 82; 0, 75
+     - 0, 69; 0, 63
      - 
    * - gains kept by the model (KP, KI): the register reset gains, which pass its screen
      - 3, 4
      - 3, 4
      - 3, 4
      - 
-   * - ring phase noise at 1 MHz, 6 GHz (dBc/Hz, estimate), and the bias's share of it (%)
-     - -97.0, 3.9
-     - -95.0, 0.8
-     - -97.8, 13.1
+   * - detector trip after an up and after a dn (ps), and the final bracket (fs)
+     - -0.41, 0.09; 40
+     - -0.02, 0.71; 44
+     - -0.69, -0.18; 41
+     - 
+   * - detector offset and hysteresis (ps)
+     - -0.16, 0.51
+     - 0.35, 0.73
+     - -0.44, 0.51
+     - 
+   * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the white part (%)
+     - -96.6, -95.7, 3.6
+     - -94.5, -93.8, 0.7
+     - -97.5, -96.8, 12.3
+     - 
+   * - oscillator and bias power at 6 GHz (mW) and the ring's figure of merit (dB)
+     - 5.67, 163.8
+     - 3.68, 163.7
+     - 8.68, 162.9
+     - 
+   * - devices in the ring's noise sum, and the coarse units' share of the white part (%)
+     - 87, 6.8
+     - 87, 9.2
+     - 87, 4.7
      - 
    * - ring flicker corner (kHz)
-     - 250
-     - 215
-     - 234
+     - 230
+     - 195
+     - 221
+     - 
+   * - oscillator frequency against temperature at 6 GHz (ppm/°C)
+     - -568
+     - -274
+     - -725
      - 
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
-     - 0.62, 0.21, 0.06, 0.05, 0.57
+     - 0.56, 0.17, 0.05, 0.03, 0.41
      - 
      - 
      - 
    * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps, longest run
-     - 0, 2, 78
-     - 0, 2, 90
-     - 0, 4, 76
+     - 0, 2, 76
+     - 0, 0, 86
+     - 0, 4, 72
+     - 
+   * - largest ramp with no lock drop of 20, 50, 100 and 200 °C/ms, and drops at 200 °C/ms
+     - 100, 2
+     - 200, 0
+     - 100, 75
      - 
 
-The model measures 36, 30 and 39 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The peaking is 5.4 to 6.8 dB, against 3.7 to 4.4 dB in the earlier signoff run with the gains KP 3 and KI 4 or 5 and no boosted kick; no row bounds it.
+The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -377,7 +412,29 @@ The transistor loop (bench loop) runs every analog block as transistors, with th
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 90 ps after each falling one. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
-The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip offset and hysteresis, the divider's restart delay, and the ring's noise. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, and the reference enters with a white floor of -155 dBc/Hz. Every jitter figure is therefore an estimate from simulated device noise, not a noise simulation of the loop. The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error; the start-up, relock, jitter, bandwidth, lock-drop and ramp figures are made with the gains it keeps. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C. Relock is judged after a 10 µs hold during which the ring drifts by 0.5 °C at the kit's -0.066 %/°C. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count. The detector is swept over ±2.5 ps in 0.5 ps steps.
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trips after an up and after a dn come from a falling and a rising ramp of five time errors over ±2.5 ps, then two more rounds of five inside the bracket before, each opening with a compare at the far end of its span so that its first sign is known, which resolves each trip to 40 to 45 fs. The temperature coefficient comes from a folded ring run at the target point 5 °C towards the middle of the range, checked against a written-out run there as at the corner's own temperature.
+
+The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Relock is judged after a 100 µs hold during which the ring warms or cools by 2 °C (20 °C/ms) or stays, at every N and 8 phases of release. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
+
+The values below are typed, not measured, and the bench prints each with its basis. The jitter figures are therefore estimates from simulated device noise of the oscillator and bias, with the reference and the divider and detector entering at these values.
+
+.. list-table:: Typed values of the model
+   :header-rows: 1
+
+   * - value
+     - basis
+   * - reference floor, -155 dBc/Hz white at 250 MHz
+     - the plan's assumption for the reference; no reference source is simulated
+   * - divider and detector jitter at the compare, 0.1 ps rms
+     - the plan's allowance; the noise of neither block is simulated
+   * - temperature ramp, 20 °C/ms
+     - the plan's rate, for the relock hold and the ramp run
+   * - hold before relock, 25000 reference cycles (100 µs)
+     - 2 °C of drift at the ramp rate
+   * - operating range, -20 to 110 °C
+     - the specification
+   * - kit ring drift, -0.066 %/°C
+     - an early figure of a kit ring, used only by the logic bench's plant; the model bench uses the coefficient it measures
 
 Logic bench
 -----------
@@ -429,7 +486,7 @@ The proportional-unit fault reruns the model bench at every corner. In a `signof
 Plots
 -----
 
-Each plot was written at tt by the bench named, in the signoff run that `.ci/run` made of the previous revision; the benches of this revision were not yet run whole to renew them.
+Each plot was written at tt by the bench named. The two model plots come from the `signoff sim ... model` run of this revision that made the model table, and the oscillator and settling plots from the signoff run that `.ci/run` made of an earlier revision.
 
 .. figure:: plots/dco_tuning.png
 
@@ -441,7 +498,7 @@ Each plot was written at tt by the bench named, in the signoff run that `.ci/run
 
 .. figure:: plots/model_phase_noise.png
 
-   Phase noise at 6 GHz by source, estimated from simulated device noise, model, bench model.
+   Phase noise at 6 GHz by source, model, bench model: the ring from simulated device noise of the oscillator and bias, the reference floor and the detector and divider jitter at their typed values.
 
 .. figure:: plots/settle_lock.png
 
@@ -465,6 +522,6 @@ Known limits
 
 The bias filter is an ideal 800 pF capacitor behind 30 kΩ. It keeps the bias's noise 14 dB under the ring's own, but it takes about 0.25 ms to settle after enable rises, so the reset must be held that long after power-up, and a MOS capacitor of that size and a fast-charge path are not designed yet. With enable low the header takes about 0.36 µs to turn off.
 
-The detector's and the divider's own noise are not estimated from device noise, and the model takes 0.1 ps rms at the compare. The ISF's q_max and rms value depend on the time step of the kicked run by about 25% and are given for reference only, while L(f) uses the measured phase per injected charge. Taps, bank switches and the benches' own loads are left out of the noise sum.
+The detector's and the divider's own noise are not estimated from device noise, and the model takes 0.1 ps rms at the compare. The ISF's q_max and rms value depend on the time step of the kicked run by about 25% and are given for reference only, while L(f) uses the measured phase per injected charge. The noise sum counts the oscillator and bias hierarchy and leaves out the divider, multiplexer, prescaler and buffer that load the taps. The detector's trip after a dn depends on more than the last sign, which the model does not represent.
 
 The duty cycle after the buffer is 44.0% at ss_hot and 7 GHz with no mismatch, because the tap inverters switch at a fixed trip point while the starved ring's swing moves with corner and band. The duty, glitch, power and supply benches, the OpenROAD flow, the crossing corners and the margins at twice the wire load are not built or run yet, and signoff/pending lists them.

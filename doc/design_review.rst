@@ -246,23 +246,23 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 32
      - The detector's trip points lie on a sweep grid of 0.25 to 0.5 ps, and the jitter and peaking move with the hysteresis.
      - the headline jitter rests on a quantised input
-     - The loop bench resolves the trip behind the loop's own drivers to 0.11 ps for its comparison, and found it about 2 ps later there than behind the detector bench's drivers. Open: bisection to 50 fs in the model bench, with the jitter and peaking at zero hysteresis beside the measured case.
-     - Open: part detector-trip in signoff/pending.
+     - The model bench brackets each trip in three rounds of five time errors to 40 to 45 fs and prints both trips, the offset and the hysteresis, with the jitter, peaking and bandwidth at no hysteresis beside the measured case. The loop bench resolves the trip behind the loop's own drivers to 0.11 ps for its comparison.
+     - model bench, rows integrated_jitter and loop_bandwidth: hysteresis 0.51, 0.73 and 0.51 ps at the three corners, jitter 0.72 ps at tt and 0.62 ps at no hysteresis (`signoff sim` runs of this revision); tests/test_blocks.py checks the trip search against a known answer.
    * - 33
      - Relock is judged after a typed 0.5 °C of drift; 2 °C gives 3.04 µs at N = 16.
      - relock_from_hold holds only for short, cool holds
-     - Open: the oscillator's temperature coefficient measured at the corner, relock judged after a 100 µs hold at 20 °C/ms, and gears that absorb that drift.
-     - Open: part relock-drift in signoff/pending.
+     - The model bench measures the coefficient at the corner (-568, -274 and -725 ppm/°C) and judges relock after a 100 µs hold with 2 °C of warming, cooling or none at every N. A resume starts in a new 64 LSB gear.
+     - model bench, row relock_from_hold: 0.81, 0.84 and 0.84 µs worst over 312 cases a corner (3.14 µs at ff_cold with the earlier gears).
    * - 34
      - The ring's noise sum leaves out every device inside the bank units, the ties, the code buffers and the taps.
      - optimistic jitter
-     - Open: the noise walk counts every device of the oscillator hierarchy and prints L(1 MHz) with flicker and the figure of merit.
-     - Open: part ring-noise-devices in signoff/pending.
+     - The noise walk counts every transistor and resistor of the oscillator and bias hierarchy (87 devices) and prints L(1 MHz) with flicker and the figure of merit.
+     - model bench, row integrated_jitter: -95.7 dBc/Hz with flicker and 163.8 dB at tt, 0.3 dB above the sum that left the units out; the coarse units' ties give 4.7 to 9.2% of the white part.
    * - 35
      - The detector's and divider's 0.1 ps and the drift coefficient are typed values, called estimates from device noise.
      - assumptions shown as simulated figures
-     - Open: measure what can be measured at the corner and list every typed value with its basis.
-     - Open: parts typed-values and detector-noise in signoff/pending.
+     - The temperature coefficient is measured at the corner. Every typed value is kept in one table of the model with its basis, the bench prints each, and the datasheet lists them. The detector's and divider's own noise stays typed.
+     - model bench output (typed_* lines); datasheet, typed values of the model. Open: part detector-noise in signoff/pending.
    * - 36
      - A single missing reference edge leaves the detector a period out, and lock returns 3 µs later through the gear timeouts and BAND.
      - a single missing pulse costs microseconds of lock
@@ -281,8 +281,8 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 39
      - Beyond its tracking rate the loop parks in HOLD with start_err until RESTART.
      - the parked state is permanent
-     - A HOLD parked by the gears reruns start-up from BAND after 1024 steady reference edges, with start_err set until TRACK. Open: the largest ramp tracked.
-     - logic bench case parked_rerun (relocked 1.92 µs after the rerun started); tests/test_logic.py scenario park_rerun. Open: part parked-hold in signoff/pending.
+     - A HOLD parked by the gears reruns start-up from BAND after 1024 steady reference edges, with start_err set until TRACK. The model runs the ramp at 20, 50, 100 and 200 °C/ms and states the largest rate tracked.
+     - logic bench case parked_rerun (relocked 1.92 µs after the rerun started); tests/test_logic.py scenario park_rerun; model bench: 100 °C/ms tracked at every corner (2 and 75 drops at 200 °C/ms at tt and ff_cold).
    * - 40
      - The circuit fault aimed at a model row ran only as a make target.
      - the fault is not part of CI

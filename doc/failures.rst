@@ -178,4 +178,4 @@ Model bench stopped at ff_cold in CI
    The first CI run of the folded benches ended SIGNOFF FAIL after 63 minutes. The model bench at ff_cold stopped at its fold check, because its folded ring ran 1.47 fs a period off the written-out one against a limit of 1 fs, so the five model rows had no figure there and the proportional-unit fault could catch nothing. The model and dco benches had not been run at ff_cold since their runs were folded. This is the same parting of two decks that differ in their matrices that the loop bench met at ff_cold (3.38 fs). The model, dco and loop benches now share one limit of 5 fs, below the fine unit of 8.2 fs at ff_cold.
 
 Relock missed after a 100 µs hold
-   With relock judged after a 100 µs hold in which the ring drifts by 2 °C (the model's ramp of 20 °C/ms, at the typed -0.066 %/°C), the logic relocked in 0.89 to 3.66 µs over N = 16 to 28 and the three corners' measured blocks, worst at N = 16 at ff_cold. The drift is 31 to 45 LSB at N = 16, and the 32 LSB gear cannot pull that while it unwinds up to one oscillator period of phase. A resume now starts in a gear of 64 LSB whose first run never moves its centre, and the model's relock functions then gave at most 0.88 µs at every N, sign of drift and corner. At 3 °C low N still misses (up to 1.56 µs at ff_cold), so a measured temperature coefficient 1.5 times the typed one would miss again.
+   With relock judged after a 100 µs hold in which the ring drifts by 2 °C (the model's ramp of 20 °C/ms), the logic relocked in up to 3.66 µs over N = 16 to 28 at the typed -0.066 %/°C, and in 1.36 µs at tt and 3.14 µs at ff_cold at the coefficients the model bench then measured (-568 and -725 ppm/°C), worst at N = 16. The drift is 31 to 45 LSB at N = 16, and the 32 LSB gear cannot pull that while it unwinds up to one oscillator period of phase. A resume now starts in a gear of 64 LSB whose first run never moves its centre, and the model bench gave 0.81, 0.84 and 0.84 µs at the three corners. At 3 °C low N still misses (up to 1.56 µs at ff_cold at the typed coefficient), so the margin is about 1.5 times the drift.

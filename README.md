@@ -31,12 +31,12 @@ Figures are from `signoff sim` runs of each bench of this revision at tt, on a m
 | smallest overlap of adjacent bands | 46.6% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 3.06 µs | at most 4 µs | model, model |
-| relock from hold with kept codes, worst of N | 0.78 µs | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz (estimate from device noise) | 0.90 ps rms | at most 5 (stretch 4) ps | model, model |
-| effective bandwidth at 6 GHz | 3.67 MHz | 1.5 to 6 MHz | model, model |
-| lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range | 0 and 0 | 0 | model, model |
-| ring phase noise at 1 MHz, 6 GHz (estimate from ISF and device noise) | -96.9 dBc/Hz | | schematic, model |
+| start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 2.79 µs | at most 4 µs | model, model |
+| relock after a 100 µs hold with 2 °C of drift, worst of N = 16 to 28 | 0.81 µs | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured detector hysteresis of 0.51 ps (0.62 ps at none) | 0.72 ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
+| effective bandwidth at 6 GHz | 3.76 MHz | 1.5 to 6 MHz | model, model |
+| lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
+| ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.42 ps, 98, 102 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
 | transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -75.7 dBc, 12.2% (100% at ss_hot, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 29 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of this revision) |

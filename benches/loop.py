@@ -309,7 +309,7 @@ def detector_trip(env, folder):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     release = TRIP_RELEASE
-    nominal = [release + k * loop.REF_PERIOD for k in range(4)]
+    nominal = [release + k * loop.REF_PERIOD for k in range(3)]
     spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base", source=True), folder, "base",
               ["base"])
     t, (ref, div, _, _, source) = spice.read_wrdata(folder / "base", 5)
@@ -490,6 +490,26 @@ def main():
     print("units_folded = %d" % folded_units)
     print("units_written_out = %d" % written_units)
 
+    plans = {"step_p20": (STEP_PS * 1e-12, STEP_COMPARES, KI),
+             "step_m20": (-STEP_PS * 1e-12, STEP_COMPARES, KI)}
+
+    def build(ki):
+        return cosim.build(folder / ("rtl_ki%d" % ki), N=N, KP=KP, KI=ki, START_STATE=logic.TRACK,
+                           START_BAND=band, START_ACC=start_acc, SETTLE_FINE=settle_fine)
+
+    vvps = {KI: build(KI)}
+
+    def closed(name):
+        step, compares_run, ki = plans[name]
+        rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
+        stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+        return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
+                              band, settle_fine, folded=folded)
+
+    # the step runs need no trip, so they start while the detector's last rounds run
+    pool = ThreadPoolExecutor(max_workers=workers)
+    step_jobs = [pool.submit(closed, name) for name in list(plans)]
+
     trip_offset, hysteresis, trip_step = trip_job.result()
     trip_pool.shutdown()
     print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
@@ -506,23 +526,14 @@ def main():
     if turns.size < REVERSALS:
         raise spice.SimulationError("the model reverses %d times in %d compares" % (turns.size, REVERSING_LIMIT))
     reversing_compares = int(turns[REVERSALS - 1]) + 5
-
-    plans = {"step_p20": (STEP_PS * 1e-12, STEP_COMPARES, KI),
-             "step_m20": (-STEP_PS * 1e-12, STEP_COMPARES, KI),
-             "reversing": (reversing_start, reversing_compares, REVERSING_KI)}
-    vvps = {ki: cosim.build(folder / ("rtl_ki%d" % ki), N=N, KP=KP, KI=ki, START_STATE=logic.TRACK,
-                            START_BAND=band, START_ACC=start_acc, SETTLE_FINE=settle_fine)
-            for ki in sorted({plan[2] for plan in plans.values()})}
-
-    def closed(name):
-        step, compares_run, ki = plans[name]
-        rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
-        stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
-        return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
-                              band, settle_fine, folded=folded)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = dict(pool.map(closed, plans))
+    plans["reversing"] = (reversing_start, reversing_compares, REVERSING_KI)
+    if REVERSING_KI not in vvps:
+        vvps[REVERSING_KI] = build(REVERSING_KI)
+    reversing_job = pool.submit(closed, "reversing")
+    try:
+        runs = dict(job.result() for job in step_jobs + [reversing_job])
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     lock_errors = 0
     results, spurs = {}, []

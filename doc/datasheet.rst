@@ -344,13 +344,13 @@ The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this re
      - limit
    * - cycles with a wrong count, a wrong-signed kick or parted running sums, three runs
      - 0
-     - 1
+     - 0
      - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
      - 0.0045
-     - 0.040
-     - 0.0086
+     - 0.0403
+     - 0.0077
      - at most 0.15
    * - starting phase step (ps)
      - 20.00
@@ -363,9 +363,9 @@ The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this re
      - -75.8
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
-     - 12.2, 1.44
-     - 100, 3.71
-     - 13.0, 1.52
+     - 12.3, 1.45
+     - 100.0, 3.71
+     - 14.5, 1.70
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
      - 3, 2, 3 and 3, 2, 3
@@ -378,9 +378,9 @@ The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this re
      - 7, 11, 16, 20 and 7, 11, 15, 19; 24
      - 
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
-     - 429.96, 0.198, 0.99
-     - 868.84, 0.206, 1.03
-     - 397.61, 0.191, 1.02
+     - 429.91, 0.198, 0.99
+     - 868.83, 0.206, 1.03
+     - 397.58, 0.191, 1.02
      - 
    * - whole deck: residual offset at the oscillator's integer code (ps a cycle), start code
      - 0.72, 426.37
@@ -398,17 +398,17 @@ The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this re
      - 3.38; 866, 461
      - 
    * - CPU seconds and wall minutes
-     - 5076, 42.8
-     - 4928, 40.4
-     - 4822, 30.5
+     - 4329, 40.9
+     - 4082, 37.5
+     - 4652, 42.7
      - 
 
-The tt and ss_hot columns come from one run of the three corners side by side. Its ff_cold run stopped at its first fold check (3.38 fs against a limit of 1 fs, since set to 5 fs), and the ff_cold column comes from a rerun of that corner alone, while the other two ran. The ss_hot run counted one sign as wrong: in the near-trip run an error 0.22 ps below the measured trip was read as up, so the loop's own trip there lies lower after an up than the trip deck gives. A sign in the near-trip run is now judged only more than 1 ps from the measured trip, which leaves that cycle unjudged; the step runs judge every sign. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
+The three columns come from one run of the three corners side by side, on a machine shared with the model and fault runs, with the oscillator-alone runs folded. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
 
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling and a rising sweep of time errors, in steps of 3, 0.6 and 0.11 ps, give the trip after an up and after a dn. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps from the detector's trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more, so that the trip, the hysteresis and the limit cycle act on transistors. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling and a rising sweep of time errors, in steps of 3, 0.6 and 0.11 ps, give the trip after an up and after a dn. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps from the detector's trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more, so that the trip, the hysteresis and the limit cycle act on transistors. The step runs start as soon as the start code is known, while the detector's last sweeps run. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 90 ps after each falling one. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 

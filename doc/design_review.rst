@@ -222,7 +222,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - A proportional unit built twice too large was fitted in the whole deck and handed to the model, so model_agreement could not fail on a gain or latency error, and the ±20 ps runs never reversed the sign.
      - model_agreement cannot fail
      - The model takes the LSB and the proportional unit from oscillator-alone runs and the detector's trip from a deck that drives the detector through the loop's own reference buffer, multiplexer and divider, never from the closed loop. A third closed run starts 1 ps from the trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more. All three runs are compared cycle by cycle, and a first correction on another compare than the model's counts as 100%.
-     - loop bench, rows model_agreement and loop_lock: in `signoff sim ... loop` runs every first correction fell on the predicted compare and the model agreed within 12.2% at tt and 13.0% at ff_cold, with the four reversals near the trip on the compares it predicted but the last, while at ss_hot the transistor limit cycle ran slower than the model's (100%, pending, "Model disagrees with the transistor loop near the trip" in doc/failures.rst). tests/test_loop.py: a model with one more cycle of latency and one with twice the unit fail the comparison.
+     - loop bench, rows model_agreement and loop_lock: in `signoff sim ... loop` runs every first correction fell on the predicted compare and the model agreed within 12.3% at tt and 14.5% at ff_cold, with the four reversals near the trip on the compares it predicted but the last, while at ss_hot the transistor limit cycle ran slower than the model's (100%, pending, "Model disagrees with the transistor loop near the trip" in doc/failures.rst). tests/test_loop.py: a model with one more cycle of latency and one with twice the unit fail the comparison.
    * - 28
      - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
      - the rest of the specification cannot enter CI

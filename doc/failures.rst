@@ -179,3 +179,6 @@ Model bench stopped at ff_cold in CI
 
 Relock missed after a 100 µs hold
    With relock judged after a 100 µs hold in which the ring drifts by 2 °C (the model's ramp of 20 °C/ms), the logic relocked in up to 3.66 µs over N = 16 to 28 at the typed -0.066 %/°C, and in 1.36 µs at tt and 3.14 µs at ff_cold at the coefficients the model bench then measured (-568 and -725 ppm/°C), worst at N = 16. The drift is 31 to 45 LSB at N = 16, and the 32 LSB gear cannot pull that while it unwinds up to one oscillator period of phase. A resume now starts in a gear of 64 LSB whose first run never moves its centre, and the model bench gave 0.81, 0.84 and 0.84 µs at the three corners. At 3 °C low N still misses (up to 1.56 µs at ff_cold at the typed coefficient), so the margin is about 1.5 times the drift.
+
+Near-trip run cut short by a coarse hysteresis
+   To take the detector's last sweep round off the loop bench's longest chain, the near-trip run was once started from the trip of the round before the last, 0.6 ps resolved, with its length planned by the model at that round's hysteresis. At ff_cold the trip moved by only 0.02 ps, but the coarse hysteresis made the model reverse sooner, the run was planned 17 compares long instead of 24, and the transistors reversed only twice in it, so the agreement read 100%. The near-trip run again waits for the last round. The oscillator-alone runs now fold their bank units and the step runs start before the trip is known, and with these changes the agreement read 12.3% at tt (12.2% before) and 14.5% at ff_cold (13.0% before); the cause of the move at ff_cold was not isolated.

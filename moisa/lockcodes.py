@@ -1,8 +1,24 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from moisa import dco, spice
+from moisa import blocks, dco, spice
 
 REF_GHZ = 0.25
+
+
+def folded_rows(env, folder, points, count, shared=False, **options):
+    """A row (see dco.run_settings) for each held point, one run a point with the bank units
+    folded. With shared, every run folds as for all the points, so the decks differ in their
+    code levels alone and a slope between them carries no folding error."""
+    folded = blocks.Folded()
+    folder = spice.Path(folder)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        jobs = [pool.submit(folded.run, env, folder / ("run%03d" % k), "run", points if shared else [point],
+                            lambda deck_env, k=k, point=point: dco.run_settings(
+                                deck_env, folder / ("run%03d" % k), [point], **options))
+                for k, point in enumerate(points)]
+        return [rows[0] for rows in dco.gather(jobs)]
 
 
 def _inverse_fit(codes, frequencies):
@@ -32,13 +48,13 @@ def find_band(env, folder, n, count=3):
     middle = dco.FINE_MAX // 2
 
     sketch = [0, 31, 63]
-    frequencies = dco.measure(env, folder / "bands", [(c, middle) for c in sketch], count)
+    frequencies = [row["f_ghz"] for row in folded_rows(env, folder / "bands", [(c, middle) for c in sketch], count)]
     slope, intercept = _inverse_fit(sketch, frequencies)
     guess = int(round((1.0 / target - intercept) / slope))
     bands = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= dco.COARSE_UNITS]
 
     points = [(band, code) for band in bands for code in (0, middle, dco.FINE_MAX)]
-    frequencies = dco.measure(env, folder / "near", points, count)
+    frequencies = [row["f_ghz"] for row in folded_rows(env, folder / "near", points, count)]
     best = None
     for index, band in enumerate(bands):
         f_low_code, f_mid, f_high_code = frequencies[3 * index:3 * index + 3]
@@ -67,8 +83,8 @@ def units(env, folder, n, band, fine, count=3, span=16, settle=40, periods=24):
               (band, centre, dco.PROP_UNITS)]
     # the proportional step is about 50 fs, so the step is 1 ps, because a 3 ps step beats with
     # the period by more than 10 fs
-    rows = dco.simulate(env, folder / "fine", points, count, periods=periods, settle=settle,
-                        step_ps=1.0)
+    rows = folded_rows(env, folder / "fine", points, count, shared=True, periods=periods, settle=settle,
+                       step_ps=1.0)
     periods_ns = [1.0 / row["f_ghz"] for row in rows]
     fine_slope, fine_intercept = _inverse_fit([centre - span, centre + span],
                                               [row["f_ghz"] for row in rows[:2]])

@@ -143,7 +143,6 @@ def settled_from(edges, period, tolerance=0.05):
 
 
 def main():
-    spice.beside_loop()
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "clkmux"

@@ -119,7 +119,6 @@ def folded_runs(env, folder, fold_settings, settings, folded, **options):
 
 def main():
     start = time.monotonic()
-    spice.beside_loop()
     env = spice.corner()
     folder = env["dir"] / "dco"
     folded = blocks.Folded()
@@ -211,7 +210,6 @@ def cost(start):
 
 def main_settling():
     start = time.monotonic()
-    spice.beside_loop()
     env = spice.corner()
     figures, edges = settling(env, env["dir"] / "dco" / "step")
     plot_settling(env["dir"] / "dco_settling.png", edges, env["name"])

@@ -317,7 +317,6 @@ def cost(start):
 
 def main():
     start = time.monotonic()
-    spice.beside_loop()
     env = spice.corner()
     folder = env["dir"] / "divider_runs"
     vdd = env["vdd"]

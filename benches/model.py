@@ -19,7 +19,6 @@ def cpu_seconds(who):
 
 
 def main():
-    spice.beside_loop()
     env = spice.corner()
     workers = max(1, int(os.environ.get("MOISA_WORKERS", WORKERS)))
     start = time.monotonic()

@@ -189,7 +189,6 @@ def cost(start):
 
 def main():
     start = time.monotonic()
-    spice.beside_loop()
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "pfd"

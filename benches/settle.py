@@ -297,7 +297,6 @@ def cpu_seconds():
 
 def main():
     started = time.monotonic()
-    spice.beside_loop()
     env = spice.corner()
     folder = env["dir"] / "settle_run"
     workers = spice.workers(3)

@@ -113,10 +113,61 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made of the previous revision (104 minutes on 8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. Since that run the oscillator, model and settling benches fold their held bank units or run shorter, which moved some of their tt figures within their resolution ("Design failures" gives each move), and the transistor loop bench was rebuilt; its table gives `signoff sim ... loop` runs of this revision. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the benches' priority and the divider bench's time-out (8 cores, 80 minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. In that run the benches other than the loop ran at a lower priority, and the divider bench at ff_cold ran past its 45-minute time-out and gave no figure, so its ff_cold column comes from a `signoff sim ... divider` run of the same divider bench alone. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure, and the loop figures equal those of the `signoff sim` runs that the loop table names. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - lowest frequency, band 63, fine 1023 (GHz)
+     - 2.68
+     - 2.13
+     - 3.20
+     - at most 4.0
+   * - highest frequency, band 0, fine 0 (GHz)
+     - 10.68
+     - 8.34
+     - 13.12
+     - at least 7.0
+   * - smallest overlap of adjacent bands (%)
+     - 46.6
+     - 39.9
+     - 51.3
+     - at least 15
+   * - coarse step, largest and smallest (%)
+     - 3.77, 1.20
+     - 3.69, 1.20
+     - 3.82, 1.14
+     - 
+   * - fine LSB step at 6 GHz (fs a period)
+     - 8.13
+     - 8.92
+     - 8.04
+     - 
+   * - MSB against 32 LSB, fine 30 to 34
+     - 0.998
+     - 0.998
+     - 0.995
+     - 
+   * - oscillator and bias power at 7 GHz (mW)
+     - 5.66
+     - 3.68
+     - 8.68
+     - 
+   * - duty after the buffer at 4 and 7 GHz, no mismatch (%)
+     - 49.8, 47.8
+     - 47.2, 44.0
+     - 51.8, 49.1
+     - 46 to 54 over mismatch (duty bench, not built)
+   * - CPU seconds and wall minutes
+     - 1407, 30.7
+     - 1473, 33.5
+     - 1400, 29.9
+     -
 
    * - figure
      - tt
@@ -170,6 +221,47 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
 
 .. list-table:: Divider, prescaler and detector, schematic, benches divider and pfd
    :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - top of the fastest band measured in the bench (GHz)
+     - 10.62
+     - 8.29
+     - 13.06
+     - 
+   * - divided counts other than N, N = 16 to 28, 2.5 GHz to 1.05 times the top
+     - 0
+     - 0
+     - 0
+     - 0
+   * - prescaler counts other than 32, same frequencies
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first divided edge after release, against N periods (periods)
+     - -0.31 to +0.72
+     - -0.27 to +0.66
+     - -0.27 to +0.66
+     - 
+   * - detector sign errors, sweep of ±500 ps and four restarts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector trip offset (ps)
+     - -0.49
+     - -0.16
+     - -0.30
+     - 
+   * - CPU seconds and wall minutes, divider and detector
+     - 1279, 24.3; 356, 6.0
+     - 1196, 21.6; 364, 6.1
+     - 1517, 17.8; 365, 6.5
+     -
 
    * - figure
      - tt
@@ -317,6 +409,32 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - ff_cold
      - limit
    * - time error when the run starts (ps)
+     - 39.9
+     - 36.8
+     - 40.2
+     - at least 30
+   * - peak-to-peak time error over the last 16 cycles (ps)
+     - 0.41
+     - 0.51
+     - 0.44
+     - at most 10
+   * - first lock cycle, and cycles held at the end of 200
+     - 98, 102
+     - 94, 106
+     - 101, 99
+     - at least 16 held
+   * - CPU seconds and wall minutes
+     - 590, 26.5
+     - 609, 26.1
+     - 610, 23.8
+     -
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - time error when the run starts (ps)
      - 40.0
      - 39.5
      - 38.7
@@ -332,7 +450,7 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - 119, 181
      - at least 16 held
 
-The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this revision gave 39.9 ps, 0.42 ps, first lock at cycle 98 and 102 cycles held at tt, and 40.2 ps, 0.44 ps, 101 and 99 at ff_cold.
+The settling figures come from the same CI run as the oscillator figures, with the logic of this revision.
 
 .. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop, `signoff sim ... loop` runs of this revision
    :header-rows: 1
@@ -403,7 +521,7 @@ The settling bench now runs 200 cycles. `signoff sim ... settle` runs of this re
      - 4652, 42.7
      - 
 
-The three columns come from one run of the three corners side by side, on a machine shared with the model and fault runs, with the oscillator-alone runs folded. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
+The three columns come from one run of the three corners side by side, on a machine shared with the model and fault runs, with the oscillator-alone runs folded. The CI run of this revision gave the same figures, in 4748, 4577 and 5327 CPU seconds and 46.4, 42.0 and 44.4 minutes. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
 
 Loop runs
 ---------
@@ -481,7 +599,7 @@ Faults
      - the proportional units are pasted from the MSB lines and keep units=32
      - model bench, row loop_bandwidth, in the fault stage of the signoff run
 
-The proportional-unit fault reruns the model bench at every corner. In a `signoff sim ... model --corner tt` run of a patched copy the unit measured 32.4 LSB, no gain pair passed the screen, and the bandwidth came out at the 15 MHz top tone, against 3.67 MHz for the clean design. The lock flag held, so the fault is aimed at the bandwidth.
+The proportional-unit fault reruns the model bench at every corner, and the CI run of this revision caught both faults. In a `signoff sim ... model --corner tt` run of a patched copy of this revision the bandwidth came out at the 15 MHz top tone, against 3.76 MHz for the clean design, while the lock flag held, so the fault is aimed at the bandwidth.
 
 Plots
 -----

@@ -227,7 +227,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
      - the rest of the specification cannot enter CI
      - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs, and the benches print their CPU seconds.
-     - each bench prints cpu_s and wall_min. In `signoff sim` runs at tt on a shared machine: loop 32 minutes and 5350 CPU seconds (over its 20-minute budget), model 5.0 and 846, settle 6.6 and 517, dco 13.2 and 1530, divider 9.9 and 1155, pfd 3.75 and 408.
+     - each bench prints cpu_s and wall_min. Open: the CI run of this revision took 80 minutes and 526 CPU-minutes, above the 60 minutes aimed at, with loop 42 to 46 minutes a corner and 4577 to 5327 CPU seconds, dco 30 to 34 and 1400 to 1473, divider 22 to 24 and 1196 to 1279, model 13 to 34 and 906 to 1142, settle 24 to 27 and 590 to 610, pfd 6 to 6.5 and 356 to 365 ("CI past an hour, and the divider past its time-out" in doc/failures.rst).
    * - 29
      - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
      - breaks duty_low
@@ -287,4 +287,4 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - The circuit fault aimed at a model row ran only as a make target.
      - the fault is not part of CI
      - The fault is a [[fault]] entry aimed at row loop_bandwidth, now that the model bench takes about 5 minutes a corner.
-     - the fault stage of the signoff run. A `signoff sim ... model --corner tt` run of a patched copy measured the unit at 32.4 LSB and the bandwidth at the 15 MHz top tone, against 3.67 MHz.
+     - the fault stage of the signoff run: in the CI run of this revision both faults were caught (2 of 2). A `signoff sim ... model --corner tt` run of a patched copy of this revision gave the bandwidth at the 15 MHz top tone, against 3.76 MHz.

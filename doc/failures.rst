@@ -182,3 +182,6 @@ Relock missed after a 100 µs hold
 
 Near-trip run cut short by a coarse hysteresis
    To take the detector's last sweep round off the loop bench's longest chain, the near-trip run was once started from the trip of the round before the last, 0.6 ps resolved, with its length planned by the model at that round's hysteresis. At ff_cold the trip moved by only 0.02 ps, but the coarse hysteresis made the model reverse sooner, the run was planned 17 compares long instead of 24, and the transistors reversed only twice in it, so the agreement read 100%. The near-trip run again waits for the last round. The oscillator-alone runs now fold their bank units and the step runs start before the trip is known, and with these changes the agreement read 12.3% at tt (12.2% before) and 14.5% at ff_cold (13.0% before); the cause of the move at ff_cold was not isolated.
+
+CI past an hour, and the divider past its time-out
+   The first CI run of the folded benches took 63 minutes, with the model bench at ff_cold stopped early. With the model bench's new runs a CI run needs about 526 CPU-minutes on 8 cores, and signoff starts them in the order of the specification's rows, so the three loop runs, the longest chain, start 22 to 29 minutes in. To let that chain finish sooner, the other benches were once run at a lower priority. In the CI run the loop benches took 42 to 46 minutes, but the other benches starved while the nine loop runs held the cores: the model bench took 13 to 34 minutes a corner and the divider bench at ff_cold ran past its 45-minute time-out, so divider_counts and prescaler_counts had no figure there and the run, 80 minutes in all with a spec stage of 73, failed on those two rows alone; both faults were caught. The benches again run at one priority, and the divider bench has the 60 minutes of the other block benches. The CPU of the loop bench (4100 to 5300 seconds a corner) stays the item to cut for CI to come within an hour.

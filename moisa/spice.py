@@ -36,15 +36,6 @@ def corner():
     }
 
 
-# The loop bench's chain of runs is the longest of a signoff run, so the other benches run at
-# a lower priority and take the cores that it leaves idle.
-BESIDE_LOOP_NICE = 5
-
-
-def beside_loop():
-    os.nice(BESIDE_LOOP_NICE)
-
-
 def workers(default=3):
     # corners run side by side, so each bench takes a share of the cores
     count = os.environ.get("MOISA_WORKERS")

@@ -20,10 +20,12 @@ BAND_GROUP = 8
 BAND_PERIODS = 2
 RATIO_N = 24
 
-# measured after the start-up and each code change have settled to well under 0.1 ps; the
-# start-up is common to the msb runs, so it cancels from their steps
-LEAD_S = 2e-9
-MSB_LEAD_S = 1e-9
+# Every window starts after the start-up and each code change have settled to well under
+# 0.1 ps. At ss_hot a two-period window is within 0.04 ps of its final value 0.4 ns after a
+# band or fine change, and within 0.1 ps 0.85 ns after the start. The start-up is common to
+# the msb runs, so it cancels from their steps.
+LEAD_S = 1e-9
+MSB_LEAD_S = 0.3e-9
 SETTLE_S = 0.5e-9
 
 # bank units folded for each run, checked against a written-out run at one setting

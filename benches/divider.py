@@ -20,12 +20,21 @@ TOP_MARGIN = 1.05
 # a middle point only where the top lies this far above the sweep frequency
 MIDDLE_GAP_GHZ = 2.0
 POWER_RATIO = 24
-OUTPUT_PERIODS = 3
+# Each output edge leaves the counter in the state that reset loads, so every counted period
+# starts alike, and the second shows that the first repeats.
+OUTPUT_PERIODS = 2
 STEPS_A_PERIOD = 50
 MAX_STEP_PS = 2.0
 # the kit models stall at steps above 1 ps at ff_cold, so a run whose step collapses is
 # repeated at this step
 FINE_STEP_PS = 1.0
+# the fast models collapse the coarse step at ff_cold, so these corners start at the fine
+# step rather than lose a first attempt
+FINE_PROCESSES = ("ff",)
+# The second release lies 4 N + 11.37 periods after the first whatever the count length,
+# because the early end of the first-edge spread comes from a release taken by the rising edge
+# just after it (9.07 GHz, N 16 at tt), which a shift of 1 ps hands to the next edge.
+SECOND_RELEASE = (4, 11.37)
 PRESCALE = 32
 SEED = 7
 TOP_SETTING = (0, 0)
@@ -63,6 +72,10 @@ def step_ps(period):
     return float(np.clip(period * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
 
 
+def first_step_ps(env, period):
+    return FINE_STEP_PS if env.get("process") in FINE_PROCESSES else step_ps(period)
+
+
 def control(stop, vectors, output, step, uic=False):
     return (".control\n"
             "save %s\n"
@@ -80,7 +93,7 @@ def divider_case(env, ghz, ratio, phase, second_reset):
     stop = release + (ratio * (OUTPUT_PERIODS + 1) + 3) * period
     if second_reset:
         hold = stop
-        release_again = hold + (8.37 + phase) * period
+        release_again = release + (SECOND_RELEASE[0] * ratio + SECOND_RELEASE[1] + phase) * period
         stop = release_again + (2 * ratio + 3) * period
         edges += [hold, release_again]
 
@@ -108,7 +121,7 @@ def divider_case(env, ghz, ratio, phase, second_reset):
     output = name + ".dat"
     vectors = ["v(clk)", "v(div)", "v(rst_n)", "i(vdiv)"]
     decks = [deck + control(stop, vectors, output, step, uic=True)
-             for step in (step_ps(period), FINE_STEP_PS)]
+             for step in (first_step_ps(env, period), FINE_STEP_PS)]
     return dict(kind="divider", name=name, ghz=ghz, ratio=ratio, period=period, stop=stop,
                 decks=decks, output=output, resets=len(edges))
 
@@ -135,7 +148,7 @@ def prescaler_case(env, ghz, start):
             "v(xpre.%s)=%g" % (n, env["vdd"] * (generator.random() < 0.5)) for n in nodes)
     output = name + ".dat"
     decks = [deck + control(stop, ["v(clk)", "v(mon)"], output, step, uic=start == "random")
-             for step in (step_ps(period), FINE_STEP_PS)]
+             for step in (first_step_ps(env, period), FINE_STEP_PS)]
     return dict(kind="prescaler", name=name, ghz=ghz, period=period, stop=stop,
                 decks=decks, output=output)
 
@@ -148,12 +161,12 @@ def run_case(case, folder, fine_only=None):
     when the fine step was used.
     """
     coarse, fine = case["decks"]
-    if fine_only is None or not fine_only.is_set():
+    if coarse != fine and (fine_only is None or not fine_only.is_set()):
         try:
             spice.run(coarse, folder, case["name"], [case["output"]])
             return False
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or coarse == fine:
+            if "timestep too small" not in str(error).lower():
                 raise
             if fine_only is not None:
                 fine_only.set()
@@ -334,10 +347,15 @@ def main():
             cases.append(divider_case(env, ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
     cases += [prescaler_case(env, ghz, start) for ghz, start in prescaler_plan]
 
+    # longest runs first, so that the two workers end together
+    devices = {"divider": device_count(DIVIDER, "divider"),
+               "prescaler": device_count(spice.ROOT / "spice" / "prescaler.sp", "prescaler")}
+    queue = sorted(cases, reverse=True, key=lambda case:
+                   case["stop"] * 1e12 / step_ps(case["period"]) * devices[case["kind"]])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         fine_only = threading.Event()
-        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder, fine_only) for case in cases]))
+        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder, fine_only) for case in queue]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     simulated_ns = sum(case["stop"] for case in cases) * 1e9
@@ -407,8 +425,8 @@ def main():
     print("div_high_dip_mv = %.1f" % (high_dip * 1e3))
     print("power_uw = %.1f" % (power * 1e6))
     print("prescaler_ratio = %d" % prescaler_worst)
-    print("divider_devices = %d" % device_count(DIVIDER, "divider"))
-    print("prescaler_devices = %d" % device_count(spice.ROOT / "spice" / "prescaler.sp", "prescaler"))
+    print("divider_devices = %d" % devices["divider"])
+    print("prescaler_devices = %d" % devices["prescaler"])
     print("fine_step_runs = %d" % fine_runs)
     print("cpu_s_per_ns = %.2f" % (cpu / simulated_ns))
     cpu_s, wall_min = cost(start)

@@ -19,6 +19,9 @@ STEP_COMPARES = 11
 REVERSING_START_PS = 1.0
 REVERSALS = 4
 REVERSING_LIMIT = 40
+# compares after the model's fourth reversal; the transistors have reversed within one
+# compare of the model at tt and ff_cold
+REVERSING_ROOM = 2
 OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
 SETTLE_NS = 5.0
@@ -517,7 +520,7 @@ def main():
     print("detector_sweep_step_ps = %.4f" % (trip_step * 1e12))
 
     # The reversing run starts 1 ps from the trip and runs until the model's fourth reversal
-    # and four compares more, so the transistors have room to reverse later than predicted.
+    # and two compares more, so the transistors have room to reverse later than predicted.
     params = model_parameters(env, start, slope / N, prop_to_lsb, trip_offset, hysteresis)
     reversing_start = trip_offset + REVERSING_START_PS * 1e-12
     _, signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing_start, drift,
@@ -525,7 +528,7 @@ def main():
     turns = loop.reversals(signs)
     if turns.size < REVERSALS:
         raise spice.SimulationError("the model reverses %d times in %d compares" % (turns.size, REVERSING_LIMIT))
-    reversing_compares = int(turns[REVERSALS - 1]) + 5
+    reversing_compares = int(turns[REVERSALS - 1]) + 1 + REVERSING_ROOM
     plans["reversing"] = (reversing_start, reversing_compares, REVERSING_KI)
     if REVERSING_KI not in vvps:
         vvps[REVERSING_KI] = build(REVERSING_KI)

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import cosim, dco, logic, loop, measure, spice
+from moisa import blocks, cosim, dco, fold, logic, loop, measure, spice
 
 N = 24
 # the register reset gains, which the part runs with until software writes others
@@ -26,6 +26,8 @@ SPAN = 32
 FIT_STEP_PS = 1.0
 FIT_FIRST = 2
 FIT_PERIODS = 8
+# written-out twin of the first fine run, compared over its first periods of the fit window
+FOLD_CHECK_PERIODS = 4
 
 # Above a 5 ps maximum step the run stalls (timestep too small) at the supply ramp or at
 # detector and logic events. Breakpoints every 5 ps around each reference edge keep the steps
@@ -33,7 +35,9 @@ FIT_PERIODS = 8
 # 5 ps and then 2 ps maximum step.
 STEPS_PS = ((40, 5), (5, None), (2, None))
 RISE_WINDOW = (50e-12, 190e-12)
-FALL_WINDOW = (20e-12, 90e-12)
+# At ss_hot the detector still switches 140 ps after a falling reference edge when the divided
+# clock falls and mon_clk rises close to it, and a window ending at 90 ps stalled there.
+FALL_WINDOW = (20e-12, 190e-12)
 RAMP_WINDOW = 200e-12
 
 SAVES = ["ref", "div", "lock", "ref_lost", "start_err", "sum_lsb", "sum_msb", "sum_prp"]
@@ -131,26 +135,57 @@ def model_terms(period, step, unit, coarse_step):
             "kc": "%.9g" % (scale * coarse_step)}
 
 
-def fine_runs(env, folder, band, low, high, period, workers):
-    settings = [(band, low, 0), (band, low, dco.PROP_UNITS), (band, high, dco.PROP_REST)]
-    stop = (FIT_FIRST + FIT_PERIODS + 2) * period * 1.02
-
+def held_rows(env, folder, points, workers, folded):
+    """A row (see dco.run_settings) for each held point, one run a point with the bank units
+    folded for that point."""
     def run(index):
-        edges, *_ = dco.step_run(env, folder / ("run%d" % index), [settings[index]], [0.0], stop,
-                                 FIT_STEP_PS)
-        return edges
+        path = folder / ("run%03d" % index)
+        return folded.run(env, path, "run", [points[index]],
+                          lambda deck_env: dco.run_settings(deck_env, path, [points[index]]))[0]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dco.gather([pool.submit(run, index) for index in range(len(settings))])
+        return dco.gather([pool.submit(run, index) for index in range(len(points))])
+
+
+def fine_runs(env, folder, band, low, high, period, workers, folded):
+    """Edges of the three fit runs, and the fold error of the first against its written-out twin.
+
+    The three runs fold alike, so that their decks differ in the code levels alone and the
+    steps between them carry no folding error.
+    """
+    settings = [(band, low, 0), (band, low, dco.PROP_UNITS), (band, high, dco.PROP_REST)]
+    stop = (FIT_FIRST + FIT_PERIODS + 2) * period * 1.02
+    check_stop = (FIT_FIRST + FOLD_CHECK_PERIODS + 2) * period * 1.02
+
+    def run(index):
+        path = folder / ("run%d" % index)
+        return folded.run(env, path, "run", settings, lambda deck_env: dco.step_run(
+            deck_env, path, [settings[index]], [0.0], stop, FIT_STEP_PS)[0])
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        # the twin is the longest run, so it goes first
+        twin = pool.submit(dco.step_run, env, folder / "written_out", [settings[0]], [0.0], check_stop,
+                           FIT_STEP_PS)
+        runs = [pool.submit(run, index) for index in range(len(settings))]
+        runs = dco.gather(runs + [twin])
+    twin = runs.pop()[0]
+    error = (_window(runs[0], "folded run", FIT_FIRST, FOLD_CHECK_PERIODS)
+             - _window(twin, "written-out run", FIT_FIRST, FOLD_CHECK_PERIODS)) / FOLD_CHECK_PERIODS
+    if not abs(error) <= fold.TOLERANCE_S:
+        raise spice.SimulationError("the folded fit run is %.3f fs a period off its written-out twin"
+                                    % (error * 1e15))
+    return runs, error
 
 
 def fit_oscillator(env, folder, workers):
-    """Lock codes and a linear oscillator model around them, from transistor runs at the corner."""
+    """Lock codes and a linear oscillator model around them, from transistor runs at the corner
+    with the bank units folded."""
     target = loop.REF_PERIOD / N
-    rows = dco.simulate(env, folder / "sketch", SKETCH, workers)
+    folded = blocks.Folded()
+    rows = held_rows(env, folder / "sketch", SKETCH, workers, folded)
     curve = coarse_curve([point[0] for point in SKETCH], [row["period_ps"] * 1e-12 for row in rows])
     guess = guess_band(curve, target)
-    rows = dco.simulate(env, folder / "near", [(guess, 0), (guess, dco.FINE_MAX)], workers)
+    rows = held_rows(env, folder / "near", [(guess, 0), (guess, dco.FINE_MAX)], workers, folded)
     band, code = lock_band(curve, guess, rows[0]["period_ps"] * 1e-12,
                            rows[1]["period_ps"] * 1e-12, target)
 
@@ -158,7 +193,8 @@ def fit_oscillator(env, folder, workers):
     for attempt in range(2):
         centre = int(np.clip(round(code), SPAN, dco.FINE_MAX - SPAN))
         low, high = centre - SPAN, centre + SPAN
-        runs = fine_runs(env, folder / ("fine%d" % attempt), band, low, high, target, workers)
+        runs, fold_error = fine_runs(env, folder / ("fine%d" % attempt), band, low, high, target,
+                                     workers, folded)
         result = fine_fit(runs, low, high, target)
         code = result["code"]
         if abs(code - centre) <= 3 * SPAN:
@@ -172,7 +208,8 @@ def fit_oscillator(env, folder, workers):
     coarse_step = (np.polyval(curve, band + 1) - np.polyval(curve, band - 1)) / 2
     fit = model_terms(period, result["step"], result["unit"], coarse_step)
     fit.update({"fine0": "%d" % fine, "coarse0": "%d" % band})
-    return fit, band, fine, result["unit_codes"]
+    checks = {"fold_error_fs": fold_error * 1e15, "fold_retries": folded.retries}
+    return fit, band, fine, result["unit_codes"], checks
 
 
 def edge_windows(rises, t_stop, spacing):
@@ -260,6 +297,9 @@ def simulate(env, folder, vvp, fit, rises, t_stop, title, band, fine):
         except spice.SimulationError:
             if attempt + 1 == len(STEPS_PS):
                 raise
+            # keep the stalled deck and its log beside the retry
+            for suffix in (".sp", ".log"):
+                (folder / ("settle" + suffix)).replace(folder / ("settle_stalled%d%s" % (attempt, suffix)))
     t, (ref, div, fine_code, prop, lock, lost, failed) = spice.read_wrdata(folder / "settle.txt", 7)
     return t, ref, div, fine_code + prop, lock, (lost, failed), steps
 
@@ -302,13 +342,15 @@ def main():
     workers = spice.workers(3)
     vdd = env["vdd"]
 
-    fit, band, fine, unit_codes = fit_oscillator(env, folder / "fit", workers)
+    fit, band, fine, unit_codes, checks = fit_oscillator(env, folder / "fit", workers)
     fit_cpu = cpu_seconds()
     for key in ("f0", "kf", "kp", "kc"):
         print("fit_%s = %s" % (key, fit[key]))
     print("fit_band = %d" % band)
     print("fit_fine = %d" % fine)
     print("fit_prop_lsb = %.3f" % unit_codes)
+    print("fit_fold_error_fs = %.3f" % checks["fold_error_fs"])
+    print("fit_fold_retries = %d" % checks["fold_retries"])
 
     # ACQUIRE from the lock codes, with the reference moved against the divided clock
     vvp = cosim.build(folder / "rtl", N=N, KP=KP, KI=KI, START_STATE=logic.ACQUIRE,

@@ -181,7 +181,16 @@ Relock missed after a 100 µs hold
    With relock judged after a 100 µs hold in which the ring drifts by 2 °C (the model's ramp of 20 °C/ms), the logic relocked in up to 3.66 µs over N = 16 to 28 at the typed -0.066 %/°C, and in 1.36 µs at tt and 3.14 µs at ff_cold at the coefficients the model bench then measured (-568 and -725 ppm/°C), worst at N = 16. The drift is 31 to 45 LSB at N = 16, and the 32 LSB gear cannot pull that while it unwinds up to one oscillator period of phase. A resume now starts in a gear of 64 LSB whose first run never moves its centre, and the model bench gave 0.81, 0.84 and 0.84 µs at the three corners. At 3 °C low N still misses (up to 1.56 µs at ff_cold at the typed coefficient), so the margin is about 1.5 times the drift.
 
 Near-trip run cut short by a coarse hysteresis
-   To take the detector's last sweep round off the loop bench's longest chain, the near-trip run was once started from the trip of the round before the last, 0.6 ps resolved, with its length planned by the model at that round's hysteresis. At ff_cold the trip moved by only 0.02 ps, but the coarse hysteresis made the model reverse sooner, the run was planned 17 compares long instead of 24, and the transistors reversed only twice in it, so the agreement read 100%. The near-trip run again waits for the last round. The oscillator-alone runs now fold their bank units and the step runs start before the trip is known, and with these changes the agreement read 12.3% at tt (12.2% before) and 14.5% at ff_cold (13.0% before); the cause of the move at ff_cold was not isolated.
+   To take the detector's last sweep round off the loop bench's longest chain, the near-trip run was once started from the trip of the round before the last, 0.6 ps resolved, with its length planned by the model at that round's hysteresis. At ff_cold the trip moved by only 0.02 ps, but the coarse hysteresis made the model reverse sooner, the run was planned 17 compares long instead of 24, and the transistors reversed only twice in it, so the agreement read 100%. The near-trip run again waits for the last round. A second attempt planned the run by the longer of the model's plans at that round's hysteresis and at none; at ff_cold that round read a hysteresis of -0.001 ps, the run was planned 17 compares long against 24 and the transistors again reversed twice, because a smaller hysteresis shortens the model's limit cycle as well. Only the final round's hysteresis bounds the plan, so the run waits for it. The oscillator-alone runs now fold their bank units and the step runs start before the trip is known, and with these changes the agreement read 12.3% at tt (12.2% before) and 14.5% at ff_cold (13.0% before); the cause of the move at ff_cold was not isolated.
 
 CI past an hour, and the divider past its time-out
    The first CI run of the folded benches took 63 minutes, with the model bench at ff_cold stopped early. With the model bench's new runs a CI run needs about 526 CPU-minutes on 8 cores, and signoff starts them in the order of the specification's rows, so the three loop runs, the longest chain, start 22 to 29 minutes in. To let that chain finish sooner, the other benches were once run at a lower priority. In the CI run the loop benches took 42 to 46 minutes, but the other benches starved while the nine loop runs held the cores: the model bench took 13 to 34 minutes a corner and the divider bench at ff_cold ran past its 45-minute time-out, so divider_counts and prescaler_counts had no figure there and the run, 80 minutes in all with a spec stage of 73, failed on those two rows alone; both faults were caught. The benches again run at one priority, and the divider bench has the 60 minutes of the other block benches. The CPU of the loop bench (4100 to 5300 seconds a corner) stays the item to cut for CI to come within an hour.
+
+Folded ring apart at a 3 ps step
+   The closed-loop decks run at a 2 ps maximum step, the oscillator-alone runs at 3 ps. At 3 ps a 18 ns open deck at tt took about a quarter less CPU, and its ring ran 52 fs a period slower than at 2 ps, which the offset run at the same step would take out. At ff_cold, though, the folded and the written-out deck then parted by 7.26 fs a period against the 5 fs that the fold check allows, so the loop bench stopped. The loop decks stay at 2 ps.
+
+Detector trip taken at N = 16
+   The loop bench's detector sweeps cost about a quarter of its CPU, and at N = 16 with the same 6 GHz clock each compare would take two thirds of the time. With the sweeps placed against the divided edges of that ratio, the trip came out 0.22 ps lower at tt (2.12 against 2.34 ps) and 0.13 ps lower at ff_cold (1.16 against 1.29 ps), about one LSB-cycle, so the divided edge at N = 16 is not the loop's. The sweeps stay at N = 24.
+
+Step runs cut to fewer compares
+   The agreement row weighs the worst model gap, which lies in the near-trip run, against the largest response of the step runs. Read again on the earlier runs with 10, 9 and 8 compares a step run, the agreement at tt came to 14.1%, 17.9% and 21.5% against 12.3% with 11, because a shorter step response is smaller while the gap stays, so the step runs keep 11 compares.

@@ -218,6 +218,36 @@ def test_run_case_does_not_repeat_the_same_deck(monkeypatch):
         divider.run_case(dict(CASE, decks=["tran 1p", "tran 1p"]), "folder")
 
 
+def test_run_case_runs_a_fine_first_deck_once(monkeypatch):
+    decks = fake_runs(monkeypatch, [])
+    assert divider.run_case(dict(CASE, decks=["tran 1p", "tran 1p"]), "folder") is True
+    assert decks == ["tran 1p"]
+
+
+@pytest.mark.parametrize("process, step", [("ff", 1.0), ("tt", 2.0), ("ss", 2.0)])
+def test_fast_corner_starts_at_the_fine_step(process, step):
+    env = {"name": process, "process": process, "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
+    assert divider.first_step_ps(env, 400 * PS) == step
+    coarse, fine = divider.divider_case(env, 4.0, 24, 0.13, False)["decks"]
+    assert "\ntran %gp " % step in coarse and "\ntran 1p " in fine
+    assert (coarse == fine) == (process == "ff")
+
+
+def test_second_release_keeps_its_phase_when_the_counts_change(monkeypatch):
+    env = {"name": "tt", "process": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
+
+    def reset_points():
+        deck = divider.divider_case(env, 9.07, 16, 0.13, True)["decks"][0]
+        line = next(line for line in deck.splitlines() if line.startswith("Vrst "))
+        return line.split("pwl(")[1].rstrip(")").split()
+
+    points = reset_points()
+    monkeypatch.setattr(divider, "OUTPUT_PERIODS", divider.OUTPUT_PERIODS + 1)
+    longer = reset_points()
+    assert longer[-4:] == points[-4:]
+    assert longer[:-8] == points[:-8] and longer[-8:-4] != points[-8:-4]
+
+
 @pytest.mark.parametrize("period, step", [(1 / 13.69e9, 1.4608), (400 * PS, 2.0), (20 * PS, 1.0)])
 def test_step_follows_the_input_period(period, step):
     assert divider.step_ps(period) == pytest.approx(step, abs=1e-3)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import settle
-from moisa import dco, loop
+from moisa import dco, loop, spice
 
 PS = 1e-12
 FS = 1e-15
@@ -180,3 +180,40 @@ def test_cpu_seconds_counts_own_time():
     before = settle.cpu_seconds()
     sum(k * k for k in range(200000))
     assert settle.cpu_seconds() > before
+
+
+# folded fit runs against their written-out twin
+
+class FakeFolded:
+    retries = 0
+
+    def run(self, env, folder, name, settings, run):
+        return run(dict(env, folded=True))
+
+
+def fake_step_run(offset):
+    """step_run stand-in whose folded runs are `offset` a period slower than written out."""
+    def step_run(env, folder, settings, times, stop, step_ps=None):
+        (band, code, prop), = settings
+        period = 166 * PS + 8 * FS * (code - 333) + 8 * FS * (prop - dco.PROP_REST)
+        if env.get("folded"):
+            period += offset
+        edges = 100 * PS + np.arange(20) * period + start_drift(np.arange(20))
+        return edges[edges < stop], None, None, None
+    return step_run
+
+
+def test_fine_runs_pass_a_folding_within_tolerance(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco, "step_run", fake_step_run(1 * FS))
+    runs, error = settle.fine_runs({}, tmp_path, 17, 333, 397, 166.67 * PS, 1, FakeFolded())
+    assert len(runs) == 3
+    assert error == pytest.approx(1 * FS, rel=1e-6)
+    result = settle.fine_fit(runs, 333, 397, 166.5 * PS)
+    assert result["step"] == pytest.approx(8 * FS, rel=1e-6)
+    assert result["unit_codes"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_fine_runs_refuse_a_folding_off_its_twin(monkeypatch, tmp_path):
+    monkeypatch.setattr(dco, "step_run", fake_step_run(8 * FS))
+    with pytest.raises(spice.SimulationError, match="written-out twin"):
+        settle.fine_runs({}, tmp_path, 17, 333, 397, 166.67 * PS, 1, FakeFolded())

@@ -113,7 +113,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the benches' priority and the divider bench's time-out (8 cores, 80 minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. In that run the benches other than the loop ran at a lower priority, and the divider bench at ff_cold ran past its 45-minute time-out and gave no figure, so its ff_cold column comes from a `signoff sim ... divider` run of the same divider bench alone. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure, and the loop figures equal those of the `signoff sim` runs that the loop table names. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the datasheet, the README, the design review and the failure notes (8 cores, 75 minutes, 478 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -135,26 +135,26 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - at least 7.0
    * - smallest overlap of adjacent bands (%)
      - 46.6
-     - 39.9
-     - 51.3
+     - 39.7
+     - 50.3
      - at least 15
    * - coarse step, largest and smallest (%)
-     - 3.77, 1.20
-     - 3.69, 1.20
-     - 3.82, 1.14
+     - 3.78, 1.20
+     - 3.72, 1.20
+     - 3.83, 1.16
      - 
    * - fine LSB step at 6 GHz (fs a period)
-     - 8.13
-     - 8.92
-     - 8.04
+     - 8.10
+     - 8.98
+     - 8.09
      - 
    * - MSB against 32 LSB, fine 30 to 34
      - 0.998
      - 0.998
-     - 0.995
+     - 0.999
      - 
    * - oscillator and bias power at 7 GHz (mW)
-     - 5.66
+     - 5.67
      - 3.68
      - 8.68
      - 
@@ -164,56 +164,10 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - 51.8, 49.1
      - 46 to 54 over mismatch (duty bench, not built)
    * - CPU seconds and wall minutes
-     - 1407, 30.7
-     - 1473, 33.5
-     - 1400, 29.9
+     - 1261, 24.7
+     - 1339, 27.0
+     - 1257, 24.3
      -
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - limit
-   * - lowest frequency, band 63, fine 1023 (GHz)
-     - 2.68
-     - 2.13
-     - 3.20
-     - at most 4.0
-   * - highest frequency, band 0, fine 0 (GHz)
-     - 10.68
-     - 8.34
-     - 13.12
-     - at least 7.0
-   * - smallest overlap of adjacent bands (%)
-     - 47.0
-     - 39.7
-     - 52.2
-     - at least 15
-   * - coarse step, largest and smallest (%)
-     - 3.81, 1.21
-     - 3.68, 1.21
-     - 3.91, 1.20
-     - 
-   * - fine LSB step at 6 GHz (fs a period)
-     - 8.24
-     - 8.98
-     - 8.19
-     - 
-   * - MSB against 32 LSB, fine 30 to 34
-     - 0.998
-     - 0.998
-     - 0.996
-     - 
-   * - oscillator and bias power at 7 GHz (mW)
-     - 5.66
-     - 3.69
-     - 8.68
-     - 
-   * - duty after the buffer at 4 and 7 GHz, no mismatch (%)
-     - 49.8, 47.8
-     - 47.2, 44.0
-     - 51.8, 49.2
-     - 46 to 54 over mismatch (duty bench, not built)
 
 Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. A 3 ps step leaves up to 0.1 ps on each band's period, which sets the resolution of the overlap, the coarse steps and the LSB step at 6 GHz.
 
@@ -258,46 +212,11 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -0.30
      - 
    * - CPU seconds and wall minutes, divider and detector
-     - 1279, 24.3; 356, 6.0
-     - 1196, 21.6; 364, 6.1
-     - 1517, 17.8; 365, 6.5
+     - 989, 17.6; 340, 5.7
+     - 920, 16.1; 361, 6.2
+     - 1623, 33.2; 335, 6.0
      -
 
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - limit
-   * - top of the fastest band measured in the bench (GHz)
-     - 10.62
-     - 8.29
-     - 13.06
-     - 
-   * - divided counts other than N, N = 16 to 28, 2.5 GHz to 1.05 times the top
-     - 0
-     - 0
-     - 0
-     - 0
-   * - prescaler counts other than 32, same frequencies
-     - 0
-     - 0
-     - 0
-     - 0
-   * - first divided edge after release, against N periods (periods)
-     - -0.31 to +0.72
-     - -0.27 to +0.66
-     - -0.27 to +0.66
-     - 
-   * - detector sign errors, sweep of ±500 ps and four restarts
-     - 0
-     - 0
-     - 0
-     - 0
-   * - detector trip offset (ps)
-     - -0.47
-     - -0.15
-     - -0.33
-     - 
 
 .. list-table:: Model, fitted to the blocks measured in bench model at the corner
    :header-rows: 1
@@ -398,7 +317,7 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 100, 75
      - 
 
-The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
+The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). In the CI run named above the model bench gave the same figures in 12.9, 15.3 and 17.6 minutes and 949, 908 and 1058 CPU seconds under CI's load. The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -410,49 +329,28 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - limit
    * - time error when the run starts (ps)
      - 39.9
-     - 36.8
+     - 36.9
      - 40.2
      - at least 30
    * - peak-to-peak time error over the last 16 cycles (ps)
-     - 0.41
-     - 0.51
-     - 0.44
+     - 0.37
+     - 0.24
+     - 0.54
      - at most 10
    * - first lock cycle, and cycles held at the end of 200
-     - 98, 102
-     - 94, 106
-     - 101, 99
+     - 100, 100
+     - 95, 105
+     - 124, 76
      - at least 16 held
    * - CPU seconds and wall minutes
-     - 590, 26.5
-     - 609, 26.1
-     - 610, 23.8
+     - 390, 11.8
+     - 397, 10.7
+     - 368, 10.1
      -
 
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - limit
-   * - time error when the run starts (ps)
-     - 40.0
-     - 39.5
-     - 38.7
-     - at least 30
-   * - peak-to-peak time error over the last 16 cycles (ps)
-     - 0.37
-     - 0.21
-     - 0.36
-     - at most 10
-   * - first lock cycle, and cycles held at the end of 300
-     - 95, 205
-     - 89, 211
-     - 119, 181
-     - at least 16 held
+The settling figures come from the same CI run as the oscillator figures. The fit now folds the held bank units, which moved the fitted frequency by about 2e-6 of itself and the residual and the lock cycles within their margins.
 
-The settling figures come from the same CI run as the oscillator figures, with the logic of this revision.
-
-.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop, `signoff sim ... loop` runs of this revision
+.. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop
    :header-rows: 1
 
    * - figure
@@ -476,13 +374,13 @@ The settling figures come from the same CI run as the oscillator figures, with t
      - 20.02
      - at least 15
    * - largest reference spur (dBc)
-     - -75.7
-     - -73.8
+     - -78.0
+     - -70.6
      - -75.8
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
-     - 12.3, 1.45
-     - 100.0, 3.71
+     - 10.8, 1.27
+     - 100.0, 1.53
      - 14.5, 1.70
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
@@ -491,9 +389,9 @@ The settling figures come from the same CI run as the oscillator figures, with t
      - 2, 2, 2 and 2, 2, 2
      - 
    * - sign reversals of the near-trip run, transistors and model (compare), and compares run
-     - 8, 12, 16, 20 and 8, 12, 16, 21; 26
-     - 9, 14, 18 and 6, 9, 12, 15; 20
-     - 7, 11, 16, 20 and 7, 11, 15, 19; 24
+     - 8, 12, 16, 20 and 8, 12, 16, 21; 24
+     - 9, 14 and 6, 9, 12, 15; 18
+     - 7, 11, 16, 20 and 7, 11, 15, 19; 22
      - 
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
      - 429.91, 0.198, 0.99
@@ -516,19 +414,19 @@ The settling figures come from the same CI run as the oscillator figures, with t
      - 3.38; 866, 461
      - 
    * - CPU seconds and wall minutes
-     - 4329, 40.9
-     - 4082, 37.5
-     - 4652, 42.7
+     - 4145, 43.3
+     - 3966, 38.9
+     - 4484, 40.0
      - 
 
-The three columns come from one run of the three corners side by side, on a machine shared with the model and fault runs, with the oscillator-alone runs folded. The CI run of this revision gave the same figures, in 4748, 4577 and 5327 CPU seconds and 46.4, 42.0 and 44.4 minutes. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
+The three columns come from the CI run named above. The near-trip run now stops two compares after the model's fourth reversal instead of four, so it ran 24, 18 and 22 compares; the compares it shares with the earlier runs gave the same errors, and the agreement at tt moved from 12.3% to 10.8% because the worst gap of those runs lay in the compares no longer run. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
 
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling and a rising sweep of time errors, in steps of 3, 0.6 and 0.11 ps, give the trip after an up and after a dn. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps from the detector's trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more, so that the trip, the hysteresis and the limit cycle act on transistors. The step runs start as soon as the start code is known, while the detector's last sweeps run. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling and a rising sweep of time errors, in steps of 3, 0.6 and 0.11 ps, give the trip after an up and after a dn. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps from the detector's trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and two compares more, so that the trip, the hysteresis and the limit cycle act on transistors. The step runs start as soon as the start code is known, while the detector's last sweeps run. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 90 ps after each falling one. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run must agree with it within 5 fs a period over 4 periods. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trips after an up and after a dn come from a falling and a rising ramp of five time errors over ±2.5 ps, then two more rounds of five inside the bracket before, each opening with a compare at the far end of its span so that its first sign is known, which resolves each trip to 40 to 45 fs. The temperature coefficient comes from a folded ring run at the target point 5 °C towards the middle of the range, checked against a written-out run there as at the corner's own temperature.
 

@@ -227,7 +227,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
      - the rest of the specification cannot enter CI
      - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs, and the benches print their CPU seconds.
-     - each bench prints cpu_s and wall_min. Open: the CI run of this revision took 80 minutes and 526 CPU-minutes, above the 60 minutes aimed at, with loop 42 to 46 minutes a corner and 4577 to 5327 CPU seconds, dco 30 to 34 and 1400 to 1473, divider 22 to 24 and 1196 to 1279, model 13 to 34 and 906 to 1142, settle 24 to 27 and 590 to 610, pfd 6 to 6.5 and 356 to 365 ("CI past an hour, and the divider past its time-out" in doc/failures.rst).
+     - each bench prints cpu_s and wall_min. Open: the CI run of this revision took 75 minutes and 478 CPU-minutes (spec stage 64.5 minutes, fault stage 8), above the 60 minutes aimed at, with loop 38.9 to 43.3 minutes a corner and 3966 to 4484 CPU seconds, dco 24 to 27 and 1257 to 1339, divider 16 to 33 and 920 to 1623, model 13 to 18 and 908 to 1058, settle 10 to 12 and 368 to 397, pfd 5.7 to 6.2 and 335 to 361, logic 3.5 and 117. Every transistor run is held at its maximum step, so its CPU follows the simulated time; the attempts and what they gave are in "CI past an hour, and the divider past its time-out" in doc/failures.rst.
    * - 29
      - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
      - breaks duty_low

@@ -186,6 +186,8 @@ Near-trip run cut short by a coarse hysteresis
 CI past an hour, and the divider past its time-out
    The first CI run of the folded benches took 63 minutes, with the model bench at ff_cold stopped early. With the model bench's new runs a CI run needs about 526 CPU-minutes on 8 cores, and signoff starts them in the order of the specification's rows, so the three loop runs, the longest chain, start 22 to 29 minutes in. To let that chain finish sooner, the other benches were once run at a lower priority. In the CI run the loop benches took 42 to 46 minutes, but the other benches starved while the nine loop runs held the cores: the model bench took 13 to 34 minutes a corner and the divider bench at ff_cold ran past its 45-minute time-out, so divider_counts and prescaler_counts had no figure there and the run, 80 minutes in all with a spec stage of 73, failed on those two rows alone; both faults were caught. The benches again run at one priority, and the divider bench has the 60 minutes of the other block benches. The CPU of the loop bench (4100 to 5300 seconds a corner) stays the item to cut for CI to come within an hour.
 
+   A second round cut repeated work bench by bench. The settle bench folds the held units of its fit runs, with a written-out twin of the first fit run checked to 5 fs a period (fit CPU about 40% lower), and its breakpoint window after a falling reference edge reaches 190 ps, because at ss_hot the run stalled 140 ps after one and was repeated at a plain 5 ps step. The divider counts two output periods after the first edge instead of three and starts at the 1 ps step at the fast corner instead of failing first at 2 ps (about 17% fewer time points, every printed figure unchanged). The dco bench waits 1 ns before its first band window instead of 2 and 0.3 ns before the MSB windows instead of 1 (8% fewer time points). The loop's near-trip run stops two compares after the model's fourth reversal instead of four. A CI run then took 75 minutes and 478 CPU-minutes, against 80 and 526, with a spec stage of 64.5 minutes and a fault stage of 8. The cuts that were measured and dropped are written above: a 3 ps step in the loop decks, the detector trip at N = 16, shorter step runs and two early starts of the near-trip run. In every run examined the accepted steps sit at the maximum step, a tighter truncation tolerance, KLU and device bypass left the time points unchanged, and about 90% of the CPU is device evaluation, so the CPU follows the simulated time. In the oscillator-alone runs of the dco and model benches 276 of 381 devices are the divider, prescaler, multiplexer and buffer that load the taps. The loop starts 18 to 26 minutes into the spec stage, when the dco and divider benches free their places, and its critical chain under load is the detector's four sweep runs (25 minutes at tt, 9 minutes past the offset run) and then the near-trip run (about 20 minutes). CI within an hour is not met.
+
 Folded ring apart at a 3 ps step
    The closed-loop decks run at a 2 ps maximum step, the oscillator-alone runs at 3 ps. At 3 ps a 18 ns open deck at tt took about a quarter less CPU, and its ring ran 52 fs a period slower than at 2 ps, which the offset run at the same step would take out. At ff_cold, though, the folded and the written-out deck then parted by 7.26 fs a period against the 5 fs that the fold check allows, so the loop bench stopped. The loop decks stay at 2 ps.
 

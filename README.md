@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from `signoff sim` runs of each bench of this revision at tt, on a machine shared with other runs, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 75 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -37,12 +37,12 @@ Figures are from `signoff sim` runs of each bench of this revision at tt, on a m
 | effective bandwidth at 6 GHz | 3.76 MHz | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
 | ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
-| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.41 ps, 98, 102 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -75.7 dBc, 12.3% (100% at ss_hot, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.37 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
+| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -78.0 dBc, 10.8% (100% at ss_hot, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 29 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of this revision) |
-| oscillator and bias power at 7 GHz | 5.66 mW | | schematic, dco |
+| oscillator and bias power at 7 GHz | 5.67 mW | | schematic, dco |
 
-The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 12.3% at tt and 14.5% at ff_cold, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
+The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 10.8% at tt and 14.5% at ff_cold, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

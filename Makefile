@@ -41,7 +41,9 @@ unit: build
 signoff: build
 	signoff run $(CONFIG)
 
-test: unit signoff
+# the unit tests take about a minute of one core, so they run beside the sign-off run
+test: build
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 # main job at one corner: tuning curves, model and lock transient
 main: dco model settle plots

@@ -17,16 +17,19 @@ MSB_CODES = range(30, 35)
 MSB_STEP_PS = 1.0
 MSB_PERIODS = 4
 BAND_GROUP = 8
-BAND_PERIODS = 2
+BAND_PERIODS = 1
 RATIO_N = 24
 
 # Every window starts after the start-up and each code change have settled to well under
 # 0.1 ps. At ss_hot a two-period window is within 0.04 ps of its final value 0.4 ns after a
 # band or fine change, and within 0.1 ps 0.85 ns after the start. The start-up is common to
-# the msb runs, so it cancels from their steps.
+# the msb runs, so it cancels from their steps. A band end is one period: single periods
+# scatter by about 0.2 ps at the 2 to 3 ps step, 0.1% of a band end and under a point of
+# overlap, while the LSB and units that the model and the loop use come from their own runs
+# at 1 ps.
 LEAD_S = 1e-9
 MSB_LEAD_S = 0.3e-9
-SETTLE_S = 0.5e-9
+SETTLE_S = 0.4e-9
 
 # bank units folded for each run, checked against a written-out run at one setting
 FOLD_CHECK = (0, 0)

@@ -1,3 +1,4 @@
+import queue
 import resource
 import sys
 import time
@@ -19,9 +20,15 @@ STEP_COMPARES = 11
 REVERSING_START_PS = 1.0
 REVERSALS = 4
 REVERSING_LIMIT = 40
-# compares after the model's fourth reversal; the transistors have reversed within one
-# compare of the model at tt and ff_cold
+# The near-trip run ends on its own reversals: the logic's bench output rises two reference
+# edges after the one that reads the fourth turn of the kick's sign, and a stop condition ends
+# the run there. The run is cut at REVERSING_CAP compares if the transistors reverse fewer times.
 REVERSING_ROOM = 2
+REVERSING_CAP = 30
+STOP_LEVEL = 0.3
+# the detector's round whose trip places the near-trip run: the second, resolved to about 0.6 ps,
+# so that the run starts while the last round runs
+START_ROUND = 1
 OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
 SETTLE_NS = 5.0
@@ -36,7 +43,16 @@ MAX_SHIFT = 24
 # brackets it and finer ones resolve it. Each span covers half the step before it with margin,
 # because the trip can lie anywhere within the bracket that the last round found.
 TRIP_RELEASE = 1e-9
-TRIP_ROUNDS = ((6e-12, 5), (1.8e-12, 7), (0.45e-12, 9))
+# The first round's 3 ps step is far coarser than the hysteresis, so a falling sweep alone
+# brackets the trip there, and the next round is centred half of TRIP_HYSTERESIS_MAX above
+# it, as the rising trip lies above the falling one; its span holds a hysteresis up to
+# 0.45 ps (the loop's has been 0.10 to 0.23 ps). Each later sweep is centred on its own
+# direction's trip, with its span covering half the step before and margin. The model's limit
+# cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.02 ps.
+TRIP_HYSTERESIS_MAX = 0.3e-12
+TRIP_CONDITION_S = 1e-12
+TRIP_ROUNDS = ((6e-12, 5, ("falling",)), (1.8e-12, 7, ("falling", "rising")),
+               (0.4e-12, 9, ("falling", "rising")), (0.07e-12, 8, ("falling", "rising")))
 TRIP_PLACEMENT_S = 1e-12
 TRIP_WINDOW_S = 1e-12
 # the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
@@ -53,14 +69,18 @@ def start_levels(band, fine):
     return levels
 
 
-def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None):
+def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
+              stop=False):
     """Every analog block as transistors around the co-simulated logic.
 
     An open deck feeds the logic no detector sign, so it holds its start codes. folded is
-    the text of a dco_folded subcircuit that stands in for the dco.
+    the text of a dco_folded subcircuit that stands in for the dco. With stop, the run ends
+    where the logic's stop output rises (see cosim.PARAMETERS), or else at t_stop.
     """
     vdd = env["vdd"]
     outputs = {name: name for name in loop.CODE_NETS}
+    if stop:
+        outputs["stop"] = "run_stop"
     outputs.update({"p%d" % bit: "p%d" % bit for bit in range(4)})
     for name in ("div_rst_n", "sel_ref", "force_dco", "ref_lost", "lock", "start_err"):
         outputs[name] = name
@@ -120,7 +140,8 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         # gate nodes of the coarse bank; the shunt the dco bench measures with finds it
         ".options method=trap minbreak=1e-14 rshunt=1e8",
         ".control",
-        "save %s" % " ".join("v(%s)" % net for net in saves),
+        "save %s" % " ".join("v(%s)" % net for net in saves + (["run_stop"] if stop else [])),
+        "stop when v(run_stop) > %g" % STOP_LEVEL if stop else "",
         "run",
         "let vdd_value = %g" % vdd,
     ]
@@ -143,9 +164,10 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None):
+def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
+             stop=False):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded),
+    spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop),
               folder, "loop", ["loop.txt"])
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
@@ -164,6 +186,14 @@ def compares(run, vdd, first_div, count):
     if paired.size < count:
         raise spice.SimulationError("%d compares in the run, %d expected" % (paired.size, count))
     return paired[:count], errors[:count], div_edges
+
+
+def available_compares(run, vdd, first_div):
+    """Compares of a run whose logic words were sampled, SAMPLE_DELAY after their reference
+    edge, before the run ended."""
+    ref_edges = measure.crossings(run["t"], run["ref"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > first_div - loop.REF_PERIOD / 2]
+    return int(np.sum(ref_edges + SAMPLE_DELAY < run["t"][-1]))
 
 
 def sampled(run, times, name):
@@ -301,38 +331,46 @@ def trip_deck(env, rises, stop, output, source=False):
     ]) + "\n"
 
 
-def detector_trip(env, folder):
+def detector_trip(env, folder, rounds=None):
     """Trip offset and hysteresis of the detector behind the loop's own drivers, and the
     finest sweep step, from a falling and a rising sweep of time errors in each round.
 
-    A short run at the nominal reference gives the divided edges, which repeat every
-    reference period, and the reference buffer's delay; each sweep then places its
-    reference edges against them.
+    A short run at the nominal reference gives the first divided edge after the release,
+    which repeats every reference period, and the reference buffer's delay; each sweep then
+    places its reference edges against it. With a queue as rounds, each round's
+    (index, trip, hysteresis, step) is put there as soon as it is known.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     release = TRIP_RELEASE
-    nominal = [release + k * loop.REF_PERIOD for k in range(3)]
+    nominal = [release + k * loop.REF_PERIOD for k in range(2)]
     spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base", source=True), folder, "base",
               ["base"])
     t, (ref, div, _, _, source) = spice.read_wrdata(folder / "base", 5)
     divided = measure.crossings(t, div, vdd / 2)
     divided = divided[divided > release + loop.REF_PERIOD / 2]
     ref_edges, source_edges = measure.crossings(t, ref, vdd / 2), measure.crossings(t, source, vdd / 2)
-    if divided.size < 2 or ref_edges.size != source_edges.size or ref_edges.size < 2:
+    if divided.size < 1 or ref_edges.size != source_edges.size or ref_edges.size < 2:
         raise spice.SimulationError("the detector's base run gave %d divided edges" % divided.size)
     delay = float(np.median(ref_edges - source_edges))
     first = divided[0]
 
-    centre, trips, step = 0.0, {}, None
-    for round_index, (span, points) in enumerate(TRIP_ROUNDS):
-        ramps = {"falling": np.linspace(centre + span, centre - span, points),
-                 "rising": np.linspace(centre - span, centre + span, points)}
+    centres, shifts, trips, step = {"falling": 0.0, "rising": 0.0}, {}, {}, None
+    for round_index, (span, points, directions) in enumerate(TRIP_ROUNDS):
+        # the measured less the programmed error of the round before is taken off, so that
+        # the points land where they are meant to
+        ramps = {name: np.linspace(span, -span, points) * (1 if name == "falling" else -1)
+                 + centres[name] - shifts.get(name, 0.0) for name in directions}
         jobs = []
         for name, errors in ramps.items():
-            # one more edge samples the sign of the last point
+            # A narrow sweep starts with a compare TRIP_CONDITION_S beyond its own end, which
+            # leaves the detector's memory on the sweep's side whatever came before; one more
+            # edge after the last point samples that point's sign.
+            lead = []
+            if span < TRIP_CONDITION_S:
+                lead = [errors[0] + (TRIP_CONDITION_S if name == "falling" else -TRIP_CONDITION_S)]
             rises = [release] + [first + k * loop.REF_PERIOD - error - delay
-                                 for k, error in enumerate(list(errors) + [0.0])]
+                                 for k, error in enumerate(lead + list(errors) + [0.0])]
             label = "%s%d" % (name, round_index)
             jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label), folder, label, [label]))
         spice.run_many(jobs, 2)
@@ -349,9 +387,17 @@ def detector_trip(env, folder):
                 raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
                                             % (name, np.max(np.abs(measured - errors)) * 1e12))
             trips[name], (low, high) = blocks.trip_point(measured, signs)
+            shifts[name] = float(np.median(measured - errors))
             steps.append(high - low)
         step = max(steps)
+        if "rising" not in ramps:
+            centres = {name: trips["falling"] + TRIP_HYSTERESIS_MAX / 2 for name in centres}
+            shifts["rising"] = shifts["falling"]
+            continue
+        centres = dict(trips)
         centre = 0.5 * (trips["falling"] + trips["rising"])
+        if rounds is not None:
+            rounds.put((round_index, centre, trips["rising"] - trips["falling"], step))
     return centre, trips["rising"] - trips["falling"], step
 
 
@@ -397,7 +443,8 @@ def main():
     # The detector's trip runs alongside everything up to the closed runs. The band search
     # runs its nine points around the target side by side, because this bench is the longest.
     trip_pool = ThreadPoolExecutor(max_workers=1)
-    trip_job = trip_pool.submit(detector_trip, env, folder / "detector")
+    rounds = queue.Queue()
+    trip_job = trip_pool.submit(detector_trip, env, folder / "detector", rounds)
     codes = lockcodes.find_band(env, folder / "lock_codes", N, 9)
     band = codes["band"]
     first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
@@ -496,47 +543,57 @@ def main():
     plans = {"step_p20": (STEP_PS * 1e-12, STEP_COMPARES, KI),
              "step_m20": (-STEP_PS * 1e-12, STEP_COMPARES, KI)}
 
-    def build(ki):
+    def build(ki, **stop):
         return cosim.build(folder / ("rtl_ki%d" % ki), N=N, KP=KP, KI=ki, START_STATE=logic.TRACK,
-                           START_BAND=band, START_ACC=start_acc, SETTLE_FINE=settle_fine)
+                           START_BAND=band, START_ACC=start_acc, SETTLE_FINE=settle_fine, **stop)
 
     vvps = {KI: build(KI)}
 
-    def closed(name):
+    def closed(name, stop_on_reversals=False):
         step, compares_run, ki = plans[name]
         rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
         return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
-                              band, settle_fine, folded=folded)
+                              band, settle_fine, folded=folded, stop=stop_on_reversals)
 
     # the step runs need no trip, so they start while the detector's last rounds run
     pool = ThreadPoolExecutor(max_workers=workers)
     step_jobs = [pool.submit(closed, name) for name in list(plans)]
 
-    trip_offset, hysteresis, trip_step = trip_job.result()
-    trip_pool.shutdown()
-    print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
-    print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
-    print("detector_sweep_step_ps = %.4f" % (trip_step * 1e12))
+    # The near-trip run starts 1 ps above the trip of the detector's second round, 0.6 ps
+    # resolved, while the last round runs, and ends on its own fourth reversal (REVERSING_ROOM).
+    # The last round's trip and hysteresis then enter the model and the judgement.
+    while True:
+        try:
+            index, early_trip, early_hysteresis, early_step = rounds.get(timeout=5)
+        except queue.Empty:
+            if trip_job.done():
+                trip_job.result()
+                raise spice.SimulationError("the detector's sweeps ended before round %d" % START_ROUND)
+            continue
+        if index == START_ROUND:
+            break
+    print("detector_early_offset_ps = %.3f" % (early_trip * 1e12))
+    print("detector_early_step_ps = %.3f" % (early_step * 1e12))
+    reversing_start = early_trip + REVERSING_START_PS * 1e-12
+    plans["reversing"] = (reversing_start, REVERSING_CAP, REVERSING_KI)
+    vvps[REVERSING_KI] = build(REVERSING_KI, STOP_REVERSALS=REVERSALS, STOP_ROOM=REVERSING_ROOM)
+    reversing_job = pool.submit(closed, "reversing", True)
 
-    # The reversing run starts 1 ps from the trip and runs until the model's fourth reversal
-    # and two compares more, so the transistors have room to reverse later than predicted.
-    params = model_parameters(env, start, slope / N, prop_to_lsb, trip_offset, hysteresis)
-    reversing_start = trip_offset + REVERSING_START_PS * 1e-12
-    _, signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing_start, drift,
-                                 REVERSING_LIMIT)
-    turns = loop.reversals(signs)
-    if turns.size < REVERSALS:
-        raise spice.SimulationError("the model reverses %d times in %d compares" % (turns.size, REVERSING_LIMIT))
-    reversing_compares = int(turns[REVERSALS - 1]) + 1 + REVERSING_ROOM
-    plans["reversing"] = (reversing_start, reversing_compares, REVERSING_KI)
-    if REVERSING_KI not in vvps:
-        vvps[REVERSING_KI] = build(REVERSING_KI)
-    reversing_job = pool.submit(closed, "reversing")
     try:
+        trip_offset, hysteresis, trip_step = trip_job.result()
+        trip_pool.shutdown()
+        print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
+        print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
+        print("detector_sweep_step_ps = %.4f" % (trip_step * 1e12))
         runs = dict(job.result() for job in step_jobs + [reversing_job])
     finally:
         pool.shutdown(cancel_futures=True)
+
+    # the near-trip run is judged on every compare sampled before it ended
+    reversing_compares = available_compares(runs["reversing"], vdd, first_div)
+    plans["reversing"] = (reversing_start, reversing_compares, REVERSING_KI)
+    params = model_parameters(env, start, slope / N, prop_to_lsb, trip_offset, hysteresis)
 
     lock_errors = 0
     results, spurs = {}, []
@@ -581,11 +638,15 @@ def main():
     starts = [0.0, 0.0, trip_offset]
     compared = loop.agreement(predicted, [result["error"] for result in results.values()], starts,
                               slope, drift, kick)
-    # a transistor run that reverses fewer times than the model has not shown its limit cycle
+    # a near-trip run cut at its cap before the fourth reversal has not shown its limit cycle
     measured_turns = loop.reversals(reversing["signs"])
     if measured_turns.size < REVERSALS:
         compared["pct"] = max(compared["pct"], 100.0)
+    _, model_signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing["error"][0],
+                                       drift, REVERSING_LIMIT)
+    turns = loop.reversals(model_signs)
 
+    print("reversing_start_from_trip_ps = %.3f" % ((reversing["error"][0] - trip_offset) * 1e12))
     print("reversing_compares = %d" % reversing_compares)
     print("reversals = %d" % measured_turns.size)
     print("model_reversal_compares = %s" % " ".join(str(turn) for turn in turns[:REVERSALS]))

@@ -11,9 +11,12 @@ TOP = "moisa_cosim"
 # START_STATE is 0 for a start from reset, or ACQUIRE (5) or TRACK (6) for a preset loop,
 # whose accumulator START_ACC carries 10 fractional bits.
 # SETTLE_FINE, when given, is the fine code held before the first reference edge.
-PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC", "SETTLE_FINE")
+# STOP_REVERSALS, when given, raises the stop output STOP_ROOM reference edges after the kick's
+# sign in TRACK has turned that many times.
+PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC", "SETTLE_FINE",
+              "STOP_REVERSALS", "STOP_ROOM")
 
-# dout fields from bit 0 upwards, the last three for debug
+# dout fields from bit 0 upwards, the last four for the benches
 FIELDS = (
     ("coarse", 63),
     ("fine_lsb", 31),
@@ -30,12 +33,13 @@ FIELDS = (
     ("state", 3),
     ("acc", 20),
     ("decided", 13),
+    ("stop", 1),
 )
 INPUTS = ("ref_clk", "rst_n", "up", "dn", "mon_clk")
 OUTPUT_BITS = sum(width for _, width in FIELDS)
 
 # widths of the output ports of moisa_cosim in declaration order (dout0 holds dout[31:0])
-PORT_WIDTHS = (32, 32, 32, 32, 32, 18)
+PORT_WIDTHS = (32, 32, 32, 32, 32, 19)
 
 
 class CosimError(RuntimeError):
@@ -116,7 +120,7 @@ def spice_lines(vvp, inputs, outputs, run_folder, vdd_param="vdd", prefix="ctrl"
     to run_folder, where ngspice runs, and a relative path with a capital letter is refused.
 
     inputs names the five analog nets in din order (ref_clk, rst_n, up, dn, mon_clk). outputs
-    is a list of 178 nets indexed by dout bit, or a dict keyed by output_names(); a missing or
+    is a list of 179 nets indexed by dout bit, or a dict keyed by output_names(); a missing or
     None entry leaves that bit without a dac_bridge. undefined gives the level of an output
     that the logic has not set yet, such as at the operating point: half the supply by
     default, or a dict of dout names that start high (every other output starts low).

@@ -62,10 +62,15 @@ def check_log(log, returncode, deck_path, done_marker="moisa-done"):
     if unloaded:
         raise SimulationError("%s ran without its co-simulated logic: %s"
                               % (deck_path, "; ".join(unloaded[:2])))
-    # the echoed title is the deck's own text, not a message
-    bad = [line for line in log.splitlines()
+    # the echoed title is the deck's own text, not a message; a run that a `stop when`
+    # condition ended says so on the line before its interruption
+    lines = log.splitlines()
+    stopped = {index + step for index, line in enumerate(lines) if "condition met: stop" in line
+               for step in range(1, 5)}
+    bad = [line for index, line in enumerate(lines)
            if _FATAL.search(line) and "warning" not in line.lower()
-           and not line.startswith("Circuit:")]
+           and not line.startswith("Circuit:")
+           and not (index in stopped and line.strip() == "run simulation interrupted")]
     if returncode != 0 or bad or done_marker not in log:
         raise SimulationError("%s failed (exit %d): %s" % (
             deck_path, returncode, "; ".join(bad[:3]) or "no end marker"))
@@ -84,14 +89,20 @@ def run(deck, folder, name, outputs=(), done_marker="moisa-done"):
     deck_path.write_text(deck)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(proc.stdout)
-    check_log(proc.stdout, proc.returncode, deck_path, done_marker)
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    # the run's own CPU, for the benches' cost tables
+    with open(log_path, "a") as log:
+        log.write("moisa-cpu-s = %.1f\n" % (usage.ru_utime + usage.ru_stime))
+    check_log(text, proc.returncode, deck_path, done_marker)
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError("%s wrote no %s" % (deck_path, output))
-    return proc.stdout
+    return text
 
 
 def measures(log):

@@ -38,7 +38,7 @@ INPUTS = ["ref", "rst", "up", "dn", "mon"]
 
 def test_output_names():
     names = cosim.output_names()
-    assert len(names) == len(set(names)) == 178
+    assert len(names) == len(set(names)) == 179
     assert names[0] == "coarse0" and names[62] == "coarse62"
     assert names[63] == "fine_lsb0" and names[94] == "fine_msb0"
     assert names[125] == "prop0" and names[131] == "p0"
@@ -47,6 +47,7 @@ def test_output_names():
     assert names[142:145] == ["state0", "state1", "state2"]
     assert names[145] == "acc0" and names[164] == "acc19"
     assert names[165] == "decided0" and names[177] == "decided12"
+    assert names[178] == "stop"
 
 
 def test_field_value():
@@ -74,7 +75,7 @@ def test_bad_arguments(folder):
     with pytest.raises(cosim.CosimError):
         cosim.spice_lines(vvp, INPUTS, {"locked": "lock"}, folder)
     with pytest.raises(cosim.CosimError):
-        cosim.spice_lines(vvp, INPUTS, ["x"] * 177, folder)
+        cosim.spice_lines(vvp, INPUTS, ["x"] * 178, folder)
 
 
 def test_spice_lines_order(folder):
@@ -84,8 +85,8 @@ def test_spice_lines_order(folder):
     inputs, outputs = [group.split() for group in instance.split("[")[1:3]]
     assert inputs == ["ctrl_din4", "ctrl_din3", "ctrl_din2", "ctrl_din1", "ctrl_din0]"]
     assert outputs[0] == "ctrl_dout31" and outputs[31] == "ctrl_dout0"
-    assert outputs[160] == "ctrl_dout177" and outputs[177] == "ctrl_dout160]"
-    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 178
+    assert outputs[160] == "ctrl_dout178" and outputs[178] == "ctrl_dout160]"
+    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 179
 
 
 def wrapper_log(folder, edges, **params):
@@ -136,6 +137,39 @@ def test_wrapper_preset(folder, state):
         model.set_ref_lost(lost)
         check_edge(bits, model.step(up, dn))
     assert cosim.field_value(steps[0][4], "div_rst_n") == 1
+
+
+@pytest.mark.parametrize("room", [1, 2, 3])
+def test_wrapper_stop(folder, room):
+    """The stop output rises `room` edges after the edge that reads the kick's fourth turn of
+    sign in TRACK, and stays low without STOP_REVERSALS."""
+    edges = 80
+    preset, steps = wrapper_log(folder, edges, N=N, KP=KP, KI=KI, START_STATE=TRACK,
+                                START_BAND=START_BAND, START_ACC=START_ACC,
+                                STOP_REVERSALS=4, STOP_ROOM=room)
+    assert cosim.field_value(preset, "stop") == 0
+    value = lambda bits, name: cosim.field_value(bits, name)
+    turns, last, stop_edge, fourth = 0, None, None, None
+    for edge in range(1, edges):
+        before = steps[edge - 1][4]
+        if value(before, "state") != TRACK:
+            continue
+        kick = value(before, "decided") - (value(before, "acc") & 1023)
+        if turns >= 4:
+            if stop_edge is None and edge - fourth >= room:
+                stop_edge = edge
+        elif kick != 0:
+            if last is not None and (kick < 0) != last:
+                turns += 1
+                fourth = edge
+            last = kick < 0
+    assert stop_edge is not None and stop_edge < edges - 5
+    stops = [value(bits, "stop") for _, _, _, _, bits in steps]
+    assert stops == [int(edge >= stop_edge) for edge in range(edges)]
+
+    _, quiet = wrapper_log(folder, 40, N=N, KP=KP, KI=KI, START_STATE=TRACK,
+                           START_BAND=START_BAND, START_ACC=START_ACC)
+    assert not any(value(bits, "stop") for _, _, _, _, bits in quiet)
 
 
 def test_wrapper_from_reset(folder):

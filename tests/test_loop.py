@@ -433,3 +433,73 @@ def test_trip_deck_places_the_reference_and_a_steady_clock():
     starts = times[1:][np.diff(levels) > 0]
     assert np.diff(starts) == pytest.approx(4e-9 / 24, rel=1e-9)
     assert levels.max() == pytest.approx(0.84)
+
+
+def test_available_compares_leave_out_an_edge_sampled_after_the_end():
+    from benches import loop as bench
+
+    errors = np.array([2e-12, 1e-12, -1e-12, 1e-12, -1e-12])
+    run, first = _synthetic_run(errors, _kicks_against(errors))
+    # the synthetic run ends 1.5 ns after its last reference edge
+    assert bench.available_compares(run, 0.7, first) == len(errors) + 1
+    cut = run["t"] < run["t"][-1] - 0.6e-9
+    short = {name: values[cut] if np.ndim(values) else values for name, values in run.items()}
+    assert bench.available_compares(short, 0.7, first) == len(errors)
+
+
+def test_loop_deck_ends_on_the_stop_output_only_when_asked(tmp_path):
+    from benches import loop as bench
+    from moisa import cosim
+
+    vvp = cosim.build(tmp_path / "rtl", N=bench.N, START_STATE=6, START_ACC=400 * 1024)
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    args = (env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400)
+    plain = bench.loop_deck(*args)
+    stopping = bench.loop_deck(*args, stop=True)
+    assert "stop when" not in plain and "run_stop" not in plain
+    assert "stop when v(run_stop) > %g\nrun\n" % bench.STOP_LEVEL in stopping
+    assert " [ctrl_dout178] [run_stop] " in stopping
+
+
+@pytest.mark.parametrize("trip, hysteresis", [(2.3e-12, 0.2e-12), (-4.1e-12, 0.28e-12), (0.5e-12, 0.0),
+                                              (1.234e-12, 0.163e-12), (3.97e-12, 0.43e-12)])
+def test_detector_trip_rounds_resolve_a_hysteretic_trip(monkeypatch, tmp_path, trip, hysteresis):
+    import queue
+    from benches import loop as bench
+
+    release, first, delay = bench.TRIP_RELEASE, bench.TRIP_RELEASE + loop.REF_PERIOD + 30e-12, 25e-12
+    t = np.arange(0.0, release + loop.REF_PERIOD + 0.3e-9, 1e-12)
+    base_rises = release + loop.REF_PERIOD * np.arange(2)
+    base = [_square(t, base_rises + delay, 2e-9), _square(t, [first], 2e-9), t * 0, t * 0,
+            _square(t, base_rises, 2e-9)]
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, columns: (t, base))
+    monkeypatch.setattr(bench, "trip_deck", lambda env, rises, stop, output, source=False: list(rises))
+    decks = {}
+
+    def run_many(jobs, count=None):
+        for rises, folder, label, outputs in jobs:
+            decks[label] = rises
+
+    def detector_signs(path, vdd):
+        rises = np.array(decks[path.name][1:-1])
+        errors = first + loop.REF_PERIOD * np.arange(rises.size) - delay - rises
+        signs, last = [], 1 if errors[0] > trip else -1
+        for error in errors:
+            last = 1 if error > trip + (-0.5 if last > 0 else 0.5) * hysteresis else -1
+            signs.append(last)
+        return errors, np.array(signs)
+
+    monkeypatch.setattr(bench.spice, "run_many", run_many)
+    monkeypatch.setattr(bench.blocks, "detector_signs", detector_signs)
+    rounds = queue.Queue()
+    centre, measured, step = bench.detector_trip({"vdd": 0.7}, tmp_path, rounds)
+    assert sorted(decks) == ["falling0", "falling1", "falling2", "falling3", "rising1", "rising2",
+                             "rising3"]
+    assert centre == pytest.approx(trip, abs=0.012e-12)
+    assert measured == pytest.approx(hysteresis, abs=0.022e-12)
+    assert step < 0.022e-12
+    reported = [rounds.get_nowait() for _ in range(3)]
+    assert [item[0] for item in reported] == [1, 2, 3] and rounds.empty()
+    assert reported[0][1] == pytest.approx(trip, abs=0.35e-12)
+    assert reported[2][1:] == (centre, measured, step)

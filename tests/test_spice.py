@@ -74,3 +74,23 @@ def test_run_fails_on_unknown_model(tmp_path):
             "echo moisa-done\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "badmodel")
+
+
+STOP_DECK = ("* stop test\nv1 a 0 pwl(0 0 10n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n"
+             ".control\n%s\nrun\nwrdata out.txt v(b)\necho moisa-done\n.endc\n.end\n")
+
+
+def test_run_ended_by_its_stop_condition(tmp_path):
+    log = spice.run(STOP_DECK % "stop when v(b) > 0.5", tmp_path, "stop", ["out.txt"])
+    assert "condition met" in log
+    time, (level,) = spice.read_wrdata(tmp_path / "out.txt", 1)
+    assert 5.9e-9 < time[-1] < 6.1e-9 and abs(level[-1] - 0.5) < 0.01
+    assert "moisa-cpu-s" in (tmp_path / "stop.log").read_text()
+
+
+def test_interruption_without_a_stop_condition_fails():
+    log = (CASES / "spice_stop_condition.log").read_text()
+    spice.check_log(log, 0, "stop.sp")
+    unexplained = log.replace("condition met: stop", "condition met")
+    with pytest.raises(spice.SimulationError, match="interrupted"):
+        spice.check_log(unexplained, 0, "stop.sp")

@@ -7,7 +7,10 @@ module moisa_cosim #(
   parameter int START_STATE = 0,
   parameter int START_BAND  = 32,
   parameter int START_ACC   = 512 * 1024,
-  parameter int SETTLE_FINE = -1
+  parameter int SETTLE_FINE = -1,
+  // stop output: 0 leaves it low
+  parameter int STOP_REVERSALS = 0,
+  parameter int STOP_ROOM      = 2
 ) (
   input  logic [4:0]  din,
   output logic [31:0] dout0,
@@ -15,12 +18,12 @@ module moisa_cosim #(
   output logic [31:0] dout2,
   output logic [31:0] dout3,
   output logic [31:0] dout4,
-  output logic [17:0] dout5
+  output logic [18:0] dout5
 );
 
   localparam int ACQUIRE = 5;
   localparam int TRACK   = 6;
-  localparam int BITS    = 178;
+  localparam int BITS    = 179;
 
   // register values as the register block keeps them after a write
   localparam int KP_KEPT = (KP < 3) ? 3 : KP;
@@ -118,6 +121,32 @@ module moisa_cosim #(
   assign logic_out[144:142] = dut.seq.state;
   assign logic_out[164:145] = dut.track.acc;
   assign logic_out[177:165] = 13'({3'd0, dut.track.acc[9:0]}) + 13'(dut.track.kick);
+
+  // Bench stop: the kick read at a reference edge is the one that the edge before decided.
+  // Once its sign in TRACK has turned STOP_REVERSALS times, the output rises STOP_ROOM edges
+  // later, so that a run near the trip can end on its own reversals.
+  int   turns = 0;
+  int   room = 0;
+  logic have_sign = 1'b0;
+  logic last_negative = 1'b0;
+  logic stop = 1'b0;
+
+  always @(posedge ref_clk) begin
+    if (STOP_REVERSALS > 0 && loaded && dut.seq.state == 3'(TRACK)) begin
+      if (turns >= STOP_REVERSALS) begin
+        room = room + 1;
+        if (room >= STOP_ROOM)
+          stop = 1'b1;
+      end else if (dut.track.kick != 12'sd0) begin
+        if (have_sign && (dut.track.kick < 0) != last_negative)
+          turns = turns + 1;
+        last_negative = dut.track.kick < 0;
+        have_sign = 1'b1;
+      end
+    end
+  end
+
+  assign logic_out[178] = stop;
 
   initial loaded = 1'b0;
   always @(posedge ref_clk) loaded <= 1'b1;

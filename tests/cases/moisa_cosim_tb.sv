@@ -6,7 +6,9 @@ module moisa_cosim_tb #(
   parameter int KI          = 5,
   parameter int START_STATE = 0,
   parameter int START_BAND  = 32,
-  parameter int START_ACC   = 512 * 1024
+  parameter int START_ACC   = 512 * 1024,
+  parameter int STOP_REVERSALS = 0,
+  parameter int STOP_ROOM      = 2
 );
 
   localparam int REF_HALF = 2000;
@@ -14,8 +16,8 @@ module moisa_cosim_tb #(
 
   logic [4:0]  din = 5'b00010;
   logic [31:0] dout0, dout1, dout2, dout3, dout4;
-  logic [17:0] dout5;
-  logic [177:0] dout;
+  logic [18:0] dout5;
+  logic [178:0] dout;
 
   moisa_cosim #(
     .N           (N),
@@ -23,7 +25,9 @@ module moisa_cosim_tb #(
     .KI          (KI),
     .START_STATE (START_STATE),
     .START_BAND  (START_BAND),
-    .START_ACC   (START_ACC)
+    .START_ACC   (START_ACC),
+    .STOP_REVERSALS (STOP_REVERSALS),
+    .STOP_ROOM   (STOP_ROOM)
   ) wrapper (.*);
 
   assign dout = {dout5, dout4, dout3, dout2, dout1, dout0};

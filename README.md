@@ -52,7 +52,7 @@ The machine needs ngspice 45 with its XSPICE code models, Icarus Verilog, Verila
 
 ```
 make main    # set-up, then tuning curves, model and lock transient at tt, plots in doc/plots
-make test    # set-up, then unit tests and signoff run signoff/moisa.toml
+make test    # set-up, then the unit tests beside signoff run signoff/moisa.toml
 ```
 
 Each target builds the virtual environment in build/venv from requirements.txt and compiles, lints and synthesises the logic before it runs. `make main CORNER=ss_hot` runs the main job at another corner, `make loop` runs the transistor loop at one corner, and `signoff sim signoff/moisa.toml dco_settle --corner tt` gives the oscillator's settling after start-up and after a band step. CI runs `.ci/run`, which installs the machine packages it needs and calls `make test`.

@@ -29,6 +29,10 @@ STOP_LEVEL = 0.3
 # the detector's round whose trip places the near-trip run: the second, resolved to about 0.6 ps,
 # so that the run starts while the last round runs
 START_ROUND = 1
+# The near-trip run is the bench's longest chain. The step runs and the detector's later rounds
+# run beside it at a lower priority, so that it keeps a whole core while the three corners'
+# runs share the machine; they finish on the cores it leaves.
+SIDE_NICE = 5
 OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
 SETTLE_NS = 5.0
@@ -48,11 +52,12 @@ TRIP_RELEASE = 1e-9
 # it, as the rising trip lies above the falling one; its span holds a hysteresis up to
 # 0.45 ps (the loop's has been 0.10 to 0.23 ps). Each later sweep is centred on its own
 # direction's trip, with its span covering half the step before and margin. The model's limit
-# cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.02 ps.
+# cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.03 ps,
+# about as fine as the measured errors' own scatter near the trip (up to 0.05 ps at ss_hot).
 TRIP_HYSTERESIS_MAX = 0.3e-12
 TRIP_CONDITION_S = 1e-12
 TRIP_ROUNDS = ((6e-12, 5, ("falling",)), (1.8e-12, 7, ("falling", "rising")),
-               (0.4e-12, 9, ("falling", "rising")), (0.07e-12, 8, ("falling", "rising")))
+               (0.4e-12, 9, ("falling", "rising")), (0.15e-12, 10, ("falling", "rising")))
 TRIP_PLACEMENT_S = 1e-12
 TRIP_WINDOW_S = 1e-12
 # the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
@@ -165,10 +170,10 @@ def cpu_seconds():
 
 
 def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-             stop=False):
+             stop=False, nice=0):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop),
-              folder, "loop", ["loop.txt"])
+              folder, "loop", ["loop.txt"], nice=nice)
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
     run["t"] = t
@@ -373,7 +378,7 @@ def detector_trip(env, folder, rounds=None):
                                  for k, error in enumerate(lead + list(errors) + [0.0])]
             label = "%s%d" % (name, round_index)
             jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label), folder, label, [label]))
-        spice.run_many(jobs, 2)
+        spice.run_many(jobs, 2, nice=SIDE_NICE if round_index > START_ROUND else 0)
         steps = []
         for name, errors in ramps.items():
             label = "%s%d" % (name, round_index)
@@ -386,7 +391,7 @@ def detector_trip(env, folder, rounds=None):
             if np.max(np.abs(measured - errors)) > TRIP_PLACEMENT_S:
                 raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
                                             % (name, np.max(np.abs(measured - errors)) * 1e12))
-            trips[name], (low, high) = blocks.trip_point(measured, signs)
+            trips[name], (low, high) = loop.sweep_trip(measured, signs, name == "falling")
             shifts[name] = float(np.median(measured - errors))
             steps.append(high - low)
         step = max(steps)
@@ -554,7 +559,8 @@ def main():
         rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
         return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
-                              band, settle_fine, folded=folded, stop=stop_on_reversals)
+                              band, settle_fine, folded=folded, stop=stop_on_reversals,
+                              nice=0 if stop_on_reversals else SIDE_NICE)
 
     # the step runs need no trip, so they start while the detector's last rounds run
     pool = ThreadPoolExecutor(max_workers=workers)

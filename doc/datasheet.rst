@@ -424,7 +424,7 @@ The three columns come from the CI run named above. The near-trip run now stops 
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling sweep of time errors in steps of 3 ps brackets the trip, far more coarsely than the hysteresis, and then a falling and a rising sweep in steps of 0.6, 0.1 and 0.02 ps give the trip after an up and after a dn, each of the last two centred on its own direction's trip and led by a compare 1 ps beyond its end that sets the detector's memory. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, so the hysteresis is resolved to 0.02 ps. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the trip of the detector's 0.6 ps round at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the 0.6 ps round is done, while the last round runs; its length follows the transistors, never the model it is compared with. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors within the 30 compares, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling sweep of time errors in steps of 3 ps brackets the trip, far more coarsely than the hysteresis, and then a falling and a rising sweep in steps of 0.6, 0.1 and 0.033 ps give the trip after an up and after a dn, each of the last two centred on its own direction's trip and led by a compare 1 ps beyond its end that sets the detector's memory. A sweep's trip is the middle of the compare where its sign first turns and the compare before it, because every later compare follows the other decision and near the trip the measured errors scatter by up to 0.05 ps about where they were placed. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, so the hysteresis is resolved to a few hundredths of a ps. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the trip of the detector's 0.6 ps round at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the 0.6 ps round is done, while the last two rounds run; its length follows the transistors, never the model it is compared with. The step runs and those rounds run at a lower scheduling priority, so that the near-trip run, the bench's longest chain, keeps a core while the three corners share the machine. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors within the 30 compares, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
 
 The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run must agree with it within 5 fs a period over 4 periods. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 

@@ -196,3 +196,15 @@ Detector trip taken at N = 16
 
 Step runs cut to fewer compares
    The agreement row weighs the worst model gap, which lies in the near-trip run, against the largest response of the step runs. Read again on the earlier runs with 10, 9 and 8 compares a step run, the agreement at tt came to 14.1%, 17.9% and 21.5% against 12.3% with 11, because a shorter step response is smaller while the gap stays, so the step runs keep 11 compares.
+
+Near-trip run planned by the model it was compared with
+   The near-trip run lasted until the model's fourth reversal and two compares more, so its length came from the model it is compared with, and it waited for the detector's last sweep round to plan it. At ss_hot, where the transistors reversed later than the model (at compares 9 and 14 against 6, 9, 12 and 15), it ended after two reversals and the row read 100%, and the wait made the loop bench's longest chain. The co-simulation wrapper now counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice `stop when` condition on that output ends the run, at most after 30 compares. The run starts from the trip of the detector's 0.6 ps round, while the last rounds run. In a `signoff sim` run at ss_hot, still with the three-round trip, it stopped after 25 compares with reversals at 8, 13, 17 and 21 against the model's 8, 12, 16 and 19, and the agreement read 16.8%. The bench took 22 minutes and 3375 CPU seconds there, against 38.9 minutes and 3966 CPU seconds in the CI run before, part of that from the lighter load of a run alone.
+
+Hysteresis read in whole sweep steps
+   The trip's last round placed the falling and the rising sweep on one grid of 0.11 ps around their common centre, so the hysteresis came out in whole steps: 0.23 ps at tt in the CI run before, and 0.105 ps in a run whose coarse round, now a falling sweep alone, moved the centre. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, and with 0.105 ps the agreement at tt read 27.5% against 10.8%. The trip now takes four rounds. The last two centre each sweep on its own direction's trip, lead it with a compare 1 ps beyond its end that sets the detector's memory, and end at a step of 0.02 ps; the measured errors then scatter by about 0.02 ps about where they were placed, so a finer step would tell no more. At tt the falling trip came out between 2.264 and 2.280 ps and the rising one between 2.385 and 2.405 ps, inside the brackets of the 0.1 ps round, for a hysteresis of 0.12 ps. With it the model reversed at compares 6, 10, 14 and 18 against the transistors' 8, 12, 16 and 20, and the agreement read 25.4%. The agreement met at tt before came from the coarse hysteresis, which delayed the model's first reversal by about as much as the weaker correction near the trip ("Model disagrees with the transistor loop near the trip") delays the transistors'. The row stays pending at tt with that figure.
+
+Divider at ff_cold held at a 1 ps step
+   At ff_cold the divider bench runs at 1 ps, and it cost 1623 CPU seconds in the CI run before against about 950 at the other corners. A 2 ps run of the 2.5 GHz, N = 16 case stopped with a time step too small at the bench's clock-shaping inverter, and so did 1.5 ps, gear integration, minbreak 1e-13, gmin 1e-10 and a 100 MOhm shunt, which moved the stall to the reset edge. At 1.25 ps that case ran, 13% cheaper than at 1 ps. The step stays at 1 ps, because the stall returns one step above and the other cases were not run at 1.25 ps.
+
+Finest trip round stopped the loop bench at ss_hot
+   The first CI run of the four-round trip ended SIGNOFF FAIL: at ss_hot the last round, 0.017 ps a step, read a dn at 3.938 ps after an up at 3.928 ps, and the trip rule, which wants every dn below every up, stopped the bench, so the five loop rows had no figure there. Near the trip the measured errors scatter by up to 0.05 ps about where they were placed (3.977, 3.928, 3.938 and 3.883 ps for points placed 0.017 ps apart), so a step that fine orders the points by noise. Each sweep's trip is now the middle of the compare where its sign first turns and the compare before it, in sweep order, since every later compare follows the other decision, and the last round steps 0.033 ps over 0.15 ps either side of the round before, which holds that round's half step, the scatter and margin. A unit test runs the four rounds on a hysteretic detector whose measured errors scatter by up to 0.04 ps.

@@ -275,6 +275,27 @@ def model_errors(params, n, kp, ki, start_acc, band, first_error, drift, cycles,
     return errors, signs
 
 
+def sweep_trip(errors, signs, falling):
+    """Trip of a monotone sweep of time errors, and its bracket: the middle of the compare
+    where the sign first differs from the sweep's own (up on a falling sweep, dn on a rising
+    one) and the compare before it. Later compares follow the other decision, and near the
+    trip the measured errors scatter by a few hundredths of a ps, so only that pair counts
+    and it may come out in either order."""
+    errors, signs = _series(errors, "errors"), _series(signs, "signs")
+    if errors.size != signs.size or errors.size < 2:
+        raise ValueError("a sweep needs one sign for each of two or more time errors")
+    own = 1 if falling else -1
+    if np.any((signs != 1) & (signs != -1)):
+        raise ValueError("the detector gave an unclear sign in the sweep")
+    if signs[0] != own:
+        raise ValueError("the sweep starts on the far side of its trip, at %.3g s" % errors[0])
+    turned = np.flatnonzero(signs != own)
+    if not turned.size:
+        raise ValueError("the sweep from %.3g to %.3g s never changes sign" % (errors[0], errors[-1]))
+    pair = errors[turned[0] - 1:turned[0] + 1]
+    return float(np.mean(pair)), (float(pair.min()), float(pair.max()))
+
+
 def reversals(signs):
     """Compares at which the detector's sign differs from the one before."""
     signs = _series(signs, "signs", 1)

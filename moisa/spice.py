@@ -76,11 +76,12 @@ def check_log(log, returncode, deck_path, done_marker="moisa-done"):
             deck_path, returncode, "; ".join(bad[:3]) or "no end marker"))
 
 
-def run(deck, folder, name, outputs=(), done_marker="moisa-done"):
+def run(deck, folder, name, outputs=(), done_marker="moisa-done", nice=0):
     """Run one ngspice deck in batch mode, single-threaded, and check its log.
 
     The deck must echo done_marker after its analyses; ngspice can exit 0 after an
-    aborted transient, so a missing marker is a failure.
+    aborted transient, so a missing marker is a failure. nice lowers the run's scheduling
+    priority, for a run off a bench's longest chain; it changes no result.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,8 +91,10 @@ def run(deck, folder, name, outputs=(), done_marker="moisa-done"):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        command = ["ngspice", "-b", deck_path.name]
+        if nice:
+            command = ["nice", "-n", str(int(nice))] + command
+        proc = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
@@ -125,8 +128,8 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def run_many(jobs, count=None):
+def run_many(jobs, count=None, nice=0):
     """Run (deck, folder, name, outputs) jobs in parallel; the first failure is raised."""
     with ThreadPoolExecutor(max_workers=count or workers()) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
+        futures = [pool.submit(run, *job, nice=nice) for job in jobs]
         return [future.result() for future in futures]

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -94,3 +95,12 @@ def test_interruption_without_a_stop_condition_fails():
     unexplained = log.replace("condition met: stop", "condition met")
     with pytest.raises(spice.SimulationError, match="interrupted"):
         spice.check_log(unexplained, 0, "stop.sp")
+
+
+def test_run_at_a_lower_priority(tmp_path):
+    deck = ("* nice run\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\nprint v(a)\n"
+            "shell nice | tee niceness.txt\necho moisa-done\n.endc\n.end\n")
+    base = int(os.popen("nice").read())
+    spice.run(deck, tmp_path, "nice", nice=5)
+    assert int((tmp_path / "niceness.txt").read_text()) == min(base + 5, 19)
+    assert "moisa-cpu-s" in (tmp_path / "nice.log").read_text()

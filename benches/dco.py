@@ -24,7 +24,7 @@ RATIO_N = 24
 # 0.1 ps. At ss_hot a two-period window is within 0.04 ps of its final value 0.4 ns after a
 # band or fine change, and within 0.1 ps 0.85 ns after the start. The start-up is common to
 # the msb runs, so it cancels from their steps. A band end is one period: single periods
-# scatter by about 0.2 ps at the 2 to 3 ps step, 0.1% of a band end and under a point of
+# scatter by about 0.2 ps at the 2 to 3 ps step, 0.1% of a band end and a few points of
 # overlap, while the LSB and units that the model and the loop use come from their own runs
 # at 1 ps.
 LEAD_S = 1e-9

@@ -76,7 +76,7 @@ Registers
    * - 3
      - 7:0
      - STATUS
-     - 
+     -
      - read only: state (2:0), lock (3), ref_lost (4), start_err (5), sel_ref (6).
 
 The states are RESET 0, BIAS 1, BAND 2, FINE 3, ALIGN 4, ACQUIRE 5, TRACK 6 and HOLD 7.
@@ -113,7 +113,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the datasheet, the README, the design review and the failure notes (8 cores, 75 minutes, 478 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the datasheet, the README, the design review and the failure notes (8 cores, 57 minutes, 436 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -129,47 +129,47 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - 3.20
      - at most 4.0
    * - highest frequency, band 0, fine 0 (GHz)
-     - 10.68
-     - 8.34
-     - 13.12
+     - 10.67
+     - 8.33
+     - 13.11
      - at least 7.0
    * - smallest overlap of adjacent bands (%)
-     - 46.6
+     - 46.0
      - 39.7
-     - 50.3
+     - 47.1
      - at least 15
    * - coarse step, largest and smallest (%)
-     - 3.78, 1.20
+     - 3.78, 1.18
      - 3.72, 1.20
-     - 3.83, 1.16
-     - 
+     - 3.88, 1.07
+     -
    * - fine LSB step at 6 GHz (fs a period)
-     - 8.10
-     - 8.98
-     - 8.09
-     - 
+     - 8.21
+     - 8.97
+     - 8.76
+     -
    * - MSB against 32 LSB, fine 30 to 34
      - 0.998
      - 0.998
      - 0.999
-     - 
+     -
    * - oscillator and bias power at 7 GHz (mW)
-     - 5.67
-     - 3.68
-     - 8.68
-     - 
+     - 5.60
+     - 3.69
+     - 8.60
+     -
    * - duty after the buffer at 4 and 7 GHz, no mismatch (%)
-     - 49.8, 47.8
+     - 49.8, 47.9
      - 47.2, 44.0
-     - 51.8, 49.1
+     - 51.8, 49.4
      - 46 to 54 over mismatch (duty bench, not built)
    * - CPU seconds and wall minutes
-     - 1261, 24.7
-     - 1339, 27.0
-     - 1257, 24.3
+     - 960, 17.3
+     - 1002, 17.9
+     - 939, 16.8
      -
 
-Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. Each band end is the period of one cycle after the buffer, 0.4 ns after the code change. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (under a point), the coarse steps and the LSB step at 6 GHz (about 2%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
+Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. Each band end is the period of one cycle after the buffer, 0.4 ns after the code change. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (a few points: 50.3% at ff_cold over two periods, 47.1% over one), the coarse steps and the LSB step at 6 GHz (up to 8%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
 
@@ -185,7 +185,7 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 10.62
      - 8.29
      - 13.06
-     - 
+     -
    * - divided counts other than N, N = 16 to 28, 2.5 GHz to 1.05 times the top
      - 0
      - 0
@@ -200,7 +200,7 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -0.31 to +0.72
      - -0.27 to +0.66
      - -0.27 to +0.66
-     - 
+     -
    * - detector sign errors, sweep of ±500 ps and four restarts
      - 0
      - 0
@@ -210,11 +210,11 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -0.49
      - -0.16
      - -0.30
-     - 
+     -
    * - CPU seconds and wall minutes, divider and detector
-     - 989, 17.6; 340, 5.7
-     - 920, 16.1; 361, 6.2
-     - 1623, 33.2; 335, 6.0
+     - 934, 16.7; 282, 4.9
+     - 853, 15.2; 315, 5.5
+     - 1410, 27.4; 361, 6.3
      -
 
 
@@ -250,7 +250,7 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 3.83, 4.0
      - 3.53, 4.3
      - 3.84, 4.2
-     - 
+     -
    * - lock flag drops in 1 ms, and longest run of one sign, at N = 24
      - 0, 69
      - 0, 84
@@ -260,64 +260,64 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 0, 67; 0, 67
      - 0, 82; 0, 75
      - 0, 69; 0, 63
-     - 
+     -
    * - gains kept by the model (KP, KI): the register reset gains, which pass its screen
      - 3, 4
      - 3, 4
      - 3, 4
-     - 
+     -
    * - detector trip after an up and after a dn (ps), and the final bracket (fs)
      - -0.41, 0.09; 40
      - -0.02, 0.71; 44
      - -0.69, -0.18; 41
-     - 
+     -
    * - detector offset and hysteresis (ps)
      - -0.16, 0.51
      - 0.35, 0.73
      - -0.44, 0.51
-     - 
+     -
    * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the white part (%)
      - -96.6, -95.7, 3.6
      - -94.5, -93.8, 0.7
      - -97.5, -96.8, 12.3
-     - 
+     -
    * - oscillator and bias power at 6 GHz (mW) and the ring's figure of merit (dB)
      - 5.67, 163.8
      - 3.68, 163.7
      - 8.68, 162.9
-     - 
+     -
    * - devices in the ring's noise sum, and the coarse units' share of the white part (%)
      - 87, 6.8
      - 87, 9.2
      - 87, 4.7
-     - 
+     -
    * - ring flicker corner (kHz)
      - 230
      - 195
      - 221
-     - 
+     -
    * - oscillator frequency against temperature at 6 GHz (ppm/°C)
      - -568
      - -274
      - -725
-     - 
+     -
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
      - 0.56, 0.17, 0.05, 0.03, 0.41
-     - 
-     - 
-     - 
+     -
+     -
+     -
    * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps, longest run
      - 0, 2, 76
      - 0, 0, 86
      - 0, 4, 72
-     - 
+     -
    * - largest ramp with no lock drop of 20, 50, 100 and 200 °C/ms, and drops at 200 °C/ms
      - 100, 2
      - 200, 0
      - 100, 75
-     - 
+     -
 
-The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). In the CI run named above the model bench gave the same figures in 12.9, 15.3 and 17.6 minutes and 949, 908 and 1058 CPU seconds under CI's load. The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
+The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). In the CI run named above the model bench gave the same figures in 11.9, 12.6 and 13.1 minutes and 907, 753 and 835 CPU seconds under CI's load. The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -343,9 +343,9 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - 124, 76
      - at least 16 held
    * - CPU seconds and wall minutes
-     - 390, 11.8
-     - 397, 10.7
-     - 368, 10.1
+     - 334, 11.0
+     - 342, 11.0
+     - 343, 7.1
      -
 
 The settling figures come from the same CI run as the oscillator figures. The fit now folds the held bank units, which moved the fitted frequency by about 2e-6 of itself and the residual and the lock cycles within their margins.
@@ -374,52 +374,52 @@ The settling figures come from the same CI run as the oscillator figures. The fi
      - 20.02
      - at least 15
    * - largest reference spur (dBc)
-     - -78.0
-     - -70.6
+     - -74.6
+     - -75.8
      - -75.8
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
-     - 10.8, 1.27
-     - 100.0, 1.53
-     - 14.5, 1.70
+     - 27.5, 3.25
+     - 14.5, 2.00
+     - 29.7, 3.48
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
      - 3, 2, 3 and 3, 2, 3
      - 2, 2, 2 and 2, 2, 2
      - 2, 2, 2 and 2, 2, 2
-     - 
+     -
    * - sign reversals of the near-trip run, transistors and model (compare), and compares run
-     - 8, 12, 16, 20 and 8, 12, 16, 21; 24
-     - 9, 14 and 6, 9, 12, 15; 18
-     - 7, 11, 16, 20 and 7, 11, 15, 19; 22
-     - 
+     - 8, 12, 16, 20 and 6, 9, 13, 17; 24
+     - 9, 13, 16, 20 and 9, 13, 17, 21; 24
+     - 8, 12, 16, 20 and 8, 11, 14, 18; 24
+     -
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
      - 429.91, 0.198, 0.99
      - 868.83, 0.206, 1.03
      - 397.58, 0.191, 1.02
-     - 
+     -
    * - whole deck: residual offset at the oscillator's integer code (ps a cycle), start code
      - 0.72, 426.37
      - 1.81, 860.21
      - 0.72, 394.24
-     - 
+     -
    * - detector behind the loop's drivers: trip offset and hysteresis (ps)
-     - 2.34, 0.23
-     - 4.00, 0.12
-     - 1.29, 0.11
-     - 
+     - 2.32, 0.07
+     - 3.99, 0.06
+     - 1.28, 0.06
+     -
    * - fold check, period gap (fs); devices written out and folded
      - 0.37; 866, 461
      - 0.10; 866, 509
      - 3.38; 866, 461
-     - 
+     -
    * - CPU seconds and wall minutes
-     - 4145, 43.3
-     - 3966, 38.9
-     - 4484, 40.0
-     - 
+     - 4153, 32.4
+     - 4143, 32.0
+     - 4607, 32.6
+     -
 
-The three columns come from the CI run named above. The near-trip run now stops two compares after the model's fourth reversal instead of four, so it ran 24, 18 and 22 compares; the compares it shares with the earlier runs gave the same errors, and the agreement at tt moved from 12.3% to 10.8% because the worst gap of those runs lay in the compares no longer run. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up. At ss_hot the near-trip run reversed more slowly than the model, and the row is listed in signoff/pending with that figure.
+The three columns come from the CI run named above. The near-trip run started 0.91, 1.51 and 1.18 ps above the final trip at tt, ss_hot and ff_cold, and ended on its own fourth reversal after 24 compares at each corner. At ss_hot it now reverses four times, at compares 9, 13, 16 and 20 against the model's 9, 13, 17 and 21, and the model agrees within 14.5%. At tt the model reverses at compares 6, 9, 13 and 17 and at ff_cold at 8, 11, 14 and 18, against the transistors' 8, 12, 16 and 20 at both, and it misses at 27.5% and 29.7%: with the hysteresis resolved to a few hundredths of a ps (0.06 to 0.07 ps here) the model reaches the trip sooner and turns faster than the transistors, whose error near the trip moves 10 to 15% less a cycle than the model's at the same codes. The agreement met at tt and ff_cold before came from a hysteresis read in whole 0.11 ps steps (0.23 ps at tt). The row is listed in signoff/pending with these figures, and doc/failures.rst records the attempts. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up.
 
 Loop runs
 ---------

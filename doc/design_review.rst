@@ -221,13 +221,13 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 27
      - A proportional unit built twice too large was fitted in the whole deck and handed to the model, so model_agreement could not fail on a gain or latency error, and the ±20 ps runs never reversed the sign.
      - model_agreement cannot fail
-     - The model takes the LSB and the proportional unit from oscillator-alone runs and the detector's trip from a deck that drives the detector through the loop's own reference buffer, multiplexer and divider, never from the closed loop. A third closed run starts 1 ps from the trip at KP 15 and KI 7 and lasts until the model's fourth sign reversal and four compares more. All three runs are compared cycle by cycle, and a first correction on another compare than the model's counts as 100%.
-     - loop bench, rows model_agreement and loop_lock: in `signoff sim ... loop` runs every first correction fell on the predicted compare and the model agreed within 12.3% at tt and 14.5% at ff_cold, with the four reversals near the trip on the compares it predicted but the last, while at ss_hot the transistor limit cycle ran slower than the model's (100%, pending, "Model disagrees with the transistor loop near the trip" in doc/failures.rst). tests/test_loop.py: a model with one more cycle of latency and one with twice the unit fail the comparison.
+     - The model takes the LSB and the proportional unit from oscillator-alone runs and the detector's trip from a deck that drives the detector through the loop's own reference buffer, multiplexer and divider, never from the closed loop; the trip and the hysteresis are resolved to a few hundredths of a ps, because the model's limit cycle moves by about four compares for 0.1 ps of hysteresis. A third closed run starts 1 ps above the trip at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, on a stop output of the co-simulation wrapper, so its length never comes from the model it is compared with. All three runs are compared cycle by cycle, and a first correction on another compare than the model's counts as 100%.
+     - loop bench, rows model_agreement and loop_lock: in the CI run named in the datasheet every first correction fell on the predicted compare and loop_lock had no wrong cycle; the near-trip run reversed four times at every corner and the model agreed within 14.5% at ss_hot but missed at tt (27.5%) and ff_cold (29.7%), because it reaches the trip sooner and turns faster than the transistors (pending, "Hysteresis read in whole sweep steps" in doc/failures.rst). tests/test_loop.py: a model with one more cycle of latency and one with twice the unit fail the comparison, the trip rounds resolve a hysteretic detector with scattered errors, and the loop deck ends on the stop output only when asked; tests/test_cosim.py: the stop output rises on the edge that the kick's fourth turn sets; tests/test_spice.py: a run ended by its stop condition passes and an interruption without one fails.
    * - 28
      - The loop bench spent about 70% of its CPU on fitting, 64 to 72 minutes a corner, and CI took 104 of its 120 minutes.
      - the rest of the specification cannot enter CI
-     - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs, and the benches print their CPU seconds.
-     - each bench prints cpu_s and wall_min. Open: the CI run of this revision took 75 minutes and 478 CPU-minutes (spec stage 64.5 minutes, fault stage 8), above the 60 minutes aimed at, with loop 38.9 to 43.3 minutes a corner and 3966 to 4484 CPU seconds, dco 24 to 27 and 1257 to 1339, divider 16 to 33 and 920 to 1623, model 13 to 18 and 908 to 1058, settle 10 to 12 and 368 to 397, pfd 5.7 to 6.2 and 335 to 361, logic 3.5 and 117. Every transistor run is held at its maximum step, so its CPU follows the simulated time; the attempts and what they gave are in "CI past an hour, and the divider past its time-out" in doc/failures.rst.
+     - The held units of the oscillator are folded, with a check of the folded deck's period against the written-out deck at every corner. One short open run at the oscillator's code replaces the fitting runs. The near-trip run ends on its own fourth reversal and starts while the detector's last rounds run, beside the step runs at a lower priority, the dco bench reads each band end over one period, and the unit tests run beside the sign-off run. The benches print their CPU seconds, and every ngspice log its own.
+     - each bench prints cpu_s and wall_min. The CI run named in the datasheet took 56.8 minutes and 436 CPU-minutes (spec stage 50.1 minutes, fault stage 5.8), with loop 32.0 to 32.6 minutes a corner and 4143 to 4607 CPU seconds, dco 16.8 to 17.9 and 939 to 1002, divider 15.2 to 27.4 and 853 to 1410, model 11.9 to 13.1 and 753 to 907, settle 7.1 to 11.0 and 334 to 343, pfd 4.9 to 6.3 and 282 to 361, logic 2.6 and 117. Every transistor run is held at its maximum step, so its CPU follows the simulated time; the rounds of cuts are in "CI past an hour, and the divider past its time-out" in doc/failures.rst.
    * - 29
      - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
      - breaks duty_low

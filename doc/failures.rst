@@ -188,6 +188,8 @@ CI past an hour, and the divider past its time-out
 
    A second round cut repeated work bench by bench. The settle bench folds the held units of its fit runs, with a written-out twin of the first fit run checked to 5 fs a period (fit CPU about 40% lower), and its breakpoint window after a falling reference edge reaches 190 ps, because at ss_hot the run stalled 140 ps after one and was repeated at a plain 5 ps step. The divider counts two output periods after the first edge instead of three and starts at the 1 ps step at the fast corner instead of failing first at 2 ps (about 17% fewer time points, every printed figure unchanged). The dco bench waits 1 ns before its first band window instead of 2 and 0.3 ns before the MSB windows instead of 1 (8% fewer time points). The loop's near-trip run stops two compares after the model's fourth reversal instead of four. A CI run then took 75 minutes and 478 CPU-minutes, against 80 and 526, with a spec stage of 64.5 minutes and a fault stage of 8. The cuts that were measured and dropped are written above: a 3 ps step in the loop decks, the detector trip at N = 16, shorter step runs and two early starts of the near-trip run. In every run examined the accepted steps sit at the maximum step, a tighter truncation tolerance, KLU and device bypass left the time points unchanged, and about 90% of the CPU is device evaluation, so the CPU follows the simulated time. In the oscillator-alone runs of the dco and model benches 276 of 381 devices are the divider, prescaler, multiplexer and buffer that load the taps. The loop starts 18 to 26 minutes into the spec stage, when the dco and divider benches free their places, and its critical chain under load is the detector's four sweep runs (25 minutes at tt, 9 minutes past the offset run) and then the near-trip run (about 20 minutes). CI within an hour is not met.
 
+   A third round took the near-trip run off the detector's last rounds and off the model's plan ("Near-trip run planned by the model it was compared with"), made the coarse trip round one falling sweep, and measured each band end of the dco bench over one period 0.4 ns after its code change instead of two periods after 0.5 ns, which cut that bench's CPU by 27% at tt (1143 to 833 CPU seconds in runs alone) and moved its figures by up to 3.2 points of overlap at ff_cold and 8% of the LSB step at 6 GHz, the scatter of single periods at a 2 to 3 ps step. The unit tests run beside the sign-off run, and every ngspice log gives its CPU. The first CI run of this took 59.4 minutes and 405 CPU-minutes: the loops started 13.5 to 14 minutes into the spec stage instead of 18 to 24, the spec stage took 51.9 minutes and the fault stage 6.9, but the near-trip runs took 22 to 24 minutes, because the three corners' step runs and late detector rounds shared the cores with them, and the loop at ss_hot stopped in its finest trip round ("Finest trip round stopped the loop bench at ss_hot"). The step runs and the late rounds now run at a lower scheduling priority beside the near-trip run. The CI run of that revision took 56.8 minutes and 436 CPU-minutes, with a spec stage of 50.1 minutes, a fault stage of 5.8 and the loops at 32.0 to 32.6 minutes a corner. The machine ran slower in that run than in the one before (the dco bench took 16.8 to 17.9 minutes a corner against 13.9 to 14.9), so the margin under an hour is a few minutes. A divider at a coarser step at ff_cold was tried and not kept ("Divider at ff_cold held at a 1 ps step").
+
 Folded ring apart at a 3 ps step
    The closed-loop decks run at a 2 ps maximum step, the oscillator-alone runs at 3 ps. At 3 ps a 18 ns open deck at tt took about a quarter less CPU, and its ring ran 52 fs a period slower than at 2 ps, which the offset run at the same step would take out. At ff_cold, though, the folded and the written-out deck then parted by 7.26 fs a period against the 5 fs that the fold check allows, so the loop bench stopped. The loop decks stay at 2 ps.
 
@@ -201,7 +203,7 @@ Near-trip run planned by the model it was compared with
    The near-trip run lasted until the model's fourth reversal and two compares more, so its length came from the model it is compared with, and it waited for the detector's last sweep round to plan it. At ss_hot, where the transistors reversed later than the model (at compares 9 and 14 against 6, 9, 12 and 15), it ended after two reversals and the row read 100%, and the wait made the loop bench's longest chain. The co-simulation wrapper now counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice `stop when` condition on that output ends the run, at most after 30 compares. The run starts from the trip of the detector's 0.6 ps round, while the last rounds run. In a `signoff sim` run at ss_hot, still with the three-round trip, it stopped after 25 compares with reversals at 8, 13, 17 and 21 against the model's 8, 12, 16 and 19, and the agreement read 16.8%. The bench took 22 minutes and 3375 CPU seconds there, against 38.9 minutes and 3966 CPU seconds in the CI run before, part of that from the lighter load of a run alone.
 
 Hysteresis read in whole sweep steps
-   The trip's last round placed the falling and the rising sweep on one grid of 0.11 ps around their common centre, so the hysteresis came out in whole steps: 0.23 ps at tt in the CI run before, and 0.105 ps in a run whose coarse round, now a falling sweep alone, moved the centre. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, and with 0.105 ps the agreement at tt read 27.5% against 10.8%. The trip now takes four rounds. The last two centre each sweep on its own direction's trip, lead it with a compare 1 ps beyond its end that sets the detector's memory, and end at a step of 0.02 ps; the measured errors then scatter by about 0.02 ps about where they were placed, so a finer step would tell no more. At tt the falling trip came out between 2.264 and 2.280 ps and the rising one between 2.385 and 2.405 ps, inside the brackets of the 0.1 ps round, for a hysteresis of 0.12 ps. With it the model reversed at compares 6, 10, 14 and 18 against the transistors' 8, 12, 16 and 20, and the agreement read 25.4%. The agreement met at tt before came from the coarse hysteresis, which delayed the model's first reversal by about as much as the weaker correction near the trip ("Model disagrees with the transistor loop near the trip") delays the transistors'. The row stays pending at tt with that figure.
+   The trip's last round placed the falling and the rising sweep on one grid of 0.11 ps around their common centre, so the hysteresis came out in whole steps: 0.23 ps at tt in the CI run before, and 0.105 ps in a run whose coarse round, now a falling sweep alone, moved the centre. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, and with 0.105 ps the agreement at tt read 27.5% against 10.8%. The trip now takes four rounds. The last two centre each sweep on its own direction's trip, lead it with a compare 1 ps beyond its end that sets the detector's memory, and end at a step of 0.02 ps; the measured errors then scatter by about 0.02 ps about where they were placed, so a finer step would tell no more. At tt the falling trip came out between 2.264 and 2.280 ps and the rising one between 2.385 and 2.405 ps, inside the brackets of the 0.1 ps round, for a hysteresis of 0.12 ps. With it the model reversed at compares 6, 10, 14 and 18 against the transistors' 8, 12, 16 and 20, and the agreement read 25.4%. The agreement met at tt before came from the coarse hysteresis, which delayed the model's first reversal by about as much as the weaker correction near the trip ("Model disagrees with the transistor loop near the trip") delays the transistors'. In the CI run of the final trip rule ("Finest trip round stopped the loop bench at ss_hot") the hysteresis came out at 0.07, 0.06 and 0.06 ps at tt, ss_hot and ff_cold, about the scatter of the measured errors, and the agreement at 27.5%, 14.5% and 29.7%. The row stays pending at tt and ff_cold with those figures.
 
 Divider at ff_cold held at a 1 ps step
    At ff_cold the divider bench runs at 1 ps, and it cost 1623 CPU seconds in the CI run before against about 950 at the other corners. A 2 ps run of the 2.5 GHz, N = 16 case stopped with a time step too small at the bench's clock-shaping inverter, and so did 1.5 ps, gear integration, minbreak 1e-13, gmin 1e-10 and a 100 MOhm shunt, which moved the stall to the reset edge. At 1.25 ps that case ran, 13% cheaper than at 1 ps. The step stays at 1 ps, because the stall returns one step above and the other cases were not run at 1.25 ps.

@@ -23,12 +23,12 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 75 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 57 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
-| oscillator range after the buffer, every band, fine 0 to 1023 | 2.68 to 10.68 GHz | 4.0 to 7.0 GHz covered | schematic, dco |
-| smallest overlap of adjacent bands | 46.6% | at least 15% | schematic, dco |
+| oscillator range after the buffer, every band, fine 0 to 1023 | 2.68 to 10.67 GHz | 4.0 to 7.0 GHz covered | schematic, dco |
+| smallest overlap of adjacent bands | 46.0% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
 | start-up, reset release to lock, worst of N = 16 to 28 and 32 restart phases | 2.79 µs | at most 4 µs | model, model |
@@ -38,11 +38,11 @@ Figures are from the whole `signoff run` that `.ci/run` made of this revision's 
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
 | ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.37 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -78.0 dBc, 10.8% (100% at ss_hot, listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -74.6 dBc, 27.5% (29.7% at ff_cold, 14.5% at ss_hot; listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 29 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of this revision) |
-| oscillator and bias power at 7 GHz | 5.67 mW | | schematic, dco |
+| oscillator and bias power at 7 GHz | 5.60 mW | | schematic, dco |
 
-The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 10.8% at tt and 14.5% at ff_cold, but at ss_hot the transistor limit cycle near the detector's trip runs slower than the model's, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
+The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 14.5% at ss_hot but misses at tt (27.5%) and ff_cold (29.7%): with the detector's hysteresis resolved to a few hundredths of a ps, the model reaches the trip sooner and turns faster than the transistors near it, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

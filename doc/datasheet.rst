@@ -23,11 +23,11 @@ The logic is clocked by the reference, except for the loss-of-reference monitor,
 
 Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAND and FINE take each decision from the detector's sign at the 32nd compare of a window that starts with a divider restart, which resolves 1/(32 N) of frequency. BAND searches the coarse count with the fine code at 768 and keeps the fastest band whose point there lies at or below the target, so the target lands with margin from both rails of the fine range. FINE searches the five fine MSBs. If FINE rails, the band steps once and FINE repeats, and a second rail raises start_err. If no band reaches the target, start_err is raised and the loop parks in HOLD.
 
-ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles restarts ACQUIRE, and a second time reruns start-up from BAND.
+ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles has timed out. The first time-out moves the centre one gear step toward the dominant sign and restarts the gears at 32 LSB. A later time-out, and any time-out of the 2 LSB gear, means that the phase wanders on a frequency error smaller than the gear, so the centre moves by the sign balance of the 128 cycles (balance times the gear over 128 LSB, the mean applied code) and the next gear goes on, after the 2 LSB gear the shaped TRACK gear. Start-up therefore never returns to BAND from ACQUIRE, and relock never restarts the gears from its last gear.
 
 TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. From the 49th equal sign of a run until the sign turns, the kick is four times larger, at most one LSB (or the kick itself where that is larger), which follows slow wander such as a fast temperature ramp without touching the small-signal loop; the accumulator step is not boosted, because a step that grows during a run winds the integrator up. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs. The loop then passes through ALIGN with the kept codes, so the divider restarts and the detector is cleared, and resumes in ACQUIRE. A missing reference edge can leave the detector a whole reference period out, and this path unwinds it within the relock time.
 
-An accumulator within 16 LSB of a rail in TRACK steps the band by one unit, offsets the accumulator by the band step, and passes through ACQUIRE from the 32 LSB gear and the shaped gear with the lock flag held. The settled accumulator difference across the step is kept as the next band step (512 LSB after reset). A re-band whose gear times out counts as failed, and the second failed re-band raises start_err.
+An accumulator within 16 LSB of a rail in TRACK steps the band by one unit, offsets the accumulator by the band step, and passes through ACQUIRE from the 32 LSB gear and the shaped gear with the lock flag held. The settled accumulator difference across the step is kept as the next band step (512 LSB after reset). A re-band whose gears time out for the first time counts as failed, and the second failed re-band raises start_err and parks the loop.
 
 The loss-of-reference monitor synchronises a 3-bit Gray count of reference edges into mon_clk. ref_lost rises on the second mon_clk edge in a row without a count, which is at most 5 mon_clk periods after the first missing reference edge, and clears after 8 reference edges with no such gap. ref_lost resets to 1. The lock pin is low while ref_lost is high, and STATUS reads ref_lost and lock from the pins, because the registers are clocked by the reference that may be missing. The state field of STATUS keeps the state the loop stopped in.
 
@@ -226,15 +226,15 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - ss_hot
      - ff_cold
      - limit
-   * - start-up, reset release to lock, worst of N = 16 to 28 and 32 phases (µs)
-     - 2.79
-     - 2.92
-     - 2.78
+   * - start-up, reset release to lock, worst of N = 16 to 28, 256 phases and 3 seeds (µs)
+     - 3.25
+     - 2.98
+     - 4.66 (missed)
      - at most 4
-   * - relock after a 100 µs hold with 2 °C of warming, cooling or none, worst of N = 16 to 28 and 8 phases (µs)
-     - 0.81
-     - 0.84
-     - 0.84
+   * - relock after a 100 µs hold with drifts of 0 to ±2 °C, worst of N = 16 to 28, 128 phases and 3 seeds (µs)
+     - 0.996
+     - 1.068 (missed)
+     - 0.924
      - at most 1
    * - integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured hysteresis and at none (ps rms)
      - 0.72, 0.62
@@ -430,7 +430,7 @@ The settling run (bench settle) keeps the detector and the reference and divider
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trips after an up and after a dn come from a falling and a rising ramp of five time errors over ±2.5 ps, then two more rounds of five inside the bracket before, each opening with a compare at the far end of its span so that its first sign is known, which resolves each trip to 40 to 45 fs. The temperature coefficient comes from a folded ring run at the target point 5 °C towards the middle of the range, checked against a written-out run there as at the corner's own temperature.
 
-The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Relock is judged after a 100 µs hold during which the ring warms or cools by 2 °C (20 °C/ms) or stays, at every N and 8 phases of release. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
+The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from `signoff sim` runs of the model bench of this revision at each corner, each about 3 minutes and 490 CPU seconds; the other model figures are from the CI run named above them. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
 
 The values below are typed, not measured, and the bench prints each with its basis. The jitter figures are therefore estimates from simulated device noise of the oscillator and bias, with the reference and the divider and detector entering at these values.
 

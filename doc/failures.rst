@@ -210,3 +210,6 @@ Divider at ff_cold held at a 1 ps step
 
 Finest trip round stopped the loop bench at ss_hot
    The first CI run of the four-round trip ended SIGNOFF FAIL: at ss_hot the last round, 0.017 ps a step, read a dn at 3.938 ps after an up at 3.928 ps, and the trip rule, which wants every dn below every up, stopped the bench, so the five loop rows had no figure there. Near the trip the measured errors scatter by up to 0.05 ps about where they were placed (3.977, 3.928, 3.938 and 3.883 ps for points placed 0.017 ps apart), so a step that fine orders the points by noise. Each sweep's trip is now the middle of the compare where its sign first turns and the compare before it, in sweep order, since every later compare follows the other decision, and the last round steps 0.033 ps over 0.15 ps either side of the round before, which holds that round's half step, the scatter and margin. A unit test runs the four rounds on a hysteretic detector whose measured errors scatter by up to 0.04 ps.
+
+Start-up and relock missed between the sampled release phases
+   The model bench ran start-up at 32 release phases and relock at 8, and both rows read met. Between those samples a gear timed out twice and start-up reran from BAND (4.64 µs at ff_cold, N = 18), and the 2 LSB gear of a relock timed out and restarted the gears at 32 LSB (1.18 µs at ss_hot, N = 16). A repeated time-out now moves the centre by the gear's sign balance and goes on to the next gear, and a time-out of the 2 LSB gear enters the shaped TRACK gear, in the RTL and the port alike. The model bench now sweeps 256 start-up phases and 128 relock phases with drifts of 0 to ±2 °C, 3 seeds at every N. In `signoff sim` runs of the model bench at each corner the relock at the named ss_hot case came back within 1 µs, but the dense sweep still misses both rows: start-up 4.66 µs at ff_cold (N = 18, phase 108, seed 0) and relock 1.068 µs at ss_hot (N = 18, phase 116, -0.5 °C, seed 1). In the start-up case the 32 LSB gear hunts between slips of 64 LSB and landings for two whole time-outs, the 2 LSB gear then slips 12 LSB past the target while it unwinds the phase left by that hunt, and TRACK drops once on a run of 120 signs before lock. Both rows stay pending with these figures. A next attempt would take the time-out's move from the mean applied code rather than the sign balance, which slips bias, and would shorten the 32 LSB gear's slip so that it cannot hunt.

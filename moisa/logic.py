@@ -162,7 +162,6 @@ class Registers:
     coarse: int = 32
     div_rst_n: int = 0
     fine_retry: int = 0
-    acquire_retry: int = 0
     parked: int = 0
     recover: int = 0
     steady: int = 0
@@ -315,28 +314,28 @@ class Logic:
             self._start_bias(d)
         elif restart and state != BIAS:
             # start-up in RESET or BIAS is on its way to BAND already
-            self._start_band(d, acquire_retry=0)
+            self._start_band(d)
         elif state == BIAS:
             d.count = q.count + 1
             if q.count == BIAS_CYCLES - 1:
                 if hold_request:
                     self._enter_hold(d, resume_align=0)
                 else:
-                    self._start_band(d, acquire_retry=0)
+                    self._start_band(d)
         elif state == HOLD:
             if not q.parked and not hold_request:
                 if q.resume_align:
                     self._start_align(d)
                     d.resumed = 1
                 else:
-                    self._start_band(d, acquire_retry=q.acquire_retry)
+                    self._start_band(d)
             elif q.parked and q.recover and not q.ref_lost:
                 # MODE 1 pauses the count, and a lost reference starts it again
                 d.steady = q.steady
                 if not hold_request:
                     d.steady = q.steady + 1
                     if q.steady == STEADY_EDGES - 1:
-                        self._start_band(d, acquire_retry=0)
+                        self._start_band(d)
                         rerun = True
         elif hold_request:
             # TRACK, a re-band and a resume keep their codes through the hold
@@ -393,7 +392,7 @@ class Logic:
         d.prop = PROP_REST
         d.kick = 0
 
-    def _start_band(self, d, acquire_retry):
+    def _start_band(self, d):
         d.state = BAND
         d.low, d.high = 0, BAND_HIGH
         d.coarse = BAND_HIGH // 2
@@ -401,7 +400,6 @@ class Logic:
         d.prop = PROP_REST
         d.kick = 0
         d.fine_retry = 0
-        d.acquire_retry = acquire_retry
         d.parked = 0
         d.recover = 0
         d.lock = 0
@@ -431,7 +429,7 @@ class Logic:
         d.lock = 0
 
     def _park(self, d, recover=0):
-        """HOLD with start_err; a park by the gears reruns start-up once the reference is steady."""
+        """HOLD with start_err; a park after failed re-bands reruns start-up once the reference is steady."""
         self._enter_hold(d, resume_align=0, parked=1, recover=recover)
         return True
 
@@ -506,7 +504,6 @@ class Logic:
         d.sign_sum = 0
         d.run = 0
         d.timeouts = 0
-        d.acquire_retry = 0
 
     def _acquire(self, d, up, dn):
         q = self.q
@@ -556,6 +553,23 @@ class Logic:
                 d.gear = (q.gear + 1) % len(GEARS)
             return False
 
+        if timeout and (q.gear == LAST_GEAR or q.timeouts):
+            # A repeated time-out, or one of the last gear, means the phase wanders on a
+            # frequency error smaller than the gear. The sign balance over the gear's cycles
+            # estimates that error, so the centre moves by it and the next gear (TRACK after
+            # the last) goes on, which rerunning BAND or the gears would only repeat.
+            d.acc = saturate(q.acc - q.balance * gear * (1 << FRACTION_BITS) // GEAR_CYCLES,
+                             high=FINE_MAX << FRACTION_BITS)
+            d.fine = d.acc >> FRACTION_BITS
+            d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
+            d.streak = d.slipped = d.landed = d.unwinding = 0
+            d.lock = 0
+            if q.gear == LAST_GEAR:
+                self._start_track(d)
+            else:
+                d.gear = (q.gear + 1) % len(GEARS)
+            return False
+
         if timeout:
             # the target lies beyond the gear, so the centre moves one gear step toward
             # the dominant sign before the gears restart
@@ -569,18 +583,13 @@ class Logic:
             d.streak = d.slipped = d.landed = d.unwinding = 0
             d.reband = 0
             d.lock = 0
+            d.timeouts = 1
             if q.reband:
-                # the count survives the rerun from BAND, so a band that cannot be held
-                # ends in a park instead of a loop
+                # the count survives the rerun, so a band that cannot be held ends in a park
+                # instead of a loop
                 if q.reband_fails:
                     return self._park(d, recover=1)
                 d.reband_fails = 1
-            if not q.timeouts:
-                d.timeouts = 1
-                return False
-            if q.acquire_retry:
-                return self._park(d, recover=1)
-            self._start_band(d, acquire_retry=1)
             return False
 
         if slip:

@@ -65,9 +65,13 @@ DRIFT_PER_C = -TYPED["kit_frequency_per_c"].value
 # rates of the ramp runs, for the largest ramp tracked
 RAMP_RATES_C_PER_MS = (20.0, 50.0, 100.0, 200.0)
 
-STARTUP_PHASES = 32
+# release phases of the dense sweeps, each run with SWEEP_SEEDS noise seeds at every N; the
+# relock drifts are these shares of the hold's drift, both ways
+STARTUP_PHASES = 256
 STARTUP_LIMIT = 4000
-RELOCK_PHASES = 8
+RELOCK_PHASES = 128
+RELOCK_DRIFT_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0)
+SWEEP_SEEDS = 3
 RELOCK_LIMIT = 2000
 SETTLE_CYCLES = 1000
 TRACK_CYCLES = 250000
@@ -502,8 +506,8 @@ def _seed(*keys):
     return int(np.random.SeedSequence(list(keys)).generate_state(1)[0])
 
 
-def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET):
-    loop, writes = start(params, n, kp, ki, seed=_seed(1, n, phase_index),
+def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET, seed_index=0):
+    loop, writes = start(params, n, kp, ki, seed=_seed(1, n, phase_index, seed_index),
                          phase=phase_index / STARTUP_PHASES)
     cycles = lock_from_reset(loop, writes)
     return None if cycles is None else cycles * loop.plant.ref_period
@@ -514,22 +518,22 @@ def hold_drift_c(params, rate=None):
     return (rate or RAMP_C_PER_MS) * 1e3 * HOLD_CYCLES * params["ref_period_s"]
 
 
-def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET):
-    """(warming, relock time) pairs over restart phases, with warming, cooling and no drift
-    during the hold; a time is None for a miss. Each hold is run once and released at every
-    phase from a copy."""
+def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0):
+    """(drift, phase index, relock time) over the drifts and restart phases; a time is None for
+    a miss. Each hold is run once and released at every phase from a copy."""
     per_c = params.get("frequency_per_c", TYPED["kit_frequency_per_c"].value)
     drift = hold_drift_c(params)
-    loop, writes = start(params, n, kp, ki, seed=_seed(2, n),
+    loop, writes = start(params, n, kp, ki, seed=_seed(2, n, seed_index),
                          reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
     if lock_from_reset(loop, writes) is None:
-        return [(0.0, None)]
+        return [(0.0, 0, None)]
     loop.advance(SETTLE_CYCLES)
     cases = []
-    for delta_c in (drift, -drift, 0.0):
-        held = hold_loop(copy.deepcopy(loop), delta_c, per_c=per_c)
+    for share in RELOCK_DRIFT_SHARES:
+        held = hold_loop(copy.deepcopy(loop), share * drift, per_c=per_c)
         for phase_index in range(RELOCK_PHASES):
-            cases.append((delta_c, release(copy.deepcopy(held), phase_index / RELOCK_PHASES)))
+            time = release(copy.deepcopy(held), phase_index / RELOCK_PHASES)
+            cases.append((share * drift, phase_index, time))
     return cases
 
 
@@ -991,8 +995,18 @@ def _held_job(params, n, kp, ki):
     return lock_drops(trace["lock"]), longest_run(trace["sign"])
 
 
-def _startup_job(params, n, kp, ki):
-    return [startup_case(params, n, phase, kp, ki) for phase in range(STARTUP_PHASES)]
+def _startup_job(params, n, kp, ki, seed_index):
+    return [(phase, startup_case(params, n, phase, kp, ki, seed_index))
+            for phase in range(STARTUP_PHASES)]
+
+
+def _relock_job(params, n, kp, ki, seed_index):
+    return relock_cases(params, n, kp, ki, seed_index)
+
+
+def _worst(cases):
+    """The case with the longest time, a miss (None) first."""
+    return max(cases, key=lambda case: np.inf if case[-1] is None else case[-1])
 
 
 def _locked_job(params, kp, ki):
@@ -1030,8 +1044,10 @@ def figures(params, plot_dir=None, workers=None):
         locked = {name: pool.submit(_locked_job, case, kp, ki) for name, case in (("", params), ("plain", plain))}
         ramps = {rate: pool.submit(ramp_run, params, N_RESET, kp, ki, rate) for rate in RAMP_RATES_C_PER_MS}
         ends = {n: pool.submit(_held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
-        relock_jobs = [pool.submit(relock_cases, params, n, kp, ki) for n in DIVIDE_RATIOS]
-        startup_jobs = [pool.submit(_startup_job, params, n, kp, ki) for n in DIVIDE_RATIOS]
+        relock_jobs = {(n, seed): pool.submit(_relock_job, params, n, kp, ki, seed)
+                       for n in DIVIDE_RATIOS for seed in range(SWEEP_SEEDS)}
+        startup_jobs = {(n, seed): pool.submit(_startup_job, params, n, kp, ki, seed)
+                        for n in DIVIDE_RATIOS for seed in range(SWEEP_SEEDS)}
 
         jitters, tones = {}, {}
         for name, job in locked.items():
@@ -1043,14 +1059,20 @@ def figures(params, plot_dir=None, workers=None):
             gains = [job.result() for job in jobs]
             responses[name] = (amplitude, corner_frequency(frequencies, gains), gains)
 
-        startups = [time for job in startup_jobs for time in job.result()]
-        relock_pairs = [pair for job in relock_jobs for pair in job.result()]
+        startup_cases = [(n, phase, seed, time) for (n, seed), job in startup_jobs.items()
+                         for phase, time in job.result()]
+        relock_cases_all = [(n, phase, drift, seed, time) for (n, seed), job in relock_jobs.items()
+                            for drift, phase, time in job.result()]
         held = {n: job.result() for n, job in ends.items()}
         ramped = {rate: job.result() for rate, job in ramps.items()}
 
-    relocks = [time for _, time in relock_pairs]
+    startups = [case[-1] for case in startup_cases]
+    relocks = [case[-1] for case in relock_cases_all]
+    relock_pairs = [(case[2], case[-1]) for case in relock_cases_all]
     limit_us = STARTUP_LIMIT * period * 1e6
     result["startup_lock_us"] = worst_us(startups, limit_us)
+    worst = _worst(startup_cases)
+    result["startup_worst_n"], result["startup_worst_phase"], result["startup_worst_seed"] = worst[:3]
     result["startup_cases"] = len(startups)
     result["startup_misses"] = startups.count(None)
     relock_limit_us = RELOCK_LIMIT * period * 1e6
@@ -1059,6 +1081,9 @@ def figures(params, plot_dir=None, workers=None):
         result["relock_%s_us" % name] = worst_us([time for drift, time in relock_pairs
                                                  if np.sign(drift) == chosen_sign], relock_limit_us)
     result["relock_cases"] = len(relocks)
+    worst = _worst(relock_cases_all)
+    (result["relock_worst_n"], result["relock_worst_phase"], result["relock_worst_drift_c"],
+     result["relock_worst_seed"]) = worst[:4]
     result["relock_misses"] = relocks.count(None)
     result["hold_us"] = HOLD_CYCLES * period * 1e6
     result["hold_drift_c"] = hold_drift_c(params)

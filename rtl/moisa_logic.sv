@@ -94,9 +94,8 @@ module moisa_logic (
 
   // sequencer
   logic       hold_request;
-  logic       reacquire, realign, kept, retry_band, park, timeout, band_down, band_up;
+  logic       reacquire, realign, kept, park, timeout, band_down, band_up;
   logic [5:0] coarse_count, coarse_d;
-  logic       acquire_retry;
   logic [2:0] action;
   logic [9:0] trial_fine;
   logic [4:0] centre_msb;
@@ -114,7 +113,6 @@ module moisa_logic (
     .reacquire     (reacquire),
     .realign       (realign),
     .kept          (kept),
-    .retry_band    (retry_band),
     .park          (park),
     .band_down     (band_down),
     .band_up       (band_up),
@@ -122,7 +120,6 @@ module moisa_logic (
     .coarse        (coarse_count),
     .coarse_d      (coarse_d),
     .div_rst_n     (div_rst_n),
-    .acquire_retry (acquire_retry),
     .rerun         (rerun),
     .action        (action),
     .trial_fine    (trial_fine),
@@ -148,7 +145,6 @@ module moisa_logic (
     .kp            (kp),
     .ki            (ki),
     .coarse        (coarse_count),
-    .acquire_retry (acquire_retry),
     .restart       (restart),
     .rerun         (rerun),
     .drop          (drop),
@@ -160,7 +156,6 @@ module moisa_logic (
     .reacquire     (reacquire),
     .realign       (realign),
     .kept          (kept),
-    .retry_band    (retry_band),
     .park          (park),
     .timeout       (timeout),
     .band_down     (band_down),

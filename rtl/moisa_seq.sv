@@ -9,7 +9,6 @@ module moisa_seq (
   input  logic       reacquire,
   input  logic       realign,
   input  logic       kept,
-  input  logic       retry_band,
   input  logic       park,
   input  logic       band_down,
   input  logic       band_up,
@@ -17,7 +16,6 @@ module moisa_seq (
   output logic [5:0] coarse,
   output logic [5:0] coarse_d,
   output logic       div_rst_n,
-  output logic       acquire_retry,
   output logic       rerun,
   output logic [2:0] action,
   output logic [9:0] trial_fine,
@@ -63,7 +61,6 @@ module moisa_seq (
   logic [5:0] coarse_a;
   logic       div_rst_n_a, div_rst_n_d;
   logic       fine_retry, fine_retry_a, fine_retry_d;
-  logic       acquire_retry_a, acquire_retry_d;
   logic       parked, parked_a, parked_d;
   logic       recover, recover_a, recover_d;
   logic [9:0] steady, steady_a;
@@ -72,7 +69,7 @@ module moisa_seq (
   logic [5:0] window_last;
 
   // next-step requests, applied below the decisions
-  logic       go_band, band_retry;
+  logic       go_band;
   logic       go_fine, go_align, go_window;
   logic       go_hold, hold_resume, hold_park;
   logic [2:0] align_action;
@@ -91,7 +88,6 @@ module moisa_seq (
     coarse_a        = coarse;
     div_rst_n_a     = div_rst_n;
     fine_retry_a    = fine_retry;
-    acquire_retry_a = acquire_retry;
     parked_a        = parked;
     recover_a       = recover;
     steady_a        = 10'd0;
@@ -100,7 +96,6 @@ module moisa_seq (
     action          = KEEP;
     fail            = 1'b0;
     go_band         = 1'b0;
-    band_retry      = 1'b0;
     go_fine         = 1'b0;
     go_align        = 1'b0;
     align_action    = ALIGN_START;
@@ -129,7 +124,6 @@ module moisa_seq (
       if (!parked && !hold_request) begin
         go_align   = resume_align;
         go_band    = !resume_align;
-        band_retry = acquire_retry;
       end else if (parked && recover && !ref_lost) begin
         // MODE 1 pauses the count, and a lost reference starts it again
         steady_a = steady;
@@ -214,7 +208,6 @@ module moisa_seq (
       high_a          = BAND_NONE;
       coarse_a        = 6'd32;
       fine_retry_a    = 1'b0;
-      acquire_retry_a = band_retry;
       parked_a        = 1'b0;
       recover_a       = 1'b0;
       action          = BAND_START;
@@ -255,7 +248,6 @@ module moisa_seq (
     coarse_d        = coarse_a;
     div_rst_n_d     = div_rst_n_a;
     fine_retry_d    = fine_retry_a;
-    acquire_retry_d = acquire_retry_a;
     parked_d        = parked_a;
     recover_d       = recover_a;
     resume_align_d  = resume_align_a;
@@ -266,18 +258,8 @@ module moisa_seq (
         resume_align_d = 1'b0;
         parked_d       = 1'b1;
         recover_d      = 1'b1;
-      end else if (retry_band) begin
-        state_d         = BAND;
-        count_d         = 6'd0;
-        low_d           = 7'd0;
-        high_d          = BAND_NONE;
-        coarse_d        = 6'd32;
-        div_rst_n_d     = 1'b0;
-        fine_retry_d    = 1'b0;
-        acquire_retry_d = 1'b1;
       end else if (acquired) begin
-        state_d         = TRACK;
-        acquire_retry_d = 1'b0;
+        state_d = TRACK;
       end else if (realign) begin
         // a lost lock restarts the divider, which also clears the detector
         state_d     = ALIGN;
@@ -302,7 +284,6 @@ module moisa_seq (
       coarse        <= 6'd32;
       div_rst_n     <= 1'b0;
       fine_retry    <= 1'b0;
-      acquire_retry <= 1'b0;
       parked        <= 1'b0;
       recover       <= 1'b0;
       steady        <= 10'd0;
@@ -316,7 +297,6 @@ module moisa_seq (
       coarse        <= coarse_d;
       div_rst_n     <= div_rst_n_d;
       fine_retry    <= fine_retry_d;
-      acquire_retry <= acquire_retry_d;
       parked        <= parked_d;
       recover       <= recover_d;
       steady        <= steady_a;

@@ -11,7 +11,6 @@ module moisa_track (
   input  logic [3:0]         kp,
   input  logic [2:0]         ki,
   input  logic [5:0]         coarse,
-  input  logic               acquire_retry,
   input  logic               restart,
   input  logic               rerun,
   input  logic               drop,
@@ -23,7 +22,6 @@ module moisa_track (
   output logic               reacquire,
   output logic               realign,
   output logic               kept,
-  output logic               retry_band,
   output logic               park,
   output logic               timeout,
   output logic               band_down,
@@ -209,6 +207,22 @@ module moisa_track (
                                                           : FINE_MAX;
   end
 
+  // centre moved by the sign balance, balance * gear / GEAR_CYCLES LSB
+  logic signed [21:0] balance_move;
+  logic signed [22:0] acc_moved;
+  logic        [19:0] acc_balanced;
+
+  always_comb begin
+    balance_move = 22'(balance) * signed'({15'd0, gear_size}) * 22'sd8;
+    acc_moved    = signed'({3'd0, acc}) - 23'(balance_move);
+    if (acc_moved < 23'sd0)
+      acc_balanced = 20'd0;
+    else if (acc_moved > signed'({3'd0, ACC_TOP}))
+      acc_balanced = ACC_TOP;
+    else
+      acc_balanced = acc_moved[19:0];
+  end
+
   // TRACK kick, accumulator step and first-order shaper
   logic [3:0]         kp_used;
   logic [2:0]         ki_used;
@@ -291,7 +305,6 @@ module moisa_track (
     acquired       = 1'b0;
     reacquire      = 1'b0;
     realign        = 1'b0;
-    retry_band     = 1'b0;
     park           = 1'b0;
     timeout        = 1'b0;
     band_down      = 1'b0;
@@ -345,6 +358,21 @@ module moisa_track (
               // 64, then 32, 8 and 2
               gear_d = gear + 2'd1;
             end
+          end else if (cycles == GEAR_LAST && (gear == 2'd2 || timeouts)) begin
+            // A repeated time-out, or one of the last gear, means the phase wanders on a
+            // frequency error smaller than the gear. The sign balance over the gear's cycles
+            // estimates that error, so the centre moves by it and the next gear (TRACK after
+            // the last) goes on, which rerunning BAND or the gears would only repeat.
+            timeout    = 1'b1;
+            acc_d      = acc_balanced;
+            fine_d     = acc_balanced[19:10];
+            clear_gear = 1'b1;
+            if (gear == 2'd2) begin
+              acquired = 1'b1;
+              go_track = 1'b1;
+            end else begin
+              gear_d = gear + 2'd1;
+            end
           end else if (cycles == GEAR_LAST) begin
             // the target lies beyond the gear, so the centre moves one gear step toward
             // the dominant sign before the gears restart
@@ -358,25 +386,14 @@ module moisa_track (
             gear_d     = 2'd0;
             clear_gear = 1'b1;
             reband_d   = 1'b0;
-            // the count survives the rerun from BAND, so a band that cannot be held ends
-            // in a park instead of a loop
+            timeouts_d = 1'b1;
+            // the count survives the rerun, so a band that cannot be held ends in a park
+            // instead of a loop
             if (reband && reband_fails != 2'd0) begin
               park = 1'b1;
               fail = 1'b1;
-            end else begin
-              if (reband)
-                reband_fails_d = 2'd1;
-              if (!timeouts) begin
-                timeouts_d = 1'b1;
-              end else if (acquire_retry) begin
-                park = 1'b1;
-                fail = 1'b1;
-              end else begin
-                retry_band  = 1'b1;
-                fine_d      = BAND_FINE;
-                band_step_d = BAND_STEP;
-                resumed_d   = 1'b0;
-              end
+            end else if (reband) begin
+              reband_fails_d = 2'd1;
             end
           end else if (land) begin
             // the mean applied code between two crossings of the same phase is the target

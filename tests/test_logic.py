@@ -242,17 +242,18 @@ def scenario_reband_fails(seed):
 
 
 def scenario_park_rerun(seed):
-    # gears that time out twice after a band retry park the loop, which reruns start-up after
-    # 1024 good edges, counted again after a gap and paused while MODE 1 holds, and start_err
-    # stays set until the rerun reaches TRACK
-    scenario, plant, locked = startup(seed, n=25)
-    assert locked
-    for _ in range(400):
-        scenario.edge(up=1, dn=0)
-    assert scenario.logic.q.acquire_retry
-    scenario.run(plant, 1500, until=lambda out: out.state == ACQUIRE)
-    for _ in range(300):
-        scenario.edge(up=0, dn=1)
+    # two failed re-bands park the loop, which reruns start-up after 1024 good edges, counted
+    # again after a gap and paused while MODE 1 holds, and start_err stays set until the
+    # rerun reaches TRACK
+    scenario = Scenario(seed)
+    plant = GapPlant(24, scenario.rng, band=30, span=1.43, target=(30, 1003))
+    factor = ramp(plant, 0.003, up=True)
+    for cycle in range(6000):
+        if scenario.outputs.coarse == 30 and scenario.outputs.state == TRACK:
+            plant.scale *= factor
+        scenario.run(plant, 1)
+        if scenario.outputs.start_err:
+            break
     assert scenario.outputs.state == HOLD and scenario.outputs.start_err
     scenario.run(plant, 600)
     scenario.edge(gap=12)
@@ -584,7 +585,7 @@ def test_reband_holds_lock(step, up):
     assert abs(model.q.band_step / logic.ONE - abs(before - landed)) < 3
 
 
-def test_failed_reband_count_survives_the_band_search():
+def test_second_failed_reband_parks_without_another_band_search():
     scenario = Scenario(4)
     plant = GapPlant(24, scenario.rng, band=30, span=1.43, target=(30, 1003))
     factor = ramp(plant, 0.003, up=True)
@@ -598,7 +599,7 @@ def test_failed_reband_count_survives_the_band_search():
             break
     assert scenario.outputs.start_err and scenario.outputs.state == HOLD
     searches = sum(1 for old, new in zip(states, states[1:]) if new == BAND and old != BAND)
-    assert searches == 2
+    assert searches == 1
     parked = scenario.outputs
     scenario.run(plant, 100)
     assert (scenario.outputs.coarse, scenario.outputs.fine) == (parked.coarse, parked.fine)
@@ -734,10 +735,10 @@ def test_hold_in_a_reband_keeps_the_stepped_codes():
     assert model.q.gear == 0 and not model.q.unwinding and model.q.reband
 
 
-def test_parked_gears_rerun_start_up_once_the_reference_is_steady():
+def test_parked_reband_reruns_start_up_once_the_reference_is_steady():
     model = Logic.preset(ACQUIRE, 20, 600 * 1024, n=24)
-    model.q.acquire_retry = 1
-    for cycle in range(2 * logic.GEAR_CYCLES):
+    model.q.reband = model.q.reband_fails = 1
+    for cycle in range(logic.GEAR_CYCLES):
         out = model.step(1, 0)
     assert out.state == HOLD and out.start_err and model.q.parked and model.q.recover
 

@@ -392,9 +392,18 @@ def test_relock_cases_hold_once_for_each_drift_and_release_at_every_phase(monkey
     monkeypatch.setattr(model, "hold_loop", lambda loop, delta_c, per_c: held.append((delta_c, per_c)) or loop)
     monkeypatch.setattr(model, "release", lambda loop, phase: released.append(phase) or 1e-6)
     cases = model.relock_cases(dict(datasheet_tt(), frequency_per_c=-0.0005), 24)
-    assert held == [(pytest.approx(2.0), -0.0005), (pytest.approx(-2.0), -0.0005), (0.0, -0.0005)]
-    assert len(cases) == 3 * model.RELOCK_PHASES and released == [k / model.RELOCK_PHASES for k in range(8)] * 3
-    assert sorted({drift for drift, _ in cases}) == pytest.approx([-2.0, 0.0, 2.0])
+    drifts = [0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0]
+    assert held == [(pytest.approx(drift), -0.0005) for drift in drifts]
+    phases = [k / model.RELOCK_PHASES for k in range(model.RELOCK_PHASES)]
+    assert model.RELOCK_PHASES >= 128 and released == phases * len(drifts)
+    assert [phase for _, phase, _ in cases] == list(range(model.RELOCK_PHASES)) * len(drifts)
+    assert sorted({round(drift, 6) for drift, _, _ in cases}) == sorted(drifts)
+
+
+def test_worst_case_is_the_longest_and_a_miss_beats_every_time():
+    assert model._worst([(16, 3, 2e-6), (18, 103, 4.6e-6), (20, 7, 1e-6)])[:2] == (18, 103)
+    assert model._worst([(20, 7, 1e-6), (18, 103, 4.6e-6), (16, 3, 2e-6)])[:2] == (18, 103)
+    assert model._worst([(16, 3, 9e-6), (17, 5, None), (18, 1, 1e-6)])[:2] == (17, 5)
 
 
 def test_largest_rate_tracked():

@@ -214,7 +214,6 @@ module moisa_cosim #(
       dut.seq.coarse        = 6'(START_BAND);
       dut.seq.div_rst_n     = 1'b0;
       dut.seq.fine_retry    = 1'b0;
-      dut.seq.acquire_retry = 1'b0;
       dut.seq.parked        = 1'b0;
       dut.seq.resume_align  = 1'b0;
       dut.seq.trial_msb     = 5'd16;

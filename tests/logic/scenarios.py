@@ -645,9 +645,10 @@ async def missing_edge_n28(dut):
 
 @cocotb.test()
 async def parked_rerun(dut):
-    """Gears that fail before and after a band retry park the loop with start_err. A stop in the
-    parked HOLD restarts the count, and 1024 good edges later start-up reruns from BAND, with
-    start_err set until its gears hand over to TRACK."""
+    """A detector stuck on one sign walks the accumulator to a rail twice, and the second
+    failed re-band parks the loop with start_err. A stop in the parked HOLD restarts the count,
+    and 1024 good edges later start-up reruns from BAND, with start_err set until its gears hand
+    over to TRACK."""
     from moisa.logic import STEADY_EDGES
 
     h = Harness(dut, seed=59)
@@ -656,16 +657,10 @@ async def parked_rerun(dut):
         h.finish()
     await h.run(50)
     h.forced = (1, 0)
-    await h.run(400)
+    parked = await h.run_until(lambda sample: sample.state == HOLD, 2000)
     h.forced = None
-    reached = await h.run_until(lambda sample: sample.state == ACQUIRE, START_LIMIT)
-    if not h.check(reached is not None and h.port.q.acquire_retry,
-                   "no ACQUIRE after a band retry"):
-        h.finish()
-    h.forced = (0, 1)
-    parked = await h.run_until(lambda sample: sample.state == HOLD, 300)
-    h.forced = None
-    if not h.check(parked is not None and h.last.start_err == 1, "gears failing twice did not park"):
+    if not h.check(parked is not None and h.last.start_err == 1,
+                   "two failed re-bands did not park"):
         h.finish()
     held = h.last.codes
 

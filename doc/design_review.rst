@@ -288,3 +288,68 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - the fault is not part of CI
      - The fault is a [[fault]] entry aimed at row loop_bandwidth, now that the model bench takes about 5 minutes a corner.
      - the fault stage of the signoff run: in the CI run of this revision both faults were caught (2 of 2). A `signoff sim ... model --corner tt` run of a patched copy of this revision gave the bandwidth at the 15 MHz top tone, against 3.76 MHz.
+
+Findings of the review of the loop bench and the recoveries
+-----------------------------------------------------------
+
+The loop bench, the recoveries and the model's inputs were reviewed after they landed, by reading the netlists, RTL, benches and model, by rerunning CI on a fresh clone, by rerunning the model on a CI run's block values with denser sweeps and by rerunning the tt near-trip deck with a finer step around each compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - Start-up at ff_cold, N = 18, release phases 103 to 109 of 256, locks in 4.64 to 4.68 µs, between the 32 phases that the model bench sampled.
+     - a binding row fails in about 2% of releases
+     - A repeated gear time-out moves the centre by the sign balance and goes on to the next gear instead of rerunning BAND. The model bench sweeps 256 phases and 3 seeds at every N.
+     - model bench, row startup_to_lock on the dense sweep: still missed at ff_cold (4.66 µs, N = 18, phase 108, seed 0), so the row is in signoff/pending. Open: part gear-timeout-cases.
+   * - 42
+     - Relock at ss_hot, N = 16, +2 °C, release phase 6 of 64, takes 1.18 µs, because the 2 LSB gear times out and restarts the gears at 32 LSB.
+     - about one relock in 20 misses its row
+     - A time-out of the 2 LSB gear enters the shaped TRACK gear. The model bench sweeps 128 phases, drifts of 0, ±0.5, ±1, ±1.5 and ±2 °C and 3 seeds at every N.
+     - model bench, row relock_from_hold on the dense sweep: the named case relocks within 1 µs, but ss_hot still misses at N = 18, -0.5 °C (1.068 µs), so the row is in signoff/pending. Open: part gear-timeout-cases.
+   * - 43
+     - The model's detector hysteresis (0.51 ps at tt) comes from a deck with identical inverter drivers; behind the loop's own drivers it is 0.07 ps.
+     - headline jitter and peaking rest on a context the detector never sees
+     - One characterisation of the detector in the loop's own context, used by the model and the loop bench.
+     - Open: part detector-context in signoff/pending.
+   * - 44
+     - The temperature coefficient and the divider's restart delay are taken at the 6 GHz setting only (-567 against -617 ppm/°C at N = 16, tt), and REF_LOST_CLEAR is typed without being listed.
+     - relock and start-up margins rest on values not measured where they are worst
+     - Measure both at the settings of N = 16, 24 and 28 and list every value that stays typed.
+     - Open: part setting-coefficients in signoff/pending.
+   * - 45
+     - The model's equations are spread through a 1,180-line module with the TRACK rules written four times, and the ring equations of the noise module are never called.
+     - a repair must be made in places that can drift apart
+     - The loop's equations once each in the model, the rules only from the logic's port, scenarios and measurements beside the bench, one block measurement a file.
+     - Open: part model-structure in signoff/pending. The gear change of findings 41 and 42 was made in the RTL and the port only, since the model takes the gears from the port.
+   * - 46
+     - A bias enable from the sequencer stops the ring, the core clock and mon_clk when reset is released without a reference.
+     - loss-of-reference detection breaks at power-up
+     - bias_en follows reset asynchronously and the BIAS state drives only the filter bypass.
+     - Open: parts bias-filter and bias-disable in signoff/pending.
+   * - 47
+     - A buildable 50 pF bias filter behind 30 kOhm leaks about 10 mV, settles in microseconds after its bypass opens and lifts the bias noise about 10 dB above the ring's own.
+     - the bias row and the jitter estimate fail once the filter is buildable
+     - Measure gate leakage and the header's sensitivity first, then choose the resistor and the starving.
+     - Open: part bias-filter and row bias_settle in signoff/pending.
+   * - 48
+     - force_dco can pass a 20 to 40 ps high phase when the reference returns while its leg closes.
+     - a glitch on the core clock
+     - Drive the reference leg from the reference delayed past the close chain, and size the synchronisers for the top band.
+     - Open: row no_glitch in signoff/pending.
+   * - 49
+     - One missing reference edge drops lock in 8 of 18 gaps, for at most 0.92 µs.
+     - the lock flag falls for a single missing pulse, within the relock budget
+     - A check clocked by the divided clock that restarts the divider when two divided edges come with no reference edge between. This is beyond the specification and is not built.
+     - logic bench cases missing_edge_n16, _n24 and _n28 show the drop and the relock time.
+   * - 50
+     - The loop decks read a divided edge's crossing on a 2 ps grid locked to the reference, at 0.81 (tt) to 1.14 (ff_cold) of its true shift.
+     - model_agreement misses because of the time grid, not the design
+     - Force a step of 0.5 ps or less over each compare in every edge-reading deck, recalibrate the start code there, and record a halving run.
+     - Open: part edge-window and row model_agreement in signoff/pending.

@@ -113,7 +113,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of a revision that differs from this one only in the datasheet, the README, the design review and the failure notes (8 cores, 57 minutes, 436 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of the revision before the gear change and the dense model sweeps (8 cores, 57 minutes, 436 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The CI run of the gear change and the dense model sweeps (8 cores, 30 minutes, 230 CPU-minutes, on a host about twice as fast) printed the same oscillator range, band overlap and power, the same loop, settling and count-error figures, and the same jitter and bandwidth at every corner where these were compared; the other tabulated figures were not compared with it. The start-up and relock rows come from the dense sweeps, and that CI run printed them equal to the `signoff sim` runs. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -430,7 +430,7 @@ The settling run (bench settle) keeps the detector and the reference and divider
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trips after an up and after a dn come from a falling and a rising ramp of five time errors over ±2.5 ps, then two more rounds of five inside the bracket before, each opening with a compare at the far end of its span so that its first sign is known, which resolves each trip to 40 to 45 fs. The temperature coefficient comes from a folded ring run at the target point 5 °C towards the middle of the range, checked against a written-out run there as at the corner's own temperature.
 
-The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from `signoff sim` runs of the model bench of this revision at each corner, each about 3 minutes and 490 CPU seconds; the other model figures are from the CI run named above them. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
+The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from `signoff sim` runs of the model bench of this revision at each corner, each about 3 minutes and 490 CPU seconds when run alone, and the CI run of this revision printed the same figures. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
 
 The values below are typed, not measured, and the bench prints each with its basis. The jitter figures are therefore estimates from simulated device noise of the oscillator and bias, with the reference and the divider and detector entering at these values.
 

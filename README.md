@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 57 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 30 minutes, 230 CPU-minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -31,8 +31,8 @@ Figures are from the whole `signoff run` that `.ci/run` made of this revision's 
 | smallest overlap of adjacent bands | 46.0% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | 3.25 µs (4.66 µs at ff_cold, missed and listed in signoff/pending) | at most 4 µs | model, model (a `signoff sim` run of this revision at each corner) |
-| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.996 µs (1.068 µs at ss_hot, missed and listed in signoff/pending) | at most 1 µs | model, model (a `signoff sim` run of this revision at each corner) |
+| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | 3.25 µs (4.66 µs at ff_cold, missed and listed in signoff/pending) | at most 4 µs | model, model |
+| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.996 µs (1.068 µs at ss_hot, missed and listed in signoff/pending) | at most 1 µs | model, model |
 | integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured detector hysteresis of 0.51 ps (0.62 ps at none) | 0.72 ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
 | effective bandwidth at 6 GHz | 3.76 MHz | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |

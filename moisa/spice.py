@@ -133,3 +133,30 @@ def run_many(jobs, count=None, nice=0):
     with ThreadPoolExecutor(max_workers=count or workers()) as pool:
         futures = [pool.submit(run, *job, nice=nice) for job in jobs]
         return [future.result() for future in futures]
+
+
+def forced_points(windows, step=0.5e-12, name="vwindow"):
+    """Source lines whose corners put a time point every `step` inside each (start, end) window.
+
+    Each PWL corner is a breakpoint, so ngspice steps no wider than `step` there while the
+    deck's own maximum step holds elsewhere.
+    """
+    spans = []
+    for start, end in sorted((float(a), float(b)) for a, b in windows):
+        if end <= start:
+            raise ValueError("window (%g, %g) is empty" % (start, end))
+        if spans and start <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], end)
+        else:
+            spans.append([start, end])
+    if not spans:
+        raise ValueError("no window to force")
+    points = []
+    for start, end in spans:
+        count = int(np.ceil((end - start) / step - 1e-9))
+        points += [start + (end - start) * k / count for k in range(count + 1)]
+    corners = " ".join("%.4fp %s" % (t * 1e12, "1m" if k % 2 else "0")
+                       for k, t in enumerate(points))
+    return ["%s %s_node 0 pwl(0 0 %s)" % (name, name, corners) if points[0] > 0 else
+            "%s %s_node 0 pwl(%s)" % (name, name, corners),
+            "r%s %s_node 0 1g" % (name[1:], name)]

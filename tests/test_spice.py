@@ -104,3 +104,21 @@ def test_run_at_a_lower_priority(tmp_path):
     spice.run(deck, tmp_path, "nice", nice=5)
     assert int((tmp_path / "niceness.txt").read_text()) == min(base + 5, 19)
     assert "moisa-cpu-s" in (tmp_path / "nice.log").read_text()
+
+
+def test_forced_points_merge_windows_and_keep_the_step():
+    source, load = spice.forced_points([(100e-12, 110e-12), (105e-12, 120e-12), (300e-12, 301e-12)])
+    times = [float(word.rstrip("p")) for word in source.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert times[0] == 0.0
+    inside = [t for t in times if 100 <= t <= 120]
+    assert inside[0] == 100.0 and inside[-1] == 120.0
+    assert max(b - a for a, b in zip(inside, inside[1:])) <= 0.5 + 1e-9
+    assert 300.0 in times and 301.0 in times
+    assert load.startswith("rwindow vwindow_node 0")
+
+
+def test_forced_points_refuse_an_empty_window():
+    with pytest.raises(ValueError):
+        spice.forced_points([(2e-12, 1e-12)])
+    with pytest.raises(ValueError):
+        spice.forced_points([])

@@ -702,3 +702,109 @@ class Logic:
         d.prop = PROP_REST + carry
         d.shaped = min(q.shaped + 1, SHAPED_CYCLES)
         return fail
+
+
+WINDOW_MASK = (1 << LOCK_WINDOW) - 1
+
+
+class Tracking:
+    """Settled TRACK and a requested HOLD in plain integers, for long runs.
+
+    While the logic stays in one of the two, with no register write, no lost reference and no
+    re-band, step(up, dn) sets the codes as Logic.step would. At an edge that would leave (a run
+    that drops lock, an accumulator at a rail) it returns None and changes nothing, and after
+    store() Logic.step takes that edge itself.
+    """
+
+    __slots__ = ("logic", "holding", "n", "coarse", "fine", "prop", "div_rst_n", "acc", "error",
+                 "kick", "up_history", "dn_history", "fill", "sign_sum", "run", "run_slow", "lock",
+                 "kick_size", "boosted_size", "increment")
+
+    @staticmethod
+    def applies(logic):
+        if not isinstance(logic, Logic) or logic.writes:
+            return False
+        q = logic.q
+        if q.ref_lost:
+            return False
+        if q.state == HOLD:
+            return q.mode == MODE_HOLD
+        return q.state == TRACK and q.mode == MODE_RUN and not q.reband and q.shaped == SHAPED_CYCLES
+
+    def __init__(self, logic):
+        if not self.applies(logic):
+            raise ValueError("the logic is neither in settled TRACK nor in a requested HOLD")
+        q = logic.q
+        self.logic = logic
+        self.holding = q.state == HOLD
+        self.n = q.n
+        self.coarse, self.fine, self.prop, self.div_rst_n = q.coarse, q.fine, q.prop, q.div_rst_n
+        self.acc, self.error, self.kick = q.acc, q.error, q.kick
+        self.up_history, self.dn_history = q.up_history, q.dn_history
+        self.fill, self.sign_sum = q.fill, q.sign_sum
+        self.run, self.run_slow, self.lock = q.run, q.run_slow, q.lock
+        sixteenths = kick_sixteenths(q.kp, q.n)
+        self.kick_size = sixteenths << (FRACTION_BITS - 4)
+        self.boosted_size = boosted_sixteenths(sixteenths) << (FRACTION_BITS - 4)
+        self.increment = step_units(q.ki, q.n)
+
+    def step(self, up, dn):
+        """(fine, prop) after one rising reference edge, or None where the logic leaves."""
+        if self.holding:
+            return self.fine, self.prop
+        informed = bool(up) != bool(dn)
+        slow = bool(up) and not dn
+        run = self.run
+        if informed:
+            run = min(run + 1, RUN_LIMIT) if (run and int(slow) == self.run_slow) else 1
+        else:
+            run = 0
+        acc = self.acc
+        whole = acc >> FRACTION_BITS
+        if run >= RUN_LIMIT or whole < RAIL or whole > FINE_MAX - RAIL:
+            return None
+
+        # lock detector
+        sign = (1 if slow else -1) if informed else 0
+        fill, up_history, dn_history = self.fill, self.up_history, self.dn_history
+        oldest = 0
+        if fill == LOCK_WINDOW:
+            oldest = (up_history >> 31 & 1) - (dn_history >> 31 & 1)
+        else:
+            fill += 1
+        self.sign_sum += sign - oldest
+        self.up_history = (up_history << 1 | (sign > 0)) & WINDOW_MASK
+        self.dn_history = (dn_history << 1 | (sign < 0)) & WINDOW_MASK
+        self.fill = fill
+        if fill == LOCK_WINDOW and abs(self.sign_sum) <= LOCK_SUM:
+            self.lock = 1
+        self.run = run
+
+        # accumulator, kick and shaper
+        size = self.boosted_size if run > BOOST_RUN else self.kick_size
+        kick = 0
+        if informed:
+            self.run_slow = int(slow)
+            if slow:
+                acc = max(acc - self.increment, 0)
+                kick = -size
+            else:
+                acc = min(acc + self.increment, ACC_MAX)
+                kick = size
+        shaped = (acc & (ONE - 1)) + kick + self.error
+        self.acc, self.kick = acc, kick
+        self.error = shaped & (ONE - 1)
+        self.fine = fine = acc >> FRACTION_BITS
+        self.prop = prop = PROP_REST + (shaped >> FRACTION_BITS)
+        self.div_rst_n = 1
+        return fine, prop
+
+    def store(self):
+        """Registers back into the logic, as Logic.step would have left them."""
+        q = self.logic.q
+        if self.holding:
+            return
+        q.acc, q.error, q.kick, q.fine, q.prop, q.div_rst_n = (self.acc, self.error, self.kick, self.fine,
+                                                               self.prop, self.div_rst_n)
+        q.up_history, q.dn_history, q.fill, q.sign_sum = self.up_history, self.dn_history, self.fill, self.sign_sum
+        q.run, q.run_slow, q.lock = self.run, self.run_slow, self.lock

@@ -1,6 +1,7 @@
 import numpy as np
 
 from moisa import measure, model, spice
+from moisa.logic import TRACK, Logic
 
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
@@ -263,13 +264,13 @@ def model_errors(params, n, kp, ki, start_acc, band, first_error, drift, cycles,
     plant.period_scale = (plant.ref_period + drift) / (n * mean)
     plant.running = True
     plant.x = float(first_error)
-    tracker = model.Tracker(n, kp, ki, start_acc)
-    tracker.step(0, 0)
+    logic = Logic.preset(TRACK, band, start_acc, n, kp, ki)
+    logic.step(0, 0)
     errors, signs = np.empty(cycles), np.empty(cycles, dtype=int)
     pending = [(0, 0)] * (1 + latency)
     for k in range(cycles):
-        fine, prop = tracker.step(*pending.pop(0))
-        up, dn = plant.edge(band, fine, prop)
+        out = logic.step(*pending.pop(0))
+        up, dn = plant.edge(band, out.fine, out.prop)
         pending.append((up, dn))
         errors[k], signs[k] = plant.error, up - dn
     return errors, signs

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import blocks, dco, fold, spice  # noqa: E402
+from moisa import dco, fold, spice  # noqa: E402
 
 BANDS = range(dco.COARSE_UNITS + 1)
 MSB_BAND = 30
@@ -117,7 +117,7 @@ def band_runs():
 
 def folded_runs(env, folder, fold_settings, settings, folded, **options):
     """dco.run_settings through `settings` with the bank units folded as for a run through
-    fold_settings (see blocks.folded_dco)."""
+    fold_settings (see fold.folded_dco)."""
     return folded.run(env, folder, "run", fold_settings,
                       lambda deck_env: dco.run_settings(deck_env, folder, settings, **options))
 
@@ -126,7 +126,7 @@ def main():
     start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "dco"
-    folded = blocks.Folded()
+    folded = fold.Folded()
 
     # the msb runs share one folding, so that their decks differ in the held levels alone
     msb_settings = [(MSB_BAND, code) for code in MSB_CODES]

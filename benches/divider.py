@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import blocks, dco, measure, spice  # noqa: E402
+from moisa import dco, fold, measure, spice  # noqa: E402
 
 DIVIDER = spice.ROOT / "spice" / "divider.sp"
 RATIOS = range(16, 29)
@@ -315,7 +315,7 @@ def plan(top_ghz):
 
 def top_ghz_of_dco(env, folder):
     """Frequency of the oscillator's fastest setting, its bank units folded."""
-    rows = blocks.Folded().run(env, folder, "run", [TOP_SETTING],
+    rows = fold.Folded().run(env, folder, "run", [TOP_SETTING],
                                lambda deck_env: dco.run_settings(deck_env, folder, [TOP_SETTING]))
     return rows[0]["f_ghz"]
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import blocks, cosim, dco, fold, lockcodes, logic, loop, measure, model, spice
+from moisa import cosim, dco, detector, fold, lockcodes, logic, loop, measure, model, spice
 
 N = 24
 # the largest legal tracking gains give the largest correction a cycle, so the step
@@ -383,7 +383,7 @@ def detector_trip(env, folder, rounds=None):
         for name, errors in ramps.items():
             label = "%s%d" % (name, round_index)
             # the divided output rises once at power-up, before the release edge
-            measured, signs = blocks.detector_signs(folder / label, vdd)
+            measured, signs = detector.detector_signs(folder / label, vdd)
             if measured.size < points:
                 raise spice.SimulationError("the %s sweep compared %d of %d edges"
                                             % (name, measured.size, points))

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import blocks, cosim, dco, fold, logic, loop, measure, spice
+from moisa import cosim, dco, fold, logic, loop, measure, spice
 
 N = 24
 # the register reset gains, which the part runs with until software writes others
@@ -181,7 +181,7 @@ def fit_oscillator(env, folder, workers):
     """Lock codes and a linear oscillator model around them, from transistor runs at the corner
     with the bank units folded."""
     target = loop.REF_PERIOD / N
-    folded = blocks.Folded()
+    folded = fold.Folded()
     rows = held_rows(env, folder / "sketch", SKETCH, workers, folded)
     curve = coarse_curve([point[0] for point in SKETCH], [row["period_ps"] * 1e-12 for row in rows])
     guess = guess_band(curve, target)

@@ -1,6 +1,9 @@
 import re
+import threading
+from pathlib import Path
 
-from moisa import dco
+from moisa import dco, spice
+from moisa.measure import crossings
 
 UNIT_CELLS = ("dco_coarse", "dco_fine")
 FOLDED = "dco_folded"
@@ -142,3 +145,134 @@ def device_count(text, top):
         return own + sum(total(child) for child in calls)
 
     return total(top.lower())
+
+
+# bank units folded for a run
+
+FOLD_TIE = "Rtie_"
+
+
+def folded_dco(netlist_text, settings):
+    """The dco subcircuit, still named dco, for a run through `settings`, with every group of
+    alike bank units (one cell, size and ring node) whose code follows the same levels through
+    the run folded into one instance of their summed units and wire loads. The group's code
+    ports are tied together inside through 1 Ohm, far below their 1 kOhm drive, so the drive
+    resistors act in parallel as before and the folded unit sees the same code line as each
+    of the units it replaces. Returns the subcircuit text and the unit instances before and
+    after."""
+    header, body = subckt_lines(netlist_text, "dco")
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    if ports != [port.lower() for port in dco.PORTS]:
+        raise ValueError("the dco's ports differ from the ones the benches drive")
+    columns = [dco.code_levels(*dco.setting(item)) for item in settings]
+    if not columns:
+        raise ValueError("a run needs at least one setting")
+    kept, groups, seen = [], {}, set()
+    for line in body:
+        call = unit_call(line)
+        if call is None:
+            kept.append(line)
+            continue
+        name, code, ring, cell, units, nets = call
+        if code not in dco.CODE_PORTS or code in seen:
+            raise ValueError("bank unit %s is driven from %s, not its own code port" % (name, code))
+        seen.add(code)
+        pattern = tuple(column[code] for column in columns)
+        group = groups.setdefault((cell, ring, units, nets, pattern), [])
+        group.append(code)
+    missing = set(dco.CODE_PORTS) - seen
+    if missing:
+        raise ValueError("code ports %s drive no unit" % ", ".join(sorted(missing)))
+
+    lines = [" ".join(header[:2] + ports)] + kept
+    for index, ((cell, ring, units, nets, _), codes) in enumerate(sorted(groups.items())):
+        lines.append("Xfold%d vdd vss %s %s %s units=%d nets=%d"
+                     % (index, codes[0], ring, cell, units * len(codes), nets * len(codes)))
+        # ties are resistors, because 0 V sources kept some folded operating points from converging
+        lines += ["%s%s %s %s 1" % (FOLD_TIE, code, code, codes[0]) for code in codes[1:]]
+    lines.append(".ends dco")
+    return "\n".join(lines) + "\n", len(seen), len(groups)
+
+
+def without_subckt(text, name):
+    """Netlist text with one subcircuit, its continuation lines included, taken out."""
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == name:
+            inside = True
+        if not inside:
+            out.append(line)
+        elif words and words[0].startswith(".ends"):
+            inside = False
+    return "\n".join(out) + "\n"
+
+
+def folded_env(env, path, settings, pivrel=None):
+    """A copy of env whose netlist, written to path, holds the dco folded for a run through
+    `settings`, with the solver's pivot threshold set when pivrel is given."""
+    path = Path(path).resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(env["netlist"]).read_text()
+    subckt, _, _ = folded_dco(text, settings)
+    options = ".options pivrel=%g\n" % pivrel if pivrel else ""
+    path.write_text(without_subckt(text, "dco") + subckt + options)
+    return dict(env, netlist=str(path))
+
+
+# A folded unit's devices carry m in the thousands, and ngspice then finds no operating point
+# for some decks that converge written out, with no setting that suits every deck. Such a deck
+# is run again at smaller pivot thresholds, and at last written out.
+FOLD_PIVRELS = (None, 1e-5, 1e-7)
+
+
+def no_operating_point(log_path):
+    log = Path(log_path)
+    text = log.read_text().lower() if log.is_file() else ""
+    return "source stepping failed" in text or "operating point could not be simulated" in text
+
+
+class Folded:
+    """Runs with the bank units folded, and a count of the decks that needed a fallback."""
+
+    def __init__(self):
+        self.retries = 0
+        self.lock = threading.Lock()
+
+    def run(self, env, folder, name, settings, run):
+        """run(env of the deck) for each fallback in turn, while ngspice finds no operating
+        point for the deck `name` in folder."""
+        attempts = [(pivrel, True) for pivrel in FOLD_PIVRELS] + [(None, False)]
+        netlist = Path(folder) / ("%s_cells.spice" % name)
+        for index, (pivrel, folded) in enumerate(attempts):
+            try:
+                return run(folded_env(env, netlist, settings, pivrel) if folded else env)
+            except spice.SimulationError:
+                if index == len(attempts) - 1 or not no_operating_point(Path(folder) / (name + ".log")):
+                    raise
+                with self.lock:
+                    self.retries += 1
+
+
+# folding check over the first periods of the ring
+FOLD_CHECK_S = 1.5e-9
+FOLD_SKIP_PERIODS = 2
+
+
+def window_period(path, vdd, period, span=FOLD_CHECK_S):
+    """Mean period of ring0 (s) from its rising edges over the first `span` seconds of a ring
+    run, after the first few periods."""
+    time, (ring0, *_) = spice.read_wrdata(path, 4)
+    if time[-1] < 0.99 * span:
+        raise spice.SimulationError("%s ends at %.4g s, before %.4g s" % (path, time[-1], span))
+    rises = crossings(time, ring0, vdd / 2, "rise")
+    rises = rises[(rises > FOLD_SKIP_PERIODS * period) & (rises < span - 0.25 * period)]
+    if rises.size < 4:
+        raise spice.SimulationError("%s has %d ring edges to compare" % (path, rises.size))
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def fold_error(plain_path, folded_path, vdd, period, span=FOLD_CHECK_S):
+    """Mean period of the folded run less that of the written-out run (s), from the ring0
+    rising edges over the first `span` seconds after the first few periods."""
+    return window_period(folded_path, vdd, period, span) - window_period(plain_path, vdd, period, span)

@@ -2,7 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import blocks, dco, spice
+from moisa import dco, fold, spice
 
 REF_GHZ = 0.25
 
@@ -11,7 +11,7 @@ def folded_rows(env, folder, points, count, shared=False, **options):
     """A row (see dco.run_settings) for each held point, one run a point with the bank units
     folded. With shared, every run folds as for all the points, so the decks differ in their
     code levels alone and a slope between them carries no folding error."""
-    folded = blocks.Folded()
+    folded = fold.Folded()
     folder = spice.Path(folder)
     with ThreadPoolExecutor(max_workers=count) as pool:
         jobs = [pool.submit(folded.run, env, folder / ("run%03d" % k), "run", points if shared else [point],

@@ -172,7 +172,7 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.block = int(block)
         self.constant = noise.white_fm_constant(self.params["ring_white_dbc"], RING_OFFSET_HZ, RING_CARRIER_HZ)
-        self.walk = np.sqrt(self.constant * self.ref_period)
+        self.walk = noise.cycle_walk_s(self.params["ring_white_dbc"], RING_OFFSET_HZ, RING_CARRIER_HZ, self.ref_period)
         self.reference_jitter = noise.reference_jitter_s(self.params["reference_floor_dbc"], 1 / self.ref_period)
         self.sources = {name: np.zeros(0) for name in NOISE_SOURCES}
 

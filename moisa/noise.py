@@ -14,59 +14,6 @@ def _array(values, name):
     return array
 
 
-def _positive(value, name):
-    value = float(value)
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError("%s must be a positive number, got %r" % (name, value))
-    return value
-
-
-# impulse sensitivity function
-
-def isf_from_kicks(phase_shift_rad, charge_c, q_max_c):
-    """ISF samples from the phase shifts that small charge kicks caused (Gamma = dphi q_max / dq)."""
-    shift = _array(phase_shift_rad, "phase shift")
-    return shift * _positive(q_max_c, "q_max") / _positive(charge_c, "kick charge")
-
-
-def effective_isf(isf, alpha):
-    """Cyclostationary noise folded into the ISF: Gamma_eff(x) = Gamma(x) alpha(x)."""
-    isf = _array(isf, "ISF")
-    alpha = _array(alpha, "noise modulating function")
-    if alpha.size != isf.size:
-        raise ValueError("ISF has %d samples but alpha has %d" % (isf.size, alpha.size))
-    if np.any(alpha < 0) or np.any(alpha > 1):
-        raise ValueError("the noise modulating function must lie in 0..1")
-    return isf * alpha
-
-
-def isf_stats(isf):
-    """rms and dc of ISF samples spread evenly over one period."""
-    isf = _array(isf, "ISF")
-    return float(np.sqrt(np.mean(isf ** 2))), float(np.mean(isf))
-
-
-def ring_phase_noise(f, isf_rms, isf_dc, q_max_c, current_psd, current_corner_hz=0.0, nodes=1):
-    """One-sided S_phi(f) in rad^2/Hz of a ring whose noise nodes each carry white current
-    noise current_psd (A^2/Hz) with a 1/f corner at current_corner_hz."""
-    f = np.asarray(f, dtype=float)
-    if np.any(f <= 0):
-        raise ValueError("offset frequencies must be positive")
-    q_max_c = _positive(q_max_c, "q_max")
-    current_psd = _positive(current_psd, "current noise")
-    if current_corner_hz < 0 or nodes < 1:
-        raise ValueError("corner must be >= 0 and nodes >= 1")
-    omega = 2 * np.pi * f
-    white = isf_rms ** 2 * current_psd / (q_max_c ** 2 * omega ** 2)
-    flicker = isf_dc ** 2 * current_psd * current_corner_hz / f / (q_max_c ** 2 * omega ** 2)
-    return nodes * (white + flicker)
-
-
-def phase_flicker_corner(isf_rms, isf_dc, current_corner_hz):
-    """1/f^3 corner of the phase noise from the device 1/f corner."""
-    return current_corner_hz * (isf_dc / _positive(isf_rms, "ISF rms")) ** 2
-
-
 def dbc(s_phi):
     """L(f) in dBc/Hz from a one-sided S_phi(f)."""
     return 10 * np.log10(np.asarray(s_phi, dtype=float) / 2)
@@ -80,18 +27,9 @@ def white_fm_constant(l_dbc, offset_hz, carrier_hz):
     return 10 ** (l_dbc / 10) * offset_hz ** 2 / carrier_hz ** 2
 
 
-def white_fm_dbc(constant_s, offset_hz, carrier_hz):
-    return 10 * np.log10(_positive(constant_s, "diffusion constant") * carrier_hz ** 2 / offset_hz ** 2)
-
-
 def cycle_walk_s(l_dbc, offset_hz, carrier_hz, interval_s):
     """rms time error gained by a free-running ring over one interval."""
     return float(np.sqrt(white_fm_constant(l_dbc, offset_hz, carrier_hz) * interval_s))
-
-
-def walk_dbc(walk_s, interval_s, offset_hz, carrier_hz):
-    return white_fm_dbc(_positive(walk_s, "walk") ** 2 / _positive(interval_s, "interval"),
-                        offset_hz, carrier_hz)
 
 
 def time_psd_white_fm(f, constant_s):

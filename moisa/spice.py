@@ -48,6 +48,18 @@ def deck_head(title, env):
     return "%s\n.include %s\n.include %s\n" % (title, env["header"], env["netlist"])
 
 
+def pwl_levels(steps, stop, edge=20e-12):
+    """PWL through (time, 0 or 1) steps with edges of the given width, starting low."""
+    points, level = ["0 0"], 0
+    for time, new in sorted(steps):
+        if new != level:
+            points += ["%.12g %s" % (time - edge / 2, "{vdd}" if level else "0"),
+                       "%.12g %s" % (time + edge / 2, "{vdd}" if new else "0")]
+            level = new
+    points.append("%.12g %s" % (stop, "{vdd}" if level else "0"))
+    return "pwl(%s)" % " ".join(points)
+
+
 # d_cosim prints these and then runs on with the logic's outputs at their preset levels
 _NO_LOGIC = re.compile(r"(unable to open input file|mismatched xspice/co-simulator)", re.IGNORECASE)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from moisa import blocks, dco, fold, spice
+from moisa import bands, dco, detector, fold, gate, restart, ring, spice
 
 PERIOD = 160e-12
 
@@ -26,7 +26,7 @@ def ring_waves(time, phase_of_time):
 
 def kicked_runs(folder, ring_steps, supply_steps, charge=1e-15):
     """Reference and kicked files in which each kick advances the phase by a known step."""
-    centres, _, stop = blocks.kick_plan(PERIOD)
+    centres, _, stop = ring.kick_plan(PERIOD)
     time = np.arange(0, stop + PERIOD, 0.5e-12)
     steps = np.concatenate([ring_steps, supply_steps])
 
@@ -45,55 +45,55 @@ def kicked_runs(folder, ring_steps, supply_steps, charge=1e-15):
     # the kicked node jumps by charge over 0.25 pF at the end of each ring0 kick
     waves[0] = waves[0] + charge / 0.25e-12 * sum(
         ((time >= c - 2e-12) & (time <= c + 2e-12)) * np.clip((time - c + 2e-12) / 4e-12, 0, 1)
-        for c in centres[:blocks.RING_KICKS])
+        for c in centres[:ring.RING_KICKS])
     kicked_path = write_wrdata(Path(folder) / "kicked.txt", time, waves + [supply])
     return reference, kicked_path, charge
 
 
 def test_isf_recovers_known_phase_steps(tmp_path):
-    phases = 2 * np.pi * np.arange(blocks.RING_KICKS) / blocks.RING_KICKS
-    ring = 0.03 * np.sin(phases) + 0.01
-    supply = np.full(blocks.SUPPLY_KICKS, -0.02)
-    reference, kicked, charge = kicked_runs(tmp_path, ring, supply)
-    isf = blocks.analyse_isf(reference, kicked, PERIOD, charge)
+    phases = 2 * np.pi * np.arange(ring.RING_KICKS) / ring.RING_KICKS
+    kicks = 0.03 * np.sin(phases) + 0.01
+    supply = np.full(ring.SUPPLY_KICKS, -0.02)
+    reference, kicked, charge = kicked_runs(tmp_path, kicks, supply)
+    isf = ring.analyse_isf(reference, kicked, PERIOD, charge)
 
     assert isf["period_s"] == pytest.approx(PERIOD, rel=1e-4)
-    assert isf["ring_sensitivity"] * charge == pytest.approx(ring, abs=2e-4)
+    assert isf["ring_sensitivity"] * charge == pytest.approx(kicks, abs=2e-4)
     assert isf["supply_sensitivity"] * charge == pytest.approx(supply, abs=2e-4)
     assert isf["lags"] == pytest.approx([2 / 3, 1 / 3], abs=1e-3)
     # ring0 rises through mid swing 0.3 rad before each slot starts, and the kicks walk once
     # through the cycle from there
-    expected = 2 * np.pi * np.arange(blocks.RING_KICKS) / blocks.RING_KICKS + 0.3
+    expected = 2 * np.pi * np.arange(ring.RING_KICKS) / ring.RING_KICKS + 0.3
     assert np.angle(np.exp(1j * (isf["ring_phase"] - expected))) == pytest.approx(0, abs=0.01)
     assert isf["capacitance_f"] == pytest.approx(0.25e-12, rel=0.02)
 
 
 def test_isf_rejects_a_short_or_mismatched_run(tmp_path):
-    reference, kicked, charge = kicked_runs(tmp_path, np.zeros(blocks.RING_KICKS), np.zeros(blocks.SUPPLY_KICKS))
+    reference, kicked, charge = kicked_runs(tmp_path, np.zeros(ring.RING_KICKS), np.zeros(ring.SUPPLY_KICKS))
     data = np.loadtxt(kicked)
     np.savetxt(kicked, data[: len(data) // 2])
     with pytest.raises(spice.SimulationError):
-        blocks.analyse_isf(reference, kicked, PERIOD, charge)
+        ring.analyse_isf(reference, kicked, PERIOD, charge)
     with pytest.raises(ValueError):
-        blocks.edge_shift([1e-9, 2e-9, 3e-9], [1e-9, 3e-9], PERIOD)
+        ring.edge_shift([1e-9, 2e-9, 3e-9], [1e-9, 3e-9], PERIOD)
     with pytest.raises(ValueError):
-        blocks.edge_shift([1e-9], [], PERIOD)
+        ring.edge_shift([1e-9], [], PERIOD)
 
 
 def test_edge_shift_pairs_nearest_and_forgives_the_last():
     reference = np.array([1.0, 1.5, 2.0, 2.5]) * PERIOD
     kicked = np.array([0.98, 1.47, 1.97]) * PERIOD
-    edges, shift = blocks.edge_shift(reference, kicked, PERIOD)
+    edges, shift = ring.edge_shift(reference, kicked, PERIOD)
     assert edges == pytest.approx(reference[:3])
     assert shift == pytest.approx(np.array([-0.02, -0.03, -0.03]) * PERIOD)
 
 
 def test_kick_plan_spaces_every_kick():
-    times, nodes, stop = blocks.kick_plan(PERIOD)
-    assert nodes.count("ring0") == blocks.RING_KICKS and nodes.count("vring") == blocks.SUPPLY_KICKS
-    assert np.diff(times).min() >= blocks.KICK_SPACING * PERIOD * 0.999
-    assert times[0] == pytest.approx(blocks.KICK_SETTLE * PERIOD)
-    assert stop - times[-1] >= blocks.KICK_SPACING * PERIOD
+    times, nodes, stop = ring.kick_plan(PERIOD)
+    assert nodes.count("ring0") == ring.RING_KICKS and nodes.count("vring") == ring.SUPPLY_KICKS
+    assert np.diff(times).min() >= ring.KICK_SPACING * PERIOD * 0.999
+    assert times[0] == pytest.approx(ring.KICK_SETTLE * PERIOD)
+    assert stop - times[-1] >= ring.KICK_SPACING * PERIOD
 
 
 def test_phase_steps_sign_and_drift():
@@ -101,21 +101,21 @@ def test_phase_steps_sign_and_drift():
     edges = np.arange(0.4e-9, 3e-9, PERIOD / 6)
     # a kick that makes the edges 1 ps later is a phase lag, on a drift of 2 fs a period
     shifts = 2e-15 * (edges / PERIOD) + 1e-12 * (edges > centres[0]) - 0.5e-12 * (edges > centres[1])
-    steps, drift = blocks.phase_steps(edges, shifts, centres, PERIOD, recovery=0.1)
+    steps, drift = ring.phase_steps(edges, shifts, centres, PERIOD, recovery=0.1)
     assert steps == pytest.approx([-2 * np.pi * 1e-12 / PERIOD, 2 * np.pi * 0.5e-12 / PERIOD], rel=1e-6)
     assert drift == pytest.approx(2e-15, rel=1e-6)
 
 
 def test_kick_phases_follow_the_last_rise():
     rises = np.arange(5) * PERIOD
-    phases = blocks.kick_phases(rises, [PERIOD * 1.25, PERIOD * 3.5], PERIOD)
+    phases = ring.kick_phases(rises, [PERIOD * 1.25, PERIOD * 3.5], PERIOD)
     assert phases == pytest.approx([np.pi / 2, np.pi])
     with pytest.raises(ValueError):
-        blocks.kick_phases(rises, [-1e-12], PERIOD)
+        ring.kick_phases(rises, [-1e-12], PERIOD)
 
 
 def test_periodic_interpolation_wraps():
-    assert blocks.periodic([0.0, np.pi], [1.0, 3.0], [np.pi / 2, 3 * np.pi / 2, 2 * np.pi]) == pytest.approx([2, 2, 1])
+    assert ring.periodic([0.0, np.pi], [1.0, 3.0], [np.pi / 2, 3 * np.pi / 2, 2 * np.pi]) == pytest.approx([2, 2, 1])
 
 
 # device noise
@@ -151,10 +151,10 @@ Values:
 def test_read_raw_and_device_noise(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(RAW)
-    vectors = blocks.read_raw(path)
+    vectors = ring.read_raw(path)
     assert "onoise_n.xdco.nrn0_id" not in vectors
     assert vectors["frequency"] == pytest.approx([1e5, 1e10])
-    frequency, devices = blocks.device_noise(vectors)
+    frequency, devices = ring.device_noise(vectors)
     total, flicker = devices["n.xdco.nrn0"]
     assert total == pytest.approx([5e-11, 3e-11]) and flicker == pytest.approx([4e-11, 1e-16])
     assert list(devices) == ["n.xdco.nrn0"]
@@ -165,7 +165,7 @@ def test_read_raw_rejects_garbled(tmp_path, cut):
     path = tmp_path / "noise.raw"
     path.write_text(RAW.replace(cut, ""))
     with pytest.raises(ValueError):
-        blocks.read_raw(path)
+        ring.read_raw(path)
 
 
 NETLIST = """* cells
@@ -190,27 +190,27 @@ Nx a b a a nmos_rvt l=20n nfin=1
 
 
 def test_walk_reaches_every_level_and_names_nets_as_in_the_top_cell():
-    terminals = blocks.device_terminals(NETLIST, skip=("rtie_",))
+    terminals = ring.device_terminals(NETLIST, skip=("rtie_",))
     assert terminals == {"n.xdco.nhead": ("vring", "vdd", "dco"), "n.xdco.nrp0": ("ring1", "vring", "dco"),
                          "n.xdco.xu3.ncap": ("xu3.plate", "xu3.plate", "unit"),
                          "n.xdco.xu3.ntie": ("xu3.plate", "vss", "unit"),
                          "r.xbias.rf": ("dio", "vstarve", "bias")}
-    assert "r.xdco.rtie_code4" in blocks.device_terminals(NETLIST)
+    assert "r.xdco.rtie_code4" in ring.device_terminals(NETLIST)
     with pytest.raises(ValueError):
-        blocks.device_terminals(NETLIST.replace(".subckt unit", ".subckt unitx"))
+        ring.device_terminals(NETLIST.replace(".subckt unit", ".subckt unitx"))
     with pytest.raises(ValueError):
-        blocks.device_terminals(NETLIST.replace("Xu3 vdd vss code3", "Xu3 vdd code3"))
+        ring.device_terminals(NETLIST.replace("Xu3 vdd vss code3", "Xu3 vdd code3"))
 
 
 def test_walk_counts_every_device_of_the_oscillator():
     text = (spice.ROOT / "spice" / "dco.sp").read_text() + (spice.ROOT / "spice" / "bias.sp").read_text()
-    terminals = blocks.device_terminals(text)
+    terminals = ring.device_terminals(text)
     assert fold.device_count(text, "dco") + fold.device_count(text, "bias") == sum(
         1 for name in terminals if name[0] == "n")
     assert terminals["n.xdco.xcoarse7.ntie"][2] == "dco_coarse"
     assert terminals["n.xdco.xmsb2.ncap"][:2] == ("xmsb2.plate", "xmsb2.plate")
-    folded, _, _ = blocks.folded_dco(text, [(17, 435, 3)])
-    walked = blocks.device_terminals(blocks.without_subckt(text, "dco") + folded, skip=("rtie_",))
+    folded, _, _ = fold.folded_dco(text, [(17, 435, 3)])
+    walked = ring.device_terminals(fold.without_subckt(text, "dco") + folded, skip=("rtie_",))
     assert not any(".rtie_" in name for name in walked)
     assert any(name.startswith("n.xdco.xfold") for name in walked)
 
@@ -220,23 +220,23 @@ def test_unwalked_devices_of_the_oscillator_are_named():
     point = {"ring0": (np.ones(6), {"n.xdco.nrn0": noise, "n.xdco.xnew.nx": noise, "r.xdco.rtie_code4": noise,
                                     "nosc_out_n": noise, "r.xbias.rf": noise})}
     terminals = {"n.xdco.nrn0": ("ring1", "vss"), "r.xbias.rf": ("dio", "vstarve")}
-    assert blocks.unwalked([point], terminals, skip=("rtie_",)) == ["n.xdco.xnew.nx"]
+    assert ring.unwalked([point], terminals, skip=("rtie_",)) == ["n.xdco.xnew.nx"]
 
 
 def test_injection_sign_follows_the_channel():
-    terminals = blocks.device_terminals(NETLIST)
-    assert blocks.injection_sign(terminals, "n.xdco.nrp0", "ring1") == -1
-    assert blocks.injection_sign(terminals, "n.xdco.nrp0", "vring") == 1
-    assert blocks.injection_sign(terminals, "n.xdco.nhead", "vring") == -1
-    assert blocks.injection_sign(terminals, "r.xbias.rf", "vring") == 1
+    terminals = ring.device_terminals(NETLIST)
+    assert ring.injection_sign(terminals, "n.xdco.nrp0", "ring1") == -1
+    assert ring.injection_sign(terminals, "n.xdco.nrp0", "vring") == 1
+    assert ring.injection_sign(terminals, "n.xdco.nhead", "vring") == -1
+    assert ring.injection_sign(terminals, "r.xbias.rf", "vring") == 1
 
 
 CARRIER = 6e9
 
 
-def flat_isf(ring, supply, ring_slope=0.0):
+def flat_isf(sensitivity, supply, ring_slope=0.0):
     phases = 2 * np.pi * np.arange(24) / 24
-    return {"ring_phase": phases, "ring_sensitivity": ring + ring_slope * np.sin(phases),
+    return {"ring_phase": phases, "ring_sensitivity": sensitivity + ring_slope * np.sin(phases),
             "supply_phase": phases, "supply_sensitivity": np.full(24, supply), "lags": [2 / 3, 1 / 3],
             "period_s": 1 / CARRIER}
 
@@ -246,7 +246,7 @@ FREQUENCY = np.array([1e5, 1e6, 1e7, 1e8, 1e9, 1e10])
 
 def bias_points_with(devices, count=12):
     """Every bias point with the same per-node noise: devices[node] = {device: (total, flicker)}."""
-    point = {node: (FREQUENCY, devices.get(node, {})) for node in blocks.HELD_NODES}
+    point = {node: (FREQUENCY, devices.get(node, {})) for node in ring.HELD_NODES}
     return 2 * np.pi * np.arange(count) / count, [point] * count
 
 
@@ -262,20 +262,20 @@ def test_white_noise_gives_the_isf_equation():
     total = np.sqrt(white ** 2 + flicker ** 2)
     phases, points = bias_points_with({"ring0": {"n.xdco.nrn2": (total, flicker)}})
     terminals = {"n.xdco.nrn2": ("ring0", "vss")}
-    frequency, white_rates, flicker_rates = blocks.phase_rates(isf, phases, points, terminals)
+    frequency, white_rates, flicker_rates = ring.phase_rates(isf, phases, points, terminals)
     assert white_rates["n.xdco.nrn2"] == pytest.approx(1e2, rel=1e-6)
-    result = blocks.phase_noise(frequency, white_rates, flicker_rates, 6e9)
+    result = ring.phase_noise(frequency, white_rates, flicker_rates, 6e9)
     assert result["white_dbc"] == pytest.approx(10 * np.log10(1e2 / (2 * np.pi * 1e6) ** 2 / 2), abs=1e-6)
     # flicker power 1 at 100 kHz falling as 1/f meets the white 100 at 1 kHz, and adds 0.1 at 1 MHz
     assert result["flicker_slope"] == pytest.approx(1.0, rel=1e-6)
     assert result["flicker_corner_hz"] == pytest.approx(1e3, rel=1e-6)
     assert result["total_dbc"] - result["white_dbc"] == pytest.approx(10 * np.log10(1.001), abs=1e-6)
     # twice the sensitivity is four times the power, 6 dB
-    double = blocks.phase_rates(flat_isf(2e12, 0.0), phases, points, terminals)
-    assert blocks.phase_noise(double[0], double[1], double[2], 6e9)["white_dbc"] == pytest.approx(
+    double = ring.phase_rates(flat_isf(2e12, 0.0), phases, points, terminals)
+    assert ring.phase_noise(double[0], double[1], double[2], 6e9)["white_dbc"] == pytest.approx(
         result["white_dbc"] + 6.0206, abs=1e-3)
     # the same timing noise on a 3 GHz carrier reads 6 dB lower there, so 6 dB higher at 6 GHz
-    assert blocks.phase_noise(frequency, white_rates, flicker_rates, 3e9)["white_dbc"] == pytest.approx(
+    assert ring.phase_noise(frequency, white_rates, flicker_rates, 3e9)["white_dbc"] == pytest.approx(
         result["white_dbc"] + 6.0206, abs=1e-3)
 
 
@@ -287,9 +287,9 @@ def test_current_through_two_held_nodes_cancels_when_they_match():
     devices = {"n.xdco.nrp2": (total, flicker)}
     phases, points = bias_points_with({"ring0": devices, "vring": devices})
     terminals = {"n.xdco.nrp2": ("ring0", "vring")}
-    _, white, slow = blocks.phase_rates(flat_isf(1e12, 1e12), phases, points, terminals)
+    _, white, slow = ring.phase_rates(flat_isf(1e12, 1e12), phases, points, terminals)
     assert white["n.xdco.nrp2"] == pytest.approx(0, abs=1e-12)
-    _, white, slow = blocks.phase_rates(flat_isf(1e12, -1e12), phases, points, terminals)
+    _, white, slow = ring.phase_rates(flat_isf(1e12, -1e12), phases, points, terminals)
     assert white["n.xdco.nrp2"] == pytest.approx(4e2, rel=1e-6)
 
 
@@ -306,22 +306,22 @@ def test_noise_converts_by_where_it_reaches_the_ring():
     terminals = {"n.xdco.nrn2": ("ring0", "vss"), "r.xbias.rf": ("dio", "vstarve"),
                  "n.xdco.xfold3.ntie": ("xfold3.plate", "vss")}
     phases, points = bias_points_with({"ring0": devices})
-    _, rates, slow = blocks.phase_rates(flat_isf(0.0, 0.0, ring_slope=1e12), phases, points, terminals)
+    _, rates, slow = ring.phase_rates(flat_isf(0.0, 0.0, ring_slope=1e12), phases, points, terminals)
     assert rates["r.xbias.rf"] == pytest.approx(0, abs=1e-5)
     assert slow["r.xbias.rf"][0] == pytest.approx(0, abs=1e-9)
     assert rates["n.xdco.nrn2"] == pytest.approx(0.5 * 1e2, rel=1e-3)
     assert rates["n.xdco.xfold3.ntie"] == pytest.approx(0.5 * 1e2, rel=1e-3)
     # on a flat ISF the bias and the ring transistor convert alike, and the tie not at all
-    _, rates, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, terminals)
+    _, rates, _ = ring.phase_rates(flat_isf(1e12, 0.0), phases, points, terminals)
     assert rates["r.xbias.rf"] == pytest.approx(rates["n.xdco.nrn2"], rel=1e-9)
     assert rates["n.xdco.xfold3.ntie"] == pytest.approx(0, abs=1e-3)
 
 
 def test_devices_outside_the_walk_are_left_out():
     huge = (np.full(FREQUENCY.size, 1e-5), np.zeros(FREQUENCY.size))
-    ring = (np.full(FREQUENCY.size, 1e-11), np.full(FREQUENCY.size, 1e-12))
-    phases, points = bias_points_with({"ring1": {"nosc_out_n": huge, "n.xdco.nrn0": ring}})
-    _, white, _ = blocks.phase_rates(flat_isf(1e12, 0.0), phases, points, {"n.xdco.nrn0": ("ring1", "vss")})
+    device = (np.full(FREQUENCY.size, 1e-11), np.full(FREQUENCY.size, 1e-12))
+    phases, points = bias_points_with({"ring1": {"nosc_out_n": huge, "n.xdco.nrn0": device}})
+    _, white, _ = ring.phase_rates(flat_isf(1e12, 0.0), phases, points, {"n.xdco.nrn0": ("ring1", "vss")})
     assert list(white) == ["n.xdco.nrn0"]
 
 
@@ -330,39 +330,39 @@ def test_phase_rates_reject_missing_nodes_and_a_short_sweep():
     broken = [dict(point) for point in points]
     del broken[3]["vring"]
     with pytest.raises(ValueError):
-        blocks.phase_rates(flat_isf(1e12, 0.0), phases, broken, {})
+        ring.phase_rates(flat_isf(1e12, 0.0), phases, broken, {})
     with pytest.raises(ValueError):
-        blocks.phase_rates(flat_isf(1e12, 0.0), phases[:-1], points, {})
-    short = [{node: (FREQUENCY[:3], {}) for node in blocks.HELD_NODES}] * len(phases)
+        ring.phase_rates(flat_isf(1e12, 0.0), phases[:-1], points, {})
+    short = [{node: (FREQUENCY[:3], {}) for node in ring.HELD_NODES}] * len(phases)
     with pytest.raises(ValueError):
-        blocks.phase_rates(flat_isf(1e12, 0.0), phases, short, {})
+        ring.phase_rates(flat_isf(1e12, 0.0), phases, short, {})
 
 
 def test_device_groups():
     terminals = {"n.xdco.xfold3.ntie": ("xfold3.plate", "vss", "dco_coarse"),
                  "n.xdco.xlsb2.nbufn": ("xlsb2.plate", "vss", "dco_fine")}
-    assert blocks.device_group("r.xbias.rf") == "bias"
-    assert blocks.device_group("n.xdco.nrn1") == "ring nmos"
-    assert blocks.device_group("n.xdco.nrp0") == "ring pmos"
-    assert blocks.device_group("n.xdco.nhead") == "header"
-    assert blocks.device_group("n.xdco.ntp2") == "taps"
-    assert blocks.device_group("n.xdco.nfix0") == "fixed load"
-    assert blocks.device_group("n.xdco.xfold3.ntie", terminals) == "coarse units"
-    assert blocks.device_group("n.xdco.xlsb2.nbufn", terminals) == "fine units"
-    assert blocks.device_group("n.xdco.xcoarse3.ncap") == "other"
+    assert ring.device_group("r.xbias.rf") == "bias"
+    assert ring.device_group("n.xdco.nrn1") == "ring nmos"
+    assert ring.device_group("n.xdco.nrp0") == "ring pmos"
+    assert ring.device_group("n.xdco.nhead") == "header"
+    assert ring.device_group("n.xdco.ntp2") == "taps"
+    assert ring.device_group("n.xdco.nfix0") == "fixed load"
+    assert ring.device_group("n.xdco.xfold3.ntie", terminals) == "coarse units"
+    assert ring.device_group("n.xdco.xlsb2.nbufn", terminals) == "fine units"
+    assert ring.device_group("n.xdco.xcoarse3.ncap") == "other"
 
 
 def test_figure_of_merit():
     # -100 dBc/Hz at 1 MHz from 6 GHz on 5 mW
-    assert blocks.figure_of_merit(-100.0, 6e9, 5e-3) == pytest.approx(100 + 75.563 - 6.990, abs=1e-3)
+    assert ring.figure_of_merit(-100.0, 6e9, 5e-3) == pytest.approx(100 + 75.563 - 6.990, abs=1e-3)
 
 
 def test_bias_points_sample_one_period(tmp_path):
-    centres, _, stop = blocks.kick_plan(PERIOD)
+    centres, _, stop = ring.kick_plan(PERIOD)
     time = np.arange(0, stop, 0.5e-12)
     waves = ring_waves(time, lambda t: 2 * np.pi * t / PERIOD)
     path = write_wrdata(tmp_path / "run.txt", time, waves + [np.full_like(time, 0.55)])
-    phases, points = blocks.bias_points(path, PERIOD, count=4)
+    phases, points = ring.bias_points(path, PERIOD, count=4)
     assert phases == pytest.approx([0, np.pi / 2, np.pi, 3 * np.pi / 2])
     # each point starts at a rising mid crossing of ring0
     assert [point["ring0"] for point in points] == pytest.approx([0.3, 0.6, 0.3, 0.0], abs=2e-3)
@@ -375,16 +375,16 @@ def test_trip_point_in_any_order():
     errors = np.array([-2, -1, -0.5, 0.5, 1, 2]) * 1e-12
     signs = np.array([-1, -1, -1, 1, 1, 1])
     order = np.random.default_rng(1).permutation(errors.size)
-    offset, bracket = blocks.trip_point(errors[order], signs[order])
+    offset, bracket = detector.trip_point(errors[order], signs[order])
     assert offset == pytest.approx(0.0, abs=1e-18) and bracket == pytest.approx((-0.5e-12, 0.5e-12))
-    offset, _ = blocks.trip_point(errors + 1.5e-12, signs)
+    offset, _ = detector.trip_point(errors + 1.5e-12, signs)
     assert offset == pytest.approx(1.5e-12)
 
 
 @pytest.mark.parametrize("signs", [[-1, -1, 0, 1], [-1, -1, -1, -1], [1, 1, 1, 1], [-1, 1, -1, 1]])
 def test_trip_point_rejects_bad_sweeps(signs):
     with pytest.raises(ValueError):
-        blocks.trip_point(np.array([-2, -1, 1, 2]) * 1e-12, np.array(signs))
+        detector.trip_point(np.array([-2, -1, 1, 2]) * 1e-12, np.array(signs))
 
 
 def fake_detector(trip_after_up, trip_after_dn, vdd=0.7):
@@ -422,13 +422,13 @@ def fake_detector(trip_after_up, trip_after_dn, vdd=0.7):
 
 def test_detector_offset_splits_the_hysteresis(tmp_path):
     env = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
-    offset, hysteresis, width, (after_up, after_dn) = blocks.detector_offset(
+    offset, hysteresis, width, (after_up, after_dn) = detector.detector_offset(
         env, tmp_path, fake_detector(-0.5e-12, 0.3e-12))
-    assert width <= blocks.TRIP_RESOLUTION
+    assert width <= detector.TRIP_RESOLUTION
     assert after_up == pytest.approx(-0.5e-12, abs=0.05e-12) and after_dn == pytest.approx(0.3e-12, abs=0.05e-12)
     assert offset == pytest.approx(-0.1e-12, abs=0.05e-12)
     assert hysteresis == pytest.approx(0.8e-12, abs=0.05e-12)
-    offset, hysteresis, _, _ = blocks.detector_offset(env, tmp_path, fake_detector(0.6e-12, 0.6e-12))
+    offset, hysteresis, _, _ = detector.detector_offset(env, tmp_path, fake_detector(0.6e-12, 0.6e-12))
     assert offset == pytest.approx(0.6e-12, abs=0.05e-12)
     assert hysteresis == pytest.approx(0.0, abs=0.05e-12)
 
@@ -461,27 +461,27 @@ def sign_function(after_up, after_dn, first=-1, shift=0.0):
 ])
 def test_trip_search_finds_known_trips(after_up, after_dn, first, shift):
     compare, calls = sign_function(after_up, after_dn, first, shift)
-    found_up, found_dn, brackets = blocks.search_trips(compare)
+    found_up, found_dn, brackets = detector.search_trips(compare)
     for found, known, (low, high) in ((found_up, after_up, brackets["falling"]),
                                       (found_dn, after_dn, brackets["rising"])):
-        assert low <= known < high and high - low <= blocks.TRIP_RESOLUTION
-        assert found == pytest.approx(known, abs=blocks.TRIP_RESOLUTION / 2)
+        assert low <= known < high and high - low <= detector.TRIP_RESOLUTION
+        assert found == pytest.approx(known, abs=detector.TRIP_RESOLUTION / 2)
     # a few short runs, each opening at the span's end so that its first sign is known
-    assert len(calls) <= 3 and all(len(errors) <= blocks.TRIP_POINTS + 1 for call in calls for errors in call.values())
-    assert all(call["falling"][0] == pytest.approx(blocks.TRIP_SPAN - shift * (k > 0)) for k, call in enumerate(calls))
+    assert len(calls) <= 3 and all(len(errors) <= detector.TRIP_POINTS + 1 for call in calls for errors in call.values())
+    assert all(call["falling"][0] == pytest.approx(detector.TRIP_SPAN - shift * (k > 0)) for k, call in enumerate(calls))
 
 
 @pytest.mark.parametrize("after_up, after_dn", [(3e-12, 3.5e-12), (-0.2e-12, -0.9e-12)])
 def test_trip_search_refuses_a_trip_outside_the_span_or_a_reversed_memory(after_up, after_dn):
     compare, _ = sign_function(after_up, after_dn)
     with pytest.raises(ValueError):
-        blocks.search_trips(compare)
+        detector.search_trips(compare)
 
 
 def test_trip_search_stops_after_its_rounds():
     compare, calls = sign_function(-0.5e-12, 0.3e-12)
     with pytest.raises(ValueError):
-        blocks.search_trips(compare, resolution=1e-18, rounds=3)
+        detector.search_trips(compare, resolution=1e-18, rounds=3)
     assert len(calls) == 3
 
 
@@ -501,7 +501,7 @@ def test_detector_signs_read_the_next_edge(tmp_path):
     up = vdd * ((time >= 3e-9) & (time < 7e-9))
     dn = vdd - up
     path = write_wrdata(tmp_path / "trip", time, [ref, div, up, dn])
-    measured, signs = blocks.detector_signs(path, vdd)
+    measured, signs = detector.detector_signs(path, vdd)
     assert measured == pytest.approx(errors, abs=1e-15)
     assert list(signs) == [1, -1]
 
@@ -517,23 +517,23 @@ def test_restart_range_from_release_phases():
     # the release at 0.8 falls in the latch's setup window and is taken one period later
     ticks[3] += period
     divided = ticks + 24 * period + fixed
-    offsets, parts = blocks.restart_offsets(clock, divided, releases, 24, period)
+    offsets, parts = restart.restart_offsets(clock, divided, releases, 24, period)
     assert offsets == pytest.approx(divided - releases - 24 * period)
-    assert blocks.restart_range(parts, period) == pytest.approx((fixed, fixed + period))
-    assert blocks.restart_range(parts[::-1], period) == pytest.approx((fixed, fixed + period))
+    assert restart.restart_range(parts, period) == pytest.approx((fixed, fixed + period))
+    assert restart.restart_range(parts[::-1], period) == pytest.approx((fixed, fixed + period))
 
 
 def test_restart_rejects_missing_or_spread_edges():
     period = 1 / 6e9
     clock = np.arange(0, 10e-9, period)
     with pytest.raises(ValueError):
-        blocks.restart_offsets(clock, np.array([0.5e-9]), [1e-9], 24, period)
+        restart.restart_offsets(clock, np.array([0.5e-9]), [1e-9], 24, period)
     with pytest.raises(ValueError):
-        blocks.restart_offsets(clock, np.array([1e-9 + 30 * period]), [1e-9], 24, period)
+        restart.restart_offsets(clock, np.array([1e-9 + 30 * period]), [1e-9], 24, period)
     with pytest.raises(ValueError):
-        blocks.restart_range([0.0, 0.4 * period], period)
+        restart.restart_range([0.0, 0.4 * period], period)
     with pytest.raises(ValueError):
-        blocks.restart_range([], period)
+        restart.restart_range([], period)
 
 
 # oscillator tuning
@@ -551,21 +551,21 @@ def band_rows(skip=None, swap=None):
 
 
 def test_band_table_pairs_and_checks():
-    table, measured = blocks.band_table(band_rows()[::-1])
+    table, measured = bands.band_table(band_rows()[::-1])
     assert len(table) == 64 and measured == list(range(64))
     assert table[5] == pytest.approx((120e-12, 126e-12))
     with pytest.raises(ValueError):
-        blocks.band_table(band_rows(skip=(7, dco.FINE_MAX)))
+        bands.band_table(band_rows(skip=(7, dco.FINE_MAX)))
     with pytest.raises(ValueError):
-        blocks.band_table(band_rows(swap=9))
+        bands.band_table(band_rows(swap=9))
     with pytest.raises(ValueError):
-        blocks.band_table([row for row in band_rows() if row["coarse"] != 63])
+        bands.band_table([row for row in band_rows() if row["coarse"] != 63])
 
 
 def test_band_table_interpolates_left_out_bands():
     rows = [row for row in band_rows() if row["coarse"] % 4 == 0 or row["coarse"] == 63]
     rows = [dict(row, period_ps=row["period_ps"] + 0.01 * row["coarse"] ** 2) for row in rows]
-    table, measured = blocks.band_table(rows)
+    table, measured = bands.band_table(rows)
     assert 6 not in measured and len(measured) == 17
     # halfway between bands 4 and 8
     assert table[6][0] == pytest.approx(0.5 * (116.16 + 132.64) * 1e-12)
@@ -573,7 +573,7 @@ def test_band_table_interpolates_left_out_bands():
 
 
 def test_band_groups_cover_the_bands_rising():
-    runs = blocks.band_groups(range(64))
+    runs = bands.band_groups(range(64))
     covered = sorted(point for run in runs for point in run)
     assert covered == [(band, fine) for band in range(64) for fine in (0, dco.FINE_MAX)]
     for run in runs:
@@ -583,41 +583,41 @@ def test_band_groups_cover_the_bands_rising():
 
 
 def test_sparse_bands_hold_both_ends():
-    assert blocks.sparse_bands() == [0, 8, 16, 24, 32, 40, 48, 56, 63]
-    assert blocks.sparse_bands(1) == list(range(64))
+    assert bands.sparse_bands() == [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    assert bands.sparse_bands(1) == list(range(64))
 
 
 def test_uncovered_finds_bands_in_the_span():
     # bands 0, 4, 8 and 63 measured, 4.2 GHz falls between the tops of bands 6 and 7
     measured = {0: (1 / 5.0e9, 1 / 4.6e9), 4: (1 / 4.5e9, 1 / 4.1e9), 8: (1 / 4.0e9, 1 / 3.6e9),
                 63: (1 / 2.7e9, 1 / 2.5e9)}
-    assert blocks.uncovered(measured, cover=(4.2, 7.1)) == [1, 2, 3, 5, 6]
-    assert blocks.uncovered(measured, cover=(4.7, 7.1)) == [1, 2]
+    assert bands.uncovered(measured, cover=(4.2, 7.1)) == [1, 2, 3, 5, 6]
+    assert bands.uncovered(measured, cover=(4.7, 7.1)) == [1, 2]
 
 
 def test_target_setting_prefers_the_band_centred_on_the_target():
     target = 1 / 6e9
     table = [(target - 10e-12, target + 2e-12), (target - 6e-12, target + 6e-12), (target + 1e-12, target + 9e-12)]
-    assert blocks.target_setting(table) == (1, 512, 512)
-    assert blocks.target_setting(table[::-1]) == (1, 512, 512)
-    band, fine, _ = blocks.target_setting(table, bands=[0, 2])
+    assert bands.target_setting(table) == (1, 512, 512)
+    assert bands.target_setting(table[::-1]) == (1, 512, 512)
+    band, fine, _ = bands.target_setting(table, bands=[0, 2])
     assert band == 0 and abs(fine - 10 / 12 * dco.FINE_MAX) <= 1
     with pytest.raises(ValueError):
-        blocks.target_setting([(1e-10, 1.1e-10)])
+        bands.target_setting([(1e-10, 1.1e-10)])
 
 
 def test_unit_steps_known_ratios():
     lsb = 8e-15
     periods = [160e-12, 160e-12 + 31 * lsb, 160e-12 + 32 * 0.98 * lsb, 160e-12 + 3 * 1.1 * lsb]
-    assert blocks.unit_steps(periods) == pytest.approx((lsb, 0.98, 1.1))
+    assert bands.unit_steps(periods) == pytest.approx((lsb, 0.98, 1.1))
     with pytest.raises(ValueError):
-        blocks.unit_steps([periods[1], periods[0]] + periods[2:])
+        bands.unit_steps([periods[1], periods[0]] + periods[2:])
     with pytest.raises(ValueError):
-        blocks.unit_steps(periods[:3])
+        bands.unit_steps(periods[:3])
 
 
 def test_step_settings_stay_in_one_segment():
-    settings = blocks.step_settings(20, 480)
+    settings = bands.step_settings(20, 480)
     assert settings[0] == (20, 480, dco.PROP_REST)
     assert settings[1][1] // 32 == settings[0][1] // 32
     assert settings[2][1] // 32 == settings[0][1] // 32 + 1
@@ -630,8 +630,8 @@ ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
 
 
 def test_noise_deck_reads_each_spectrum_plot():
-    points = [{node: 0.1 * k for k, node in enumerate(blocks.HELD_NODES)}] * 2
-    deck = blocks.noise_deck(ENV, (20, 400), points, "part0")
+    points = [{node: 0.1 * k for k, node in enumerate(ring.HELD_NODES)}] * 2
+    deck = ring.noise_deck(ENV, (20, 400), points, "part0")
     analyses = [line for line in deck.splitlines() if line.startswith("noise ")]
     plots = [line for line in deck.splitlines() if line.startswith("setplot ")]
     assert len(analyses) == 8 and plots == ["setplot noise%d" % (2 * k + 1) for k in range(8)]
@@ -641,8 +641,8 @@ def test_noise_deck_reads_each_spectrum_plot():
 
 
 def test_reference_run_keeps_the_kick_breakpoints():
-    reference = blocks.isf_deck(ENV, (20, 400), PERIOD, 4e-15, False)
-    kicked = blocks.isf_deck(ENV, (20, 400), PERIOD, 4e-15, True)
+    reference = ring.isf_deck(ENV, (20, 400), PERIOD, 4e-15, False)
+    kicked = ring.isf_deck(ENV, (20, 400), PERIOD, 4e-15, True)
 
     def source(deck, node):
         line = [line for line in deck.splitlines() if line.startswith("Ikick_" + node)][0]
@@ -654,7 +654,7 @@ def test_reference_run_keeps_the_kick_breakpoints():
         kicked_times, kicked_levels = source(kicked, node)
         assert times == kicked_times and not any(levels)
         # each triangle carries the charge: peak times half the base
-        assert max(kicked_levels) * blocks.KICK_WIDTH / 2 == pytest.approx(4e-15)
+        assert max(kicked_levels) * ring.KICK_WIDTH / 2 == pytest.approx(4e-15)
 
 
 # folded bank units
@@ -670,7 +670,7 @@ def folded_calls(text):
 
 
 def test_folding_keeps_every_unit_and_its_wire_load():
-    text, before, after = blocks.folded_dco(DCO_NETLIST, [(17, 435, 3)])
+    text, before, after = fold.folded_dco(DCO_NETLIST, [(17, 435, 3)])
     calls, ties = folded_calls(text)
     assert before == dco.COARSE_UNITS + 2 * dco.FINE_UNITS + dco.PROP_UNITS and after == len(calls) < 20
     units = {"dco_coarse": 0, "dco_fine": 0}
@@ -683,7 +683,7 @@ def test_folding_keeps_every_unit_and_its_wire_load():
 
 
 def test_folding_joins_only_codes_that_move_alike():
-    text, _, _ = blocks.folded_dco(DCO_NETLIST, BAND_RUN)
+    text, _, _ = fold.folded_dco(DCO_NETLIST, BAND_RUN)
     calls, ties = folded_calls(text)
     by_code = {call[1]: call for call in calls}
     # coarse20 alone turns on between the bands
@@ -704,14 +704,14 @@ def test_folding_joins_only_codes_that_move_alike():
 ])
 def test_folding_refuses_a_garbled_netlist(change):
     with pytest.raises(ValueError):
-        blocks.folded_dco(change(DCO_NETLIST), [(17, 435, 3)])
+        fold.folded_dco(change(DCO_NETLIST), [(17, 435, 3)])
 
 
 def test_netlist_loses_one_subcircuit_whole():
     before = ".subckt a x\nR1 x 0 1\n.ends a\n"
     after = ".subckt b y\n+ z\n.ends b\n"
     text = before + ".subckt dco p q\n+ r s\nN1 p q r s nmos\n.ends dco\n" + after
-    assert blocks.without_subckt(text, "dco") == before + after
+    assert fold.without_subckt(text, "dco") == before + after
 
 
 def ring_run(path, period, stop=2e-9):
@@ -722,35 +722,35 @@ def ring_run(path, period, stop=2e-9):
 def test_fold_error_is_the_folded_period_less_the_written_out_one(tmp_path):
     plain = ring_run(tmp_path / "plain.txt", PERIOD)
     slower = ring_run(tmp_path / "slower.txt", PERIOD + 2e-15)
-    assert blocks.fold_error(plain, slower, 0.6, PERIOD) == pytest.approx(2e-15, abs=0.05e-15)
-    assert blocks.fold_error(slower, plain, 0.6, PERIOD) == pytest.approx(-2e-15, abs=0.05e-15)
+    assert fold.fold_error(plain, slower, 0.6, PERIOD) == pytest.approx(2e-15, abs=0.05e-15)
+    assert fold.fold_error(slower, plain, 0.6, PERIOD) == pytest.approx(-2e-15, abs=0.05e-15)
 
 
 def test_fold_error_refuses_a_short_or_garbled_run(tmp_path):
     plain = ring_run(tmp_path / "plain.txt", PERIOD)
     short = ring_run(tmp_path / "short.txt", PERIOD, stop=1e-9)
     with pytest.raises(spice.SimulationError):
-        blocks.fold_error(plain, short, 0.6, PERIOD)
+        fold.fold_error(plain, short, 0.6, PERIOD)
     garbled = tmp_path / "garbled.txt"
     np.savetxt(garbled, np.loadtxt(plain)[:, :5])
     with pytest.raises(spice.SimulationError):
-        blocks.fold_error(plain, garbled, 0.6, PERIOD)
+        fold.fold_error(plain, garbled, 0.6, PERIOD)
 
 
 def test_gate_lets_the_lowest_rank_go_first():
-    gate = blocks.Gate(1)
+    slots = gate.Gate(1)
     order, threads = [], []
 
     def take(rank, name):
-        with gate.slot(rank):
+        with slots.slot(rank):
             order.append(name)
 
-    with gate.slot():
+    with slots.slot():
         for rank, name in ((1, "late"), (0, "early"), (1, "later")):
             threads.append(threading.Thread(target=take, args=(rank, name)))
             threads[-1].start()
             deadline = time.monotonic() + 5
-            while len(gate.waiting) < len(threads):
+            while len(slots.waiting) < len(threads):
                 assert time.monotonic() < deadline, "a run never queued"
                 time.sleep(0.005)
     for thread in threads:
@@ -777,7 +777,7 @@ def test_folded_run_falls_back_while_there_is_no_operating_point(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(DCO_NETLIST)
     env = {"netlist": str(netlist)}
-    folded = blocks.Folded()
+    folded = fold.Folded()
     run, handed = failing_runs(tmp_path, 2)
     assert folded.run(env, tmp_path, "run", [(17, 435, 3)], run) == "rows" and folded.retries == 2
     assert "pivrel=1e-07" in handed[2][1] and "pivrel" not in handed[0][1] and "Xfold0" in handed[0][1]
@@ -792,9 +792,22 @@ def test_folded_run_passes_other_failures_on(tmp_path):
     env = {"netlist": str(netlist)}
     run, handed = failing_runs(tmp_path, 1, "Error: timestep too small")
     with pytest.raises(spice.SimulationError):
-        blocks.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
+        fold.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
     assert len(handed) == 1
     run, handed = failing_runs(tmp_path, 5)
     with pytest.raises(spice.SimulationError):
-        blocks.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
+        fold.Folded().run(env, tmp_path, "run", [(17, 435, 3)], run)
     assert len(handed) == 4
+
+
+def test_isf_from_kicks_scales_by_charge():
+    assert ring.isf_from_kicks([0.01, -0.02], 1e-17, 2e-15) == pytest.approx([2.0, -4.0])
+    with pytest.raises(ValueError):
+        ring.isf_from_kicks([0.01], 0.0, 2e-15)
+
+
+def test_isf_stats():
+    x = np.linspace(0, 1, 400, endpoint=False)
+    rms, dc = ring.isf_stats(np.sin(2 * np.pi * x) + 0.2)
+    assert rms == pytest.approx(np.sqrt(0.5 + 0.04), rel=1e-6)
+    assert dc == pytest.approx(0.2, abs=1e-9)

@@ -500,7 +500,7 @@ def test_detector_trip_rounds_resolve_a_hysteretic_trip(monkeypatch, tmp_path, t
         return errors, np.array(signs)
 
     monkeypatch.setattr(bench.spice, "run_many", run_many)
-    monkeypatch.setattr(bench.blocks, "detector_signs", detector_signs)
+    monkeypatch.setattr(bench.detector, "detector_signs", detector_signs)
     rounds = queue.Queue()
     centre, measured, step = bench.detector_trip({"vdd": 0.7}, tmp_path, rounds)
     assert sorted(decks) == ["falling0", "falling1", "falling2", "falling3", "rising1", "rising2",

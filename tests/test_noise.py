@@ -9,8 +9,7 @@ def test_white_fm_walk_matches_the_analytic_l():
     level = 10 * np.log10(2.25e-17 * 6e9 ** 2 / 1e6 ** 2)
     assert level == pytest.approx(-90.915, abs=0.01)
     assert noise.cycle_walk_s(level, 1e6, 6e9, 4e-9) == pytest.approx(0.3e-12, rel=1e-6)
-    assert noise.walk_dbc(0.3e-12, 4e-9, 1e6, 6e9) == pytest.approx(level, abs=1e-6)
-    assert noise.walk_dbc(0.6e-12, 4e-9, 1e6, 6e9) == pytest.approx(level + 6.02, abs=0.01)
+    assert noise.cycle_walk_s(level + 6.02, 1e6, 6e9, 4e-9) == pytest.approx(0.6e-12, rel=1e-3)
 
 
 def test_white_fm_run_has_the_analytic_spectrum():
@@ -25,46 +24,9 @@ def test_white_fm_run_has_the_analytic_spectrum():
     assert level == pytest.approx(-90.92, abs=0.5)
 
 
-def test_ring_phase_noise_follows_the_isf_equation():
-    # 0.5^2 * 1e-22 / (1e-14^2 * (2 pi 1e6)^2) = 6.333e-9 rad^2/Hz, L = -84.99 dBc/Hz
-    s_phi = noise.ring_phase_noise(1e6, 0.5, 0.0, 1e-14, 1e-22)
-    assert s_phi == pytest.approx(6.333e-9, rel=1e-3)
-    assert noise.dbc(s_phi) == pytest.approx(-84.99, abs=0.01)
-    assert noise.ring_phase_noise(1e6, 0.5, 0.0, 1e-14, 1e-22, nodes=3) == pytest.approx(3 * s_phi)
 
 
-def test_flicker_enters_through_the_isf_dc():
-    corner = noise.phase_flicker_corner(0.5, 0.1, 10e6)
-    assert corner == pytest.approx(0.4e6)
-    white = noise.ring_phase_noise(corner, 0.5, 0.0, 1e-14, 1e-22)
-    both = noise.ring_phase_noise(corner, 0.5, 0.1, 1e-14, 1e-22, current_corner_hz=10e6)
-    assert both == pytest.approx(2 * white)
-    low = noise.ring_phase_noise(1e3, 0.5, 0.1, 1e-14, 1e-22, current_corner_hz=10e6)
-    lower = noise.ring_phase_noise(1e2, 0.5, 0.1, 1e-14, 1e-22, current_corner_hz=10e6)
-    assert noise.dbc(lower) - noise.dbc(low) == pytest.approx(30, abs=0.1)
 
-
-def test_effective_isf_and_stats():
-    x = np.linspace(0, 1, 400, endpoint=False)
-    isf = np.sin(2 * np.pi * x) + 0.2
-    alpha = np.where(x < 0.5, 1.0, 0.0)
-    rms, dc = noise.isf_stats(isf)
-    assert rms == pytest.approx(np.sqrt(0.5 + 0.04), rel=1e-6)
-    assert dc == pytest.approx(0.2, abs=1e-9)
-    rms_eff, dc_eff = noise.isf_stats(noise.effective_isf(isf, alpha))
-    assert dc_eff == pytest.approx(1 / np.pi + 0.1, rel=1e-3)
-    assert rms_eff < rms
-
-
-def test_isf_from_kicks_scales_by_charge():
-    isf = noise.isf_from_kicks([0.01, -0.02], 1e-17, 2e-15)
-    assert isf == pytest.approx([2.0, -4.0])
-
-
-@pytest.mark.parametrize("alpha", [[1.0, 0.5], [1.0, 0.5, 1.5], [1.0, -0.1, 0.2]])
-def test_effective_isf_rejects_bad_alpha(alpha):
-    with pytest.raises(ValueError):
-        noise.effective_isf([0.1, 0.2, 0.3], alpha)
 
 
 def test_flicker_run_has_a_one_over_f_cubed_spectrum():

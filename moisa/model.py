@@ -167,7 +167,7 @@ class Plant:
         self.edge_index = 0
         self.running = False
 
-        # noise sources, drawn in blocks a cycle each
+        # noise sources, one value a cycle, drawn in blocks
         self.noise_on = noise_on
         self.rng = np.random.default_rng(seed)
         self.block = int(block)

@@ -4,7 +4,8 @@ import numpy as np
 
 from benches.model_measurements import TONE_CYCLES, lock_drops, lock_in, longest_run
 from moisa.logic import FINE_MAX, FRACTION_BITS, HOLD, KI_RESET, KP_RESET, N_RESET, RAIL, TRACK, Logic
-from moisa.model import TEMPERATURE_RANGE_C, TYPED, Loop, Plant, check_parameters, lock_codes, warmed
+from moisa.model import (TEMPERATURE_RANGE_C, TYPED, Loop, Plant, check_parameters, frequency_per_c,
+                         lock_codes, warmed)
 
 HOLD_CYCLES = int(TYPED["hold_cycles"].value)
 RAMP_C_PER_MS = TYPED["ramp_c_per_ms"].value
@@ -111,7 +112,7 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT, per
 def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0):
     """(drift, phase index, relock time) over the drifts and restart phases; a time is None for
     a miss. Each hold is run once and released at every phase from a copy."""
-    per_c = params.get("frequency_per_c", TYPED["kit_frequency_per_c"].value)
+    per_c = frequency_per_c(params, n)
     drift = hold_drift_c(params)
     loop, writes = start(params, n, kp, ki, seed=case_seed(2, n, seed_index),
                          reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
@@ -141,7 +142,7 @@ def ramp_run(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, rate=None):
     lock_from_reset(loop, writes)
     loop.advance(SETTLE_CYCLES)
     loop.record()
-    per_c = params["frequency_per_c"]
+    per_c = frequency_per_c(params, n)
     loop.advance(cycles, [warmed((end - temperature) * (k + 1) / cycles, per_c) for k in range(cycles)])
     trace = loop.arrays()
     return {

@@ -7,9 +7,13 @@ from moisa import bands, dco, model
 from moisa.detector import detector_offset
 from moisa.gate import Gate
 from moisa.restart import restart_delay
-from moisa.ring import KICK_SHARE, isf_from_kicks, isf_stats, periodic, ring_noise, ring_runs
+from moisa.ring import (KICK_SHARE, drift_coefficients, drift_runs, isf_from_kicks, isf_stats, periodic,
+                        ring_noise, ring_runs)
 
 REF_PERIOD = 4e-9
+# the temperature drift and the divider's restart are taken at the settings of both ends of N
+# and of the target, where relock and start-up are worst and where the loop sits
+SETTING_RATIOS = (16, 24, 28)
 
 
 def measure(env, folder, count=3):
@@ -28,7 +32,9 @@ def measure(env, folder, count=3):
             runs = [pool.submit(gate.settings, env, folder / ("bands%02d" % run[0][0]), run,
                                 bands.BAND_PERIODS, bands.BAND_SETTLE) for run in bands.band_groups(extra)]
             if restart is None:
-                restart = pool.submit(restart_delay, env, folder / "restart", run=late)
+                restart = {n: pool.submit(restart_delay, env, folder / ("restart_n%d" % n),
+                                          ghz=n / REF_PERIOD * 1e-9, ratio=n, run=late)
+                           for n in SETTING_RATIOS}
             elif detector is None:
                 detector = pool.submit(detector_offset, env, folder / "detector", late)
             rows += [row for result in dco.gather(runs) for row in result]
@@ -46,6 +52,13 @@ def measure(env, folder, count=3):
         current = near["dco_mw"] * 1e-3 / env["vdd"]
         charge = KICK_SHARE * current / (3 / period)
         runs = ring_runs(env, folder / "ring", (band, fine), period, charge, gate, pool)
+        settings = []
+        for n in SETTING_RATIOS:
+            ghz = n / REF_PERIOD * 1e-9
+            if ghz != bands.TARGET_GHZ:
+                at_band, at_fine, _ = bands.target_setting(table, measured, ghz)
+                settings.append(("n%d" % n, (at_band, at_fine), 1e-9 / ghz))
+        drifts = drift_runs(env, folder / "drift", settings, gate, pool)
         # unit steps, one held setting a run, so that every run drifts alike from its start
         steps = [pool.submit(gate.settings, env, folder / ("step%d" % k), [item],
                              bands.STEP_PERIODS, bands.STEP_SETTLE, bands.STEP_PS, rank=1)
@@ -54,7 +67,12 @@ def measure(env, folder, count=3):
         lsb, msb_to_32lsb, prop_to_lsb = bands.unit_steps([result[0]["period_ps"] * 1e-12
                                                            for result in dco.gather(steps)])
         offset, hysteresis, resolution, (after_up, after_dn) = detector.result()
-        (low, high), offsets = restart.result()
+        drift = drift_coefficients(env, folder / "drift", settings, drifts)
+        restarts = {n: future.result() for n, future in restart.items()}
+
+    target_n = round(bands.TARGET_GHZ * 1e9 * REF_PERIOD)
+    drift["n%d" % target_n] = ring["frequency_per_c"]
+    (low, high), offsets = restarts[target_n]
 
     isf = ring["isf"]
     q_max = isf["capacitance_f"] * isf["swing_v"]
@@ -80,6 +98,8 @@ def measure(env, folder, count=3):
         "q_max_c": q_max,
         "reference_floor_dbc": model.TYPED["reference_floor_dbc"].value,
         "frequency_per_c": ring["frequency_per_c"],
+        "frequency_per_c_by_n": [[n, drift["n%d" % n]] for n in SETTING_RATIOS],
+        "restart_delay_by_n": [[n] + list(restarts[n][0]) for n in SETTING_RATIOS],
     }
     extras = {
         "target": (band, fine, base),
@@ -137,6 +157,11 @@ def figures(params, extras):
         "fold_error_other_temp_fs": ring["fold_error_warm_s"] * 1e15,
         "fold_retries": extras["fold_retries"],
     }
+    for n, per_c in params["frequency_per_c_by_n"]:
+        values["ring_ppm_per_c_n%d" % n] = per_c * 1e6
+    for n, low, high in params["restart_delay_by_n"]:
+        values["restart_delay_min_ps_n%d" % n] = low * 1e12
+        values["restart_delay_max_ps_n%d" % n] = high * 1e12
     others = 1.0 - ring["split"].get("bias", {"white_share": 0.0})["white_share"]
     values["ring_white_without_bias_dbc"] = params["ring_white_dbc"] + 10 * np.log10(max(others, 1e-30))
     for group, share in sorted(ring["split"].items()):

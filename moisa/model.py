@@ -12,14 +12,7 @@ PROP_MAX = 6
 
 DIVIDE_RATIOS = range(16, 29)
 
-# the ring's white-FM part is given as L(1 MHz) at 6 GHz; its walk a reference cycle is taken
-# as the same in every band (equal timing noise)
-RING_CARRIER_HZ = 6e9
 RING_OFFSET_HZ = 1e6
-
-# the ref-domain copy of ref_lost clears 8 reference edges after reset release, plus about three
-# cycles of the mon_clk synchroniser and two of the ref-domain flip-flops
-REF_LOST_CLEAR = 13
 
 NOISE_SOURCES = ("ring_white", "ring_flicker", "reference", "detector")
 
@@ -49,12 +42,23 @@ TYPED = {
         "hold before each relock case, 100 us, which drifts 2 C at the ramp rate"),
     "temperature_low_c": Typed(-20.0, "C", "low end of the operating range of the specification"),
     "temperature_high_c": Typed(110.0, "C", "high end of the operating range of the specification"),
+    "ref_lost_clear_cycles": Typed(
+        13, "reference cycles",
+        "reference edges from reset release until the ref-domain copy of ref_lost clears: 8 edges "
+        "of the monitor's window, about three of the mon_clk synchroniser and two of the ref-domain "
+        "flip-flops, counted from the RTL; the monitor itself is not in the cycle model"),
+    "ring_walk_carrier_hz": Typed(
+        6e9, "Hz",
+        "carrier at which the ring's white FM is given as L(1 MHz); its walk a reference cycle is "
+        "taken as the same in every band (equal timing noise), not measured at each band"),
     "kit_frequency_per_c": Typed(
         -0.066e-2, "1/C",
         "frequency drift of a kit ring, typed before the oscillator existed; only a plant without "
         "a measured coefficient (the logic bench) uses it, the model bench measures its own"),
 }
 
+REF_LOST_CLEAR = int(TYPED["ref_lost_clear_cycles"].value)
+RING_CARRIER_HZ = TYPED["ring_walk_carrier_hz"].value
 TEMPERATURE_RANGE_C = (TYPED["temperature_low_c"].value, TYPED["temperature_high_c"].value)
 DRIFT_PER_C = -TYPED["kit_frequency_per_c"].value
 
@@ -115,7 +119,35 @@ def check_parameters(params):
     if not (np.isfinite(low) and np.isfinite(high)) or high < low:
         raise ValueError("restart_delay_s must be a finite (min, max) pair with min <= max")
     checked["restart_delay_s"] = (low, high)
+
+    # settings of a few N, linear between them
+    checked["frequency_per_c_by_n"] = _rows(params, "frequency_per_c_by_n", 1,
+                                            [(24, checked["frequency_per_c"])])
+    checked["restart_delay_by_n"] = _rows(params, "restart_delay_by_n", 2, [(24, low, high)])
     return checked
+
+
+def _rows(params, key, width, default):
+    rows = params.get(key, default)
+    try:
+        rows = sorted(tuple(float(value) for value in row) for row in rows)
+    except (TypeError, ValueError):
+        raise ValueError("%s must be rows of N and %d numbers" % (key, width)) from None
+    if not rows or any(len(row) != width + 1 or not np.all(np.isfinite(row)) for row in rows):
+        raise ValueError("%s must be rows of N and %d finite numbers" % (key, width))
+    if any(row[0] not in DIVIDE_RATIOS for row in rows) or len({row[0] for row in rows}) != len(rows):
+        raise ValueError("%s must give each N of 16 to 28 at most once" % key)
+    return rows
+
+
+def at_ratio(rows, n, column=1):
+    """A column of a by-N table at divide ratio n, linear between its rows and held beyond."""
+    return float(np.interp(n, [row[0] for row in rows], [row[column] for row in rows]))
+
+
+def frequency_per_c(params, n):
+    """Measured frequency change of the ring (1/C) at the setting of divide ratio n."""
+    return at_ratio(check_parameters(params)["frequency_per_c_by_n"], n)
 
 
 def warmed(delta_c, per_c=None):
@@ -156,8 +188,9 @@ class Plant:
         self.hysteresis = self.params["detector_hysteresis_s"]
         self.last_sign = 0
 
-        # divider restart
-        self.delay = self.params["restart_delay_s"]
+        # divider restart, the fixed part before the wait for the next DCO edge
+        rows = self.params["restart_delay_by_n"]
+        self.restart_fixed = {ratio: at_ratio(rows, ratio) for ratio in DIVIDE_RATIOS}
 
         self.modulation = None
         self.theta = float(phase) % 1.0
@@ -237,10 +270,7 @@ class Plant:
         period = self.period(coarse, fine, prop)
         gained = self.n * period - self.ref_period + sources["ring_white"].item(k) + sources["ring_flicker"].item(k)
         if div_rst_n and not self.running:
-            # the delay range is measured at 6 GHz, and its span is the wait for the next DCO edge
-            low, high = self.delay
-            wait = (high - low) * RING_CARRIER_HZ * period
-            self.x = reference + gained + low + self.restart_phase() * wait
+            self.x = reference + gained + self.restart_fixed[self.n] + self.restart_phase() * period
         elif div_rst_n:
             self.x += gained
         self.running = bool(div_rst_n)

@@ -602,6 +602,36 @@ def ring_runs(env, folder, point, period, charge, gate, pool):
     return runs
 
 
+def drift_runs(env, folder, points, gate, pool):
+    """Short folded runs at the corner's temperature and at the other one, for each (name,
+    point, period) setting, at the low priority of the runs the noise does not wait for."""
+    folder = Path(folder)
+    temp = other_temperature(env["temp"])
+    runs = {}
+    for name, point, period in points:
+        for suffix, at in (("", None), ("_warm", temp)):
+            title = "* ring at coarse %d fine %d prop %d, %g C" % (
+                dco.setting(point) + (env["temp"] if at is None else at,))
+            runs[name + suffix] = pool.submit(
+                gate.folded_run, env, folder / (name + suffix), "run", ["run.txt"], point,
+                lambda deck_env, point=point, period=period, at=at, title=title: isf_deck(
+                    deck_env, point, period, 0.0, False, title=title, stop=fold.FOLD_CHECK_S, temp=at),
+                rank=1)
+    return runs
+
+
+def drift_coefficients(env, folder, points, runs):
+    """Frequency change (1/C) at each setting of drift_runs, by name."""
+    dco.gather(list(runs.values()))
+    step = other_temperature(env["temp"]) - env["temp"]
+    coefficients = {}
+    for name, _, period in points:
+        cold = fold.window_period(Path(folder) / name / "run.txt", env["vdd"], period)
+        warm = fold.window_period(Path(folder) / (name + "_warm") / "run.txt", env["vdd"], period)
+        coefficients[name] = (cold / warm - 1) / step
+    return coefficients
+
+
 def supply_power(log, vdd):
     """Bias and oscillator supply power (W) from the supply_current that an ISF run prints."""
     current = spice.measures(log).get("supply_current")

@@ -117,9 +117,33 @@ def test_divider_restart_lands_inside_the_delay_range(phase):
     plant.theta = 1 - phase
     assert plant.edge(16, 500, 3, div_rst_n=1) == (0, 0)
     low, high = params["restart_delay_s"]
-    expected = 24 * period - 4e-9 + low + phase * 1.2 * period
+    expected = 24 * period - 4e-9 + low + phase * period
     plant.edge(16, 500, 3)
     assert plant.error == pytest.approx(expected, abs=1e-18)
+
+
+def test_restart_delay_and_drift_follow_n_between_the_measured_settings():
+    params = dict(datasheet_tt(), restart_delay_by_n=[(16, 10e-12, 260e-12), (28, 22e-12, 165e-12)],
+                  frequency_per_c_by_n=[(16, -620e-6), (24, -570e-6), (28, -540e-6)])
+    assert model.Plant(params, 16).restart_fixed[16] == pytest.approx(10e-12)
+    assert model.Plant(params, 16).restart_fixed[22] == pytest.approx(16e-12)
+    assert model.Plant(params, 16).restart_fixed[28] == pytest.approx(22e-12)
+    assert model.frequency_per_c(params, 16) == pytest.approx(-620e-6)
+    assert model.frequency_per_c(params, 20) == pytest.approx(-595e-6)
+    assert model.frequency_per_c(params, 26) == pytest.approx(-555e-6)
+
+
+def test_a_single_setting_stands_for_every_n():
+    params = dict(datasheet_tt(), frequency_per_c=-500e-6)
+    assert model.frequency_per_c(params, 16) == model.frequency_per_c(params, 28) == -500e-6
+    assert model.Plant(params, 16).restart_fixed[28] == params["restart_delay_s"][0]
+
+
+@pytest.mark.parametrize("rows", [[(15, 1e-12, 2e-12)], [(16, 1e-12)], [(16, 1e-12, 2e-12), (16, 1e-12, 2e-12)],
+                                  "nokey", [(16, float("nan"), 1e-12)]])
+def test_a_garbled_restart_table_is_refused(rows):
+    with pytest.raises(ValueError):
+        model.check_parameters(dict(datasheet_tt(), restart_delay_by_n=rows))
 
 
 def test_held_divider_gives_no_compare():

@@ -41,9 +41,12 @@ GEARS = (32, 8, 2, 64)
 LAST_GEAR = 2
 RESUME_GEAR = 3
 GEAR_CYCLES = 128
+LAST_GEAR_CYCLES = 48
 SLIP_SIGNS = (32, 24, 20, 16)
 WIDE_SLIP_SIGNS = 8
-SLIP_STEPS = (64, 8, 2, 128)
+SLIP_STEPS = (32, 8, 2, 128)
+# a re-band can start hundreds of LSB out, so its 32 LSB gear slips by 64
+REBAND_SLIP = 64
 SHAPED_CYCLES = 32
 SHAPED_KP, SHAPED_KI = 12, 2
 
@@ -187,6 +190,7 @@ class Registers:
     resumed: int = 0
     unwinding: int = 0
     timeouts: int = 0
+    gear_total: int = 0
     shaped: int = 0
     reband: int = 0
     reband_down: int = 0
@@ -482,6 +486,7 @@ class Logic:
         d.gear = gear
         d.reversals = 0
         d.cycles = 0
+        d.gear_total = 0
         d.last_valid = 0
         d.total = 0
         d.count_mean = 0
@@ -519,7 +524,8 @@ class Logic:
         if informed:
             streak = 1 if reversal or not q.last_valid else min(q.streak + 1, SLIP_SIGNS[0])
         done = reversal and q.reversals == 3 and not q.slipped
-        timeout = not done and q.cycles == GEAR_CYCLES - 1
+        last = LAST_GEAR_CYCLES if q.gear == LAST_GEAR else GEAR_CYCLES
+        timeout = not done and q.cycles == last - 1
         land = reversal and q.slipped and not timeout
         # In gear 32 a run of 8 signs slips once the phase is known to have crossed zero,
         # which a re-band's start, a reversal or an earlier slip shows. The first run after
@@ -545,25 +551,27 @@ class Logic:
             d.landed = int(land)
             if land:
                 d.cycles = q.cycles + 1
+                d.gear_total = q.gear_total + d.fine
             elif q.gear == LAST_GEAR:
-                d.cycles = d.balance = 0
+                d.cycles = d.balance = d.gear_total = 0
                 self._start_track(d)
             else:
-                d.cycles = d.balance = 0
+                d.cycles = d.balance = d.gear_total = 0
                 d.gear = (q.gear + 1) % len(GEARS)
             return False
 
         if timeout and (q.gear == LAST_GEAR or q.timeouts):
             # A repeated time-out, or one of the last gear, means the phase wanders on a
-            # frequency error smaller than the gear. The sign balance over the gear's cycles
-            # estimates that error, so the centre moves by it and the next gear (TRACK after
-            # the last) goes on, which rerunning BAND or the gears would only repeat.
-            d.acc = saturate(q.acc - q.balance * gear * (1 << FRACTION_BITS) // GEAR_CYCLES,
-                             high=FINE_MAX << FRACTION_BITS)
+            # frequency error smaller than the gear. The phase stays within the gear's limit
+            # cycle, so the mean of every code applied in the gear is the target, slips and
+            # landings included, where the sign balance would count the signs before a slip
+            # against the wrong centre. The lock flag of a re-band stays up, since the phase
+            # stays within the gear.
+            d.acc = limit_cycle_mean(q.gear_total, q.cycles)
             d.fine = d.acc >> FRACTION_BITS
             d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
+            d.gear_total = 0
             d.streak = d.slipped = d.landed = d.unwinding = 0
-            d.lock = 0
             if q.gear == LAST_GEAR:
                 self._start_track(d)
             else:
@@ -580,6 +588,7 @@ class Logic:
             d.fine = d.acc >> FRACTION_BITS
             d.gear = 0
             d.reversals = d.cycles = d.last_valid = d.total = d.count_mean = d.balance = 0
+            d.gear_total = 0
             d.streak = d.slipped = d.landed = d.unwinding = 0
             d.reband = 0
             d.lock = 0
@@ -595,7 +604,7 @@ class Logic:
         if slip:
             # a long run of one sign means the target lies beyond the gear, so the centre
             # moves with the signs until they reverse
-            step = SLIP_STEPS[q.gear] << FRACTION_BITS
+            step = (REBAND_SLIP if q.reband and q.gear == 0 else SLIP_STEPS[q.gear]) << FRACTION_BITS
             if slow:
                 d.acc = saturate(q.acc - step)
             else:
@@ -606,6 +615,7 @@ class Logic:
             d.slipped = 1
 
         d.fine = code
+        d.gear_total = q.gear_total + code
         d.cycles = q.cycles + 1
         d.streak = streak
         d.reversals = q.reversals + int(reversal)

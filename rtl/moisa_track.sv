@@ -46,6 +46,7 @@ module moisa_track (
   localparam logic [9:0]  RAIL_LOW   = 10'd16;
   localparam logic [9:0]  RAIL_HIGH  = 10'd1007;
   localparam logic [6:0]  GEAR_LAST  = 7'd127;
+  localparam logic [6:0]  LAST_GEAR_END = 7'd47;
   localparam logic [5:0]  SLIP_SIGNS = 6'd32;
   localparam logic [5:0]  SHAPED_END = 6'd32;
   localparam logic [3:0]  SHAPED_KP  = 4'd12;
@@ -96,6 +97,7 @@ module moisa_track (
   logic [6:0]         cycles, cycles_d;
   logic               last_valid, last_valid_d, last_slow, last_slow_d;
   logic [16:0]        total, total_d;
+  logic [16:0]        gear_total, gear_total_d;
   logic [6:0]         count_mean, count_mean_d;
   logic signed [7:0]  balance, balance_d;
   logic [5:0]         streak, streak_d, streak_next;
@@ -134,9 +136,11 @@ module moisa_track (
   logic [6:0]  gear_size;
   logic [5:0]  slip_signs;
   logic [19:0] slip_size, acc_slip;
-  logic        reversal, gear_done, land, slip;
+  logic        reversal, gear_done, land, slip, at_end;
   logic [1:0]  reversals_next;
   logic [19:0] mean;
+  logic [16:0] mean_total;
+  logic [6:0]  mean_count;
   // only bits 33:14 of the product carry the mean
   /* verilator lint_off UNUSEDSIGNAL */
   logic [40:0] product;
@@ -147,8 +151,12 @@ module moisa_track (
   assign reversal       = informed && last_valid && (slow != last_slow);
   assign reversals_next = reversals + {1'b0, reversal};
   assign gear_done      = reversal && reversals == 2'd3 && !slipped;
-  assign land           = reversal && slipped && cycles != GEAR_LAST;
-  assign product        = total * RECIPROCALS[count_mean*RECIPROCAL_BITS +: RECIPROCAL_BITS]
+  assign at_end         = cycles == ((gear == 2'd2) ? LAST_GEAR_END : GEAR_LAST);
+  assign land           = reversal && slipped && !at_end;
+  // a time-out takes the mean of every code applied in the gear
+  assign mean_total     = (at_end && !gear_done) ? gear_total : total;
+  assign mean_count     = (at_end && !gear_done) ? cycles : count_mean;
+  assign product        = mean_total * RECIPROCALS[mean_count*RECIPROCAL_BITS +: RECIPROCAL_BITS]
                           + 41'd8192;
   assign mean           = product[33:14];
 
@@ -163,6 +171,8 @@ module moisa_track (
   // the signs until they reverse. In gear 32 a run of 8 signs slips once the phase is known
   // to have crossed zero, which a re-band's start, a reversal or an earlier slip shows. The
   // first run after a start or a landing may only be unwinding a phase offset, so it needs 32.
+  // Gear 32 slips by one gear step, so it cannot hunt across a target that FINE left within
+  // 48 LSB, except in a re-band, which can start hundreds of LSB out and slips by 64.
   // After a hold or a lost lock the divider restart can leave most of a DCO period, and the
   // ring may have drifted by more than 32 LSB (2 C at N = 16), so a resume starts in gear 64
   // and its first run never slips.
@@ -170,7 +180,7 @@ module moisa_track (
     case (gear)
       2'd0: begin
         gear_size  = 7'd32;
-        slip_size  = {3'd0, 7'd64, 10'd0};
+        slip_size  = {3'd0, reband ? 7'd64 : 7'd32, 10'd0};
         slip_signs = (!landed && (reband || reversals != 2'd0 || slipped)) ? 6'd8 : SLIP_SIGNS;
       end
       2'd1: begin
@@ -190,7 +200,7 @@ module moisa_track (
       end
     endcase
 
-    slip = informed && !gear_done && !land && cycles != GEAR_LAST && !unwinding
+    slip = informed && !gear_done && !land && !at_end && !unwinding
            && streak_next == slip_signs;
 
     if (slow)
@@ -205,22 +215,6 @@ module moisa_track (
     else if (informed)
       code = (FINE_MAX - centre_used > {3'd0, gear_size}) ? centre_used + {3'd0, gear_size}
                                                           : FINE_MAX;
-  end
-
-  // centre moved by the sign balance, balance * gear / GEAR_CYCLES LSB
-  logic signed [21:0] balance_move;
-  logic signed [22:0] acc_moved;
-  logic        [19:0] acc_balanced;
-
-  always_comb begin
-    balance_move = 22'(balance) * signed'({15'd0, gear_size}) * 22'sd8;
-    acc_moved    = signed'({3'd0, acc}) - 23'(balance_move);
-    if (acc_moved < 23'sd0)
-      acc_balanced = 20'd0;
-    else if (acc_moved > signed'({3'd0, ACC_TOP}))
-      acc_balanced = ACC_TOP;
-    else
-      acc_balanced = acc_moved[19:0];
   end
 
   // TRACK kick, accumulator step and first-order shaper
@@ -288,6 +282,7 @@ module moisa_track (
     last_valid_d   = last_valid;
     last_slow_d    = last_slow;
     total_d        = total;
+    gear_total_d   = gear_total;
     count_mean_d   = count_mean;
     balance_d      = balance;
     streak_d       = streak;
@@ -358,14 +353,15 @@ module moisa_track (
               // 64, then 32, 8 and 2
               gear_d = gear + 2'd1;
             end
-          end else if (cycles == GEAR_LAST && (gear == 2'd2 || timeouts)) begin
+          end else if (at_end && (gear == 2'd2 || timeouts)) begin
             // A repeated time-out, or one of the last gear, means the phase wanders on a
-            // frequency error smaller than the gear. The sign balance over the gear's cycles
-            // estimates that error, so the centre moves by it and the next gear (TRACK after
-            // the last) goes on, which rerunning BAND or the gears would only repeat.
-            timeout    = 1'b1;
-            acc_d      = acc_balanced;
-            fine_d     = acc_balanced[19:10];
+            // frequency error smaller than the gear. The phase stays within the gear's limit
+            // cycle, so the mean of every code applied in the gear is the target, slips and
+            // landings included, where the sign balance would count the signs before a slip
+            // against the wrong centre. The lock flag of a re-band stays up, since the phase
+            // stays within the gear.
+            acc_d      = mean;
+            fine_d     = mean[19:10];
             clear_gear = 1'b1;
             if (gear == 2'd2) begin
               acquired = 1'b1;
@@ -373,7 +369,7 @@ module moisa_track (
             end else begin
               gear_d = gear + 2'd1;
             end
-          end else if (cycles == GEAR_LAST) begin
+          end else if (at_end) begin
             // the target lies beyond the gear, so the centre moves one gear step toward
             // the dominant sign before the gears restart
             timeout = 1'b1;
@@ -399,6 +395,7 @@ module moisa_track (
             // the mean applied code between two crossings of the same phase is the target
             acc_d        = mean;
             fine_d       = mean[19:10];
+            gear_total_d = gear_total + {7'd0, mean[19:10]};
             cycles_d     = cycles + 7'd1;
             reversals_d  = 2'd0;
             last_valid_d = 1'b0;
@@ -413,8 +410,9 @@ module moisa_track (
               acc_d     = acc_slip;
               slipped_d = 1'b1;
             end
-            fine_d      = code;
-            cycles_d    = cycles + 7'd1;
+            fine_d       = code;
+            gear_total_d = gear_total + {7'd0, code};
+            cycles_d     = cycles + 7'd1;
             streak_d    = slip ? 6'd0 : streak_next;
             reversals_d = reversals_next;
             if (reversal) begin
@@ -507,6 +505,7 @@ module moisa_track (
       cycles_d     = 7'd0;
       last_valid_d = 1'b0;
       total_d      = 17'd0;
+      gear_total_d = 17'd0;
       count_mean_d = 7'd0;
       balance_d    = 8'sd0;
       streak_d     = 6'd0;
@@ -541,6 +540,7 @@ module moisa_track (
       last_valid   <= 1'b0;
       last_slow    <= 1'b0;
       total        <= 17'd0;
+      gear_total   <= 17'd0;
       count_mean   <= 7'd0;
       balance      <= 8'sd0;
       streak       <= 6'd0;
@@ -567,6 +567,7 @@ module moisa_track (
       last_valid   <= last_valid_d;
       last_slow    <= last_slow_d;
       total        <= total_d;
+      gear_total   <= gear_total_d;
       count_mean   <= count_mean_d;
       balance      <= balance_d;
       streak       <= streak_d;

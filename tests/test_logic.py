@@ -794,14 +794,14 @@ def test_gear_32_slips_and_lands_on_the_mean():
     outs = acquire_run(model, [True] * 31)
     assert {out.fine for out in outs} == {568} and model.q.acc == 600 << 10
 
-    # the first run after a start slips after 32 signs, later ones after 8
+    # the first run after a start slips by one gear step after 32 signs, later ones after 8
     out = acquire_run(model, [True])[0]
-    assert model.q.acc == 536 << 10 and out.fine == 504
+    assert model.q.acc == 568 << 10 and out.fine == 536
     outs = acquire_run(model, [True] * 8)
-    assert model.q.acc == 472 << 10 and outs[-1].fine == 440
+    assert model.q.acc == 536 << 10 and outs[-1].fine == 504
 
     # the reversal lands on the mean applied code since the gear started
-    expected = logic.limit_cycle_mean(31 * 568 + 8 * 504 + 440, 40)
+    expected = logic.limit_cycle_mean(31 * 568 + 8 * 536 + 504, 40)
     out = acquire_run(model, [False])[0]
     assert out.acc == expected and out.fine == expected >> 10 and out.state == ACQUIRE
     assert model.q.gear == 0 and model.q.landed

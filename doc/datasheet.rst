@@ -23,7 +23,7 @@ The logic is clocked by the reference, except for the loss-of-reference monitor,
 
 Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAND and FINE take each decision from the detector's sign at the 32nd compare of a window that starts with a divider restart, which resolves 1/(32 N) of frequency. BAND searches the coarse count with the fine code at 768 and keeps the fastest band whose point there lies at or below the target, so the target lands with margin from both rails of the fine range. FINE searches the five fine MSBs. If FINE rails, the band steps once and FINE repeats, and a second rail raises start_err. If no band reaches the target, start_err is raised and the loop parks in HOLD.
 
-ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs. A gear that sees no four reversals in 128 cycles has timed out. The first time-out moves the centre one gear step toward the dominant sign and restarts the gears at 32 LSB. A later time-out, and any time-out of the 2 LSB gear, means that the phase wanders on a frequency error smaller than the gear, so the centre moves by the sign balance of the 128 cycles (balance times the gear over 128 LSB, the mean applied code) and the next gear goes on, after the 2 LSB gear the shaped TRACK gear. Start-up therefore never returns to BAND from ACQUIRE, and relock never restarts the gears from its last gear.
+ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs by one gear step, or by 64 LSB in the 32 LSB gear of a re-band, which can start hundreds of LSB out. FINE leaves the target within about 48 LSB of the centre, so a slip of one gear step cannot carry the 32 LSB gear across the target and back. A gear that sees no four reversals in 128 cycles has timed out, the 2 LSB gear already after 48. The first time-out of any other gear moves the centre one gear step toward the dominant sign and restarts the gears at 32 LSB. A later time-out, and any time-out of the 2 LSB gear, means that the phase wanders within the gear on a frequency error smaller than the gear, so the centre moves to the mean of every code applied in the gear, slips and landings included, and the next gear goes on, after the 2 LSB gear the shaped TRACK gear. A time-out of the 2 LSB gear leaves the lock flag of a re-band up. Start-up therefore never returns to BAND from ACQUIRE, and relock never restarts the gears from its last gear.
 
 TRACK is entered through a shaped gear (KP 12, KI 2) for 32 cycles before the register gains take over. The accumulator has 10 integer and 10 fractional bits. The fine bank carries its integer part, and the proportional bank carries, around its rest of three units, the fraction plus a kick of KP sixteenths of an LSB through a first-order noise shaper at the reference rate. The kick and the accumulator step are scaled by N to their values at N = 24, so the kick in picoseconds stays nearly constant over the range. From the 49th equal sign of a run until the sign turns, the kick is four times larger, at most one LSB (or the kick itself where that is larger), which follows slow wander such as a fast temperature ramp without touching the small-signal loop; the accumulator step is not boosted, because a step that grows during a run winds the integrator up. Lock is asserted when the sum of the last 32 TRACK signs is within 16 in magnitude, and it is dropped on a run of 120 equal signs. The loop then passes through ALIGN with the kept codes, so the divider restarts and the detector is cleared, and resumes in ACQUIRE. A missing reference edge can leave the detector a whole reference period out, and this path unwinds it within the relock time.
 

@@ -90,10 +90,10 @@ def reference_logic():
 class Harness:
     """Drives moisa_logic around the plant, one reference period at a time."""
 
-    def __init__(self, dut, params=None, seed=1):
+    def __init__(self, dut, params=None, seed=1, phase=0.0, reserve=0):
         self.dut = dut
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
-        self.plant = Plant(params or nominal_parameters(), seed=seed)
+        self.plant = Plant(params or nominal_parameters(), seed=seed, phase=phase, reserve=reserve)
         self.port = None
         self.failures = []
         self.failure_count = 0

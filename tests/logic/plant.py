@@ -51,10 +51,12 @@ class Plant:
     compare, which the logic samples at the next edge.
     """
 
-    def __init__(self, params, seed=1, noise=True):
+    def __init__(self, params, seed=1, noise=True, phase=0.0, reserve=0):
         from moisa.model import Plant as ModelPlant
 
-        self.model = ModelPlant(params, 24, seed=seed, noise_on=noise)
+        self.model = ModelPlant(params, 24, seed=seed, noise_on=noise, phase=phase)
+        if reserve:
+            self.model.reserve(reserve)
         self.ref_period = self.model.ref_period
         self.codes = (32, 512, PROP_REST)
         self.period_out = False
@@ -74,7 +76,7 @@ class Plant:
         """Ring temperature delta_c away from where the run started (warming slows it)."""
         from moisa.model import warmed
 
-        self.model.period_scale = warmed(delta_c)
+        self.model.period_scale = warmed(delta_c, self.model.params["frequency_per_c"])
 
     def lsb_in_c(self, band):
         """Temperature change that moves the ring by one fine LSB in the band."""

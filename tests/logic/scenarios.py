@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import Timer
@@ -816,3 +818,84 @@ def check_reset_values(h, when):
         h.check(values[name] == expected, "%s is %s %s" % (name, values[name], when))
     if values["cfg_rdata"] is not None:
         h.check(values["cfg_rdata"] & 0x6F == 0, "STATUS reads %02x %s" % (values["cfg_rdata"], when))
+
+
+# start-up and relock at the model sweep's own cases, on the corner's measured block values
+CORNER_BLOCKS = Path(__file__).resolve().parents[1] / "cases" / "corner_blocks.json"
+SWEEP_PHASES = 256
+SETTLED_CYCLES = 200
+HOLD_RAMP_CYCLES = 100
+
+
+def corner_parameters(corner):
+    return json.loads(CORNER_BLOCKS.read_text())["corners"][corner]
+
+
+async def corner_startups(dut, cases):
+    """Start-up of each (corner, N, release phase of 256, seed) with the sweep's seed."""
+    from moisa.model import STARTUP_LIMIT, _seed
+
+    runs = []
+    for corner, n, phase, seed in cases:
+        h = Harness(dut, params=corner_parameters(corner), seed=_seed(1, n, phase, seed),
+                    phase=phase / SWEEP_PHASES, reserve=STARTUP_LIMIT)
+        runs.append(h)
+        cycles, samples = await start(h, n)
+        check_start(h, n, cycles, samples)
+        if cycles is not None:
+            dut._log.info("%s N %d phase %d seed %d: lock %.3f us", corner, n, phase, seed,
+                          cycles * REF_PS * 1e-6)
+            await hold_lock(h, HELD_CYCLES, "after start-up at %s N %d" % (corner, n))
+    finish_all(runs)
+
+
+async def corner_relocks(dut, cases):
+    """Relock of each (corner, N, release phase, drift in C, seed) after a hold in which the
+    ring drifts; the hold is shorter than the model's 100 us, since the frozen codes see only
+    the drift and the release phase."""
+    from moisa.model import HOLD_CYCLES, RELOCK_LIMIT as MODEL_RELOCK, SETTLE_CYCLES, _seed
+
+    runs = []
+    for corner, n, phase, drift_c, seed in cases:
+        h = Harness(dut, params=corner_parameters(corner), seed=_seed(2, n, seed),
+                    reserve=SETTLE_CYCLES + HOLD_CYCLES + MODEL_RELOCK)
+        runs.append(h)
+        cycles, _ = await start(h, n)
+        if cycles is None:
+            continue
+        await h.run(SETTLED_CYCLES)
+        band = h.last.coarse
+        h.write(2, 1)
+        entered = await h.run_until(lambda sample: sample.state == HOLD, 3)
+        h.check(entered is not None, "MODE 1 did not enter HOLD")
+        for count in range(1, HOLD_RAMP_CYCLES + 1):
+            h.plant.warm(drift_c * count / HOLD_RAMP_CYCLES)
+            await h.cycle_once()
+        h.plant.model.theta = (h.plant.model.theta + phase) % 1.0
+        h.write(2, 0)
+        what = "a hold at %s N %d with %+.1f C, release phase %.3f" % (corner, n, drift_c, phase)
+        if await relock_after(h, what, band) is not None:
+            await hold_lock(h, HELD_CYCLES, "after " + what)
+    finish_all(runs)
+
+
+@cocotb.test()
+async def startup_finding_41(dut):
+    await corner_startups(dut, [("ff_cold", 18, 103, 0)])
+
+
+@cocotb.test()
+async def startup_sweep_worst(dut):
+    await corner_startups(dut, [("ff_cold", 18, 108, 0), ("tt", 19, 75, 1), ("ss_hot", 18, 19, 2),
+                                ("ff_cold", 18, 137, 2)])
+
+
+@cocotb.test()
+async def relock_finding_42(dut):
+    await corner_relocks(dut, [("ss_hot", 16, 6 / 64, 2.0, 0)])
+
+
+@cocotb.test()
+async def relock_sweep_worst(dut):
+    await corner_relocks(dut, [("ss_hot", 18, 116 / 128, -0.5, 1), ("tt", 18, 88 / 128, 1.5, 0),
+                               ("ss_hot", 17, 104 / 128, 2.0, 2), ("ff_cold", 16, 78 / 128, 2.0, 0)])

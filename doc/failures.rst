@@ -213,3 +213,20 @@ Finest trip round stopped the loop bench at ss_hot
 
 Start-up and relock missed between the sampled release phases
    The model bench ran start-up at 32 release phases and relock at 8, and both rows read met. Between those samples a gear timed out twice and start-up reran from BAND (4.64 µs at ff_cold, N = 18), and the 2 LSB gear of a relock timed out and restarted the gears at 32 LSB (1.18 µs at ss_hot, N = 16). A repeated time-out now moves the centre by the gear's sign balance and goes on to the next gear, and a time-out of the 2 LSB gear enters the shaped TRACK gear, in the RTL and the port alike. The model bench now sweeps 256 start-up phases and 128 relock phases with drifts of 0 to ±2 °C, 3 seeds at every N. In `signoff sim` runs of the model bench at each corner the relock at the named ss_hot case came back within 1 µs, but the dense sweep still misses both rows: start-up 4.66 µs at ff_cold (N = 18, phase 108, seed 0) and relock 1.068 µs at ss_hot (N = 18, phase 116, -0.5 °C, seed 1). In the start-up case the 32 LSB gear hunts between slips of 64 LSB and landings for two whole time-outs, the 2 LSB gear then slips 12 LSB past the target while it unwinds the phase left by that hunt, and TRACK drops once on a run of 120 signs before lock. Both rows stay pending with these figures. A next attempt would take the time-out's move from the mean applied code rather than the sign balance, which slips bias, and would shorten the 32 LSB gear's slip so that it cannot hunt.
+
+Start-up hunted in the 32 LSB gear, relock timed out in the 2 LSB gear
+   A second attempt followed the missed cases above through the model. FINE leaves the target within -27 to +44 LSB of the gear's centre (832 start-ups a corner, one seed), but the 32 LSB gear slipped by 64 LSB, so a slip from a centre 20 to 30 LSB off put the target beyond the gear on the other side. Each landing then took the mean over half a limit cycle, from the second reversal through the slip, which missed the target by about 25 LSB the other way, and the gear hunted until it timed out twice. In the relock cases the 2 LSB gear slipped and landed on the same half-cycle mean until it timed out after 128 cycles. Three changes were made, in the RTL and the port alike. The 32 LSB gear now slips by one gear step, and by 64 LSB only in a re-band, which can start hundreds of LSB out and whose band step tests needed the wider slip. A repeated time-out, or one of the 2 LSB gear, moves the centre to the mean of every code applied in the gear, which slips cannot bias as they bias the sign balance. The 2 LSB gear times out after 48 cycles instead of 128, and its time-out keeps a re-band's lock flag, without which the ramp at 50 °C/ms dropped lock once at tt.
+
+   Measured one change at a time with the port around the model on the block values of the model bench's `signoff sim` runs at each corner (model_params.json, KP 3, KI 4), over the bench's dense sweeps: the one-step slip alone brought start-up at ff_cold to 2.82 µs, the mean move alone to 3.08 µs, and neither moved relock (1.068 µs at ss_hot). With both, a 2 LSB gear that timed out after 64 cycles gave 0.85, 0.81 and 0.93 µs of relock, after 48 cycles 0.79, 0.76 and 0.87 µs, and after 32 cycles 0.84, 0.71 and 0.86 µs. With the sign balance in place of the mean and a 64-cycle time-out, relock came to 0.98 µs at tt.
+
+   The dense sweeps of the final rules (256 start-up phases, 128 relock phases with drifts of 0 to ±2 °C, 3 seeds at every N, 9984 start-ups and 44928 relocks a corner, 601 CPU seconds on 3 workers) give no miss:
+
+   ======== ====================================== ==========================================
+   corner   start-up, worst (N, phase, seed)       relock, worst (N, phase, drift, seed)
+   ======== ====================================== ==========================================
+   tt       2.700 µs (19, 75 of 256, 1)            0.788 µs (18, 88 of 128, +1.5 °C, 0)
+   ss_hot   2.492 µs (18, 19 of 256, 2)            0.760 µs (17, 104 of 128, +2.0 °C, 2)
+   ff_cold  2.816 µs (18, 137 of 256, 2)           0.868 µs (16, 78 of 128, +2.0 °C, 0)
+   ======== ====================================== ==========================================
+
+   The start-up cases named above now lock in 2.30 µs (ff_cold, N = 18, phase 103, seed 0) and 2.40 µs (phase 108), and the relock cases in 0.50 to 0.54 µs (ss_hot, N = 16, +2 °C, phase 6 of 64, seeds 0 to 2) and 0.70 µs (ss_hot, N = 18, phase 116, -0.5 °C, seed 1). The logic bench runs these cases and the sweeps' worst on the corners' block values under Icarus and Verilator; its start-up from reset differs from the model's by the release synchroniser, and its hold lasts 100 cycles with the same drift, so its times differ slightly (2.31 to 2.82 µs of start-up, 0.48 to 0.90 µs of relock, `signoff sim` of bench logic). Lock drops in 1 ms of tracking at N = 16, 24 and 28 stay at none, and the ramps from each corner to the far end of the range drop no lock at 20, 50 and 100 °C/ms, as before, with the same drops at 200 °C/ms at tt and ff_cold as before the change (2 at tt, 82 against 75 at ff_cold). These are model figures from the port and the model driven outside the model bench, whose own run of these rules is still to come.

@@ -3,6 +3,7 @@ import json
 
 import pytest
 
+from benches import model_scenarios as scenarios
 from moisa import model
 from moisa.spice import ROOT
 
@@ -16,13 +17,14 @@ def corner_params(corner):
 
 
 def relock_case(params, n, phase, drift_c, seed_index):
-    """One relock of model.relock_cases: the same loop, settle, hold and release."""
-    loop, writes = model.start(params, n, seed=model._seed(2, n, seed_index),
-                               reserve=model.SETTLE_CYCLES + model.HOLD_CYCLES + model.RELOCK_LIMIT)
-    assert model.lock_from_reset(loop, writes) is not None
-    loop.advance(model.SETTLE_CYCLES)
-    held = model.hold_loop(loop, drift_c, per_c=params["frequency_per_c"])
-    return model.release(copy.deepcopy(held), phase)
+    """One relock of relock_cases: the same loop, settle, hold and release."""
+    loop, writes = scenarios.start(params, n, seed=scenarios.case_seed(2, n, seed_index),
+                                   reserve=scenarios.SETTLE_CYCLES + scenarios.HOLD_CYCLES
+                                   + scenarios.RELOCK_LIMIT)
+    assert scenarios.lock_from_reset(loop, writes) is not None
+    loop.advance(scenarios.SETTLE_CYCLES)
+    held = scenarios.hold_loop(loop, drift_c, per_c=model.frequency_per_c(params, n))
+    return scenarios.release(copy.deepcopy(held), phase)
 
 
 # corner, N, release phase of 256, seed
@@ -62,7 +64,7 @@ def test_block_values_name_their_generator():
 
 @pytest.mark.parametrize("corner, n, phase, seed", STARTUP_CASES)
 def test_startup_within_its_row(corner, n, phase, seed):
-    time = model.startup_case(corner_params(corner), n, phase, seed_index=seed)
+    time = scenarios.startup_case(corner_params(corner), n, phase, seed_index=seed)
     assert time is not None and time <= STARTUP_LIMIT_S, time
 
 
@@ -74,7 +76,7 @@ def test_relock_within_its_row(corner, n, phase, drift_c, seed):
 
 def test_relock_case_is_the_sweeps_own():
     params = corner_params("ff_cold")
-    cases = model.relock_cases(params, 16, seed_index=0)
-    drift = model.hold_drift_c(params)
+    cases = scenarios.relock_cases(params, 16, seed_index=0)
+    drift = scenarios.hold_drift_c(params)
     swept = {(round(d, 6), p): t for d, p, t in cases}
     assert relock_case(params, 16, 78 / 128, drift, 0) == swept[(round(drift, 6), 78)]

@@ -74,9 +74,9 @@ class Plant:
 
     def warm(self, delta_c):
         """Ring temperature delta_c away from where the run started (warming slows it)."""
-        from moisa.model import warmed
+        from moisa.model import frequency_per_c, warmed
 
-        self.model.period_scale = warmed(delta_c, self.model.params["frequency_per_c"])
+        self.model.period_scale = warmed(delta_c, frequency_per_c(self.model.params, self.model.n))
 
     def lsb_in_c(self, band):
         """Temperature change that moves the ring by one fine LSB in the band."""

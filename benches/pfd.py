@@ -23,9 +23,13 @@ RESTARTS = (("reset_late", 5e-12, -20e-12), ("reset_early", -5e-12, 20e-12),
             ("reset_late_far", 150e-12, -20e-12), ("reset_early_far", -150e-12, 20e-12))
 # decisions closer to the trip offset than this are not judged
 WINDOW = 1e-12
-# The sign flop resolves time errors of a fraction of a ps, so the step must resolve its race:
-# steps of 1 to 4 ps give the same decisions, 5 ps moves the trip by over 1 ps.
-STEP_PS = 2.0
+# The sign flop resolves time errors of a fraction of a ps, and a step locked to the sources'
+# corners biases the edges it reads, so every compared edge gets forced points at
+# spice.window_step() from 15 ps before it at its source to 50 ps after, by when the sign flop
+# has decided at ss_hot. Outside them nothing is read or decided, so the maximum step there is
+# only kept short enough not to stall on a falling edge, which 10 ps did.
+EDGE_WINDOW = (-15e-12, 50e-12)
+STEP_PS = 4.0
 
 
 def levels(steps, stop):
@@ -52,6 +56,9 @@ def end(stop):
 
 
 def deck(env, title, ref_rises, div_rises, reset_steps, stop, data):
+    windows = [(edge + EDGE_WINDOW[0], min(edge + EDGE_WINDOW[1], stop))
+               for edge in list(ref_rises) + list(div_rises) if edge < stop]
+    forced = "\n".join(spice.forced_points(windows, spice.window_step(), name="vcompare"))
     return spice.deck_head("* pfd bench, " + title, env) + """
 .subckt driver vdd vss in out
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3
@@ -79,6 +86,7 @@ Cdiv div 0 {cwire*cfac}
 Xdut vdd 0 ref div rst_n up dn pfd
 Xlup vdd 0 up load
 Xldn vdd 0 dn load
+%s
 
 * without minbreak a pwl corner can stall the step at about 1e-24 s
 .options method=trap minbreak=1e-15
@@ -90,7 +98,7 @@ wrdata %s v(ref) v(div) v(up) v(dn)
 echo moisa-done
 .endc
 .end
-""" % (clock(ref_rises, stop), clock(div_rises, stop), levels(reset_steps, stop),
+""" % (clock(ref_rises, stop), clock(div_rises, stop), levels(reset_steps, stop), forced,
        end(stop), STEP_PS, data)
 
 
@@ -253,6 +261,7 @@ def main():
     print("fast_dn_pct = %.1f" % right["fast"])
     print("slow_up_pct = %.1f" % right["slow"])
     print("reset_errors = %d" % reset_errors)
+    print("window_step_ps = %g" % (spice.window_step() * 1e12))
     cpu_s, wall_min = cost(start)
     print("cpu_s = %.0f" % cpu_s)
     print("wall_min = %.2f" % wall_min)

@@ -40,6 +40,18 @@ RISE_WINDOW = (50e-12, 190e-12)
 FALL_WINDOW = (20e-12, 190e-12)
 RAMP_WINDOW = 200e-12
 
+# compare windows
+# An edge read or decided on a time grid locked to the reference reads only part of its true
+# shift, so every compare gets forced points at spice.window_step() from 15 ps before the
+# earlier of its reference and divided edges, at their sources, to 50 ps after the later, by
+# when the detector's sign flop has decided at ss_hot.
+EDGE_WINDOW = (-15e-12, 50e-12)
+# time errors the windows cover, as (compares, low, high): the start, the first overshoots and
+# the settled loop
+ERROR_SPANS = ((16, -15e-12, (START_PS + 5) * 1e-12), (16, -10e-12, 15e-12), (None, -8e-12, 8e-12))
+# the restart run's divided edge comes 140 to 150 ps after its reference edge
+RESTART_ERRORS = (-15e-12, 250e-12)
+
 SAVES = ["ref", "div", "lock", "ref_lost", "start_err", "sum_lsb", "sum_msb", "sum_prp"]
 
 
@@ -238,7 +250,48 @@ def window_source(times):
     return "vwindow edge_window 0 pwl(%s)" % " ".join(points)
 
 
-def settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine):
+def error_spans(count, widest=False):
+    """Time errors that the windows of `count` compares cover, the first span's over every
+    compare when `widest`."""
+    spans = []
+    for compares, low, high in ERROR_SPANS:
+        spans += [(low, high)] * ((count if compares is None else compares) if not widest else count)
+        if widest:
+            break
+    return spans[:count]
+
+
+def compare_windows(rises, spans, t_stop):
+    """A window of forced points for each rise before t_stop; rises without a span of time
+    errors, such as the release edge, get a window over their own edge alone."""
+    spans = list(spans)
+    first = len(rises) - len(spans)
+    if first < 0:
+        raise ValueError("%d error spans for %d reference edges" % (len(spans), len(rises)))
+    windows = []
+    for index, rise in enumerate(rises):
+        if rise >= t_stop:
+            break
+        low, high = spans[index - first] if index >= first else (0.0, 0.0)
+        windows.append((rise + min(low, 0.0) + EDGE_WINDOW[0],
+                        min(rise + max(high, 0.0) + EDGE_WINDOW[1], t_stop)))
+    return windows
+
+
+def outside_windows(windows, ref_edges, errors, delay):
+    """Compares whose edges, taken back to their sources by the buffer delay, do not lie
+    inside one window with the margins of EDGE_WINDOW."""
+    missed = []
+    for index, (ref, error) in enumerate(zip(ref_edges, errors)):
+        start = min(ref, ref + error) - delay + EDGE_WINDOW[0]
+        end = max(ref, ref + error) - delay + EDGE_WINDOW[1]
+        if not any(low <= start and end <= high for low, high in windows):
+            missed.append(index)
+    return missed
+
+
+def settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine, windows,
+                window_step):
     max_step, spacing = steps
     outputs = {name: name for name in loop.CODE_NETS}
     outputs.update({name: name for name in ("div_rst_n", "lock", "ref_lost", "start_err")})
@@ -268,10 +321,13 @@ def settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine):
                                folder, undefined=levels)
     stop_ns = t_stop * 1e9 + 0.0003
     if spacing:
-        lines += [window_source(edge_windows(rises, t_stop, spacing * 1e-12)),
-                  ".tran 1p %.6gn 0 %gp" % (stop_ns, max_step)]
+        times = [moment for moment in edge_windows(rises, t_stop, spacing * 1e-12)
+                 if not any(start - window_step < moment < end + window_step
+                            for start, end in windows)]
+        lines += [window_source(times), ".tran 1p %.6gn 0 %gp" % (stop_ns, max_step)]
     else:
         lines.append(".tran {0}p {1:.6g}n 0 {0}p".format(max_step, stop_ns))
+    lines += spice.forced_points(windows, window_step, name="vcompare")
     lines += [
         ".options method=trap minbreak=1e-14",
         ".control",
@@ -287,11 +343,12 @@ def settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, folder, vvp, fit, rises, t_stop, title, band, fine):
+def simulate(env, folder, vvp, fit, rises, t_stop, title, band, fine, windows, window_step):
     folder.mkdir(parents=True, exist_ok=True)
     for attempt, steps in enumerate(STEPS_PS):
         try:
-            spice.run(settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine),
+            spice.run(settle_deck(env, folder, vvp, fit, rises, t_stop, title, steps, band, fine,
+                                  windows, window_step),
                       folder, "settle", ["settle.txt"])
             break
         except spice.SimulationError:
@@ -357,26 +414,44 @@ def main():
                       START_BAND=band, START_ACC=fine * 1024)
 
     # the first reference edge releases the divider, whose first edge follows a period later
+    window_step = spice.window_step()
     pre_rises = [RELEASE, RELEASE + loop.REF_PERIOD]
     pre_stop = pre_rises[-1] + 1.5e-9
+    windows = compare_windows(pre_rises, [RESTART_ERRORS], pre_stop)
     t, ref, div, code, lock, flags, _ = simulate(env, folder / "pre", vvp, fit, pre_rises, pre_stop,
-                                                 "* moisa settle, restart", band, fine)
+                                                 "* moisa settle, restart", band, fine, windows,
+                                                 window_step)
     div_edges = measure.crossings(t, div, vdd / 2)
     div_edges = div_edges[div_edges > RELEASE + loop.REF_PERIOD / 2]
     if len(div_edges) != 1:
         raise spice.SimulationError("restart gave %d divided edges, expected 1" % len(div_edges))
 
     # the source edge reaches the detector through the reference buffer
-    buffer_delay = measure.crossings(t, ref, vdd / 2)[-1] - pre_rises[-1]
+    ref_edge = measure.crossings(t, ref, vdd / 2)[-1]
+    buffer_delay = ref_edge - pre_rises[-1]
+    if outside_windows(windows, [ref_edge], [div_edges[0] - ref_edge], buffer_delay):
+        raise spice.SimulationError("the restart's divided edge at %.1f ps from its reference "
+                                    "edge lies outside the forced window"
+                                    % ((div_edges[0] - ref_edge) * 1e12))
     rises = loop.stepped_rises([RELEASE], div_edges[0] - buffer_delay, START_PS * 1e-12, CYCLES)
     t_stop = rises[-1] + 0.5e-9
-    t, ref, div, code, lock, flags, steps = simulate(
-        env, folder / "run", vvp, fit, rises, t_stop, "* moisa settle, %g ps start" % START_PS,
-        band, fine)
+
+    # a compare outside its window reruns the deck with the first span's windows over every compare
+    for window_reruns, widest in enumerate((False, True)):
+        windows = compare_windows(rises, error_spans(CYCLES, widest), t_stop)
+        t, ref, div, code, lock, flags, steps = simulate(
+            env, folder / ("run_widest" if widest else "run"), vvp, fit, rises, t_stop,
+            "* moisa settle, %g ps start" % START_PS, band, fine, windows, window_step)
+        result = loop.cycles(t, ref, div, None, vdd, codes=code, lock=lock)
+        missed = outside_windows(windows, result["ref"], result["error"], buffer_delay)
+        if not missed:
+            break
+        print("compares %s lie outside their windows" % ", ".join(map(str, missed[:8])))
+    if missed:
+        raise spice.SimulationError("%d compares lie outside the widest windows" % len(missed))
     lost, failed = flags
     if np.any(lost > vdd / 2):
         raise spice.SimulationError("ref_lost was raised during the settling run")
-    result = loop.cycles(t, ref, div, None, vdd, codes=code, lock=lock)
     errors = result["error"] * 1e12
     start = int(np.searchsorted(result["ref"], div_edges[0] - 0.5e-9))
     errors, codes_run, flags = errors[start:], result["code"][start:], result["lock"][start:]
@@ -403,6 +478,8 @@ def main():
     print("start_err = %d" % int(failed[-1] > vdd / 2))
     print("max_step_ps = %g" % steps[0])
     print("edge_breakpoint_ps = %g" % (steps[1] or 0))
+    print("window_step_ps = %g" % (window_step * 1e12))
+    print("window_reruns = %d" % window_reruns)
     print("fit_cpu_s = %.0f" % fit_cpu)
     print("cpu_s = %.0f" % cpu_seconds())
     print("wall_min = %.1f" % ((time.monotonic() - started) / 60))

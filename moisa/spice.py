@@ -160,3 +160,19 @@ def forced_points(windows, step=0.5e-12, name="vwindow"):
     return ["%s %s_node 0 pwl(0 0 %s)" % (name, name, corners) if points[0] > 0 else
             "%s %s_node 0 pwl(%s)" % (name, name, corners),
             "r%s %s_node 0 1g" % (name[1:], name)]
+
+
+def window_step(default=0.5e-12):
+    """Step of the forced time points over each compare, in s.
+
+    MOISA_WINDOW_STEP_PS may only make it finer, for a run that checks the benches' figures
+    against a halved step.
+    """
+    value = os.environ.get("MOISA_WINDOW_STEP_PS")
+    if not value:
+        return default
+    step = float(value) * 1e-12
+    if not 0 < step <= default:
+        raise SimulationError("MOISA_WINDOW_STEP_PS = %s is not above 0 and at most %g ps"
+                              % (value, default * 1e12))
+    return step

@@ -380,13 +380,45 @@ def test_cost_counts_the_simulations_and_the_minutes(bench):
     assert wall == pytest.approx(1.5, abs=0.05)
 
 
-def test_detector_deck_saves_its_outputs_at_the_race_step():
+def forced_times(text):
+    line = next(line for line in text.splitlines() if line.startswith("vcompare "))
+    return np.array([float(word.rstrip("p")) * PS
+                     for word in line.split("pwl(")[1].rstrip(")").split()[::2]])
+
+
+def test_detector_deck_saves_its_outputs():
     text = pfd.sweep_deck({"header": "h.spice", "netlist": "n.spice"}, np.array([1e-12, -1e-12]), "sweep")
-    assert "\n.tran 0.5p 1.330074e-08 0 2p\n" in text
+    assert "\n.tran 0.5p 1.330148e-08 0 4p\n" in text
     assert "\nsave v(ref) v(div) v(up) v(dn)\nrun\nwrdata sweep v(ref) v(div) v(up) v(dn)\n" in text
 
 
 def test_detector_runs_end_off_their_step_grid():
-    assert pfd.end(29.3e-9) == pytest.approx(29.30074e-9, abs=1e-18)
+    assert pfd.end(29.3e-9) == pytest.approx(29.30148e-9, abs=1e-18)
     text = pfd.reset_deck({"header": "h.spice", "netlist": "n.spice"}, 20e-12, -5e-12, "reset")
-    assert "\n.tran 0.5p 2.930074e-08 0 2p\n" in text
+    assert "\n.tran 0.5p 2.930148e-08 0 4p\n" in text
+
+
+@pytest.mark.parametrize("errors", [[1e-12, -1e-12], [-500e-12, 500e-12, 0.2e-12]])
+def test_detector_windows_cover_every_compared_edge(errors):
+    text = pfd.sweep_deck({"header": "h.spice", "netlist": "n.spice"}, np.array(errors), "sweep")
+    times = forced_times(text)
+    ref_rises = pfd.START + pfd.PERIOD * np.arange(len(errors) + 2)
+    div_rises = ref_rises[1:len(errors) + 1] + np.array(errors)
+    for edge in np.concatenate([ref_rises, div_rises]):
+        start, end = edge + pfd.EDGE_WINDOW[0], edge + pfd.EDGE_WINDOW[1]
+        near = times[(times > start - 0.5 * PS) & (times < end + 0.5 * PS)]
+        assert near[0] <= start + 1e-18 and near[-1] >= end - 1e-18
+        assert np.max(np.diff(near)) <= 0.5 * PS + 1e-18
+    # nothing forced far from the edges
+    far = ref_rises[1] + pfd.PERIOD / 2
+    assert not np.any(np.abs(times - far) < 1e-9)
+
+
+def test_detector_windows_follow_the_halved_step(monkeypatch):
+    monkeypatch.setenv("MOISA_WINDOW_STEP_PS", "0.25")
+    text = pfd.reset_deck({"header": "h.spice", "netlist": "n.spice"}, 20e-12, -5e-12, "reset")
+    times = forced_times(text)
+    edge = pfd.START + pfd.PERIOD
+    inside = times[(times >= edge + pfd.EDGE_WINDOW[0]) & (times <= edge + pfd.EDGE_WINDOW[1])]
+    assert np.max(np.diff(inside)) <= 0.25 * PS + 1e-18
+    assert len(inside) > 250

@@ -155,7 +155,7 @@ def test_edge_windows_cover_every_edge():
         assert not np.any((times > start + 5 * PS) & (times < end - 5 * PS))
 
 
-def test_deck_saves_only_measured_nets(tmp_path):
+def deck_setup(tmp_path):
     vvp = tmp_path / "rtl" / "moisa_cosim.vvp"
     vvp.parent.mkdir()
     vvp.write_text("")
@@ -165,15 +165,86 @@ def test_deck_saves_only_measured_nets(tmp_path):
     rises = loop.stepped_rises([settle.RELEASE], 4.6e-9, 40 * PS, 4)
     folder = tmp_path / "run"
     folder.mkdir()
-    deck = settle.settle_deck(env, folder, vvp, fit, rises, rises[-1] + 0.5e-9, "* settle",
-                              settle.STEPS_PS[0], 17, 430)
+    return vvp, env, fit, rises, folder
+
+
+def source_times(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+    return np.array([float(word.rstrip("p")) * PS
+                     for word in line.split("pwl(")[1].rstrip(")").split()[::2]])
+
+
+def test_deck_saves_only_measured_nets(tmp_path):
+    vvp, env, fit, rises, folder = deck_setup(tmp_path)
+    t_stop = rises[-1] + 0.5e-9
+    windows = settle.compare_windows(rises, settle.error_spans(len(rises) - 1), t_stop)
+    deck = settle.settle_deck(env, folder, vvp, fit, rises, t_stop, "* settle",
+                              settle.STEPS_PS[0], 17, 430, windows, 0.5 * PS)
     saves = [line for line in deck.splitlines() if line.startswith("save ")]
     assert saves == ["save " + " ".join("v(%s)" % net for net in settle.SAVES)]
     assert ".tran 1p" in deck and " 0 40p" in deck
     assert deck.count("vwindow ") == 1
-    plain = settle.settle_deck(env, folder, vvp, fit, rises, rises[-1] + 0.5e-9, "* settle",
-                               settle.STEPS_PS[1], 17, 430)
+    assert deck.count("vcompare ") == 1
+    plain = settle.settle_deck(env, folder, vvp, fit, rises, t_stop, "* settle",
+                               settle.STEPS_PS[1], 17, 430, windows, 0.5 * PS)
     assert "vwindow" not in plain and ".tran 5p" in plain
+    assert plain.count("vcompare ") == 1
+
+
+def test_deck_forces_the_window_step_over_each_compare(tmp_path):
+    vvp, env, fit, rises, folder = deck_setup(tmp_path)
+    t_stop = rises[-1] + 0.5e-9
+    windows = settle.compare_windows(rises, settle.error_spans(len(rises) - 1), t_stop)
+    for step in (0.5 * PS, 0.25 * PS):
+        deck = settle.settle_deck(env, folder, vvp, fit, rises, t_stop, "* settle",
+                                  settle.STEPS_PS[0], 17, 430, windows, step)
+        forced = source_times(deck, "vcompare")
+        coarse = source_times(deck, "vwindow")
+        for start, end in windows:
+            inside = forced[(forced >= start - 1e-18) & (forced <= end + 1e-18)]
+            assert inside[0] == pytest.approx(start, abs=1e-17)
+            assert inside[-1] == pytest.approx(end, abs=1e-17)
+            assert np.max(np.diff(inside)) <= step * (1 + 1e-6)
+            # the 5 ps breakpoints stay out of the windows
+            assert not np.any((coarse > start - step) & (coarse < end + step))
+
+
+def test_compare_windows_follow_the_error_spans():
+    rises = loop.stepped_rises([settle.RELEASE], 4.6e-9, 40 * PS, 60)
+    spans = settle.error_spans(60)
+    assert spans[0] == spans[15] == (-15 * PS, (settle.START_PS + 5) * PS)
+    assert spans[16] == spans[31] == (-10 * PS, 15 * PS)
+    assert spans[32] == spans[59] == (-8 * PS, 8 * PS)
+    assert settle.error_spans(60, widest=True) == [spans[0]] * 60
+    windows = settle.compare_windows(rises, spans, rises[-1] + 0.5e-9)
+    assert len(windows) == len(rises)
+    before, after = settle.EDGE_WINDOW
+    # the release edge has no divided edge beside it
+    assert windows[0] == pytest.approx((settle.RELEASE + before, settle.RELEASE + after))
+    assert windows[1] == pytest.approx((rises[1] - 15 * PS + before,
+                                        rises[1] + (settle.START_PS + 5) * PS + after))
+    assert windows[40] == pytest.approx((rises[40] - 8 * PS + before, rises[40] + 8 * PS + after))
+    # the window of a rise near the end stops with the run
+    windows = settle.compare_windows(rises, spans, rises[-1] + 20 * PS)
+    assert windows[-1][1] == pytest.approx(rises[-1] + 20 * PS)
+    with pytest.raises(ValueError):
+        settle.compare_windows(rises[:3], spans[:5], 1e-6)
+
+
+def test_outside_windows_names_compares_past_their_window():
+    delay = 11 * PS
+    rises = loop.stepped_rises([settle.RELEASE], 4.6e-9, 40 * PS, 40)
+    windows = settle.compare_windows(rises, settle.error_spans(40), rises[-1] + 0.5e-9)
+    refs = np.array(rises[1:]) + delay
+    errors = np.zeros(len(refs))
+    errors[:3] = [40 * PS, 33 * PS, -14 * PS]
+    assert settle.outside_windows(windows, refs, errors, delay) == []
+    errors[20] = 16 * PS
+    errors[35] = -9 * PS
+    assert settle.outside_windows(windows, refs, errors, delay) == [20, 35]
+    # edges taken back by the wrong buffer delay leave the settled windows
+    errors[20] = errors[35] = 0
+    assert 35 in settle.outside_windows(windows, refs, errors, delay - 20 * PS)
 
 
 def test_cpu_seconds_counts_own_time():

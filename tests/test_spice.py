@@ -122,3 +122,14 @@ def test_forced_points_refuse_an_empty_window():
         spice.forced_points([(2e-12, 1e-12)])
     with pytest.raises(ValueError):
         spice.forced_points([])
+
+
+def test_window_step_only_gets_finer(monkeypatch):
+    monkeypatch.delenv("MOISA_WINDOW_STEP_PS", raising=False)
+    assert spice.window_step() == 0.5e-12
+    monkeypatch.setenv("MOISA_WINDOW_STEP_PS", "0.25")
+    assert spice.window_step() == pytest.approx(0.25e-12)
+    for value in ("1", "0", "-0.25"):
+        monkeypatch.setenv("MOISA_WINDOW_STEP_PS", value)
+        with pytest.raises(spice.SimulationError):
+            spice.window_step()

@@ -30,9 +30,9 @@ FIT_PERIODS = 8
 FOLD_CHECK_PERIODS = 4
 
 # Above a 5 ps maximum step the run stalls (timestep too small) at the supply ramp or at
-# detector and logic events. Breakpoints every 5 ps around each reference edge keep the steps
-# there short while the rest of the cycle runs at 40 ps. A stalled run is repeated with a plain
-# 5 ps and then 2 ps maximum step.
+# detector and logic events. Breakpoints every 5 ps around each reference edge, outside the
+# compare windows, keep the steps there short while the rest of the cycle runs at 40 ps. A
+# stalled run is repeated with a plain 5 ps and then 2 ps maximum step.
 STEPS_PS = ((40, 5), (5, None), (2, None))
 RISE_WINDOW = (50e-12, 190e-12)
 # At ss_hot the detector still switches 140 ps after a falling reference edge when the divided
@@ -253,11 +253,11 @@ def window_source(times):
 def error_spans(count, widest=False):
     """Time errors that the windows of `count` compares cover, the first span's over every
     compare when `widest`."""
+    if widest:
+        return [ERROR_SPANS[0][1:]] * count
     spans = []
     for compares, low, high in ERROR_SPANS:
-        spans += [(low, high)] * ((count if compares is None else compares) if not widest else count)
-        if widest:
-            break
+        spans += [(low, high)] * (count if compares is None else compares)
     return spans[:count]
 
 

@@ -26,9 +26,12 @@ WINDOW = 1e-12
 # The sign flop resolves time errors of a fraction of a ps, and a step locked to the sources'
 # corners biases the edges it reads, so every compared edge gets forced points at
 # spice.window_step() from 15 ps before it at its source to 50 ps after, by when the sign flop
-# has decided at ss_hot. Outside them nothing is read or decided, so the maximum step there is
-# only kept short enough not to stall on a falling edge, which 10 ps did.
+# has decided at ss_hot. Outside them nothing is read or decided, and the maximum step is
+# STEP_PS. At ff_cold a 4 ps step stalls the drivers on the supply ramp and on every other
+# source edge, so these get points every SOURCE_STEP, the old maximum step.
 EDGE_WINDOW = (-15e-12, 50e-12)
+SUPPLY_RAMP = 150e-12
+SOURCE_STEP = 2e-12
 STEP_PS = 4.0
 
 
@@ -55,10 +58,19 @@ def end(stop):
     return stop + 0.37e-12 * STEP_PS
 
 
+def source_windows(ref_rises, div_rises, reset_steps, stop):
+    """Windows over the compared edges, and over the supply ramp and the other source edges."""
+    compared = [edge for edge in list(ref_rises) + list(div_rises) if edge < stop]
+    others = [edge + PERIOD / 2 for edge in compared] + [time for time, _ in reset_steps]
+    spans = [[(edge + EDGE_WINDOW[0], min(edge + EDGE_WINDOW[1], stop)) for edge in edges
+              if edge + EDGE_WINDOW[0] < stop] for edges in (compared, others)]
+    return spans[0], [(0.0, SUPPLY_RAMP)] + spans[1]
+
+
 def deck(env, title, ref_rises, div_rises, reset_steps, stop, data):
-    windows = [(edge + EDGE_WINDOW[0], min(edge + EDGE_WINDOW[1], stop))
-               for edge in list(ref_rises) + list(div_rises) if edge < stop]
-    forced = "\n".join(spice.forced_points(windows, spice.window_step(), name="vcompare"))
+    compared, others = source_windows(ref_rises, div_rises, reset_steps, stop)
+    forced = "\n".join(spice.forced_points(compared, spice.window_step(), name="vcompare")
+                       + spice.forced_points(others, SOURCE_STEP, name="vsource"))
     return spice.deck_head("* pfd bench, " + title, env) + """
 .subckt driver vdd vss in out
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3

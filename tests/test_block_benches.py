@@ -380,8 +380,8 @@ def test_cost_counts_the_simulations_and_the_minutes(bench):
     assert wall == pytest.approx(1.5, abs=0.05)
 
 
-def forced_times(text):
-    line = next(line for line in text.splitlines() if line.startswith("vcompare "))
+def forced_times(text, name="vcompare"):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
     return np.array([float(word.rstrip("p")) * PS
                      for word in line.split("pwl(")[1].rstrip(")").split()[::2]])
 
@@ -409,9 +409,16 @@ def test_detector_windows_cover_every_compared_edge(errors):
         near = times[(times > start - 0.5 * PS) & (times < end + 0.5 * PS)]
         assert near[0] <= start + 1e-18 and near[-1] >= end - 1e-18
         assert np.max(np.diff(near)) <= 0.5 * PS + 1e-18
-    # nothing forced far from the edges
-    far = ref_rises[1] + pfd.PERIOD / 2
-    assert not np.any(np.abs(times - far) < 1e-9)
+    # the other source edges and the supply ramp get the coarser points
+    others = forced_times(text, "vsource")
+    ramp = others[others <= pfd.SUPPLY_RAMP + 1e-18]
+    assert ramp[0] == 0 and ramp[-1] == pytest.approx(pfd.SUPPLY_RAMP)
+    assert np.max(np.diff(ramp)) <= pfd.SOURCE_STEP + 1e-18
+    fall = ref_rises[1] + pfd.PERIOD / 2
+    near = others[(others >= fall + pfd.EDGE_WINDOW[0] - 1e-18) & (others <= fall + pfd.EDGE_WINDOW[1] + 1e-18)]
+    assert near[0] == pytest.approx(fall + pfd.EDGE_WINDOW[0]) and np.max(np.diff(near)) <= pfd.SOURCE_STEP + 1e-18
+    assert not np.any(np.abs(times - fall) < 0.5e-9)
+    assert not np.any(np.abs(others - (fall + pfd.PERIOD / 4)) < 0.5e-9)
 
 
 def test_detector_windows_follow_the_halved_step(monkeypatch):

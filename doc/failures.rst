@@ -213,3 +213,6 @@ Finest trip round stopped the loop bench at ss_hot
 
 Start-up and relock missed between the sampled release phases
    The model bench ran start-up at 32 release phases and relock at 8, and both rows read met. Between those samples a gear timed out twice and start-up reran from BAND (4.64 µs at ff_cold, N = 18), and the 2 LSB gear of a relock timed out and restarted the gears at 32 LSB (1.18 µs at ss_hot, N = 16). A repeated time-out now moves the centre by the gear's sign balance and goes on to the next gear, and a time-out of the 2 LSB gear enters the shaped TRACK gear, in the RTL and the port alike. The model bench now sweeps 256 start-up phases and 128 relock phases with drifts of 0 to ±2 °C, 3 seeds at every N. In `signoff sim` runs of the model bench at each corner the relock at the named ss_hot case came back within 1 µs, but the dense sweep still misses both rows: start-up 4.66 µs at ff_cold (N = 18, phase 108, seed 0) and relock 1.068 µs at ss_hot (N = 18, phase 116, -0.5 °C, seed 1). In the start-up case the 32 LSB gear hunts between slips of 64 LSB and landings for two whole time-outs, the 2 LSB gear then slips 12 LSB past the target while it unwinds the phase left by that hunt, and TRACK drops once on a run of 120 signs before lock. Both rows stay pending with these figures. A next attempt would take the time-out's move from the mean applied code rather than the sign balance, which slips bias, and would shorten the 32 LSB gear's slip so that it cannot hunt.
+
+Settling and detector figures read on a grid locked to the reference
+   The settle bench stepped every 5 ps around each reference edge and the detector bench at 2 ps, both on grids that the sources' corners place the same way every cycle. In `signoff sim` runs of the settle bench (schematic detector and buffers, behavioural oscillator and divider), the restart run read the first divided edge 3.15 ps off at ss_hot, so the run started at 36.85 ps instead of 40, and at ff_cold the lock flag first rose at cycle 124. Both benches now force points every 0.5 ps from 15 ps before the earlier edge of each compare, at its source, to 50 ps after the later. The settle bench's windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after, and a compare outside its window reruns the deck with the widest windows. With the windows the run starts at 40.0 ps at every corner and the flag first rises at cycles 100, 101 and 101 at tt, ss_hot and ff_cold. The windows cost about 8 time points a ps, because ngspice cuts the step to a tenth after each breakpoint. Two cuts stalled with a time step too small at ff_cold and were dropped: 10 ps breakpoints instead of 5 ps outside the settle bench's windows (on a falling reference edge), and a 4 ps maximum step in the detector bench without points over the supply ramp and the falling edges. The detector bench now runs at 4 ps with points every 2 ps over the supply ramp and every source edge that is not compared.

@@ -230,3 +230,6 @@ Start-up hunted in the 32 LSB gear, relock timed out in the 2 LSB gear
    ======== ====================================== ==========================================
 
    The start-up cases named above now lock in 2.30 µs (ff_cold, N = 18, phase 103, seed 0) and 2.40 µs (phase 108), and the relock cases in 0.50 to 0.54 µs (ss_hot, N = 16, +2 °C, phase 6 of 64, seeds 0 to 2) and 0.70 µs (ss_hot, N = 18, phase 116, -0.5 °C, seed 1). The logic bench runs these cases and the sweeps' worst on the corners' block values under Icarus and Verilator; its start-up from reset differs from the model's by the release synchroniser, and its hold lasts 100 cycles with the same drift, so its times differ slightly (2.31 to 2.82 µs of start-up, 0.48 to 0.90 µs of relock, `signoff sim` of bench logic). Lock drops in 1 ms of tracking at N = 16, 24 and 28 stay at none, and the ramps from each corner to the far end of the range drop no lock at 20, 50 and 100 °C/ms, as before, with the same drops at 200 °C/ms at tt and ff_cold as before the change (2 at tt, 82 against 75 at ff_cold). These are model figures from the port and the model driven outside the model bench, whose own run of these rules is still to come.
+
+Settling and detector figures read on a grid locked to the reference
+   The settle bench stepped every 5 ps around each reference edge and the detector bench at 2 ps, both on grids that the sources' corners place the same way every cycle. In `signoff sim` runs of the settle bench (schematic detector and buffers, behavioural oscillator and divider), the restart run read the first divided edge 3.15 ps off at ss_hot, so the run started at 36.85 ps instead of 40, and at ff_cold the lock flag first rose at cycle 124. Both benches now force points every 0.5 ps from 15 ps before the earlier edge of each compare, at its source, to 50 ps after the later. The settle bench's windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after, and a compare outside its window reruns the deck with the widest windows. With the windows the run starts at 40.0 ps at every corner and the flag first rises at cycles 100, 101 and 101 at tt, ss_hot and ff_cold. The windows cost about 8 time points a ps, because ngspice cuts the step to a tenth after each breakpoint. Two cuts stalled with a time step too small at ff_cold and were dropped: 10 ps breakpoints instead of 5 ps outside the settle bench's windows (on a falling reference edge), and a 4 ps maximum step in the detector bench without points over the supply ramp and the falling edges. The detector bench now runs at 4 ps with points every 2 ps over the supply ramp and every source edge that is not compared.

@@ -1,3 +1,4 @@
+import os
 import queue
 import resource
 import sys
@@ -6,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from moisa import blocks, cosim, dco, fold, lockcodes, logic, loop, measure, model, spice
+from moisa import cosim, dco, detector, fold, lockcodes, logic, loop, measure, model, spice
 
 N = 24
 # the largest legal tracking gains give the largest correction a cycle, so the step
@@ -43,25 +44,12 @@ FOLD_CHECK_S = 4e-9
 FOLD_MARGIN = 3
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24
-# The detector's trip sits a few ps off in the loop, behind the divider, so a wide sweep
-# brackets it and finer ones resolve it. Each span covers half the step before it with margin,
-# because the trip can lie anywhere within the bracket that the last round found.
-TRIP_RELEASE = 1e-9
-# The first round's 3 ps step is far coarser than the hysteresis, so a falling sweep alone
-# brackets the trip there, and the next round is centred half of TRIP_HYSTERESIS_MAX above
-# it, as the rising trip lies above the falling one; its span holds a hysteresis up to
-# 0.45 ps (the loop's has been 0.10 to 0.23 ps). Each later sweep is centred on its own
-# direction's trip, with its span covering half the step before and margin. The model's limit
-# cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.03 ps,
-# about as fine as the measured errors' own scatter near the trip (up to 0.05 ps at ss_hot).
-TRIP_HYSTERESIS_MAX = 0.3e-12
-TRIP_CONDITION_S = 1e-12
-TRIP_ROUNDS = ((6e-12, 5, ("falling",)), (1.8e-12, 7, ("falling", "rising")),
-               (0.4e-12, 9, ("falling", "rising")), (0.15e-12, 10, ("falling", "rising")))
-TRIP_PLACEMENT_S = 1e-12
-TRIP_WINDOW_S = 1e-12
-# the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
-RING_SWING = 0.84
+TRIP_UNJUDGED_S = 1e-12
+# Where a closed run's divided edges are taken to lie around their planned place, for the
+# forced-step windows; the step runs correct about 2.5 ps and the near-trip run swings about
+# 2 ps around the trip. The offset run's edges are predicted from another code, so they get more.
+WINDOW_MARGIN = 6e-12
+OFFSET_WINDOW_MARGIN = 8e-12
 WORD_FIELDS = (("acc", 20), ("decided", 13), ("state", 3))
 COLUMNS = ("ref", "div", "osc_div", "core_clk", "fine", "prop", "coarse", "lock", "ref_lost",
            "start_err", "acc", "decided", "state")
@@ -75,12 +63,13 @@ def start_levels(band, fine):
 
 
 def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-              stop=False):
+              stop=False, windows=(), step=detector.WINDOW_STEP):
     """Every analog block as transistors around the co-simulated logic.
 
     An open deck feeds the logic no detector sign, so it holds its start codes. folded is
     the text of a dco_folded subcircuit that stands in for the dco. With stop, the run ends
-    where the logic's stop output rises (see cosim.PARAMETERS), or else at t_stop.
+    where the logic's stop output rises (see cosim.PARAMETERS), or else at t_stop. The time
+    step stays at or below step inside each (start, end) of windows.
     """
     vdd = env["vdd"]
     outputs = {name: name for name in loop.CODE_NETS}
@@ -138,6 +127,8 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
     signs = ["up_logic", "dn_logic"] if closed else ["no_sign", "no_sign"]
     lines += cosim.spice_lines(vvp, ["ref", "rst_n"] + signs + ["mon_clk"], outputs, folder,
                                undefined=start_levels(band, fine))
+    if len(windows):
+        lines += spice.forced_points(windows, step)
     lines += [
         dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
         ".tran 2p %.6gn 0 2p" % (t_stop * 1e9 + 0.0003),
@@ -170,9 +161,10 @@ def cpu_seconds():
 
 
 def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-             stop=False, nice=0):
+             stop=False, nice=0, windows=(), step=detector.WINDOW_STEP):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop),
+    spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop,
+                        windows, step),
               folder, "loop", ["loop.txt"], nice=nice)
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
@@ -191,6 +183,36 @@ def compares(run, vdd, first_div, count):
     if paired.size < count:
         raise spice.SimulationError("%d compares in the run, %d expected" % (paired.size, count))
     return paired[:count], errors[:count], div_edges
+
+
+def window_step():
+    """Forced step over each compare: 0.5 ps, or a finer one from MOISA_WINDOW_STEP_PS for the
+    record run that shows the figures converged."""
+    text = os.environ.get("MOISA_WINDOW_STEP_PS")
+    if not text:
+        return detector.WINDOW_STEP
+    step = float(text) * 1e-12
+    if not 0 < step <= detector.WINDOW_STEP:
+        raise ValueError("MOISA_WINDOW_STEP_PS must lie above 0 and at most %.2f ps"
+                         % (detector.WINDOW_STEP * 1e12))
+    return step
+
+
+def run_windows(rises, buffer_delay, divided, margin):
+    """Windows over the compares of a loop run: each reference edge after the release (the
+    source's rise plus the buffer's delay) with the divided edge expected at it."""
+    references = np.asarray(rises[1:], dtype=float) + buffer_delay
+    divided = np.asarray(divided, dtype=float)[:references.size]
+    return loop.compare_windows(references[:divided.size], divided, margin)
+
+
+def covered(run, vdd, first_div, count, windows, step):
+    """Largest time step over the compares that a run judges; an edge of those compares
+    outside the windows, or a wider step there, fails the run."""
+    paired, errors, _ = compares(run, vdd, first_div, count)
+    edges = np.concatenate([paired, paired + errors])
+    ended = [window for window in windows if window[1] <= run["t"][-1]]
+    return detector.check_windows(run["t"], edges, ended, step)
 
 
 def available_compares(run, vdd, first_div):
@@ -270,142 +292,6 @@ def judge(run, vdd, first_div, count, fine_range=None, trip=None):
     }
 
 
-def ring_levels(steps, stop):
-    """PWL like a ring node behind the header: swinging to RING_SWING of vdd with edges of a
-    third of the clock period, which set the tap's and so the divider's edges."""
-    edge = loop.REF_PERIOD / N / 3
-    points, level = ["0 0"], 0
-    for moment, new in sorted(steps):
-        if new != level:
-            points += ["%.12g %s" % (moment - edge / 2, "{vdd*%g}" % RING_SWING if level else "0"),
-                       "%.12g %s" % (moment + edge / 2, "{vdd*%g}" % RING_SWING if new else "0")]
-            level = new
-    points.append("%.12g %s" % (stop, "{vdd*%g}" % RING_SWING if level else "0"))
-    return "pwl(%s)" % " ".join(points)
-
-
-def trip_deck(env, rises, stop, output, source=False):
-    """Detector between the loop's reference buffer and the divider, as in the loop deck.
-
-    The divider counts a steady clock of N times the reference through an inverter like the
-    oscillator's tap, released at the first reference edge, so its divided edges repeat every
-    reference period and the reference edges set the time errors.
-    """
-    release = rises[0]
-    clock_period = loop.REF_PERIOD / N
-    steps = []
-    t = 0.5 * clock_period
-    while t < stop:
-        steps += [(t, 1), (t + clock_period / 2, 0)]
-        t += clock_period
-    bits = [(N - 16) >> bit & 1 for bit in range(4)]
-    return "\n".join([
-        spice.deck_head("* moisa loop, detector trip behind the divider", env).rstrip(),
-        ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
-        "vdd vdd 0 pwl(0 0 100p {vdd})",
-        loop.reference_source(rises, stop),
-        "vclk clk_src 0 %s" % ring_levels(steps, stop),
-        "ntap_n clk clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
-        "ntap_p clk clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
-        "cclk clk 0 {cwire*cfac}",
-        "vrelease div_rst_n 0 pwl(0 0 %.6gp 0 %.6gp {vdd})" % ((release + 30e-12) * 1e12,
-                                                             (release + 40e-12) * 1e12),
-    ] + ["vp%d p%d 0 %s" % (bit, bit, "{vdd}" if level else "0") for bit, level in enumerate(bits)] + [
-        "xdiv vdd 0 clk div_rst_n p0 p1 p2 p3 div divider",
-        "xpfd vdd 0 ref div div_rst_n up dn pfd",
-        "cup up 0 {0.5f*cfac}",
-        "cdn dn 0 {0.5f*cfac}",
-        # the multiplexer also hangs on the reference, in its oscillator leg as in TRACK
-        "ntap_mux_n osc_out clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
-        "ntap_mux_p osc_out clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
-        "cosc_out osc_out 0 {cwire*cfac}",
-        "vsel sel_ref 0 0",
-        "vforce force_dco 0 0",
-        "xmux vdd 0 osc_out ref sel_ref force_dco mux_out clkmux",
-        "xbuf vdd 0 mux_out core_clk outbuf",
-        "ccore core_clk 0 {30f*cfac}",
-        ".tran 2p %.6gn 0 2p" % (stop * 1e9),
-        ".options method=trap minbreak=1e-14 rshunt=1e8",
-        ".control",
-        "save v(ref) v(div) v(up) v(dn) v(ref_src)",
-        "run",
-        "wrdata %s v(ref) v(div) v(up) v(dn)%s" % (output, " v(ref_src)" if source else ""),
-        "echo moisa-done",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def detector_trip(env, folder, rounds=None):
-    """Trip offset and hysteresis of the detector behind the loop's own drivers, and the
-    finest sweep step, from a falling and a rising sweep of time errors in each round.
-
-    A short run at the nominal reference gives the first divided edge after the release,
-    which repeats every reference period, and the reference buffer's delay; each sweep then
-    places its reference edges against it. With a queue as rounds, each round's
-    (index, trip, hysteresis, step) is put there as soon as it is known.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = env["vdd"]
-    release = TRIP_RELEASE
-    nominal = [release + k * loop.REF_PERIOD for k in range(2)]
-    spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base", source=True), folder, "base",
-              ["base"])
-    t, (ref, div, _, _, source) = spice.read_wrdata(folder / "base", 5)
-    divided = measure.crossings(t, div, vdd / 2)
-    divided = divided[divided > release + loop.REF_PERIOD / 2]
-    ref_edges, source_edges = measure.crossings(t, ref, vdd / 2), measure.crossings(t, source, vdd / 2)
-    if divided.size < 1 or ref_edges.size != source_edges.size or ref_edges.size < 2:
-        raise spice.SimulationError("the detector's base run gave %d divided edges" % divided.size)
-    delay = float(np.median(ref_edges - source_edges))
-    first = divided[0]
-
-    centres, shifts, trips, step = {"falling": 0.0, "rising": 0.0}, {}, {}, None
-    for round_index, (span, points, directions) in enumerate(TRIP_ROUNDS):
-        # the measured less the programmed error of the round before is taken off, so that
-        # the points land where they are meant to
-        ramps = {name: np.linspace(span, -span, points) * (1 if name == "falling" else -1)
-                 + centres[name] - shifts.get(name, 0.0) for name in directions}
-        jobs = []
-        for name, errors in ramps.items():
-            # A narrow sweep starts with a compare TRIP_CONDITION_S beyond its own end, which
-            # leaves the detector's memory on the sweep's side whatever came before; one more
-            # edge after the last point samples that point's sign.
-            lead = []
-            if span < TRIP_CONDITION_S:
-                lead = [errors[0] + (TRIP_CONDITION_S if name == "falling" else -TRIP_CONDITION_S)]
-            rises = [release] + [first + k * loop.REF_PERIOD - error - delay
-                                 for k, error in enumerate(lead + list(errors) + [0.0])]
-            label = "%s%d" % (name, round_index)
-            jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label), folder, label, [label]))
-        spice.run_many(jobs, 2, nice=SIDE_NICE if round_index > START_ROUND else 0)
-        steps = []
-        for name, errors in ramps.items():
-            label = "%s%d" % (name, round_index)
-            # the divided output rises once at power-up, before the release edge
-            measured, signs = blocks.detector_signs(folder / label, vdd)
-            if measured.size < points:
-                raise spice.SimulationError("the %s sweep compared %d of %d edges"
-                                            % (name, measured.size, points))
-            measured, signs = measured[-points:], signs[-points:]
-            if np.max(np.abs(measured - errors)) > TRIP_PLACEMENT_S:
-                raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
-                                            % (name, np.max(np.abs(measured - errors)) * 1e12))
-            trips[name], (low, high) = loop.sweep_trip(measured, signs, name == "falling")
-            shifts[name] = float(np.median(measured - errors))
-            steps.append(high - low)
-        step = max(steps)
-        if "rising" not in ramps:
-            centres = {name: trips["falling"] + TRIP_HYSTERESIS_MAX / 2 for name in centres}
-            shifts["rising"] = shifts["falling"]
-            continue
-        centres = dict(trips)
-        centre = 0.5 * (trips["falling"] + trips["rising"])
-        if rounds is not None:
-            rounds.put((round_index, centre, trips["rising"] - trips["falling"], step))
-    return centre, trips["rising"] - trips["falling"], step
-
-
 def model_parameters(env, code, lsb_s, prop_to_lsb, offset=0.0, hysteresis=0.0):
     """Phase-domain model parameters for a step response at the start codes.
 
@@ -442,6 +328,7 @@ def main():
     env = spice.corner()
     folder = env["dir"] / "loop_run"
     workers = max(3, spice.workers(3))
+    forced_step = window_step()
     vdd = env["vdd"]
     netlist = open(env["netlist"]).read()
 
@@ -449,7 +336,8 @@ def main():
     # runs its nine points around the target side by side, because this bench is the longest.
     trip_pool = ThreadPoolExecutor(max_workers=1)
     rounds = queue.Queue()
-    trip_job = trip_pool.submit(detector_trip, env, folder / "detector", rounds)
+    trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", rounds, forced_step,
+                                late_from=START_ROUND + 1, nice=SIDE_NICE)
     codes = lockcodes.find_band(env, folder / "lock_codes", N, 9)
     band = codes["band"]
     first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
@@ -461,13 +349,17 @@ def main():
     release = SETTLE_NS * 1e-9
     first_guess = release + loop.REF_PERIOD
     nominal = [release + k * loop.REF_PERIOD for k in range(OFFSET_COMPARES + 2)]
-    offset_stop = first_guess + (OFFSET_COMPARES - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+    # the offset run reads no logic word, so it ends soon after its last compare
+    offset_stop = first_guess + (OFFSET_COMPARES - 1) * loop.REF_PERIOD + 0.3e-9
+    # the folded check run goes on to the first divided edge, which places the offset run's windows
+    predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
-    def open_run(name, fine, stop, folded_text):
+    def open_run(name, fine, stop, folded_text, windows=()):
         vvp = cosim.build(folder / ("rtl_" + name), N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
                           START_BAND=band, START_ACC=fine * 1024)
         return simulate(env, folder / name, vvp, nominal, stop, "* moisa loop, open at fine %d" % fine,
-                        band, fine, closed=False, folded=folded_text)
+                        band, fine, closed=False, folded=folded_text, windows=windows,
+                        step=forced_step)
 
     def folded_at(fine, low, high):
         return fold.folded(netlist, dco.code_levels(band, fine), fold.moving_ports(low, high))[0]
@@ -477,8 +369,9 @@ def main():
     # settles to within 0.2 fs in 16 periods at tt.
     check_folded = folded_at(first_fine, first_fine - FOLD_MARGIN, first_fine + FOLD_MARGIN)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        check_jobs = [pool.submit(open_run, name, first_fine, FOLD_CHECK_S, text)
-                      for name, text in (("folded", check_folded), ("written_out", None))]
+        check_jobs = [pool.submit(open_run, name, first_fine, stop, text)
+                      for name, text, stop in (("folded", check_folded, predict_stop),
+                                               ("written_out", None, FOLD_CHECK_S))]
         units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, 4,
                                 settle=20, periods=16)
         check_runs = [job.result() for job in check_jobs]
@@ -505,13 +398,37 @@ def main():
         raise spice.SimulationError("the folded deck's period parts from the written-out deck's by "
                                     "%.2f fs" % (max(gaps) * 1e15))
 
+    # The offset run's windows follow its divided edges, which sit away from the reference
+    # edges there: the check run's first divided edge, moved by the code between the two runs
+    # over the time since power-up, then a period and the oscillator's own offset a compare.
+    check_first = first_divided(check_runs[0], vdd, release, first_guess)
+    check_refs = measure.crossings(check_runs[0]["t"], check_runs[0]["ref"], vdd / 2)
+    delay_guess = check_refs[np.argmin(np.abs(check_refs - release))] - release
+    moved = slope * (settle_fine - first_fine) * check_first / loop.REF_PERIOD
+    gained = loop.REF_PERIOD + slope * (settle_fine - units["fine_exact"])
+    expected = check_first + moved + gained * np.arange(OFFSET_COMPARES)
+    offset_windows = run_windows(nominal, delay_guess, expected, OFFSET_WINDOW_MARGIN)
+
     # whole deck held at the oscillator's integer code, so that no fraction dithers the offset
-    offset_run = open_run("offset", settle_fine, offset_stop,
-                          folded_at(settle_fine, settle_fine - FOLD_MARGIN, settle_fine + FOLD_MARGIN))
+    offset_folded = folded_at(settle_fine, settle_fine - FOLD_MARGIN, settle_fine + FOLD_MARGIN)
+    offset_run = open_run("offset", settle_fine, offset_stop, offset_folded, offset_windows)
+    first_open = first_divided(offset_run, vdd, release, first_guess)
+    open_refs, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
+    offset_runs = 1
+    if loop.outside_windows(np.concatenate([open_refs, open_refs + open_errors]), offset_windows).size:
+        # The first count can start on the next ring edge when the ring's phase at the release
+        # moves with the code, a whole ring period off the prediction, so the run is repeated
+        # with its windows on the edges it measured.
+        offset_windows = loop.compare_windows(open_refs, open_refs + open_errors, 1e-12)
+        offset_run = open_run("offset_again", settle_fine, offset_stop, offset_folded, offset_windows)
+        first_open = first_divided(offset_run, vdd, release, first_guess)
+        open_refs, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
+        offset_runs = 2
+    largest_step = covered(offset_run, vdd, first_open, OFFSET_COMPARES, offset_windows, forced_step)
+    print("offset_runs = %d" % offset_runs)
+    print("offset_error_ps = %.3f" % (open_errors[0] * 1e12))
 
     # residual offset and first divided edge at the integer code, in the whole deck
-    first_open = first_divided(offset_run, vdd, release, first_guess)
-    _, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
     residual = loop.mean_change(open_errors)
     ref_edges = measure.crossings(offset_run["t"], offset_run["ref"], vdd / 2)
     buffer_delay = ref_edges[np.argmin(np.abs(ref_edges - first_guess))] - first_guess
@@ -554,13 +471,18 @@ def main():
 
     vvps = {KI: build(KI)}
 
+    run_windows_of = {}
+
     def closed(name, stop_on_reversals=False):
         step, compares_run, ki = plans[name]
         rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+        expected = first_div + (loop.REF_PERIOD + drift) * np.arange(compares_run + 1)
+        run_windows_of[name] = run_windows(rises, buffer_delay, expected, WINDOW_MARGIN)
         return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
                               band, settle_fine, folded=folded, stop=stop_on_reversals,
-                              nice=0 if stop_on_reversals else SIDE_NICE)
+                              nice=0 if stop_on_reversals else SIDE_NICE,
+                              windows=run_windows_of[name], step=forced_step)
 
     # the step runs need no trip, so they start while the detector's last rounds run
     pool = ThreadPoolExecutor(max_workers=workers)
@@ -587,11 +509,14 @@ def main():
     reversing_job = pool.submit(closed, "reversing", True)
 
     try:
-        trip_offset, hysteresis, trip_step = trip_job.result()
+        trip = trip_job.result()
         trip_pool.shutdown()
+        trip_offset, hysteresis = trip.offset, trip.hysteresis
+        largest_step = max(largest_step, trip.window_step)
         print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
         print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
-        print("detector_sweep_step_ps = %.4f" % (trip_step * 1e12))
+        print("detector_sweep_step_ps = %.4f" % (trip.step * 1e12))
+        print("detector_scatter_ps = %.4f" % (trip.scatter * 1e12))
         runs = dict(job.result() for job in step_jobs + [reversing_job])
     finally:
         pool.shutdown(cancel_futures=True)
@@ -606,11 +531,12 @@ def main():
     # the trip behind the bench's drivers lands within a few tenths of a ps of the loop's own,
     # so the run near it judges a sign only more than 1 ps from the trip, as the detector
     # bench leaves its own ps around the trip unjudged
-    band_ps = TRIP_WINDOW_S
     for name, run in runs.items():
         step, compares_run, ki = plans[name]
-        trip = (trip_offset, band_ps) if name == "reversing" else None
-        result = judge(run, vdd, first_div, compares_run, fine_range, trip)
+        largest_step = max(largest_step, covered(run, vdd, first_div, compares_run, run_windows_of[name],
+                                                 forced_step))
+        unjudged = (trip_offset, TRIP_UNJUDGED_S) if name == "reversing" else None
+        result = judge(run, vdd, first_div, compares_run, fine_range, unjudged)
         results[name] = result
         lock_errors += result["errors"]
         errors_ps = result["error"] * 1e12
@@ -669,6 +595,8 @@ def main():
     print("model_error_pct = %.2f" % compared["pct"])
     simulated = sum(run["t"][-1] for run in runs.values()) + offset_run["t"][-1]
     print("cycles_simulated = %.1f" % (simulated / loop.REF_PERIOD))
+    print("window_step_ps = %.3f" % (forced_step * 1e12))
+    print("window_step_max_ps = %.3f" % (largest_step * 1e12))
     print("cpu_s = %.0f" % cpu_seconds())
     print("wall_min = %.1f" % ((time.monotonic() - wall_start) / 60))
     return 0

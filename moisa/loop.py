@@ -4,6 +4,9 @@ from moisa import measure, model, spice
 
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
+# forced-step window over a compare, before its earlier edge and after its later one
+WINDOW_LEAD = 15e-12
+WINDOW_TAIL = 45e-12
 
 COARSE = ["coarse%d" % k for k in range(63)]
 FINE_LSB = ["fine_lsb%d" % k for k in range(31)]
@@ -275,27 +278,6 @@ def model_errors(params, n, kp, ki, start_acc, band, first_error, drift, cycles,
     return errors, signs
 
 
-def sweep_trip(errors, signs, falling):
-    """Trip of a monotone sweep of time errors, and its bracket: the middle of the compare
-    where the sign first differs from the sweep's own (up on a falling sweep, dn on a rising
-    one) and the compare before it. Later compares follow the other decision, and near the
-    trip the measured errors scatter by a few hundredths of a ps, so only that pair counts
-    and it may come out in either order."""
-    errors, signs = _series(errors, "errors"), _series(signs, "signs")
-    if errors.size != signs.size or errors.size < 2:
-        raise ValueError("a sweep needs one sign for each of two or more time errors")
-    own = 1 if falling else -1
-    if np.any((signs != 1) & (signs != -1)):
-        raise ValueError("the detector gave an unclear sign in the sweep")
-    if signs[0] != own:
-        raise ValueError("the sweep starts on the far side of its trip, at %.3g s" % errors[0])
-    turned = np.flatnonzero(signs != own)
-    if not turned.size:
-        raise ValueError("the sweep from %.3g to %.3g s never changes sign" % (errors[0], errors[-1]))
-    pair = errors[turned[0] - 1:turned[0] + 1]
-    return float(np.mean(pair)), (float(pair.min()), float(pair.max()))
-
-
 def reversals(signs):
     """Compares at which the detector's sign differs from the one before."""
     signs = _series(signs, "signs", 1)
@@ -347,3 +329,43 @@ def agreement(model_runs, transistor_runs, starts, slope, drift, kick):
     if any(measured != predicted for measured, predicted in firsts):
         pct = max(pct, 100.0)
     return {"pct": pct, "lsb_cycles": gap, "first_corrections": firsts}
+
+
+def compare_windows(references, divided, margin=0.0):
+    """(start, end) over each compare: from WINDOW_LEAD before the earlier of its reference
+    and divided edge to WINDOW_TAIL after the later, each edge taken margin either way of
+    where it is expected."""
+    references = _series(references, "reference edges", 1)
+    divided = _series(divided, "divided edges", 1)
+    if references.size != divided.size:
+        raise ValueError("%d reference but %d divided edges" % (references.size, divided.size))
+    if margin < 0:
+        raise ValueError("a window margin cannot be negative")
+    early = np.minimum(references, divided) - margin - WINDOW_LEAD
+    late = np.maximum(references, divided) + margin + WINDOW_TAIL
+    return list(zip(early.tolist(), late.tolist()))
+
+
+def outside_windows(edges, windows):
+    """Edges that do not lie at least WINDOW_LEAD after the start of a window and WINDOW_TAIL
+    before its end."""
+    edges = np.asarray(edges, dtype=float).reshape(-1)
+    if not len(windows):
+        return edges
+    inside = np.zeros(edges.size, dtype=bool)
+    for start, end in windows:
+        inside |= (edges >= start + WINDOW_LEAD * 0.999) & (edges <= end - WINDOW_TAIL * 0.999)
+    return edges[~inside]
+
+
+def largest_step(t, windows):
+    """Largest time step of a run between two of its points that both lie in one window."""
+    t = _series(t, "time")
+    largest = 0.0
+    for start, end in windows:
+        inside = t[(t >= start) & (t <= end)]
+        if inside.size < 2:
+            raise ValueError("the run has %d time points in the window from %.4f to %.4f ns"
+                             % (inside.size, start * 1e9, end * 1e9))
+        largest = max(largest, float(np.max(np.diff(inside))))
+    return largest

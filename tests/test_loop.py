@@ -415,26 +415,6 @@ def test_first_correction_needs_a_direction():
         loop.first_correction([0.0, -0.2, -0.4], 0.0, 0.1)
 
 
-def test_trip_deck_places_the_reference_and_a_steady_clock():
-    from benches import loop as bench
-
-    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
-    rises = [1e-9, 5.1e-9, 9.0e-9]
-    deck = bench.trip_deck(env, rises, 9.5e-9, "sweep")
-    assert "xpfd vdd 0 ref div div_rst_n up dn pfd" in deck
-    assert "xmux vdd 0 osc_out ref sel_ref force_dco mux_out clkmux" in deck
-    assert "wrdata sweep v(ref) v(div) v(up) v(dn)\n" in deck
-    points = _points(deck.split("vref ref_src 0 pwl(")[1].split(")")[0])
-    rising = points[1:][np.diff(points[:, 1]) > 0]
-    assert rising[:, 0] == pytest.approx([1010.0, 5110.0, 9010.0])
-    clock = deck.split("vclk clk_src 0 pwl(")[1].split(")")[0].replace("{vdd*0.84}", "0.84").split()
-    times = np.array(clock[0::2], dtype=float).reshape(-1)
-    levels = np.array(clock[1::2], dtype=float)
-    starts = times[1:][np.diff(levels) > 0]
-    assert np.diff(starts) == pytest.approx(4e-9 / 24, rel=1e-9)
-    assert levels.max() == pytest.approx(0.84)
-
-
 def test_available_compares_leave_out_an_edge_sampled_after_the_end():
     from benches import loop as bench
 
@@ -459,76 +439,3 @@ def test_loop_deck_ends_on_the_stop_output_only_when_asked(tmp_path):
     assert "stop when" not in plain and "run_stop" not in plain
     assert "stop when v(run_stop) > %g\nrun\n" % bench.STOP_LEVEL in stopping
     assert " [ctrl_dout178] [run_stop] " in stopping
-
-
-@pytest.mark.parametrize("trip, hysteresis, scatter", [(2.3e-12, 0.2e-12, 0.0), (-4.1e-12, 0.28e-12, 0.0),
-                                                       (0.5e-12, 0.0, 0.0), (1.234e-12, 0.163e-12, 0.0),
-                                                       (3.97e-12, 0.43e-12, 0.0), (3.97e-12, 0.11e-12, 0.03e-12),
-                                                       (2.33e-12, 0.12e-12, 0.03e-12), (1.29e-12, 0.2e-12, 0.04e-12)])
-def test_detector_trip_rounds_resolve_a_hysteretic_trip(monkeypatch, tmp_path, trip, hysteresis, scatter):
-    import queue
-    from benches import loop as bench
-
-    release, first, delay = bench.TRIP_RELEASE, bench.TRIP_RELEASE + loop.REF_PERIOD + 30e-12, 25e-12
-    t = np.arange(0.0, release + loop.REF_PERIOD + 0.3e-9, 1e-12)
-    base_rises = release + loop.REF_PERIOD * np.arange(2)
-    base = [_square(t, base_rises + delay, 2e-9), _square(t, [first], 2e-9), t * 0, t * 0,
-            _square(t, base_rises, 2e-9)]
-    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
-    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, columns: (t, base))
-    monkeypatch.setattr(bench, "trip_deck", lambda env, rises, stop, output, source=False: list(rises))
-    decks = {}
-
-    niceness = {}
-
-    def run_many(jobs, count=None, nice=0):
-        for rises, folder, label, outputs in jobs:
-            decks[label] = rises
-            niceness[label] = nice
-
-    # measured errors scatter about where they were placed, as near the trip on transistors
-    scatters = np.random.default_rng(7)
-
-    def detector_signs(path, vdd):
-        rises = np.array(decks[path.name][1:-1])
-        errors = first + loop.REF_PERIOD * np.arange(rises.size) - delay - rises
-        errors = errors + scatter * scatters.uniform(-1, 1, errors.size)
-        signs, last = [], 1 if errors[0] > trip else -1
-        for error in errors:
-            last = 1 if error > trip + (-0.5 if last > 0 else 0.5) * hysteresis else -1
-            signs.append(last)
-        return errors, np.array(signs)
-
-    monkeypatch.setattr(bench.spice, "run_many", run_many)
-    monkeypatch.setattr(bench.blocks, "detector_signs", detector_signs)
-    rounds = queue.Queue()
-    centre, measured, step = bench.detector_trip({"vdd": 0.7}, tmp_path, rounds)
-    assert sorted(decks) == ["falling0", "falling1", "falling2", "falling3", "rising1", "rising2",
-                             "rising3"]
-    # the rounds after the one that starts the near-trip run run beside it at a lower priority
-    assert {label for label, nice in niceness.items() if nice} == {"falling2", "rising2", "falling3",
-                                                                   "rising3"}
-    assert centre == pytest.approx(trip, abs=0.017e-12 + scatter)
-    assert measured == pytest.approx(hysteresis, abs=0.034e-12 + 2 * scatter)
-    assert step < 0.034e-12 + 2 * scatter
-    reported = [rounds.get_nowait() for _ in range(3)]
-    assert [item[0] for item in reported] == [1, 2, 3] and rounds.empty()
-    assert reported[0][1] == pytest.approx(trip, abs=0.35e-12)
-    assert reported[2][1:] == (centre, measured, step)
-
-
-def test_sweep_trip_takes_the_first_turn_in_sweep_order():
-    errors = np.array([4.0, 3.977, 3.928, 3.938, 3.883, 3.884]) * 1e-12
-    signs = np.array([1, 1, 1, -1, -1, -1])
-    trip, (low, high) = loop.sweep_trip(errors, signs, falling=True)
-    assert trip == pytest.approx(3.933e-12) and (low, high) == pytest.approx((3.928e-12, 3.938e-12))
-    rising = np.array([3.05, 4.024, 4.058, 4.062, 4.05]) * 1e-12
-    trip, _ = loop.sweep_trip(rising, np.array([-1, -1, 1, 1, 1]), falling=False)
-    assert trip == pytest.approx(4.041e-12)
-
-
-@pytest.mark.parametrize("signs, falling", [([-1, -1, -1], True), ([1, 1, 1], True), ([1, 1, 1], False),
-                                            ([1, 0, -1], True)])
-def test_sweep_trip_refuses_a_sweep_that_brackets_nothing(signs, falling):
-    with pytest.raises(ValueError):
-        loop.sweep_trip(np.array([3.0, 2.0, 1.0]) * 1e-12, np.array(signs), falling)

@@ -128,13 +128,13 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
     lines += cosim.spice_lines(vvp, ["ref", "rst_n"] + signs + ["mon_clk"], outputs, folder,
                                undefined=start_levels(band, fine))
     if len(windows):
-        lines += spice.forced_points(windows, step)
+        lines += detector.forced_lines(windows, step)
     lines += [
         dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
         ".tran 2p %.6gn 0 2p" % (t_stop * 1e9 + 0.0003),
         # at ff_cold the closed deck's operating point failed (timestep too small) on floating
         # gate nodes of the coarse bank; the shunt the dco bench measures with finds it
-        ".options method=trap minbreak=1e-14 rshunt=1e8",
+        ".options method=trap minbreak=%g rshunt=1e8" % detector.MINBREAK,
         ".control",
         "save %s" % " ".join("v(%s)" % net for net in saves + (["run_stop"] if stop else [])),
         "stop when v(run_stop) > %g" % STOP_LEVEL if stop else "",

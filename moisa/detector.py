@@ -8,6 +8,9 @@ RELEASE = 1e-9
 # the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
 RING_SWING = 0.84
 WINDOW_STEP = 0.5e-12
+# ngspice takes a time point within minbreak of a corner for the corner itself, so the forced
+# corners are placed twice that much closer than the step they keep
+MINBREAK = 1e-14
 # The trip sits a few ps off behind the divider, so a wide sweep brackets it and finer ones
 # resolve it. The first round's 3 ps step is far coarser than the hysteresis, so a falling
 # sweep alone brackets the trip there, and the next round is centred half of HYSTERESIS_MAX
@@ -39,6 +42,11 @@ def ring_levels(steps, stop, n=N):
     return "pwl(%s)" % " ".join(points)
 
 
+def forced_lines(windows, step):
+    """Deck lines that keep the time step at or below step inside each (start, end) window."""
+    return spice.forced_points(windows, step - 2 * MINBREAK)
+
+
 def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
     """Detector between the loop's reference buffer and the divider, as in the loop deck.
 
@@ -54,7 +62,7 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
         steps += [(t, 1), (t + clock_period / 2, 0)]
         t += clock_period
     bits = [(n - 16) >> bit & 1 for bit in range(4)]
-    forced = spice.forced_points(windows, step) if len(windows) else []
+    forced = forced_lines(windows, step) if len(windows) else []
     return "\n".join([
         spice.deck_head("* moisa detector trip behind the divider", env).rstrip(),
         ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
@@ -82,7 +90,7 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
         "ccore core_clk 0 {30f*cfac}",
     ] + forced + [
         ".tran 2p %.6gn 0 2p" % (stop * 1e9),
-        ".options method=trap minbreak=1e-14 rshunt=1e8",
+        ".options method=trap minbreak=%g rshunt=1e8" % MINBREAK,
         ".control",
         "save v(ref) v(div) v(up) v(dn) v(ref_src)",
         "run",

@@ -45,11 +45,12 @@ FOLD_MARGIN = 3
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24
 TRIP_UNJUDGED_S = 1e-12
-# Where a closed run's divided edges are taken to lie around their planned place, for the
-# forced-step windows; the step runs correct about 2.5 ps and the near-trip run swings about
-# 2 ps around the trip. The offset run's edges are predicted from another code, so they get more.
+# Every run forces the same span around each divided edge, one that holds a reference edge
+# a phase step either side, because the ring runs about 0.035 ps a cycle faster for each
+# 100 ps of a cycle spent on the forced step, and the offset run must set the start code for
+# the closed runs at their own frequency. The margin holds the step runs' correction of
+# about 2.5 ps and the near-trip run's swing of about 2 ps around the trip.
 WINDOW_MARGIN = 6e-12
-OFFSET_WINDOW_MARGIN = 8e-12
 WORD_FIELDS = (("acc", 20), ("decided", 13), ("state", 3))
 COLUMNS = ("ref", "div", "osc_div", "core_clk", "fine", "prop", "coarse", "lock", "ref_lost",
            "start_err", "acc", "decided", "state")
@@ -198,12 +199,12 @@ def window_step():
     return step
 
 
-def run_windows(rises, buffer_delay, divided, margin):
-    """Windows over the compares of a loop run: each reference edge after the release (the
-    source's rise plus the buffer's delay) with the divided edge expected at it."""
-    references = np.asarray(rises[1:], dtype=float) + buffer_delay
-    divided = np.asarray(divided, dtype=float)[:references.size]
-    return loop.compare_windows(references[:divided.size], divided, margin)
+def run_windows(divided, margin=WINDOW_MARGIN):
+    """Windows of a loop run, one over each divided edge expected and a reference edge up to a
+    phase step either side of it."""
+    divided = np.asarray(divided, dtype=float)
+    span = STEP_PS * 1e-12
+    return loop.compare_windows(divided - span, divided + span, margin)
 
 
 def covered(run, vdd, first_div, count, windows, step):
@@ -349,15 +350,13 @@ def main():
     release = SETTLE_NS * 1e-9
     first_guess = release + loop.REF_PERIOD
     nominal = [release + k * loop.REF_PERIOD for k in range(OFFSET_COMPARES + 2)]
-    # the offset run reads no logic word, so it ends soon after its last compare
-    offset_stop = first_guess + (OFFSET_COMPARES - 1) * loop.REF_PERIOD + 0.3e-9
     # the folded check run goes on to the first divided edge, which places the offset run's windows
     predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
-    def open_run(name, fine, stop, folded_text, windows=()):
+    def open_run(name, fine, stop, folded_text, windows=(), rises=nominal):
         vvp = cosim.build(folder / ("rtl_" + name), N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
                           START_BAND=band, START_ACC=fine * 1024)
-        return simulate(env, folder / name, vvp, nominal, stop, "* moisa loop, open at fine %d" % fine,
+        return simulate(env, folder / name, vvp, rises, stop, "* moisa loop, open at fine %d" % fine,
                         band, fine, closed=False, folded=folded_text, windows=windows,
                         step=forced_step)
 
@@ -398,40 +397,47 @@ def main():
         raise spice.SimulationError("the folded deck's period parts from the written-out deck's by "
                                     "%.2f fs" % (max(gaps) * 1e15))
 
-    # The offset run's windows follow its divided edges, which sit away from the reference
-    # edges there: the check run's first divided edge, moved by the code between the two runs
-    # over the time since power-up, then a period and the oscillator's own offset a compare.
+    # The offset run's reference edges are placed on its divided edges, as in the closed runs:
+    # the check run's first divided edge, moved by the code between the two runs over the time
+    # since power-up, then a period and the oscillator's own offset a compare.
     check_first = first_divided(check_runs[0], vdd, release, first_guess)
     check_refs = measure.crossings(check_runs[0]["t"], check_runs[0]["ref"], vdd / 2)
     delay_guess = check_refs[np.argmin(np.abs(check_refs - release))] - release
     moved = slope * (settle_fine - first_fine) * check_first / loop.REF_PERIOD
     gained = loop.REF_PERIOD + slope * (settle_fine - units["fine_exact"])
     expected = check_first + moved + gained * np.arange(OFFSET_COMPARES)
-    offset_windows = run_windows(nominal, delay_guess, expected, OFFSET_WINDOW_MARGIN)
 
     # whole deck held at the oscillator's integer code, so that no fraction dithers the offset
     offset_folded = folded_at(settle_fine, settle_fine - FOLD_MARGIN, settle_fine + FOLD_MARGIN)
-    offset_run = open_run("offset", settle_fine, offset_stop, offset_folded, offset_windows)
-    first_open = first_divided(offset_run, vdd, release, first_guess)
-    open_refs, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
+
+    def offset_attempt(name, divided, delay):
+        rises = loop.stepped_rises([release], divided[0] - delay, 0.0, OFFSET_COMPARES + 1)
+        windows = run_windows(divided)
+        # the offset run reads no logic word, so it ends soon after its last compare
+        run = open_run(name, settle_fine, divided[-1] + 0.3e-9, offset_folded, windows, rises)
+        first = first_divided(run, vdd, release, first_guess)
+        refs, errors, _ = compares(run, vdd, first, OFFSET_COMPARES)
+        outside = loop.outside_windows(np.concatenate([refs, refs + errors]), windows)
+        ref_edges = measure.crossings(run["t"], run["ref"], vdd / 2)
+        delay = ref_edges[np.argmin(np.abs(ref_edges - rises[1]))] - rises[1]
+        return run, windows, first, refs + errors, delay, outside.size
+
+    offset_run, offset_windows, first_open, open_divided, buffer_delay, missed = offset_attempt(
+        "offset", expected, delay_guess)
     offset_runs = 1
-    if loop.outside_windows(np.concatenate([open_refs, open_refs + open_errors]), offset_windows).size:
+    if missed:
         # The first count can start on the next ring edge when the ring's phase at the release
         # moves with the code, a whole ring period off the prediction, so the run is repeated
-        # with its windows on the edges it measured.
-        offset_windows = loop.compare_windows(open_refs, open_refs + open_errors, 1e-12)
-        offset_run = open_run("offset_again", settle_fine, offset_stop, offset_folded, offset_windows)
-        first_open = first_divided(offset_run, vdd, release, first_guess)
-        open_refs, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
+        # on the edges it measured.
+        offset_run, offset_windows, first_open, open_divided, buffer_delay, missed = offset_attempt(
+            "offset_again", open_divided, buffer_delay)
         offset_runs = 2
     largest_step = covered(offset_run, vdd, first_open, OFFSET_COMPARES, offset_windows, forced_step)
     print("offset_runs = %d" % offset_runs)
-    print("offset_error_ps = %.3f" % (open_errors[0] * 1e12))
 
     # residual offset and first divided edge at the integer code, in the whole deck
+    _, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
     residual = loop.mean_change(open_errors)
-    ref_edges = measure.crossings(offset_run["t"], offset_run["ref"], vdd / 2)
-    buffer_delay = ref_edges[np.argmin(np.abs(ref_edges - first_guess))] - first_guess
     print("residual_offset_ps = %.4f" % (residual * 1e12))
 
     # The start code takes the residual off with the oscillator's own LSB. The ring settles on
@@ -478,7 +484,7 @@ def main():
         rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
         expected = first_div + (loop.REF_PERIOD + drift) * np.arange(compares_run + 1)
-        run_windows_of[name] = run_windows(rises, buffer_delay, expected, WINDOW_MARGIN)
+        run_windows_of[name] = run_windows(expected)
         return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
                               band, settle_fine, folded=folded, stop=stop_on_reversals,
                               nice=0 if stop_on_reversals else SIDE_NICE,

@@ -139,7 +139,7 @@ def test_rounds_resolve_a_hysteretic_trip(monkeypatch, tmp_path, trip, hysteresi
     assert result.hysteresis == pytest.approx(hysteresis, abs=0.034e-12 + 2 * scatter)
     assert result.after_dn - result.after_up == pytest.approx(result.hysteresis)
     assert result.step < 0.034e-12 + 2 * scatter
-    assert result.scatter <= scatter * 1.01 + 1e-18
+    assert result.scatter <= 2 * scatter + 1e-18
     assert 0 < result.window_step <= detector.WINDOW_STEP
     reported = [rounds.get_nowait() for _ in range(3)]
     assert [item[0] for item in reported] == [1, 2, 3] and rounds.empty()

@@ -439,3 +439,81 @@ def test_loop_deck_ends_on_the_stop_output_only_when_asked(tmp_path):
     assert "stop when" not in plain and "run_stop" not in plain
     assert "stop when v(run_stop) > %g\nrun\n" % bench.STOP_LEVEL in stopping
     assert " [ctrl_dout178] [run_stop] " in stopping
+
+
+@pytest.mark.parametrize("late", [20e-12, -20e-12])
+def test_compare_windows_reach_from_the_earlier_to_the_later_edge(late):
+    references = np.array([9e-9, 13e-9])
+    windows = loop.compare_windows(references, references + late, 2e-12)
+    early, later = min(0.0, late), max(0.0, late)
+    for (start, end), reference in zip(windows, references):
+        assert start == pytest.approx(reference + early - 2e-12 - loop.WINDOW_LEAD)
+        assert end == pytest.approx(reference + later + 2e-12 + loop.WINDOW_TAIL)
+
+
+def test_compare_windows_refuse_garbled_edges():
+    with pytest.raises(ValueError):
+        loop.compare_windows([9e-9, 13e-9], [9e-9])
+    with pytest.raises(ValueError):
+        loop.compare_windows([9e-9], [9e-9], -1e-12)
+    with pytest.raises(ValueError):
+        loop.compare_windows([np.nan], [9e-9])
+
+
+def test_outside_windows_keep_lead_and_tail_clear():
+    windows = [(1e-9, 1.1e-9)]
+    edges = np.array([1.016e-9, 1.054e-9, 1.014e-9, 1.056e-9, 3e-9])
+    assert loop.outside_windows(edges, windows) == pytest.approx([1.014e-9, 1.056e-9, 3e-9])
+    assert loop.outside_windows(edges, []) == pytest.approx(edges)
+
+
+def test_largest_step_reads_only_points_inside_each_window():
+    t = np.concatenate([np.arange(0, 1e-9, 2e-12), np.arange(1e-9, 1.1e-9 + 1e-16, 0.4e-12), [1.103e-9]])
+    assert loop.largest_step(t, [(1e-9, 1.1e-9)]) == pytest.approx(0.4e-12, rel=1e-6)
+    assert loop.largest_step(t, [(0.5e-9, 1.1e-9)]) == pytest.approx(2e-12, rel=1e-6)
+    with pytest.raises(ValueError):
+        loop.largest_step(t, [(2e-9, 2.1e-9)])
+
+
+def test_run_windows_hold_a_phase_step_either_side_of_each_divided_edge():
+    from benches import loop as bench
+
+    divided = np.array([9.0e-9, 13.0e-9])
+    windows = bench.run_windows(divided, 3e-12)
+    span = bench.STEP_PS * 1e-12
+    assert windows == pytest.approx([(d - span - 3e-12 - loop.WINDOW_LEAD, d + span + 3e-12 + loop.WINDOW_TAIL)
+                                     for d in divided])
+    # the same span in every run, whatever its phase step
+    assert np.ptp([end - start for start, end in windows]) == pytest.approx(0.0, abs=1e-18)
+    for late in (bench.STEP_PS * 1e-12, -bench.STEP_PS * 1e-12, 3e-12):
+        assert not loop.outside_windows(np.concatenate([divided, divided - late]), windows).size
+
+
+def test_window_step_is_half_a_ps_unless_a_finer_one_is_set(monkeypatch):
+    from benches import loop as bench
+
+    monkeypatch.delenv("MOISA_WINDOW_STEP_PS", raising=False)
+    assert bench.window_step() == pytest.approx(0.5e-12)
+    monkeypatch.setenv("MOISA_WINDOW_STEP_PS", "0.25")
+    assert bench.window_step() == pytest.approx(0.25e-12)
+    for text in ("1.0", "0", "-0.25", "fine"):
+        monkeypatch.setenv("MOISA_WINDOW_STEP_PS", text)
+        with pytest.raises(ValueError):
+            bench.window_step()
+
+
+def test_loop_deck_forces_its_windows_ahead_of_the_analysis(tmp_path):
+    from benches import loop as bench
+    from moisa import cosim
+
+    vvp = cosim.build(tmp_path / "rtl", N=bench.N, START_STATE=6, START_ACC=400 * 1024)
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    deck = bench.loop_deck(env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400,
+                           windows=[(8.99e-9, 9.05e-9)], step=0.25e-12)
+    corners = deck.split("vwindow vwindow_node 0 pwl(")[1].split(")")[0].split()[::2]
+    times = np.array([float(word.rstrip("p")) for word in corners])
+    inside = times[times >= 8990]
+    assert inside[0] == pytest.approx(8990) and inside[-1] == pytest.approx(9050)
+    assert np.diff(inside).max() <= 0.25
+    assert deck.index("vwindow") < deck.index(".tran")
+    assert "vwindow" not in bench.loop_deck(env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400)

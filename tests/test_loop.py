@@ -481,8 +481,8 @@ def test_run_windows_hold_a_phase_step_either_side_of_each_divided_edge():
     divided = np.array([9.0e-9, 13.0e-9])
     windows = bench.run_windows(divided, 3e-12)
     span = bench.STEP_PS * 1e-12
-    assert windows == pytest.approx([(d - span - 3e-12 - loop.WINDOW_LEAD, d + span + 3e-12 + loop.WINDOW_TAIL)
-                                     for d in divided])
+    expected = [(d - span - 3e-12 - loop.WINDOW_LEAD, d + span + 3e-12 + loop.WINDOW_TAIL) for d in divided]
+    assert np.ravel(windows) == pytest.approx(np.ravel(expected))
     # the same span in every run, whatever its phase step
     assert np.ptp([end - start for start, end in windows]) == pytest.approx(0.0, abs=1e-18)
     for late in (bench.STEP_PS * 1e-12, -bench.STEP_PS * 1e-12, 3e-12):

@@ -166,7 +166,10 @@ def characterise(env, folder, rounds=None, step=WINDOW_STEP, late_from=None, nic
     first divided edge after the release and the reference buffer's delay, and each sweep
     places its reference edges against it, with a time step of at most `step` over each
     compare. With a queue as rounds, each round's (index, offset, hysteresis, bracket) is put
-    there as soon as it is known; rounds from late_from on run at the given niceness.
+    there as soon as it is known; rounds from late_from on run at the given niceness. The
+    result also holds the trips after an up and after a dn, the last round's widest bracket,
+    the largest scatter of its measured errors about their placement, and the largest time
+    step taken inside a window.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]

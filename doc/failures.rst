@@ -215,6 +215,6 @@ Start-up and relock missed between the sampled release phases
    The model bench ran start-up at 32 release phases and relock at 8, and both rows read met. Between those samples a gear timed out twice and start-up reran from BAND (4.64 µs at ff_cold, N = 18), and the 2 LSB gear of a relock timed out and restarted the gears at 32 LSB (1.18 µs at ss_hot, N = 16). A repeated time-out now moves the centre by the gear's sign balance and goes on to the next gear, and a time-out of the 2 LSB gear enters the shaped TRACK gear, in the RTL and the port alike. The model bench now sweeps 256 start-up phases and 128 relock phases with drifts of 0 to ±2 °C, 3 seeds at every N. In `signoff sim` runs of the model bench at each corner the relock at the named ss_hot case came back within 1 µs, but the dense sweep still misses both rows: start-up 4.66 µs at ff_cold (N = 18, phase 108, seed 0) and relock 1.068 µs at ss_hot (N = 18, phase 116, -0.5 °C, seed 1). In the start-up case the 32 LSB gear hunts between slips of 64 LSB and landings for two whole time-outs, the 2 LSB gear then slips 12 LSB past the target while it unwinds the phase left by that hunt, and TRACK drops once on a run of 120 signs before lock. Both rows stay pending with these figures. A next attempt would take the time-out's move from the mean applied code rather than the sign balance, which slips bias, and would shorten the 32 LSB gear's slip so that it cannot hunt.
 
 Model agreement on the forced step misses on the first correction alone
-   The loop decks now force a step of 0.5 ps or less over every compare. In `signoff sim` runs of the loop bench the near-trip run reversed at compares 8, 12, 17 and 21 against the model's 8, 12, 16 and 20 at tt, and at 9, 14, 17 and 21 against 9, 13, 17 and 21 at ss_hot, and the worst gap was 15.2% and 9.4% of the step response (1.89 and 1.19 LSB-cycles). The row still reads 100% at both corners, because a first correction lands on another compare than the model's: in the first cycle the transistors move 0.10 to 0.13 ps at tt and 0.11 to 0.12 ps at ss_hot, where the model moves 0.076 and 0.088 ps with the shaper's fraction alone, and half a kick is 0.093 and 0.096 ps. The excess over the model in that cycle is 0.02 to 0.05 ps and was not traced. The row stays pending.
+   The loop decks now force a step of 0.5 ps or less over every compare. In `signoff sim` runs of the loop bench the near-trip run reversed at compares 8, 12, 17 and 21 against the model's 8, 12, 16 and 20 at tt, and at 9, 14, 17 and 21 against 9, 13, 17 and 21 at ss_hot, and the worst gap was 15.2% and 9.4% of the step response (1.89 and 1.19 LSB-cycles). The row still reads 100% at both corners, because a first correction lands on another compare than the model's: in the first cycle the transistors move 0.10 to 0.13 ps at tt and 0.11 to 0.12 ps at ss_hot, where the model moves 0.076 and 0.088 ps with the shaper's fraction alone, and half a kick is 0.093 and 0.096 ps. The excess over the model in that cycle is 0.02 to 0.05 ps and was not traced. At ff_cold the first corrections agree, but the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18, and the agreement reads 24.9% (29.7% on the 2 ps grid). The row stays pending at the three corners.
 
    A first windowed run at tt forced a 205 ps span around each compare of the offset run, whose divided edge sat 128 ps from its reference edge, and about 90 ps in the closed runs. The ring runs about 0.035 ps a cycle faster for each 100 ps of a cycle on the forced step, so that start code was 0.05 ps a cycle off and the near-trip run reversed at compares 11, 14, 20 and 23. Every run now places its reference edges on its divided edges and forces one span around each divided edge.

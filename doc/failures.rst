@@ -233,3 +233,8 @@ Start-up hunted in the 32 LSB gear, relock timed out in the 2 LSB gear
 
 Settling and detector figures read on a grid locked to the reference
    The settle bench stepped every 5 ps around each reference edge and the detector bench at 2 ps, both on grids that the sources' corners place the same way every cycle. In `signoff sim` runs of the settle bench (schematic detector and buffers, behavioural oscillator and divider), the restart run read the first divided edge 3.15 ps off at ss_hot, so the run started at 36.85 ps instead of 40, and at ff_cold the lock flag first rose at cycle 124. Both benches now force points every 0.5 ps from 15 ps before the earlier edge of each compare, at its source, to 50 ps after the later. The settle bench's windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after, and a compare outside its window reruns the deck with the widest windows. With the windows the run starts at 40.0 ps at every corner and the flag first rises at cycles 100, 101 and 101 at tt, ss_hot and ff_cold. The windows cost about 8 time points a ps, because ngspice cuts the step to a tenth after each breakpoint. Two cuts stalled with a time step too small at ff_cold and were dropped: 10 ps breakpoints instead of 5 ps outside the settle bench's windows (on a falling reference edge), and a 4 ps maximum step in the detector bench without points over the supply ramp and the falling edges. The detector bench now runs at 4 ps with points every 2 ps over the supply ramp and every source edge that is not compared.
+
+Model agreement on the forced step misses on the first correction alone
+   The loop decks now force a step of 0.5 ps or less over every compare. In `signoff sim` runs of the loop bench the near-trip run reversed at compares 8, 12, 17 and 21 against the model's 8, 12, 16 and 20 at tt, and at 9, 14, 17 and 21 against 9, 13, 17 and 21 at ss_hot, and the worst gap was 15.2% and 9.4% of the step response (1.89 and 1.19 LSB-cycles). The row still reads 100% at both corners, because a first correction lands on another compare than the model's: in the first cycle the transistors move 0.10 to 0.13 ps at tt and 0.11 to 0.12 ps at ss_hot, where the model moves 0.076 and 0.088 ps with the shaper's fraction alone, and half a kick is 0.093 and 0.096 ps. The excess over the model in that cycle is 0.02 to 0.05 ps and was not traced. At ff_cold the first corrections agree, but the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18, and the agreement reads 24.9% (29.7% on the 2 ps grid). The row stays pending at the three corners.
+
+   A first windowed run at tt forced a 205 ps span around each compare of the offset run, whose divided edge sat 128 ps from its reference edge, and about 90 ps in the closed runs. The ring runs about 0.035 ps a cycle faster for each 100 ps of a cycle on the forced step, so that start code was 0.05 ps a cycle off and the near-trip run reversed at compares 11, 14, 20 and 23. Every run now places its reference edges on its divided edges and forces one span around each divided edge.

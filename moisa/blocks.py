@@ -3,8 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moisa import bands, dco, model
-from moisa.detector import detector_offset
+from moisa import bands, dco, detector, model
 from moisa.gate import Gate
 from moisa.restart import restart_delay
 from moisa.ring import (KICK_SHARE, drift_coefficients, drift_runs, isf_from_kicks, isf_stats, periodic,
@@ -25,7 +24,7 @@ def measure(env, folder, count=3):
     # the unit steps take the slots that those runs leave free
     late = gate.ranked(1)
     with ThreadPoolExecutor(max_workers=16) as pool:
-        restart = detector = None
+        restart = trip = None
         # sparse bands, then the bands they show in the span, and any the denser table adds
         rows, extra, passes = [], bands.sparse_bands(), 0
         while extra:
@@ -35,16 +34,16 @@ def measure(env, folder, count=3):
                 restart = {n: pool.submit(restart_delay, env, folder / ("restart_n%d" % n),
                                           ghz=n / REF_PERIOD * 1e-9, ratio=n, run=late)
                            for n in SETTING_RATIOS}
-            elif detector is None:
-                detector = pool.submit(detector_offset, env, folder / "detector", late)
+            elif trip is None:
+                trip = pool.submit(detector.characterise, env, folder / "detector")
             rows += [row for result in dco.gather(runs) for row in result]
             table, measured = bands.band_table(rows)
             extra = bands.uncovered({band: table[band] for band in measured})
             passes += 1
             if passes > 3:
                 raise ValueError("bands %s still uncovered after three passes" % extra)
-        if detector is None:
-            detector = pool.submit(detector_offset, env, folder / "detector", late)
+        if trip is None:
+            trip = pool.submit(detector.characterise, env, folder / "detector")
         band, fine, base = bands.target_setting(table, measured)
 
         near = min(rows, key=lambda row: abs(row["f_ghz"] - bands.TARGET_GHZ))
@@ -66,7 +65,7 @@ def measure(env, folder, count=3):
         ring = ring_noise(env, folder / "ring", (band, fine), period, charge, runs, gate)
         lsb, msb_to_32lsb, prop_to_lsb = bands.unit_steps([result[0]["period_ps"] * 1e-12
                                                            for result in dco.gather(steps)])
-        offset, hysteresis, resolution, (after_up, after_dn) = detector.result()
+        trip = trip.result()
         drift = drift_coefficients(env, folder / "drift", settings, drifts)
         restarts = {n: future.result() for n, future in restart.items()}
 
@@ -87,8 +86,8 @@ def measure(env, folder, count=3):
         "lsb_s": lsb,
         "msb_to_32lsb": msb_to_32lsb,
         "prop_to_lsb": prop_to_lsb,
-        "detector_offset_s": offset,
-        "detector_hysteresis_s": hysteresis,
+        "detector_offset_s": trip.offset,
+        "detector_hysteresis_s": trip.hysteresis,
         "detector_noise_s": model.TYPED["detector_noise_s"].value,
         "restart_delay_s": (low, high),
         "ring_white_dbc": ring["white_dbc"],
@@ -105,8 +104,10 @@ def measure(env, folder, count=3):
         "target": (band, fine, base),
         "measured_bands": measured,
         "ring": ring,
-        "detector_resolution_s": resolution,
-        "detector_trips_s": (after_up, after_dn),
+        "detector_resolution_s": trip.step,
+        "detector_trips_s": (trip.after_up, trip.after_dn),
+        "detector_scatter_s": trip.scatter,
+        "detector_window_step_s": trip.window_step,
         "restart_offsets_s": offsets,
         "fold_error_s": ring["fold_error_s"],
         "fold_retries": gate.folded.retries,
@@ -135,6 +136,8 @@ def figures(params, extras):
         "detector_hysteresis_ps": params["detector_hysteresis_s"] * 1e12,
         "detector_trip_after_up_ps": extras["detector_trips_s"][0] * 1e12,
         "detector_trip_after_dn_ps": extras["detector_trips_s"][1] * 1e12,
+        "detector_scatter_ps": extras["detector_scatter_s"] * 1e12,
+        "detector_window_step_ps": extras["detector_window_step_s"] * 1e12,
         "restart_delay_min_ps": params["restart_delay_s"][0] * 1e12,
         "restart_delay_max_ps": params["restart_delay_s"][1] * 1e12,
         "ring_ghz": 1e-9 / isf["period_s"],

@@ -1,179 +1,252 @@
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
+from collections import namedtuple
 import numpy as np
 
-from moisa import spice
-from moisa.measure import crossings
+from moisa import loop, measure, spice
 
-REF_PERIOD = 4e-9
+N = 24
+RELEASE = 1e-9
+# the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
+RING_SWING = 0.84
+WINDOW_STEP = 0.5e-12
+# ngspice takes a time point within minbreak of a corner for the corner itself, so the forced
+# corners are placed twice that much closer than the step they keep
+MINBREAK = 1e-14
+# The trip sits a few ps off behind the divider, so a wide sweep brackets it and finer ones
+# resolve it. The first round's 3 ps step is far coarser than the hysteresis, so a falling
+# sweep alone brackets the trip there, and the next round is centred half of HYSTERESIS_MAX
+# above it, as the rising trip lies above the falling one. Each later sweep is centred on its
+# own direction's trip, with its span covering half the step before and margin. The model's
+# limit cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.032 ps.
+# On the forced step the measured errors scatter by under 0.01 ps about where they were placed,
+# so the last span holds half the step before with 0.03 ps to spare.
+HYSTERESIS_MAX = 0.3e-12
+CONDITION_S = 1e-12
+ROUNDS = ((6e-12, 5, ("falling",)), (1.8e-12, 7, ("falling", "rising")),
+          (0.4e-12, 9, ("falling", "rising")), (0.08e-12, 6, ("falling", "rising")))
+PLACEMENT_S = 1e-12
+# where the sweep's divided edges are taken to lie around their planned place, for the windows
+WINDOW_MARGIN = 2e-12
 
-DETECTOR_EDGE = 20e-12
-DETECTOR_START = 1e-9
-DETECTOR_RELEASE = 0.15e-9
-TRIP_SPAN = 2.5e-12
-TRIP_POINTS = 5
-TRIP_RESOLUTION = 50e-15
-TRIP_ROUNDS = 4
-
-DETECTOR_CELLS = """
-.subckt trip_driver vdd vss in out
-Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3
-Nmn1 mid in vss vss nmos_rvt l=20n nfin=3
-Nmp2 out mid vdd vdd pmos_rvt l=20n nfin=3
-Nmn2 out mid vss vss nmos_rvt l=20n nfin=3
-Cw mid vss {cwire*cfac}
-.ends trip_driver
-
-.subckt trip_load vdd vss in
-Nmp out in vdd vdd pmos_rvt l=20n nfin=2
-Nmn out in vss vss nmos_rvt l=20n nfin=2
-Cw out vss {cwire*cfac}
-.ends trip_load
-"""
-
-
-def trip_deck(env, errors, output):
-    """Detector with one divided edge a reference cycle, errors[k] (s) after reference edge
-    k + 1. The divided clock comes up one period after the detector's reset release."""
-    rises = DETECTOR_START + REF_PERIOD * np.arange(len(errors) + 2)
-    divided = rises[1:len(errors) + 1] + np.asarray(errors)
-    stop = rises[-1] + 0.3e-9
-
-    def clock(edges):
-        return spice.pwl_levels([(t, 1) for t in edges] + [(t + REF_PERIOD / 2, 0) for t in edges], stop, DETECTOR_EDGE)
-
-    return (spice.deck_head("* detector trip, %d time errors" % len(errors), env)
-            + DETECTOR_CELLS
-            + "Vdd vdd 0 pwl(0 0 100p {vdd})\n"
-            + "Vref ref_src 0 %s\n" % clock(rises)
-            + "Vdiv div_src 0 %s\n" % clock(divided)
-            + "Vrst rst_src 0 %s\n" % spice.pwl_levels([(DETECTOR_START + DETECTOR_RELEASE, 1)], stop, DETECTOR_EDGE)
-            + "Xref vdd 0 ref_src ref trip_driver\n"
-            + "Xdiv vdd 0 div_src div trip_driver\n"
-            + "Xrst vdd 0 rst_src rst_n trip_driver\n"
-            + "Cref ref 0 {cwire*cfac}\nCdiv div 0 {cwire*cfac}\n"
-            + "Xdut vdd 0 ref div rst_n up dn pfd\n"
-            + "Xlup vdd 0 up trip_load\nXldn vdd 0 dn trip_load\n"
-            # without minbreak a pwl corner can stall the step near 1e-24 s
-            + ".options method=trap minbreak=1e-15\n"
-            + ".tran 0.5p %.6g 0 1p\n" % stop
-            + ".control\nrun\nwrdata %s v(ref) v(div) v(up) v(dn)\necho moisa-done\n.endc\n.end\n" % output)
+Trip = namedtuple("Trip", "offset hysteresis after_up after_dn step scatter window_step")
 
 
-def detector_signs(path, vdd):
-    """Time error at the pins (s) and the sign the detector gave for it (+1 up, -1 dn, 0 when
-    up and dn are not clean complements at the next reference edge)."""
-    time, (ref, div, up, dn) = spice.read_wrdata(path, 4)
-    ref_edges = crossings(time, ref, vdd / 2, "rise")
-    div_edges = crossings(time, div, vdd / 2, "rise")
-    errors, signs = [], []
+def ring_levels(steps, stop, n=N):
+    """PWL like a ring node behind the header: swinging to RING_SWING of vdd with edges of a
+    third of the clock period, which set the tap's and so the divider's edges."""
+    edge = loop.REF_PERIOD / n / 3
+    points, level = ["0 0"], 0
+    for moment, new in sorted(steps):
+        if new != level:
+            points += ["%.12g %s" % (moment - edge / 2, "{vdd*%g}" % RING_SWING if level else "0"),
+                       "%.12g %s" % (moment + edge / 2, "{vdd*%g}" % RING_SWING if new else "0")]
+            level = new
+    points.append("%.12g %s" % (stop, "{vdd*%g}" % RING_SWING if level else "0"))
+    return "pwl(%s)" % " ".join(points)
+
+
+def forced_lines(windows, step):
+    """Deck lines that keep the time step at or below step inside each (start, end) window."""
+    return spice.forced_points(windows, step - 2 * MINBREAK)
+
+
+def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
+    """Detector between the loop's reference buffer and the divider, as in the loop deck.
+
+    The divider counts a steady clock of n times the reference through an inverter like the
+    oscillator's tap, released at the first reference edge, so its divided edges repeat every
+    reference period and the reference edges set the time errors.
+    """
+    release = rises[0]
+    clock_period = loop.REF_PERIOD / n
+    steps = []
+    t = 0.5 * clock_period
+    while t < stop:
+        steps += [(t, 1), (t + clock_period / 2, 0)]
+        t += clock_period
+    bits = [(n - 16) >> bit & 1 for bit in range(4)]
+    forced = forced_lines(windows, step) if len(windows) else []
+    return "\n".join([
+        spice.deck_head("* moisa detector trip behind the divider", env).rstrip(),
+        ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
+        "vdd vdd 0 pwl(0 0 100p {vdd})",
+        loop.reference_source(rises, stop),
+        "vclk clk_src 0 %s" % ring_levels(steps, stop, n),
+        "ntap_n clk clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
+        "ntap_p clk clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "cclk clk 0 {cwire*cfac}",
+        "vrelease div_rst_n 0 pwl(0 0 %.6gp 0 %.6gp {vdd})" % ((release + 30e-12) * 1e12,
+                                                             (release + 40e-12) * 1e12),
+    ] + ["vp%d p%d 0 %s" % (bit, bit, "{vdd}" if level else "0") for bit, level in enumerate(bits)] + [
+        "xdiv vdd 0 clk div_rst_n p0 p1 p2 p3 div divider",
+        "xpfd vdd 0 ref div div_rst_n up dn pfd",
+        "cup up 0 {0.5f*cfac}",
+        "cdn dn 0 {0.5f*cfac}",
+        # the multiplexer also hangs on the reference, in its oscillator leg as in TRACK
+        "ntap_mux_n osc_out clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
+        "ntap_mux_p osc_out clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "cosc_out osc_out 0 {cwire*cfac}",
+        "vsel sel_ref 0 0",
+        "vforce force_dco 0 0",
+        "xmux vdd 0 osc_out ref sel_ref force_dco mux_out clkmux",
+        "xbuf vdd 0 mux_out core_clk outbuf",
+        "ccore core_clk 0 {30f*cfac}",
+    ] + forced + [
+        ".tran 2p %.6gn 0 2p" % (stop * 1e9),
+        ".options method=trap minbreak=%g rshunt=1e8" % MINBREAK,
+        ".control",
+        "save v(ref) v(div) v(up) v(dn) v(ref_src)",
+        "run",
+        "wrdata %s v(ref) v(div) v(up) v(dn) v(ref_src)" % output,
+        "echo moisa-done",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_sweep(path, vdd):
+    """Edges of a sweep run, and for each reference edge with a divided edge within half a
+    period: the time error at the pins and the sign sampled at the next reference edge (+1 up,
+    -1 dn, 0 when up and dn are not clean complements)."""
+    t, (ref, div, up, dn, source) = spice.read_wrdata(path, 5)
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    div_edges = measure.crossings(t, div, vdd / 2)
+    errors, signs, paired = [], [], []
     for k in range(len(ref_edges) - 1):
-        nearby = div_edges[np.abs(div_edges - ref_edges[k]) < REF_PERIOD / 2]
+        nearby = div_edges[np.abs(div_edges - ref_edges[k]) < loop.REF_PERIOD / 2]
         if not nearby.size:
             continue
         sample = ref_edges[k + 1]
-        high, low = np.interp(sample, time, up) / vdd, np.interp(sample, time, dn) / vdd
+        high, low = np.interp(sample, t, up) / vdd, np.interp(sample, t, dn) / vdd
         errors.append(nearby[0] - ref_edges[k])
+        paired.append((ref_edges[k], nearby[0]))
         signs.append(1 if high > 0.8 and low < 0.2 else -1 if high < 0.2 and low > 0.8 else 0)
-    return np.array(errors), np.array(signs)
+    return {"t": t, "ref_edges": ref_edges, "div_edges": div_edges,
+            "source_edges": measure.crossings(t, source, vdd / 2),
+            "errors": np.array(errors), "signs": np.array(signs, dtype=int),
+            "paired": np.array(paired).reshape(-1, 2)}
 
 
-def trip_point(errors, signs):
-    """Time error at which the sign turns from dn to up: the middle between the largest
-    error read as dn and the smallest read as up. The two must not overlap and no sign may
-    be unclear, or the detector has no single trip point."""
+def sweep_trip(errors, signs, falling):
+    """Trip of a monotone sweep of time errors, and its bracket: the middle of the compare
+    where the sign first differs from the sweep's own (up on a falling sweep, dn on a rising
+    one) and the compare before it. Later compares follow the other decision, and near the
+    trip the measured errors scatter a little about where they were placed, so only that pair
+    counts and it may come out in either order."""
     errors, signs = np.asarray(errors, dtype=float), np.asarray(signs)
-    if errors.size != signs.size or errors.size < 2:
-        raise ValueError("trip point needs one sign for each of two or more time errors")
-    if np.any(signs == 0):
-        raise ValueError("the detector gave an unclear sign at %.3g s" % errors[signs == 0][0])
-    if not (signs > 0).any() or not (signs < 0).any():
-        raise ValueError("the sweep from %.3g to %.3g s never changes sign" % (errors.min(), errors.max()))
-    highest_dn, lowest_up = errors[signs < 0].max(), errors[signs > 0].min()
-    if highest_dn > lowest_up:
-        raise ValueError("dn at %.3g s lies above up at %.3g s" % (highest_dn, lowest_up))
-    return 0.5 * (highest_dn + lowest_up), (highest_dn, lowest_up)
+    if errors.ndim != 1 or errors.size != signs.size or errors.size < 2:
+        raise ValueError("a sweep needs one sign for each of two or more time errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a sweep's errors must be finite")
+    own = 1 if falling else -1
+    if np.any((signs != 1) & (signs != -1)):
+        raise ValueError("the detector gave an unclear sign in the sweep")
+    if signs[0] != own:
+        raise ValueError("the sweep starts on the far side of its trip, at %.3g s" % errors[0])
+    turned = np.flatnonzero(signs != own)
+    if not turned.size:
+        raise ValueError("the sweep from %.3g to %.3g s never changes sign" % (errors[0], errors[-1]))
+    pair = errors[turned[0] - 1:turned[0] + 1]
+    return float(np.mean(pair)), (float(pair.min()), float(pair.max()))
 
 
-def trip_ramps(brackets, points, span, shifts=None):
-    """Programmed errors of one search round: for each ramp a first compare at the end of the
-    span, which gives the ramp's own sign (up for the falling ramp, dn for the rising one)
-    whatever came before it, and then `points` errors strictly inside the bracket, moving away
-    from that end. shifts[name] is the measured less the programmed error of the round before,
-    taken off so that the points land inside the measured bracket."""
-    ramps = {}
-    for name, (low, high) in brackets.items():
-        inner = np.linspace(low, high, points + 2)[1:-1]
-        if name == "falling":
-            ramp = np.concatenate([[span], inner[::-1]])
-        else:
-            ramp = np.concatenate([[-span], inner])
-        ramps[name] = ramp - (shifts or {}).get(name, 0.0)
-    return ramps
+def sweep_windows(rises, first, delay, margin=WINDOW_MARGIN):
+    """Windows over each compare of a sweep whose reference source rises at rises[1:] and
+    whose divided edges repeat every reference period from first."""
+    references = np.asarray(rises[1:], dtype=float) + delay
+    divided = first + loop.REF_PERIOD * np.arange(references.size)
+    return loop.compare_windows(references, divided, margin)
 
 
-def search_trips(compare, span=TRIP_SPAN, points=TRIP_POINTS, resolution=TRIP_RESOLUTION,
-                 rounds=TRIP_ROUNDS):
-    """Trip after an up and after a dn (s), each held between a dn and an up at most
-    `resolution` apart, and the two brackets.
+def characterise(env, folder, rounds=None, step=WINDOW_STEP, late_from=None, nice=5):
+    """Trip offset and hysteresis (s) of the detector in the loop's own context.
 
-    compare(ramps) runs a falling and a rising ramp of programmed errors and returns, for each,
-    the errors measured at the pins and the signs. The first round sweeps the span. Each later
-    round sweeps the bracket left by the one before with `points` errors, a k-ary bisection that
-    narrows the bracket points + 1 times in one run, because the runs are serial and their
-    start-up costs as much as a few compares. Along a falling ramp every compare up to the
-    first dn follows an up, so the first dn and the up before it hold the trip after an up;
-    the rising ramp holds the trip after a dn likewise.
+    Each round runs a falling and a rising sweep of time errors, the trip after an up coming
+    from the falling one and the trip after a dn from the rising one; the offset is their
+    middle and the hysteresis their distance. A short run at the nominal reference gives the
+    first divided edge after the release and the reference buffer's delay, and each sweep
+    places its reference edges against it, with a time step of at most `step` over each
+    compare. With a queue as rounds, each round's (index, offset, hysteresis, bracket) is put
+    there as soon as it is known; rounds from late_from on run at the given niceness. The
+    result also holds the trips after an up and after a dn, the last round's widest bracket,
+    the largest scatter of its measured errors about their placement, and the largest time
+    step taken inside a window.
     """
-    brackets = {"falling": (-span, span), "rising": (-span, span)}
-    ramps = {"falling": np.linspace(span, -span, points), "rising": np.linspace(-span, span, points)}
-    for index in range(rounds):
-        results = compare(ramps)
-        shifts, trips = {}, {}
-        for name, programmed in ramps.items():
-            measured, signs = (np.asarray(values, dtype=float) for values in results[name])
-            if measured.size != programmed.size:
-                raise spice.SimulationError("%s trip ramp compared %d of %d edges"
-                                            % (name, measured.size, programmed.size))
-            if index:
-                # the bracket's own ends stand as measured in the round before
-                low, high = brackets[name]
-                measured = np.concatenate([measured, [low, high]])
-                signs = np.concatenate([signs, [-1, 1]])
-            trips[name], brackets[name] = trip_point(measured, signs)
-            shifts[name] = float(np.median(measured[:programmed.size] - programmed))
-        if max(high - low for low, high in brackets.values()) <= resolution:
-            return trips["falling"], trips["rising"], brackets
-        ramps = trip_ramps(brackets, points, span, shifts)
-    raise ValueError("the trip brackets are still %s after %d rounds"
-                     % (", ".join("%.3g s" % (high - low) for low, high in brackets.values()), rounds))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    nominal = [RELEASE + k * loop.REF_PERIOD for k in range(2)]
+    # the base run only places the sweeps, which read their own errors on forced points
+    spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base"), folder, "base", ["base"])
+    base = read_sweep(folder / "base", vdd)
+    divided = base["div_edges"][base["div_edges"] > RELEASE + loop.REF_PERIOD / 2]
+    if divided.size < 1 or base["ref_edges"].size != base["source_edges"].size or base["ref_edges"].size < 2:
+        raise spice.SimulationError("the detector's base run gave %d divided edges" % divided.size)
+    delay = float(np.median(base["ref_edges"] - base["source_edges"]))
+    first = divided[0]
+
+    centres, shifts, trips = {"falling": 0.0, "rising": 0.0}, {}, {}
+    bracket, scatter, largest = None, 0.0, 0.0
+    for index, (span, points, directions) in enumerate(ROUNDS):
+        # the measured less the programmed error of the round before is taken off, so that
+        # the points land where they are meant to
+        ramps = {name: np.linspace(span, -span, points) * (1 if name == "falling" else -1)
+                 + centres[name] - shifts.get(name, 0.0) for name in directions}
+        jobs, windows = [], {}
+        for name, errors in ramps.items():
+            # A narrow sweep starts with a compare CONDITION_S beyond its own end, which leaves
+            # the detector's memory on the sweep's side whatever came before; one more edge
+            # after the last point samples that point's sign.
+            lead = []
+            if span < CONDITION_S:
+                lead = [errors[0] + (CONDITION_S if name == "falling" else -CONDITION_S)]
+            rises = [RELEASE] + [first + k * loop.REF_PERIOD - error - delay
+                                 for k, error in enumerate(lead + list(errors) + [0.0])]
+            label = "%s%d" % (name, index)
+            windows[name] = sweep_windows(rises, first, delay)
+            jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label, windows[name], step),
+                         folder, label, [label]))
+        late = late_from is not None and index >= late_from
+        spice.run_many(jobs, 2, nice=nice if late else 0)
+        widths = []
+        for name, errors in ramps.items():
+            label = "%s%d" % (name, index)
+            sweep = read_sweep(folder / label, vdd)
+            measured, signs = sweep["errors"], sweep["signs"]
+            if measured.size < points:
+                raise spice.SimulationError("the %s sweep compared %d of %d edges"
+                                            % (name, measured.size, points))
+            measured, signs = measured[-points:], signs[-points:]
+            largest = max(largest, check_windows(sweep["t"], sweep["paired"][-points:], windows[name], step))
+            placement = measured - errors
+            if np.max(np.abs(placement)) > PLACEMENT_S:
+                raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
+                                            % (name, np.max(np.abs(placement)) * 1e12))
+            trips[name], (low, high) = sweep_trip(measured, signs, name == "falling")
+            shifts[name] = float(np.median(placement))
+            scatter = float(np.max(np.abs(placement - shifts[name])))
+            widths.append(high - low)
+        bracket = max(widths)
+        if "rising" not in ramps:
+            centres = {name: trips["falling"] + HYSTERESIS_MAX / 2 for name in centres}
+            shifts["rising"] = shifts["falling"]
+            continue
+        centres = dict(trips)
+        offset = 0.5 * (trips["falling"] + trips["rising"])
+        if rounds is not None:
+            rounds.put((index, offset, trips["rising"] - trips["falling"], bracket))
+    return Trip(offset, trips["rising"] - trips["falling"], trips["falling"], trips["rising"],
+                bracket, scatter, largest)
 
 
-def detector_offset(env, folder, run=spice.run, span=TRIP_SPAN, points=TRIP_POINTS,
-                    resolution=TRIP_RESOLUTION):
-    """Trip offset (s) of the transistor detector, its hysteresis, the width of the wider
-    trip bracket, and the trips after an up and after a dn.
+def check_windows(t, edges, windows, step):
+    """Largest time step inside the windows; a compare's edge outside them, or a step there
+    above `step`, fails the run."""
+    outside = loop.outside_windows(np.ravel(edges), windows)
+    if outside.size:
+        raise spice.SimulationError("a compare edge at %.4f ns lies outside the forced windows"
+                                    % (outside[0] * 1e9))
+    largest = loop.largest_step(t, windows)
+    if largest > step * (1 + 1e-3):
+        raise spice.SimulationError("the time step reached %.3f ps inside a forced window"
+                                    % (largest * 1e12))
+    return largest
 
-    The detector keeps some memory of its last decision, so the trip is found twice: on
-    falling ramps of time errors, where each compare up to the first dn follows an up, and on
-    rising ones, where each compare follows a dn. The offset is the middle of the two trips
-    and the hysteresis their distance.
-    """
-    folder = Path(folder)
-    rounds = []
-
-    def compare(ramps):
-        tag = len(rounds)
-        names = {name: "%s%d" % (name, tag) for name in ramps}
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(run, trip_deck(env, ramps[name], label), folder, label, [label])
-                    for name, label in names.items()]
-            for job in jobs:
-                job.result()
-        rounds.append(tag)
-        return {name: detector_signs(folder / label, env["vdd"]) for name, label in names.items()}
-
-    after_up, after_dn, brackets = search_trips(compare, span, points, resolution)
-    width = max(high - low for low, high in brackets.values())
-    return 0.5 * (after_up + after_dn), after_dn - after_up, width, (after_up, after_dn)

@@ -188,9 +188,12 @@ class Plant:
         self.hysteresis = self.params["detector_hysteresis_s"]
         self.last_sign = 0
 
-        # divider restart, the fixed part before the wait for the next DCO edge
+        # divider restart: the fixed part, then the wait for the next DCO edge, whose span is
+        # given in periods of the setting where it was measured
         rows = self.params["restart_delay_by_n"]
+        spans = [(row[0], (row[2] - row[1]) * row[0] / self.ref_period) for row in rows]
         self.restart_fixed = {ratio: at_ratio(rows, ratio) for ratio in DIVIDE_RATIOS}
+        self.restart_span = {ratio: at_ratio(spans, ratio) for ratio in DIVIDE_RATIOS}
 
         self.modulation = None
         self.theta = float(phase) % 1.0
@@ -270,7 +273,8 @@ class Plant:
         period = self.period(coarse, fine, prop)
         gained = self.n * period - self.ref_period + sources["ring_white"].item(k) + sources["ring_flicker"].item(k)
         if div_rst_n and not self.running:
-            self.x = reference + gained + self.restart_fixed[self.n] + self.restart_phase() * period
+            wait = self.restart_span[self.n] * period
+            self.x = reference + gained + self.restart_fixed[self.n] + self.restart_phase() * wait
         elif div_rst_n:
             self.x += gained
         self.running = bool(div_rst_n)

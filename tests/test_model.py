@@ -117,7 +117,7 @@ def test_divider_restart_lands_inside_the_delay_range(phase):
     plant.theta = 1 - phase
     assert plant.edge(16, 500, 3, div_rst_n=1) == (0, 0)
     low, high = params["restart_delay_s"]
-    expected = 24 * period - 4e-9 + low + phase * period
+    expected = 24 * period - 4e-9 + low + phase * 1.2 * period
     plant.edge(16, 500, 3)
     assert plant.error == pytest.approx(expected, abs=1e-18)
 
@@ -128,6 +128,8 @@ def test_restart_delay_and_drift_follow_n_between_the_measured_settings():
     assert model.Plant(params, 16).restart_fixed[16] == pytest.approx(10e-12)
     assert model.Plant(params, 16).restart_fixed[22] == pytest.approx(16e-12)
     assert model.Plant(params, 16).restart_fixed[28] == pytest.approx(22e-12)
+    assert model.Plant(params, 16).restart_span[16] == pytest.approx(1.0)
+    assert model.Plant(params, 16).restart_span[28] == pytest.approx(1.001)
     assert model.frequency_per_c(params, 16) == pytest.approx(-620e-6)
     assert model.frequency_per_c(params, 20) == pytest.approx(-595e-6)
     assert model.frequency_per_c(params, 26) == pytest.approx(-555e-6)

@@ -833,7 +833,7 @@ def corner_parameters(corner):
 
 async def corner_startups(dut, cases):
     """Start-up of each (corner, N, release phase of 256, seed) with the sweep's seed."""
-    from moisa.model import STARTUP_LIMIT, _seed
+    from benches.model_scenarios import STARTUP_LIMIT, case_seed as _seed
 
     runs = []
     for corner, n, phase, seed in cases:
@@ -853,7 +853,7 @@ async def corner_relocks(dut, cases):
     """Relock of each (corner, N, release phase, drift in C, seed) after a hold in which the
     ring drifts; the hold is shorter than the model's 100 us, since the frozen codes see only
     the drift and the release phase."""
-    from moisa.model import HOLD_CYCLES, RELOCK_LIMIT as MODEL_RELOCK, SETTLE_CYCLES, _seed
+    from benches.model_scenarios import HOLD_CYCLES, RELOCK_LIMIT as MODEL_RELOCK, SETTLE_CYCLES, case_seed as _seed
 
     runs = []
     for corner, n, phase, drift_c, seed in cases:

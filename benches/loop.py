@@ -1,4 +1,3 @@
-import os
 import queue
 import resource
 import sys
@@ -186,19 +185,6 @@ def compares(run, vdd, first_div, count):
     return paired[:count], errors[:count], div_edges
 
 
-def window_step():
-    """Forced step over each compare: 0.5 ps, or a finer one from MOISA_WINDOW_STEP_PS for the
-    record run that shows the figures converged."""
-    text = os.environ.get("MOISA_WINDOW_STEP_PS")
-    if not text:
-        return detector.WINDOW_STEP
-    step = float(text) * 1e-12
-    if not 0 < step <= detector.WINDOW_STEP:
-        raise ValueError("MOISA_WINDOW_STEP_PS must lie above 0 and at most %.2f ps"
-                         % (detector.WINDOW_STEP * 1e12))
-    return step
-
-
 def run_windows(divided, margin=WINDOW_MARGIN):
     """Windows of a loop run, one over each divided edge expected and a reference edge up to a
     phase step either side of it."""
@@ -329,7 +315,7 @@ def main():
     env = spice.corner()
     folder = env["dir"] / "loop_run"
     workers = max(3, spice.workers(3))
-    forced_step = window_step()
+    forced_step = spice.window_step(detector.WINDOW_STEP)
     vdd = env["vdd"]
     netlist = open(env["netlist"]).read()
 

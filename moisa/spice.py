@@ -183,7 +183,10 @@ def window_step(default=0.5e-12):
     value = os.environ.get("MOISA_WINDOW_STEP_PS")
     if not value:
         return default
-    step = float(value) * 1e-12
+    try:
+        step = float(value) * 1e-12
+    except ValueError:
+        raise SimulationError("MOISA_WINDOW_STEP_PS = %s is not a number" % value) from None
     if not 0 < step <= default:
         raise SimulationError("MOISA_WINDOW_STEP_PS = %s is not above 0 and at most %g ps"
                               % (value, default * 1e12))

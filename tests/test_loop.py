@@ -489,19 +489,6 @@ def test_run_windows_hold_a_phase_step_either_side_of_each_divided_edge():
         assert not loop.outside_windows(np.concatenate([divided, divided - late]), windows).size
 
 
-def test_window_step_is_half_a_ps_unless_a_finer_one_is_set(monkeypatch):
-    from benches import loop as bench
-
-    monkeypatch.delenv("MOISA_WINDOW_STEP_PS", raising=False)
-    assert bench.window_step() == pytest.approx(0.5e-12)
-    monkeypatch.setenv("MOISA_WINDOW_STEP_PS", "0.25")
-    assert bench.window_step() == pytest.approx(0.25e-12)
-    for text in ("1.0", "0", "-0.25", "fine"):
-        monkeypatch.setenv("MOISA_WINDOW_STEP_PS", text)
-        with pytest.raises(ValueError):
-            bench.window_step()
-
-
 def test_loop_deck_forces_its_windows_ahead_of_the_analysis(tmp_path):
     from benches import loop as bench
     from moisa import cosim

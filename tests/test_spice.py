@@ -129,7 +129,7 @@ def test_window_step_only_gets_finer(monkeypatch):
     assert spice.window_step() == 0.5e-12
     monkeypatch.setenv("MOISA_WINDOW_STEP_PS", "0.25")
     assert spice.window_step() == pytest.approx(0.25e-12)
-    for value in ("1", "0", "-0.25"):
+    for value in ("1", "0", "-0.25", "fine"):
         monkeypatch.setenv("MOISA_WINDOW_STEP_PS", value)
         with pytest.raises(spice.SimulationError):
             spice.window_step()

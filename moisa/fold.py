@@ -54,6 +54,29 @@ def unit_call(line):
     return words[0], nodes[2].lower(), nodes[3].lower(), nodes[4].lower(), units, nets
 
 
+def bank_units(netlist_text):
+    """The dco's header words and ports, and its body lines each with its bank-unit call (None
+    for any other line). A unit not on a code port of its own, or a port that drives no unit,
+    raises ValueError."""
+    header, body = subckt_lines(netlist_text, "dco")
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    if ports != [port.lower() for port in dco.PORTS]:
+        raise ValueError("the dco's ports differ from the ones the benches drive")
+    lines, seen = [], set()
+    for line in body:
+        call = unit_call(line)
+        if call is not None:
+            name, code = call[0], call[1]
+            if code not in dco.CODE_PORTS or code in seen:
+                raise ValueError("bank unit %s is driven from %s, not its own code port" % (name, code))
+            seen.add(code)
+        lines.append((line, call))
+    missing = set(dco.CODE_PORTS) - seen
+    if missing:
+        raise ValueError("code ports %s drive no unit" % ", ".join(sorted(missing)))
+    return header, ports, lines
+
+
 def folded(netlist_text, levels, moving):
     """The dco with every bank unit whose code is held folded into one instance a group.
 
@@ -65,30 +88,18 @@ def folded(netlist_text, levels, moving):
     which the logic holds at the same level as the rest. Returns the subcircuit text and
     the count of folded and written-out unit instances.
     """
-    header, body = subckt_lines(netlist_text, "dco")
-    ports = [word.lower() for word in header[2:] if "=" not in word]
-    if ports != [port.lower() for port in dco.PORTS]:
-        raise ValueError("the dco's ports differ from the ones the benches drive")
+    _, ports, body = bank_units(netlist_text)
     moving = {port.lower() for port in moving}
     unknown = moving - set(dco.CODE_PORTS)
     if unknown:
         raise ValueError("moving ports %s are not code ports" % ", ".join(sorted(unknown)))
 
-    kept, groups, seen = [], {}, set()
-    for line in body:
-        call = unit_call(line)
-        if call is None:
+    kept, groups = [], {}
+    for line, call in body:
+        if call is None or call[1] in moving:
             kept.append(line)
             continue
         name, code, ring, cell, units, nets = call
-        if code not in dco.CODE_PORTS:
-            raise ValueError("bank unit %s is driven from %s, not a code port" % (name, code))
-        if code in seen:
-            raise ValueError("code port %s drives two units" % code)
-        seen.add(code)
-        if code in moving:
-            kept.append(line)
-            continue
         if code not in levels:
             raise ValueError("no held level for %s" % code)
         key = (cell, ring, int(levels[code]), units, nets)
@@ -96,9 +107,6 @@ def folded(netlist_text, levels, moving):
         group["units"] += units
         group["nets"] += nets
         group["count"] += 1
-    missing = set(dco.CODE_PORTS) - seen
-    if missing:
-        raise ValueError("code ports %s drive no unit" % ", ".join(sorted(missing)))
 
     lines = [".subckt %s %s" % (FOLDED, " ".join(ports))]
     lines += kept
@@ -160,29 +168,20 @@ def folded_dco(netlist_text, settings):
     resistors act in parallel as before and the folded unit sees the same code line as each
     of the units it replaces. Returns the subcircuit text and the unit instances before and
     after."""
-    header, body = subckt_lines(netlist_text, "dco")
-    ports = [word.lower() for word in header[2:] if "=" not in word]
-    if ports != [port.lower() for port in dco.PORTS]:
-        raise ValueError("the dco's ports differ from the ones the benches drive")
+    header, ports, body = bank_units(netlist_text)
     columns = [dco.code_levels(*dco.setting(item)) for item in settings]
     if not columns:
         raise ValueError("a run needs at least one setting")
     kept, groups, seen = [], {}, set()
-    for line in body:
-        call = unit_call(line)
+    for line, call in body:
         if call is None:
             kept.append(line)
             continue
         name, code, ring, cell, units, nets = call
-        if code not in dco.CODE_PORTS or code in seen:
-            raise ValueError("bank unit %s is driven from %s, not its own code port" % (name, code))
         seen.add(code)
         pattern = tuple(column[code] for column in columns)
         group = groups.setdefault((cell, ring, units, nets, pattern), [])
         group.append(code)
-    missing = set(dco.CODE_PORTS) - seen
-    if missing:
-        raise ValueError("code ports %s drive no unit" % ", ".join(sorted(missing)))
 
     lines = [" ".join(header[:2] + ports)] + kept
     for index, ((cell, ring, units, nets, _), codes) in enumerate(sorted(groups.items())):

@@ -79,7 +79,8 @@ def jitter_figures(trace, params, n=N_RESET):
         "split_f": f_split, "split_total": s_total, "split": parts, "split_rms_s": split,
         "lock_drops": lock_drops(trace["lock"]),
         "longest_run": longest_run(trace["sign"]),
-        "error_rms_s": float(np.sqrt(np.nanmean(trace["error"] ** 2))),
+        # about the mean, so that the detector's trip offset, a static phase, sets no tone
+        "error_rms_s": float(np.nanstd(trace["error"])),
     }
 
 

@@ -424,11 +424,11 @@ The three columns come from the CI run named above. The near-trip run started 0.
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. A falling sweep of time errors in steps of 3 ps brackets the trip, far more coarsely than the hysteresis, and then a falling and a rising sweep in steps of 0.6, 0.1 and 0.033 ps give the trip after an up and after a dn, each of the last two centred on its own direction's trip and led by a compare 1 ps beyond its end that sets the detector's memory. A sweep's trip is the middle of the compare where its sign first turns and the compare before it, because every later compare follows the other decision and near the trip the measured errors scatter by up to 0.05 ps about where they were placed. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, so the hysteresis is resolved to a few hundredths of a ps. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, so the model must not take the detector bench's figure. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle), which is larger than the oscillator alone predicts because the deck runs at a 2 ps step. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the trip of the detector's 0.6 ps round at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the 0.6 ps round is done, while the last two rounds run; its length follows the transistors, never the model it is compared with. The step runs and those rounds run at a lower scheduling priority, so that the near-trip run, the bench's longest chain, keeps a core while the three corners share the machine. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors within the 30 compares, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. This characterisation is a block measurement of its own, which bench model runs too, so that the model and the loop take the same trip and hysteresis. A falling sweep of time errors in steps of 3 ps brackets the trip, far more coarsely than the hysteresis, and then a falling and a rising sweep in steps of 0.6, 0.1 and 0.032 ps give the trip after an up and after a dn, each of the last two centred on its own direction's trip and led by a compare 1 ps beyond its end that sets the detector's memory. A sweep's trip is the middle of the compare where its sign first turns and the compare before it, because every later compare follows the other decision. On the forced step the measured errors scatter by less than 0.01 ps about where they were placed (up to 0.05 ps on the 2 ps grid), so the last round takes six compares. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, so the hysteresis is resolved to a few hundredths of a ps. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, and the hysteresis is several times smaller. Every deck of the bench forces time points 0.5 ps apart or closer from 15 ps before the earlier of the reference and divided edge of each compare to 45 ps after the later, and steps at most 2 ps elsewhere. Each run checks that every compared edge fell inside its window, prints the largest step taken there, and fails otherwise. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle). Its reference edges are placed on its predicted divided edges, so that its windows span the same 52 ps around each divided edge as those of the closed runs: the ring runs about 0.035 ps a cycle faster for each 100 ps of forced span in a cycle, and a first windowed offset run with a 205 ps span put the start code 0.05 ps a cycle off. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the trip of the detector's 0.6 ps round at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the 0.6 ps round is done, while the last two rounds run; its length follows the transistors, never the model it is compared with. The step runs and those rounds run at a lower scheduling priority, so that the near-trip run, the bench's longest chain, keeps a core while the three corners share the machine. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors within the 30 compares, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run must agree with it within 5 fs a period over 4 periods. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. The maximum time step is 40 ps, and breakpoints every 5 ps keep the steps short from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run must agree with it within 5 fs a period over 4 periods. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. Every compare gets time points 0.5 ps apart or closer from 15 ps before the earlier of its reference and divided edges, at their sources, to 50 ps after the later, by when the detector's sign flop has decided at ss_hot. The windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after that, and a run in which a compare falls outside its window is repeated once with the widest windows and fails if one still does. Outside the windows the maximum time step is 40 ps, with breakpoints every 5 ps from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
-The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trips after an up and after a dn come from a falling and a rising ramp of five time errors over ±2.5 ps, then two more rounds of five inside the bracket before, each opening with a compare at the far end of its span so that its first sign is known, which resolves each trip to 40 to 45 fs. The temperature coefficient comes from a folded ring run at the target point 5 °C towards the middle of the range, checked against a written-out run there as at the corner's own temperature.
+The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The sequencer, gear and TRACK rules come only from the port, and settled TRACK and a requested HOLD run through a fast form beside the port that gives exactly its codes, lock flag and registers. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trip and hysteresis come from the same characterisation as in bench loop (see Loop runs), in the loop's own context and on a forced 0.5 ps step over each compare, so both benches print the same figures. An earlier characterisation between identical inverter drivers gave a hysteresis of 0.51 ps at tt, against 0.08 ps behind the loop's drivers. The temperature coefficient comes from folded ring runs 5 °C towards the middle of the range at the settings of N = 16, 24 and 28 (4, 6 and 7 GHz), the 6 GHz one checked against a written-out run as at the corner's own temperature, and the divider's restart delay from releases at the same three settings, each clocked at its own frequency. The model takes both at its N, linear between the three settings, because the coefficient at N = 16 is 9% larger than at 6 GHz at tt and relock is worst there.
 
 The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from `signoff sim` runs of the model bench of this revision at each corner, each about 3 minutes and 490 CPU seconds when run alone, and the CI run of this revision printed the same figures. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
 
@@ -449,8 +449,78 @@ The values below are typed, not measured, and the bench prints each with its bas
      - 2 °C of drift at the ramp rate
    * - operating range, -20 to 110 °C
      - the specification
+   * - reference edges from reset release until the reference-domain copy of ref_lost clears, 13
+     - counted from the RTL (8 edges of the monitor's window, about three mon_clk cycles of its synchroniser and two reference flip-flops); the monitor is not in the cycle model
+   * - carrier of the ring's white FM, 6 GHz
+     - the ring's walk a reference cycle is taken as equal in every band (equal timing noise), measured at 6 GHz only
    * - kit ring drift, -0.066 %/°C
      - an early figure of a kit ring, used only by the logic bench's plant; the model bench uses the coefficient it measures
+
+Time step
+~~~~~~~~~
+
+Every bench that reads or decides on an edge against the reference forces a time step of 0.5 ps or less over each compare: the loop's offset, step, near-trip and trip decks, the detector characterisation that benches loop and model share, the settling run, and the detector bench. Each was run once at tt with the forced step halved to 0.25 ps (``MOISA_WINDOW_STEP_PS=0.25``, which the benches accept only below 0.5 ps), in `signoff sim` runs of this revision's benches, on the schematic. The settling run was also halved at ff_cold, where every figure came out the same.
+
+.. list-table:: Halving record at tt, forced step 0.5 ps against 0.25 ps
+   :header-rows: 1
+
+   * - bench, figure
+     - 0.5 ps
+     - 0.25 ps
+     - margin to the limit
+     - move, share of the margin
+   * - loop, frequency offset at the start codes (ps a cycle)
+     - 0.0205
+     - 0.0132
+     - 0.13
+     - 0.0073, 5.6%
+   * - loop, starting phase step (ps)
+     - 19.979
+     - 19.980
+     - 5.0
+     - 0.001, below 0.1%
+   * - loop, largest reference spur (dBc)
+     - -65.72
+     - -65.97
+     - 30.7 dB
+     - 0.25 dB, 0.8%
+   * - loop, detector trip and hysteresis (ps)
+     - 2.429, 0.079
+     - 2.429, 0.079
+     - no limit
+     - 0
+   * - loop, worst gap of the model over every compare (% of the step response)
+     - 15.2
+     - 15.0
+     - 4.8 points
+     - 0.2 points, 4%
+   * - loop, model_error_pct (%)
+     - 100
+     - 100
+     - missed
+     - 0
+   * - settle, time error when the run starts (ps)
+     - 40.000
+     - 40.001
+     - 10
+     - 0.001, below 0.1%
+   * - settle, peak-to-peak error over the last 16 cycles (ps)
+     - 0.417
+     - 0.417
+     - 9.58
+     - 0
+   * - settle, cycles held at the end of 200
+     - 100
+     - 100
+     - 84
+     - 0
+   * - pfd, sign errors of the sweep and the restarts; trip offset (ps)
+     - 0; -0.473
+     - 0; -0.473
+     - 0; no limit
+     - 0; 0
+
+Every figure with a limit moved by less than a tenth of its margin. The near-trip run's reversals did not stay fixed: the transistors reversed at compares 8, 12, 17 and 21 at 0.5 ps and at 8, 11, 15 and 19 at 0.25 ps, and the model, which starts from the same start code, at 8, 12, 16 and 20 and at 8, 12, 15 and 18, because the start code moved by 0.009 LSB and changed the shaper's code order in the last cycles. The reversals have no limit of their own, and the worst gap between the two, which model_agreement judges, moved by 0.2 points. The halved loop run took 2293 CPU seconds against 2073.
 
 Logic bench
 -----------
@@ -531,6 +601,9 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 - The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
 - The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
 - A resume from a hold or a lost lock starts in a gear of 64 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 and relocked in up to 3.66 µs.
+- ACQUIRE's gears differ from the plan's. The 32 LSB gear slips by one gear step outside a re-band, a repeated time-out and any time-out of the 2 LSB gear move the centre to the mean of the codes applied in the gear and go on to the next gear (TRACK after the last), and the 2 LSB gear times out after 48 cycles. The plan's gears reran BAND or restarted at 32 LSB, and the model's dense sweeps of every release phase missed start-up at ff_cold (4.66 µs) and relock at ss_hot (1.068 µs).
+- The detector's trip and hysteresis that the model uses are characterised behind the divider, clocked through the tap, with the multiplexer on the reference, not between identical inverter drivers.
+- Every deck that reads an edge against the reference forces a step of 0.5 ps or less over each compare, because a 2 ps step on a grid locked to the reference read a divided edge's shift at 0.81 to 1.14 of its true value.
 - The oscillator bias has an 800 pF filter behind 30 kΩ, after the model showed 98.6% of the ring's phase noise coming from the bias.
 
 Known limits

@@ -104,6 +104,16 @@ def test_locked_run_gives_jitter_and_its_split():
     assert np.sqrt(parts) == pytest.approx(jitter["jitter_rms_s"], rel=0.25)
 
 
+def test_rms_error_leaves_out_the_detector_offset():
+    params = datasheet_tt()
+    trace, _ = scenarios.tracking_run(params, cycles=40000, seed=11)
+    shifted, _ = scenarios.tracking_run(dict(params, detector_offset_s=2.4e-12), cycles=40000, seed=11)
+    plain = measurements.jitter_figures(trace, params)["error_rms_s"]
+    offset = measurements.jitter_figures(shifted, params)["error_rms_s"]
+    assert offset == pytest.approx(plain, rel=0.1)
+    assert np.nanmean(shifted["error"]) - np.nanmean(trace["error"]) == pytest.approx(2.4e-12, abs=0.5e-12)
+
+
 def test_closed_loop_follows_slow_modulation_and_rejects_fast():
     params = datasheet_tt()
     _, snapshot = scenarios.tracking_run(params, cycles=10, seed=11)

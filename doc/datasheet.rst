@@ -206,15 +206,15 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 0
      - 0
      - 0
-   * - detector trip offset (ps)
-     - -0.49
-     - -0.16
-     - -0.30
+   * - detector trip offset, between identical inverter drivers (ps)
+     - -0.47
+     - -0.15
+     - -0.33
      -
    * - CPU seconds and wall minutes, divider and detector
-     - 934, 16.7; 282, 4.9
-     - 853, 15.2; 315, 5.5
-     - 1410, 27.4; 361, 6.3
+     - 934, 16.7; 208, 3.6
+     - 853, 15.2; 205, 3.7
+     - 1410, 27.4; 237, 4.6
      -
 
 
@@ -266,15 +266,20 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 3, 4
      - 3, 4
      -
-   * - detector trip after an up and after a dn (ps), and the final bracket (fs)
-     - -0.41, 0.09; 40
-     - -0.02, 0.71; 44
-     - -0.69, -0.18; 41
+   * - detector in the loop's context: trip after an up and after a dn (ps), and the last sweep step (fs)
+     - 2.39, 2.47; 33
+     - 4.00, 4.11; 30
+     - 1.43, 1.57; 35
      -
    * - detector offset and hysteresis (ps)
-     - -0.16, 0.51
-     - 0.35, 0.73
-     - -0.44, 0.51
+     - 2.43, 0.079
+     - 4.05, 0.111
+     - 1.50, 0.138
+     -
+   * - divider restart, fixed part of the first divided edge against N periods at N = 16, 24 and 28 (ps)
+     - -101, -59, -47
+     - -92, -51, -39
+     - -106, -65, -53
      -
    * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the white part (%)
      - -96.6, -95.7, 3.6
@@ -296,10 +301,10 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 195
      - 221
      -
-   * - oscillator frequency against temperature at 6 GHz (ppm/°C)
-     - -568
-     - -274
-     - -725
+   * - oscillator frequency against temperature at the settings of N = 16, 24 and 28 (ppm/°C)
+     - -619, -568, -553
+     - -328, -274, -282
+     - -752, -725, -738
      -
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
      - 0.56, 0.17, 0.05, 0.03, 0.41
@@ -328,27 +333,27 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - ff_cold
      - limit
    * - time error when the run starts (ps)
-     - 39.9
-     - 36.9
-     - 40.2
+     - 40.0
+     - 40.0
+     - 40.0
      - at least 30
    * - peak-to-peak time error over the last 16 cycles (ps)
+     - 0.42
+     - 0.26
      - 0.37
-     - 0.24
-     - 0.54
      - at most 10
    * - first lock cycle, and cycles held at the end of 200
      - 100, 100
-     - 95, 105
-     - 124, 76
+     - 101, 99
+     - 101, 99
      - at least 16 held
    * - CPU seconds and wall minutes
-     - 334, 11.0
-     - 342, 11.0
-     - 343, 7.1
+     - 331, 11.6
+     - 345, 9.6
+     - 316, 8.3
      -
 
-The settling figures come from the same CI run as the oscillator figures. The fit now folds the held bank units, which moved the fitted frequency by about 2e-6 of itself and the residual and the lock cycles within their margins.
+The settling figures come from the CI run of the forced time step named above. On the 5 ps breakpoints that the run used before, the start read 36.9 ps at ss_hot, from a restart edge read off the grid, and the first lock at ff_cold came at cycle 124; with the forced step every corner starts at 40.0 ps and locks at cycle 100 or 101.
 
 .. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop
    :header-rows: 1
@@ -364,34 +369,34 @@ The settling figures come from the same CI run as the oscillator figures. The fi
      - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
-     - 0.0045
-     - 0.0403
-     - 0.0077
+     - 0.0205
+     - 0.0254
+     - 0.0160
      - at most 0.15
    * - starting phase step (ps)
-     - 20.00
-     - 19.51
-     - 20.02
+     - 19.98
+     - 19.52
+     - 19.94
      - at least 15
    * - largest reference spur (dBc)
-     - -74.6
-     - -75.8
-     - -75.8
+     - -65.7
+     - -69.0
+     - -64.8
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
-     - 27.5, 3.25
-     - 14.5, 2.00
-     - 29.7, 3.48
+     - 100 (missed), 1.89
+     - 100 (missed), 1.19
+     - 24.9 (missed), 3.11
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
-     - 3, 2, 3 and 3, 2, 3
-     - 2, 2, 2 and 2, 2, 2
+     - 2, 1, 2 and 2, 3, 2
+     - 1, 2, 1 and 3, 2, 3
      - 2, 2, 2 and 2, 2, 2
      -
    * - sign reversals of the near-trip run, transistors and model (compare), and compares run
-     - 8, 12, 16, 20 and 6, 9, 13, 17; 24
-     - 9, 13, 16, 20 and 9, 13, 17, 21; 24
-     - 8, 12, 16, 20 and 8, 11, 14, 18; 24
+     - 8, 12, 17, 21 and 8, 12, 16, 20; 25
+     - 9, 14, 17, 21 and 9, 13, 17, 21; 25
+     - 7, 11, 15, 20 and 7, 10, 14, 18; 24
      -
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
      - 429.91, 0.198, 0.99
@@ -399,27 +404,32 @@ The settling figures come from the same CI run as the oscillator figures. The fi
      - 397.58, 0.191, 1.02
      -
    * - whole deck: residual offset at the oscillator's integer code (ps a cycle), start code
-     - 0.72, 426.37
-     - 1.81, 860.21
-     - 0.72, 394.24
+     - 0.67, 426.61
+     - 1.76, 860.43
+     - 0.71, 394.29
      -
-   * - detector behind the loop's drivers: trip offset and hysteresis (ps)
-     - 2.32, 0.07
-     - 3.99, 0.06
-     - 1.28, 0.06
+   * - detector in the loop's context: trip offset and hysteresis (ps), scatter of the placed errors (ps)
+     - 2.43, 0.079; 0.004
+     - 4.05, 0.111; 0.004
+     - 1.50, 0.138; 0.002
      -
+   * - largest time step inside a compare window (ps)
+     - 0.488
+     - 0.489
+     - 0.489
+     - at most 0.5
    * - fold check, period gap (fs); devices written out and folded
      - 0.37; 866, 461
      - 0.10; 866, 509
      - 3.38; 866, 461
      -
    * - CPU seconds and wall minutes
-     - 4153, 32.4
-     - 4143, 32.0
-     - 4607, 32.6
+     - 2662, 28.3
+     - 2656, 28.2
+     - 2790, 28.0
      -
 
-The three columns come from the CI run named above. The near-trip run started 0.91, 1.51 and 1.18 ps above the final trip at tt, ss_hot and ff_cold, and ended on its own fourth reversal after 24 compares at each corner. At ss_hot it now reverses four times, at compares 9, 13, 16 and 20 against the model's 9, 13, 17 and 21, and the model agrees within 14.5%. At tt the model reverses at compares 6, 9, 13 and 17 and at ff_cold at 8, 11, 14 and 18, against the transistors' 8, 12, 16 and 20 at both, and it misses at 27.5% and 29.7%: with the hysteresis resolved to a few hundredths of a ps (0.06 to 0.07 ps here) the model reaches the trip sooner and turns faster than the transistors, whose error near the trip moves 10 to 15% less a cycle than the model's at the same codes. The agreement met at tt and ff_cold before came from a hysteresis read in whole 0.11 ps steps (0.23 ps at tt). The row is listed in signoff/pending with these figures, and doc/failures.rst records the attempts. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up.
+The three columns come from the CI run of the forced time step named above. Every deck forced a step of 0.5 ps or less over each compare, and the near-trip run started 1.03, 1.47 and 1.10 ps above the final trip at tt, ss_hot and ff_cold and ended on its own fourth reversal after 24 or 25 compares. On this step the model follows the transistors closely: the worst gap over every run and compare is 15.2% of the step response at tt and 9.4% at ss_hot, and at ss_hot the reversals fall on the same compares but one. The row still reads 100% at tt and ss_hot, because one first correction lands on another compare than the model's. In the first cycle the transistors move 0.10 to 0.13 ps where the model moves 0.076 ps (tt) and 0.088 ps (ss_hot) on the shaper's fraction alone, while half a kick, the threshold of a correction, is 0.093 and 0.096 ps, and the 0.02 to 0.05 ps by which the transistors exceed the model in that cycle has not been traced. At ff_cold the first corrections agree, and the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18 (24.9%, against 29.7% on the 2 ps grid). The row is listed in signoff/pending with these figures, and doc/failures.rst records the attempts. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up.
 
 Loop runs
 ---------
@@ -525,7 +535,7 @@ Every figure with a limit moved by less than a tenth of its margin. The near-tri
 Logic bench
 -----------
 
-The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from a `signoff sim ... logic` run of this revision (1.55 minutes, 102 CPU seconds).
+The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from the CI run of this revision named under Results (2.1 minutes, 73 CPU seconds).
 
 .. list-table:: Logic bench, RTL
    :header-rows: 1
@@ -548,8 +558,12 @@ The cocotb bench (bench logic) runs the RTL around a plant with the detector, di
      - a HOLD parked by two failed re-bands reruns start-up after 1024 steady reference edges, with start_err set until TRACK
    * - write_n_locked, restart, gains, reset_values, bypass
      - register writes, RESTART, the gain floors, reset values and bypass
+   * - startup_finding_41, startup_sweep_worst
+     - start-up within 4 µs at the release phases where the gears once timed out (ff_cold, N = 18, phase 103 of 256) and at the dense sweeps' worst cases, on the corners' block values
+   * - relock_finding_42, relock_sweep_worst
+     - relock within 1 µs at ss_hot, N = 16, +2 °C, release phase 6 of 64, and at the dense sweeps' worst cases, on the corners' block values
 
-All 29 cases passed under both simulators, and the reset test found 0 unknown outputs. After a missing edge lock returned 0.92, 0.88 and 0.90 µs after the edge at N = 16, 24 and 28, and a resumed hold during a re-band relocked in 0.62 µs.
+All 33 cases passed under both simulators, and the reset test found 0 unknown outputs. After a missing edge lock returned 0.92, 0.88 and 0.90 µs after the edge at N = 16, 24 and 28, and a resumed hold during a re-band relocked in 0.62 µs. The named start-up cases locked in 2.12 to 2.41 µs and the named relock cases relocked in 0.47 to 0.57 µs. The corners' block values of these cases come from tests/cases/corner_blocks.json, which its generator wrote from `signoff sim` runs of the model bench of this revision. The bench's start-up passes the release synchroniser and its hold lasts 100 cycles, so its times differ slightly from the model's.
 
 Faults
 ------
@@ -567,7 +581,7 @@ Faults
      - the proportional units are pasted from the MSB lines and keep units=32
      - model bench, row loop_bandwidth, in the fault stage of the signoff run
 
-The proportional-unit fault reruns the model bench at every corner, and the CI run of this revision caught both faults. In a `signoff sim ... model --corner tt` run of a patched copy of this revision the bandwidth came out at the 15 MHz top tone, against 3.76 MHz for the clean design, while the lock flag held, so the fault is aimed at the bandwidth.
+The proportional-unit fault reruns the model bench at every corner, and the CI run of this revision caught both faults. In a `signoff sim ... model --corner tt` run of a patched copy of the revision before the gear change the bandwidth came out at the 15 MHz top tone, against 3.76 MHz for that revision's clean design, while the lock flag held, so the fault is aimed at the bandwidth.
 
 Plots
 -----

@@ -306,28 +306,28 @@ The loop bench, the recoveries and the model's inputs were reviewed after they l
    * - 41
      - Start-up at ff_cold, N = 18, release phases 103 to 109 of 256, locks in 4.64 to 4.68 µs, between the 32 phases that the model bench sampled.
      - a binding row fails in about 2% of releases
-     - A repeated gear time-out moves the centre by the sign balance and goes on to the next gear instead of rerunning BAND. The model bench sweeps 256 phases and 3 seeds at every N.
-     - model bench, row startup_to_lock on the dense sweep: still missed at ff_cold (4.66 µs, N = 18, phase 108, seed 0), so the row is in signoff/pending. Open: part gear-timeout-cases.
+     - A repeated gear time-out, or any time-out of the 2 LSB gear, moves the centre to the mean of every code applied in the gear and goes on to the next gear instead of rerunning BAND, and the 32 LSB gear slips by one gear step outside a re-band. The model bench sweeps 256 phases and 3 seeds at every N.
+     - model bench, row startup_to_lock on the dense sweep, met at every corner in the CI run of this revision (2.676, 2.416 and 2.676 µs at tt, ss_hot and ff_cold); the named case locks in 2.30 µs (tests/test_named_cases.py, and logic bench case startup_finding_41 under Icarus and Verilator). doc/failures.rst gives both attempts.
    * - 42
      - Relock at ss_hot, N = 16, +2 °C, release phase 6 of 64, takes 1.18 µs, because the 2 LSB gear times out and restarts the gears at 32 LSB.
      - about one relock in 20 misses its row
-     - A time-out of the 2 LSB gear enters the shaped TRACK gear. The model bench sweeps 128 phases, drifts of 0, ±0.5, ±1, ±1.5 and ±2 °C and 3 seeds at every N.
-     - model bench, row relock_from_hold on the dense sweep: the named case relocks within 1 µs, but ss_hot still misses at N = 18, -0.5 °C (1.068 µs), so the row is in signoff/pending. Open: part gear-timeout-cases.
+     - A time-out of the 2 LSB gear, after 48 cycles, enters the shaped TRACK gear with the centre at the mean applied code. The model bench sweeps 128 phases, drifts of 0 to ±2 °C and 3 seeds at every N.
+     - model bench, row relock_from_hold on the dense sweep, met at every corner in the CI run of this revision (0.816, 0.72 and 0.824 µs); the named case relocks in 0.50 to 0.54 µs (tests/test_named_cases.py, and logic bench case relock_finding_42).
    * - 43
      - The model's detector hysteresis (0.51 ps at tt) comes from a deck with identical inverter drivers; behind the loop's own drivers it is 0.07 ps.
      - headline jitter and peaking rest on a context the detector never sees
      - One characterisation of the detector in the loop's own context, used by the model and the loop bench.
-     - Open: part detector-context in signoff/pending.
+     - The characterisation is one block measurement that benches model and loop both run, in the loop's context on the forced 0.5 ps step. In the CI run of this revision both printed the same trip and hysteresis at each corner (2.43 and 0.079 ps at tt, 4.05 and 0.111 at ss_hot, 1.50 and 0.138 at ff_cold).
    * - 44
      - The temperature coefficient and the divider's restart delay are taken at the 6 GHz setting only (-567 against -617 ppm/°C at N = 16, tt), and REF_LOST_CLEAR is typed without being listed.
      - relock and start-up margins rest on values not measured where they are worst
      - Measure both at the settings of N = 16, 24 and 28 and list every value that stays typed.
-     - Open: part setting-coefficients in signoff/pending.
+     - model bench: it prints the coefficient and the restart delay at N = 16, 24 and 28 (-619, -568 and -553 ppm/°C at tt) and the model takes both at its N; REF_LOST_CLEAR and the walk's carrier stand in the typed table that the bench prints with their basis (datasheet, Typed values of the model); tests/test_model.py checks the interpolation.
    * - 45
      - The model's equations are spread through a 1,180-line module with the TRACK rules written four times, and the ring equations of the noise module are never called.
      - a repair must be made in places that can drift apart
      - The loop's equations once each in the model, the rules only from the logic's port, scenarios and measurements beside the bench, one block measurement a file.
-     - Open: part model-structure in signoff/pending. The gear change of findings 41 and 42 was made in the RTL and the port only, since the model takes the gears from the port.
+     - Read in full: the model holds the plant's period and edge, the detector's sign with hysteresis, the restart, the latency and the noise sources once; the gear and TRACK rules come only from the port, whose fast form of settled TRACK tests/test_tracking.py checks against it cycle by cycle; the scenarios and measurements sit beside the model bench; the unused ring equations left moisa/noise.py; the ring, detector, restart and band measurements are one file each. The model bench at tt printed every figure as before the change on the same block values.
    * - 46
      - A bias enable from the sequencer stops the ring, the core clock and mon_clk when reset is released without a reference.
      - loss-of-reference detection breaks at power-up
@@ -352,4 +352,4 @@ The loop bench, the recoveries and the model's inputs were reviewed after they l
      - The loop decks read a divided edge's crossing on a 2 ps grid locked to the reference, at 0.81 (tt) to 1.14 (ff_cold) of its true shift.
      - model_agreement misses because of the time grid, not the design
      - Force a step of 0.5 ps or less over each compare in every edge-reading deck, recalibrate the start code there, and record a halving run.
-     - Open: part edge-window and row model_agreement in signoff/pending.
+     - The loop, settle and detector benches force 0.5 ps or less over every compare and check it; the start code is calibrated in the windowed offset run; the halving record at tt is in the datasheet (Time step). Row model_agreement on the windowed decks still misses (100% at tt and ss_hot on a first correction, 24.9% at ff_cold) and stays in signoff/pending.

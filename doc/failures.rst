@@ -238,3 +238,6 @@ Model agreement on the forced step misses on the first correction alone
    The loop decks now force a step of 0.5 ps or less over every compare. In `signoff sim` runs of the loop bench the near-trip run reversed at compares 8, 12, 17 and 21 against the model's 8, 12, 16 and 20 at tt, and at 9, 14, 17 and 21 against 9, 13, 17 and 21 at ss_hot, and the worst gap was 15.2% and 9.4% of the step response (1.89 and 1.19 LSB-cycles). The row still reads 100% at both corners, because a first correction lands on another compare than the model's: in the first cycle the transistors move 0.10 to 0.13 ps at tt and 0.11 to 0.12 ps at ss_hot, where the model moves 0.076 and 0.088 ps with the shaper's fraction alone, and half a kick is 0.093 and 0.096 ps. The excess over the model in that cycle is 0.02 to 0.05 ps and was not traced. At ff_cold the first corrections agree, but the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18, and the agreement reads 24.9% (29.7% on the 2 ps grid). The row stays pending at the three corners.
 
    A first windowed run at tt forced a 205 ps span around each compare of the offset run, whose divided edge sat 128 ps from its reference edge, and about 90 ps in the closed runs. The ring runs about 0.035 ps a cycle faster for each 100 ps of a cycle on the forced step, so that start code was 0.05 ps a cycle off and the near-trip run reversed at compares 11, 14, 20 and 23. Every run now places its reference edges on its divided edges and forces one span around each divided edge.
+
+Bandwidth tones sized by the detector's offset
+   With the detector characterised in the loop's context its trip offset is 2.43 ps at tt, where the inverter-driven deck gave -0.41 ps. The model bench sized its bandwidth tones at half the loop's rms time error, and took that error about zero rather than about its mean, so the static offset raised it from about 0.76 to 2.52 ps. Tones three times larger drove the bang-bang loop at a lower gain, and the CI run of the forced time step printed a bandwidth of 2.90 MHz at tt against 3.76 MHz before. The rms error is now taken about its mean, as the gain screen already took it, and a unit test checks that a 2.4 ps offset leaves it unchanged.

@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of this revision's benches at tt (8 cores, 30 minutes, 230 CPU-minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of this revision on a fresh clone (8 cores, @CI_MIN@ minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -31,18 +31,18 @@ Figures are from the whole `signoff run` that `.ci/run` made of this revision's 
 | smallest overlap of adjacent bands | 46.0% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | 3.25 µs (4.66 µs at ff_cold, missed and listed in signoff/pending) | at most 4 µs | model, model |
-| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.996 µs (1.068 µs at ss_hot, missed and listed in signoff/pending) | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured detector hysteresis of 0.51 ps (0.62 ps at none) | 0.72 ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
-| effective bandwidth at 6 GHz | 3.76 MHz | 1.5 to 6 MHz | model, model |
+| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | @SU_TT@ µs (@SU_WORST@ µs worst corner) | at most 4 µs | model, model |
+| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | @RL_TT@ µs (@RL_WORST@ µs worst corner) | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the detector's hysteresis of 0.079 ps measured in the loop's context (@JIT_NONE@ ps at none) | @JIT_TT@ ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
+| effective bandwidth at 6 GHz | @BW_TT@ MHz | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
 | ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
-| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 39.9 ps, 0.37 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop: wrong cycles, start step, start offset, spur, model error | 0, 20.00 ps, 0.0045 ps a cycle, -74.6 dBc, 27.5% (29.7% at ff_cold, 14.5% at ss_hot; listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
-| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 29 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic (a `signoff sim` run of this revision) |
+| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 40.0 ps, 0.42 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
+| transistor loop on a forced 0.5 ps step: wrong cycles, start step, start offset, spur, model error | 0, 19.98 ps, 0.0205 ps a cycle, -65.7 dBc, 100% (100% at ss_hot, 24.9% at ff_cold; listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 33 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
 | oscillator and bias power at 7 GHz | 5.60 mW | | schematic, dco |
 
-The glitch, duty, power and supply benches and the flow are not built yet. The model agrees with the transistor loop within 14.5% at ss_hot but misses at tt (27.5%) and ff_cold (29.7%): with the detector's hysteresis resolved to a few hundredths of a ps, the model reaches the trip sooner and turns faster than the transistors near it, so that row is listed in signoff/pending; doc/failures.rst records the attempts.
+The glitch, duty, power and supply benches and the flow are not built yet. Every bench that reads an edge against the reference forces a time step of 0.5 ps or less over each compare. On that step the model's worst gap to the transistor loop is 15.2% of the step response at tt and 9.4% at ss_hot, but one first correction lands a compare away from the model's there, which the row counts as 100%, and ff_cold misses at 24.9%, so model_agreement is listed in signoff/pending; doc/failures.rst records the attempts.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

@@ -113,7 +113,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of the revision before the gear change and the dense model sweeps (8 cores, 57 minutes, 436 CPU-minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The model figures of that run equal those of the `signoff sim` runs that the model table names, figure for figure. The CI run of the gear change and the dense model sweeps (8 cores, 30 minutes, 230 CPU-minutes, on a host about twice as fast) printed the same oscillator range, band overlap and power, the same loop, settling and count-error figures, and the same jitter and bandwidth at every corner where these were compared; the other tabulated figures were not compared with it. The start-up and relock rows come from the dense sweeps, and that CI run printed them equal to the `signoff sim` runs. The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of this revision (8 cores, 44 minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. An earlier CI run of the forced time step, whose model bench still took the rms time error about zero, printed every figure of the dco, divider, pfd, loop, settle and logic benches equal to this run's, and the same start-up, relock, jitter and lock figures, with a bandwidth of 2.90, 2.66 and 3.28 MHz (see "Bandwidth tones sized by the detector's offset" in the failure notes). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -164,9 +164,9 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - 51.8, 49.4
      - 46 to 54 over mismatch (duty bench, not built)
    * - CPU seconds and wall minutes
-     - 960, 17.3
-     - 1002, 17.9
-     - 939, 16.8
+     - 397, 7.3
+     - 411, 7.4
+     - 384, 6.9
      -
 
 Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. Each band end is the period of one cycle after the buffer, 0.4 ns after the code change. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (a few points: 50.3% at ff_cold over two periods, 47.1% over one), the coarse steps and the LSB step at 6 GHz (up to 8%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
@@ -212,9 +212,9 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -0.33
      -
    * - CPU seconds and wall minutes, divider and detector
-     - 934, 16.7; 208, 3.6
-     - 853, 15.2; 205, 3.7
-     - 1410, 27.4; 237, 4.6
+     - 411, 7.5; 202, 3.4
+     - 380, 6.9; 196, 3.4
+     - 678, 14.6; 196, 3.6
      -
 
 
@@ -227,39 +227,39 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - ff_cold
      - limit
    * - start-up, reset release to lock, worst of N = 16 to 28, 256 phases and 3 seeds (µs)
-     - 3.25
-     - 2.98
-     - 4.66 (missed)
+     - 2.676 (N 19, phase 81, seed 0)
+     - 2.416 (N 19, phase 165, seed 1)
+     - 2.676 (N 18, phase 86, seed 2)
      - at most 4
    * - relock after a 100 µs hold with drifts of 0 to ±2 °C, worst of N = 16 to 28, 128 phases and 3 seeds (µs)
-     - 0.996
-     - 1.068 (missed)
-     - 0.924
+     - 0.816 (N 17, phase 50, +2 °C, seed 0)
+     - 0.72 (N 19, phase 95, +1.5 °C, seed 0)
+     - 0.824 (N 16, phase 104, +2 °C, seed 2)
      - at most 1
    * - integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured hysteresis and at none (ps rms)
-     - 0.72, 0.62
-     - 1.01, 0.84
-     - 0.67, 0.56
+     - 0.63, 0.62
+     - 0.84, 0.84
+     - 0.57, 0.56
      - at most 5 at tt (stretch 4)
    * - effective bandwidth at 6 GHz (MHz) and its peaking (dB), at the measured hysteresis
-     - 3.76, 4.5
-     - 3.48, 5.1
-     - 3.77, 4.8
+     - 3.86, 4.1
+     - 3.56, 4.3
+     - 3.96, 4.0
      - 1.5 to 6
    * - the same at no hysteresis
-     - 3.83, 4.0
-     - 3.53, 4.3
-     - 3.84, 4.2
+     - 3.85, 4.1
+     - 3.55, 4.3
+     - 3.94, 4.0
      -
    * - lock flag drops in 1 ms, and longest run of one sign, at N = 24
      - 0, 69
-     - 0, 84
-     - 0, 70
+     - 0, 72
+     - 0, 66
      - 0
    * - the same at N = 16 and N = 28
-     - 0, 67; 0, 67
-     - 0, 82; 0, 75
-     - 0, 69; 0, 63
+     - 0, 66; 0, 61
+     - 0, 68; 0, 74
+     - 0, 63; 0, 60
      -
    * - gains kept by the model (KP, KI): the register reset gains, which pass its screen
      - 3, 4
@@ -307,22 +307,22 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -752, -725, -738
      -
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
-     - 0.56, 0.17, 0.05, 0.03, 0.41
+     - 0.51, 0.16, 0.04, 0.03, 0.31
      -
      -
      -
    * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps, longest run
-     - 0, 2, 76
-     - 0, 0, 86
-     - 0, 4, 72
+     - 0, 2, 75
+     - 0, 0, 81
+     - 0, 4, 73
      -
    * - largest ramp with no lock drop of 20, 50, 100 and 200 °C/ms, and drops at 200 °C/ms
-     - 100, 2
+     - 100, 1
      - 200, 0
-     - 100, 75
+     - 100, 35
      -
 
-The model table comes from `signoff sim ... model` runs of this revision at the three corners (4.6, 5.0 and 6.1 minutes and 737, 782 and 1004 CPU seconds on a shared machine). In the CI run named above the model bench gave the same figures in 11.9, 12.6 and 13.1 minutes and 907, 753 and 835 CPU seconds under CI's load. The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The detector's trip after a dn moves with how far below the trip the compare before it lay: at tt +0.22 ps still read dn after a compare at -0.28 ps in 0.5 ps steps, while the final 40 fs brackets put that trip at +0.09 ps. The model keeps only the last sign, so the measured hysteresis is close to its smallest value, and the jitter and peaking are given at no hysteresis beside it. Relock warms or cools the ring through the hold at the coefficient measured at the corner, and a 200 °C/ms ramp dropped lock 2 times at tt and 75 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
+The model table comes from the CI run of this revision named above (20.5, 19.7 and 19.7 minutes and 1314, 1287 and 1374 CPU seconds under CI's load; the detector characterisation that the bench now runs takes about 690 of them). The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The bandwidth tones are half the loop's rms time error about its mean (0.33, 0.43 and 0.30 ps), so the detector's trip offset, a static phase, does not size them. The detector's hysteresis in the loop's context is 0.08 to 0.14 ps, so the jitter and peaking at the measured hysteresis and at none lie within 0.01 ps and 0.1 dB. Relock warms or cools the ring through the hold at the coefficient measured at the setting of its N, and a 200 °C/ms ramp dropped lock once at tt and 35 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -348,9 +348,9 @@ The model table comes from `signoff sim ... model` runs of this revision at the 
      - 101, 99
      - at least 16 held
    * - CPU seconds and wall minutes
-     - 331, 11.6
-     - 345, 9.6
-     - 316, 8.3
+     - 300, 10.8
+     - 289, 8.2
+     - 299, 7.9
      -
 
 The settling figures come from the CI run of the forced time step named above. On the 5 ps breakpoints that the run used before, the start read 36.9 ps at ss_hot, from a restart edge read off the grid, and the first lock at ff_cold came at cycle 124; with the forced step every corner starts at 40.0 ps and locks at cycle 100 or 101.
@@ -424,9 +424,9 @@ The settling figures come from the CI run of the forced time step named above. O
      - 3.38; 866, 461
      -
    * - CPU seconds and wall minutes
-     - 2662, 28.3
-     - 2656, 28.2
-     - 2790, 28.0
+     - 2470, 25.9
+     - 2467, 25.7
+     - 2590, 25.9
      -
 
 The three columns come from the CI run of the forced time step named above. Every deck forced a step of 0.5 ps or less over each compare, and the near-trip run started 1.03, 1.47 and 1.10 ps above the final trip at tt, ss_hot and ff_cold and ended on its own fourth reversal after 24 or 25 compares. On this step the model follows the transistors closely: the worst gap over every run and compare is 15.2% of the step response at tt and 9.4% at ss_hot, and at ss_hot the reversals fall on the same compares but one. The row still reads 100% at tt and ss_hot, because one first correction lands on another compare than the model's. In the first cycle the transistors move 0.10 to 0.13 ps where the model moves 0.076 ps (tt) and 0.088 ps (ss_hot) on the shaper's fraction alone, while half a kick, the threshold of a correction, is 0.093 and 0.096 ps, and the 0.02 to 0.05 ps by which the transistors exceed the model in that cycle has not been traced. At ff_cold the first corrections agree, and the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18 (24.9%, against 29.7% on the 2 ps grid). The row is listed in signoff/pending with these figures, and doc/failures.rst records the attempts. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up.
@@ -440,7 +440,7 @@ The settling run (bench settle) keeps the detector and the reference and divider
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The sequencer, gear and TRACK rules come only from the port, and settled TRACK and a requested HOLD run through a fast form beside the port that gives exactly its codes, lock flag and registers. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trip and hysteresis come from the same characterisation as in bench loop (see Loop runs), in the loop's own context and on a forced 0.5 ps step over each compare, so both benches print the same figures. An earlier characterisation between identical inverter drivers gave a hysteresis of 0.51 ps at tt, against 0.08 ps behind the loop's drivers. The temperature coefficient comes from folded ring runs 5 °C towards the middle of the range at the settings of N = 16, 24 and 28 (4, 6 and 7 GHz), the 6 GHz one checked against a written-out run as at the corner's own temperature, and the divider's restart delay from releases at the same three settings, each clocked at its own frequency. The model takes both at its N, linear between the three settings, because the coefficient at N = 16 is 9% larger than at 6 GHz at tt and relock is worst there.
 
-The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from `signoff sim` runs of the model bench of this revision at each corner, each about 3 minutes and 490 CPU seconds when run alone, and the CI run of this revision printed the same figures. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
+The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from the CI run named under Results. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
 
 The values below are typed, not measured, and the bench prints each with its basis. The jitter figures are therefore estimates from simulated device noise of the oscillator and bias, with the reference and the divider and detector entering at these values.
 
@@ -535,7 +535,7 @@ Every figure with a limit moved by less than a tenth of its margin. The near-tri
 Logic bench
 -----------
 
-The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from the CI run of this revision named under Results (2.1 minutes, 73 CPU seconds).
+The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from the CI run of this revision named under Results (2.0 minutes, 71 CPU seconds).
 
 .. list-table:: Logic bench, RTL
    :header-rows: 1
@@ -586,7 +586,7 @@ The proportional-unit fault reruns the model bench at every corner, and the CI r
 Plots
 -----
 
-Each plot was written at tt by the bench named. The two model plots come from the `signoff sim ... model` run of this revision that made the model table, and the oscillator and settling plots from the signoff run that `.ci/run` made of an earlier revision.
+Each plot was written at tt by the bench named. Every plot comes from the CI run of this revision named under Results.
 
 .. figure:: plots/dco_tuning.png
 

@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of this revision on a fresh clone (8 cores, @CI_MIN@ minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of this revision on a fresh clone (8 cores, 44 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
@@ -31,10 +31,10 @@ Figures are from the whole `signoff run` that `.ci/run` made of this revision on
 | smallest overlap of adjacent bands | 46.0% | at least 15% | schematic, dco |
 | divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | @SU_TT@ µs (@SU_WORST@ µs worst corner) | at most 4 µs | model, model |
-| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | @RL_TT@ µs (@RL_WORST@ µs worst corner) | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the detector's hysteresis of 0.079 ps measured in the loop's context (@JIT_NONE@ ps at none) | @JIT_TT@ ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
-| effective bandwidth at 6 GHz | @BW_TT@ MHz | 1.5 to 6 MHz | model, model |
+| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | 2.676 µs (the same at ff_cold, 2.416 µs at ss_hot) | at most 4 µs | model, model |
+| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.816 µs (0.824 µs at ff_cold, 0.72 µs at ss_hot) | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the detector's hysteresis of 0.079 ps measured in the loop's context (0.62 ps at none) | 0.63 ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
+| effective bandwidth at 6 GHz | 3.86 MHz | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
 | ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
 | settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 40.0 ps, 0.42 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |

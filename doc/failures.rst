@@ -241,3 +241,6 @@ Model agreement on the forced step misses on the first correction alone
 
 Bandwidth tones sized by the detector's offset
    With the detector characterised in the loop's context its trip offset is 2.43 ps at tt, where the inverter-driven deck gave -0.41 ps. The model bench sized its bandwidth tones at half the loop's rms time error, and took that error about zero rather than about its mean, so the static offset raised it from about 0.76 to 2.52 ps. Tones three times larger drove the bang-bang loop at a lower gain, and the CI run of the forced time step printed a bandwidth of 2.90 MHz at tt against 3.76 MHz before. The rms error is now taken about its mean, as the gain screen already took it, and a unit test checks that a 2.4 ps offset leaves it unchanged.
+
+Restart wait taken as a whole period at every N
+   When the restart delay became a table over N, the model first took the wait for the next DCO edge as one whole period of the current setting. The logic bench's plant gives a stand-in delay range of 20 ps, an eighth of a period, and with a whole period its start-up kept band 29 instead of 30 in reband_step_715, reference_stop_reband and hold_during_reband. The wait now keeps the span of each measured range in periods of the setting where it was measured, which is one period for the measured ranges and the stand-in's eighth for the plant, and the logic bench passed all 33 cases again.

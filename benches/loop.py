@@ -98,7 +98,8 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         # the logic holds bias_en high, and a bridge on the enable gate stalled the time step
         # at the first reference edge, so the gate is tied high as in the dco bench
         "rbias_en bias_en vdd_osc 1k",
-        "xbias vdd_osc 0 bias_en vstarve bias",
+        "rbias_bypass bias_bypass 0 1k",
+        "xbias vdd_osc 0 bias_en bias_bypass vstarve bias",
         oscillator,
         "xdiv vdd 0 osc_div div_rst_n p0 p1 p2 p3 div divider",
         "xpre vdd 0 osc_mon mon prescaler",

@@ -12,14 +12,14 @@ FINE_MAX = 32 * FINE_UNITS + FINE_UNITS
 PROP_UNITS = 6
 PROP_REST = 3
 
-PORTS = (["vdd", "vss", "vstarve"]
+PORTS = (["vdd", "vss", "enable", "vstarve"]
          + ["coarse%d" % k for k in range(COARSE_UNITS)]
          + ["fine_lsb%d" % k for k in range(FINE_UNITS)]
          + ["fine_msb%d" % k for k in range(FINE_UNITS)]
          + ["prop%d" % k for k in range(PROP_UNITS)]
          + ["osc_div", "osc_out", "osc_mon"])
 
-CODE_PORTS = PORTS[3:-3]
+CODE_PORTS = PORTS[4:-3]
 
 # divider load ratio, n = 16 + 8 p3 + 4 p2 + 2 p1 + p0
 DIVIDER_N = 24
@@ -112,8 +112,9 @@ def code_sequence(settings, times, high="code_high", resistance=SOURCE_OHMS):
     return "\n".join(lines) + "\n"
 
 
-def instance(name="Xdco", supply="vdd", vstarve="vstarve", taps=("osc_div", "osc_out", "osc_mon")):
-    nets = [supply, "0", vstarve] + CODE_PORTS + list(taps)
+def instance(name="Xdco", supply="vdd", vstarve="vstarve", taps=("osc_div", "osc_out", "osc_mon"),
+             enable="bias_en"):
+    nets = [supply, "0", enable, vstarve] + CODE_PORTS + list(taps)
     words = [name] + nets + ["dco"]
     return "\n+ ".join(" ".join(words[i:i + 16]) for i in range(0, len(words), 16)) + "\n"
 
@@ -138,7 +139,8 @@ def load_chain(divider_n=DIVIDER_N):
         "Vload vdd_load 0 {vdd}",
         "Vcode code_high 0 {vdd}",
         "Rbias_en bias_en code_high %s" % SOURCE_OHMS,
-        "Xbias vdd_dco 0 bias_en vstarve bias",
+        "Rbias_bypass bias_bypass 0 %s" % SOURCE_OHMS,
+        "Xbias vdd_dco 0 bias_en bias_bypass vstarve bias",
         instance(supply="vdd_dco").rstrip(),
         "Rdiv_rst div_rst_n code_high %s" % SOURCE_OHMS,
     ]

@@ -47,7 +47,8 @@ def ring_circuit(point):
             "Vload vdd_load 0 {vdd}\n"
             "Vcode code_high 0 {vdd}\n"
             "Rbias_en bias_en code_high %s\n"
-            "Xbias vdd_dco 0 bias_en vstarve bias\n" % dco.SOURCE_OHMS
+            "Rbias_bypass bias_bypass 0 %s\n"
+            "Xbias vdd_dco 0 bias_en bias_bypass vstarve bias\n" % (dco.SOURCE_OHMS, dco.SOURCE_OHMS)
             + dco.instance(supply="vdd_dco")
             + tap_loads()
             + dco.code_drive(*dco.setting(point)))

@@ -1,5 +1,5 @@
 * bias: gate voltage for the dco header, pulled to vdd when disabled
-.subckt bias vdd vss enable vstarve
+.subckt bias vdd vss enable bypass vstarve
 
 * reference branch
 Ndio dio dio vdd vdd pmos_rvt l=40n nfin=4 m=8 $ 1/88 of the header, long for flicker

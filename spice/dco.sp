@@ -23,7 +23,7 @@ Ncap plate ring plate vss nmos_rvt l=20n nfin=6 m={units} $ one lsb, about 8 fs 
 Cw plate vss {nets*cwire*cfac}
 .ends dco_fine
 
-.subckt dco vdd vss vstarve coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8
+.subckt dco vdd vss enable vstarve coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8
 + coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15 coarse16 coarse17 coarse18 coarse19 coarse20
 + coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30 coarse31 coarse32
 + coarse33 coarse34 coarse35 coarse36 coarse37 coarse38 coarse39 coarse40 coarse41 coarse42 coarse43 coarse44

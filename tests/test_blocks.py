@@ -180,7 +180,7 @@ Nrp0 ring1 ring0 vring vdd pmos_rvt l=20n nfin=4
 Xu3 vdd vss code3 ring1 unit
 Rtie_code4 code4 code3 1
 .ends dco
-.subckt bias vdd vss enable vstarve
+.subckt bias vdd vss enable bypass vstarve
 Rf dio vstarve 30k
 .ends bias
 .subckt other a b

@@ -38,8 +38,8 @@ def test_setting_fills_prop_and_rejects_shape():
 
 
 def test_ports_in_order():
-    assert dco.PORTS[:4] == ["vdd", "vss", "vstarve", "coarse0"]
-    assert dco.PORTS[65:67] == ["coarse62", "fine_lsb0"]
+    assert dco.PORTS[:5] == ["vdd", "vss", "enable", "vstarve", "coarse0"]
+    assert dco.PORTS[66:68] == ["coarse62", "fine_lsb0"]
     assert dco.PORTS[-4:] == ["prop5", "osc_div", "osc_out", "osc_mon"]
 
 

@@ -420,14 +420,14 @@ def node_sensitivity(isf, node, phase):
     return periodic(isf["ring_phase"], isf["ring_sensitivity"], phase - 2 * np.pi * shift)
 
 
-UNIT_GROUPS = {"dco_coarse": "coarse units", "dco_fine": "fine units"}
+UNIT_GROUPS = {"dco_coarse": "coarse units", "dco_fine": "fine units", "dco_tap": "taps"}
 
 
 def device_group(device, terminals=None):
     if ".xbias." in device:
         return "bias"
     for prefix, group in (("n.xdco.nrn", "ring nmos"), ("n.xdco.nrp", "ring pmos"),
-                          ("n.xdco.nhead", "header"), ("n.xdco.nt", "taps"), ("n.xdco.nfix", "fixed load")):
+                          ("n.xdco.nhead", "header"), ("n.xdco.xtap", "taps"), ("n.xdco.nfix", "fixed load")):
         if device.startswith(prefix):
             return group
     entry = (terminals or {}).get(device, ())

@@ -23,6 +23,13 @@ Ncap plate ring plate vss nmos_rvt l=20n nfin=6 m={units} $ one lsb, about 8 fs 
 Cw plate vss {nets*cwire*cfac}
 .ends dco_fine
 
+* tap, one ring node to a full-swing clock
+* The nmos is six times the pmos so that the trip point sits at mid swing of the starved ring.
+.subckt dco_tap vdd vss enable ring out
+Nn out ring vss vss nmos_rvt l=20n nfin=3 m=6
+Np out ring vdd vdd pmos_rvt l=20n nfin=3 m=1 $ light load on the ring
+.ends dco_tap
+
 .subckt dco vdd vss enable vstarve coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8
 + coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15 coarse16 coarse17 coarse18 coarse19 coarse20
 + coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30 coarse31 coarse32
@@ -53,13 +60,9 @@ Nfix1 vdd ring1 vdd vdd pmos_rvt l=20n nfin=4 m=1313
 Nfix2 vdd ring2 vdd vdd pmos_rvt l=20n nfin=4 m=1313
 
 * taps
-* The nmos is six times the pmos so that the trip point sits at mid swing of the starved ring.
-Ntn0 osc_div ring0 vss vss nmos_rvt l=20n nfin=3 m=6
-Ntp0 osc_div ring0 vdd vdd pmos_rvt l=20n nfin=3 m=1 $ light load on the ring
-Ntn1 osc_out ring1 vss vss nmos_rvt l=20n nfin=3 m=6
-Ntp1 osc_out ring1 vdd vdd pmos_rvt l=20n nfin=3 m=1
-Ntn2 osc_mon ring2 vss vss nmos_rvt l=20n nfin=3 m=6
-Ntp2 osc_mon ring2 vdd vdd pmos_rvt l=20n nfin=3 m=1
+Xtap0 vdd vss enable ring0 osc_div dco_tap
+Xtap1 vdd vss enable ring1 osc_out dco_tap
+Xtap2 vdd vss enable ring2 osc_mon dco_tap
 
 * coarse bank, unit k on ring node k mod 3
 Xcoarse0 vdd vss coarse0 ring0 dco_coarse

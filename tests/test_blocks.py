@@ -345,7 +345,7 @@ def test_device_groups():
     assert ring.device_group("n.xdco.nrn1") == "ring nmos"
     assert ring.device_group("n.xdco.nrp0") == "ring pmos"
     assert ring.device_group("n.xdco.nhead") == "header"
-    assert ring.device_group("n.xdco.ntp2") == "taps"
+    assert ring.device_group("n.xdco.xtap2.np") == "taps"
     assert ring.device_group("n.xdco.nfix0") == "fixed load"
     assert ring.device_group("n.xdco.xfold3.ntie", terminals) == "coarse units"
     assert ring.device_group("n.xdco.xlsb2.nbufn", terminals) == "fine units"

@@ -24,6 +24,10 @@ COARSE_MAX = 63
 PROP_REST = 3
 
 BIAS_CYCLES = 16
+# reference edges from rst_n rising to the first BIAS cycle, and BIAS cycles with the filter
+# resistor bypassed; bias_bypass falls on edge RESET_EDGES + BIAS_BYPASS_CYCLES
+RESET_EDGES = 3
+BIAS_BYPASS_CYCLES = 16
 # A window holds the divider for two cycles, releases it and takes 32 compares. The
 # decision is taken at the edge that samples the 32nd compare.
 WINDOW_DECISION = 34

@@ -95,8 +95,8 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         "vno_sign no_sign 0 0",
         loop.reference_source(rises, t_stop),
         "vrst rst_n 0 {vdd}",
-        # the logic holds bias_en high, and a bridge on the enable gate stalled the time step
-        # at the first reference edge, so the gate is tied high as in the dco bench
+        # A preset start holds bias_en high and bias_bypass low. A bridge on the enable gate
+        # stalled the time step at the first reference edge, so both are tied as in the dco bench.
         "rbias_en bias_en vdd_osc 1k",
         "rbias_bypass bias_bypass 0 1k",
         "xbias vdd_osc 0 bias_en bias_bypass vstarve bias",

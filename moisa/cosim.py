@@ -16,7 +16,7 @@ TOP = "moisa_cosim"
 PARAMETERS = ("N", "KP", "KI", "START_STATE", "START_BAND", "START_ACC", "SETTLE_FINE",
               "STOP_REVERSALS", "STOP_ROOM")
 
-# dout fields from bit 0 upwards, the last four for the benches
+# dout fields from bit 0 upwards; state, acc, decided and stop are for the benches
 FIELDS = (
     ("coarse", 63),
     ("fine_lsb", 31),
@@ -34,12 +34,13 @@ FIELDS = (
     ("acc", 20),
     ("decided", 13),
     ("stop", 1),
+    ("bias_bypass", 1),
 )
 INPUTS = ("ref_clk", "rst_n", "up", "dn", "mon_clk")
 OUTPUT_BITS = sum(width for _, width in FIELDS)
 
 # widths of the output ports of moisa_cosim in declaration order (dout0 holds dout[31:0])
-PORT_WIDTHS = (32, 32, 32, 32, 32, 19)
+PORT_WIDTHS = (32, 32, 32, 32, 32, 20)
 
 
 class CosimError(RuntimeError):

@@ -140,6 +140,7 @@ class Outputs:
     p: int
     div_rst_n: int
     bias_en: int
+    bias_bypass: int
     sel_ref: int
     lock: int
     start_err: int
@@ -168,6 +169,7 @@ class Registers:
     high: int = 0
     coarse: int = 32
     div_rst_n: int = 0
+    bias_bypass: int = 1
     fine_retry: int = 0
     parked: int = 0
     recover: int = 0
@@ -292,7 +294,7 @@ class Logic:
         q = self.q
         return Outputs(
             coarse=q.coarse, fine=q.fine, prop=q.prop, p=q.n - N_MIN, div_rst_n=q.div_rst_n,
-            bias_en=1, sel_ref=q.sel_ref, lock=self.lock, start_err=q.start_err, state=q.state,
+            bias_en=1, bias_bypass=q.bias_bypass, sel_ref=q.sel_ref, lock=self.lock, start_err=q.start_err, state=q.state,
             acc=q.acc, kick=q.kick, decided=(q.acc & (ONE - 1)) + q.kick,
             ref_lost=self.monitor_lost)
 
@@ -382,6 +384,7 @@ class Logic:
         d.start_err = int((q.start_err and not clear and not recovered) or refused or fail)
         d.recovering = int(rerun or (q.recovering and not clear and not acquired))
 
+        d.bias_bypass = int(d.state == RESET or (d.state == BIAS and d.count < BIAS_BYPASS_CYCLES))
         self.q = d
         return self.outputs()
 

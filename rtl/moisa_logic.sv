@@ -15,6 +15,7 @@ module moisa_logic (
   output logic [3:0]  p,
   output logic        div_rst_n,
   output logic        bias_en,
+  output logic        bias_bypass,
   output logic        sel_ref,
   output logic        force_dco,
   output logic        ref_lost,
@@ -41,8 +42,9 @@ module moisa_logic (
 
   assign reset_n = reset_sync[1];
 
-  // the oscillator runs from power-up, so a core clock exists without a reference
-  assign bias_en = 1'b1;
+  // The bias follows rst_n alone, so the oscillator, the core clock and mon_clk run while
+  // the reference is missing and the reset synchroniser never releases.
+  assign bias_en = rst_n;
 
   // loss of reference
   logic ref_lost_sync;
@@ -120,6 +122,7 @@ module moisa_logic (
     .coarse        (coarse_count),
     .coarse_d      (coarse_d),
     .div_rst_n     (div_rst_n),
+    .bias_bypass   (bias_bypass),
     .rerun         (rerun),
     .action        (action),
     .trial_fine    (trial_fine),

@@ -16,6 +16,7 @@ module moisa_seq (
   output logic [5:0] coarse,
   output logic [5:0] coarse_d,
   output logic       div_rst_n,
+  output logic       bias_bypass,
   output logic       rerun,
   output logic [2:0] action,
   output logic [9:0] trial_fine,
@@ -42,11 +43,14 @@ module moisa_seq (
   localparam logic [2:0] HOLD_START    = 3'd6;
   localparam logic [2:0] RUN           = 3'd7;
 
-  localparam logic [5:0] BIAS_LAST = 6'd15;
+  // The filter resistor is bypassed for the first cycles of BIAS, and the rest lets the step
+  // from the capacitor's leakage settle before BAND measures the oscillator.
+  localparam logic [7:0] BIAS_BYPASS = 8'd16;
+  localparam logic [7:0] BIAS_LAST   = 8'd15;
   // A window holds the divider for two cycles, releases it and takes 32 compares. The
   // decision is taken at the edge that samples the 32nd compare.
-  localparam logic [5:0] WINDOW_LAST = 6'd34;
-  localparam logic [5:0] ALIGN_LAST  = 6'd2;
+  localparam logic [7:0] WINDOW_LAST = 8'd34;
+  localparam logic [7:0] ALIGN_LAST  = 8'd2;
   localparam logic [6:0] BAND_NONE   = 7'd64;
   localparam logic [6:0] FINE_NONE   = 7'd32;
   // A park by the gears is rerun after 1024 good reference edges (4.1 us). That is longer
@@ -55,7 +59,7 @@ module moisa_seq (
   localparam logic [9:0] STEADY_LAST = 10'd1023;
 
   logic [2:0] state_a, state_d;
-  logic [5:0] count, count_a, count_d;
+  logic [7:0] count, count_a, count_d;
   logic [6:0] low, low_a, low_d, high, high_a, high_d;
   logic [5:0] middle;
   logic [5:0] coarse_a;
@@ -66,7 +70,7 @@ module moisa_seq (
   logic [9:0] steady, steady_a;
   logic       resume_align, resume_align_a, resume_align_d;
   logic [4:0] trial_msb, trial_msb_a;
-  logic [5:0] window_last;
+  logic [7:0] window_last;
 
   // next-step requests, applied below the decisions
   logic       go_band;
@@ -108,14 +112,14 @@ module moisa_seq (
 
     if (state == RESET) begin
       state_a  = BIAS;
-      count_a  = 6'd0;
+      count_a  = 8'd0;
       coarse_a = 6'd32;
       action   = BAND_START;
     end else if (restart && state != BIAS) begin
       // start-up in RESET or BIAS is on its way to BAND already
       go_band = 1'b1;
     end else if (state == BIAS) begin
-      count_a = count + 6'd1;
+      count_a = count + 8'd1;
       if (count == BIAS_LAST) begin
         go_hold = hold_request;
         go_band = !hold_request;
@@ -141,8 +145,8 @@ module moisa_seq (
       hold_resume = state == TRACK || ((state == ALIGN || state == ACQUIRE) && kept);
     end else if (state == BAND || state == FINE || state == ALIGN) begin
       if (count != window_last) begin
-        count_a = count + 6'd1;
-        if (count == 6'd1)
+        count_a = count + 8'd1;
+        if (count == 8'd1)
           div_rst_n_a = 1'b1;
       end else if (state == BAND) begin
         // smallest band that is slow at the trial fine code
@@ -234,7 +238,7 @@ module moisa_seq (
       action         = HOLD_START;
     end
     if (go_window) begin
-      count_a     = 6'd0;
+      count_a     = 8'd0;
       div_rst_n_a = 1'b0;
     end
   end
@@ -263,7 +267,7 @@ module moisa_seq (
       end else if (realign) begin
         // a lost lock restarts the divider, which also clears the detector
         state_d     = ALIGN;
-        count_d     = 6'd0;
+        count_d     = 8'd0;
         div_rst_n_d = 1'b0;
       end else if (reacquire) begin
         state_d = ACQUIRE;
@@ -278,7 +282,8 @@ module moisa_seq (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state         <= RESET;
-      count         <= 6'd0;
+      count         <= 8'd0;
+      bias_bypass   <= 1'b1;
       low           <= 7'd0;
       high          <= 7'd0;
       coarse        <= 6'd32;
@@ -292,6 +297,7 @@ module moisa_seq (
     end else begin
       state         <= state_d;
       count         <= count_d;
+      bias_bypass   <= state_d == RESET || (state_d == BIAS && count_d < BIAS_BYPASS);
       low           <= low_d;
       high          <= high_d;
       coarse        <= coarse_d;

@@ -38,7 +38,7 @@ INPUTS = ["ref", "rst", "up", "dn", "mon"]
 
 def test_output_names():
     names = cosim.output_names()
-    assert len(names) == len(set(names)) == 179
+    assert len(names) == len(set(names)) == 180
     assert names[0] == "coarse0" and names[62] == "coarse62"
     assert names[63] == "fine_lsb0" and names[94] == "fine_msb0"
     assert names[125] == "prop0" and names[131] == "p0"
@@ -47,7 +47,7 @@ def test_output_names():
     assert names[142:145] == ["state0", "state1", "state2"]
     assert names[145] == "acc0" and names[164] == "acc19"
     assert names[165] == "decided0" and names[177] == "decided12"
-    assert names[178] == "stop"
+    assert names[178] == "stop" and names[179] == "bias_bypass"
 
 
 def test_field_value():
@@ -85,8 +85,8 @@ def test_spice_lines_order(folder):
     inputs, outputs = [group.split() for group in instance.split("[")[1:3]]
     assert inputs == ["ctrl_din4", "ctrl_din3", "ctrl_din2", "ctrl_din1", "ctrl_din0]"]
     assert outputs[0] == "ctrl_dout31" and outputs[31] == "ctrl_dout0"
-    assert outputs[160] == "ctrl_dout178" and outputs[178] == "ctrl_dout160]"
-    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 179
+    assert outputs[160] == "ctrl_dout179" and outputs[179] == "ctrl_dout160]"
+    assert sum(1 for line in lines if line.startswith("actrl_") and "_dac" in line) == 180
 
 
 def wrapper_log(folder, edges, **params):

@@ -411,8 +411,8 @@ def simulate(testbench, name, lines):
     return log.read_text().splitlines()
 
 
-FIELDS = ("state", "coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "sel_ref", "lock",
-          "start_err", "acc", "kick")
+FIELDS = ("state", "coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "bias_bypass", "sel_ref",
+          "lock", "start_err", "acc", "kick")
 
 
 def compare(lines, log):
@@ -430,8 +430,8 @@ def compare(lines, log):
             assert next(rows) == "reset"
             model = Logic()
         values = [int(word) for word in next(rows).split()]
-        lost, lost_after, rtl = values[0], values[1], dict(zip(FIELDS, values[2:14]))
-        rdata, force_dco, ref_lost, fine, prop = values[14:]
+        lost, lost_after, rtl = values[0], values[1], dict(zip(FIELDS, values[2:15]))
+        rdata, force_dco, ref_lost, fine, prop = values[15:]
         model.set_ref_lost(lost, ref_lost)
         if we:
             model.write(addr, data)

@@ -18,12 +18,12 @@ module moisa_cosim #(
   output logic [31:0] dout2,
   output logic [31:0] dout3,
   output logic [31:0] dout4,
-  output logic [18:0] dout5
+  output logic [19:0] dout5
 );
 
   localparam int ACQUIRE = 5;
   localparam int TRACK   = 6;
-  localparam int BITS    = 179;
+  localparam int BITS    = 180;
 
   // register values as the register block keeps them after a write
   localparam int KP_KEPT = (KP < 3) ? 3 : KP;
@@ -67,6 +67,7 @@ module moisa_cosim #(
     end
     levels[130:125] = 6'b000111;
     levels[136]     = 1'b1;
+    levels[179]     = !PRESET_START;
     return levels;
   endfunction
 
@@ -114,7 +115,8 @@ module moisa_cosim #(
     .force_dco (logic_out[138]),
     .ref_lost  (logic_out[139]),
     .lock      (logic_out[140]),
-    .start_err (logic_out[141])
+    .start_err (logic_out[141]),
+    .bias_bypass (logic_out[179])
   );
 
   // debug fields: state, accumulator and decided value (fraction plus kick, 1/1024 LSB)
@@ -208,7 +210,8 @@ module moisa_cosim #(
       dut.regs.start_err = 1'b0;
 
       dut.seq.state         = 3'(START_STATE);
-      dut.seq.count         = 6'd0;
+      dut.seq.count         = 8'd0;
+      dut.seq.bias_bypass   = 1'b0;
       dut.seq.low           = 7'd0;
       dut.seq.high          = 7'd0;
       dut.seq.coarse        = 6'(START_BAND);

@@ -21,6 +21,7 @@ module moisa_logic_tb;
   logic [3:0]  p;
   logic        div_rst_n;
   logic        bias_en;
+  logic        bias_bypass;
   logic        sel_ref;
   logic        force_dco;
   logic        ref_lost;
@@ -41,13 +42,13 @@ module moisa_logic_tb;
   function automatic bit outputs_known();
     return !($isunknown(coarse) || $isunknown(fine_lsb) || $isunknown(fine_msb)
              || $isunknown(prop) || $isunknown(p) || $isunknown(div_rst_n) || $isunknown(bias_en)
-             || $isunknown(sel_ref) || $isunknown(force_dco) || $isunknown(ref_lost)
+             || $isunknown(bias_bypass) || $isunknown(sel_ref) || $isunknown(force_dco) || $isunknown(ref_lost)
              || $isunknown(lock) || $isunknown(start_err) || $isunknown(cfg_rdata));
   endfunction
 
   function automatic bit reset_levels();
     return coarse == 63'({32{1'b1}}) && fine_lsb == 31'd0 && fine_msb == 31'({16{1'b1}})
-        && prop == 6'b000111 && p == 4'd8 && !div_rst_n && bias_en && !sel_ref && force_dco
+        && prop == 6'b000111 && p == 4'd8 && !div_rst_n && bias_en == rst_n && bias_bypass && !sel_ref && force_dco
         && ref_lost && !lock && !start_err;
   endfunction
 
@@ -131,10 +132,10 @@ module moisa_logic_tb;
       check(outputs_known(), "unknown output");
       check(thermometer(coarse) && thermometer({32'd0, fine_lsb}) && thermometer({32'd0, fine_msb})
             && thermometer({57'd0, prop}), "code not a thermometer code");
-      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                 lost_seen, dut.refmon.ref_lost_sync, dut.seq.state, $countones(coarse),
                 32 * $countones(fine_msb) + $countones(fine_lsb), $countones(prop), p, div_rst_n,
-                bias_en, sel_ref, lock, start_err, dut.track.acc, dut.track.kick, cfg_rdata,
+                bias_en, bias_bypass, sel_ref, lock, start_err, dut.track.acc, dut.track.kick, cfg_rdata,
                 force_dco, ref_lost, dut.track.fine, dut.track.prop);
       #(REF_HALF - 100);
       ref_clk = 1'b0;

@@ -16,9 +16,9 @@ STATES = ("RESET", "BIAS", "BAND", "FINE", "ALIGN", "ACQUIRE", "TRACK", "HOLD")
 RESET, BIAS, BAND, FINE, ALIGN, ACQUIRE, TRACK, HOLD = range(8)
 
 THERMOMETERS = {"coarse": 63, "fine_lsb": 31, "fine_msb": 31, "prop": 6}
-OUTPUTS = ("coarse", "fine_lsb", "fine_msb", "prop", "p", "div_rst_n", "bias_en", "sel_ref",
-           "force_dco", "ref_lost", "lock", "start_err", "cfg_rdata")
-COMPARED = ("coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "sel_ref", "lock",
+OUTPUTS = ("coarse", "fine_lsb", "fine_msb", "prop", "p", "div_rst_n", "bias_en", "bias_bypass",
+           "sel_ref", "force_dco", "ref_lost", "lock", "start_err", "cfg_rdata")
+COMPARED = ("coarse", "fine", "prop", "p", "div_rst_n", "bias_en", "bias_bypass", "sel_ref", "lock",
             "start_err", "state")
 KEPT_MESSAGES = 12
 
@@ -154,6 +154,12 @@ class Harness:
     async def _mon_clock(self):
         now = float(get_sim_time("ps"))
         while True:
+            # the ring, and with it the prescaler, stops while the bias is off
+            if str(self.dut.bias_en.value) != "1":
+                self.dut.mon_clk.value = 0
+                await Timer(HALF_PS // 4, "ps")
+                now = float(get_sim_time("ps"))
+                continue
             half = self.plant.mon_period() * 1e12 / 2
             self.dut.mon_clk.value = 1
             wait = round(now + half) - round(now)

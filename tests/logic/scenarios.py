@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import (ACQUIRE, ALIGN, BAND, BIAS, FINE, HALF_PS, HOLD, REF_PS, RELEASE_EDGES,
-                     RESET, STATES, TRACK, Harness, decode, finish_all)
+                     RESET, STATES, TRACK, Harness, decode, finish_all, reference_logic)
 from plant import centred_parameters, nominal_parameters
 
 START_LIMIT = 1000
@@ -18,8 +18,8 @@ DRIFT_SHARE = 0.5
 DRIFT_LIMIT = 12000
 AFTER_BAND_STEP = 400
 MIN_KI = {3: 4, 4: 3, 5: 3, 6: 3, 7: 3}
-RESET_CODES = {"coarse": 32, "fine": 512, "prop": 3, "p": 8, "div_rst_n": 0, "bias_en": 1,
-               "sel_ref": 0, "ref_lost": 1, "force_dco": 1, "lock": 0, "start_err": 0}
+RESET_CODES = {"coarse": 32, "fine": 512, "prop": 3, "p": 8, "div_rst_n": 0, "bias_en": 0,
+               "bias_bypass": 1, "sel_ref": 0, "ref_lost": 1, "force_dco": 1, "lock": 0, "start_err": 0}
 
 
 def clamped_gains(kp, ki):
@@ -466,6 +466,56 @@ async def reference_stop_reset(dut):
                 "start-up after a stop in RESET went %s" % names(visited))
         h.check(cycles is not None, "no lock within 4 us after a stop in RESET")
     finish_all(runs)
+
+
+@cocotb.test()
+async def reset_without_reference(dut):
+    """Reset released with no reference: the ring runs, ref_lost stays high and the multiplexer
+    keeps the oscillator. Start-up runs once the reference comes, and bypass can then be taken."""
+    h = Harness(dut, seed=46)
+    h.set_inputs_idle()
+    dut.rst_n.value = 0
+    await Timer(HALF_PS, "ps")
+    h.start_mon_clock()
+    h.mon_log = []
+    h.watching = True
+    await Timer(10 * REF_PS, "ps")
+    values, _ = decode(h.handles)
+    h.check(values["bias_en"] == 0 and not h.mon_log, "bias_en %s and %d mon edges in reset"
+            % (values["bias_en"], len(h.mon_log)))
+
+    h.mon_log = []
+    dut.rst_n.value = 1
+    await Timer(40 * REF_PS, "ps")
+    h.watching = False
+    h.check(len(h.mon_log) >= 20, "%d mon edges in 40 reference periods without a reference"
+            % len(h.mon_log))
+    for rise, values, _ in h.mon_log:
+        h.check(values["bias_en"] == 1 and values["bias_bypass"] == 1 and values["ref_lost"] == 1
+                and values["force_dco"] == 1 and values["sel_ref"] == 0 and values["lock"] == 0,
+                "without a reference at %d ps: bias_en %s, bias_bypass %s, ref_lost %s, force_dco %s, "
+                "sel_ref %s, lock %s" % (rise, values["bias_en"], values["bias_bypass"], values["ref_lost"],
+                                         values["force_dco"], values["sel_ref"], values["lock"]))
+
+    h.in_reset = True
+    for _ in range(RELEASE_EDGES):
+        await h.cycle_once()
+    h.in_reset = False
+    logic, reason = reference_logic()
+    if logic is None:
+        h.fail(reason)
+        h.finish()
+    h.port = logic()
+    first = len(h.samples)
+    cycles = await h.run_until(lambda sample: sample.lock == 1, START_LIMIT)
+    visited = states_of(h.samples[first:])
+    h.check(visited[:2] == [BIAS, BAND] and visited[-1:] == [TRACK],
+            "start-up after a release without a reference went %s" % names(visited))
+    h.check(cycles is not None, "no lock within 4 us of the reference's first edge")
+    h.write(2, 2)
+    await h.run(2)
+    h.check(h.last.sel_ref == 1, "MODE 2 did not set sel_ref")
+    h.finish()
 
 
 @cocotb.test()

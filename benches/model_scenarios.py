@@ -3,7 +3,8 @@ import copy
 import numpy as np
 
 from benches.model_measurements import TONE_CYCLES, lock_drops, lock_in, longest_run
-from moisa.logic import FINE_MAX, FRACTION_BITS, HOLD, KI_RESET, KP_RESET, N_RESET, RAIL, TRACK, Logic
+from moisa.logic import (FINE_MAX, FRACTION_BITS, HOLD, KI_RESET, KP_RESET, N_RESET, RAIL, RESET_EDGES, TRACK,
+                         Logic)
 from moisa.model import (TEMPERATURE_RANGE_C, TYPED, Loop, Plant, check_parameters, frequency_per_c,
                          lock_codes, warmed)
 
@@ -65,7 +66,8 @@ def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET, seed_index=0)
     loop, writes = start(params, n, kp, ki, seed=case_seed(1, n, phase_index, seed_index),
                          phase=phase_index / STARTUP_PHASES)
     cycles = lock_from_reset(loop, writes)
-    return None if cycles is None else cycles * loop.plant.ref_period
+    # rst_n may rise just after an edge, and the port's first step is edge RESET_EDGES
+    return None if cycles is None else (cycles + RESET_EDGES - 1) * loop.plant.ref_period
 
 
 def startup_trace(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, phase=0.0):

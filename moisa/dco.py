@@ -163,9 +163,16 @@ def load_chain(divider_n=DIVIDER_N):
 
 def start_conditions(name="Xdco", vdd=0.7):
     """Initial conditions that start the ring at once: ring0 is held low against its
-    driver in the operating point and released at time zero."""
+    driver in the operating point and released at time zero.
+
+    Each tap's input starts at its ring node's level. Left free, a self-biased tap would sit
+    at its trip point with its output at mid-supply, and the operating point of the divider,
+    the multiplexer and the prescaler behind it would not converge.
+    """
     prefix = name.lower()
-    return ".ic v(%s.ring0)=0 v(%s.ring1)=%g v(%s.ring2)=0\n" % (prefix, prefix, vdd, prefix)
+    levels = (0, vdd, 0)
+    return ".ic %s\n" % " ".join("v(%s.ring%d)=%g v(%s.xtap%d.sense)=%g" % (prefix, k, level, prefix, k, level)
+                                  for k, level in enumerate(levels))
 
 
 def guess_ghz(coarse, fine, prop=PROP_REST):

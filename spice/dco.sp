@@ -24,10 +24,19 @@ Cw plate vss {nets*cwire*cfac}
 .ends dco_fine
 
 * tap, one ring node to a full-swing clock
-* The nmos is six times the pmos so that the trip point sits at mid swing of the starved ring.
+* The feedback resistor holds the input's mean at the output's mean, which servoes the output
+* duty to the gate's trip point over vdd whatever the ring's swing. A replica inverter biasing
+* the input at its own trip point measured 52 to 54% at ff_cold, because the ring's waveform is
+* not symmetric about its mean.
 .subckt dco_tap vdd vss enable ring out
-Nn out ring vss vss nmos_rvt l=20n nfin=3 m=6
-Np out ring vdd vdd pmos_rvt l=20n nfin=3 m=1 $ light load on the ring
+Cc ring sense {6f*cfac} $ ac coupling, keeps the ring's load near a plain inverter's
+Rf out sense {200k*rfac} $ self-bias, slow against the lowest band
+Np out sense vdd vdd pmos_rvt l=20n nfin=4 $ gate on the coupled ring
+Nn out sense stack vss nmos_rvt l=20n nfin=8 $ stacked, twice the pmos
+Npe out enable vdd vdd pmos_rvt l=20n nfin=4 $ clamps the output high while the bias is off
+Nne stack enable vss vss nmos_rvt l=20n nfin=8 $ opens the pull-down with the clamp
+Cw1 sense vss {cwire*cfac}
+Cw2 stack vss {cwire*cfac}
 .ends dco_tap
 
 .subckt dco vdd vss enable vstarve coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8

@@ -154,3 +154,22 @@ def shortest_phase_pct(t, v, level):
     before = np.concatenate(([np.inf, np.inf], span[:-1]))
     after = np.concatenate((span, [np.inf]))
     return float(100 * np.min(phase / np.minimum(before, after)))
+
+
+def mean_duty(t, v, level, periods):
+    """Mean high time over period of the last `periods` whole rise-to-rise periods, as a
+    fraction."""
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a positive integer, got %r" % (periods,))
+    each = duty(t, v, level)
+    if each.size < periods:
+        raise ValueError("signal has %d whole periods at level %g, %d needed" % (each.size, level, periods))
+    return float(np.mean(each[-int(periods):]))
+
+
+def extremes(values):
+    """Indices of the lowest and the highest of `values`, the first of equal ones."""
+    array = _vector(values, "values")
+    if array.size == 0:
+        raise ValueError("no values")
+    return int(np.argmin(array)), int(np.argmax(array))

@@ -30,7 +30,7 @@ Cw plate vss {nets*cwire*cfac}
 * not symmetric about its mean.
 .subckt dco_tap vdd vss enable ring out
 Cc ring sense {6f*cfac} $ ac coupling, keeps the ring's load near a plain inverter's
-Rf out sense {200k*rfac} $ self-bias, slow against the lowest band
+Rf out sense {100k*rfac} $ self-bias, slow against the lowest band
 Np out sense vdd vdd pmos_rvt l=20n nfin=4 $ gate on the coupled ring
 Nn out sense stack vss nmos_rvt l=20n nfin=8 $ stacked, twice the pmos
 Npe out enable vdd vdd pmos_rvt l=20n nfin=4 $ clamps the output high while the bias is off

@@ -146,6 +146,43 @@ def test_duty_rejects_garbled_samples():
         measure.duty([], [], 0.5)
 
 
+
+def test_mean_duty_reads_the_last_periods():
+    high = np.r_[np.full(10, 0.30), np.full(4, 0.45)] * T_CLK
+    rises = 20 * PS + T_CLK * np.arange(15)
+    transitions = np.column_stack((rises[:-1], rises[:-1] + high)).ravel()
+    t, v = clock(np.r_[transitions, rises[-1]], False, rises[-1] + 0.2 * T_CLK, slope=10 * PS)
+    assert measure.mean_duty(t, v, 0.5, 4) == pytest.approx(0.45, abs=1e-3)
+    assert measure.mean_duty(t, v, 0.5, 8) == pytest.approx(0.375, abs=1e-3)
+    assert measure.mean_duty(t, 1 - v, 0.5, 3) == pytest.approx(0.55, abs=1e-3)
+
+
+def test_mean_duty_rejects_too_few_periods_and_garbled_samples():
+    transitions, stop = regular_clock(150 * PS, 60 * PS, 4)
+    t, v = clock(transitions, False, stop)
+    with pytest.raises(ValueError, match="3 whole periods"):
+        measure.mean_duty(t, v, 0.5, 4)
+    with pytest.raises(ValueError, match="positive integer"):
+        measure.mean_duty(t, v, 0.5, 0)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.mean_duty([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5, 1)
+
+
+def test_extremes_in_both_orders():
+    assert measure.extremes([48.2, 51.7, 49.0]) == (0, 1)
+    assert measure.extremes([51.7, 48.2, 49.0]) == (1, 0)
+    assert measure.extremes([49.0, 49.0]) == (0, 0)
+
+
+def test_extremes_reject_garbled_values():
+    with pytest.raises(ValueError, match="no values"):
+        measure.extremes([])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.extremes([50.0, np.nan])
+    with pytest.raises(ValueError, match="numeric"):
+        measure.extremes(["50", "51"])
+
+
 # time error
 
 def test_time_error_of_late_divider():

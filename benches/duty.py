@@ -88,7 +88,16 @@ def sample(env, folder, point, ghz, seed, folded, window_step):
         spice.run(deck(deck_env, point, ghz, stop, window_step), folder, "run", ["run.txt"])
         return read_duty(Path(folder) / "run.txt", env["vdd"], SETTLE_S)
 
-    return folded.run(env, folder, "run", [point], run)
+    try:
+        return folded.run(env, folder, "run", [point], run)
+    except spice.SimulationError as error:
+        # A folded deck can stall at its first time point in the divider's dynamic nodes
+        # (seed 20 at tt, 7 GHz), so such a run is repeated written out.
+        if "timestep too small" not in str(error).lower():
+            raise
+        with folded.lock:
+            folded.retries += 1
+        return run(env)
 
 
 def search(env, folder, target, folded, window_step):

@@ -2,22 +2,24 @@
 .subckt bias vdd vss enable bypass vstarve
 
 * reference branch
-Ndio dio dio vdd vdd pmos_rvt l=40n nfin=4 m=8 $ 1/88 of the header, long for flicker
-Nen dio enable ref vss nmos_rvt l=40n nfin=4 m=8 $ enable switch, small drop at 130 uA
-Rref ref vss {1.5k*rfac} $ about 130 uA, puts vstarve near 0.25 V
+Ndio dio dio vdd vdd pmos_rvt l=40n nfin=4 m=24 $ long for flicker, gm charges the filter within the bypass
+Nen dio enable ref vss nmos_rvt l=40n nfin=4 m=24 $ enable switch, small drop at 390 uA
+Rref ref vss {500*rfac} $ about 390 uA, puts vstarve near 0.25 V
 
 * filter
-* The header turns any noise on vstarve into frequency noise, so the pole sits near 7 kHz, far
-* below the loop bandwidth. A large rf keeps its own noise current small, and the large cf
-* keeps the band-step kick through the header's drain overlap small. The price is a slow start:
-* vstarve needs about 0.25 ms after enable rises to come within 20 fs of the final period.
-Rf dio vstarve {30k*rfac}
-Cf vstarve vss {800p*cfac}
+* The gate leakage of the capacitor, 0.19 to 0.45 uA over corners, flows through rf, so rf
+* is kept small enough that the step it leaves when the bypass opens settles in about 0.3 us.
+* The header starves the ring by under 2%, which makes the ring a tenth as sensitive to
+* vstarve and lets a pole near 0.65 MHz keep the bias noise under the ring's own.
+Rf dio vstarve {6k*rfac}
+Ncap vdd vstarve vdd vdd pmos_rvt l=20n nfin=4 m=175000 $ 700k fins, 35 to 49 pF, at most 50 pF at ff_cold
+Nbypass dio bypass vstarve vss nmos_rvt l=20n nfin=4 m=48 $ ron far under 1/gm of ndio, so the 72 ns bypass charges the filter
 
 * disable
-Npu vstarve enable vdd vdd pmos_rvt l=40n nfin=4 m=8 $ header off within 0.4 us
+Npu vstarve enable vdd vdd pmos_rvt l=40n nfin=4 m=8 $ header off within about 1 us
 
 * wire load
 Cw1 dio vss {cwire*cfac}
 Cw2 ref vss {cwire*cfac}
+Cw3 vstarve vss {cwire*cfac}
 .ends bias

@@ -44,15 +44,15 @@ Np out ring vdd vdd pmos_rvt l=20n nfin=3 m=1 $ light load on the ring
 + prop4 prop5 osc_div osc_out osc_mon
 
 * header
-Nhead vring vstarve vdd vdd pmos_rvt l=40n nfin=4 m=700 $ drops about 16% of vdd, long for flicker
+Nhead vring vstarve vdd vdd pmos_rvt l=40n nfin=4 m=4200 $ drops under 2% of vdd, so vstarve moves the period by 0.03%/mV
 
 * ring
-Nrn0 ring1 ring0 vss vss nmos_rvt l=20n nfin=4 m=146 $ ring current for the noise budget, about 5.6 mW
-Nrp0 ring1 ring0 vring vdd pmos_rvt l=20n nfin=4 m=268 $ evens rise and fall under the header drop
-Nrn1 ring2 ring1 vss vss nmos_rvt l=20n nfin=4 m=146
-Nrp1 ring2 ring1 vring vdd pmos_rvt l=20n nfin=4 m=268
-Nrn2 ring0 ring2 vss vss nmos_rvt l=20n nfin=4 m=146
-Nrp2 ring0 ring2 vring vdd pmos_rvt l=20n nfin=4 m=268
+Nrn0 ring1 ring0 vss vss nmos_rvt l=20n nfin=4 m=86 $ keeps the bands of the starved ring, about 5.5 mW
+Nrp0 ring1 ring0 vring vdd pmos_rvt l=20n nfin=4 m=158 $ same ratio as before, evens rise and fall
+Nrn1 ring2 ring1 vss vss nmos_rvt l=20n nfin=4 m=86
+Nrp1 ring2 ring1 vring vdd pmos_rvt l=20n nfin=4 m=158
+Nrn2 ring0 ring2 vss vss nmos_rvt l=20n nfin=4 m=86
+Nrp2 ring0 ring2 vring vdd pmos_rvt l=20n nfin=4 m=158
 
 * fixed load
 Nfix0 vdd ring0 vdd vdd pmos_rvt l=20n nfin=4 m=1313 $ sets the top band near 10.7 GHz

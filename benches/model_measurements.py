@@ -65,6 +65,7 @@ def jitter_figures(trace, params, n=N_RESET):
     split_sources = {
         "ring white": np.asarray(sources["ring_white"]),
         "ring flicker": np.asarray(sources["ring_flicker"]),
+        "bias": np.asarray(sources.get("bias", np.zeros(len(trace["x"])))),
         "reference": np.asarray(sources["reference"]),
         "detector": np.asarray(sources["detector"]),
     }
@@ -183,7 +184,7 @@ def plot_phase_noise(jitter, path):
     axis.set_xlim(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title("model phase noise by source at %.2f GHz: ring from simulated device noise,\n"
+    axis.set_title("model phase noise by source at %.2f GHz: ring and bias from simulated device noise,\n"
                    "reference floor and detector jitter typed" % (carrier / 1e9))
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)

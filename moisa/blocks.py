@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moisa import bands, dco, detector, model
+from moisa import bands, dco, detector, model, noise
 from moisa.gate import Gate
 from moisa.restart import restart_delay
 from moisa.ring import (KICK_SHARE, drift_coefficients, drift_runs, isf_from_kicks, isf_stats, periodic,
@@ -99,6 +99,8 @@ def measure(env, folder, count=3):
         "frequency_per_c": ring["frequency_per_c"],
         "frequency_per_c_by_n": [[n, drift["n%d" % n]] for n in SETTING_RATIOS],
         "restart_delay_by_n": [[n] + list(restarts[n][0]) for n in SETTING_RATIOS],
+        "bias_fm_hz": list(ring["frequency"]),
+        "bias_fm_psd": list(ring["bias_fm_psd"]),
     }
     extras = {
         "target": (band, fine, base),
@@ -165,10 +167,34 @@ def figures(params, extras):
     for n, low, high in params["restart_delay_by_n"]:
         values["restart_delay_min_ps_n%d" % n] = low * 1e12
         values["restart_delay_max_ps_n%d" % n] = high * 1e12
-    others = 1.0 - ring["split"].get("bias", {"white_share": 0.0})["white_share"]
-    values["ring_white_without_bias_dbc"] = params["ring_white_dbc"] + 10 * np.log10(max(others, 1e-30))
+    values.update(bias_figures(ring))
     for group, share in sorted(ring["split"].items()):
         name = group.replace(" and ", "_").replace(" ", "_")
         values["ring_white_%s_pct" % name] = 100 * share["white_share"]
         values["ring_flicker_%s_pct" % name] = 100 * share["flicker_share"]
     return values
+
+
+BIAS_OFFSETS_HZ = (1e4, 1e5, 1e6, 1e7)
+
+
+def bias_figures(ring):
+    """The bias's phase noise at 6 GHz at a few offsets, and its share of the ring's own and
+    the bias's sum at 1 MHz."""
+    frequency = np.asarray(ring["frequency"], dtype=float)
+    scale = (bands.TARGET_GHZ * 1e9 * ring["isf"]["period_s"]) ** 2
+    values = {}
+    for offset in BIAS_OFFSETS_HZ:
+        rate = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(ring["bias_rate"], 1e-300))))
+        values["bias_l%s_dbc" % _offset_name(offset)] = float(noise.dbc(scale * rate / (2 * np.pi * offset) ** 2))
+    own = 10 ** (ring["total_dbc"] / 10)
+    bias = 10 ** (values["bias_l1mhz_dbc"] / 10)
+    values["bias_share_1mhz_pct"] = 100 * bias / (own + bias)
+    return values
+
+
+def _offset_name(offset):
+    for unit, size in (("mhz", 1e6), ("khz", 1e3)):
+        if offset >= size:
+            return "%g%s" % (offset / size, unit)
+    return "%ghz" % offset

@@ -14,7 +14,7 @@ DIVIDE_RATIOS = range(16, 29)
 
 RING_OFFSET_HZ = 1e6
 
-NOISE_SOURCES = ("ring_white", "ring_flicker", "reference", "detector")
+NOISE_SOURCES = ("ring_white", "ring_flicker", "bias", "reference", "detector")
 
 
 class Typed(NamedTuple):
@@ -78,6 +78,27 @@ def _number(params, key, positive=False):
     return value
 
 
+def bias_table(params):
+    """The bias's relative frequency noise (1/Hz) over offset frequency, or None for a plant
+    whose ring figures hold the bias already."""
+    if "bias_fm_hz" not in params and "bias_fm_psd" not in params:
+        return None, None
+    try:
+        frequency = np.array(params["bias_fm_hz"], dtype=float)
+        psd = np.array(params["bias_fm_psd"], dtype=float)
+    except KeyError as missing:
+        raise ValueError("parameters hold one half of the bias table, not %s" % missing) from None
+    except (TypeError, ValueError):
+        raise ValueError("the bias table is not numbers") from None
+    if frequency.ndim != 1 or frequency.size < 2 or psd.shape != frequency.shape:
+        raise ValueError("the bias table needs one PSD value at each of two or more frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise ValueError("the bias table holds a non-finite value")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or np.any(psd < 0):
+        raise ValueError("the bias table needs increasing positive frequencies and no negative PSD")
+    return frequency, psd
+
+
 def check_parameters(params):
     """Validated copy of a corner's parameters dict; a missing or garbled key raises ValueError."""
     if not isinstance(params, dict):
@@ -98,6 +119,8 @@ def check_parameters(params):
         checked[key] = _number(params, key) if key in params else default
     if checked["detector_noise_s"] < 0:
         raise ValueError("detector_noise_s must not be negative")
+
+    checked["bias_fm_hz"], checked["bias_fm_psd"] = bias_table(params)
 
     try:
         bands = np.array(params["band_period_s"], dtype=float)
@@ -220,11 +243,20 @@ class Plant:
                                                      self.params["ring_flicker_corner_hz"], self.rng),
             "reference": self.reference_jitter * self.rng.standard_normal(count),
             "detector": self.params["detector_noise_s"] * self.rng.standard_normal(count),
+            # drawn last, so that a plant without a bias table draws as before
+            "bias": self._bias_increments(count),
         }
         for name, values in fresh.items():
             if not self.noise_on:
                 values = np.zeros(count)
             self.sources[name] = np.concatenate([self.sources[name], values])
+
+    def _bias_increments(self, count):
+        # time error gained in a cycle is the cycle times the relative frequency error
+        if self.params["bias_fm_hz"] is None:
+            return np.zeros(count)
+        return noise.shaped_increments(count, self.ref_period, self.params["bias_fm_hz"],
+                                       self.ref_period ** 2 * self.params["bias_fm_psd"], self.rng)
 
     def reserve(self, cycles):
         """Draw the noise for the next cycles in one block, so the flicker spans the whole run."""
@@ -271,7 +303,8 @@ class Plant:
 
         # one reference period on the new codes
         period = self.period(coarse, fine, prop)
-        gained = self.n * period - self.ref_period + sources["ring_white"].item(k) + sources["ring_flicker"].item(k)
+        gained = (self.n * period - self.ref_period + sources["ring_white"].item(k) + sources["ring_flicker"].item(k)
+                  + sources["bias"].item(k))
         if div_rst_n and not self.running:
             wait = self.restart_span[self.n] * period
             self.x = reference + gained + self.restart_fixed[self.n] + self.restart_phase() * wait

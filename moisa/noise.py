@@ -62,6 +62,30 @@ def flicker_increments(count, interval_s, constant_s, corner_hz, rng):
     return np.fft.irfft(spectrum, size)
 
 
+def shaped_increments(count, interval_s, frequency, s_u, rng):
+    """Seeded time-error increments, one an interval, whose one-sided PSD (s^2/Hz) follows
+    s_u over frequency, interpolated in log-log and held at its end values outside the table.
+    The run is shaped as one block, like flicker_increments."""
+    if count < 2:
+        raise ValueError("a shaped run needs at least two intervals")
+    frequency = _array(frequency, "frequency")
+    s_u = _array(s_u, "increment PSD")
+    if s_u.size != frequency.size or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the table needs one PSD value at each of increasing positive frequencies")
+    if np.any(s_u < 0):
+        raise ValueError("increment PSD has negative values")
+    size = int(count)
+    tones = np.fft.rfftfreq(size, interval_s)[1:]
+    with np.errstate(divide="ignore"):
+        target = np.exp(np.interp(np.log(tones), np.log(frequency), np.log(s_u)))
+    scale = np.sqrt(target * size / (2 * interval_s))
+    spectrum = np.zeros(size // 2 + 1, dtype=complex)
+    spectrum[1:] = scale * (rng.standard_normal(tones.size) + 1j * rng.standard_normal(tones.size)) / np.sqrt(2)
+    if size % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * np.sqrt(2)
+    return np.fft.irfft(spectrum, size)
+
+
 # reference
 
 def reference_jitter_s(floor_dbc, reference_hz):

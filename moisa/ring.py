@@ -25,8 +25,10 @@ KICK_RECOVERY = 0.6
 
 # bias points over one period
 BIAS_POINTS = 12
-# a decade apart, from below the offset to above the carrier
-NOISE_FREQUENCIES = (1e5, 1e10)
+# from the low end of the jitter band to above the carrier, two points a decade so that the
+# bias filter's pole shows in the bias noise
+NOISE_FREQUENCIES = (1e4, 1e10)
+NOISE_POINTS_A_DECADE = 2
 OFFSET_HZ = 1e6
 
 
@@ -276,7 +278,7 @@ def noise_deck(env, point, bias_points, tag, title=None):
         for node in HELD_NODES:
             lines.append("alter Vhold_%s dc=%.6g" % (node, voltages[node]))
         for node in HELD_NODES:
-            lines.append("noise v(sense_%s) Vac dec 1 %g %g 1" % (node, start, stop))
+            lines.append("noise v(sense_%s) Vac dec %d %g %g 1" % (node, NOISE_POINTS_A_DECADE, start, stop))
             lines.append("setplot noise%d" % (2 * analysis + 1))
             lines.append("write noise_%s_%02d_%s.raw" % (tag, k, node))
             analysis += 1
@@ -492,6 +494,37 @@ def phase_rates(isf, bias_phases, bias_noise, terminals, offset_hz=OFFSET_HZ, ca
     return frequency, white, flicker
 
 
+def bias_rates(isf, bias_phases, bias_noise, terminals):
+    """Phase-rate noise power ((rad/s)^2/Hz) of the bias over the noise analysis's frequencies.
+
+    The bias reaches the ring only through the header's gate, slowly against the cycle, so
+    each bias device's whole density (white and flicker) at every frequency converts through
+    the mean over the cycle of its weighted current into the held nodes. The filter's shape is
+    in that density. Returns (frequency, rate).
+    """
+    if len(bias_noise) != len(bias_phases) or not bias_noise:
+        raise ValueError("one noise result a bias point is needed")
+    frequency, sums = None, {}
+    for index, (phase, nodes) in enumerate(zip(bias_phases, bias_noise)):
+        for node in HELD_NODES:
+            if node not in nodes:
+                raise ValueError("bias point at %.3f rad lacks noise into %s" % (phase, node))
+            axis, devices = nodes[node]
+            if frequency is None:
+                frequency = np.asarray(axis, dtype=float)
+            elif not np.allclose(axis, frequency):
+                raise ValueError("bias points were analysed at different frequencies")
+            weight = float(node_sensitivity(isf, node, phase))
+            for device, (total, _) in devices.items():
+                if device not in terminals or device_group(device, terminals) != "bias":
+                    continue
+                entry = sums.setdefault(device, np.zeros((len(bias_phases), frequency.size)))
+                entry[index] += injection_sign(terminals, device, node) * weight * np.asarray(total)
+    if not sums:
+        raise ValueError("no bias device gave noise")
+    return frequency, sum(np.mean(entry, axis=0) ** 2 for entry in sums.values())
+
+
 def phase_noise(frequency, white, flicker, carrier_hz, target_hz=bands.TARGET_GHZ * 1e9,
                 offset_hz=OFFSET_HZ, terminals=None):
     """White phase noise at offset_hz (dBc/Hz), the same with flicker, and the flicker corner
@@ -673,7 +706,15 @@ def ring_noise(env, folder, point, period, charge, runs, gate):
     if missing:
         raise ValueError("devices %s gave noise but are not in the netlist walk" % ", ".join(missing[:5]))
     frequency, white, flicker = phase_rates(isf, phases, bias_noise, terminals)
+
+    # the bias goes to the model as its own source, through the filter's shape
+    _, bias = bias_rates(isf, phases, bias_noise, terminals)
+    own = [device for device in white if device_group(device, terminals) != "bias"]
+    white = {device: white[device] for device in own}
+    flicker = {device: flicker[device] for device in own}
     result = phase_noise(frequency, white, flicker, 1 / isf["period_s"], terminals=terminals)
+    result["bias_rate"] = bias
+    result["bias_fm_psd"] = bias * (isf["period_s"] / (2 * np.pi)) ** 2
     result["devices"] = len(white)
     result["power_w"] = supply_power(reference_log, env["vdd"])
     result["fom_db"] = figure_of_merit(result["total_dbc"], bands.TARGET_GHZ * 1e9, result["power_w"])

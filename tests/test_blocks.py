@@ -674,3 +674,26 @@ def test_isf_stats():
     rms, dc = ring.isf_stats(np.sin(2 * np.pi * x) + 0.2)
     assert rms == pytest.approx(np.sqrt(0.5 + 0.04), rel=1e-6)
     assert dc == pytest.approx(0.2, abs=1e-9)
+
+
+def test_bias_rates_keep_the_filter_shape():
+    # a bias resistor whose current into ring0 falls 20 dB a decade above 1 MHz, on 1e12 rad/C
+    density = 1e-11 / np.sqrt(1 + (FREQUENCY / 1e6) ** 2)
+    flicker = np.full(FREQUENCY.size, 1e-20)
+    devices = {"r.xbias.rf": (density, flicker), "n.xdco.nrn2": (np.full(FREQUENCY.size, 1e-11), flicker)}
+    terminals = {"n.xdco.nrn2": ("ring0", "vss"), "r.xbias.rf": ("dio", "vstarve")}
+    phases, points = bias_points_with({"ring0": devices})
+    frequency, rate = ring.bias_rates(flat_isf(1e12, 0.0), phases, points, terminals)
+    assert np.allclose(frequency, FREQUENCY)
+    assert rate == pytest.approx(1e2 / (1 + (FREQUENCY / 1e6) ** 2), rel=1e-9)
+    # twice the sensitivity, four times the rate
+    assert ring.bias_rates(flat_isf(2e12, 0.0), phases, points, terminals)[1] == pytest.approx(4 * rate, rel=1e-9)
+
+
+def test_bias_rates_fail_without_a_bias_device():
+    devices = {"n.xdco.nrn2": (np.full(FREQUENCY.size, 1e-11), np.full(FREQUENCY.size, 1e-20))}
+    phases, points = bias_points_with({"ring0": devices})
+    with pytest.raises(ValueError):
+        ring.bias_rates(flat_isf(1e12, 0.0), phases, points, {"n.xdco.nrn2": ("ring0", "vss")})
+    with pytest.raises(ValueError):
+        ring.bias_rates(flat_isf(1e12, 0.0), phases[:-1], points, {})

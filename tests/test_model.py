@@ -253,3 +253,15 @@ def test_advance_equals_stepping_through_drops_rebands_holds_and_tones(n):
     both(2000, before=lambda run: run.logic.write(2, 0))
     both(3000, before=lambda run: setattr(run.plant, "modulation", (0.3e-12, measurements.tone(2e6, 4e-9))))
     assert_same_run(slow, fast)
+
+
+def test_bias_table_is_optional_and_checked():
+    from moisa.model import bias_table
+    assert bias_table({}) == (None, None)
+    frequency, psd = bias_table({"bias_fm_hz": [1e4, 1e6], "bias_fm_psd": [1e-20, 1e-22]})
+    assert list(frequency) == [1e4, 1e6] and list(psd) == [1e-20, 1e-22]
+    for broken in ({"bias_fm_hz": [1e4, 1e6]}, {"bias_fm_hz": [1e6, 1e4], "bias_fm_psd": [1e-20, 1e-22]},
+                   {"bias_fm_hz": [1e4, 1e6], "bias_fm_psd": [1e-20, "x"]},
+                   {"bias_fm_hz": [1e4, 1e6], "bias_fm_psd": [1e-20, -1e-22]}):
+        with pytest.raises(ValueError):
+            bias_table(broken)

@@ -91,3 +91,28 @@ def test_split_finds_each_source_share():
 def test_short_time_error_fails():
     with pytest.raises(ValueError):
         noise.time_error_psd(np.zeros(100), 4e-9)
+
+
+def test_shaped_run_follows_a_low_pass_table():
+    # a first-order low-pass of the increments with its pole at 1 MHz
+    table = np.logspace(3, 10, 29)
+    s_u = 1e-30 / (1 + (table / 1e6) ** 2)
+    increments = noise.shaped_increments(2 ** 18, 4e-9, table, s_u, np.random.default_rng(7))
+    f, s_x = noise.time_error_psd(increments, 4e-9, segment=2 ** 14)
+    for low, high in ((50e3, 200e3), (4e6, 12e6)):
+        band = (f > low) & (f < high)
+        expected = 1e-30 / (1 + (f[band] / 1e6) ** 2)
+        assert np.exp(np.mean(np.log(s_x[band] / expected))) == pytest.approx(1.0, rel=0.15)
+    again = noise.shaped_increments(2 ** 18, 4e-9, table, s_u, np.random.default_rng(7))
+    assert np.array_equal(increments, again)
+
+
+@pytest.mark.parametrize("frequency, s_u", [
+    ([1e3, 1e6], [1e-30]),
+    ([1e6, 1e3], [1e-30, 1e-30]),
+    ([1e3, 1e6], [1e-30, -1e-30]),
+    ([1e3, 1e6], [1e-30, np.nan]),
+])
+def test_shaped_run_rejects_a_garbled_table(frequency, s_u):
+    with pytest.raises(ValueError):
+        noise.shaped_increments(1024, 4e-9, frequency, s_u, np.random.default_rng(1))

@@ -81,7 +81,7 @@ def _number(params, key, positive=False):
 def bias_table(params):
     """The bias's relative frequency noise (1/Hz) over offset frequency, or None for a plant
     whose ring figures hold the bias already."""
-    if "bias_fm_hz" not in params and "bias_fm_psd" not in params:
+    if params.get("bias_fm_hz") is None and params.get("bias_fm_psd") is None:
         return None, None
     try:
         frequency = np.array(params["bias_fm_hz"], dtype=float)

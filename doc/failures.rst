@@ -244,3 +244,6 @@ Bandwidth tones sized by the detector's offset
 
 Restart wait taken as a whole period at every N
    When the restart delay became a table over N, the model first took the wait for the next DCO edge as one whole period of the current setting. The logic bench's plant gives a stand-in delay range of 20 ps, an eighth of a period, and with a whole period its start-up kept band 29 instead of 30 in reband_step_715, reference_stop_reband and hold_during_reband. The wait now keeps the span of each measured range in periods of the setting where it was measured, which is one period for the measured ranges and the stand-in's eighth for the plant, and the logic bench passed all 33 cases again.
+
+Bias filter not charged when the bypass opens
+   The first bias with the 700,000-fin PMOS capacitor behind 6 kOhm had a 260 µA reference branch and an 8-unit bypass switch. In a `signoff sim` run of the bias bench at tt the switch's on-resistance and the diode's 1/gm together gave a time constant of about 40 ns on the 40 pF capacitor, so vstarve was still 37 mV above its final value when the bypass opened 72 ns after enable. The rest then settled through the filter's 240 ns time constant, and the bench read 1105 ns against the 1000 ns of bias_settle. The switch is now 48 units and the branch 390 µA (24 units, 500 Ohm), which brings vstarve within about 4 mV of its final value by 72 ns, and the same bench reads 228.5 ns at tt and 71.2 ns at ss_hot.

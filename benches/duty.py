@@ -45,7 +45,9 @@ def deck(env, point, ghz, stop, window_step):
     step = min(MAX_STEP_PS, period * 1e12 / dco.STEPS_A_PERIOD)
     forced = spice.forced_points([(SETTLE_S, stop)], window_step, name="vduty_window")
     return (spice.deck_head("* duty at coarse %d fine %d prop %d" % dco.setting(point), env)
-            + dco.load_chain()
+            # The divider and prescaler never reach the core clock and cost half the CPU, so
+            # their taps drive one kit inverter each.
+            + dco.load_chain(counters=False)
             + dco.code_drive(*point)
             + "\n".join(forced) + "\n"
             + dco.start_conditions(vdd=env["vdd"])
@@ -91,8 +93,8 @@ def sample(env, folder, point, ghz, seed, folded, window_step):
     try:
         return folded.run(env, folder, "run", [point], run)
     except spice.SimulationError as error:
-        # A folded deck can stall at its first time point in the divider's dynamic nodes
-        # (seed 20 at tt, 7 GHz), so such a run is repeated written out.
+        # A folded deck stalled once at its first time point (seed 20 at tt, 7 GHz, with the
+        # divider still in the deck), so such a run is repeated written out.
         if "timestep too small" not in str(error).lower():
             raise
         with folded.lock:

@@ -119,12 +119,13 @@ def instance(name="Xdco", supply="vdd", vstarve="vstarve", taps=("osc_div", "osc
     return "\n+ ".join(" ".join(words[i:i + 16]) for i in range(0, len(words), 16)) + "\n"
 
 
-def load_chain(divider_n=DIVIDER_N):
+def load_chain(divider_n=DIVIDER_N, counters=True):
     """The oscillator with its bias and its standard loads.
 
     vdd_dco feeds the bias and the oscillator, vdd_load every load block and code_high the
     code lines. osc_div drives the divider (running at divider_n), osc_mon the prescaler, and
     osc_out the multiplexer in oscillator mode and the output buffer into 30 fF at core_clk.
+    Without counters, osc_div and osc_mon each drive one kit inverter instead.
 
     The reference is held low, so the multiplexer's reference synchroniser never clocks and its
     start state would be whatever the operating point found. force_dco is therefore held high,
@@ -146,9 +147,16 @@ def load_chain(divider_n=DIVIDER_N):
     ]
     lines += ["Rdiv_p%d div_p%d %s %s" % (bit, bit, "code_high" if bits[bit] else "0", SOURCE_OHMS)
               for bit in range(4)]
+    if counters:
+        lines += [
+            "Xdiv vdd_load 0 osc_div div_rst_n div_p0 div_p1 div_p2 div_p3 div divider",
+            "Xpre vdd_load 0 osc_mon mon prescaler",
+        ]
+    else:
+        for tap, out in (("osc_div", "div"), ("osc_mon", "mon")):
+            lines += ["N%s_p %s %s vdd_load vdd_load pmos_rvt l=20n nfin=4" % (tap, out, tap),
+                      "N%s_n %s %s 0 0 nmos_rvt l=20n nfin=4" % (tap, out, tap)]
     lines += [
-        "Xdiv vdd_load 0 osc_div div_rst_n div_p0 div_p1 div_p2 div_p3 div divider",
-        "Xpre vdd_load 0 osc_mon mon prescaler",
         "Rmux_ref mux_ref 0 %s" % SOURCE_OHMS,
         "Rmux_sel mux_sel 0 %s" % SOURCE_OHMS,
         "Rmux_force mux_force code_high %s" % SOURCE_OHMS,

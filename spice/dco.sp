@@ -19,7 +19,7 @@ Cw2 plate vss {nets*cwire*cfac}
 .subckt dco_fine vdd vss code ring units=1 nets=1
 Nbufn plate code vss vss nmos_rvt l=20n nfin=2 m={units} $ static, keeps the line ripple small
 Nbufp plate code vdd vdd pmos_rvt l=20n nfin=2 m={units}
-Ncap plate ring plate vss nmos_rvt l=20n nfin=6 m={units} $ one lsb, about 8 fs of period
+Ncap plate ring plate vss nmos_rvt l=20n nfin=4 m={units} $ one lsb, about 8 fs of period on the full ring swing
 Cw plate vss {nets*cwire*cfac}
 .ends dco_fine
 

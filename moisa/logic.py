@@ -23,7 +23,7 @@ FINE_MAX = 1023
 COARSE_MAX = 63
 PROP_REST = 3
 
-BIAS_CYCLES = 16
+BIAS_CYCLES = 96
 # reference edges from rst_n rising to the first BIAS cycle, and BIAS cycles with the filter
 # resistor bypassed; bias_bypass falls on edge RESET_EDGES + BIAS_BYPASS_CYCLES
 RESET_EDGES = 3

@@ -46,7 +46,7 @@ module moisa_seq (
   // The filter resistor is bypassed for the first cycles of BIAS, and the rest lets the step
   // from the capacitor's leakage settle before BAND measures the oscillator.
   localparam logic [7:0] BIAS_BYPASS = 8'd16;
-  localparam logic [7:0] BIAS_LAST   = 8'd15;
+  localparam logic [7:0] BIAS_LAST   = 8'd95;
   // A window holds the divider for two cycles, releases it and takes 32 compares. The
   // decision is taken at the edge that samples the 32nd compare.
   localparam logic [7:0] WINDOW_LAST = 8'd34;

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from moisa import logic
-from moisa.logic import ACQUIRE, ALIGN, BAND, HOLD, TRACK, Logic
+from moisa.logic import ACQUIRE, ALIGN, BAND, BIAS_CYCLES, HOLD, TRACK, Logic
 from moisa.spice import ROOT
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -906,7 +906,7 @@ def test_hold_keeps_codes_and_resumes_through_align():
 def test_hold_before_track_reruns_from_band():
     model = Logic()
     model.set_ref_lost(False)
-    for cycle in range(40):
+    for cycle in range(BIAS_CYCLES + 24):
         model.step(1, 0)
     assert model.state == BAND
     model.set_ref_lost(True)

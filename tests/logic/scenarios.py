@@ -828,7 +828,7 @@ async def gains(dut):
 @cocotb.test()
 async def reset_values(dut):
     """Reset values with no clock, the first states after release, and an asynchronous reset."""
-    from moisa.logic import KI_RESET, KP_RESET, N_RESET
+    from moisa.logic import BIAS_CYCLES, KI_RESET, KP_RESET, N_RESET
 
     h = Harness(dut, seed=17)
     h.set_inputs_idle()
@@ -845,7 +845,7 @@ async def reset_values(dut):
 
     await h.reset()
     first = len(h.samples)
-    await h.run(40)
+    await h.run(BIAS_CYCLES + 24)
     visited = states_of(h.samples[first:])
     h.check(visited in ([BIAS, BAND], [RESET, BIAS, BAND]), "after release went %s" % names(visited))
     h.check(all(sample.ref_lost == 0 for sample in h.samples[-10:]),

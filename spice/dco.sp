@@ -64,9 +64,9 @@ Nrn2 ring0 ring2 vss vss nmos_rvt l=20n nfin=4 m=86
 Nrp2 ring0 ring2 vring vdd pmos_rvt l=20n nfin=4 m=158
 
 * fixed load
-Nfix0 vdd ring0 vdd vdd pmos_rvt l=20n nfin=4 m=1313 $ sets the top band near 10.7 GHz
-Nfix1 vdd ring1 vdd vdd pmos_rvt l=20n nfin=4 m=1313
-Nfix2 vdd ring2 vdd vdd pmos_rvt l=20n nfin=4 m=1313
+Nfix0 vdd ring0 vdd vdd pmos_rvt l=20n nfin=4 m=1450 $ sets the top band near 10.7 GHz at tt, 13.5 at ff_cold
+Nfix1 vdd ring1 vdd vdd pmos_rvt l=20n nfin=4 m=1450
+Nfix2 vdd ring2 vdd vdd pmos_rvt l=20n nfin=4 m=1450
 
 * taps
 Xtap0 vdd vss enable ring0 osc_div dco_tap

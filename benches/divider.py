@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import dco, fold, measure, spice  # noqa: E402
+from moisa import dco, measure, ringclock, spice  # noqa: E402
 
 DIVIDER = spice.ROOT / "spice" / "divider.sp"
 RATIOS = range(16, 29)
@@ -37,7 +37,6 @@ FINE_PROCESSES = ("ff",)
 SECOND_RELEASE = (4, 11.37)
 PRESCALE = 32
 SEED = 7
-TOP_SETTING = (0, 0)
 RELEASE_BEFORE = 40e-12
 RELEASE_AFTER = 20e-12
 
@@ -52,13 +51,11 @@ Npd out in vss vss nmos_rvt l=20n nfin={nf}
 """
 
 
-def clock_source(period):
-    # ideal edges through a kit-sized inverter and a tap-sized one
-    high = period / 2 - 20e-12
-    return ("Vck ck0 0 pulse(0 {vdd} 0 20p 20p %.4gp %.4gp)\n"
-            "Xck1 ck0 ck1 vdd 0 bench_inv nf=3\n"
-            "Xck2 ck1 clk vdd 0 bench_inv nf=6\n"
-            "Cck clk 0 {cwire*cfac}\n" % (high * 1e12, period * 1e12))
+def clock_source(shape, period):
+    # a pulse with the ring node's swing and edges stands in for the ring, and its first
+    # falling edge near one period makes the tap's rising edges fall near whole periods
+    lines = ringclock.tap_clock(shape, period, 0.5 * period, "clk", "tap")
+    return "\n".join(lines + ["Cck clk 0 {cwire*cfac}"]) + "\n"
 
 
 def pwl(times, levels):
@@ -85,7 +82,7 @@ def control(stop, vectors, output, step, uic=False):
                                                   " uic" if uic else "", output, " ".join(vectors)))
 
 
-def divider_case(env, ghz, ratio, phase, second_reset):
+def divider_case(env, shape, ghz, ratio, phase, second_reset):
     """Deck with the divider held, released, run for OUTPUT_PERIODS, and optionally reset again."""
     period = 1e-9 / ghz
     release = 400e-12 + phase * period
@@ -112,7 +109,7 @@ def divider_case(env, ghz, ratio, phase, second_reset):
     # power-up ramp from zero instead of an operating point, which floating dynamic nodes
     # make fail to converge at some corners
     deck += "Vdd vdd 0 pwl(0 0 50p {vdd})\nVdiv vdiv 0 pwl(0 0 50p {vdd})\n"
-    deck += clock_source(period)
+    deck += clock_source(shape, period)
     deck += "Vrst r0 0 %s\n" % pwl(times, levels)
     deck += "Xr1 r0 r1 vdd 0 bench_inv nf=3\nXr2 r1 rst_n vdd 0 bench_inv nf=3\n"
     deck += "Xdiv vdiv 0 clk rst_n %s div divider\n" % " ".join("vdd" if b else "0" for b in bits)
@@ -126,7 +123,7 @@ def divider_case(env, ghz, ratio, phase, second_reset):
                 decks=decks, output=output, resets=len(edges))
 
 
-def prescaler_case(env, ghz, start):
+def prescaler_case(env, shape, ghz, start):
     """Deck for the free-running prescaler from a supply ramp or from a random state."""
     period = 1e-9 / ghz
     stop = 300e-12 + (PRESCALE * (OUTPUT_PERIODS + 2)) * period
@@ -138,7 +135,7 @@ def prescaler_case(env, ghz, start):
         deck += "Vpre vpre 0 pwl(0 0 100p 0 300p {vdd})\n"
     else:
         deck += "Vpre vpre 0 {vdd}\n"
-    deck += clock_source(period)
+    deck += clock_source(shape, period)
     deck += "Xpre vpre 0 clk mon prescaler\n"
     deck += "Xload mon monl vdd 0 bench_inv nf=3\nCmon mon 0 {cwire*cfac}\n"
     if start == "random":
@@ -313,13 +310,6 @@ def plan(top_ghz):
     return cases, prescaler
 
 
-def top_ghz_of_dco(env, folder):
-    """Frequency of the oscillator's fastest setting, its bank units folded."""
-    rows = fold.Folded().run(env, folder, "run", [TOP_SETTING],
-                               lambda deck_env: dco.run_settings(deck_env, folder, [TOP_SETTING]))
-    return rows[0]["f_ghz"]
-
-
 def cost(start):
     """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -334,7 +324,9 @@ def main():
     folder = env["dir"] / "divider_runs"
     vdd = env["vdd"]
 
-    dco_ghz = top_ghz_of_dco(env, env["dir"] / "dco_top")
+    dco_ghz, shape = ringclock.ring_run(env, env["dir"] / "dco_top")
+    print("# ring node %.3f to %.3f V, rise %.3f and fall %.3f of the period, %.1f%% above mid swing at %.2f GHz"
+          % (shape.low, shape.high, shape.rise, shape.fall, 100 * shape.duty, shape.ghz))
     top_ghz = input_top(dco_ghz)
     divider_plan, prescaler_plan = plan(top_ghz)
     if SWEEP_GHZ not in {ghz for ghz, _, _ in divider_plan}:
@@ -344,8 +336,8 @@ def main():
     for ghz in sorted({ghz for ghz, _, _ in divider_plan}, reverse=True):
         chosen = [(ratio, second) for g, ratio, second in divider_plan if g == ghz]
         for index, (ratio, second) in enumerate(chosen):
-            cases.append(divider_case(env, ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
-    cases += [prescaler_case(env, ghz, start) for ghz, start in prescaler_plan]
+            cases.append(divider_case(env, shape, ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
+    cases += [prescaler_case(env, shape, ghz, start) for ghz, start in prescaler_plan]
 
     # longest runs first, so that the two workers end together
     devices = {"divider": device_count(DIVIDER, "divider"),

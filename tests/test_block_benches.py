@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from benches import clkmux, divider, pfd
-from moisa import spice
+from moisa import ringclock, spice
 
 PS = 1e-12
+SHAPE = ringclock.RingShape(0.03, 0.6, 0.33, 0.24, 0.47, 6.1)
 
 
 def detector(errors_ps, trip_ps, swap=False):
@@ -228,7 +229,7 @@ def test_run_case_runs_a_fine_first_deck_once(monkeypatch):
 def test_fast_corner_starts_at_the_fine_step(process, step):
     env = {"name": process, "process": process, "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
     assert divider.first_step_ps(env, 400 * PS) == step
-    coarse, fine = divider.divider_case(env, 4.0, 24, 0.13, False)["decks"]
+    coarse, fine = divider.divider_case(env, SHAPE, 4.0, 24, 0.13, False)["decks"]
     assert "\ntran %gp " % step in coarse and "\ntran 1p " in fine
     assert (coarse == fine) == (process == "ff")
 
@@ -237,7 +238,7 @@ def test_second_release_keeps_its_phase_when_the_counts_change(monkeypatch):
     env = {"name": "tt", "process": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
 
     def reset_points():
-        deck = divider.divider_case(env, 9.07, 16, 0.13, True)["decks"][0]
+        deck = divider.divider_case(env, SHAPE, 9.07, 16, 0.13, True)["decks"][0]
         line = next(line for line in deck.splitlines() if line.startswith("Vrst "))
         return line.split("pwl(")[1].rstrip(")").split()
 

@@ -38,24 +38,48 @@ Nnr1 ref_req selb vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Nnr2 ref_req force_dco vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Nnr3 ref_req en_dco vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 
+* reference delay, ref to refd
+* The synchroniser and the leg run on refd, and the close latch and its timer on ref. A reference
+* edge that returns while force_dco closes the leg then reaches the leg about 105 ps later at
+* ss_hot, after the close chain (about 50 ps) has shut it, and the same holds at every corner
+* because both are chains of gates.
+Nkp1 kp1 ref vdd vdd pmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkp2 kp2 ref kp1 vdd pmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkp3 k1 ref kp2 vdd pmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkn1 k1 ref kn1 vss nmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkn2 kn1 ref kn2 vss nmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkn3 kn2 ref vss vss nmos_rvt l=20n nfin=1 $ three in series, slow and light on ref
+Nkp4 kp3 k1 vdd vdd pmos_rvt l=20n nfin=1 $ three in series
+Nkp5 kp4 k1 kp3 vdd pmos_rvt l=20n nfin=1 $ three in series
+Nkp6 k2 k1 kp4 vdd pmos_rvt l=20n nfin=1 $ three in series
+Nkn4 k2 k1 kn3 vss nmos_rvt l=20n nfin=1 $ three in series
+Nkn5 kn3 k1 kn4 vss nmos_rvt l=20n nfin=1 $ three in series
+Nkn6 kn4 k1 vss vss nmos_rvt l=20n nfin=1 $ three in series
+Nkp7 kp5 k2 vdd vdd pmos_rvt l=20n nfin=1 $ two in series, sharpens the edge
+Nkp8 k3 k2 kp5 vdd pmos_rvt l=20n nfin=1 $ two in series, sharpens the edge
+Nkn7 k3 k2 kn5 vss nmos_rvt l=20n nfin=1 $ two in series, sharpens the edge
+Nkn8 kn5 k2 vss vss nmos_rvt l=20n nfin=1 $ two in series, sharpens the edge
+Nkp9 refd k3 vdd vdd pmos_rvt l=20n nfin=2 $ fast edges for the tspc clocks
+Nkn9 refd k3 vss vss nmos_rvt l=20n nfin=2 $ fast edges for the tspc clocks
+
 * reference synchroniser, rising then falling edge
 Ncp1 ca ref_req vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ncp2 cx ref ca vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ncp2 cx refd ca vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ncn1 cx ref_req vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ncp3 cy ref vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ncp3 cy refd vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ncn2 cy cx cb vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ncn3 cb ref vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ncn3 cb refd vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ncp4 ref_s cy vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ncn4 ref_s ref cc vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ncn4 ref_s refd cc vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ncn5 cc cy vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ndp1 dx ref_s vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ndn2 dx ref da vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ndn2 dx refd da vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ndn1 da ref_s vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ndn3 dy ref vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
-Ndp3 db ref vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ndn3 dy refd vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
+Ndp3 db refd vdd vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ndp2 dy dx db vdd pmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ndp6 dd close vdd vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
-Ndp4 dc ref dd vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
+Ndp4 dc refd dd vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
 Ndp5 en_ref dy dc vdd pmos_rvt l=20n nfin=2 $ three in series, doubled
 Ndn4 en_ref dy vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 Ndn6 en_ref close vss vss nmos_rvt l=20n nfin=1 $ holds the leg shut while closed
@@ -90,9 +114,9 @@ Ngp1 ndco clk_dco vdd vdd pmos_rvt l=20n nfin=2 $ matches the two-high nmos stac
 Ngp2 ndco en_dco vdd vdd pmos_rvt l=20n nfin=1 $ holds ndco high when closed
 Ngn1 ndco clk_dco gm1 vss nmos_rvt l=20n nfin=4 $ stack of two, doubled
 Ngn2 gm1 en_dco vss vss nmos_rvt l=20n nfin=4 $ stack of two, doubled
-Ngp3 nref ref vdd vdd pmos_rvt l=20n nfin=1 $ reference leg, slow edges are harmless
+Ngp3 nref refd vdd vdd pmos_rvt l=20n nfin=1 $ reference leg, slow edges are harmless
 Ngp4 nref en_ref vdd vdd pmos_rvt l=20n nfin=1 $ reference leg, slow edges are harmless
-Ngn3 nref ref gm2 vss nmos_rvt l=20n nfin=2 $ reference leg, slow edges are harmless
+Ngn3 nref refd gm2 vss nmos_rvt l=20n nfin=2 $ reference leg, slow edges are harmless
 Ngn4 gm2 en_ref vss vss nmos_rvt l=20n nfin=2 $ reference leg, slow edges are harmless
 Ngp5 out ndco vdd vdd pmos_rvt l=20n nfin=2 $ drives the output buffer
 Ngp6 out nref vdd vdd pmos_rvt l=20n nfin=2 $ drives the output buffer in bypass
@@ -146,4 +170,18 @@ Cw43 nref vss {cwire*cfac}
 Cw44 gm2 vss {cwire*cfac}
 Cw45 gm3 vss {cwire*cfac}
 Cw46 lf vss {cwire*cfac}
+Cw47 kp1 vss {cwire*cfac}
+Cw48 kp2 vss {cwire*cfac}
+Cw49 k1 vss {cwire*cfac}
+Cw50 kn1 vss {cwire*cfac}
+Cw51 kn2 vss {cwire*cfac}
+Cw52 kp3 vss {cwire*cfac}
+Cw53 kp4 vss {cwire*cfac}
+Cw54 k2 vss {cwire*cfac}
+Cw55 kn3 vss {cwire*cfac}
+Cw56 kn4 vss {cwire*cfac}
+Cw57 kp5 vss {cwire*cfac}
+Cw58 k3 vss {cwire*cfac}
+Cw59 kn5 vss {cwire*cfac}
+Cw60 refd vss {cwire*cfac}
 .ends clkmux

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean
 
 setup: $(VENV)/ok
 
@@ -57,6 +57,19 @@ plots:
 	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_startup.png doc/plots/
 	cp build/signoff/moisa.sim.model/spec/model/$(CORNER)/model_phase_noise.png doc/plots/
 	cp build/signoff/moisa.sim.settle/spec/settle/$(CORNER)/settle_lock.png doc/plots/
+
+# returning reference swept around force_dco at ss_hot, on the multiplexer of CLKMUX_BEFORE
+# (the last one whose reference leg raced the close latch) and on this one; about 30 minutes
+CLKMUX_BEFORE ?= dfe74fd
+SWEEP := build/clkmux_sweep
+
+clkmux-sweep: build
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)
+	git show $(CLKMUX_BEFORE):spice/clkmux.sp > $(SWEEP)/clkmux_before.sp
+	MOISA_CLKMUX_BEFORE=$(CURDIR)/$(SWEEP)/clkmux_before.sp signoff sim $(CONFIG) clkmux --corner ss_hot --out $(SWEEP)/run
+	cp $(SWEEP)/run/spec/clkmux/ss_hot/clkmux_sweep.txt $(SWEEP).txt
+	cat $(SWEEP).txt
 
 clean:
 	rm -rf build

@@ -1,11 +1,14 @@
+import os
+import resource
 import sys
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import spice
+from moisa import ringclock, spice
 from moisa.measure import crossings, duty, shortest_phase_pct
 
 REF_PERIOD = 4e-9
@@ -15,17 +18,14 @@ SETTLE = 3e-9
 SUPPLY_UP = 100e-12
 POWERUP_PERIODS = 8
 POWERUP_STOP = 8e-9
+DCO_DELAY = 0.13e-9
+TOP_MARGIN = 1.05
 
 # reference synchroniser left in the state that enables the reference leg, with the
 # oscillator leg off, as a supply ramp can leave it when no reference edge follows.
 # the dynamic nodes have almost no dc path, so the operating point at ff_cold needs a shunt.
 PRESET = (".ic v(xmux.ref_s)=0 v(xmux.dx)=%(vdd)g v(xmux.dy)=0 v(xmux.en_ref)=%(vdd)g"
           " v(xmux.en_dco)=0\n.options rshunt=1e8\n")
-
-
-def clock_source(period, delay):
-    high = period / 2 - EDGE
-    return "pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (delay, EDGE, EDGE, high, period)
 
 
 def levels(steps, stop, start=0):
@@ -48,7 +48,7 @@ def reference(stop, gap=None):
     steps, time = [], REF_START
     while time < stop:
         for edge, level in ((time, 1), (time + REF_PERIOD / 2, 0)):
-            if gap and gap[0] <= edge < gap[1]:
+            if edge >= stop or gap and gap[0] <= edge < gap[1]:
                 continue
             steps.append((edge, level))
         time += REF_PERIOD
@@ -58,7 +58,7 @@ def reference(stop, gap=None):
     return levels(steps, stop)
 
 
-def deck(env, title, dco_period, ref, sel, force, stop, data, preset=False):
+def deck(env, title, shape, dco_period, ref, sel, force, stop, data, preset=False):
     if preset:
         supply = "Vdd vdd 0 {vdd}\n" + PRESET % {"vdd": env["vdd"]}
     else:
@@ -72,11 +72,10 @@ Nmn2 out mid vss vss nmos_rvt l=20n nfin=3
 Cw mid vss {cwire*cfac}
 .ends driver
 
-%sVdco dco_src 0 %s
+%s%s
 Vref ref_src 0 %s
 Vsel sel_src 0 %s
 Vforce force_src 0 %s
-Xdco vdd 0 dco_src clk_dco driver
 Xref vdd 0 ref_src ref driver
 Xsel vdd 0 sel_src sel_ref driver
 Xforce vdd 0 force_src force_dco driver
@@ -96,7 +95,12 @@ wrdata %s v(clk_dco) v(ref) v(out)
 echo moisa-done
 .endc
 .end
-""" % (supply, clock_source(dco_period, 0.13e-9), ref, sel, force, stop, data)
+""" % (supply, "\n".join(tap(shape, dco_period)), ref, sel, force, stop, data)
+
+
+def tap(shape, period):
+    # a pulse with the ring node's swing and edges stands in for the ring
+    return ringclock.tap_clock(shape, period, DCO_DELAY, "clk_dco", "tap")
 
 
 CASES = {
@@ -142,14 +146,40 @@ def settled_from(edges, period, tolerance=0.05):
     return int(first) if first < good.size else None
 
 
+def input_top(dco_ghz):
+    """Fastest clock of the bench, TOP_MARGIN above the oscillator's top, in 10 MHz."""
+    if not np.isfinite(dco_ghz) or dco_ghz <= 0:
+        raise ValueError("oscillator top of %r GHz" % (dco_ghz,))
+    return float(np.ceil(TOP_MARGIN * dco_ghz * 100) / 100)
+
+
+def cost(start):
+    """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return cpu, (monotonic() - start) / 60.0
+
+
 def main():
+    begun = monotonic()
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "clkmux"
+    try:
+        dco_ghz, shape = ringclock.ring_run(env, folder / "ring")
+    except spice.SimulationError as error:
+        print("clkmux: %s" % error, file=sys.stderr)
+        return 1
+    print("# ring node %.3f to %.3f V, rise %.3f and fall %.3f of the period, %.1f%% above mid swing at %.2f GHz"
+          % (shape.low, shape.high, shape.rise, shape.fall, 100 * shape.duty, shape.ghz))
+
     cases = dict(CASES)
+    top = input_top(dco_ghz)
+    cases["select_top"] = (top * 1e9,) + CASES["select"][1:]
     jobs = []
-    for name, (frequency, stop, gap, sel, force, _) in CASES.items():
-        text = deck(env, name, 1 / frequency, reference(stop, gap), levels(sel, stop),
+    for name, (frequency, stop, gap, sel, force, _) in cases.items():
+        text = deck(env, name, shape, 1 / frequency, reference(stop, gap), levels(sel, stop),
                     levels(force, stop), stop, name)
         jobs.append((text, folder, name, [name]))
     dco_period = 1e-9 / POWERUP_GHZ
@@ -157,11 +187,11 @@ def main():
         up = 0.0 if preset else SUPPLY_UP
         window = [(up + POWERUP_PERIODS * dco_period, POWERUP_STOP, "dco")]
         cases[name] = (1 / dco_period, POWERUP_STOP, "absent", [], [], window)
-        text = deck(env, name, dco_period, reference(POWERUP_STOP, "absent"), levels([], POWERUP_STOP),
+        text = deck(env, name, shape, dco_period, reference(POWERUP_STOP, "absent"), levels([], POWERUP_STOP),
                     levels([], POWERUP_STOP, force), POWERUP_STOP, name, preset)
         jobs.append((text, folder, name, [name]))
     try:
-        spice.run_many(jobs, count=2)
+        spice.run_many(jobs, count=spice.workers(2))
     except spice.SimulationError as error:
         print("clkmux: %s" % error, file=sys.stderr)
         return 1
@@ -217,6 +247,26 @@ def main():
     print("mode_errors = %d" % mode_errors)
     if len(powerup) == len(POWERUP_CASES):
         print("powerup_periods = %.2f" % max(powerup))
+    print("dco_top_ghz = %.3f" % dco_ghz)
+    print("top_ghz = %.2f" % top)
+
+    # the returning reference swept around force_dco, on an earlier cell as well, by hand only
+    before = os.environ.get("MOISA_CLKMUX_BEFORE")
+    if before:
+        from benches import clkmux_sweep
+        try:
+            phases = clkmux_sweep.run(env, shape, before)
+            text = clkmux_sweep.table(phases)
+        except (spice.SimulationError, ValueError, OSError) as error:
+            print("clkmux: sweep: %s" % error, file=sys.stderr)
+            return 1
+        (env["dir"] / "clkmux_sweep.txt").write_text(text)
+        print("".join("# " + line + "\n" for line in text.splitlines()), end="")
+        print("sweep_before_min_phase_pct = %.1f" % clkmux_sweep.worst(phases, "before"))
+        print("sweep_after_min_phase_pct = %.1f" % clkmux_sweep.worst(phases, "after"))
+    cpu_s, wall_min = cost(begun)
+    print("cpu_s = %.0f" % cpu_s)
+    print("wall_min = %.2f" % wall_min)
     return 0
 
 

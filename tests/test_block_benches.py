@@ -2,11 +2,12 @@ import subprocess
 import sys
 import threading
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import clkmux, divider, pfd
+from benches import clkmux, clkmux_sweep, divider, pfd
 from moisa import ringclock, spice
 
 PS = 1e-12
@@ -430,3 +431,92 @@ def test_detector_windows_follow_the_halved_step(monkeypatch):
     inside = times[(times >= edge + pfd.EDGE_WINDOW[0]) & (times <= edge + pfd.EDGE_WINDOW[1])]
     assert np.max(np.diff(inside)) <= 0.25 * PS + 1e-18
     assert len(inside) > 250
+
+
+# returning reference swept around force_dco
+
+def pwl_edges(text):
+    """(time, level) of each ramp's end in a clkmux PWL, levels as 0 or 1."""
+    words = text[len("pwl("):-1].split()
+    points = [(float(t), 0 if v == "0" else 1) for t, v in zip(words[::2], words[1::2])]
+    return [(t, level) for (_, before), (t, level) in zip(points, points[1:]) if level != before]
+
+
+@pytest.mark.parametrize("level, last, first", [("low", (10.51e-9, 0), 1), ("high", (8.51e-9, 1), 0)])
+@pytest.mark.parametrize("offset", [-100 * PS, 0.0, 35 * PS])
+def test_sweep_reference_returns_at_its_offset(level, last, first, offset):
+    edges = pwl_edges(clkmux_sweep.reference(level, offset, 16.5e-9))
+    stopped = [edge for edge in edges if edge[0] < clkmux_sweep.FORCE - 200 * PS]
+    assert stopped[-1] == (pytest.approx(last[0]), last[1])
+    back = edges[len(stopped)]
+    assert back == (pytest.approx(clkmux_sweep.FORCE + offset + 10 * PS), first)
+    assert edges[len(stopped) + 1][0] == pytest.approx(back[0] + clkmux.REF_PERIOD / 2)
+
+
+def test_sweep_offsets_span_100_ps_in_5_ps_steps():
+    offsets = clkmux_sweep.offsets()
+    assert len(offsets) == 41
+    assert offsets[0] == pytest.approx(-100 * PS) and offsets[-1] == pytest.approx(100 * PS)
+    assert np.allclose(np.diff(offsets), 5 * PS)
+
+
+def sweep_results(worst_at, worst_value):
+    phases = {}
+    for label in ("before", "after"):
+        for level in clkmux_sweep.LEVELS:
+            for offset in clkmux_sweep.offsets():
+                phases[(label, level, offset)] = 45.0
+    phases[worst_at] = worst_value
+    return phases
+
+
+@pytest.mark.parametrize("label, other", [("before", "after"), ("after", "before")])
+def test_sweep_worst_is_the_smallest_of_its_own_cell(label, other):
+    offsets = clkmux_sweep.offsets()
+    phases = sweep_results((label, "high", offsets[3]), 12.5)
+    assert clkmux_sweep.worst(phases, label) == 12.5
+    assert clkmux_sweep.worst(phases, other) == 45.0
+    last = phases.copy()
+    last[(label, "low", offsets[-1])] = 11.0
+    assert clkmux_sweep.worst(last, label) == 11.0
+    text = clkmux_sweep.table(last)
+    assert text.splitlines()[-1].split()[1:] == (
+        ["45.0", "45.0", "11.0", "12.5"] if label == "after" else ["11.0", "12.5", "45.0", "45.0"])
+
+
+def test_sweep_table_fails_on_a_missing_point():
+    phases = sweep_results(("after", "low", 0.0), 40.0)
+    del phases[("before", "high", clkmux_sweep.offsets()[7])]
+    with pytest.raises(ValueError):
+        clkmux_sweep.table(phases)
+    with pytest.raises(ValueError):
+        clkmux_sweep.worst({}, "after")
+
+
+def test_sweep_refuses_a_file_without_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt clkmux vdd vss clk_dco ref sel_ref force_dco out\n.ends clkmux\n")
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text("* no subcircuit here\n")
+    env = {"netlist": str(netlist)}
+    with pytest.raises(spice.SimulationError):
+        clkmux_sweep.with_cell(env, garbled, tmp_path / "sweep")
+    good = tmp_path / "good.sp"
+    good.write_text(".subckt clkmux vdd vss clk_dco ref sel_ref force_dco out\nR1 vdd vss 1\n.ends clkmux\n")
+    text = Path(clkmux_sweep.with_cell(env, good, tmp_path / "sweep")["netlist"]).read_text()
+    assert text.lower().count(".subckt clkmux") == 1 and "R1 vdd vss 1" in text
+
+
+def test_clkmux_is_clocked_through_the_tap():
+    env = {"name": "tt", "process": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
+    text = clkmux.deck(env, "duty", SHAPE, 1 / 7e9, clkmux.reference(4e-9), clkmux.levels([], 4e-9),
+                       clkmux.levels([], 4e-9), 4e-9, "duty")
+    assert "Xtap vdd 0 vdd tap_ring clk_dco dco_tap" in text.splitlines()
+    assert "driver\n" not in text.split("Xref")[0].split(".ends driver")[1]
+
+
+@pytest.mark.parametrize("dco_ghz, top", [(10.618, 11.15), (8.293, 8.71), (13.057, 13.71)])
+def test_clkmux_top_lies_above_the_oscillator(dco_ghz, top):
+    assert clkmux.input_top(dco_ghz) == pytest.approx(top)
+    with pytest.raises(ValueError):
+        clkmux.input_top(float("nan"))

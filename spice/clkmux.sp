@@ -12,15 +12,15 @@ Nnq3 dco_req en_ref vss vss nmos_rvt l=20n nfin=1 $ static control, minimum
 Nap1 aa dco_req vdd vdd pmos_rvt l=20n nfin=1 $ input stage, one dco half period to settle
 Nap2 ax clk_dco aa vdd pmos_rvt l=20n nfin=1 $ input stage, one dco half period to settle
 Nan1 ax dco_req vss vss nmos_rvt l=20n nfin=1 $ input stage, one dco half period to settle
-Nap3 ay clk_dco vdd vdd pmos_rvt l=20n nfin=1 $ precharge within a half period at 7.5 GHz
-Nan2 ay ax ab vss nmos_rvt l=20n nfin=2 $ fast evaluation resolves the sample sooner
-Nan3 ab clk_dco vss vss nmos_rvt l=20n nfin=2 $ fast evaluation resolves the sample sooner
-Nap4 dco_s ay vdd vdd pmos_rvt l=20n nfin=1 $ drives the second flop only
-Nan4 dco_s clk_dco ac vss nmos_rvt l=20n nfin=1 $ drives the second flop only
-Nan5 ac ay vss vss nmos_rvt l=20n nfin=1 $ drives the second flop only
-Nbp1 bx dco_s vdd vdd pmos_rvt l=20n nfin=1 $ input stage, minimum
-Nbn2 bx clk_dco ba vss nmos_rvt l=20n nfin=1 $ input stage, minimum
-Nbn1 ba dco_s vss vss nmos_rvt l=20n nfin=1 $ input stage, minimum
+Nap3 ay clk_dco vdd vdd pmos_rvt l=20n nfin=1 $ precharges ay well within the low phase at the top band
+Nan2 ay ax ab vss nmos_rvt l=20n nfin=3 $ fast evaluation resolves the sample sooner
+Nan3 ab clk_dco vss vss nmos_rvt l=20n nfin=3 $ fast evaluation resolves the sample sooner
+Nap4 dco_s ay vdd vdd pmos_rvt l=20n nfin=2 $ dco_s and bx must settle within one high phase of the top band at ss_hot
+Nan4 dco_s clk_dco ac vss nmos_rvt l=20n nfin=2 $ dco_s and bx must settle within one high phase of the top band at ss_hot
+Nan5 ac ay vss vss nmos_rvt l=20n nfin=2 $ dco_s and bx must settle within one high phase of the top band at ss_hot
+Nbp1 bx dco_s vdd vdd pmos_rvt l=20n nfin=1 $ precharge has the whole low phase
+Nbn2 bx clk_dco ba vss nmos_rvt l=20n nfin=2 $ dco_s and bx must settle within one high phase of the top band at ss_hot
+Nbn1 ba dco_s vss vss nmos_rvt l=20n nfin=2 $ dco_s and bx must settle within one high phase of the top band at ss_hot
 Nbn3 by clk_dco vss vss nmos_rvt l=20n nfin=1 $ predischarge within a half period
 Nbp3 bb clk_dco vdd vdd pmos_rvt l=20n nfin=2 $ fast evaluation on the falling edge
 Nbp2 by bx bb vdd pmos_rvt l=20n nfin=2 $ fast evaluation on the falling edge

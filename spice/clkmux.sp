@@ -40,7 +40,7 @@ Nnr3 ref_req en_dco vss vss nmos_rvt l=20n nfin=1 $ reference domain, minimum
 
 * reference delay, ref to refd
 * The synchroniser and the leg run on refd, and the close latch and its timer on ref. A reference
-* edge that returns while force_dco closes the leg then reaches the leg about 105 ps later at
+* edge that returns while force_dco closes the leg then reaches the leg about 100 ps later at
 * ss_hot, after the close chain (about 50 ps) has shut it, and the same holds at every corner
 * because both are chains of gates.
 Nkp1 kp1 ref vdd vdd pmos_rvt l=20n nfin=1 $ three in series, slow and light on ref

@@ -59,7 +59,7 @@ plots:
 	cp build/signoff/moisa.sim.settle/spec/settle/$(CORNER)/settle_lock.png doc/plots/
 
 # returning reference swept around force_dco at ss_hot, on the multiplexer of CLKMUX_BEFORE
-# (the last one whose reference leg raced the close latch) and on this one; about 30 minutes
+# (the last one whose reference leg raced the close latch) and on this one; about 40 minutes
 CLKMUX_BEFORE ?= dfe74fd
 SWEEP := build/clkmux_sweep
 

@@ -10,11 +10,13 @@ DCO_GHZ = 7.0
 SPAN = 100e-12
 STEP = 5e-12
 # The leg passes the reference from its edge at 4.5 ns, which stops high at 8.5 ns or low at
-# 10.5 ns, and force_dco rises once the high one has outlived the close timer. The measure
-# starts at 4 ns, so that every reference phase it judges has a whole period beside it.
+# 10.5 ns, and force_dco rises once the high one has outlived the close timer.
 FORCE = 13.5e-9
 AFTER = 3e-9
-MEASURE_FROM = 4e-9
+EDGES = {"low": 6, "high": 5}
+# A phase that ends before the reference's last edge would be weighed against a period that
+# spans the stop, so each run is judged from just before that edge.
+JUDGE_LEAD = 0.1e-9
 LEVELS = ("low", "high")
 
 
@@ -25,7 +27,7 @@ def offsets():
 
 def reference(level, offset, stop):
     """Reference that stops at `level` and returns with its first edge `offset` after force_dco."""
-    steps = [(clkmux.REF_START + k * clkmux.REF_PERIOD / 2, 1 - k % 2) for k in range(5 if level == "high" else 6)]
+    steps = [(clkmux.REF_START + k * clkmux.REF_PERIOD / 2, 1 - k % 2) for k in range(EDGES[level])]
     back = FORCE + offset
     edge = 0 if level == "high" else 1
     while back < stop:
@@ -61,17 +63,26 @@ def with_cell(env, cell_path, folder):
     return dict(env, netlist=str(path))
 
 
+def judged_from(level):
+    return clkmux.REF_START + (EDGES[level] - 1) * clkmux.REF_PERIOD / 2 - JUDGE_LEAD
+
+
 def run(env, shape, before_path):
     """Shortest output phase (%) at each returning edge, before and after, as {(label, level, offset)}."""
     folder = env["dir"] / "clkmux_sweep"
     planned = (jobs(with_cell(env, before_path, folder), shape, folder, "before")
                + jobs(env, shape, folder, "after"))
     spice.run_many([job for _, job in planned], count=spice.workers(2))
+    return analyse(folder, env["vdd"], [(key, name) for key, (_, _, name, _) in planned])
+
+
+def analyse(folder, vdd, runs):
+    """Shortest output phase (%) of each ((label, level, offset), name) run in folder."""
     phases = {}
-    for key, (_, _, name, _) in planned:
-        time, (_, _, out) = spice.read_wrdata(folder / name, 3)
-        keep = time >= MEASURE_FROM
-        phases[key] = shortest_phase_pct(time[keep], out[keep], env["vdd"] / 2)
+    for key, name in runs:
+        time, (_, _, out) = spice.read_wrdata(Path(folder) / name, 3)
+        keep = time >= judged_from(key[1])
+        phases[key] = shortest_phase_pct(time[keep], out[keep], vdd / 2)
     return phases
 
 

@@ -520,3 +520,11 @@ def test_clkmux_top_lies_above_the_oscillator(dco_ghz, top):
     assert clkmux.input_top(dco_ghz) == pytest.approx(top)
     with pytest.raises(ValueError):
         clkmux.input_top(float("nan"))
+
+
+@pytest.mark.parametrize("level", clkmux_sweep.LEVELS)
+def test_sweep_judges_from_the_last_edge_before_the_stop(level):
+    edges = pwl_edges(clkmux_sweep.reference(level, 0.0, 16.5e-9))
+    stopped = [moment for moment, _ in edges if moment < clkmux_sweep.FORCE - 200 * PS]
+    start = clkmux_sweep.judged_from(level)
+    assert stopped[-2] < start < stopped[-1] - 10 * PS

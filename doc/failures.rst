@@ -244,3 +244,12 @@ Bandwidth tones sized by the detector's offset
 
 Restart wait taken as a whole period at every N
    When the restart delay became a table over N, the model first took the wait for the next DCO edge as one whole period of the current setting. The logic bench's plant gives a stand-in delay range of 20 ps, an eighth of a period, and with a whole period its start-up kept band 29 instead of 30 in reband_step_715, reference_stop_reband and hold_during_reband. The wait now keeps the span of each measured range in periods of the setting where it was measured, which is one period for the measured ranges and the stand-in's eighth for the plant, and the logic bench passed all 33 cases again.
+
+Multiplexer cut a returning reference edge into a runt
+   In bypass, with the reference stopped low, force_dco set the close latch at once but shut the reference leg only through the close chain, about 43 ps to en_ref at ss_hot, while a reference edge reached the output within a few ps. In the sweep of `make clkmux-sweep` at ss_hot (schematic, oscillator clock at 7 GHz through the tap), the earlier cell passed high phases of 19.0, 12.9 and 8.6% of the shorter period for a returning edge 0, 5 and 10 ps after force_dco. The synchroniser and the reference leg now run on the reference delayed through four inverters, 97 to 104 ps at ss_hot, 67 to 70 ps at tt and 49 to 51 ps at ff_cold, while the close latch and its timer still see the reference itself, so an edge that returns while the leg closes reaches it after it has shut. On the new cell no point of the sweep (±100 ps in 5 ps steps, reference stopped low and high) came out below 43.4%, which is the shortest phase of the oscillator clock itself at the output at that corner.
+
+Oscillator synchroniser settled 3 ps before its sampling edge at the top band
+   Clocked through the tap at 8.71 GHz at ss_hot, 1.05 times the top band, the first flop's output and the second flop's input stage settled 2.9 ps before the falling edge that samples them, in a high phase of 51.6 ps that the tap's duty shortens. The first flop's evaluation stack now has three fins and its output stage and the second flop's input pull-down two, and in a run of the bench's top-band select case at ss_hot (schematic) the margin is 16.9 ps.
+
+Returning-reference sweep misread a reference stopped high
+   The first analysis of the sweep judged every phase from 4 ns on, where the low phase just before a reference stopped high had no whole period before it, so it was weighed against the period that spans the stop and read 28.4 to 29.0% at every point, on both cells alike. Each run is now judged from just before the reference's last edge before it stops. The same make run also reached signoff's 30-minute bench limit after 123 of its 164 points, so the bench is now allowed an hour. The remaining points were run by hand from the same decks, and all 164 were analysed with the sweep's own code.

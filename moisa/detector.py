@@ -1,12 +1,12 @@
 from collections import namedtuple
 import numpy as np
 
-from moisa import loop, measure, spice
+from moisa import loop, measure, ringclock, spice
 
 N = 24
 RELEASE = 1e-9
-# the ring swings to the header's output, about 84% of the supply at 6 GHz and tt
-RING_SWING = 0.84
+# the ring swings to the header's output, about 98% of the supply at 6 GHz and tt
+RING_SWING = 0.98
 WINDOW_STEP = 0.5e-12
 # ngspice takes a time point within minbreak of a corner for the corner itself, so the forced
 # corners are placed twice that much closer than the step they keep
@@ -52,9 +52,9 @@ def forced_lines(windows, step):
 def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
     """Detector between the loop's reference buffer and the divider, as in the loop deck.
 
-    The divider counts a steady clock of n times the reference through an inverter like the
-    oscillator's tap, released at the first reference edge, so its divided edges repeat every
-    reference period and the reference edges set the time errors.
+    The divider counts a steady clock of n times the reference through the oscillator's tap,
+    released at the first reference edge, so its divided edges repeat every reference period and
+    the reference edges set the time errors.
     """
     release = rises[0]
     clock_period = loop.REF_PERIOD / n
@@ -70,9 +70,9 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
         ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
         "vdd vdd 0 pwl(0 0 100p {vdd})",
         loop.reference_source(rises, stop),
-        "vclk clk_src 0 %s" % ring_levels(steps, stop, n),
-        "ntap_n clk clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
-        "ntap_p clk clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "vclk clk_drive 0 %s" % ring_levels(steps, stop, n),
+        "rclk clk_drive clk_src {%g*rfac}" % ringclock.SOURCE_OHMS,
+        "xtap vdd 0 vdd clk_src clk dco_tap",
         "cclk clk 0 {cwire*cfac}",
         "vrelease div_rst_n 0 pwl(0 0 %.6gp 0 %.6gp {vdd})" % ((release + 30e-12) * 1e12,
                                                              (release + 40e-12) * 1e12),
@@ -82,8 +82,7 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
         "cup up 0 {0.5f*cfac}",
         "cdn dn 0 {0.5f*cfac}",
         # the multiplexer also hangs on the reference, in its oscillator leg as in TRACK
-        "ntap_mux_n osc_out clk_src 0 0 nmos_rvt l=20n nfin=3 m=6",
-        "ntap_mux_p osc_out clk_src vdd vdd pmos_rvt l=20n nfin=3 m=1",
+        "xtap_mux vdd 0 vdd clk_src osc_out dco_tap",
         "cosc_out osc_out 0 {cwire*cfac}",
         "vsel sel_ref 0 0",
         "vforce force_dco 0 0",

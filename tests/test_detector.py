@@ -23,12 +23,13 @@ def test_trip_deck_places_the_reference_a_steady_clock_and_the_windows():
     points = _points(deck.split("vref ref_src 0 pwl(")[1].split(")")[0])
     rising = points[1:][np.diff(points[:, 1]) > 0]
     assert rising[:, 0] == pytest.approx([1010.0, 5110.0, 9010.0])
-    clock = deck.split("vclk clk_src 0 pwl(")[1].split(")")[0].replace("{vdd*0.84}", "0.84").split()
+    clock = deck.split("vclk clk_drive 0 pwl(")[1].split(")")[0].replace("{vdd*0.98}", "0.98").split()
     times = np.array(clock[0::2], dtype=float).reshape(-1)
     levels = np.array(clock[1::2], dtype=float)
     starts = times[1:][np.diff(levels) > 0]
     assert np.diff(starts) == pytest.approx(4e-9 / 24, rel=1e-9)
-    assert levels.max() == pytest.approx(0.84)
+    assert levels.max() == pytest.approx(0.98)
+    assert "xtap vdd 0 vdd clk_src clk dco_tap" in deck
     corners = deck.split("vwindow vwindow_node 0 pwl(")[1].split(")")[0].split()[::2]
     forced = np.array([float(word.rstrip("p")) for word in corners])
     inside = forced[forced >= 5090]

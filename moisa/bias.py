@@ -35,6 +35,9 @@ MAX_STEP_S = 0.5e-9
 # at the next, so each run tries these in turn; all are far above the filter's 6 kOhm.
 START_SHUNTS = (1e9, 1e8, 1e10)
 FINAL_S = 300e-9
+# shut-down: the header counts as off below this share of its output
+OFF_STOP_S = 2e-6
+OFF_SHARE = 0.01
 
 
 def bypass_release_s(edge_number=RESET_EDGES + BIAS_BYPASS_CYCLES):
@@ -266,6 +269,75 @@ def startup_deck(env, bypass_fall_s, load_ohms, shunt=START_SHUNTS[0]):
             + "echo moisa-done\n"
             + ".endc\n"
             + ".end\n")
+
+
+def shutdown_deck(env, load_ohms, shunt=START_SHUNTS[0]):
+    """Bias, header and the ring's resistor from the settled bias: enable falls at ENABLE_S
+    and bypass rises with it, as rst_n falling does in the logic."""
+    edge = dco.EDGE_PS * 1e-12
+    enable = "pwl(0 {vdd} %.12g {vdd} %.12g 0 %.12g 0)" % (ENABLE_S - edge / 2, ENABLE_S + edge / 2,
+                                                          OFF_STOP_S)
+    bypass = spice.pwl_levels([(ENABLE_S, 1)], OFF_STOP_S, edge)
+    return (spice.deck_head("* bias shut-down from the settled bias", env)
+            + "Vbias vdd_bias 0 {vdd}\n"
+            + "Vhead vdd 0 {vdd}\n"
+            + "Venable enable_source 0 %s\n" % enable
+            + "Vbypass bypass_source 0 %s\n" % bypass
+            + "Rbias_en bias_en enable_source %s\n" % dco.SOURCE_OHMS
+            + "Rbias_bypass bias_bypass bypass_source %s\n" % dco.SOURCE_OHMS
+            + "Xbias vdd_bias 0 bias_en bias_bypass vstarve bias\n"
+            + header_line(env)
+            + "Rring vring 0 %.6g\n" % load_ohms
+            + "Cw vring 0 {cwire*cfac}\n"
+            + ".options method=trap rshunt=%g\n" % shunt
+            + ".tran 10p %gn 0 %gn\n" % (OFF_STOP_S * 1e9, MAX_STEP_S * 1e9)
+            + ".control\n"
+            + "save v(vring)\n"
+            + "run\n"
+            + "wrdata run.txt v(vring)\n"
+            + "echo moisa-done\n"
+            + ".endc\n"
+            + ".end\n")
+
+
+def off_time(time, voltage, start, share=OFF_SHARE):
+    """Time from `start` until `voltage` falls below `share` of its level at `start` and stays
+    there. A record that never gets there fails."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 3:
+        raise ValueError("time and voltage must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise ValueError("the record has NaN or infinite values")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start lies outside the record")
+    level = float(np.interp(start, time, voltage))
+    if not level > 0:
+        raise ValueError("the header gives no output at the start")
+    above = np.flatnonzero((voltage > share * level) & (time >= start))
+    if above.size == 0:
+        return 0.0
+    last = above[-1]
+    if last == time.size - 1:
+        raise ValueError("the header is still on at the end of the record")
+    edge = share * level
+    fraction = (voltage[last] - edge) / (voltage[last] - voltage[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def shutdown(env, folder, load_ohms):
+    """off_time of the header's output after enable falls."""
+    error = None
+    for shunt in START_SHUNTS:
+        try:
+            spice.run(shutdown_deck(env, load_ohms, shunt), folder, "run", ["run.txt"])
+            break
+        except spice.SimulationError as failure:
+            error = failure
+    else:
+        raise error
+    time, (vring,) = spice.read_wrdata(Path(folder) / "run.txt", 1)
+    return off_time(time, vring, ENABLE_S)
 
 
 def settle_time(time, voltage, start, window, final=FINAL_S):

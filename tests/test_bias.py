@@ -130,3 +130,21 @@ def test_corrected_point_moves_towards_the_target():
     fast = bias.corrected_point((20, 511), 7.0)
     assert slow[0] < 20 < fast[0]
     assert bias.corrected_point((20, 511), 6.0) == (20, 511)
+
+
+def test_off_time_known_answer_and_failures():
+    time = np.linspace(0, 1e-6, 1001)
+    vring = np.where(time < 100e-9, 0.68, 0.68 * np.exp(-(time - 100e-9) / 50e-9))
+    expected = 50e-9 * np.log(100)
+    assert bias.off_time(time, vring, 100e-9) == pytest.approx(expected, rel=0.01)
+    assert bias.off_time(time, vring, 100e-9, share=0.1) == pytest.approx(expected / 2, rel=0.01)
+    with pytest.raises(ValueError):
+        bias.off_time(time, np.full_like(time, 0.68), 100e-9)
+    with pytest.raises(ValueError):
+        bias.off_time(time, vring[:-1], 100e-9)
+    garbled = vring.copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError):
+        bias.off_time(time, garbled, 100e-9)
+    with pytest.raises(ValueError):
+        bias.off_time(time, vring, 2e-6)

@@ -20,7 +20,7 @@ MISMATCHED = {"xdco": "dco", "xmux": "clkmux", "xbuf": "outbuf"}
 SETTLE_S = 1.4e-9
 PERIODS = 4
 MAX_STEP_PS = 2.0
-WINDOW_STEP_S = 1.0e-12
+WINDOW_STEP_S = 2.0e-12
 
 # settings are searched on the tt fit scaled by the corner's speed, then by measured runs
 SEARCH_RUNS = 2

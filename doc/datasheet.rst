@@ -8,20 +8,22 @@ Operation
 
 The synchronous phase-frequency detector compares the reference with the divided clock. Its tri-state core of two TSPC flip-flops is reset through a NOR gate with a delay in the reset path, a sign flip-flop clocked by the divided side records which edge came first, and an output flip-flop on the falling reference edge holds the sign as up (the divided clock was late) or dn. The logic registers the sign on the next rising reference edge, so a code change reaches the oscillator two reference cycles after the compare that caused it.
 
-The oscillator is a three-stage inverter ring behind a PMOS header whose gate is held by the bias block. Its capacitor banks are unit-weighted and thermometer coded. The 63 coarse units are PMOS capacitors whose plate is switched to vdd when on and tied to vss through a one-fin NMOS when off, so a band step settles within about 2 ns. The fine bank has 31 LSB units and 31 MSB units of 32 LSB each (codes 0 to 1023), and the six proportional units are LSB-sized. Fine and proportional units are NMOS capacitors driven from their code lines. A code line that is high adds capacitance and lowers the frequency. Three tap inverters drive the divider, the clock multiplexer and the prescaler, so the ring sees the same load in every mode.
+The oscillator is a three-stage inverter ring behind a PMOS header whose gate is held by the bias block. The header is wide, so it drops under 2% of the supply and the ring's period moves by only about 0.03% for a millivolt on its gate. Its capacitor banks are unit-weighted and thermometer coded. The 63 coarse units are PMOS capacitors whose plate is switched to vdd when on and tied to vss through a one-fin NMOS when off, so a band step settles within about 2 ns. The fine bank has 31 LSB units and 31 MSB units of 32 LSB each (codes 0 to 1023), and the six proportional units are LSB-sized. Fine and proportional units are NMOS capacitors driven from their code lines. A code line that is high adds capacitance and lowers the frequency.
 
-The bias block mirrors a 129 µA reference branch onto the header gate through a 30 kΩ and 800 pF filter (a pole at 6.6 kHz). The filter keeps the bias's noise 14 dB under the ring's own, and it takes about 0.25 ms to settle after enable rises. The logic keeps the bias enabled from power-up, so rst_n must be held low for at least 0.25 ms after the supply is up.
+Three taps drive the divider, the clock multiplexer and the prescaler, so the ring sees the same load in every mode. Each tap couples its ring node through 6 fF into a NAND gate whose output feeds its own input back through 100 kΩ. The feedback holds the input's mean at the output's mean, which servoes the tap's duty to the gate's trip point whatever the ring's swing, and a replica-biased input was rejected because the ring's waveform is not symmetric about its mean (52 to 54% at ff_cold). The NAND's second input is bias_en, so every tap is held high while the bias is off.
+
+The bias block mirrors a 390 µA reference branch onto the header gate through a 6 kΩ resistor and a filter capacitor of 700,000 PMOS fins from vstarve to vdd (35 to 49 pF over the corners, 1021 µm²), so supply ripple moves the header's gate with its source. bias_en follows rst_n, so the ring, the core clock and mon_clk run whether or not a reference is present. While bias_bypass is high a switch shorts the filter resistor, and the capacitor charges through the diode within about 70 ns. When the bypass opens, the capacitor's gate leakage (0.19 to 0.45 µA) leaves a step of about 1 to 3 mV across the resistor, which settles with the filter's time constant of about 240 ns (a pole near 650 kHz). With the light header that step lies within one or two windows of 0.02% of the period, so the bias settles within a few hundred nanoseconds. With enable low the header turns off within about 15 ns.
 
 The divider is a chain of four TSPC 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. While div_rst_n is low the divider output is held high and the detector is held cleared. The release is taken on a rising input edge, and the first divided edge comes N input periods later, within -0.4 to +0.8 periods. The prescaler is a free-running divide-by-32 that nothing resets, and it clocks the loss-of-reference monitor.
 
-The clock multiplexer switches between the oscillator and the reference with a synchroniser in each clock's domain. A low sel_ref or a high force_dco closes the reference leg while the reference is low, or once it has been high for longer than a timer of about 2 ns, and that decision is latched inside the cell, so the oscillator leg is taken at power-up without any reference edge. The output buffer drives the 30 fF core clock load.
+The clock multiplexer switches between the oscillator and the reference with a synchroniser in each clock's domain. A low sel_ref or a high force_dco closes the reference leg while the reference is low, or once it has been high for longer than a timer of about 2 ns, and that decision is latched inside the cell, so the oscillator leg is taken at power-up without any reference edge. The reference leg and its synchroniser run on the reference delayed through four inverters (about 100 ps at ss_hot, 70 ps at tt and 50 ps at ff_cold), longer than the close chain (43, 30 and 22 ps), while the close latch and its timer see the reference itself. A reference edge that returns while the leg closes therefore arrives after the leg has shut. The oscillator's synchroniser resolves within one high phase at 1.05 times the top band. The output buffer drives the 30 fF core clock load.
 
 Logic
 -----
 
-The logic is clocked by the reference, except for the loss-of-reference monitor, which runs on mon_clk. Every flip-flop is reset asynchronously and released on the reference.
+The logic is clocked by the reference, except for the loss-of-reference monitor, which runs on mon_clk. Every flip-flop is reset asynchronously and released on the reference. bias_en is rst_n itself, so the bias and the oscillator start at the release of rst_n even while the reference is missing, and mon_clk then runs and ref_lost stays high.
 
-Start-up runs RESET, BIAS (16 cycles), BAND, FINE, ALIGN, ACQUIRE and TRACK. BAND and FINE take each decision from the detector's sign at the 32nd compare of a window that starts with a divider restart, which resolves 1/(32 N) of frequency. BAND searches the coarse count with the fine code at 768 and keeps the fastest band whose point there lies at or below the target, so the target lands with margin from both rails of the fine range. FINE searches the five fine MSBs. If FINE rails, the band steps once and FINE repeats, and a second rail raises start_err. If no band reaches the target, start_err is raised and the loop parks in HOLD.
+Start-up runs RESET, BIAS, BAND, FINE, ALIGN, ACQUIRE and TRACK. The reset synchroniser releases the sequencer on the second reference edge after rst_n rises, and RESET passes to BIAS on the third. BIAS lasts 96 cycles. bias_bypass is high from reset until the 16th cycle of BIAS, and the remaining 80 cycles (320 ns) let the step that the opening bypass leaves settle before BAND measures the oscillator. Start-up times are counted from rst_n rising. BAND and FINE take each decision from the detector's sign at the 32nd compare of a window that starts with a divider restart, which resolves 1/(32 N) of frequency. BAND searches the coarse count with the fine code at 768 and keeps the fastest band whose point there lies at or below the target, so the target lands with margin from both rails of the fine range. FINE searches the five fine MSBs. If FINE rails, the band steps once and FINE repeats, and a second rail raises start_err. If no band reaches the target, start_err is raised and the loop parks in HOLD.
 
 ACQUIRE pulls phase with proportional gears of 32, 8 and 2 LSB around a frozen accumulator. A gear ends after four sign reversals, and the accumulator is then loaded with the mean applied code over one whole limit cycle (between the second and the fourth reversal). A run of equal signs (8 in the 32 LSB gear once the phase has crossed zero, otherwise 32, 24 and 20 in the three gears) moves the gear's centre with the signs by one gear step, or by 64 LSB in the 32 LSB gear of a re-band, which can start hundreds of LSB out. FINE leaves the target within about 48 LSB of the centre, so a slip of one gear step cannot carry the 32 LSB gear across the target and back. A gear that sees no four reversals in 128 cycles has timed out, the 2 LSB gear already after 48. The first time-out of any other gear moves the centre one gear step toward the dominant sign and restarts the gears at 32 LSB. A later time-out, and any time-out of the 2 LSB gear, means that the phase wanders within the gear on a frequency error smaller than the gear, so the centre moves to the mean of every code applied in the gear, slips and landings included, and the next gear goes on, after the 2 LSB gear the shaped TRACK gear. A time-out of the 2 LSB gear leaves the lock flag of a re-band up. Start-up therefore never returns to BAND from ACQUIRE, and relock never restarts the gears from its last gear.
 
@@ -90,9 +92,9 @@ Ports
    * - block
      - ports
    * - bias
-     - vdd vss enable vstarve
+     - vdd vss enable bypass vstarve
    * - dco
-     - vdd vss vstarve coarse0..62 fine_lsb0..30 fine_msb0..30 prop0..5 osc_div osc_out osc_mon
+     - vdd vss enable vstarve coarse0..62 fine_lsb0..30 fine_msb0..30 prop0..5 osc_div osc_out osc_mon
    * - tspc23
      - vdd vss fin rst rst_n modin p fout modout
    * - divider
@@ -106,9 +108,9 @@ Ports
    * - outbuf
      - vdd vss in out
    * - moisa_logic
-     - ref_clk rst_n cfg_we cfg_addr[1:0] cfg_wdata[7:0] up dn mon_clk; cfg_rdata[7:0] coarse[62:0] fine_lsb[30:0] fine_msb[30:0] prop[5:0] p[3:0] div_rst_n bias_en sel_ref force_dco ref_lost lock start_err
+     - ref_clk rst_n cfg_we cfg_addr[1:0] cfg_wdata[7:0] up dn mon_clk; cfg_rdata[7:0] coarse[62:0] fine_lsb[30:0] fine_msb[30:0] prop[5:0] p[3:0] div_rst_n bias_en bias_bypass sel_ref force_dco ref_lost lock start_err
 
-The detector has an rst_n port driven by div_rst_n, so that a divider restart cannot leave the detector a reference period out.
+The detector has an rst_n port driven by div_rst_n, so that a divider restart cannot leave the detector a reference period out. The oscillator's enable and the bias's enable are both driven by bias_en, and the bias's bypass by bias_bypass.
 
 Results
 -------

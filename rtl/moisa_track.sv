@@ -133,7 +133,7 @@ module moisa_track (
 
   // ACQUIRE gear step around the frozen accumulator
   logic [9:0]  centre, centre_used, code;
-  logic [6:0]  gear_size;
+  logic [7:0]  gear_size;
   logic [5:0]  slip_signs;
   logic [19:0] slip_size, acc_slip;
   logic        reversal, gear_done, land, slip, at_end;
@@ -174,28 +174,28 @@ module moisa_track (
   // Gear 32 slips by one gear step, so it cannot hunt across a target that FINE left within
   // 48 LSB, except in a re-band, which can start hundreds of LSB out and slips by 64.
   // After a hold or a lost lock the divider restart can leave most of a DCO period, and the
-  // ring may have drifted by more than 32 LSB (2 C at N = 16), so a resume starts in gear 64
-  // and its first run never slips.
+  // ring may have drifted by up to about 100 LSB (2 C at N = 16), so a resume starts in gear
+  // 128 and its first run never slips.
   always_comb begin
     case (gear)
       2'd0: begin
-        gear_size  = 7'd32;
+        gear_size  = 8'd32;
         slip_size  = {3'd0, reband ? 7'd64 : 7'd32, 10'd0};
         slip_signs = (!landed && (reband || reversals != 2'd0 || slipped)) ? 6'd8 : SLIP_SIGNS;
       end
       2'd1: begin
-        gear_size  = 7'd8;
+        gear_size  = 8'd8;
         slip_size  = {3'd0, 7'd8, 10'd0};
         slip_signs = 6'd24;
       end
       2'd2: begin
-        gear_size  = 7'd2;
+        gear_size  = 8'd2;
         slip_size  = {3'd0, 7'd2, 10'd0};
         slip_signs = 6'd20;
       end
       default: begin
-        gear_size  = 7'd64;
-        slip_size  = {2'd0, 8'd128, 10'd0};
+        gear_size  = 8'd128;
+        slip_size  = {1'd0, 9'd256, 10'd0};
         slip_signs = 6'd16;
       end
     endcase
@@ -211,9 +211,9 @@ module moisa_track (
     centre_used = slip ? acc_slip[19:10] : centre;
     code = centre_used;
     if (informed && slow)
-      code = (centre_used > {3'd0, gear_size}) ? centre_used - {3'd0, gear_size} : 10'd0;
+      code = (centre_used > {2'd0, gear_size}) ? centre_used - {2'd0, gear_size} : 10'd0;
     else if (informed)
-      code = (FINE_MAX - centre_used > {3'd0, gear_size}) ? centre_used + {3'd0, gear_size}
+      code = (FINE_MAX - centre_used > {2'd0, gear_size}) ? centre_used + {2'd0, gear_size}
                                                           : FINE_MAX;
   end
 
@@ -350,7 +350,7 @@ module moisa_track (
               acquired = 1'b1;
               go_track = 1'b1;
             end else begin
-              // 64, then 32, 8 and 2
+              // 128, then 32, 8 and 2
               gear_d = gear + 2'd1;
             end
           end else if (at_end && (gear == 2'd2 || timeouts)) begin
@@ -374,10 +374,10 @@ module moisa_track (
             // the dominant sign before the gears restart
             timeout = 1'b1;
             if (balance > 8'sd0)
-              acc_d = (acc > {3'd0, gear_size, 10'd0}) ? acc - {3'd0, gear_size, 10'd0} : 20'd0;
+              acc_d = (acc > {2'd0, gear_size, 10'd0}) ? acc - {2'd0, gear_size, 10'd0} : 20'd0;
             else if (balance < 8'sd0)
-              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {3'd0, gear_size, 10'd0})
-                      ? acc + {3'd0, gear_size, 10'd0} : ACC_TOP;
+              acc_d = (acc < ACC_TOP && ACC_TOP - acc > {2'd0, gear_size, 10'd0})
+                      ? acc + {2'd0, gear_size, 10'd0} : ACC_TOP;
             fine_d     = acc_d[19:10];
             gear_d     = 2'd0;
             clear_gear = 1'b1;

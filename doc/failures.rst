@@ -258,7 +258,7 @@ Returning-reference sweep misread a reference stopped high
    The first analysis of the sweep judged every phase from 4 ns on, where the low phase just before a reference stopped high had no whole period before it, so it was weighed against the period that spans the stop and read 28.4 to 29.0% at every point, on both cells alike. Each run is now judged from just before the reference's last edge before it stops. The same make run also reached signoff's 30-minute bench limit after 123 of its 164 points, so the bench is now allowed an hour. The remaining points were run by hand from the same decks, and all 164 were analysed with the sweep's own code.
 
 Lightly starved ring ran with a 12 fs LSB and a 14.3 GHz top band
-   With the header widened to drop under 2% of the supply and the ring devices narrowed to keep the bands, the ring nodes swing almost to vdd, so every driven fine unit sees a larger swing. In a `signoff sim` run of the dco bench at tt the LSB grew from 8.2 to 12.1 fs, which would have raised every loop gain by half, and at ff_cold the top band rose from 13.1 to 14.3 GHz, above what the divider and the multiplexer's synchroniser had been checked at. The fine and proportional units now have four fins instead of six, and the fixed load has 1450 units a node instead of 1313. The same bench then read an LSB of 8.17 fs at tt and a top band of 10.4 to 11.2 GHz at tt and 13.35 GHz at ff_cold, with f_low 1.90 GHz and f_high 7.78 GHz at ss_hot.
+   With the header widened to drop under 2% of the supply and the ring devices narrowed to keep the bands, the ring nodes swing almost to vdd, so every driven fine unit sees a larger swing. In a `signoff sim` run of the dco bench at tt the LSB grew from 8.2 to 12.1 fs, which would have raised every loop gain by half, and at ff_cold the top band rose from 13.1 to 14.3 GHz, above what the divider and the multiplexer's synchroniser had been checked at. The fine and proportional units now have four fins instead of six, and the fixed load has 1450 units a node instead of 1313. The same bench then read an LSB of 8.17 fs at tt with the four-fin units, and with the added fixed load a top band of 13.35 GHz at ff_cold and f_low 1.90 GHz and f_high 7.78 GHz at ss_hot; the model bench read a top band of 10.4 GHz at tt.
 
 Relock missed 1 µs after the ring's temperature coefficient doubled
    The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. The resume gear is now 128 LSB, with a slip of 256 LSB after 16 equal signs, in the RTL and the port alike. The relock sweep on the same block values then gave at most 0.88 µs over N = 16 to 28 and every drift.

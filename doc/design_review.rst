@@ -34,7 +34,7 @@ Findings of the first review
      - In bypass, force_dco can cut a returning reference pulse into a runt.
      - breaks no_glitch
      - force_dco closes the reference leg only while the reference is low, or once it has been high for more than 1 ns, latched inside clkmux.
-     - clkmux built with this rule (clkmux bench). The glitch bench sweep is open (listed in signoff/pending).
+     - clkmux built with this rule, and its reference leg now runs on the reference delayed past the close chain (finding 48). `make clkmux-sweep` sweeps the returning edge ±100 ps around force_dco in 5 ps steps at ss_hot for both stopped levels. The glitch bench in the loop is open (row no_glitch in signoff/pending).
    * - 5
      - The register block accepts KP = 0, KI = 0 and N = 29 to 31, and a 16-sign loss-of-lock rule fires falsely about every 140 us.
      - breaks lock and output range
@@ -191,8 +191,8 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
    * - 24
      - The duty after the buffer was 44.2% at ss_hot and 7 GHz before mismatch.
      - breaks duty_low
-     - Open: a duty-robust tap or a slow duty-correcting stage, with the duty bench.
-     - Open: the duty bench is not built (listed in signoff/pending).
+     - A self-biased tap that servoes its duty to its own trip point (finding 29). No duty corrector was needed.
+     - duty bench, rows duty_low and duty_high at every corner, 20 seeds at 4.0 and 7.0 GHz (figures in the datasheet).
    * - 25
      - CI printed that the divider, pfd and clkmux benches were not run, while the README gave their figures as CI's.
      - figures whose run is not the one named
@@ -231,18 +231,18 @@ The logic, the model and the repaired transistor loop were reviewed after they l
    * - 29
      - The tap inverters switch at a fixed trip point and set the duty at 44% at ss_hot and 7 GHz.
      - breaks duty_low
-     - Open: a tap that switches at the ring's mean, with the duty bench.
-     - Open: rows duty_low and duty_high and part tap-duty in signoff/pending.
+     - Each tap couples its ring node through 6 fF into a NAND whose output feeds its input back through 100 kΩ, so its duty follows its own trip point whatever the ring's swing. The NAND's other input clamps the tap high while the bias is off.
+     - duty bench, rows duty_low and duty_high; dco bench, duty at 4 and 7 GHz with no mismatch; tests/test_duty.py.
    * - 30
      - The 800 pF bias filter cannot be built and settles 0.25 ms after enable.
      - unbuildable, and start-up is met only by a long reset
-     - Open: a filter of at most 50 pF from vstarve to vdd, a bypass switch in the BIAS state and bias_en from the sequencer.
-     - Open: row bias_settle and parts bias-filter and bias-disable in signoff/pending.
+     - A PMOS capacitor of 700,000 fins (35 to 49 pF) from vstarve to vdd behind 6 kΩ, a switch across the resistor driven by bias_bypass, bias_en equal to rst_n (finding 46), and a header that drops under 2% (finding 47).
+     - bias bench, row bias_settle at every corner, and its turn-off time after enable falls; model bench, startup_to_lock counted from rst_n rising through the 96-cycle BIAS state.
    * - 31
      - The divider and multiplexer benches are clocked through symmetric inverters, not through the oscillator's tap.
      - block figures that need not hold in place
-     - Open: both benches clocked through a copy of the tap, fed with the ring's swing.
-     - Open: part bench-clocking in signoff/pending.
+     - Both benches drive a copy of the oscillator's tap with the ring node's swing and edge shape, read from a folded oscillator run at the corner (moisa/ringclock.py), and the divider bench counts up to 1.05 times the top band measured there. The detector characterisation is clocked through the tap as well.
+     - divider bench, rows divider_counts and prescaler_counts; clkmux bench (no row); tests/test_ringclock.py.
    * - 32
      - The detector's trip points lie on a sweep grid of 0.25 to 0.5 ps, and the jitter and peaking move with the hysteresis.
      - the headline jitter rests on a quantised input
@@ -331,18 +331,18 @@ The loop bench, the recoveries and the model's inputs were reviewed after they l
    * - 46
      - A bias enable from the sequencer stops the ring, the core clock and mon_clk when reset is released without a reference.
      - loss-of-reference detection breaks at power-up
-     - bias_en follows reset asynchronously and the BIAS state drives only the filter bypass.
-     - Open: parts bias-filter and bias-disable in signoff/pending.
+     - bias_en is rst_n itself, the BIAS state drives only bias_bypass, and every tap is held high while the bias is off.
+     - logic bench case reset_without_reference under Icarus and Verilator: with the reference stopped from reset, mon_clk runs after rst_n rises, ref_lost and force_dco stay high, sel_ref stays low, and once the reference comes start-up locks and MODE 2 sets sel_ref; tests/test_logic.py compares bias_bypass between the RTL and the port.
    * - 47
      - A buildable 50 pF bias filter behind 30 kOhm leaks about 10 mV, settles in microseconds after its bypass opens and lifts the bias noise about 10 dB above the ring's own.
      - the bias row and the jitter estimate fail once the filter is buildable
-     - Measure gate leakage and the header's sensitivity first, then choose the resistor and the starving.
-     - Open: part bias-filter and row bias_settle in signoff/pending.
+     - Gate leakage of 0.27 to 0.64 pA a fin and the ring's sensitivity to vstarve (0.29 to 0.66%/mV with the old header) were measured first. The header now drops under 2%, which cuts the sensitivity to about 0.03%/mV, and the resistor is 6 kΩ, so the step of 1 to 3 mV left by the opening bypass lies within one or two windows of 0.02% of the period. The model takes the bias's noise through the filter's measured shape as a source of its own.
+     - bias bench, row bias_settle; model bench, the bias's share of the ring's phase noise at 1 MHz and its jitter (datasheet). The larger temperature coefficient of the lightly starved ring needed a 128 LSB resume gear (doc/failures.rst).
    * - 48
      - force_dco can pass a 20 to 40 ps high phase when the reference returns while its leg closes.
      - a glitch on the core clock
-     - Drive the reference leg from the reference delayed past the close chain, and size the synchronisers for the top band.
-     - Open: row no_glitch in signoff/pending.
+     - The reference leg and its synchroniser run on the reference delayed through four inverters (about 100 ps at ss_hot against a 43 ps close chain), and the oscillator's synchroniser resolves within one high phase at 1.05 times the top band.
+     - `make clkmux-sweep` at ss_hot on the earlier cell and this one (datasheet); clkmux bench, case at 1.05 times the top band. Row no_glitch on the loop stays open with the glitch bench (signoff/pending).
    * - 49
      - One missing reference edge drops lock in 8 of 18 gaps, for at most 0.92 µs.
      - the lock flag falls for a single missing pulse, within the relock budget

@@ -26,7 +26,7 @@ REVERSING_LIMIT = 40
 REVERSING_ROOM = 2
 REVERSING_CAP = 30
 STOP_LEVEL = 0.3
-# the detector's round whose trip places the near-trip run: the second, resolved to about 0.6 ps,
+# the detector's round whose trip places the near-trip run: the second, resolved to about 1 ps,
 # so that the run starts while the last round runs
 START_ROUND = 1
 # The near-trip run is the bench's longest chain. The step runs and the detector's later rounds

@@ -14,15 +14,17 @@ MINBREAK = 1e-14
 # The trip sits a few ps off behind the divider, so a wide sweep brackets it and finer ones
 # resolve it. The first round's 3 ps step is far coarser than the hysteresis, so a falling
 # sweep alone brackets the trip there, and the next round is centred half of HYSTERESIS_MAX
-# above it, as the rising trip lies above the falling one. Each later sweep is centred on its
-# own direction's trip, with its span covering half the step before and margin. The model's
-# limit cycle moves by about four compares for 0.1 ps of hysteresis, so the last step is 0.032 ps.
-# On the forced step the measured errors scatter by under 0.01 ps about where they were placed,
-# so the last span holds half the step before with 0.03 ps to spare.
-HYSTERESIS_MAX = 0.3e-12
+# above it, as the rising trip lies above the falling one. A trip reached in 3 ps steps lay up
+# to 0.3 ps below the one reached in 1 ps steps at ss_hot, so the second round spans 4 ps each
+# side. Each later sweep is centred on its own direction's trip, with its span covering half
+# the step before and margin. The model's limit cycle moves by about four compares for 0.1 ps
+# of hysteresis, so the last step is 0.032 ps. On the forced step the measured errors scatter
+# by under 0.01 ps about where they were placed, so the last span holds half the step before
+# with 0.03 ps to spare.
+HYSTERESIS_MAX = 1.5e-12
 CONDITION_S = 1e-12
-ROUNDS = ((6e-12, 5, ("falling",)), (1.8e-12, 7, ("falling", "rising")),
-          (0.4e-12, 9, ("falling", "rising")), (0.08e-12, 6, ("falling", "rising")))
+ROUNDS = ((6e-12, 5, ("falling",)), (4e-12, 9, ("falling", "rising")),
+          (0.8e-12, 9, ("falling", "rising")), (0.13e-12, 9, ("falling", "rising")))
 PLACEMENT_S = 1e-12
 # where the sweep's divided edges are taken to lie around their planned place, for the windows
 WINDOW_MARGIN = 2e-12

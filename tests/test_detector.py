@@ -144,7 +144,7 @@ def test_rounds_resolve_a_hysteretic_trip(monkeypatch, tmp_path, trip, hysteresi
     assert 0 < result.window_step <= detector.WINDOW_STEP
     reported = [rounds.get_nowait() for _ in range(3)]
     assert [item[0] for item in reported] == [1, 2, 3] and rounds.empty()
-    assert reported[0][1] == pytest.approx(trip, abs=0.35e-12)
+    assert reported[0][1] == pytest.approx(trip, abs=0.55e-12)
     assert reported[2][1:] == (result.offset, result.hysteresis, result.step)
     # every sweep forces its step over each compare it places
     for label, (rises, windows, step) in decks.items():

@@ -41,6 +41,11 @@ SAMPLE_DELAY = 1e-9
 # moisa.fold; the offset run in the folded deck takes out the gap that remains.
 FOLD_CHECK_S = 4e-9
 FOLD_MARGIN = 3
+# Every whole-deck run takes a 2 ps step. At ff_cold the folded and the written-out deck then
+# part by 17 fs a period, each off the converged period by 30 to 48 fs, and at 1 ps they agree
+# within 0.4 fs, so the fold check runs both decks at 1 ps.
+RUN_STEP_S = 2e-12
+FOLD_STEP_S = 1e-12
 # the deck's offset at the oscillator's own code has been 3.6 LSB at tt
 MAX_SHIFT = 24
 TRIP_UNJUDGED_S = 1e-12
@@ -63,7 +68,7 @@ def start_levels(band, fine):
 
 
 def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-              stop=False, windows=(), step=detector.WINDOW_STEP):
+              stop=False, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S):
     """Every analog block as transistors around the co-simulated logic.
 
     An open deck feeds the logic no detector sign, so it holds its start codes. folded is
@@ -132,7 +137,7 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         lines += detector.forced_lines(windows, step)
     lines += [
         dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
-        ".tran 2p %.6gn 0 2p" % (t_stop * 1e9 + 0.0003),
+        ".tran %gp %.6gn 0 %gp" % (run_step * 1e12, t_stop * 1e9 + 0.0003, run_step * 1e12),
         # at ff_cold the closed deck's operating point failed (timestep too small) on floating
         # gate nodes of the coarse bank; the shunt the dco bench measures with finds it
         ".options method=trap minbreak=%g rshunt=1e8" % detector.MINBREAK,
@@ -162,10 +167,10 @@ def cpu_seconds():
 
 
 def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-             stop=False, nice=0, windows=(), step=detector.WINDOW_STEP):
+             stop=False, nice=0, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop,
-                        windows, step),
+                        windows, step, run_step),
               folder, "loop", ["loop.txt"], nice=nice)
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
@@ -340,24 +345,26 @@ def main():
     # the folded check run goes on to the first divided edge, which places the offset run's windows
     predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
-    def open_run(name, fine, stop, folded_text, windows=(), rises=nominal):
+    def open_run(name, fine, stop, folded_text, windows=(), rises=nominal, run_step=RUN_STEP_S):
         vvp = cosim.build(folder / ("rtl_" + name), N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
                           START_BAND=band, START_ACC=fine * 1024)
         return simulate(env, folder / name, vvp, rises, stop, "* moisa loop, open at fine %d" % fine,
                         band, fine, closed=False, folded=folded_text, windows=windows,
-                        step=forced_step)
+                        step=forced_step, run_step=run_step)
 
     def folded_at(fine, low, high):
         return fold.folded(netlist, dco.code_levels(band, fine), fold.moving_ports(low, high))[0]
 
     # The oscillator alone gives its LSB and proportional unit around the first code, while the
-    # folded and the written-out deck run side by side there for the fold check. The period
-    # settles to within 0.2 fs in 16 periods at tt.
+    # folded deck runs there at the run step to place the offset run, and the folded and the
+    # written-out deck run at the fold check's step.
     check_folded = folded_at(first_fine, first_fine - FOLD_MARGIN, first_fine + FOLD_MARGIN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        check_jobs = [pool.submit(open_run, name, first_fine, stop, text)
-                      for name, text, stop in (("folded", check_folded, predict_stop),
-                                               ("written_out", None, FOLD_CHECK_S))]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        check_jobs = [pool.submit(open_run, name, first_fine, stop, text, run_step=run_step)
+                      for name, text, stop, run_step in (
+                          ("folded", check_folded, predict_stop, RUN_STEP_S),
+                          ("folded_fine_step", check_folded, FOLD_CHECK_S, FOLD_STEP_S),
+                          ("written_out", None, FOLD_CHECK_S, FOLD_STEP_S))]
         units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, 4,
                                 settle=20, periods=16)
         check_runs = [job.result() for job in check_jobs]
@@ -373,7 +380,7 @@ def main():
     # fs from the start-up's time steps, which no later run measures against.
     gaps = []
     for net in ("osc_div", "core_clk"):
-        edges = [measure.crossings(run["t"], run[net], vdd / 2) for run in check_runs]
+        edges = [measure.crossings(run["t"], run[net], vdd / 2) for run in check_runs[1:]]
         edges = [times[(times > FOLD_CHECK_S / 4) & (times < FOLD_CHECK_S - 0.1e-9)] for times in edges]
         if edges[0].size != edges[1].size or edges[0].size < 10:
             raise spice.SimulationError("the folded deck gave %d %s edges, the written-out one %d"

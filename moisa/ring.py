@@ -20,6 +20,9 @@ KICK_SETTLE = 5
 KICK_WIDTH = 4e-12
 KICK_SHARE = 0.01
 ISF_STEPS_A_PERIOD = 100
+# The lightly starved ring's folded and written-out decks parted by 10 fs a period at ff_cold
+# at a hundred steps a period, so the fold check compares them at twice as many.
+FOLD_STEPS_A_PERIOD = 200
 # edges this soon after a kick are still moving with the disturbed amplitude
 KICK_RECOVERY = 0.6
 
@@ -86,13 +89,14 @@ def kick_source(name, node, centres, charge, width=KICK_WIDTH):
     return "I%s 0 %s pwl(%s)\n" % (name, node, " ".join(points))
 
 
-def isf_deck(env, point, period, charge, kicked, title=None, stop=None, temp=None):
+def isf_deck(env, point, period, charge, kicked, title=None, stop=None, temp=None,
+             steps=ISF_STEPS_A_PERIOD):
     """Ring run with charge kicks (or the same breakpoints and none), at the corner's
     temperature or at temp (C). It prints the mean current of the bias and oscillator supply
     from the first kick to the end as supply_current."""
     times, nodes, end = kick_plan(period)
     stop = stop or end
-    step = period / ISF_STEPS_A_PERIOD
+    step = period / steps
     sources = ""
     for node in (RING_NODES[0], SUPPLY_NODE):
         centres = times[[k for k, name in enumerate(nodes) if name == node]]
@@ -619,9 +623,13 @@ def ring_runs(env, folder, point, period, charge, gate, pool):
     runs = {name: pool.submit(gate.folded_run, env, folder / name, "run", ["run.txt"], point,
                               lambda deck_env, kicked=kicked: isf_deck(deck_env, point, period, charge, kicked))
             for name, kicked in (("reference", False), ("kicked", True))}
-    check = isf_deck(env, point, period, charge, False, stop=fold.FOLD_CHECK_S,
+    check = isf_deck(env, point, period, charge, False, stop=fold.FOLD_CHECK_S, steps=FOLD_STEPS_A_PERIOD,
                      title="* ring at coarse %d fine %d prop %d, written out" % setting)
     runs["written_out"] = pool.submit(gate, check, folder / "written_out", "run", ["run.txt"])
+    runs["folded_check"] = pool.submit(
+        gate.folded_run, env, folder / "folded_check", "run", ["run.txt"], point,
+        lambda deck_env: isf_deck(deck_env, point, period, charge, False, stop=fold.FOLD_CHECK_S,
+                                  steps=FOLD_STEPS_A_PERIOD))
 
     # these wait for the runs that the noise needs
     temp = other_temperature(env["temp"])
@@ -631,8 +639,13 @@ def ring_runs(env, folder, point, period, charge, gate, pool):
                                                          title=title, stop=fold.FOLD_CHECK_S, temp=temp),
                                rank=1)
     check = isf_deck(env, point, period, charge, False, stop=fold.FOLD_CHECK_S, temp=temp,
-                     title=title + ", written out")
+                     title=title + ", written out", steps=FOLD_STEPS_A_PERIOD)
     runs["warm_written_out"] = pool.submit(gate, check, folder / "warm_written_out", "run", ["run.txt"], rank=1)
+    runs["warm_folded_check"] = pool.submit(
+        gate.folded_run, env, folder / "warm_folded_check", "run", ["run.txt"], point,
+        lambda deck_env: isf_deck(deck_env, point, period, charge, False, title=title,
+                                  stop=fold.FOLD_CHECK_S, temp=temp, steps=FOLD_STEPS_A_PERIOD),
+        rank=1)
     return runs
 
 
@@ -721,12 +734,14 @@ def ring_noise(env, folder, point, period, charge, runs, gate):
     result["isf"] = isf
     result["bias_phases"] = phases
 
-    dco.gather([runs["written_out"], runs["warm"], runs["warm_written_out"]])
+    dco.gather([runs[name] for name in ("written_out", "folded_check", "warm", "warm_written_out",
+                                        "warm_folded_check")])
     vdd = env["vdd"]
     periods = {name: fold.window_period(folder / name / "run.txt", vdd, period)
-               for name in ("reference", "written_out", "warm", "warm_written_out")}
-    result["fold_error_s"] = periods["reference"] - periods["written_out"]
-    result["fold_error_warm_s"] = periods["warm"] - periods["warm_written_out"]
+               for name in ("reference", "written_out", "folded_check", "warm", "warm_written_out",
+                            "warm_folded_check")}
+    result["fold_error_s"] = periods["folded_check"] - periods["written_out"]
+    result["fold_error_warm_s"] = periods["warm_folded_check"] - periods["warm_written_out"]
     for name in ("fold_error_s", "fold_error_warm_s"):
         if abs(result[name]) > fold.TOLERANCE_S:
             raise spice.SimulationError("the folded ring's period differs from the written-out one by %.3g s%s"

@@ -504,3 +504,6 @@ def test_loop_deck_forces_its_windows_ahead_of_the_analysis(tmp_path):
     assert np.diff(inside).max() <= 0.25
     assert deck.index("vwindow") < deck.index(".tran")
     assert "vwindow" not in bench.loop_deck(env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400)
+    assert "\n.tran 2p 20.0003n 0 2p\n" in deck
+    fine = bench.loop_deck(env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400, run_step=1e-12)
+    assert "\n.tran 1p 20.0003n 0 1p\n" in fine

@@ -616,17 +616,20 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 - The tracking step is scaled by N like the kick.
 - The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
 - The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
-- A resume from a hold or a lost lock starts in a gear of 64 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 and relocked in up to 3.66 µs.
+- A resume from a hold or a lost lock starts in a gear of 128 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 (3.66 µs), and the lightly starved ring drifts about twice as far as the starved one, beyond a 64 LSB gear (1.444 µs).
 - ACQUIRE's gears differ from the plan's. The 32 LSB gear slips by one gear step outside a re-band, a repeated time-out and any time-out of the 2 LSB gear move the centre to the mean of the codes applied in the gear and go on to the next gear (TRACK after the last), and the 2 LSB gear times out after 48 cycles. The plan's gears reran BAND or restarted at 32 LSB, and the model's dense sweeps of every release phase missed start-up at ff_cold (4.66 µs) and relock at ss_hot (1.068 µs).
 - The detector's trip and hysteresis that the model uses are characterised behind the divider, clocked through the tap, with the multiplexer on the reference, not between identical inverter drivers.
 - Every deck that reads an edge against the reference forces a step of 0.5 ps or less over each compare, because a 2 ps step on a grid locked to the reference read a divided edge's shift at 0.81 to 1.14 of its true value.
-- The oscillator bias has an 800 pF filter behind 30 kΩ, after the model showed 98.6% of the ring's phase noise coming from the bias.
+- The header starves the ring by under 2%, not by about 16%. A filter of at most 50 pF leaks through its resistor, and with the starved ring's sensitivity of 0.3 to 0.7%/mV the step that the leakage leaves when the bypass opens could not settle within 1 µs while keeping the bias's noise under the ring's own. The lighter header cuts the sensitivity to about 0.03%/mV but doubles the ring's temperature coefficient (about -1100 ppm/°C). The ring devices are narrower, the fine and proportional units have four fins and the fixed load is larger, so the bands and the LSB stay where they were.
+- The taps are self-biased NAND gates behind a coupling capacitor, not plain inverters with a fixed trip point, which gave 44% duty at ss_hot and 7 GHz.
+- The multiplexer's reference leg runs on the reference delayed past its close chain.
+- bias_en is rst_n itself and the BIAS state drives only the filter bypass, so the clock runs without a reference. BIAS lasts 96 cycles instead of 16.
 
 Known limits
 ------------
 
-The bias filter is an ideal 800 pF capacitor behind 30 kΩ. It keeps the bias's noise 14 dB under the ring's own, but it takes about 0.25 ms to settle after enable rises, so the reset must be held that long after power-up, and a MOS capacitor of that size and a fast-charge path are not designed yet. With enable low the header takes about 0.36 µs to turn off.
+The bias stays bypassed while the reference is missing after a reset, because the sequencer waits in RESET, so its noise is then unfiltered. The whole-deck runs of the loop bench take a 2 ps step, at which the lightly starved ring's period at ff_cold is 30 to 48 fs long against a 1 ps step. The loop bench calibrates its codes in its own deck, so its figures carry this offset alike, and its fold check is made at 1 ps, where the folded and the written-out deck agree within 0.4 fs.
 
 The detector's and the divider's own noise are not estimated from device noise, and the model takes 0.1 ps rms at the compare. The ISF's q_max and rms value depend on the time step of the kicked run by about 25% and are given for reference only, while L(f) uses the measured phase per injected charge. The noise sum counts the oscillator and bias hierarchy and leaves out the divider, multiplexer, prescaler and buffer that load the taps. The detector's trip after a dn depends on more than the last sign, which the model does not represent.
 
-The duty cycle after the buffer is 44.0% at ss_hot and 7 GHz with no mismatch, because the tap inverters switch at a fixed trip point while the starved ring's swing moves with corner and band. The duty, glitch, power and supply benches, the OpenROAD flow, the crossing corners and the margins at twice the wire load are not built or run yet, and signoff/pending lists them.
+The tap's devices enter the ring's noise sum at their operating point with the ring nodes held, where each tap's input sits at its trip point, not at its running waveform. The glitch, power and supply benches, the OpenROAD flow, the crossing corners and the margins at twice the wire load are not built or run yet, and signoff/pending lists them.

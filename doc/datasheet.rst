@@ -616,7 +616,7 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 - The tracking step is scaled by N like the kick.
 - The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
 - The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
-- A resume from a hold or a lost lock starts in a gear of 96 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 (3.66 µs), and the lightly starved ring drifts about twice as far as the starved one, beyond a 64 LSB gear (1.444 µs at tt).
+- A resume from a hold or a lost lock starts in a gear of 128 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 (3.66 µs), and the lightly starved ring drifts about twice as far as the starved one, beyond a 64 LSB gear (1.444 µs).
 - ACQUIRE's gears differ from the plan's. The 32 LSB gear slips by one gear step outside a re-band, a repeated time-out and any time-out of the 2 LSB gear move the centre to the mean of the codes applied in the gear and go on to the next gear (TRACK after the last), and the 2 LSB gear times out after 48 cycles. The plan's gears reran BAND or restarted at 32 LSB, and the model's dense sweeps of every release phase missed start-up at ff_cold (4.66 µs) and relock at ss_hot (1.068 µs).
 - The detector's trip and hysteresis that the model uses are characterised behind the divider, clocked through the tap, with the multiplexer on the reference, not between identical inverter drivers.
 - Every deck that reads an edge against the reference forces a step of 0.5 ps or less over each compare, because a 2 ps step on a grid locked to the reference read a divided edge's shift at 0.81 to 1.14 of its true value.

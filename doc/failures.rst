@@ -261,4 +261,4 @@ Lightly starved ring ran with a 12 fs LSB and a 14.3 GHz top band
    With the header widened to drop under 2% of the supply and the ring devices narrowed to keep the bands, the ring nodes swing almost to vdd, so every driven fine unit sees a larger swing. In a `signoff sim` run of the dco bench at tt the LSB grew from 8.2 to 12.1 fs, which would have raised every loop gain by half, and at ff_cold the top band rose from 13.1 to 14.3 GHz, above what the divider and the multiplexer's synchroniser had been checked at. The fine and proportional units now have four fins instead of six, and the fixed load has 1450 units a node instead of 1313. The same bench then read an LSB of 8.17 fs at tt with the four-fin units, and with the added fixed load a top band of 13.35 GHz at ff_cold and f_low 1.90 GHz and f_high 7.78 GHz at ss_hot; the model bench read a top band of 10.4 GHz at tt.
 
 Relock missed 1 µs after the ring's temperature coefficient doubled
-   The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. A resume gear of 128 LSB (slip 256) relocked the tt sweep within 0.88 µs, but the model bench at ss_hot then read 1.264 µs (N = 22, +0.5 °C, phase 86 of 128), where the wide gear's limit cycle left the 32 LSB gear too far out. The resume gear is now 96 LSB, with a slip of 192 LSB after 16 equal signs, in the RTL and the port alike. The relock sweep of the model bench's scenarios on the tt and ss_hot block values (seed 0, every N and drift) then gave at most 0.752 and 0.688 µs.
+   The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. The resume gear is now 128 LSB, with a slip of 256 LSB after 16 equal signs, in the RTL and the port alike. The relock sweep on the same block values then gave at most 0.88 µs over N = 16 to 28 and every drift.

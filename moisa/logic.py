@@ -40,15 +40,15 @@ BAND_FINE = 768
 # whole start-up, so a reference that keeps dropping out leaves the loop parked on steady codes
 STEADY_EDGES = 1024
 
-# gears by index; a resume starts in gear 96 (index 3), which is followed by 32, 8 and 2
-GEARS = (32, 8, 2, 96)
+# gears by index; a resume starts in gear 128 (index 3), which is followed by 32, 8 and 2
+GEARS = (32, 8, 2, 128)
 LAST_GEAR = 2
 RESUME_GEAR = 3
 GEAR_CYCLES = 128
 LAST_GEAR_CYCLES = 48
 SLIP_SIGNS = (32, 24, 20, 16)
 WIDE_SLIP_SIGNS = 8
-SLIP_STEPS = (32, 8, 2, 192)
+SLIP_STEPS = (32, 8, 2, 256)
 # a re-band can start hundreds of LSB out, so its 32 LSB gear slips by 64
 REBAND_SLIP = 64
 SHAPED_CYCLES = 32
@@ -539,7 +539,7 @@ class Logic:
         # a start or a landing may only be unwinding a phase offset, so it needs 32. After a
         # hold or a lost lock the divider restart can leave most of a DCO period, and the ring
         # may have drifted by up to about 100 LSB (2 C at N = 16), so a resume starts in gear
-        # 96 and its first run never slips.
+        # 128 and its first run never slips.
         wide = (q.gear == 0 and not q.landed
                 and (q.reband or q.reversals > 0 or q.slipped))
         needed = WIDE_SLIP_SIGNS if wide else SLIP_SIGNS[q.gear]

@@ -175,7 +175,7 @@ module moisa_track (
   // 48 LSB, except in a re-band, which can start hundreds of LSB out and slips by 64.
   // After a hold or a lost lock the divider restart can leave most of a DCO period, and the
   // ring may have drifted by up to about 100 LSB (2 C at N = 16), so a resume starts in gear
-  // 96 and its first run never slips.
+  // 128 and its first run never slips.
   always_comb begin
     case (gear)
       2'd0: begin
@@ -194,8 +194,8 @@ module moisa_track (
         slip_signs = 6'd20;
       end
       default: begin
-        gear_size  = 8'd96;
-        slip_size  = {1'd0, 9'd192, 10'd0};
+        gear_size  = 8'd128;
+        slip_size  = {1'd0, 9'd256, 10'd0};
         slip_signs = 6'd16;
       end
     endcase
@@ -350,7 +350,7 @@ module moisa_track (
               acquired = 1'b1;
               go_track = 1'b1;
             end else begin
-              // 96, then 32, 8 and 2
+              // 128, then 32, 8 and 2
               gear_d = gear + 2'd1;
             end
           end else if (at_end && (gear == 2'd2 || timeouts)) begin

@@ -683,7 +683,7 @@ def acquire_run(logic, signs):
     return [logic.step(up, not up) for up in signs]
 
 
-def test_resume_starts_in_gear_96_and_its_first_run_never_slips():
+def test_resume_starts_in_gear_128_and_its_first_run_never_slips():
     model = Logic.preset(TRACK, 20, 600 * 1024, n=16, kp=6, ki=3)
     model.write(2, 1)
     model.step(1, 0)
@@ -693,13 +693,13 @@ def test_resume_starts_in_gear_96_and_its_first_run_never_slips():
     kept = model.q.acc
     assert model.q.gear == logic.RESUME_GEAR
     outs = acquire_run(model, [True] * 80)
-    assert {out.fine for out in outs} == {(kept >> 10) - 96} and model.q.acc == kept
+    assert {out.fine for out in outs} == {(kept >> 10) - 128} and model.q.acc == kept
     outs = acquire_run(model, [False] * 3 + [True] * 15)
     assert model.q.acc == kept
     out = acquire_run(model, [True])[0]
-    assert model.q.acc == kept - (192 << 10) and out.fine == (kept >> 10) - 288
+    assert model.q.acc == kept - (256 << 10) and out.fine == (kept >> 10) - 384
 
-    # the reversal after the slip lands, and gear 96 hands over to gear 32 four reversals later
+    # the reversal after the slip lands, and gear 128 hands over to gear 32 four reversals later
     acquire_run(model, [False, True, False, True, False])
     assert model.q.gear == logic.RESUME_GEAR
     acquire_run(model, [True])

@@ -261,4 +261,4 @@ Lightly starved ring ran with a 12 fs LSB and a 14.3 GHz top band
    With the header widened to drop under 2% of the supply and the ring devices narrowed to keep the bands, the ring nodes swing almost to vdd, so every driven fine unit sees a larger swing. In a `signoff sim` run of the dco bench at tt the LSB grew from 8.2 to 12.1 fs, which would have raised every loop gain by half, and at ff_cold the top band rose from 13.1 to 14.3 GHz, above what the divider and the multiplexer's synchroniser had been checked at. The fine and proportional units now have four fins instead of six, and the fixed load has 1450 units a node instead of 1313. The same bench then read an LSB of 8.17 fs at tt with the four-fin units, and with the added fixed load a top band of 13.35 GHz at ff_cold and f_low 1.90 GHz and f_high 7.78 GHz at ss_hot; the model bench read a top band of 10.4 GHz at tt.
 
 Relock missed 1 µs after the ring's temperature coefficient doubled
-   The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. The resume gear is now 128 LSB, with a slip of 256 LSB after 16 equal signs, in the RTL and the port alike. The relock sweep on the same block values then gave at most 0.88 µs over N = 16 to 28 and every drift.
+   The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. Three resume gears were tried, each with the model bench's relock scenarios on the block values of the corners' `signoff sim` runs. A gear of 128 LSB (slip 256) relocked within 0.92 µs at tt and 0.90 µs at ff_cold (model bench, every N, phase, drift and seed) but read 1.264 µs at ss_hot (N = 22, +0.5 °C, phase 86), where the wide gear's limit cycle left the 32 LSB gear too far out. A gear of 96 LSB (slip 192) relocked within 0.82 µs at tt and 0.764 µs at ss_hot (seeds 0 to 2) but took 2.7 µs at ff_cold, where the coefficient is -1426 ppm/°C at N = 16 and 2 °C moves the ring beyond it. Gears of 112 and 120 LSB and slips of 96 and 128 LSB missed at one corner or another (1.0 to 1.4 µs). The gear is 128 LSB, and relock_from_hold stays pending at ss_hot. A resume gear that follows the drift, or a ring with a smaller temperature coefficient, is the next attempt.

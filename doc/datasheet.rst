@@ -175,6 +175,32 @@ Bench dco folds the bank units of every run as bench model does, each group of a
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
 
+``make clkmux-sweep`` stops the reference low or high in bypass, raises force_dco, and sweeps the returning reference edge from 100 ps before to 100 ps after force_dco in 5 ps steps at ss_hot, with the oscillator clock at 7 GHz through a copy of the tap. It runs the cell before the delayed reference leg and the cell as it is, and writes build/clkmux_sweep.txt. The table gives its run on the previous tap, whose own duty set the shortest phase of 43.4 to 43.6% at that corner (schematic, shortest high or low phase as a share of the shorter period). The sweep was not rerun with the self-biased tap.
+
+.. list-table:: Returning reference around force_dco, ss_hot, make clkmux-sweep
+   :header-rows: 1
+
+   * - returning edge after force_dco (ps)
+     - earlier cell, stopped low
+     - earlier cell, stopped high
+     - this cell, stopped low
+     - this cell, stopped high
+   * - -100 to -5
+     - 43.6
+     - 43.6
+     - 43.4
+     - 43.4
+   * - 0, 5 and 10
+     - 19.0, 12.9, 8.6
+     - 43.6
+     - 43.4
+     - 43.4
+   * - 15 to 100
+     - 43.6
+     - 43.6
+     - 43.4
+     - 43.4
+
 .. list-table:: Divider, prescaler and detector, schematic, benches divider and pfd
    :header-rows: 1
 
@@ -534,6 +560,8 @@ Every bench that reads or decides on an edge against the reference forces a time
 
 Every figure with a limit moved by less than a tenth of its margin. The near-trip run's reversals did not stay fixed: the transistors reversed at compares 8, 12, 17 and 21 at 0.5 ps and at 8, 11, 15 and 19 at 0.25 ps, and the model, which starts from the same start code, at 8, 12, 16 and 20 and at 8, 12, 15 and 18, because the start code moved by 0.009 LSB and changed the shaper's code order in the last cycles. The reversals have no limit of their own, and the worst gap between the two, which model_agreement judges, moved by 0.2 points. The halved loop run took 2293 CPU seconds against 2073.
 
+The halving record above was made on the previous oscillator, with the starved ring and the plain taps, and was not repeated on this one. The duty bench reads its periods on a 2 ps step, and a run at 1 ps moved no sample at tt by more than 0.011 points (`signoff sim` runs, 40 samples). The loop bench's whole-deck runs and the model bench's ring runs take 2 ps and a hundredth of a period, and their fold checks run both decks at 1 ps and at a two-hundredth of a period, because at ff_cold the lightly starved ring's folded and written-out decks parted by 17 fs a period at 2 ps and agreed within 0.4 fs at 1 ps (hand runs of the loop bench's check decks).
+
 Logic bench
 -----------
 
@@ -560,12 +588,14 @@ The cocotb bench (bench logic) runs the RTL around a plant with the detector, di
      - a HOLD parked by two failed re-bands reruns start-up after 1024 steady reference edges, with start_err set until TRACK
    * - write_n_locked, restart, gains, reset_values, bypass
      - register writes, RESTART, the gain floors, reset values and bypass
+   * - reset_without_reference
+     - rst_n released with no reference: bias_en rises, mon_clk runs, ref_lost and force_dco stay high and sel_ref low, and once the reference comes start-up locks and MODE 2 sets sel_ref
    * - startup_finding_41, startup_sweep_worst
-     - start-up within 4 µs at the release phases where the gears once timed out (ff_cold, N = 18, phase 103 of 256) and at the dense sweeps' worst cases, on the corners' block values
+     - start-up within 4 µs at the release phases where the gears once timed out (ff_cold, N = 18, phase 103 of 256) and at the dense sweeps' worst cases, on the corners' block values of the previous oscillator (tests/cases/corner_blocks.json)
    * - relock_finding_42, relock_sweep_worst
-     - relock within 1 µs at ss_hot, N = 16, +2 °C, release phase 6 of 64, and at the dense sweeps' worst cases, on the corners' block values
+     - relock within 1 µs at ss_hot, N = 16, +2 °C, release phase 6 of 64, and at the dense sweeps' worst cases, on the corners' block values of the previous oscillator (tests/cases/corner_blocks.json)
 
-All 33 cases passed under both simulators, and the reset test found 0 unknown outputs. After a missing edge lock returned 0.92, 0.88 and 0.90 µs after the edge at N = 16, 24 and 28, and a resumed hold during a re-band relocked in 0.62 µs. The named start-up cases locked in 2.12 to 2.41 µs and the named relock cases relocked in 0.47 to 0.57 µs. The corners' block values of these cases come from tests/cases/corner_blocks.json, which its generator wrote from `signoff sim` runs of the model bench of this revision. The bench's start-up passes the release synchroniser and its hold lasts 100 cycles, so its times differ slightly from the model's.
+All 34 cases passed under both simulators, and the reset test found 0 unknown outputs. After a missing edge lock returned 0.92, 0.88 and 0.90 µs after the edge at N = 16, 24 and 28, and a resumed hold during a re-band relocked in 0.62 µs. The named start-up cases locked in 2.12 to 2.41 µs and the named relock cases relocked in 0.47 to 0.57 µs. The corners' block values of these cases come from tests/cases/corner_blocks.json, which its generator wrote from `signoff sim` runs of the model bench of this revision. The bench's start-up passes the release synchroniser and its hold lasts 100 cycles, so its times differ slightly from the model's.
 
 Faults
 ------

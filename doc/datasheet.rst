@@ -115,7 +115,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of this revision (8 cores, 44 minutes), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. An earlier CI run of the forced time step, whose model bench still took the rms time error about zero, printed every figure of the dco, divider, pfd, loop, settle and logic benches equal to this run's, and the same start-up, relock, jitter and lock figures, with a bandwidth of 2.90, 2.66 and 3.28 MHz (see "Bandwidth tones sized by the detector's offset" in the failure notes). The oscillator figures are from bench dco, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of revision 6df25c3 (8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. This revision differs from 6df25c3 only in its documents and pending list. That run ended with model_agreement missed at tt, a row not yet on its pending list, so its verdict was not OPEN (see Known limits). The oscillator figures are from bench dco, the bias from bench bias, the duty from bench duty, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -126,54 +126,146 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - ff_cold
      - limit
    * - lowest frequency, band 63, fine 1023 (GHz)
-     - 2.68
-     - 2.13
-     - 3.20
+     - 2.53
+     - 1.90
+     - 3.21
      - at most 4.0
    * - highest frequency, band 0, fine 0 (GHz)
-     - 10.67
-     - 8.33
-     - 13.11
+     - 10.44
+     - 7.78
+     - 13.34
      - at least 7.0
    * - smallest overlap of adjacent bands (%)
-     - 46.0
-     - 39.7
-     - 47.1
+     - 41.1
+     - 28.5
+     - 50.0
      - at least 15
    * - coarse step, largest and smallest (%)
-     - 3.78, 1.18
-     - 3.72, 1.20
-     - 3.88, 1.07
+     - 3.81, 1.24
+     - 3.82, 1.23
+     - 3.69, 1.16
      -
    * - fine LSB step at 6 GHz (fs a period)
-     - 8.21
-     - 8.97
-     - 8.76
+     - 8.44
+     - 8.93
+     - 8.20
      -
    * - MSB against 32 LSB, fine 30 to 34
-     - 0.998
-     - 0.998
-     - 0.999
+     - 0.997
+     - 0.996
+     - 0.991
      -
    * - oscillator and bias power at 7 GHz (mW)
-     - 5.60
-     - 3.69
-     - 8.60
+     - 5.73
+     - 3.61
+     - 9.05
      -
    * - duty after the buffer at 4 and 7 GHz, no mismatch (%)
-     - 49.8, 47.9
-     - 47.2, 44.0
-     - 51.8, 49.4
+     - 51.1, 50.4
+     - 50.5, 49.3
+     - 52.1, 50.7
      - 46 to 54 over mismatch (duty bench, not built)
    * - CPU seconds and wall minutes
-     - 397, 7.3
-     - 411, 7.4
-     - 384, 6.9
+     - 519, 8.3
+     - 727, 14.7
+     - 483, 7.6
      -
 
 Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. Each band end is the period of one cycle after the buffer, 0.4 ns after the code change. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (a few points: 50.3% at ff_cold over two periods, 47.1% over one), the coarse steps and the LSB step at 6 GHz (up to 8%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
+
+The bias bench runs the bias with the header and a resistor that draws the ring's mean current at its measured supply, which stands in for the ring, from enable rising through 1 kΩ with a 20 ps edge. bias_bypass falls after 18 or 19 reference periods, the earliest and latest edge the logic gives, and the worse settle counts. The window is 0.02% of the period at 6 GHz over the sensitivity that the bench measures from ring runs with vstarve driven 5 mV either side of its level. The capacitor is 700,000 fins, 1021 µm² at 0.027 by 0.054 µm a fin.
+
+.. list-table:: Bias, schematic, bench bias
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - enable rising to vstarve within the window, worst of the two bypass edges (ns)
+     - 237
+     - 71
+     - 199
+     - at most 1000
+   * - window, 0.02% of the period at 6 GHz (µV), and the oscillator's sensitivity (%/mV)
+     - 669, 0.0299
+     - 867, 0.0231
+     - 593, 0.0337
+     -
+   * - step left by the opening bypass (mV), and bypass fall after enable (ns)
+     - 1.19, 76
+     - 0.35, 76
+     - 0.89, 76
+     -
+   * - filter capacitor (pF) and its gate leakage (µA)
+     - 40.4, 0.266
+     - 34.7, 0.446
+     - 48.7, 0.185
+     - at most 50 pF
+   * - vstarve (V) and header drop (% of vdd)
+     - 0.250, 1.77
+     - 0.237, 1.89
+     - 0.274, 1.70
+     -
+   * - header off after enable falls (ns)
+     - 13.6
+     - 27.8
+     - 8.3
+     -
+   * - bias power (µW)
+     - 271
+     - 196
+     - 383
+     -
+   * - CPU seconds and wall minutes
+     - 138, 2.7
+     - 144, 2.8
+     - 175, 4.0
+     -
+
+The duty bench runs the oscillator with its bias, the multiplexer in oscillator mode and the buffer into 30 fF, with one kit inverter on each of the divider's and prescaler's taps, at settings near 4.0 and 7.0 GHz found by two nominal runs. Every transistor of the oscillator, taps and bank units included, of the multiplexer and of the buffer gets its own delvtrand drawn from a 10 mV sigma by seed and instance path, and a folded group of k units gets the offset of their mean. The duty is read over four whole periods after 1.4 ns, when the taps have settled, on a 2 ps step. Halving that step to 1 ps moved no sample of the tt run by more than 0.011 points (`signoff sim` runs). The spread over the seeds stays within about ±2 points of the nominal duty, so no duty corrector was added.
+
+.. list-table:: Duty cycle after the buffer, schematic, bench duty, 20 seeds at each of two frequencies
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - lowest duty over 20 seeds at 4.0 and 7.0 GHz (%), with its seed and frequency (GHz)
+     - 48.88 (seed 17, 6.78)
+     - 47.60 (seed 16, 7.09)
+     - 49.80 (seed 17, 6.75)
+     - at least 46
+   * - highest duty (%), with its seed and frequency (GHz)
+     - 52.22 (seed 3, 4.01)
+     - 51.85 (seed 13, 3.95)
+     - 52.79 (seed 3, 3.94)
+     - at most 54
+   * - duty with no mismatch at the 4 and 7 GHz settings (%)
+     - 51.28, 50.43
+     - 50.53, 49.44
+     - 51.89, 51.20
+     -
+   * - standard deviation over the seeds at 4 and 7 GHz (points)
+     - 0.59, 0.75
+     - 0.71, 1.03
+     - 0.54, 0.61
+     -
+   * - settings' frequencies with no mismatch (GHz)
+     - 4.032, 6.987
+     - 3.986, 7.039
+     - 3.973, 6.940
+     -
+   * - CPU seconds and wall minutes
+     - 458, 7.9
+     - 478, 6.3
+     - 516, 6.6
+     -
 
 ``make clkmux-sweep`` stops the reference low or high in bypass, raises force_dco, and sweeps the returning reference edge from 100 ps before to 100 ps after force_dco in 5 ps steps at ss_hot, with the oscillator clock at 7 GHz through a copy of the tap. It runs the cell before the delayed reference leg and the cell as it is, and writes build/clkmux_sweep.txt. The table gives its run on the previous tap, whose own duty set the shortest phase of 43.4 to 43.6% at that corner (schematic, shortest high or low phase as a share of the shorter period). The sweep was not rerun with the self-biased tap.
 
@@ -210,9 +302,9 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - ff_cold
      - limit
    * - top of the fastest band measured in the bench (GHz)
-     - 10.62
-     - 8.29
-     - 13.06
+     - 10.42
+     - 7.75
+     - 13.35
      -
    * - divided counts other than N, N = 16 to 28, 2.5 GHz to 1.05 times the top
      - 0
@@ -225,9 +317,9 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 0
      - 0
    * - first divided edge after release, against N periods (periods)
-     - -0.31 to +0.72
-     - -0.27 to +0.66
-     - -0.27 to +0.66
+     - -0.28 to +0.70
+     - -0.26 to +0.66
+     - -0.27 to +0.72
      -
    * - detector sign errors, sweep of ±500 ps and four restarts
      - 0
@@ -240,9 +332,9 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -0.33
      -
    * - CPU seconds and wall minutes, divider and detector
-     - 411, 7.5; 202, 3.4
-     - 380, 6.9; 196, 3.4
-     - 678, 14.6; 196, 3.6
+     - 705, 14.3; 200, 3.4
+     - 415, 6.9; 197, 3.5
+     - 714, 16.2; 210, 4.9
      -
 
 
@@ -255,39 +347,39 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - ff_cold
      - limit
    * - start-up, reset release to lock, worst of N = 16 to 28, 256 phases and 3 seeds (µs)
-     - 2.676 (N 19, phase 81, seed 0)
-     - 2.416 (N 19, phase 165, seed 1)
-     - 2.676 (N 18, phase 86, seed 2)
+     - 2.732 (N 18, phase 169, seed 1)
+     - 2.784 (N 17, phase 14, seed 1)
+     - 3.116 (N 18, phase 63, seed 1)
      - at most 4
    * - relock after a 100 µs hold with drifts of 0 to ±2 °C, worst of N = 16 to 28, 128 phases and 3 seeds (µs)
-     - 0.816 (N 17, phase 50, +2 °C, seed 0)
-     - 0.72 (N 19, phase 95, +1.5 °C, seed 0)
-     - 0.824 (N 16, phase 104, +2 °C, seed 2)
+     - 0.996 (N 26, phase 46, +1 °C, seed 0)
+     - 1.264 (N 22, phase 86, +0.5 °C, seed 0)
+     - 0.900 (N 18, phase 118, +1 °C, seed 2)
      - at most 1
    * - integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the measured hysteresis and at none (ps rms)
-     - 0.63, 0.62
-     - 0.84, 0.84
-     - 0.57, 0.56
+     - 0.71, 0.70
+     - 0.96, 0.95
+     - 0.42, 0.41
      - at most 5 at tt (stretch 4)
    * - effective bandwidth at 6 GHz (MHz) and its peaking (dB), at the measured hysteresis
-     - 3.86, 4.1
-     - 3.56, 4.3
-     - 3.96, 4.0
+     - 3.62, 4.2
+     - 3.38, 4.3
+     - 5.71, 2.7
      - 1.5 to 6
    * - the same at no hysteresis
-     - 3.85, 4.1
-     - 3.55, 4.3
-     - 3.94, 4.0
+     - 3.60, 4.3
+     - 3.37, 4.3
+     - 5.57, 2.9
      -
    * - lock flag drops in 1 ms, and longest run of one sign, at N = 24
-     - 0, 69
-     - 0, 72
-     - 0, 66
+     - 0, 83
+     - 0, 83
+     - 0, 61
      - 0
    * - the same at N = 16 and N = 28
-     - 0, 66; 0, 61
-     - 0, 68; 0, 74
-     - 0, 63; 0, 60
+     - 0, 74; 0, 80
+     - 0, 79; 0, 87
+     - 0, 59; 0, 60
      -
    * - gains kept by the model (KP, KI): the register reset gains, which pass its screen
      - 3, 4
@@ -295,14 +387,14 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - 3, 4
      -
    * - detector in the loop's context: trip after an up and after a dn (ps), and the last sweep step (fs)
-     - 2.39, 2.47; 33
-     - 4.00, 4.11; 30
-     - 1.43, 1.57; 35
+     - 1.76, 1.89; 30
+     - 3.25, 3.35; 32
+     - 1.01, 1.12; 36
      -
    * - detector offset and hysteresis (ps)
-     - 2.43, 0.079
-     - 4.05, 0.111
-     - 1.50, 0.138
+     - 1.82, 0.126
+     - 3.30, 0.099
+     - 1.07, 0.108
      -
    * - divider restart, fixed part of the first divided edge against N periods at N = 16, 24 and 28 (ps)
      - -101, -59, -47
@@ -310,29 +402,29 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      - -106, -65, -53
      -
    * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the white part (%)
-     - -96.6, -95.7, 3.6
-     - -94.5, -93.8, 0.7
-     - -97.5, -96.8, 12.3
+     - -97.4, -94.3, 10.3
+     - -94.6, -92.4, 6.5
+     - -99.8, -96.0, 13.8
      -
    * - oscillator and bias power at 6 GHz (mW) and the ring's figure of merit (dB)
-     - 5.67, 163.8
-     - 3.68, 163.7
-     - 8.68, 162.9
+     - 5.73, 162.3
+     - 3.60, 162.4
+     - 9.04, 162.0
      -
    * - devices in the ring's noise sum, and the coarse units' share of the white part (%)
-     - 87, 6.8
-     - 87, 9.2
-     - 87, 4.7
+     - 91, 10.0
+     - 91, 10.7
+     - 91, 8.7
      -
    * - ring flicker corner (kHz)
-     - 230
-     - 195
-     - 221
+     - 1017
+     - 646
+     - 1354
      -
    * - oscillator frequency against temperature at the settings of N = 16, 24 and 28 (ppm/°C)
-     - -619, -568, -553
-     - -328, -274, -282
-     - -752, -725, -738
+     - -1127, -1075, -1055
+     - -648, -626, -641
+     - -1426, -1390, -1366
      -
    * - jitter by source at tt: ring white, ring flicker, reference, detector, sign loop and shaper (ps rms)
      - 0.51, 0.16, 0.04, 0.03, 0.31
@@ -340,17 +432,17 @@ After a band step the period settles to within 20 fs of its final value in 1.96 
      -
      -
    * - temperature ramp at 20 °C/ms to the far end of the range: lock drops, band steps, longest run
-     - 0, 2, 75
-     - 0, 0, 81
-     - 0, 4, 73
+     - 0, 3, 89
+     - 0, 2, 93
+     - 1, 8, 70
      -
    * - largest ramp with no lock drop of 20, 50, 100 and 200 °C/ms, and drops at 200 °C/ms
-     - 100, 1
-     - 200, 0
-     - 100, 35
+     - 50, 363
+     - 50, 17
+     - 0, 656
      -
 
-The model table comes from the CI run of this revision named above (20.5, 19.7 and 19.7 minutes and 1314, 1287 and 1374 CPU seconds under CI's load; the detector characterisation that the bench now runs takes about 690 of them). The model measures 36, 30 and 40 of the 64 bands at the three corners (every eighth band and every band whose fine range reaches 3.85 to 7.2 GHz) and interpolates the rest. The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The bandwidth tones are half the loop's rms time error about its mean (0.33, 0.43 and 0.30 ps), so the detector's trip offset, a static phase, does not size them. The detector's hysteresis in the loop's context is 0.08 to 0.14 ps, so the jitter and peaking at the measured hysteresis and at none lie within 0.01 ps and 0.1 dB. Relock warms or cools the ring through the hold at the coefficient measured at the setting of its N, and a 200 °C/ms ramp dropped lock once at tt and 35 times at ff_cold, so the largest ramp tracked is 100 °C/ms.
+The model table comes from the CI run named above (27.2, 26.6 and 27.3 minutes and 1695, 1658 and 1746 CPU seconds under CI's load). The register reset gains (KP 3, KI 4) pass the model's gain screen at every corner, so the figures above are made with them. The bias enters the model as its own source through the filter's measured shape, at 10.3% of the ring's phase noise at 1 MHz at tt. The lightly starved ring's temperature coefficient is about twice the starved ring's, so the largest ramp tracked is 50 °C/ms, and relock at ss_hot misses its row with the 128 LSB resume gear (failure notes, "Relock missed 1 µs after the ring's temperature coefficient doubled").
 
 .. list-table:: Settling run, bench settle (transistor detector and buffers, behavioural oscillator, divider and prescaler fitted at the corner)
    :header-rows: 1
@@ -366,9 +458,9 @@ The model table comes from the CI run of this revision named above (20.5, 19.7 a
      - 40.0
      - at least 30
    * - peak-to-peak time error over the last 16 cycles (ps)
-     - 0.42
-     - 0.26
-     - 0.37
+     - 0.30
+     - 0.41
+     - 0.38
      - at most 10
    * - first lock cycle, and cycles held at the end of 200
      - 100, 100
@@ -376,12 +468,12 @@ The model table comes from the CI run of this revision named above (20.5, 19.7 a
      - 101, 99
      - at least 16 held
    * - CPU seconds and wall minutes
-     - 300, 10.8
-     - 289, 8.2
-     - 299, 7.9
+     - 330, 10.5
+     - 349, 9.9
+     - 309, 8.8
      -
 
-The settling figures come from the CI run of the forced time step named above. On the 5 ps breakpoints that the run used before, the start read 36.9 ps at ss_hot, from a restart edge read off the grid, and the first lock at ff_cold came at cycle 124; with the forced step every corner starts at 40.0 ps and locks at cycle 100 or 101.
+The settling figures come from the CI run named above.
 
 .. list-table:: Transistor loop, schematic with the logic co-simulated, bench loop
    :header-rows: 1
@@ -397,49 +489,49 @@ The settling figures come from the CI run of the forced time step named above. O
      - 0
      - 0
    * - frequency offset at the start codes (ps a cycle)
-     - 0.0205
-     - 0.0254
-     - 0.0160
+     - 0.0088
+     - 0.0220
+     - 0.0016
      - at most 0.15
    * - starting phase step (ps)
+     - 19.99
      - 19.98
-     - 19.52
-     - 19.94
+     - 20.00
      - at least 15
    * - largest reference spur (dBc)
-     - -65.7
-     - -69.0
-     - -64.8
+     - -63.3
+     - -68.2
+     - -66.6
      - at most -35
    * - model against the three transistor runs (%), and the worst gap (LSB-cycles)
-     - 100 (missed), 1.89
-     - 100 (missed), 1.19
-     - 24.9 (missed), 3.11
+     - 29.3 (missed), 3.35
+     - 10.2, 1.28
+     - 18.8, 2.15
      - at most 20
    * - first corrections of the +20 ps, -20 ps and near-trip runs, transistors and model (compare)
-     - 2, 1, 2 and 2, 3, 2
-     - 1, 2, 1 and 3, 2, 3
+     - 2, 2, 2 and 2, 2, 2
+     - 3, 2, 3 and 3, 2, 3
      - 2, 2, 2 and 2, 2, 2
      -
    * - sign reversals of the near-trip run, transistors and model (compare), and compares run
-     - 8, 12, 17, 21 and 8, 12, 16, 20; 25
-     - 9, 14, 17, 21 and 9, 13, 17, 21; 25
-     - 7, 11, 15, 20 and 7, 10, 14, 18; 24
+     - 7, 12, 16, 23 and 6, 9, 12, 15; 27
+     - 6, 10, 13, 18 and 6, 10, 14, 18; 22
+     - 8, 12, 15, 20 and 7, 11, 15, 18; 24
      -
    * - oscillator alone: fine code, LSB (ps a reference cycle), proportional unit (LSB)
-     - 429.91, 0.198, 0.99
-     - 868.83, 0.206, 1.03
-     - 397.58, 0.191, 1.02
+     - 360.57, 0.199, 0.99
+     - 648.83, 0.214, 1.01
+     - 361.67, 0.197, 0.99
      -
    * - whole deck: residual offset at the oscillator's integer code (ps a cycle), start code
-     - 0.67, 426.61
-     - 1.76, 860.43
-     - 0.71, 394.29
+     - 1.15, 355.21
+     - 1.20, 643.37
+     - 0.77, 358.07
      -
    * - detector in the loop's context: trip offset and hysteresis (ps), scatter of the placed errors (ps)
-     - 2.43, 0.079; 0.004
-     - 4.05, 0.111; 0.004
-     - 1.50, 0.138; 0.002
+     - 1.82, 0.126; 0.011
+     - 3.30, 0.099; 0.004
+     - 1.07, 0.108; 0.002
      -
    * - largest time step inside a compare window (ps)
      - 0.488
@@ -447,17 +539,17 @@ The settling figures come from the CI run of the forced time step named above. O
      - 0.489
      - at most 0.5
    * - fold check, period gap (fs); devices written out and folded
-     - 0.37; 866, 461
-     - 0.10; 866, 509
-     - 3.38; 866, 461
+     - 0.78; 892, 484
+     - 0.64; 892, 484
+     - 0.78; 892, 487
      -
    * - CPU seconds and wall minutes
-     - 2470, 25.9
-     - 2467, 25.7
-     - 2590, 25.9
+     - 3088, 35.9
+     - 2855, 33.2
+     - 3282, 31.5
      -
 
-The three columns come from the CI run of the forced time step named above. Every deck forced a step of 0.5 ps or less over each compare, and the near-trip run started 1.03, 1.47 and 1.10 ps above the final trip at tt, ss_hot and ff_cold and ended on its own fourth reversal after 24 or 25 compares. On this step the model follows the transistors closely: the worst gap over every run and compare is 15.2% of the step response at tt and 9.4% at ss_hot, and at ss_hot the reversals fall on the same compares but one. The row still reads 100% at tt and ss_hot, because one first correction lands on another compare than the model's. In the first cycle the transistors move 0.10 to 0.13 ps where the model moves 0.076 ps (tt) and 0.088 ps (ss_hot) on the shaper's fraction alone, while half a kick, the threshold of a correction, is 0.093 and 0.096 ps, and the 0.02 to 0.05 ps by which the transistors exceed the model in that cycle has not been traced. At ff_cold the first corrections agree, and the transistors reverse at compares 7, 11, 15 and 20 against the model's 7, 10, 14 and 18 (24.9%, against 29.7% on the 2 ps grid). The row is listed in signoff/pending with these figures, and doc/failures.rst records the attempts. The step runs judge every sign, and the near-trip run judges a sign only more than 1 ps from the measured trip, because at ss_hot an earlier run read an error 0.22 ps below the measured trip as up.
+The three columns come from the CI run named above. Every deck forced a step of 0.5 ps or less over each compare. The first corrections of the three runs fell on the model's compares at every corner. The row reads 10.2% at ss_hot and 18.8% at ff_cold, and 29.3% at tt, where the transistors reverse at compares 7, 12, 16 and 23 against the model's 6, 9, 12 and 15, so the row is listed in signoff/pending at tt (failure notes, "Model agreement at tt moved with the detector's rounds").
 
 Loop runs
 ---------
@@ -565,7 +657,7 @@ The halving record above was made on the previous oscillator, with the starved r
 Logic bench
 -----------
 
-The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from the CI run of this revision named under Results (2.0 minutes, 71 CPU seconds).
+The cocotb bench (bench logic) runs the RTL around a plant with the detector, divider and oscillator behaviour of the model, under Icarus and Verilator, and the Icarus reset test checks every output for unknowns after reset. A case that fails would stay in, marked as an expected failure and listed with its reason in tests/logic/misses.txt, which is empty. The figures are from the CI run named under Results.
 
 .. list-table:: Logic bench, RTL
    :header-rows: 1
@@ -618,7 +710,7 @@ The proportional-unit fault reruns the model bench at every corner, and the CI r
 Plots
 -----
 
-Each plot was written at tt by the bench named. Every plot comes from the CI run of this revision named under Results.
+Each plot was written at tt by the bench named. The plots were not regenerated for this oscillator, so they show the previous oscillator's CI run.
 
 .. figure:: plots/dco_tuning.png
 
@@ -657,6 +749,8 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 
 Known limits
 ------------
+
+The CI run of 6df25c3 printed every row of the tables above, and the only failures outside the pending list of that revision were model_agreement at tt (29.3%), which stands in signoff/pending now. `.ci/run` was not run again on this revision, so no whole run has yet ended with SIGNOFF OPEN on this oscillator.
 
 The bias stays bypassed while the reference is missing after a reset, because the sequencer waits in RESET, so its noise is then unfiltered. The whole-deck runs of the loop bench take a 2 ps step, at which the lightly starved ring's period at ff_cold is 30 to 48 fs long against a 1 ps step. The loop bench calibrates its codes in its own deck, so its figures carry this offset alike, and its fold check is made at 1 ps, where the folded and the written-out deck agree within 0.4 fs.
 

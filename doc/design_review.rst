@@ -192,7 +192,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - The duty after the buffer was 44.2% at ss_hot and 7 GHz before mismatch.
      - breaks duty_low
      - A self-biased tap that servoes its duty to its own trip point (finding 29). No duty corrector was needed.
-     - duty bench, rows duty_low and duty_high at every corner, 20 seeds at 4.0 and 7.0 GHz (figures in the datasheet).
+     - duty bench, rows duty_low and duty_high, 20 seeds at 4.0 and 7.0 GHz: 48.9 to 52.2% at tt, 47.6 to 51.9% at ss_hot and 49.8 to 52.8% at ff_cold in the CI run of 6df25c3.
    * - 25
      - CI printed that the divider, pfd and clkmux benches were not run, while the README gave their figures as CI's.
      - figures whose run is not the one named
@@ -237,7 +237,7 @@ The logic, the model and the repaired transistor loop were reviewed after they l
      - The 800 pF bias filter cannot be built and settles 0.25 ms after enable.
      - unbuildable, and start-up is met only by a long reset
      - A PMOS capacitor of 700,000 fins (35 to 49 pF) from vstarve to vdd behind 6 kΩ, a switch across the resistor driven by bias_bypass, bias_en equal to rst_n (finding 46), and a header that drops under 2% (finding 47).
-     - bias bench, row bias_settle at every corner, and its turn-off time after enable falls; model bench, startup_to_lock counted from rst_n rising through the 96-cycle BIAS state.
+     - bias bench, row bias_settle: 237, 71 and 199 ns at tt, ss_hot and ff_cold in the CI run of 6df25c3, and the header off 8 to 28 ns after enable falls; model bench, startup_to_lock counted from rst_n rising through the 96-cycle BIAS state (2.73 to 3.12 µs).
    * - 31
      - The divider and multiplexer benches are clocked through symmetric inverters, not through the oscillator's tap.
      - block figures that need not hold in place
@@ -337,7 +337,7 @@ The loop bench, the recoveries and the model's inputs were reviewed after they l
      - A buildable 50 pF bias filter behind 30 kOhm leaks about 10 mV, settles in microseconds after its bypass opens and lifts the bias noise about 10 dB above the ring's own.
      - the bias row and the jitter estimate fail once the filter is buildable
      - Gate leakage of 0.27 to 0.64 pA a fin and the ring's sensitivity to vstarve (0.29 to 0.66%/mV with the old header) were measured first. The header now drops under 2%, which cuts the sensitivity to about 0.03%/mV, and the resistor is 6 kΩ, so the step of 1 to 3 mV left by the opening bypass lies within one or two windows of 0.02% of the period. The model takes the bias's noise through the filter's measured shape as a source of its own.
-     - bias bench, row bias_settle; model bench, the bias's share of the ring's phase noise at 1 MHz and its jitter (datasheet). The larger temperature coefficient of the lightly starved ring needed a 128 LSB resume gear (doc/failures.rst).
+     - bias bench, row bias_settle; model bench, the bias at 10.3% of the ring's phase noise at 1 MHz and 0.10 ps of the 0.71 ps jitter at tt (CI run of 6df25c3). The lightly starved ring's temperature coefficient is about twice the starved ring's, and relock at ss_hot misses at 1.264 µs with a 128 LSB resume gear (pending, doc/failures.rst).
    * - 48
      - force_dco can pass a 20 to 40 ps high phase when the reference returns while its leg closes.
      - a glitch on the core clock

@@ -262,3 +262,6 @@ Lightly starved ring ran with a 12 fs LSB and a 14.3 GHz top band
 
 Relock missed 1 µs after the ring's temperature coefficient doubled
    The lightly starved ring loses the partial compensation that the starving header gave, and its temperature coefficient at the setting of N = 16 went from -619 to -1127 ppm/°C at tt (model bench, `signoff sim` run). A hold of 100 µs at 20 °C/ms then moves the ring about twice as far, beyond the 64 LSB resume gear, and the model bench read a worst relock of 1.444 µs (N = 16, +2 °C, phase 60 of 64) against 1 µs. Three resume gears were tried, each with the model bench's relock scenarios on the block values of the corners' `signoff sim` runs. A gear of 128 LSB (slip 256) relocked within 0.92 µs at tt and 0.90 µs at ff_cold (model bench, every N, phase, drift and seed) but read 1.264 µs at ss_hot (N = 22, +0.5 °C, phase 86), where the wide gear's limit cycle left the 32 LSB gear too far out. A gear of 96 LSB (slip 192) relocked within 0.82 µs at tt and 0.764 µs at ss_hot (seeds 0 to 2) but took 2.7 µs at ff_cold, where the coefficient is -1426 ppm/°C at N = 16 and 2 °C moves the ring beyond it. Gears of 112 and 120 LSB and slips of 96 and 128 LSB missed at one corner or another (1.0 to 1.4 µs). The gear is 128 LSB, and relock_from_hold stays pending at ss_hot. A resume gear that follows the drift, or a ring with a smaller temperature coefficient, is the next attempt.
+
+Model agreement at tt moved with the detector's rounds
+   On the lightly starved ring the loop bench met model_agreement at all three corners in `signoff sim` runs (16.9% at tt, 10.2% at ss_hot, 18.8% at ff_cold). The tt run was made before the detector's second round was widened to 4 ps each side, which the ss_hot characterisation needed. In the CI run of 6df25c3 the near-trip run at tt started 0.93 ps above the trip and reversed at compares 7, 12, 16 and 23 against the model's 6, 9, 12 and 15, and the row read 29.3% (worst gap 3.35 LSB-cycles), while ss_hot and ff_cold stayed at 10.2% and 18.8%. The model turns faster than the transistors near the trip at tt. The row is pending at tt; the cause was not traced.

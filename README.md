@@ -23,26 +23,28 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of this revision on a fresh clone (8 cores, 44 minutes), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of revision 6df25c3 on a fresh clone (8 cores), which this revision differs from only in its documents and pending list, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|
-| oscillator range after the buffer, every band, fine 0 to 1023 | 2.68 to 10.67 GHz | 4.0 to 7.0 GHz covered | schematic, dco |
-| smallest overlap of adjacent bands | 46.0% | at least 15% | schematic, dco |
-| divider and prescaler count errors, N = 16 to 28, 2.5 to 11.15 GHz | 0 and 0 | 0 | schematic, divider |
+| oscillator range after the buffer, every band, fine 0 to 1023 | 2.53 to 10.44 GHz (at ss_hot 1.90 to 7.78) | 4.0 to 7.0 GHz covered | schematic, dco |
+| smallest overlap of adjacent bands | 41.1% | at least 15% | schematic, dco |
+| duty after the buffer, 20 mismatch seeds at 4.0 and 7.0 GHz | 48.9 to 52.2% (47.6 to 51.9% at ss_hot, 49.8 to 52.8% at ff_cold) | 46 to 54% | schematic, duty |
+| bias settled from enable, within 0.02% of the period | 237 ns (71 at ss_hot, 199 at ff_cold) | at most 1000 ns | schematic, bias |
+| divider and prescaler count errors, N = 16 to 28, 2.5 GHz to 1.05 times the top band, clocked through the tap | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
-| start-up, reset release to lock, worst of N = 16 to 28, 256 release phases and 3 seeds | 2.676 µs (the same at ff_cold, 2.416 µs at ss_hot) | at most 4 µs | model, model |
-| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.816 µs (0.824 µs at ff_cold, 0.72 µs at ss_hot) | at most 1 µs | model, model |
-| integrated jitter, 10 kHz to 100 MHz at 6 GHz, at the detector's hysteresis of 0.079 ps measured in the loop's context (0.62 ps at none) | 0.63 ps rms | at most 5 (stretch 4) ps | model, model (ring from device noise, reference and detector typed) |
-| effective bandwidth at 6 GHz | 3.86 MHz | 1.5 to 6 MHz | model, model |
-| lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp to the far end of the range; largest ramp tracked | 0 and 0; 100 °C/ms | 0 | model, model |
-| ring phase noise at 1 MHz from 6 GHz with flicker, every device of the oscillator and bias counted, and figure of merit | -95.7 dBc/Hz, 163.8 dB | | schematic, model (ISF and device noise) |
-| settling run, start error, last-16-cycle residual, first lock cycle and cycles held of 200 | 40.0 ps, 0.42 ps, 100, 100 | at least 30 ps, at most 10 ps, at least 16 held | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop on a forced 0.5 ps step: wrong cycles, start step, start offset, spur, model error | 0, 19.98 ps, 0.0205 ps a cycle, -65.7 dBc, 100% (100% at ss_hot, 24.9% at ff_cold; listed in signoff/pending) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
-| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 33 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
-| oscillator and bias power at 7 GHz | 5.60 mW | | schematic, dco |
+| start-up, rst_n rising to lock, through the 96-cycle BIAS state, worst of N = 16 to 28, 256 release phases and 3 seeds | 2.732 µs (2.784 at ss_hot, 3.116 at ff_cold) | at most 4 µs | model, model |
+| relock after a 100 µs hold with 0 to ±2 °C of drift, worst of N = 16 to 28, 128 phases and 3 seeds | 0.996 µs (1.264 at ss_hot, missed and listed in signoff/pending; 0.900 at ff_cold) | at most 1 µs | model, model |
+| integrated jitter, 10 kHz to 100 MHz at 6 GHz | 0.71 ps rms | at most 5 (stretch 4) ps | model, model (ring and bias from device noise, reference and detector typed) |
+| effective bandwidth at 6 GHz | 3.62 MHz (3.38 at ss_hot, 5.71 at ff_cold) | 1.5 to 6 MHz | model, model |
+| lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp; largest ramp tracked | 0 and 0; 50 °C/ms | 0 | model, model |
+| ring phase noise at 1 MHz from 6 GHz with flicker, and the bias's share | -94.3 dBc/Hz, bias 10.3% | | schematic, model (ISF and device noise) |
+| settling run, start error and last-16-cycle residual | 40.0 ps, 0.30 ps | at least 30 ps, at most 10 ps | transistor detector with behavioural oscillator and divider, settle |
+| transistor loop on a forced 0.5 ps step: wrong cycles, start step, start offset, spur, model error | 0, 19.99 ps, 0.0088 ps a cycle, -63.3 dBc, 29.3%, missed and listed in signoff/pending (10.2% at ss_hot, 18.8% at ff_cold) | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| oscillator and bias power at 7 GHz | 5.73 mW | | schematic, dco |
+| logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 34 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
 
-The glitch, duty, power and supply benches and the flow are not built yet. Every bench that reads an edge against the reference forces a time step of 0.5 ps or less over each compare. On that step the model's worst gap to the transistor loop is 15.2% of the step response at tt and 9.4% at ss_hot, but one first correction lands a compare away from the model's there, which the row counts as 100%, and ff_cold misses at 24.9%, so model_agreement is listed in signoff/pending; doc/failures.rst records the attempts.
+The glitch, power and supply benches and the flow are not built yet. The oscillator's header starves the ring by under 2%, which keeps the bias's noise at about a tenth of the ring's own and lets a buildable 40 pF filter settle within 240 ns, but doubles the ring's temperature coefficient. Relock at ss_hot (1.264 µs) and the model's agreement with the transistor loop at tt (29.3%) miss their rows and are listed in signoff/pending with their attempts in doc/failures.rst.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

@@ -750,7 +750,7 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 Known limits
 ------------
 
-The CI run of 6df25c3 printed every row of the tables above, and the only failures outside the pending list of that revision were model_agreement at tt (29.3%), which stands in signoff/pending now. `.ci/run` was not run again on this revision, so no whole run has yet ended with SIGNOFF OPEN on this oscillator.
+The CI run of 6df25c3 printed every row of the tables above, and the only failures outside the pending list of that revision were model_agreement at tt (29.3%), which stands in signoff/pending now. That run took 59.3 minutes, caught both planted faults in 777 s and ended SIGNOFF FAIL. `.ci/run` was not run again on this revision, so no whole run has yet ended with SIGNOFF OPEN on this oscillator.
 
 The bias stays bypassed while the reference is missing after a reset, because the sequencer waits in RESET, so its noise is then unfiltered. The whole-deck runs of the loop bench take a 2 ps step, at which the lightly starved ring's period at ff_cold is 30 to 48 fs long against a 1 ps step. The loop bench calibrates its codes in its own deck, so its figures carry this offset alike, and its fold check is made at 1 ps, where the folded and the written-out deck agree within 0.4 fs.
 

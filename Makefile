@@ -45,8 +45,10 @@ signoff: build
 test: build
 	$(MAKE) --no-print-directory -j2 unit signoff
 
-# main job at one corner: tuning curves, model and lock transient
-main: dco model settle plots
+# main job at one corner: tuning curves, model and lock transient, the three benches side by side
+main: build
+	$(MAKE) --no-print-directory -j3 dco model settle
+	$(MAKE) --no-print-directory plots
 
 dco settle loop model: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

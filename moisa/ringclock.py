@@ -17,7 +17,7 @@ SHAPE_WINDOW = 1.5e-9
 SHAPE_MIN_PERIODS = 4
 RETRIES = 2
 
-# The ring stage that drives a node has some 600 fins on each side, a few tens of Ohm when
+# The ring stage that drives a node has 344 nmos and 632 pmos fins, a few tens of Ohm when
 # on, so the tap sees a stiff node either way.
 SOURCE_OHMS = 30
 

@@ -16,7 +16,7 @@ Ncap vdd vstarve vdd vdd pmos_rvt l=20n nfin=4 m=175000 $ 700k fins, 35 to 49 pF
 Nbypass dio bypass vstarve vss nmos_rvt l=20n nfin=4 m=48 $ ron far under 1/gm of ndio, so the 72 ns bypass charges the filter
 
 * disable
-Npu vstarve enable vdd vdd pmos_rvt l=40n nfin=4 m=8 $ header off within about 1 us
+Npu vstarve enable vdd vdd pmos_rvt l=40n nfin=4 m=8 $ header off within 8 to 28 ns over the corners
 
 * wire load
 Cw1 dio vss {cwire*cfac}

@@ -64,7 +64,7 @@ Nrn2 ring0 ring2 vss vss nmos_rvt l=20n nfin=4 m=86
 Nrp2 ring0 ring2 vring vdd pmos_rvt l=20n nfin=4 m=158
 
 * fixed load
-Nfix0 vdd ring0 vdd vdd pmos_rvt l=20n nfin=4 m=1450 $ sets the top band near 10.7 GHz at tt, 13.5 at ff_cold
+Nfix0 vdd ring0 vdd vdd pmos_rvt l=20n nfin=4 m=1450 $ sets the top band near 10.4 GHz at tt, 13.3 at ff_cold
 Nfix1 vdd ring1 vdd vdd pmos_rvt l=20n nfin=4 m=1450
 Nfix2 vdd ring2 vdd vdd pmos_rvt l=20n nfin=4 m=1450
 

@@ -88,11 +88,6 @@ def held_job(params, n, kp, ki):
     return measurements.lock_drops(trace["lock"]), measurements.longest_run(trace["sign"])
 
 
-def startup_job(params, n, kp, ki, seed_index):
-    return [(phase, scenarios.startup_case(params, n, phase, kp, ki, seed_index))
-            for phase in range(scenarios.STARTUP_PHASES)]
-
-
 def locked_job(params, kp, ki):
     """Jitter figures and the snapshot for the tones, of 1 ms of tracking at N_RESET."""
     trace, snapshot = scenarios.tracking_run(params, N_RESET, kp, ki)
@@ -134,7 +129,7 @@ def figures(params, plot_dir=None, workers_count=None):
         ends = {n: pool.submit(held_job, params, n, kp, ki) for n in (DIVIDE_RATIOS[0], DIVIDE_RATIOS[-1])}
         relock_jobs = {(n, seed): pool.submit(scenarios.relock_cases, params, n, kp, ki, seed)
                        for n in DIVIDE_RATIOS for seed in range(scenarios.SWEEP_SEEDS)}
-        startup_jobs = {(n, seed): pool.submit(startup_job, params, n, kp, ki, seed)
+        startup_jobs = {(n, seed): pool.submit(scenarios.startup_cases, params, n, kp, ki, seed)
                         for n in DIVIDE_RATIOS for seed in range(scenarios.SWEEP_SEEDS)}
 
         jitters, tones = {}, {}
@@ -173,6 +168,7 @@ def figures(params, plot_dir=None, workers_count=None):
     (result["relock_worst_n"], result["relock_worst_phase"], result["relock_worst_drift_c"],
      result["relock_worst_seed"]) = worst[:4]
     result["relock_misses"] = relocks.count(None)
+    result["relock_over_1us"] = sum(time is None or time > 1e-6 for time in relocks)
     result["hold_us"] = scenarios.HOLD_CYCLES * period * 1e6
     result["hold_drift_c"] = scenarios.hold_drift_c(params)
 

@@ -3,10 +3,11 @@ import copy
 import numpy as np
 
 from benches.model_measurements import TONE_CYCLES, lock_drops, lock_in, longest_run
+from moisa.lanes import LoopLanes
 from moisa.logic import (FINE_MAX, FRACTION_BITS, HOLD, KI_RESET, KP_RESET, N_RESET, RAIL, RESET_EDGES, TRACK,
                          Logic)
-from moisa.model import (TEMPERATURE_RANGE_C, TYPED, Loop, Plant, check_parameters, frequency_per_c,
-                         lock_codes, warmed)
+from moisa.model import (NOISE_SOURCES, TEMPERATURE_RANGE_C, TYPED, Loop, Plant, check_parameters,
+                         frequency_per_c, lock_codes, warmed)
 
 HOLD_CYCLES = int(TYPED["hold_cycles"].value)
 RAMP_C_PER_MS = TYPED["ramp_c_per_ms"].value
@@ -15,11 +16,13 @@ RAMP_C_PER_MS = TYPED["ramp_c_per_ms"].value
 RAMP_RATES_C_PER_MS = (20.0, 50.0, 100.0, 200.0)
 
 # release phases of the dense sweeps, each run with SWEEP_SEEDS noise seeds at every N; the
-# relock drifts are these shares of the hold's drift, both ways
+# relock drifts are these shares of the hold's drift (0.1 C steps of 2 C), both ways
 STARTUP_PHASES = 256
 STARTUP_LIMIT = 4000
 RELOCK_PHASES = 128
-RELOCK_DRIFT_SHARES = (0.0, 0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0)
+RELOCK_DRIFT_STEPS = 20
+RELOCK_DRIFT_SHARES = (0.0,) + tuple(sign * k / RELOCK_DRIFT_STEPS for k in range(1, RELOCK_DRIFT_STEPS + 1)
+                                     for sign in (1, -1))
 SWEEP_SEEDS = 3
 RELOCK_LIMIT = 2000
 SETTLE_CYCLES = 1000
@@ -35,10 +38,10 @@ def gain_register(kp, ki):
     return (ki << 4) | kp
 
 
-def start(params, n, kp=KP_RESET, ki=KI_RESET, seed=0, phase=0.0, noise_on=True, reserve=0):
+def start(params, n, kp=KP_RESET, ki=KI_RESET, seed=0, phase=0.0, noise_on=True, reserve=0, block=2 ** 16):
     """A loop just after reset release, with the gains and N written in its first cycles."""
     logic = Logic()
-    plant = Plant(params, n, seed=seed, noise_on=noise_on, phase=phase)
+    plant = Plant(params, n, seed=seed, noise_on=noise_on, phase=phase, block=block)
     plant.reserve(STARTUP_LIMIT + reserve)
     loop = Loop(logic, plant)
     writes = []
@@ -62,12 +65,47 @@ def lock_from_reset(loop, writes, limit=STARTUP_LIMIT):
     return None
 
 
-def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET, seed_index=0):
-    loop, writes = start(params, n, kp, ki, seed=case_seed(1, n, phase_index, seed_index),
-                         phase=phase_index / STARTUP_PHASES)
-    cycles = lock_from_reset(loop, writes)
+def startup_loop(params, n, phase_index, kp=KP_RESET, ki=KI_RESET, seed_index=0):
+    # Each case draws only the noise its run can reach, because a 2^16 block a case cost
+    # more than the whole sweep.
+    return start(params, n, kp, ki, seed=case_seed(1, n, phase_index, seed_index),
+                 phase=phase_index / STARTUP_PHASES, block=STARTUP_LIMIT)
+
+
+def startup_time(cycles, period):
     # rst_n may rise just after an edge, and the port's first step is edge RESET_EDGES
-    return None if cycles is None else (cycles + RESET_EDGES - 1) * loop.plant.ref_period
+    return None if cycles is None else (cycles + RESET_EDGES - 1) * period
+
+
+def startup_case(params, n, phase_index, kp=KP_RESET, ki=KI_RESET, seed_index=0):
+    loop, writes = startup_loop(params, n, phase_index, kp, ki, seed_index)
+    return startup_time(lock_from_reset(loop, writes), loop.plant.ref_period)
+
+
+def startup_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0, phases=None):
+    """(phase index, start-up time) at each release phase, a time None for a miss, all phases
+    run at once on lanes. A case that leaves the lane form is run again on the scalar port."""
+    phases = list(range(STARTUP_PHASES) if phases is None else phases)
+    loops = [startup_loop(params, n, phase, kp, ki, seed_index) for phase in phases]
+    first, writes = loops[0]
+    sources = {name: np.stack([loop.plant.sources[name][:STARTUP_LIMIT] for loop, _ in loops])
+               for name in NOISE_SOURCES}
+    lanes = LoopLanes.from_loop(first, len(loops), sources)
+    lanes.plant.theta = np.array([loop.plant.theta for loop, _ in loops])
+
+    def finished(q, lanes, count):
+        failed = q["start_err"] == 1
+        return failed | ((lanes.lock() == 1) & (count > len(writes))), ~failed
+
+    counts = lanes.run_until(finished, STARTUP_LIMIT, writes)
+    period = first.plant.ref_period
+    cases = []
+    for phase, count in zip(phases, counts):
+        if count < 0:
+            cases.append((phase, startup_case(params, n, phase, kp, ki, seed_index)))
+        else:
+            cases.append((phase, startup_time(count or None, period)))
+    return cases
 
 
 def startup_trace(params, n=N_RESET, kp=KP_RESET, ki=KI_RESET, phase=0.0):
@@ -111,22 +149,59 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT, per
     return release(hold_loop(loop, delta_c, hold, per_c), phase_shift, limit)
 
 
-def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0):
-    """(drift, phase index, relock time) over the drifts and restart phases; a time is None for
-    a miss. Each hold is run once and released at every phase from a copy."""
+def relocked(q, lanes, count, left):
+    """Lanes locked in TRACK after they left HOLD, with left[lane] kept over the steps."""
+    state = q["state"]
+    left[lanes.index] |= (state != TRACK) & (state != HOLD)
+    return left[lanes.index] & (state == TRACK) & (lanes.lock() == 1)
+
+
+def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0, shares=RELOCK_DRIFT_SHARES,
+                 phases=RELOCK_PHASES, hold=HOLD_CYCLES, limit=RELOCK_LIMIT):
+    """(drift, phase index, relock time) over the drifts and restart phases, a time None for a
+    miss. The holds run once a drift and the releases at every phase from them, all at once on
+    lanes; a case that leaves the lane form is run again on the scalar port."""
     per_c = frequency_per_c(params, n)
     drift = hold_drift_c(params)
     loop, writes = start(params, n, kp, ki, seed=case_seed(2, n, seed_index),
-                         reserve=SETTLE_CYCLES + HOLD_CYCLES + RELOCK_LIMIT)
+                         reserve=SETTLE_CYCLES + hold + limit)
     if lock_from_reset(loop, writes) is None:
         return [(0.0, 0, None)]
     loop.advance(SETTLE_CYCLES)
-    cases = []
-    for share in RELOCK_DRIFT_SHARES:
-        held = hold_loop(copy.deepcopy(loop), share * drift, per_c=per_c)
-        for phase_index in range(RELOCK_PHASES):
-            time = release(copy.deepcopy(held), phase_index / RELOCK_PHASES)
-            cases.append((share * drift, phase_index, time))
+    deltas = np.array([share * drift for share in shares])
+
+    # holds, one lane a drift
+    lanes = LoopLanes.from_loop(loop, len(deltas))
+    lanes.logic.write(2, 1)
+    k = 0
+    while k < hold and not lanes.logic.holding():
+        lanes.plant.period_scale = warmed(deltas * (k + 1) / hold, per_c)
+        lanes.step()
+        if lanes.logic.escaped.any():
+            raise ValueError("a hold left the lane form at N %d" % n)
+        k += 1
+    steps = np.arange(k + 1, hold + 1)[:, None]
+    lanes.hold(warmed(deltas[None, :] * steps / hold, per_c))
+
+    # releases, one lane a drift and phase
+    lanes.keep(np.repeat(np.arange(len(deltas)), phases))
+    shifts = np.tile(np.arange(phases) / phases, len(deltas))
+    lanes.plant.theta = np.remainder(lanes.plant.theta + shifts, 1.0)
+    lanes.logic.write(2, 0)
+    left = np.zeros(len(shifts), dtype=bool)
+    counts = lanes.run_until(lambda q, lanes, count: (relocked(q, lanes, count, left), True), limit)
+
+    period = loop.plant.ref_period
+    cases, held = [], {}
+    for lane, count in enumerate(counts):
+        delta, phase_index = deltas[lane // phases], lane % phases
+        if count < 0:
+            if delta not in held:
+                held[delta] = hold_loop(copy.deepcopy(loop), delta, hold, per_c)
+            time = release(copy.deepcopy(held[delta]), phase_index / phases, limit)
+        else:
+            time = count * period if count else None
+        cases.append((float(delta), phase_index, time))
     return cases
 
 

@@ -13,6 +13,9 @@ REF_PERIOD = 4e-9
 # the temperature drift and the divider's restart are taken at the settings of both ends of N
 # and of the target, where relock and start-up are worst and where the loop sits
 SETTING_RATIOS = (16, 24, 28)
+# Two releases half a period apart, because four releases a quarter period apart gave fixed
+# parts within 0.01 ps of each other at every setting (tt, 31c2b75).
+RESTART_PHASES = 2
 
 
 def measure(env, folder, count=3):
@@ -32,7 +35,7 @@ def measure(env, folder, count=3):
                                 bands.BAND_PERIODS, bands.BAND_SETTLE) for run in bands.band_groups(extra)]
             if restart is None:
                 restart = {n: pool.submit(restart_delay, env, folder / ("restart_n%d" % n),
-                                          ghz=n / REF_PERIOD * 1e-9, ratio=n, run=late)
+                                          ghz=n / REF_PERIOD * 1e-9, ratio=n, run=late, phases=RESTART_PHASES)
                            for n in SETTING_RATIOS}
             elif trip is None:
                 trip = pool.submit(detector.characterise, env, folder / "detector")

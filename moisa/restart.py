@@ -29,8 +29,8 @@ def restart_plan(period, ratio=RESTART_RATIO, phases=RESTART_PHASES, hold=RESTAR
     return np.array(releases), releases[-1] + (ratio + 2) * period
 
 
-def restart_deck(env, period, output, ratio=RESTART_RATIO):
-    releases, stop = restart_plan(period, ratio)
+def restart_deck(env, period, output, ratio=RESTART_RATIO, phases=RESTART_PHASES):
+    releases, stop = restart_plan(period, ratio, phases)
     steps = []
     for release in releases:
         steps += [(release, 1), (release + (ratio + 2) * period, 0)]
@@ -92,16 +92,16 @@ def restart_range(fixed, period):
     return low, low + period
 
 
-def restart_delay(env, folder, ghz=bands.TARGET_GHZ, ratio=RESTART_RATIO, run=spice.run):
-    """Divider restart delay range (s) at ghz and ratio, from RESTART_PHASES releases."""
+def restart_delay(env, folder, ghz=bands.TARGET_GHZ, ratio=RESTART_RATIO, run=spice.run, phases=RESTART_PHASES):
+    """Divider restart delay range (s) at ghz and ratio, from `phases` releases."""
     folder = Path(folder)
     period = 1e-9 / ghz
-    run(restart_deck(env, period, "restart", ratio), folder, "restart", ["restart"])
+    run(restart_deck(env, period, "restart", ratio, phases), folder, "restart", ["restart"])
     time, (clock, divided, reset) = spice.read_wrdata(folder / "restart", 3)
     level = env["vdd"] / 2
     releases = crossings(time, reset, level, "rise")
-    if releases.size != RESTART_PHASES:
-        raise spice.SimulationError("rst_n rose %d times, expected %d" % (releases.size, RESTART_PHASES))
+    if releases.size != phases:
+        raise spice.SimulationError("rst_n rose %d times, expected %d" % (releases.size, phases))
     clock_rises = crossings(time, clock, level, "rise")
     measured = float(np.median(np.diff(clock_rises[clock_rises > releases[0]])))
     offsets, fixed = restart_offsets(clock_rises, crossings(time, divided, level, "rise"),

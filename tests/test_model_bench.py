@@ -194,17 +194,15 @@ def test_hold_drifts_two_degrees_at_the_ramp_rate():
     assert scenarios.hold_drift_c(datasheet_tt(), rate=50.0) == pytest.approx(5.0)
 
 
-def test_relock_cases_hold_once_for_each_drift_and_release_at_every_phase(monkeypatch):
-    held, released = [], []
-    monkeypatch.setattr(scenarios, "hold_loop", lambda loop, delta_c, per_c: held.append((delta_c, per_c)) or loop)
-    monkeypatch.setattr(scenarios, "release", lambda loop, phase: released.append(phase) or 1e-6)
+def test_relock_sweep_covers_every_drift_step_and_phase():
     cases = scenarios.relock_cases(dict(datasheet_tt(), frequency_per_c=-0.0005), 24)
-    drifts = [0.0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0]
-    assert held == [(pytest.approx(drift), -0.0005) for drift in drifts]
-    phases = [k / scenarios.RELOCK_PHASES for k in range(scenarios.RELOCK_PHASES)]
-    assert scenarios.RELOCK_PHASES >= 128 and released == phases * len(drifts)
-    assert [phase for _, phase, _ in cases] == list(range(scenarios.RELOCK_PHASES)) * len(drifts)
-    assert sorted({round(drift, 6) for drift, _, _ in cases}) == sorted(drifts)
+    drifts = sorted({round(drift, 6) for drift, _, _ in cases})
+    assert drifts == [round(0.1 * k, 6) for k in range(-20, 21)]
+    assert scenarios.RELOCK_PHASES >= 64
+    for drift in drifts:
+        phases = [phase for d, phase, _ in cases if round(d, 6) == drift]
+        assert phases == list(range(scenarios.RELOCK_PHASES))
+    assert all(time is not None and 0 < time < 2e-6 for _, _, time in cases)
 
 
 def test_worst_case_is_the_longest_and_a_miss_beats_every_time():

@@ -71,7 +71,6 @@ class LogicLanes:
         """The scalar port of one lane."""
         logic = Logic()
         logic.q = Registers(**{name: int(self.q[name][index]) for name in FIELDS})
-        logic.q.ref_lost = self.ref_lost
         logic.writes.extend(self.writes)
         logic.monitor_lost = self.monitor_lost
         return logic
@@ -89,6 +88,7 @@ class LogicLanes:
     def set_ref_lost(self, lost, monitor=None):
         self.ref_lost = int(bool(lost))
         self.monitor_lost = self.ref_lost if monitor is None else int(bool(monitor))
+        self.q["ref_lost"] = np.full(self.count, self.ref_lost, dtype=np.int64)
 
     @property
     def lock(self):
@@ -578,7 +578,7 @@ class LoopLanes:
         return q
 
     def lock(self):
-        return self.out["lock"] & (1 - self.logic.monitor_lost)
+        return self.logic.lock
 
     def hold(self, scales):
         """Edges while every lane sits in a requested hold, with the period scale of edge k

@@ -14,7 +14,7 @@ REF_PERIOD = 4e-9
 # and of the target, where relock and start-up are worst and where the loop sits
 SETTING_RATIOS = (16, 24, 28)
 # Two releases half a period apart, because four releases a quarter period apart gave fixed
-# parts within 0.01 ps of each other at every setting (tt, 31c2b75).
+# parts within 0.01 ps of each other at N = 16, 24 and 28 (schematic, model bench at tt, 31c2b75).
 RESTART_PHASES = 2
 
 

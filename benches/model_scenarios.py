@@ -149,7 +149,18 @@ def relock(loop, delta_c, phase_shift, hold=HOLD_CYCLES, limit=RELOCK_LIMIT, per
     return release(hold_loop(loop, delta_c, hold, per_c), phase_shift, limit)
 
 
-def relocked(q, lanes, count, left):
+def scalar_relock_cases(loop, deltas, phases, hold, limit, per_c):
+    """relock_cases on the scalar port from a settled loop, one hold a drift and one release a
+    phase from a copy of it."""
+    cases = []
+    for delta in deltas:
+        held = hold_loop(copy.deepcopy(loop), delta, hold, per_c)
+        for phase_index in range(phases):
+            cases.append((float(delta), phase_index, release(copy.deepcopy(held), phase_index / phases, limit)))
+    return cases
+
+
+def relocked(q, lanes, left):
     """Lanes locked in TRACK after they left HOLD, with left[lane] kept over the steps."""
     state = q["state"]
     left[lanes.index] |= (state != TRACK) & (state != HOLD)
@@ -178,7 +189,7 @@ def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0, shares=RELOC
         lanes.plant.period_scale = warmed(deltas * (k + 1) / hold, per_c)
         lanes.step()
         if lanes.logic.escaped.any():
-            raise ValueError("a hold left the lane form at N %d" % n)
+            return scalar_relock_cases(loop, deltas, phases, hold, limit, per_c)
         k += 1
     steps = np.arange(k + 1, hold + 1)[:, None]
     lanes.hold(warmed(deltas[None, :] * steps / hold, per_c))
@@ -189,7 +200,7 @@ def relock_cases(params, n, kp=KP_RESET, ki=KI_RESET, seed_index=0, shares=RELOC
     lanes.plant.theta = np.remainder(lanes.plant.theta + shifts, 1.0)
     lanes.logic.write(2, 0)
     left = np.zeros(len(shifts), dtype=bool)
-    counts = lanes.run_until(lambda q, lanes, count: (relocked(q, lanes, count, left), True), limit)
+    counts = lanes.run_until(lambda q, lanes, count: (relocked(q, lanes, left), True), limit)
 
     period = loop.plant.ref_period
     cases, held = [], {}

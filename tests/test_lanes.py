@@ -149,6 +149,18 @@ def test_relock_lanes_give_the_scalar_cases(corner, n, seed, limit):
         assert any(time is None for _, _, time in cases)
 
 
+def test_relock_lanes_give_the_scalar_sweep():
+    params = corner_params("ff_cold")
+    shares, hold, limit = (0.0, 0.6, -0.15), 3000, 140
+    cases = scenarios.relock_cases(params, 17, seed_index=1, shares=shares, phases=8, hold=hold, limit=limit)
+    loop, writes = scenarios.start(params, 17, seed=scenarios.case_seed(2, 17, 1),
+                                   reserve=scenarios.SETTLE_CYCLES + hold + limit)
+    assert scenarios.lock_from_reset(loop, writes) is not None
+    loop.advance(scenarios.SETTLE_CYCLES)
+    deltas = [share * scenarios.hold_drift_c(params) for share in shares]
+    assert cases == scenarios.scalar_relock_cases(loop, deltas, 8, hold, limit, model.frequency_per_c(params, 17))
+
+
 def test_relock_lanes_hold_like_the_scalar_hold():
     params = corner_params("ss_hot")
     loop, writes = scenarios.start(params, 16, seed=5, reserve=scenarios.SETTLE_CYCLES + 3000)

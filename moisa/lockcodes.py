@@ -41,16 +41,24 @@ def find(env, folder, n, count=3, span=16, refine=True, settle=40, periods=24):
     return units(env, folder, n, codes["band"], codes["fine_exact"], count, span, settle, periods)
 
 
+def guess_band(env, folder, n, count=3):
+    """Band whose middle lies nearest n times the reference, from three bands at fine middle."""
+    target = n * REF_GHZ
+    middle = dco.FINE_MAX // 2
+    sketch = [0, 31, 63]
+    frequencies = [row["f_ghz"] for row in folded_rows(env, spice.Path(folder) / "bands",
+                                                       [(c, middle) for c in sketch], count)]
+    slope, intercept = _inverse_fit(sketch, frequencies)
+    return int(np.clip(round((1.0 / target - intercept) / slope), 0, dco.COARSE_UNITS))
+
+
 def find_band(env, folder, n, count=3):
     """Band and first fine code from the band sketch and the bands around the target."""
     target = n * REF_GHZ
     folder = spice.Path(folder)
     middle = dco.FINE_MAX // 2
 
-    sketch = [0, 31, 63]
-    frequencies = [row["f_ghz"] for row in folded_rows(env, folder / "bands", [(c, middle) for c in sketch], count)]
-    slope, intercept = _inverse_fit(sketch, frequencies)
-    guess = int(round((1.0 / target - intercept) / slope))
+    guess = guess_band(env, folder, n, count)
     bands = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= dco.COARSE_UNITS]
 
     points = [(band, code) for band in bands for code in (0, middle, dco.FINE_MAX)]

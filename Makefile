@@ -8,7 +8,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep \
+	divider-sweep pfd-sweep settle-fold-check clean
 
 setup: $(VENV)/ok
 
@@ -70,6 +71,28 @@ clkmux-sweep: build
 	MOISA_CLKMUX_BEFORE=$(CURDIR)/$(SWEEP)/clkmux_before.sp signoff sim $(CONFIG) clkmux --corner ss_hot --out $(SWEEP)/run
 	cp $(SWEEP)/run/spec/clkmux/ss_hot/clkmux_sweep.txt $(SWEEP).txt
 	cat $(SWEEP).txt
+
+# whole sweeps of the divider and detector benches and the settling fit's fold check at
+# CORNER, CI running only their points of least margin; the printed figures are kept in
+# build/TARGET_CORNER.txt, failures included
+divider-sweep pfd-sweep settle-fold-check: build
+	rm -rf build/$@
+	$(RECORD_$@) signoff sim $(CONFIG) $(BENCH_$@) --corner $(CORNER) --out build/$@; \
+	status=$$?; \
+	cp build/$@/spec/$(BENCH_$@)/$(CORNER)/command.log build/$@_$(CORNER).txt || exit 1; \
+	cat build/$@_$(CORNER).txt; \
+	grep -q "$(SHOWN_$@)" build/$@_$(CORNER).txt || { echo "$@: no $(SHOWN_$@) line"; exit 1; }; \
+	exit $$status
+
+BENCH_divider-sweep := divider
+RECORD_divider-sweep := MOISA_DIVIDER_SWEEP=full
+SHOWN_divider-sweep := ^power_uw =
+BENCH_pfd-sweep := pfd
+RECORD_pfd-sweep := MOISA_PFD_SWEEP=full
+SHOWN_pfd-sweep := ^sweep_points = 31$$
+BENCH_settle-fold-check := settle
+RECORD_settle-fold-check := MOISA_SETTLE_FOLD_CHECK=1
+SHOWN_settle-fold-check := ^fit_fold_error_fs =
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import random
+import os
 import resource
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,14 +23,15 @@ POWER_RATIO = 24
 # Each output edge leaves the counter in the state that reset loads, so every counted period
 # starts alike, and the second shows that the first repeats.
 OUTPUT_PERIODS = 2
+# CI counts one output period after the release count. Both start from the state that reset
+# loads, so a cell too slow for the input miscounts in the first of them already.
+LEAN_OUTPUT_PERIODS = 1
 STEPS_A_PERIOD = 50
 MAX_STEP_PS = 2.0
-# the kit models stall at steps above 1 ps at ff_cold, so a run whose step collapses is
-# repeated at this step
+# Now and then the kit models collapse the step on a clock edge at any corner, so a run that
+# stalls is repeated at this step. Only the stalled run is repeated, because the next one
+# rarely stalls.
 FINE_STEP_PS = 1.0
-# the fast models collapse the coarse step at ff_cold, so these corners start at the fine
-# step rather than lose a first attempt
-FINE_PROCESSES = ("ff",)
 # The second release lies 4 N + 11.37 periods after the first whatever the count length,
 # because the early end of the first-edge spread comes from a release taken by the rising edge
 # just after it (9.07 GHz, N 16 at tt), which a shift of 1 ps hands to the next edge.
@@ -69,10 +70,6 @@ def step_ps(period):
     return float(np.clip(period * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
 
 
-def first_step_ps(env, period):
-    return FINE_STEP_PS if env.get("process") in FINE_PROCESSES else step_ps(period)
-
-
 def control(stop, vectors, output, step, uic=False):
     return (".control\n"
             "save %s\n"
@@ -82,12 +79,14 @@ def control(stop, vectors, output, step, uic=False):
                                                   " uic" if uic else "", output, " ".join(vectors)))
 
 
-def divider_case(env, shape, ghz, ratio, phase, second_reset):
-    """Deck with the divider held, released, run for OUTPUT_PERIODS, and optionally reset again."""
+def divider_case(env, shape, ghz, ratio, phase, second_reset, periods=None):
+    """Deck with the divider held, released, run for `periods` output periods (OUTPUT_PERIODS
+    by default), and optionally reset again."""
+    periods = OUTPUT_PERIODS if periods is None else periods
     period = 1e-9 / ghz
     release = 400e-12 + phase * period
     edges = [release]
-    stop = release + (ratio * (OUTPUT_PERIODS + 1) + 3) * period
+    stop = release + (ratio * (periods + 1) + 3) * period
     if second_reset:
         hold = stop
         release_again = release + (SECOND_RELEASE[0] * ratio + SECOND_RELEASE[1] + phase) * period
@@ -118,9 +117,9 @@ def divider_case(env, shape, ghz, ratio, phase, second_reset):
     output = name + ".dat"
     vectors = ["v(clk)", "v(div)", "v(rst_n)", "i(vdiv)"]
     decks = [deck + control(stop, vectors, output, step, uic=True)
-             for step in (first_step_ps(env, period), FINE_STEP_PS)]
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="divider", name=name, ghz=ghz, ratio=ratio, period=period, stop=stop,
-                decks=decks, output=output, resets=len(edges))
+                decks=decks, output=output, resets=len(edges), periods=periods)
 
 
 def prescaler_case(env, shape, ghz, start):
@@ -145,28 +144,26 @@ def prescaler_case(env, shape, ghz, start):
             "v(xpre.%s)=%g" % (n, env["vdd"] * (generator.random() < 0.5)) for n in nodes)
     output = name + ".dat"
     decks = [deck + control(stop, ["v(clk)", "v(mon)"], output, step, uic=start == "random")
-             for step in (first_step_ps(env, period), FINE_STEP_PS)]
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="prescaler", name=name, ghz=ghz, period=period, stop=stop,
                 decks=decks, output=output)
 
 
-def run_case(case, folder, fine_only=None):
+def run_case(case, folder):
     """Run a case at its own step, and again at FINE_STEP_PS if the step collapses.
-
-    Once one case has needed the fine step, fine_only (a threading.Event) is set and later
-    cases start at the fine step, because the rest of the corner will stall too. Returns True
-    when the fine step was used.
-    """
+    Returns True when the fine step was used."""
     coarse, fine = case["decks"]
-    if coarse != fine and (fine_only is None or not fine_only.is_set()):
+    if coarse != fine:
         try:
             spice.run(coarse, folder, case["name"], [case["output"]])
             return False
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            if fine_only is not None:
-                fine_only.set()
+            # keep the stalled run's log beside the retry
+            log = Path(folder) / (case["name"] + ".log")
+            if log.is_file():
+                log.replace(log.with_name(case["name"] + "_stalled.log"))
     spice.run(fine, folder, case["name"], [case["output"]])
     return True
 
@@ -193,7 +190,8 @@ def analyse_divider(case, folder, vdd):
         counts = measure.counts_between(clk_rise, run)
     else:
         counts = np.array([], dtype=int)
-    result["errors"] += int(np.sum(counts != ratio)) + max(0, OUTPUT_PERIODS - counts.size)
+    periods = case.get("periods", OUTPUT_PERIODS)
+    result["errors"] += int(np.sum(counts != ratio)) + max(0, periods - counts.size)
     result["counts"] = counts.tolist()
     result["delays"] = [rise - clk_fall[clk_fall < rise][-1] for rise in run]
 
@@ -240,10 +238,10 @@ def analyse_divider(case, folder, vdd):
     result["high_dip"] = high_dip
 
     # supply power over whole output periods
-    if run.size > OUTPUT_PERIODS:
-        window = (time >= run[0]) & (time <= run[OUTPUT_PERIODS])
+    if run.size > periods:
+        window = (time >= run[0]) & (time <= run[periods])
         charge = np.trapezoid(-current[window], time[window])
-        result["power"] = vdd * charge / (run[OUTPUT_PERIODS] - run[0])
+        result["power"] = vdd * charge / (run[periods] - run[0])
     return result
 
 
@@ -310,6 +308,52 @@ def plan(top_ghz):
     return cases, prescaler
 
 
+def phased(cases):
+    """(GHz, N, release phase, second reset) of each case, the release phases spread evenly
+    over the cases at each frequency, fastest frequency first."""
+    result = []
+    for ghz in sorted({ghz for ghz, _, _ in cases}, reverse=True):
+        chosen = [(ratio, second) for g, ratio, second in cases if g == ghz]
+        for index, (ratio, second) in enumerate(chosen):
+            result.append((ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
+    return result
+
+
+def lean(cases, prescaler, top_ghz):
+    """The cases of a phased plan where a slip shows first: the top at every N, where a slow
+    cell fails first, and the lowest frequency, where a dynamic node leaks longest. Each keeps
+    its release phase from the whole sweep."""
+    kept = (top_ghz, LOW_GHZ)
+    return ([case for case in cases if case[0] in kept],
+            [case for case in prescaler if case[0] in kept])
+
+
+def sweep_mode():
+    """lean for the cases of `lean`, full where MOISA_DIVIDER_SWEEP is full."""
+    mode = os.environ.get("MOISA_DIVIDER_SWEEP", "") or "lean"
+    if mode not in ("lean", "full"):
+        raise spice.SimulationError("MOISA_DIVIDER_SWEEP = %s is not full" % mode)
+    return mode
+
+
+def passing_range(errors_by_ghz, failing):
+    """Highest and lowest input frequency (GHz) that count and restart correctly, grown
+    outward from the sweep frequency, or from the run frequency nearest it; 0 for none."""
+    run = sorted(errors_by_ghz)
+    anchor = min(run, key=lambda ghz: abs(ghz - SWEEP_GHZ))
+    top = bottom = 0.0
+    if anchor not in failing:
+        for ghz in (g for g in run if g >= anchor):
+            if ghz in failing:
+                break
+            top = ghz
+        for ghz in (g for g in reversed(run) if g <= anchor):
+            if ghz in failing:
+                break
+            bottom = ghz
+    return top, bottom
+
+
 def cost(start):
     """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -328,15 +372,17 @@ def main():
     print("# ring node %.3f to %.3f V, rise %.3f and fall %.3f of the period, %.1f%% above mid swing at %.2f GHz"
           % (shape.low, shape.high, shape.rise, shape.fall, 100 * shape.duty, shape.ghz))
     top_ghz = input_top(dco_ghz)
+    mode = sweep_mode()
     divider_plan, prescaler_plan = plan(top_ghz)
     if SWEEP_GHZ not in {ghz for ghz, _, _ in divider_plan}:
         raise spice.SimulationError("oscillator top of %.2f GHz lies below %g GHz" % (dco_ghz, SWEEP_GHZ))
+    divider_plan = phased(divider_plan)
+    if mode == "lean":
+        divider_plan, prescaler_plan = lean(divider_plan, prescaler_plan, top_ghz)
 
-    cases = []
-    for ghz in sorted({ghz for ghz, _, _ in divider_plan}, reverse=True):
-        chosen = [(ratio, second) for g, ratio, second in divider_plan if g == ghz]
-        for index, (ratio, second) in enumerate(chosen):
-            cases.append(divider_case(env, shape, ghz, ratio, (0.13 + index / len(chosen)) % 1, second))
+    periods = LEAN_OUTPUT_PERIODS if mode == "lean" else OUTPUT_PERIODS
+    cases = [divider_case(env, shape, ghz, ratio, phase, second, periods)
+             for ghz, ratio, phase, second in divider_plan]
     cases += [prescaler_case(env, shape, ghz, start) for ghz, start in prescaler_plan]
 
     # longest runs first, so that the two workers end together
@@ -346,8 +392,7 @@ def main():
                    case["stop"] * 1e12 / step_ps(case["period"]) * devices[case["kind"]])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
-        fine_only = threading.Event()
-        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder, fine_only) for case in queue]))
+        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder) for case in queue]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     simulated_ns = sum(case["stop"] for case in cases) * 1e9
@@ -385,18 +430,8 @@ def main():
     for ghz in sorted(errors_by_ghz):
         print("# %g GHz: %d count errors, %d first-edge errors" % (ghz, errors_by_ghz[ghz], first_by_ghz[ghz]))
 
-    # the range that counts and restarts correctly, grown outward from the sweep frequency
     failing = {ghz for ghz in errors_by_ghz if errors_by_ghz[ghz] or first_by_ghz[ghz]}
-    top = bottom = 0.0
-    if SWEEP_GHZ not in failing:
-        for ghz in sorted(g for g in errors_by_ghz if g >= SWEEP_GHZ):
-            if ghz in failing:
-                break
-            top = ghz
-        for ghz in sorted((g for g in errors_by_ghz if g <= SWEEP_GHZ), reverse=True):
-            if ghz in failing:
-                break
-            bottom = ghz
+    top, bottom = passing_range(errors_by_ghz, failing)
 
     # a wrong first count after a release is a divided count other than N too
     print("count_errors = %d" % (sum(errors_by_ghz.values()) + sum(first_by_ghz.values())))
@@ -408,17 +443,23 @@ def main():
     print("min_input_ghz_ok = %g" % bottom)
     print("first_edge_errors = %d" % sum(first_by_ghz.values()))
     print("held_errors = %d" % held)
-    print("first_edge_periods = %.3f" % first_periods)
-    print("first_edge_ps = %.1f" % first_ps)
+    # the sweep frequency's figures come from the whole sweep alone
+    if mode == "full":
+        print("first_edge_periods = %.3f" % first_periods)
+        print("first_edge_ps = %.1f" % first_ps)
     print("first_edge_early_periods = %.3f" % min(offsets))
     print("first_edge_late_periods = %.3f" % max(offsets))
-    print("div_delay_ps = %.1f" % (np.mean(delays) * 1e12))
+    if mode == "full":
+        print("div_delay_ps = %.1f" % (np.mean(delays) * 1e12))
     print("div_low_peak_mv = %.1f" % (low_peak * 1e3))
     print("div_high_dip_mv = %.1f" % (high_dip * 1e3))
-    print("power_uw = %.1f" % (power * 1e6))
+    if mode == "full":
+        print("power_uw = %.1f" % (power * 1e6))
     print("prescaler_ratio = %d" % prescaler_worst)
     print("divider_devices = %d" % devices["divider"])
     print("prescaler_devices = %d" % devices["prescaler"])
+    print("divider_cases = %d" % sum(case["kind"] == "divider" for case in cases))
+    print("prescaler_cases = %d" % sum(case["kind"] == "prescaler" for case in cases))
     print("fine_step_runs = %d" % fine_runs)
     print("cpu_s_per_ns = %.2f" % (cpu / simulated_ns))
     cpu_s, wall_min = cost(start)

@@ -1,3 +1,4 @@
+import os
 import resource
 import sys
 import time
@@ -14,8 +15,14 @@ PERIOD = 4e-9
 START = 1e-9
 EDGE = 20e-12
 RELEASE = 0.15e-9
-SWEEP_PS = [-500, -200, -100, -50, -30, -20, -10, -5, -3, -2, -1.5, -1, -0.7, -0.4, -0.2, 0,
-            0.2, 0.4, 0.7, 1, 1.5, 2, 3, 5, 10, 20, 30, 50, 100, 200, 500]
+FULL_SWEEP_PS = [-500, -200, -100, -50, -30, -20, -10, -5, -3, -2, -1.5, -1, -0.7, -0.4, -0.2, 0,
+                 0.2, 0.4, 0.7, 1, 1.5, 2, 3, 5, 10, 20, 30, 50, 100, 200, 500]
+# The points within 3 ps hold the trip and the nearest judged decisions on both sides at every
+# corner, and the far ones would show a swapped sign. CI runs them once falling and once
+# rising, because the detector keeps its last sign for about half a ps either way, so each
+# point next to the unjudged band is reached once from the far side. make pfd-sweep runs
+# FULL_SWEEP_PS in a random order.
+SWEEP_PS = [-500, -50, -3, -2, -1.5, -1, -0.7, -0.4, -0.2, 0, 0.2, 0.4, 0.7, 1, 1.5, 2, 3, 50, 500]
 FREQUENCY_CYCLES = 32
 FREQUENCY_OFFSET = 0.05
 # first compared edge after a restart: name, time error, and the error of the edges before it
@@ -32,7 +39,11 @@ WINDOW = 1e-12
 EDGE_WINDOW = (-15e-12, 50e-12)
 SUPPLY_RAMP = 150e-12
 SOURCE_STEP = 2e-12
-STEP_PS = 4.0
+# A step above about 4 ps stalls the drivers in the 150 ps after a source edge, so that span
+# gets a breakpoint every GUARD_STEP and the quiet rest of the cycle runs at STEP_PS.
+GUARD_TAIL = 190e-12
+GUARD_STEP = 5e-12
+STEP_PS = 40.0
 
 
 def levels(steps, stop):
@@ -67,10 +78,40 @@ def source_windows(ref_rises, div_rises, reset_steps, stop):
     return spans[0], [(0.0, SUPPLY_RAMP)] + spans[1]
 
 
+def guard_points(edges, windows, stop):
+    """Times every GUARD_STEP from the end of each edge's window to GUARD_TAIL after it,
+    leaving out those within a step of a finer window."""
+    times = []
+    for edge in sorted(edges):
+        moment = max(edge + EDGE_WINDOW[1], times[-1] + GUARD_STEP if times else 0.0)
+        while moment <= min(edge + GUARD_TAIL, stop):
+            times.append(moment)
+            moment += GUARD_STEP
+    return [moment for moment in times
+            if not any(start - step < moment < end + step for start, end, step in windows)]
+
+
+def corner_source(times, name):
+    """Source lines with a PWL corner, and so a breakpoint, at each time."""
+    if not times:
+        return []
+    corners = " ".join("%.4fp %s" % (moment * 1e12, "1m" if index % 2 else "0")
+                       for index, moment in enumerate(sorted(times)))
+    return ["%s %s_node 0 pwl(0 0 %s)" % (name, name, corners), "r%s %s_node 0 1g" % (name[1:], name)]
+
+
 def deck(env, title, ref_rises, div_rises, reset_steps, stop, data):
     compared, others = source_windows(ref_rises, div_rises, reset_steps, stop)
-    forced = "\n".join(spice.forced_points(compared, spice.window_step(), name="vcompare")
-                       + spice.forced_points(others, SOURCE_STEP, name="vsource"))
+    window_step = spice.window_step()
+    edges = [edge for edge in list(ref_rises) + list(div_rises) if edge < stop]
+    edges += [edge + PERIOD / 2 for edge in edges] + [time for time, _ in reset_steps]
+    edges.append(SUPPLY_RAMP - EDGE_WINDOW[1])
+    fine = ([(start, end, window_step) for start, end in compared]
+            + [(start, end, SOURCE_STEP) for start, end in others])
+    guard = guard_points(edges, fine, stop)
+    forced = "\n".join(spice.forced_points(compared, window_step, name="vcompare")
+                       + spice.forced_points(others, SOURCE_STEP, name="vsource")
+                       + corner_source(guard, "vguard"))
     return spice.deck_head("* pfd bench, " + title, env) + """
 .subckt driver vdd vss in out
 Nmp1 mid in vdd vdd pmos_rvt l=20n nfin=3
@@ -199,6 +240,25 @@ def judge(error, balance, sign, window=WINDOW):
     return best[1:]
 
 
+def sweep_points():
+    """Placed time errors (ps) of the sweep, the whole sweep where MOISA_PFD_SWEEP is full."""
+    mode = os.environ.get("MOISA_PFD_SWEEP", "")
+    if mode not in ("", "full"):
+        raise spice.SimulationError("MOISA_PFD_SWEEP = %s is not full" % mode)
+    return FULL_SWEEP_PS if mode == "full" else SWEEP_PS
+
+
+def sweep_passes(points, shuffled):
+    """Placed time errors (s) of the two sweep decks: the points shuffled and halved, or all
+    of them falling and then all of them rising."""
+    if shuffled:
+        rng = np.random.default_rng(11)
+        errors = np.array(points)[rng.permutation(len(points))] * 1e-12
+        half = len(errors) // 2
+        return errors[:half], errors[half:]
+    return np.sort(points)[::-1] * 1e-12, np.sort(points) * 1e-12
+
+
 def cost(start):
     """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -212,16 +272,21 @@ def main():
     env = spice.corner()
     vdd = env["vdd"]
     folder = env["dir"] / "pfd"
-    rng = np.random.default_rng(11)
-    errors = np.array(SWEEP_PS)[rng.permutation(len(SWEEP_PS))] * 1e-12
-    half = len(errors) // 2
-    # longest runs first, so that the pool stays full
-    decks = {
-        "fast": frequency_deck(env, 1 + FREQUENCY_OFFSET, "fast"),
-        "slow": frequency_deck(env, 1 - FREQUENCY_OFFSET, "slow"),
-        "sweep_b": sweep_deck(env, errors[half:], "sweep_b"),
-        "sweep_a": sweep_deck(env, errors[:half], "sweep_a"),
-    }
+    try:
+        points = sweep_points()
+    except spice.SimulationError as error:
+        print("pfd: %s" % error, file=sys.stderr)
+        return 1
+    full = points == FULL_SWEEP_PS
+    passes = sweep_passes(points, full)
+    # longest runs first, so that the pool stays full; the frequency offsets judge no row and
+    # run with the whole sweep alone
+    decks = {}
+    if full:
+        decks["fast"] = frequency_deck(env, 1 + FREQUENCY_OFFSET, "fast")
+        decks["slow"] = frequency_deck(env, 1 - FREQUENCY_OFFSET, "slow")
+    decks["sweep_b"] = sweep_deck(env, passes[1], "sweep_b")
+    decks["sweep_a"] = sweep_deck(env, passes[0], "sweep_a")
     for name, after, before in RESTARTS:
         decks[name] = reset_deck(env, before, after, name)
     try:
@@ -233,8 +298,9 @@ def main():
     # phase sweep
     sweep = np.vstack([decisions(folder / "sweep_a", vdd), decisions(folder / "sweep_b", vdd)])
     sweep = sweep[~np.isnan(sweep[:, 0])]
-    if len(sweep) != len(errors):
-        print("pfd: %d of %d sweep edges compared" % (len(sweep), len(errors)), file=sys.stderr)
+    placed = sum(len(errors) for errors in passes)
+    if len(sweep) != placed:
+        print("pfd: %d of %d sweep edges compared" % (len(sweep), placed), file=sys.stderr)
         return 1
     sweep = sweep[np.argsort(sweep[:, 0])]
     sign = decided(sweep)
@@ -248,7 +314,7 @@ def main():
 
     # frequency offset, a fast divider must read dn and a slow one up
     right = {}
-    for name, expected in (("fast", -1), ("slow", 1)):
+    for name, expected in (("fast", -1), ("slow", 1)) if full else ():
         signs = decided(decisions(folder / name, vdd))[1:]
         right[name] = 100.0 * np.mean(signs == expected)
         print("# %s: %s" % (name, "".join({1: "u", -1: "d", 0: "?"}[int(s)] for s in signs)))
@@ -268,10 +334,12 @@ def main():
 
     print("sign_errors = %d" % (sweep_errors + reset_errors))
     print("sweep_errors = %d" % sweep_errors)
+    print("sweep_points = %d" % len(sweep))
     print("worst_wrong_ps = %.3f" % (worst_wrong * 1e12))
     print("trip_offset_ps = %.3f" % (trip * 1e12))
-    print("fast_dn_pct = %.1f" % right["fast"])
-    print("slow_up_pct = %.1f" % right["slow"])
+    for name, figure in (("fast", "fast_dn_pct"), ("slow", "slow_up_pct")):
+        if name in right:
+            print("%s = %.1f" % (figure, right[name]))
     print("reset_errors = %d" % reset_errors)
     print("window_step_ps = %g" % (spice.window_step() * 1e12))
     cpu_s, wall_min = cost(start)

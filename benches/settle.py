@@ -1,3 +1,4 @@
+import os
 import resource
 import sys
 import time
@@ -12,7 +13,9 @@ N = 24
 KP = logic.KP_RESET
 KI = logic.KI_RESET
 START_PS = 40.0
-CYCLES = 200
+# In 200-cycle runs (schematic, at the three corners) the lock flag first rose at cycle 94 to
+# 101 and stayed high, so 140 cycles leave some 40 held cycles against the 16 the row needs.
+CYCLES = 140
 HELD = 16
 RELEASE = 0.5e-9
 DIVIDER_DELAY = 0.02
@@ -26,7 +29,8 @@ SPAN = 32
 FIT_STEP_PS = 1.0
 FIT_FIRST = 2
 FIT_PERIODS = 8
-# written-out twin of the first fine run, compared over its first periods of the fit window
+# written-out twin of the first fine run, compared over its first periods of the fit window;
+# it runs only where MOISA_SETTLE_FOLD_CHECK is set (make settle-fold-check)
 FOLD_CHECK_PERIODS = 4
 
 # Above a 5 ps maximum step the run stalls (timestep too small) at the supply ramp or at
@@ -159,8 +163,17 @@ def held_rows(env, folder, points, workers, folded):
         return dco.gather([pool.submit(run, index) for index in range(len(points))])
 
 
-def fine_runs(env, folder, band, low, high, period, workers, folded):
-    """Edges of the three fit runs, and the fold error of the first against its written-out twin.
+def fold_check():
+    """True where the fit runs are to be checked against a written-out twin."""
+    value = os.environ.get("MOISA_SETTLE_FOLD_CHECK", "")
+    if value not in ("", "0", "1"):
+        raise spice.SimulationError("MOISA_SETTLE_FOLD_CHECK = %s is not 0 or 1" % value)
+    return value == "1"
+
+
+def fine_runs(env, folder, band, low, high, period, workers, folded, check=True):
+    """Edges of the three fit runs, and the fold error of the first against its written-out
+    twin, or None without the check.
 
     The three runs fold alike, so that their decks differ in the code levels alone and the
     steps between them carry no folding error.
@@ -176,10 +189,12 @@ def fine_runs(env, folder, band, low, high, period, workers, folded):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         # the twin is the longest run, so it goes first
-        twin = pool.submit(dco.step_run, env, folder / "written_out", [settings[0]], [0.0], check_stop,
-                           FIT_STEP_PS)
+        twin = [pool.submit(dco.step_run, env, folder / "written_out", [settings[0]], [0.0],
+                            check_stop, FIT_STEP_PS)] if check else []
         runs = [pool.submit(run, index) for index in range(len(settings))]
-        runs = dco.gather(runs + [twin])
+        runs = dco.gather(runs + twin)
+    if not check:
+        return runs, None
     twin = runs.pop()[0]
     error = (_window(runs[0], "folded run", FIT_FIRST, FOLD_CHECK_PERIODS)
              - _window(twin, "written-out run", FIT_FIRST, FOLD_CHECK_PERIODS)) / FOLD_CHECK_PERIODS
@@ -189,9 +204,9 @@ def fine_runs(env, folder, band, low, high, period, workers, folded):
     return runs, error
 
 
-def fit_oscillator(env, folder, workers):
+def fit_oscillator(env, folder, workers, check=True):
     """Lock codes and a linear oscillator model around them, from transistor runs at the corner
-    with the bank units folded."""
+    with the bank units folded, checked against a written-out twin when `check`."""
     target = loop.REF_PERIOD / N
     folded = fold.Folded()
     rows = held_rows(env, folder / "sketch", SKETCH, workers, folded)
@@ -206,7 +221,7 @@ def fit_oscillator(env, folder, workers):
         centre = int(np.clip(round(code), SPAN, dco.FINE_MAX - SPAN))
         low, high = centre - SPAN, centre + SPAN
         runs, fold_error = fine_runs(env, folder / ("fine%d" % attempt), band, low, high, target,
-                                     workers, folded)
+                                     workers, folded, check)
         result = fine_fit(runs, low, high, target)
         code = result["code"]
         if abs(code - centre) <= 3 * SPAN:
@@ -220,7 +235,8 @@ def fit_oscillator(env, folder, workers):
     coarse_step = (np.polyval(curve, band + 1) - np.polyval(curve, band - 1)) / 2
     fit = model_terms(period, result["step"], result["unit"], coarse_step)
     fit.update({"fine0": "%d" % fine, "coarse0": "%d" % band})
-    checks = {"fold_error_fs": fold_error * 1e15, "fold_retries": folded.retries}
+    checks = {"fold_error_fs": None if fold_error is None else fold_error * 1e15,
+              "fold_retries": folded.retries}
     return fit, band, fine, result["unit_codes"], checks
 
 
@@ -399,14 +415,15 @@ def main():
     workers = spice.workers(3)
     vdd = env["vdd"]
 
-    fit, band, fine, unit_codes, checks = fit_oscillator(env, folder / "fit", workers)
+    fit, band, fine, unit_codes, checks = fit_oscillator(env, folder / "fit", workers, fold_check())
     fit_cpu = cpu_seconds()
     for key in ("f0", "kf", "kp", "kc"):
         print("fit_%s = %s" % (key, fit[key]))
     print("fit_band = %d" % band)
     print("fit_fine = %d" % fine)
     print("fit_prop_lsb = %.3f" % unit_codes)
-    print("fit_fold_error_fs = %.3f" % checks["fold_error_fs"])
+    if checks["fold_error_fs"] is not None:
+        print("fit_fold_error_fs = %.3f" % checks["fold_error_fs"])
     print("fit_fold_retries = %d" % checks["fold_retries"])
 
     # ACQUIRE from the lock codes, with the reference moved against the divided clock

@@ -1,6 +1,5 @@
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -173,6 +172,59 @@ def test_plan_rejects_top_below_low_end():
         divider.plan(2.0)
 
 
+@pytest.mark.parametrize("top", [13.70, 11.11, 8.68])
+def test_phases_spread_over_each_frequency(top):
+    cases = divider.phased(divider.plan(top)[0])
+    assert len(cases) == len(divider.plan(top)[0])
+    assert [ghz for ghz, _, _, _ in cases] == sorted((ghz for ghz, _, _, _ in cases), reverse=True)
+    at_top = [phase for ghz, _, phase, _ in cases if ghz == top]
+    assert at_top[0] == pytest.approx(0.13)
+    assert np.sort(np.diff(np.sort(at_top))) == pytest.approx(np.full(12, 1 / 13))
+    low = [(ratio, phase, second) for ghz, ratio, phase, second in cases if ghz == 2.5]
+    assert low == [(16, pytest.approx(0.13), True), (28, pytest.approx(0.63), False)]
+
+
+@pytest.mark.parametrize("top", [13.70, 11.11, 8.68])
+def test_lean_plan_keeps_the_top_and_the_lowest_frequency(top):
+    cases, prescaler = divider.plan(top)
+    cases = divider.phased(cases)
+    kept, kept_prescaler = divider.lean(cases, prescaler, top)
+    assert sorted(ratio for ghz, ratio, _, _ in kept if ghz == top) == list(range(16, 29))
+    assert {ghz for ghz, _, _, _ in kept} == {2.5, top}
+    assert [case for case in cases if case[0] == 2.5] == [case for case in kept if case[0] == 2.5]
+    # every kept case is the very case of the whole sweep, release phase included
+    assert all(case in cases for case in kept)
+    assert any(second for _, _, _, second in kept)
+    assert sorted(kept_prescaler) == sorted([(top, "ramp"), (top, "random"), (2.5, "ramp")])
+
+
+@pytest.mark.parametrize("value, mode", [("", "lean"), ("full", "full"), ("lean", "lean")])
+def test_sweep_mode_reads_the_environment(monkeypatch, value, mode):
+    monkeypatch.setenv("MOISA_DIVIDER_SWEEP", value)
+    assert divider.sweep_mode() == mode
+
+
+def test_sweep_mode_refuses_an_unknown_value(monkeypatch):
+    monkeypatch.setenv("MOISA_DIVIDER_SWEEP", "ful")
+    with pytest.raises(spice.SimulationError):
+        divider.sweep_mode()
+
+
+def test_passing_range_grows_from_the_sweep_frequency():
+    errors = {2.5: 0, 4.0: 0, 7.0: 0, 10.35: 0, 13.7: 0}
+    assert divider.passing_range(errors, set()) == (13.7, 2.5)
+    assert divider.passing_range(errors, {10.35}) == (7.0, 2.5)
+    assert divider.passing_range(errors, {4.0, 13.7}) == (10.35, 7.0)
+    assert divider.passing_range(errors, {7.0}) == (0.0, 0.0)
+
+
+def test_passing_range_of_the_lean_sweep():
+    errors = {2.5: 0, 11.11: 0}
+    assert divider.passing_range(errors, set()) == (11.11, 2.5)
+    assert divider.passing_range(errors, {2.5}) == (11.11, 11.11)
+    assert divider.passing_range(errors, {11.11}) == (0.0, 0.0)
+
+
 # divider runs
 
 def fake_runs(monkeypatch, failures):
@@ -226,13 +278,13 @@ def test_run_case_runs_a_fine_first_deck_once(monkeypatch):
     assert decks == ["tran 1p"]
 
 
-@pytest.mark.parametrize("process, step", [("ff", 1.0), ("tt", 2.0), ("ss", 2.0)])
-def test_fast_corner_starts_at_the_fine_step(process, step):
+@pytest.mark.parametrize("process", ["ff", "tt", "ss"])
+def test_every_corner_starts_at_the_coarse_step(process):
     env = {"name": process, "process": process, "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
-    assert divider.first_step_ps(env, 400 * PS) == step
     coarse, fine = divider.divider_case(env, SHAPE, 4.0, 24, 0.13, False)["decks"]
-    assert "\ntran %gp " % step in coarse and "\ntran 1p " in fine
-    assert (coarse == fine) == (process == "ff")
+    assert "\ntran 2p " in coarse and "\ntran 1p " in fine
+    coarse, fine = divider.prescaler_case(env, SHAPE, 13.7, "ramp")["decks"]
+    assert "\ntran 1.45985p " in coarse and "\ntran 1p " in fine
 
 
 def test_second_release_keeps_its_phase_when_the_counts_change(monkeypatch):
@@ -299,6 +351,20 @@ def divider_waves(tmp_path, ratio, counted, period=100 * PS, release=1012 * PS):
     return dict(name="div", output="div.dat", period=period, ratio=ratio, resets=1)
 
 
+def test_lean_case_counts_one_output_period(tmp_path):
+    env = {"name": "tt", "process": "tt", "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
+    whole = divider.divider_case(env, SHAPE, 10.0, 20, 0.13, False)
+    lean = divider.divider_case(env, SHAPE, 10.0, 20, 0.13, False, divider.LEAN_OUTPUT_PERIODS)
+    assert whole["periods"] == 2 and lean["periods"] == 1
+    assert whole["stop"] - lean["stop"] == pytest.approx(20 * whole["period"])
+    case = divider_waves(tmp_path, 20, 20)
+    case["periods"] = 1
+    result = divider.analyse_divider(case, tmp_path, VDD)
+    assert (result["errors"], result["first_errors"]) == (0, 0)
+    case["periods"] = 3
+    assert divider.analyse_divider(case, tmp_path, VDD)["errors"] == 1
+
+
 @pytest.mark.parametrize("ratio", [16, 28])
 def test_analyse_divider_counts_n(tmp_path, ratio):
     case = divider_waves(tmp_path, ratio, ratio)
@@ -361,13 +427,11 @@ def test_analyse_prescaler_counts_missing_periods(tmp_path):
     assert result["errors"] == divider.OUTPUT_PERIODS - 1
 
 
-def test_run_case_keeps_the_fine_step_for_the_corner(monkeypatch):
+def test_run_case_repeats_only_the_stalled_run(monkeypatch):
     decks = fake_runs(monkeypatch, ["Timestep too small"])
-    fine_only = threading.Event()
-    assert divider.run_case(CASE, "folder", fine_only) is True
-    assert fine_only.is_set()
-    assert divider.run_case(CASE, "folder", fine_only) is True
-    assert decks == ["tran 2p", "tran 1p", "tran 1p"]
+    assert divider.run_case(CASE, "folder") is True
+    assert divider.run_case(CASE, "folder") is False
+    assert decks == ["tran 2p", "tran 1p", "tran 2p"]
 
 
 # bench cost
@@ -390,14 +454,14 @@ def forced_times(text, name="vcompare"):
 
 def test_detector_deck_saves_its_outputs():
     text = pfd.sweep_deck({"header": "h.spice", "netlist": "n.spice"}, np.array([1e-12, -1e-12]), "sweep")
-    assert "\n.tran 0.5p 1.330148e-08 0 4p\n" in text
+    assert "\n.tran 0.5p 1.33148e-08 0 40p\n" in text
     assert "\nsave v(ref) v(div) v(up) v(dn)\nrun\nwrdata sweep v(ref) v(div) v(up) v(dn)\n" in text
 
 
 def test_detector_runs_end_off_their_step_grid():
-    assert pfd.end(29.3e-9) == pytest.approx(29.30148e-9, abs=1e-18)
+    assert pfd.end(29.3e-9) == pytest.approx(29.3148e-9, abs=1e-18)
     text = pfd.reset_deck({"header": "h.spice", "netlist": "n.spice"}, 20e-12, -5e-12, "reset")
-    assert "\n.tran 0.5p 2.930148e-08 0 4p\n" in text
+    assert "\n.tran 0.5p 2.93148e-08 0 40p\n" in text
 
 
 @pytest.mark.parametrize("errors", [[1e-12, -1e-12], [-500e-12, 500e-12, 0.2e-12]])
@@ -528,3 +592,63 @@ def test_sweep_judges_from_the_last_edge_before_the_stop(level):
     stopped = [moment for moment, _ in edges if moment < clkmux_sweep.FORCE - 200 * PS]
     start = clkmux_sweep.judged_from(level)
     assert stopped[-2] < start < stopped[-1] - 10 * PS
+
+
+# detector sweep points and guard breakpoints
+
+def test_detector_sweep_keeps_the_points_near_the_trip(monkeypatch):
+    monkeypatch.delenv("MOISA_PFD_SWEEP", raising=False)
+    points = pfd.sweep_points()
+    assert set(points) <= set(pfd.FULL_SWEEP_PS)
+    assert [p for p in pfd.FULL_SWEEP_PS if abs(p) <= 3] == [p for p in points if abs(p) <= 3]
+    assert min(points) == -500 and max(points) == 500
+    monkeypatch.setenv("MOISA_PFD_SWEEP", "full")
+    assert pfd.sweep_points() == pfd.FULL_SWEEP_PS
+    monkeypatch.setenv("MOISA_PFD_SWEEP", "all")
+    with pytest.raises(spice.SimulationError):
+        pfd.sweep_points()
+
+
+def test_guard_points_follow_each_edge_outside_the_finer_windows():
+    windows = [(0.985e-9, 1.05e-9, 0.5 * PS), (1.15e-9, 1.2e-9, 2 * PS)]
+    times = np.array(pfd.guard_points([1e-9], windows, 10e-9))
+    assert times[0] == pytest.approx(1.05e-9 + pfd.GUARD_STEP)
+    assert times[-1] <= 1e-9 + pfd.GUARD_TAIL + 1e-18
+    assert not np.any((times > 1.15e-9 - 2 * PS) & (times < 1.2e-9 + 2 * PS))
+    inside = times[times < 1.15e-9]
+    assert np.diff(inside) == pytest.approx(np.full(inside.size - 1, pfd.GUARD_STEP))
+    assert pfd.guard_points([9.9e-9], [], 10e-9)[-1] <= 10e-9
+
+
+def test_detector_deck_guards_every_source_edge():
+    text = pfd.reset_deck({"header": "h.spice", "netlist": "n.spice"}, 20e-12, -5e-12, "reset")
+    guard = forced_times(text, "vguard")
+    fall = pfd.START + 2.5 * pfd.PERIOD
+    after = guard[(guard > fall) & (guard < fall + pfd.PERIOD / 4)]
+    assert after.size and after[-1] >= fall + pfd.GUARD_TAIL - pfd.GUARD_STEP
+    assert np.all(np.diff(after) <= pfd.GUARD_STEP + 1e-18)
+    ramp = guard[(guard > 0) & (guard < pfd.START)]
+    assert ramp.size and ramp[0] > pfd.SUPPLY_RAMP
+    assert pfd.corner_source([], "vguard") == []
+
+
+def test_run_case_keeps_the_stalled_log(monkeypatch, tmp_path):
+    def run(deck, folder, name, outputs=()):
+        (Path(folder) / (name + ".log")).write_text(deck)
+        if "2p" in deck:
+            raise spice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    assert divider.run_case(CASE, tmp_path) is True
+    assert (tmp_path / "div_stalled.log").read_text() == "tran 2p"
+    assert (tmp_path / "div.log").read_text() == "tran 1p"
+
+
+def test_detector_passes_reach_each_point_from_both_sides():
+    falling, rising = pfd.sweep_passes(pfd.SWEEP_PS, False)
+    assert np.all(np.diff(falling) < 0) and np.all(np.diff(rising) > 0)
+    assert sorted(falling) == pytest.approx(sorted(np.array(pfd.SWEEP_PS) * PS))
+    first, second = pfd.sweep_passes(pfd.FULL_SWEEP_PS, True)
+    assert len(first) + len(second) == len(pfd.FULL_SWEEP_PS)
+    assert sorted(np.concatenate([first, second])) == pytest.approx(sorted(np.array(pfd.FULL_SWEEP_PS) * PS))
+    assert not np.all(np.diff(first) < 0)

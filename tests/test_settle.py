@@ -288,3 +288,32 @@ def test_fine_runs_refuse_a_folding_off_its_twin(monkeypatch, tmp_path):
     monkeypatch.setattr(dco, "step_run", fake_step_run(8 * FS))
     with pytest.raises(spice.SimulationError, match="written-out twin"):
         settle.fine_runs({}, tmp_path, 17, 333, 397, 166.67 * PS, 1, FakeFolded())
+
+
+def test_fine_runs_without_the_check_skip_the_twin(monkeypatch, tmp_path):
+    calls = []
+    step_run = fake_step_run(8 * FS)
+
+    def counted(env, folder, settings, times, stop, step_ps=None):
+        calls.append(env.get("folded", False))
+        return step_run(env, folder, settings, times, stop, step_ps)
+
+    monkeypatch.setattr(dco, "step_run", counted)
+    runs, error = settle.fine_runs({}, tmp_path, 17, 333, 397, 166.67 * PS, 1, FakeFolded(), check=False)
+    assert error is None and len(runs) == 3
+    assert calls == [True, True, True]
+
+
+@pytest.mark.parametrize("value, check", [(None, False), ("", False), ("0", False), ("1", True)])
+def test_fold_check_reads_the_environment(monkeypatch, value, check):
+    if value is None:
+        monkeypatch.delenv("MOISA_SETTLE_FOLD_CHECK", raising=False)
+    else:
+        monkeypatch.setenv("MOISA_SETTLE_FOLD_CHECK", value)
+    assert settle.fold_check() is check
+
+
+def test_fold_check_refuses_an_unknown_value(monkeypatch):
+    monkeypatch.setenv("MOISA_SETTLE_FOLD_CHECK", "yes")
+    with pytest.raises(spice.SimulationError):
+        settle.fold_check()

@@ -259,6 +259,21 @@ def sweep_passes(points, shuffled):
     return np.sort(points)[::-1] * 1e-12, np.sort(points) * 1e-12
 
 
+def pass_trip(errors, signs):
+    """Middle of the first two compares of a pass, in its own order, whose signs differ."""
+    errors = np.asarray(errors, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if errors.ndim != 1 or signs.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("a pass needs one finite error for each sign")
+    if signs.size < 2 or signs[0] == 0:
+        raise ValueError("a pass must start with a clean sign")
+    turns = np.flatnonzero(signs != signs[0])
+    if not turns.size:
+        raise ValueError("the pass never changes sign")
+    k = turns[0]
+    return 0.5 * (errors[k - 1] + errors[k])
+
+
 def cost(start):
     """CPU seconds of the bench and its simulations, and its wall minutes since `start`."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -295,9 +310,17 @@ def main():
         print("pfd: %s" % error, file=sys.stderr)
         return 1
 
-    # phase sweep
-    sweep = np.vstack([decisions(folder / "sweep_a", vdd), decisions(folder / "sweep_b", vdd)])
-    sweep = sweep[~np.isnan(sweep[:, 0])]
+    # phase sweep, and in CI the trips of the falling and the rising pass
+    rows = [decisions(folder / name, vdd) for name in ("sweep_a", "sweep_b")]
+    rows = [part[~np.isnan(part[:, 0])] for part in rows]
+    pass_trips = None
+    if not full:
+        try:
+            pass_trips = [pass_trip(part[:, 0], decided(part)) for part in rows]
+        except ValueError as error:
+            print("pfd: %s" % error, file=sys.stderr)
+            return 1
+    sweep = np.vstack(rows)
     placed = sum(len(errors) for errors in passes)
     if len(sweep) != placed:
         print("pfd: %d of %d sweep edges compared" % (len(sweep), placed), file=sys.stderr)
@@ -337,6 +360,9 @@ def main():
     print("sweep_points = %d" % len(sweep))
     print("worst_wrong_ps = %.3f" % (worst_wrong * 1e12))
     print("trip_offset_ps = %.3f" % (trip * 1e12))
+    if pass_trips:
+        print("trip_after_up_ps = %.3f" % (pass_trips[0] * 1e12))
+        print("trip_after_dn_ps = %.3f" % (pass_trips[1] * 1e12))
     for name, figure in (("fast", "fast_dn_pct"), ("slow", "slow_up_pct")):
         if name in right:
             print("%s = %.1f" % (figure, right[name]))

@@ -652,3 +652,21 @@ def test_detector_passes_reach_each_point_from_both_sides():
     assert len(first) + len(second) == len(pfd.FULL_SWEEP_PS)
     assert sorted(np.concatenate([first, second])) == pytest.approx(sorted(np.array(pfd.FULL_SWEEP_PS) * PS))
     assert not np.all(np.diff(first) < 0)
+
+
+def test_pass_trip_is_the_first_turn_of_a_pass():
+    falling = np.array([500, 2, 0.7, -0.4, -0.7, -3, -500]) * PS
+    signs = np.array([1, 1, 1, 1, -1, -1, -1])
+    assert pfd.pass_trip(falling, signs) == pytest.approx(-0.55 * PS)
+    rising = falling[::-1]
+    assert pfd.pass_trip(rising, -signs[::-1]) == pytest.approx(-0.55 * PS)
+    assert pfd.pass_trip(rising, np.array([-1, -1, -1, -1, -1, 1, 1])) == pytest.approx(1.35 * PS)
+
+
+@pytest.mark.parametrize("signs", [[1, 1, 1], [0, 1, -1], [1, -1]])
+def test_pass_trip_rejects_a_pass_without_a_clean_turn(signs):
+    errors = np.arange(len(signs), dtype=float) * PS
+    if len(signs) == 2:
+        errors = errors[:1]
+    with pytest.raises(ValueError):
+        pfd.pass_trip(errors, np.array(signs))

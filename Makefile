@@ -76,10 +76,10 @@ clkmux-sweep: build
 # CORNER, CI running only their points of least margin; the printed figures are kept in
 # build/TARGET_CORNER.txt, failures included
 divider-sweep pfd-sweep settle-fold-check: build
-	rm -rf build/$@
-	$(RECORD_$@) signoff sim $(CONFIG) $(BENCH_$@) --corner $(CORNER) --out build/$@; \
+	rm -rf build/$@_$(CORNER)
+	$(RECORD_$@) signoff sim $(CONFIG) $(BENCH_$@) --corner $(CORNER) --out build/$@_$(CORNER); \
 	status=$$?; \
-	cp build/$@/spec/$(BENCH_$@)/$(CORNER)/command.log build/$@_$(CORNER).txt || exit 1; \
+	cp build/$@_$(CORNER)/spec/$(BENCH_$@)/$(CORNER)/command.log build/$@_$(CORNER).txt || exit 1; \
 	cat build/$@_$(CORNER).txt; \
 	grep -q "$(SHOWN_$@)" build/$@_$(CORNER).txt || { echo "$@: no $(SHOWN_$@) line"; exit 1; }; \
 	exit $$status

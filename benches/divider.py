@@ -392,7 +392,11 @@ def main():
                    case["stop"] * 1e12 / step_ps(case["period"]) * devices[case["kind"]])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
-        fine_runs = sum(dco.gather([pool.submit(run_case, case, folder) for case in queue]))
+        fine = dco.gather([pool.submit(run_case, case, folder) for case in queue])
+    fine_runs = sum(fine)
+    if fine_runs:
+        print("# repeated at %g ps after a stall: %s"
+              % (FINE_STEP_PS, " ".join(case["name"] for case, used in zip(queue, fine) if used)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     simulated_ns = sum(case["stop"] for case in cases) * 1e9

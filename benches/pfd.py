@@ -2,6 +2,8 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -44,12 +46,17 @@ SOURCE_STEP = 2e-12
 GUARD_TAIL = 190e-12
 GUARD_STEP = 5e-12
 STEP_PS = 40.0
+# a run that still stalls is repeated at the old maximum step, which gave the same figures
+FALLBACK_STEP_PS = 4.0
 
 
 def levels(steps, stop):
-    """PWL with 20 ps edges through (time, level) steps, starting low."""
+    """PWL with 20 ps edges through (time, level) steps, starting low. Steps whose edge would
+    end after `stop` are left out, so that the points keep rising in time."""
     points, level = ["0 0"], 0
     for time, new in sorted(steps):
+        if time + EDGE / 2 >= stop:
+            break
         if new != level:
             points += ["%.6g %s" % (time - EDGE / 2, "{vdd}" if level else "0"),
                        "%.6g %s" % (time + EDGE / 2, "{vdd}" if new else "0")]
@@ -62,11 +69,11 @@ def clock(rises, stop):
     return levels([(t, 1) for t in rises] + [(t + PERIOD / 2, 0) for t in rises], stop)
 
 
-def end(stop):
+def end(stop, step_ps=STEP_PS):
     """Stop time of a run, a fraction of a step past `stop`. The steps after a source edge
     fall on a grid of round times, and a run that ends on it can be left a last step of
     almost nothing, which fails to converge."""
-    return stop + 0.37e-12 * STEP_PS
+    return stop + 0.37e-12 * step_ps
 
 
 def source_windows(ref_rises, div_rises, reset_steps, stop):
@@ -100,7 +107,7 @@ def corner_source(times, name):
     return ["%s %s_node 0 pwl(0 0 %s)" % (name, name, corners), "r%s %s_node 0 1g" % (name[1:], name)]
 
 
-def deck(env, title, ref_rises, div_rises, reset_steps, stop, data):
+def deck(env, title, ref_rises, div_rises, reset_steps, stop, data, step_ps=STEP_PS):
     compared, others = source_windows(ref_rises, div_rises, reset_steps, stop)
     window_step = spice.window_step()
     edges = [edge for edge in list(ref_rises) + list(div_rises) if edge < stop]
@@ -152,31 +159,31 @@ echo moisa-done
 .endc
 .end
 """ % (clock(ref_rises, stop), clock(div_rises, stop), levels(reset_steps, stop), forced,
-       end(stop), STEP_PS, data)
+       end(stop, step_ps), step_ps, data)
 
 
-def sweep_deck(env, errors, name):
+def sweep_deck(env, errors, name, step_ps=STEP_PS):
     # the divider restarts one period after the release, then one error per cycle
     ref_rises = START + PERIOD * np.arange(len(errors) + 2)
     div_rises = ref_rises[1:len(errors) + 1] + np.asarray(errors)
     stop = ref_rises[-1] + 0.3e-9
-    return deck(env, "phase sweep", ref_rises, div_rises, [(START + RELEASE, 1)], stop, name)
+    return deck(env, "phase sweep", ref_rises, div_rises, [(START + RELEASE, 1)], stop, name, step_ps)
 
 
-def frequency_deck(env, ratio, name):
+def frequency_deck(env, ratio, name, step_ps=STEP_PS):
     ref_rises = START + PERIOD * np.arange(FREQUENCY_CYCLES + 2)
     div_rises = START + PERIOD + PERIOD / ratio * np.arange(int(FREQUENCY_CYCLES * ratio) + 1)
     stop = ref_rises[-1] + 0.3e-9
-    return deck(env, "frequency offset", ref_rises, div_rises, [(START + RELEASE, 1)], stop, name)
+    return deck(env, "frequency offset", ref_rises, div_rises, [(START + RELEASE, 1)], stop, name, step_ps)
 
 
-def reset_deck(env, before, after, name):
+def reset_deck(env, before, after, name, step_ps=STEP_PS):
     # three cycles of the opposite sign, a divider restart, then one compared edge
     ref_rises = START + PERIOD * np.arange(8)
     div_rises = list(ref_rises[1:4] + before) + [ref_rises[6] + after]
     resets = [(START + RELEASE, 1), (ref_rises[4] + RELEASE, 0), (ref_rises[5] + RELEASE, 1)]
     stop = ref_rises[-1] + 0.3e-9
-    return deck(env, "reset release", ref_rises, div_rises, resets, stop, name)
+    return deck(env, "reset release", ref_rises, div_rises, resets, stop, name, step_ps)
 
 
 def decisions(path, vdd):
@@ -240,6 +247,22 @@ def judge(error, balance, sign, window=WINDOW):
     return best[1:]
 
 
+def run_deck(build, folder, name):
+    """Run the deck that build(step_ps) writes at STEP_PS, and again at FALLBACK_STEP_PS if
+    its step collapses. Returns True when the fallback was used."""
+    try:
+        spice.run(build(STEP_PS), folder, name, [name])
+        return False
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    log = Path(folder) / (name + ".log")
+    if log.is_file():
+        log.replace(log.with_name(name + "_stalled.log"))
+    spice.run(build(FALLBACK_STEP_PS), folder, name, [name])
+    return True
+
+
 def sweep_points():
     """Placed time errors (ps) of the sweep, the whole sweep where MOISA_PFD_SWEEP is full."""
     mode = os.environ.get("MOISA_PFD_SWEEP", "")
@@ -298,17 +321,22 @@ def main():
     # run with the whole sweep alone
     decks = {}
     if full:
-        decks["fast"] = frequency_deck(env, 1 + FREQUENCY_OFFSET, "fast")
-        decks["slow"] = frequency_deck(env, 1 - FREQUENCY_OFFSET, "slow")
-    decks["sweep_b"] = sweep_deck(env, passes[1], "sweep_b")
-    decks["sweep_a"] = sweep_deck(env, passes[0], "sweep_a")
+        decks["fast"] = partial(frequency_deck, env, 1 + FREQUENCY_OFFSET, "fast")
+        decks["slow"] = partial(frequency_deck, env, 1 - FREQUENCY_OFFSET, "slow")
+    decks["sweep_b"] = partial(sweep_deck, env, passes[1], "sweep_b")
+    decks["sweep_a"] = partial(sweep_deck, env, passes[0], "sweep_a")
     for name, after, before in RESTARTS:
-        decks[name] = reset_deck(env, before, after, name)
+        decks[name] = partial(reset_deck, env, before, after, name)
     try:
-        spice.run_many([(text, folder, name, [name]) for name, text in decks.items()], count=spice.workers())
+        with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+            futures = {name: pool.submit(run_deck, build, folder, name) for name, build in decks.items()}
+            fallback = [name for name, future in futures.items() if future.result()]
     except spice.SimulationError as error:
         print("pfd: %s" % error, file=sys.stderr)
         return 1
+    if fallback:
+        print("# repeated at %g ps outside the windows after a stall: %s"
+              % (FALLBACK_STEP_PS, " ".join(fallback)))
 
     # phase sweep, and in CI the trips of the falling and the rising pass
     rows = [decisions(folder / name, vdd) for name in ("sweep_a", "sweep_b")]
@@ -368,6 +396,7 @@ def main():
             print("%s = %.1f" % (figure, right[name]))
     print("reset_errors = %d" % reset_errors)
     print("window_step_ps = %g" % (spice.window_step() * 1e12))
+    print("fallback_runs = %d" % len(fallback))
     cpu_s, wall_min = cost(start)
     print("cpu_s = %.0f" % cpu_s)
     print("wall_min = %.2f" % wall_min)

@@ -670,3 +670,52 @@ def test_pass_trip_rejects_a_pass_without_a_clean_turn(signs):
         errors = errors[:1]
     with pytest.raises(ValueError):
         pfd.pass_trip(errors, np.array(signs))
+
+
+@pytest.mark.parametrize("deck", ["sweep", "reset"])
+def test_detector_sources_rise_in_time(deck):
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    if deck == "sweep":
+        text = pfd.sweep_deck(env, np.array([1e-12, -1e-12, 20e-12]), "sweep")
+    else:
+        text = pfd.reset_deck(env, 20e-12, -5e-12, "reset")
+    for name in ("Vref", "Vdiv", "Vrst"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        times = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()[::2]]
+        assert np.all(np.diff(times) > 0), name
+
+
+def test_detector_levels_leave_out_steps_past_the_stop():
+    text = pfd.levels([(1e-9, 1), (3e-9, 0), (5e-9, 1)], 4e-9)
+    assert text == "pwl(0 0 9.9e-10 0 1.01e-09 {vdd} 2.99e-09 {vdd} 3.01e-09 0 4e-09 0)"
+
+
+def test_detector_repeats_a_stalled_run_at_the_old_step(monkeypatch, tmp_path):
+    steps = []
+
+    def run(deck, folder, name, outputs=()):
+        (Path(folder) / (name + ".log")).write_text(deck)
+        steps.append(deck)
+        if deck == "40.0":
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    assert pfd.run_deck(str, tmp_path, "reset") is True
+    assert steps == ["40.0", "4.0"]
+    assert (tmp_path / "reset_stalled.log").read_text() == "40.0"
+    assert pfd.run_deck(lambda step: "%g" % step, tmp_path, "sweep") is False
+
+
+def test_detector_raises_other_failures(monkeypatch, tmp_path):
+    def run(deck, folder, name, outputs=()):
+        raise spice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="singular"):
+        pfd.run_deck(str, tmp_path, "reset")
+
+
+def test_detector_fallback_deck_steps_at_the_old_maximum():
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    text = pfd.reset_deck(env, 20e-12, -5e-12, "reset", pfd.FALLBACK_STEP_PS)
+    assert "\n.tran 0.5p 2.930148e-08 0 4p\n" in text

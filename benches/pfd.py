@@ -41,12 +41,13 @@ WINDOW = 1e-12
 EDGE_WINDOW = (-15e-12, 50e-12)
 SUPPLY_RAMP = 150e-12
 SOURCE_STEP = 2e-12
-# A step above about 4 ps stalls the drivers in the 150 ps after a source edge, so that span
-# gets a breakpoint every GUARD_STEP and the quiet rest of the cycle runs at STEP_PS.
+# A step above about 4 ps stalls a driver some 60 ps after its source edge (tt, schematic),
+# so each source edge gets a breakpoint every GUARD_STEP up to GUARD_TAIL after it, and the
+# quiet rest of the cycle runs at STEP_PS.
 GUARD_TAIL = 190e-12
 GUARD_STEP = 5e-12
 STEP_PS = 40.0
-# a run that still stalls is repeated at the old maximum step, which gave the same figures
+# a run that stalls all the same is repeated at the old maximum step
 FALLBACK_STEP_PS = 4.0
 
 

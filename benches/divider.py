@@ -28,13 +28,10 @@ OUTPUT_PERIODS = 2
 LEAN_OUTPUT_PERIODS = 1
 STEPS_A_PERIOD = 50
 MAX_STEP_PS = 2.0
-# Now and then the step collapses on the clock source's node (tap_ring, 30 Ohm into the tap's
-# 6 fF), so a run that stalls is repeated at this step. Only that run is repeated, because at
-# tt and ss_hot the next one rarely stalls.
+# Now and then the kit models collapse the step on a clock edge at any corner, so a run that
+# stalls is repeated at this step. Only the stalled run is repeated, because the next one
+# rarely stalls.
 FINE_STEP_PS = 1.0
-# at ff_cold a third of the runs stalled at the coarse step, so ff starts at the fine step
-# rather than lose a first attempt
-FINE_PROCESSES = ("ff",)
 # The second release lies 4 N + 11.37 periods after the first whatever the count length,
 # because the early end of the first-edge spread comes from a release taken by the rising edge
 # just after it (9.07 GHz, N 16 at tt), which a shift of 1 ps hands to the next edge.
@@ -71,10 +68,6 @@ def pwl(times, levels):
 
 def step_ps(period):
     return float(np.clip(period * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
-
-
-def first_step_ps(env, period):
-    return FINE_STEP_PS if env.get("process") in FINE_PROCESSES else step_ps(period)
 
 
 def control(stop, vectors, output, step, uic=False):
@@ -124,7 +117,7 @@ def divider_case(env, shape, ghz, ratio, phase, second_reset, periods=None):
     output = name + ".dat"
     vectors = ["v(clk)", "v(div)", "v(rst_n)", "i(vdiv)"]
     decks = [deck + control(stop, vectors, output, step, uic=True)
-             for step in (first_step_ps(env, period), FINE_STEP_PS)]
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="divider", name=name, ghz=ghz, ratio=ratio, period=period, stop=stop,
                 decks=decks, output=output, resets=len(edges), periods=periods)
 
@@ -151,7 +144,7 @@ def prescaler_case(env, shape, ghz, start):
             "v(xpre.%s)=%g" % (n, env["vdd"] * (generator.random() < 0.5)) for n in nodes)
     output = name + ".dat"
     decks = [deck + control(stop, ["v(clk)", "v(mon)"], output, step, uic=start == "random")
-             for step in (first_step_ps(env, period), FINE_STEP_PS)]
+             for step in (step_ps(period), FINE_STEP_PS)]
     return dict(kind="prescaler", name=name, ghz=ghz, period=period, stop=stop,
                 decks=decks, output=output)
 

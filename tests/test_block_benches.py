@@ -278,16 +278,13 @@ def test_run_case_runs_a_fine_first_deck_once(monkeypatch):
     assert decks == ["tran 1p"]
 
 
-@pytest.mark.parametrize("process, step, top", [("ff", 1.0, 1.0), ("tt", 2.0, 1.45985),
-                                                ("ss", 2.0, 1.45985)])
-def test_fast_corner_starts_at_the_fine_step(process, step, top):
+@pytest.mark.parametrize("process", ["ff", "tt", "ss"])
+def test_every_corner_starts_at_the_coarse_step(process):
     env = {"name": process, "process": process, "header": "h.spice", "netlist": "n.spice", "vdd": VDD}
-    assert divider.first_step_ps(env, 400 * PS) == step
     coarse, fine = divider.divider_case(env, SHAPE, 4.0, 24, 0.13, False)["decks"]
-    assert "\ntran %gp " % step in coarse and "\ntran 1p " in fine
-    assert (coarse == fine) == (process == "ff")
+    assert "\ntran 2p " in coarse and "\ntran 1p " in fine
     coarse, fine = divider.prescaler_case(env, SHAPE, 13.7, "ramp")["decks"]
-    assert "\ntran %gp " % top in coarse and "\ntran 1p " in fine
+    assert "\ntran 1.45985p " in coarse and "\ntran 1p " in fine
 
 
 def test_second_release_keeps_its_phase_when_the_counts_change(monkeypatch):

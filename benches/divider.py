@@ -28,9 +28,9 @@ OUTPUT_PERIODS = 2
 LEAN_OUTPUT_PERIODS = 1
 STEPS_A_PERIOD = 50
 MAX_STEP_PS = 2.0
-# Now and then the kit models collapse the step on a clock edge at any corner, so a run that
-# stalls is repeated at this step. Only the stalled run is repeated, because the next one
-# rarely stalls.
+# Now and then the step collapses on the clock source's node (tap_ring, 30 Ohm into the tap's
+# 6 fF), so a run that stalls is repeated at this step. Only that run is repeated: the whole
+# sweep stalled in 1 of 29 runs at tt, none of 25 at ss_hot and 6 of 29 at ff_cold (schematic).
 FINE_STEP_PS = 1.0
 # The second release lies 4 N + 11.37 periods after the first whatever the count length,
 # because the early end of the first-edge spread comes from a release taken by the rising edge

@@ -13,9 +13,9 @@ N = 24
 KP = logic.KP_RESET
 KI = logic.KI_RESET
 START_PS = 40.0
-# In 200-cycle runs (schematic, at the three corners) the lock flag first rose at cycle 94 to
-# 101 and stayed high, so 140 cycles leave some 40 held cycles against the 16 the row needs.
-CYCLES = 140
+# The lock flag first rose at cycle 94 at tt and 119 at ff_cold (schematic) and stayed high,
+# so 160 cycles leave at least 40 held cycles against the 16 the row needs.
+CYCLES = 160
 HELD = 16
 RELEASE = 0.5e-9
 DIVIDER_DELAY = 0.02

@@ -8,7 +8,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean \
+	loop-checks loop-drift loop-halving
 
 setup: $(VENV)/ok
 
@@ -70,6 +71,26 @@ clkmux-sweep: build
 	MOISA_CLKMUX_BEFORE=$(CURDIR)/$(SWEEP)/clkmux_before.sp signoff sim $(CONFIG) clkmux --corner ss_hot --out $(SWEEP)/run
 	cp $(SWEEP)/run/spec/clkmux/ss_hot/clkmux_sweep.txt $(SWEEP).txt
 	cat $(SWEEP).txt
+
+# Method checks of the loop bench at tt, each recorded in build/NAME.txt: the folded deck
+# against the written-out one, the open run at the start code over 100 ns with the bias
+# started unsettled and settled, and the whole bench on a forced step of 0.25 ps. The first
+# two print none of the loop's rows, so signoff's exit is ignored and the bench's own verdict
+# file decides.
+loop-checks loop-drift: build
+	rm -rf build/$(subst -,_,$@) build/$(subst -,_,$@).txt
+	-MOISA_LOOP_METHOD=$(subst loop-,,$@) signoff sim $(CONFIG) loop --corner tt --out build/$(subst -,_,$@) \
+		> build/$(subst -,_,$@).log 2>&1
+	test -f build/$(subst -,_,$@)/spec/loop/tt/loop_run/$(subst -,_,$@).txt || (cat build/$(subst -,_,$@).log; exit 1)
+	cat build/$(subst -,_,$@)/spec/loop/tt/command.log build/$(subst -,_,$@)/spec/loop/tt/loop_run/$(subst -,_,$@).txt \
+		> build/$(subst -,_,$@).txt
+	cat build/$(subst -,_,$@).txt
+
+loop-halving: build
+	rm -rf build/loop_halving build/loop_halving.txt
+	MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) loop --corner tt --out build/loop_halving > build/loop_halving.txt 2>&1 \
+		|| (cat build/loop_halving.txt; exit 1)
+	cat build/loop_halving.txt
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
+import os
 import queue
 import resource
 import sys
@@ -23,7 +24,7 @@ REVERSING_LIMIT = 40
 # The near-trip run ends on its own reversals: the logic's bench output rises two reference
 # edges after the one that reads the fourth turn of the kick's sign, and a stop condition ends
 # the run there. The run is cut at REVERSING_CAP compares if the transistors reverse fewer times.
-REVERSING_ROOM = 2
+REVERSING_ROOM = 1
 REVERSING_CAP = 30
 STOP_LEVEL = 0.3
 # the detector's round whose trip places the near-trip run: the second, resolved to about 1 ps,
@@ -34,8 +35,19 @@ START_ROUND = 1
 # runs share the machine; they finish on the cores it leaves.
 SIDE_NICE = 5
 OFFSET_COMPARES = 3
-# the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
-SETTLE_NS = 5.0
+START_DRIFT_COMPARES = 4
+# The ring's period settles to within 0.2 fs about 3 ns after power-up at tt. Every deck but
+# the first starts the bias filter at its running point, so nothing slower is left to wait for.
+SETTLE_NS = 3.0
+# The ring's start lifts vstarve, which then decays with the filter's 242 ns. The lift is read
+# over the last ns before the release in the first deck, and each later deck starts vstarve
+# that much below its own operating point.
+KICK_SPAN_S = 1e-9
+OPERATING_STOP_S = 2e-12
+# open runs of make loop-drift, from the release, and the share of the unsettled run's
+# drift a ns that the settled run may keep
+DRIFT_RECORD_S = 100e-9
+DRIFT_SETTLED_SHARE = 0.1
 SAMPLE_DELAY = 1e-9
 # The folded and the written-out deck are compared over their first 4 ns, to the limit set in
 # moisa.fold; the offset run in the folded deck takes out the gap that remains.
@@ -57,7 +69,7 @@ TRIP_UNJUDGED_S = 1e-12
 WINDOW_MARGIN = 6e-12
 WORD_FIELDS = (("acc", 20), ("decided", 13), ("state", 3))
 COLUMNS = ("ref", "div", "osc_div", "core_clk", "fine", "prop", "coarse", "lock", "ref_lost",
-           "start_err", "acc", "decided", "state")
+           "start_err", "acc", "decided", "state", "vstarve")
 
 
 def start_levels(band, fine):
@@ -68,13 +80,15 @@ def start_levels(band, fine):
 
 
 def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-              stop=False, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S):
+              stop=False, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S,
+              vstarve_start=None):
     """Every analog block as transistors around the co-simulated logic.
 
     An open deck feeds the logic no detector sign, so it holds its start codes. folded is
     the text of a dco_folded subcircuit that stands in for the dco. With stop, the run ends
     where the logic's stop output rises (see cosim.PARAMETERS), or else at t_stop. The time
-    step stays at or below step inside each (start, end) of windows.
+    step stays at or below step inside each (start, end) of windows. vstarve_start, when
+    given, is the initial condition of the bias filter node.
     """
     vdd = env["vdd"]
     outputs = {name: name for name in loop.CODE_NETS}
@@ -85,7 +99,8 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         outputs[name] = name
     for field, width in WORD_FIELDS:
         outputs.update({"%s%d" % (field, bit): "%s%d" % (field, bit) for bit in range(width)})
-    saves = ["ref", "div", "osc_div", "core_clk", "lock", "ref_lost", "start_err"] + loop.CODE_NETS
+    saves = ["ref", "div", "osc_div", "core_clk", "lock", "ref_lost", "start_err", "vstarve"]
+    saves += loop.CODE_NETS
     saves += ["%s%d" % (field, bit) for field, width in WORD_FIELDS for bit in range(width)]
     release = rises[0]
     oscillator = dco.instance(name="xdco", supply="vdd_osc").rstrip()
@@ -135,8 +150,11 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
                                undefined=start_levels(band, fine))
     if len(windows):
         lines += detector.forced_lines(windows, step)
+    start = dco.start_conditions(name="xdco", vdd=vdd).rstrip()
+    if vstarve_start is not None:
+        start += " v(vstarve)=%.7f" % vstarve_start
     lines += [
-        dco.start_conditions(name="xdco", vdd=vdd).rstrip(),
+        start,
         ".tran %gp %.6gn 0 %gp" % (run_step * 1e12, t_stop * 1e9 + 0.0003, run_step * 1e12),
         # at ff_cold the closed deck's operating point failed (timestep too small) on floating
         # gate nodes of the coarse bank; the shunt the dco bench measures with finds it
@@ -145,6 +163,7 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         "save %s" % " ".join("v(%s)" % net for net in saves + (["run_stop"] if stop else [])),
         "stop when v(run_stop) > %g" % STOP_LEVEL if stop else "",
         "run",
+        "rusage all",
         "let vdd_value = %g" % vdd,
     ]
     lines += loop.code_sum_lines()
@@ -152,12 +171,17 @@ def loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, f
         lines += loop.word_lines(field + "_word", field, width)
     lines += [
         "wrdata loop.txt v(ref) v(div) v(osc_div) v(core_clk) fine_code prop_sum coarse_sum "
-        "v(lock) v(ref_lost) v(start_err) acc_word decided_word state_word",
+        "v(lock) v(ref_lost) v(start_err) acc_word decided_word state_word v(vstarve)",
         "echo moisa-done",
         ".endc",
         ".end",
     ]
     return "\n".join(line for line in lines if line) + "\n"
+
+
+def record(path, verdict):
+    """Verdict of a method check that a make target runs outside the bench's rows."""
+    path.write_text("verdict = %s\n" % verdict)
 
 
 def cpu_seconds():
@@ -167,14 +191,33 @@ def cpu_seconds():
 
 
 def simulate(env, folder, vvp, rises, t_stop, title, band, fine, closed=True, folded=None,
-             stop=False, nice=0, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S):
+             stop=False, nice=0, windows=(), step=detector.WINDOW_STEP, run_step=RUN_STEP_S,
+             vstarve_start=None):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(loop_deck(env, folder, vvp, rises, t_stop, title, band, fine, closed, folded, stop,
-                        windows, step, run_step),
+                        windows, step, run_step, vstarve_start),
               folder, "loop", ["loop.txt"], nice=nice)
     t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
     run = dict(zip(COLUMNS, columns))
     run["t"] = t
+    return run
+
+
+def settled_simulate(env, folder, vvp, rises, t_stop, title, band, fine, kick, **options):
+    """simulate with vstarve started `kick` below the deck's own operating point, which a run
+    of the same deck over its first time steps gives."""
+    folder.mkdir(parents=True, exist_ok=True)
+    closed, folded = options.get("closed", True), options.get("folded")
+    deck = loop_deck(env, folder, vvp, rises, OPERATING_STOP_S, title + ", operating point", band,
+                     fine, closed, folded)
+    spice.run(deck, folder, "operating", ["loop.txt"], nice=options.get("nice", 0))
+    t, columns = spice.read_wrdata(folder / "loop.txt", len(COLUMNS))
+    if t[0] != 0:
+        raise spice.SimulationError("%s: the operating run starts at %g s" % (folder, t[0]))
+    operating = float(columns[COLUMNS.index("vstarve")][0])
+    run = simulate(env, folder, vvp, rises, t_stop, title, band, fine,
+                   vstarve_start=operating - kick, **options)
+    run["vstarve_operating"] = operating
     return run
 
 
@@ -316,22 +359,42 @@ def reached(acc, prop_to_lsb):
     return (acc >> 10) + prop_to_lsb * (acc & 1023) / 1024
 
 
+def fold_gap(runs, vdd):
+    """Largest mean-period gap between a folded and a written-out check run, over osc_div and
+    core_clk after their first periods."""
+    gaps = []
+    for net in ("osc_div", "core_clk"):
+        edges = [measure.crossings(run["t"], run[net], vdd / 2) for run in runs]
+        edges = [times[(times > FOLD_CHECK_S / 4) & (times < FOLD_CHECK_S - 0.1e-9)] for times in edges]
+        if edges[0].size != edges[1].size or edges[0].size < 10:
+            raise spice.SimulationError("the folded deck gave %d %s edges, the written-out one %d"
+                                        % (edges[0].size, net, edges[1].size))
+        gaps.append(abs(np.polyfit(np.arange(edges[0].size), edges[0] - edges[1], 1)[0]))
+    return max(gaps)
+
+
 def main():
     wall_start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "loop_run"
     workers = max(3, spice.workers(3))
+    spice.limit_processes(workers)
+    method = os.environ.get("MOISA_LOOP_METHOD", "")
+    if method not in ("", "checks", "drift"):
+        raise spice.SimulationError("MOISA_LOOP_METHOD = %s is neither checks nor drift" % method)
     forced_step = spice.window_step(detector.WINDOW_STEP)
     vdd = env["vdd"]
     netlist = open(env["netlist"]).read()
 
-    # The detector's trip runs alongside everything up to the closed runs. The band search
-    # runs its nine points around the target side by side, because this bench is the longest.
-    trip_pool = ThreadPoolExecutor(max_workers=1)
+    # The detector's trip runs alongside everything up to the closed runs. No more than
+    # `workers` ngspice runs go at once, whichever part of the bench starts them.
+    trip_pool = trip_job = None
     rounds = queue.Queue()
-    trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", rounds, forced_step,
-                                late_from=START_ROUND + 1, nice=SIDE_NICE)
-    codes = lockcodes.find_band(env, folder / "lock_codes", N, 9)
+    if not method:
+        trip_pool = ThreadPoolExecutor(max_workers=1)
+        trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", rounds, forced_step,
+                                    late_from=START_ROUND + 1, nice=SIDE_NICE)
+    codes = lockcodes.find_band(env, folder / "lock_codes", N, workers)
     band = codes["band"]
     first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
     print("lock_band = %d" % band)
@@ -342,32 +405,58 @@ def main():
     release = SETTLE_NS * 1e-9
     first_guess = release + loop.REF_PERIOD
     nominal = [release + k * loop.REF_PERIOD for k in range(OFFSET_COMPARES + 2)]
-    # the folded check run goes on to the first divided edge, which places the offset run's windows
+    # the first run goes on to the first divided edge, which places the offset run's windows
     predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
-    def open_run(name, fine, stop, folded_text, windows=(), rises=nominal, run_step=RUN_STEP_S):
-        vvp = cosim.build(folder / ("rtl_" + name), N=N, KP=KP, KI=KI, START_STATE=logic.TRACK,
-                          START_BAND=band, START_ACC=fine * 1024)
-        return simulate(env, folder / name, vvp, rises, stop, "* moisa loop, open at fine %d" % fine,
-                        band, fine, closed=False, folded=folded_text, windows=windows,
-                        step=forced_step, run_step=run_step)
+    def open_run(name, acc, stop, folded_text, windows=(), rises=nominal, run_step=RUN_STEP_S,
+                 kick=None, settle_fine=None):
+        params = dict(N=N, KP=KP, KI=KI, START_STATE=logic.TRACK, START_BAND=band, START_ACC=acc)
+        held = acc >> 10
+        if settle_fine is not None:
+            params["SETTLE_FINE"] = held = settle_fine
+        vvp = cosim.build(folder / ("rtl_" + name), **params)
+        title = "* moisa loop, open at accumulator %d" % acc
+        options = dict(closed=False, folded=folded_text, windows=windows, step=forced_step,
+                       run_step=run_step, nice=SIDE_NICE)
+        if kick is None:
+            return simulate(env, folder / name, vvp, rises, stop, title, band, held, **options)
+        return settled_simulate(env, folder / name, vvp, rises, stop, title, band, held, kick, **options)
 
     def folded_at(fine, low, high):
         return fold.folded(netlist, dco.code_levels(band, fine), fold.moving_ports(low, high))[0]
 
     # The oscillator alone gives its LSB and proportional unit around the first code, while the
-    # folded deck runs there at the run step to place the offset run, and the folded and the
-    # written-out deck run at the fold check's step.
+    # first whole deck runs there, unsettled, to place the offset run and to read the bias kick.
     check_folded = folded_at(first_fine, first_fine - FOLD_MARGIN, first_fine + FOLD_MARGIN)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        check_jobs = [pool.submit(open_run, name, first_fine, stop, text, run_step=run_step)
-                      for name, text, stop, run_step in (
-                          ("folded", check_folded, predict_stop, RUN_STEP_S),
-                          ("folded_fine_step", check_folded, FOLD_CHECK_S, FOLD_STEP_S),
-                          ("written_out", None, FOLD_CHECK_S, FOLD_STEP_S))]
-        units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, 4,
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        first_job = pool.submit(open_run, "folded", first_fine * 1024, predict_stop, check_folded)
+        units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, workers,
                                 settle=20, periods=16)
-        check_runs = [job.result() for job in check_jobs]
+        first_run = first_job.result()
+    bias_kick = loop.start_kick(first_run["t"], first_run["vstarve"], release, KICK_SPAN_S)
+    print("bias_operating_v = %.6f" % first_run["vstarve"][0])
+    print("bias_start_kick_mv = %.4f" % (bias_kick * 1e3))
+
+    if method == "checks":
+        # Folding must not move the ring: the mean period over the check run, after its first
+        # periods, agrees with the written-out deck's. The first edges part by a fixed few tens
+        # of fs from the start-up's time steps, which no later run measures against.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(open_run, name, first_fine * 1024, FOLD_CHECK_S, text,
+                                run_step=FOLD_STEP_S, kick=bias_kick)
+                    for name, text in (("folded_fine_step", check_folded), ("written_out", None))]
+            check_runs = [job.result() for job in jobs]
+        gap = fold_gap(check_runs, vdd)
+        print("fold_period_gap_fs = %.3f" % (gap * 1e15))
+        print("fold_tolerance_fs = %.3f" % (fold.TOLERANCE_S * 1e15))
+        print("cpu_s = %.0f" % cpu_seconds())
+        print("wall_min = %.1f" % ((time.monotonic() - wall_start) / 60))
+        if gap > fold.TOLERANCE_S:
+            raise spice.SimulationError("the folded deck's period parts from the written-out deck's "
+                                        "by %.2f fs" % (gap * 1e15))
+        record(folder / "loop_checks.txt", "fold check passed")
+        return 0
+
     slope = units["lsb_ps_per_ref"] * 1e-12
     prop_to_lsb = units["prop_to_lsb"]
     settle_fine = int(np.clip(round(units["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
@@ -375,27 +464,11 @@ def main():
     print("lsb_ps_per_ref = %.5f" % (slope * 1e12))
     print("prop_to_lsb = %.4f" % prop_to_lsb)
 
-    # Folding must not move the ring: the mean period over the check run, after its first
-    # periods, agrees with the written-out deck's. The first edges part by a fixed few tens of
-    # fs from the start-up's time steps, which no later run measures against.
-    gaps = []
-    for net in ("osc_div", "core_clk"):
-        edges = [measure.crossings(run["t"], run[net], vdd / 2) for run in check_runs[1:]]
-        edges = [times[(times > FOLD_CHECK_S / 4) & (times < FOLD_CHECK_S - 0.1e-9)] for times in edges]
-        if edges[0].size != edges[1].size or edges[0].size < 10:
-            raise spice.SimulationError("the folded deck gave %d %s edges, the written-out one %d"
-                                        % (edges[0].size, net, edges[1].size))
-        gaps.append(abs(np.polyfit(np.arange(edges[0].size), edges[0] - edges[1], 1)[0]))
-    print("fold_period_gap_fs = %.3f" % (max(gaps) * 1e15))
-    if max(gaps) > fold.TOLERANCE_S:
-        raise spice.SimulationError("the folded deck's period parts from the written-out deck's by "
-                                    "%.2f fs" % (max(gaps) * 1e15))
-
     # The offset run's reference edges are placed on its divided edges, as in the closed runs:
-    # the check run's first divided edge, moved by the code between the two runs over the time
-    # since power-up, then a period and the oscillator's own offset a compare.
-    check_first = first_divided(check_runs[0], vdd, release, first_guess)
-    check_refs = measure.crossings(check_runs[0]["t"], check_runs[0]["ref"], vdd / 2)
+    # the first run's divided edge, moved by the code between the two runs over the time since
+    # power-up, then a period and the oscillator's own offset a compare.
+    check_first = first_divided(first_run, vdd, release, first_guess)
+    check_refs = measure.crossings(first_run["t"], first_run["ref"], vdd / 2)
     delay_guess = check_refs[np.argmin(np.abs(check_refs - release))] - release
     moved = slope * (settle_fine - first_fine) * check_first / loop.REF_PERIOD
     gained = loop.REF_PERIOD + slope * (settle_fine - units["fine_exact"])
@@ -408,7 +481,8 @@ def main():
         rises = loop.stepped_rises([release], divided[0] - delay, 0.0, OFFSET_COMPARES + 1)
         windows = run_windows(divided)
         # the offset run reads no logic word, so it ends soon after its last compare
-        run = open_run(name, settle_fine, divided[-1] + 0.3e-9, offset_folded, windows, rises)
+        run = open_run(name, settle_fine * 1024, divided[-1] + 0.3e-9, offset_folded, windows, rises,
+                       kick=bias_kick)
         first = first_divided(run, vdd, release, first_guess)
         refs, errors, _ = compares(run, vdd, first, OFFSET_COMPARES)
         outside = loop.outside_windows(np.concatenate([refs, refs + errors]), windows)
@@ -428,6 +502,7 @@ def main():
         offset_runs = 2
     largest_step = covered(offset_run, vdd, first_open, OFFSET_COMPARES, offset_windows, forced_step)
     print("offset_runs = %d" % offset_runs)
+    print("bias_operating_offset_v = %.6f" % offset_run["vstarve_operating"])
 
     # residual offset and first divided edge at the integer code, in the whole deck
     _, open_errors, _ = compares(offset_run, vdd, first_open, OFFSET_COMPARES)
@@ -442,11 +517,12 @@ def main():
     if abs((start_acc >> 10) - settle_fine) > MAX_SHIFT - FOLD_MARGIN:
         raise spice.SimulationError("the start code %.2f lies far from the oscillator's %d"
                                     % (start, settle_fine))
-    drift = residual + slope * (reached(start_acc, prop_to_lsb) - settle_fine)
+    start_reached = reached(start_acc, prop_to_lsb)
+    inferred = residual + slope * (start_reached - settle_fine)
     first_div = first_open + slope * ((start_acc >> 10) - settle_fine)
     print("start_code = %.4f" % start)
     print("start_acc = %d" % start_acc)
-    print("start_drift_ps = %.4f" % (drift * 1e12))
+    print("start_drift_inferred_ps = %.4f" % (inferred * 1e12))
     print("first_divided_ns = %.4f" % (first_div * 1e9))
 
     # the closed runs hold the settling code and the start code, with room around both
@@ -461,6 +537,56 @@ def main():
     print("devices_folded = %d" % (others + fold.device_count(netlist + folded, fold.FOLDED)))
     print("units_folded = %d" % folded_units)
     print("units_written_out = %d" % written_units)
+
+    def held_run(name, compares_run, settled=True):
+        """Open run of the closed runs' own deck, settled on the settling code and released
+        at the start code, with each cycle's error change taken back to the start code."""
+        rises = loop.stepped_rises([release], first_div - buffer_delay, 0.0, compares_run + 1)
+        expected = first_div + (loop.REF_PERIOD + inferred) * np.arange(compares_run + 1)
+        windows = run_windows(expected)
+        stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
+        run = open_run(name, start_acc, stop, folded, windows, rises, kick=bias_kick if settled else None,
+                       settle_fine=settle_fine)
+        step_max = covered(run, vdd, first_div, compares_run, windows, forced_step)
+        paired, errors, _ = compares(run, vdd, first_div, compares_run)
+        words = tracking(run, paired, vdd, fine_range)
+        applied = words["fine"] + prop_to_lsb * (words["prop"] - dco.PROP_REST)
+        changes = loop.held_changes(errors, applied, start_reached, slope)
+        return {"run": run, "ref": paired, "error": errors, "changes": changes, "step": step_max}
+
+    if method == "drift":
+        # the same open run over 100 ns with the bias started unsettled and settled
+        count = int(round(DRIFT_RECORD_S / loop.REF_PERIOD))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {label: pool.submit(held_run, "drift_" + label, count, label == "settled")
+                    for label in ("unsettled", "settled")}
+            records = {label: job.result() for label, job in jobs.items()}
+        table, trends = [], {}
+        for label, held_record in records.items():
+            middles = held_record["ref"][:-1] + loop.REF_PERIOD / 2
+            per_ns, mean = loop.trend(middles, held_record["changes"])
+            trends[label] = per_ns
+            early = np.mean(held_record["changes"][:START_DRIFT_COMPARES - 1])
+            print("drift_%s_ps_per_ns = %.6f" % (label, per_ns * 1e3))
+            print("drift_%s_mean_ps = %.4f" % (label, mean * 1e12))
+            print("drift_%s_first_cycles_ps = %.4f" % (label, early * 1e12))
+            print("drift_%s_vstarve_change_mv = %.4f"
+                  % (label, 1e3 * (np.interp(middles[-1], held_record["run"]["t"], held_record["run"]["vstarve"])
+                                   - np.interp(middles[0], held_record["run"]["t"], held_record["run"]["vstarve"]))))
+            largest_step = max(largest_step, held_record["step"])
+            table.append(held_record["changes"] * 1e12)
+        np.savetxt(folder / "loop_drift.csv",
+                   np.column_stack([middles * 1e9] + table), delimiter=",",
+                   header="time_ns,unsettled_ps,settled_ps", comments="")
+        print("window_step_max_ps = %.3f" % (largest_step * 1e12))
+        print("cpu_s = %.0f" % cpu_seconds())
+        print("wall_min = %.1f" % ((time.monotonic() - wall_start) / 60))
+        if abs(trends["settled"]) > DRIFT_SETTLED_SHARE * abs(trends["unsettled"]):
+            raise spice.SimulationError("the settled bias leaves a drift of %.6f ps a cycle a ns "
+                                        "against %.6f unsettled"
+                                        % (trends["settled"] * 1e3, trends["unsettled"] * 1e3))
+        record(folder / "loop_drift.txt", "settled drift under %g of the unsettled one" % DRIFT_SETTLED_SHARE)
+        return 0
 
     plans = {"step_p20": (STEP_PS * 1e-12, STEP_COMPARES, KI),
              "step_m20": (-STEP_PS * 1e-12, STEP_COMPARES, KI)}
@@ -477,16 +603,17 @@ def main():
         step, compares_run, ki = plans[name]
         rises = loop.stepped_rises([release], first_div - buffer_delay, step, compares_run + 1)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
-        expected = first_div + (loop.REF_PERIOD + drift) * np.arange(compares_run + 1)
+        expected = first_div + (loop.REF_PERIOD + inferred) * np.arange(compares_run + 1)
         run_windows_of[name] = run_windows(expected)
-        return name, simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
-                              band, settle_fine, folded=folded, stop=stop_on_reversals,
-                              nice=0 if stop_on_reversals else SIDE_NICE,
-                              windows=run_windows_of[name], step=forced_step)
+        return name, settled_simulate(env, folder / name, vvps[ki], rises, stop, "* moisa loop, %s" % name,
+                                      band, settle_fine, bias_kick, folded=folded, stop=stop_on_reversals,
+                                      nice=0 if stop_on_reversals else SIDE_NICE,
+                                      windows=run_windows_of[name], step=forced_step)
 
-    # the step runs need no trip, so they start while the detector's last rounds run
-    pool = ThreadPoolExecutor(max_workers=workers)
+    # the step runs and the start drift need no trip, so they start while the detector runs
+    pool = ThreadPoolExecutor(max_workers=4)
     step_jobs = [pool.submit(closed, name) for name in list(plans)]
+    drift_job = pool.submit(held_run, "start_drift", START_DRIFT_COMPARES)
 
     # The near-trip run starts 1 ps above the trip of the detector's second round, 0.6 ps
     # resolved, while the last round runs, and ends on its own fourth reversal (REVERSING_ROOM).
@@ -517,9 +644,16 @@ def main():
         print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
         print("detector_sweep_step_ps = %.4f" % (trip.step * 1e12))
         print("detector_scatter_ps = %.4f" % (trip.scatter * 1e12))
+        held = drift_job.result()
         runs = dict(job.result() for job in step_jobs + [reversing_job])
     finally:
         pool.shutdown(cancel_futures=True)
+
+    # the start drift of the closed runs' own deck at their own start code
+    drift = float(np.mean(held["changes"]))
+    largest_step = max(largest_step, held["step"])
+    print("start_drift_ps = %.4f" % (drift * 1e12))
+    print("start_drift_first_divided_ps = %.3f" % ((held["ref"][0] + held["error"][0] - first_div) * 1e12))
 
     # the near-trip run is judged on every compare sampled before it ended
     reversing_compares = available_compares(runs["reversing"], vdd, first_div)
@@ -563,8 +697,10 @@ def main():
         predicted.append(errors)
         np.savetxt(folder / (name + "_cycles.csv"),
                    np.column_stack([result["ref"] * 1e9, result["error"] * 1e12, errors * 1e12,
-                                    result["applied"], result["decided"], result["kick"]]),
-                   delimiter=",", header="ref_ns,error_ps,model_ps,applied_lsb,decided_lsb,kick_lsb",
+                                    result["applied"], result["decided"], result["kick"],
+                                    np.interp(result["ref"], runs[name]["t"], runs[name]["vstarve"]) * 1e3]),
+                   delimiter=",",
+                   header="ref_ns,error_ps,model_ps,applied_lsb,decided_lsb,kick_lsb,vstarve_mv",
                    comments="")
     kick = logic.kick_sixteenths(KP, N) / 16 * slope
     starts = [0.0, 0.0, trip_offset]
@@ -579,6 +715,7 @@ def main():
     turns = loop.reversals(model_signs)
 
     print("reversing_start_from_trip_ps = %.3f" % ((reversing["error"][0] - trip_offset) * 1e12))
+    print("reversing_closest_to_trip_ps = %.4f" % (np.min(np.abs(reversing["error"] - trip_offset)) * 1e12))
     print("reversing_compares = %d" % reversing_compares)
     print("reversals = %d" % measured_turns.size)
     print("model_reversal_compares = %s" % " ".join(str(turn) for turn in turns[:REVERSALS]))
@@ -593,7 +730,7 @@ def main():
     print("spur_dbc = %.2f" % max(spurs))
     print("model_gap_lsb_cycles = %.3f" % compared["lsb_cycles"])
     print("model_error_pct = %.2f" % compared["pct"])
-    simulated = sum(run["t"][-1] for run in runs.values()) + offset_run["t"][-1]
+    simulated = sum(run["t"][-1] for run in runs.values()) + offset_run["t"][-1] + held["run"]["t"][-1]
     print("cycles_simulated = %.1f" % (simulated / loop.REF_PERIOD))
     print("window_step_ps = %.3f" % (forced_step * 1e12))
     print("window_step_max_ps = %.3f" % (largest_step * 1e12))

@@ -370,3 +370,46 @@ def largest_step(t, windows):
                              % (inside.size, start * 1e9, end * 1e9))
         largest = max(largest, float(np.max(np.diff(inside))))
     return largest
+
+
+def held_changes(errors, applied, reached, slope):
+    """Error change of each cycle of an open run, taken back to the effective code `reached`.
+
+    applied[k] is the code in force from compare k to compare k + 1, fraction included, and
+    slope the error that one LSB gains a cycle, so a shaped fraction that dithers the code
+    leaves no trace in the changes.
+    """
+    errors = _series(errors, "errors")
+    applied = _series(applied, "applied codes", 1)
+    if applied.size < errors.size - 1:
+        raise ValueError("%d errors need %d applied codes, got %d"
+                         % (errors.size, errors.size - 1, applied.size))
+    if not slope > 0:
+        raise ValueError("the LSB's error a cycle must be positive")
+    return np.diff(errors) - slope * (applied[:errors.size - 1] - reached)
+
+
+def trend(times, values):
+    """Least-squares line through values against times: (slope, value at the mean time)."""
+    times = _series(times, "times")
+    values = _series(values, "values")
+    if times.size != values.size:
+        raise ValueError("%d times but %d values" % (times.size, values.size))
+    if np.ptp(times) <= 0:
+        raise ValueError("the times do not spread")
+    slope, intercept = np.polyfit(times - times.mean(), values, 1)
+    return float(slope), float(intercept)
+
+
+def start_kick(t, values, release, span):
+    """Rise of a node over its value at time zero, averaged over `span` before the release."""
+    t = _series(t, "time")
+    values = _series(values, "values")
+    if t.size != values.size:
+        raise ValueError("%d times but %d values" % (t.size, values.size))
+    if np.any(np.diff(t) < 0) or t[0] != 0:
+        raise ValueError("the time must start at zero and never fall")
+    inside = (t >= release - span) & (t <= release)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two points between %.4g and %.4g s" % (release - span, release))
+    return float(np.trapezoid(values[inside], t[inside]) / np.ptp(t[inside]) - values[0])

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class SimulationError(RuntimeError):
     pass
+
+
+_slots = None
+
+
+def limit_processes(count=None):
+    """Let at most `count` ngspice runs of this process run at once, whichever thread starts
+    them; None lifts the limit."""
+    global _slots
+    _slots = threading.BoundedSemaphore(count) if count else None
 
 
 def corner():
@@ -102,13 +113,20 @@ def run(deck, folder, name, outputs=(), done_marker="moisa-done", nice=0):
     deck_path.write_text(deck)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    with open(log_path, "w") as log:
-        command = ["ngspice", "-b", deck_path.name]
-        if nice:
-            command = ["nice", "-n", str(int(nice))] + command
-        proc = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
+    slots = _slots
+    if slots is not None:
+        slots.acquire()
+    try:
+        with open(log_path, "w") as log:
+            command = ["ngspice", "-b", deck_path.name]
+            if nice:
+                command = ["nice", "-n", str(int(nice))] + command
+            proc = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        if slots is not None:
+            slots.release()
     text = log_path.read_text(errors="replace")
     # the run's own CPU, for the benches' cost tables
     with open(log_path, "a") as log:

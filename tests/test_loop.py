@@ -507,3 +507,86 @@ def test_loop_deck_forces_its_windows_ahead_of_the_analysis(tmp_path):
     assert "\n.tran 2p 20.0003n 0 2p\n" in deck
     fine = bench.loop_deck(env, tmp_path, vvp, [5e-9, 9e-9], 20e-9, "* loop", 17, 400, run_step=1e-12)
     assert "\n.tran 1p 20.0003n 0 1p\n" in fine
+
+
+def _dithered_run(drift, slope, reached, codes):
+    errors = np.concatenate([[1e-12], 1e-12 + np.cumsum(drift + slope * (np.asarray(codes) - reached))])
+    return errors
+
+
+@pytest.mark.parametrize("drift", [-0.03e-12, 0.02e-12])
+def test_held_changes_take_out_the_dither(drift):
+    slope, reached = 0.2e-12, 355.25
+    codes = [355, 356, 355, 355, 355, 355, 355, 355]
+    errors = _dithered_run(drift, slope, reached, codes)
+    changes = loop.held_changes(errors, codes, reached, slope)
+    assert changes == pytest.approx(np.full(len(codes), drift), abs=1e-18)
+    # the plain mean change carries the dither's eighth-LSB shortfall
+    assert loop.mean_change(errors) != pytest.approx(drift, abs=1e-15)
+
+
+def test_held_changes_catch_a_doubled_slope_or_a_swapped_sign():
+    slope, reached = 0.2e-12, 355.5
+    codes = [355, 356] * 3
+    errors = _dithered_run(0.0, slope, reached, codes)
+    assert np.ptp(loop.held_changes(errors, codes, reached, 2 * slope)) > 0.15e-12
+    assert np.ptp(loop.held_changes(-errors, codes, reached, slope)) > 0.3e-12
+
+
+def test_held_changes_take_the_codes_of_the_cycles_between_compares():
+    changes = loop.held_changes([0.0, 1.0, 3.0], [5.0, 6.0, 9.0], 5.0, 1.0)
+    assert changes == pytest.approx([1.0, 1.0])
+
+
+@pytest.mark.parametrize("errors, codes, slope", [
+    ([0.0, 1.0, 2.0], [5.0], 1.0),
+    ([0.0, np.nan, 2.0], [5.0, 5.0], 1.0),
+    ([0.0, 1.0, 2.0], ["a", "b"], 1.0),
+    ([0.0, 1.0, 2.0], [5.0, 5.0], -1.0),
+    ([[0.0, 1.0], [2.0, 3.0]], [5.0, 5.0], 1.0),
+])
+def test_held_changes_refuse_garbled_input(errors, codes, slope):
+    with pytest.raises(ValueError):
+        loop.held_changes(errors, codes, 5.0, slope)
+
+
+def test_trend_gives_the_slope_in_either_order():
+    times = np.arange(25) * 4e-9 + 5e-9
+    values = -0.03e-12 - 1.06e-3 * 1e-12 / 1e-9 * times
+    forward = loop.trend(times, values)
+    backward = loop.trend(times[::-1], values[::-1])
+    assert forward[0] == pytest.approx(-1.06e-6, rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-9)
+    assert forward[1] == pytest.approx(np.mean(values), rel=1e-9)
+    flat = loop.trend(times, np.full(times.size, 0.01e-12))
+    assert abs(flat[0]) < 1e-12
+
+
+@pytest.mark.parametrize("times, values", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, 1.0, 1.0], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [1.0, np.inf, 3.0]),
+    ([1.0], [1.0]),
+])
+def test_trend_refuses_garbled_input(times, values):
+    with pytest.raises(ValueError):
+        loop.trend(times, values)
+
+
+def test_start_kick_reads_the_lift_before_the_release():
+    t = np.linspace(0, 3e-9, 3001)
+    values = 0.25 + 0.25e-3 * (t > 0.2e-9) + 1e-5 * np.sin(2 * np.pi * 6e9 * t)
+    assert loop.start_kick(t, values, 3e-9, 1e-9) == pytest.approx(0.25e-3, rel=0.01)
+    assert loop.start_kick(t, 0.5 - (values - 0.25), 3e-9, 1e-9) == pytest.approx(-0.25e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("t, values, release", [
+    ([0.0, 1e-9, 2e-9], [0.25, 0.25], 2e-9),
+    ([1e-12, 1e-9, 2e-9], [0.25, 0.25, 0.25], 2e-9),
+    ([0.0, 2e-9, 1e-9], [0.25, 0.25, 0.25], 2e-9),
+    ([0.0, 1e-9, 2e-9], [0.25, np.nan, 0.25], 2e-9),
+    ([0.0, 1e-9, 2e-9], [0.25, 0.25, 0.25], 5e-9),
+])
+def test_start_kick_refuses_garbled_input(t, values, release):
+    with pytest.raises(ValueError):
+        loop.start_kick(t, values, release, 1e-9)

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep detector-halving clean
 
 setup: $(VENV)/ok
 
@@ -70,6 +70,18 @@ clkmux-sweep: build
 	MOISA_CLKMUX_BEFORE=$(CURDIR)/$(SWEEP)/clkmux_before.sp signoff sim $(CONFIG) clkmux --corner ss_hot --out $(SWEEP)/run
 	cp $(SWEEP)/run/spec/clkmux/ss_hot/clkmux_sweep.txt $(SWEEP).txt
 	cat $(SWEEP).txt
+
+# the detector's trips at tt with the forced window step at 0.5 and at 0.25 ps, one run after the
+# other on one core; about 13 minutes
+HALVING := build/detector_halving
+
+detector-halving: build
+	rm -rf $(HALVING)
+	MOISA_WORKERS=1 signoff sim $(CONFIG) detector --corner tt --out $(HALVING)/step_0.5
+	MOISA_WORKERS=1 MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) detector --corner tt --out $(HALVING)/step_0.25
+	$(PYTHON) -m benches.detector halving $(HALVING)/step_0.5/spec/detector/tt/command.log \
+		$(HALVING)/step_0.25/spec/detector/tt/command.log > $(HALVING).txt || (cat $(HALVING).txt; false)
+	cat $(HALVING).txt
 
 clean:
 	rm -rf build

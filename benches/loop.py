@@ -1,4 +1,3 @@
-import queue
 import resource
 import sys
 import time
@@ -26,12 +25,9 @@ REVERSING_LIMIT = 40
 REVERSING_ROOM = 2
 REVERSING_CAP = 30
 STOP_LEVEL = 0.3
-# the detector's round whose trip places the near-trip run: the second, resolved to about 1 ps,
-# so that the run starts while the last round runs
-START_ROUND = 1
-# The near-trip run is the bench's longest chain. The step runs and the detector's later rounds
-# run beside it at a lower priority, so that it keeps a whole core while the three corners'
-# runs share the machine; they finish on the cores it leaves.
+# The near-trip run is the bench's longest chain. The step runs run beside it at a lower
+# priority, so that it keeps a whole core while the three corners' runs share the machine;
+# they finish on the cores it leaves.
 SIDE_NICE = 5
 OFFSET_COMPARES = 3
 # the ring's period settles to within 0.2 fs about 3 ns after power-up at tt
@@ -328,9 +324,7 @@ def main():
     # The detector's trip runs alongside everything up to the closed runs. The band search
     # runs its nine points around the target side by side, because this bench is the longest.
     trip_pool = ThreadPoolExecutor(max_workers=1)
-    rounds = queue.Queue()
-    trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", rounds, forced_step,
-                                late_from=START_ROUND + 1, nice=SIDE_NICE)
+    trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", forced_step)
     codes = lockcodes.find_band(env, folder / "lock_codes", N, 9)
     band = codes["band"]
     first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
@@ -484,37 +478,25 @@ def main():
                               nice=0 if stop_on_reversals else SIDE_NICE,
                               windows=run_windows_of[name], step=forced_step)
 
-    # the step runs need no trip, so they start while the detector's last rounds run
+    # the step runs need no trip, so they start while the detector's probes run
     pool = ThreadPoolExecutor(max_workers=workers)
     step_jobs = [pool.submit(closed, name) for name in list(plans)]
 
-    # The near-trip run starts 1 ps above the trip of the detector's second round, 0.6 ps
-    # resolved, while the last round runs, and ends on its own fourth reversal (REVERSING_ROOM).
-    # The last round's trip and hysteresis then enter the model and the judgement.
-    while True:
-        try:
-            index, early_trip, early_hysteresis, early_step = rounds.get(timeout=5)
-        except queue.Empty:
-            if trip_job.done():
-                trip_job.result()
-                raise spice.SimulationError("the detector's sweeps ended before round %d" % START_ROUND)
-            continue
-        if index == START_ROUND:
-            break
-    print("detector_early_offset_ps = %.3f" % (early_trip * 1e12))
-    print("detector_early_step_ps = %.3f" % (early_step * 1e12))
-    reversing_start = early_trip + REVERSING_START_PS * 1e-12
+    # The near-trip run starts 1 ps above the detector's trip and ends on its own fourth
+    # reversal (REVERSING_ROOM). The trip and hysteresis then enter the model and the judgement.
+    trip = trip_job.result()
+    trip_pool.shutdown()
+    reversing_start = trip.offset + REVERSING_START_PS * 1e-12
     plans["reversing"] = (reversing_start, REVERSING_CAP, REVERSING_KI)
     vvps[REVERSING_KI] = build(REVERSING_KI, STOP_REVERSALS=REVERSALS, STOP_ROOM=REVERSING_ROOM)
     reversing_job = pool.submit(closed, "reversing", True)
 
     try:
-        trip = trip_job.result()
-        trip_pool.shutdown()
         trip_offset, hysteresis = trip.offset, trip.hysteresis
         largest_step = max(largest_step, trip.window_step)
         print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
         print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
+        print("detector_resolution_ps = %.4f" % (trip.resolution * 1e12))
         print("detector_sweep_step_ps = %.4f" % (trip.step * 1e12))
         print("detector_scatter_ps = %.4f" % (trip.scatter * 1e12))
         runs = dict(job.result() for job in step_jobs + [reversing_job])

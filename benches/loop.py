@@ -399,7 +399,7 @@ def main():
     release = SETTLE_NS * 1e-9
     first_guess = release + loop.REF_PERIOD
     nominal = [release + k * loop.REF_PERIOD for k in range(OFFSET_COMPARES + 2)]
-    # the first run goes on to the first divided edge, which places the offset run's windows
+    # the placement run goes on to the first divided edge, which places the offset run's windows
     predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
     def open_run(name, acc, stop, folded_text, windows=(), rises=nominal, run_step=RUN_STEP_S,
@@ -420,10 +420,10 @@ def main():
         return fold.folded(netlist, dco.code_levels(band, fine), fold.moving_ports(low, high))[0]
 
     # The oscillator alone gives its LSB and proportional unit around the first code, while the
-    # first whole deck runs there, unsettled, to place the offset run and to read the bias kick.
+    # first whole deck runs there, unsettled, up to the release to read the bias kick.
     check_folded = folded_at(first_fine, first_fine - FOLD_MARGIN, first_fine + FOLD_MARGIN)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        first_job = pool.submit(open_run, "folded", first_fine * 1024, predict_stop, check_folded)
+        first_job = pool.submit(open_run, "bias_start", first_fine * 1024, release, check_folded)
         units = lockcodes.units(env, folder / "lock_codes", N, band, first_fine, workers,
                                 settle=20, periods=16)
         first_run = first_job.result()
@@ -458,18 +458,19 @@ def main():
     print("lsb_ps_per_ref = %.5f" % (slope * 1e12))
     print("prop_to_lsb = %.4f" % prop_to_lsb)
 
-    # The offset run's reference edges are placed on its divided edges, as in the closed runs:
-    # the first run's divided edge, moved by the code between the two runs over the time since
-    # power-up, then a period and the oscillator's own offset a compare.
-    check_first = first_divided(first_run, vdd, release, first_guess)
-    check_refs = measure.crossings(first_run["t"], first_run["ref"], vdd / 2)
-    delay_guess = check_refs[np.argmin(np.abs(check_refs - release))] - release
-    moved = slope * (settle_fine - first_fine) * check_first / loop.REF_PERIOD
-    gained = loop.REF_PERIOD + slope * (settle_fine - units["fine_exact"])
-    expected = check_first + moved + gained * np.arange(OFFSET_COMPARES)
-
     # whole deck held at the oscillator's integer code, so that no fraction dithers the offset
     offset_folded = folded_at(settle_fine, settle_fine - FOLD_MARGIN, settle_fine + FOLD_MARGIN)
+
+    # The offset run's reference edges are placed on its divided edges, as in the closed runs:
+    # the first divided edge of its own deck without windows, then a period and the
+    # oscillator's own offset a compare. The divider's count starts on the ring edge after the
+    # release, so a run at another code or bias can start a whole ring period off.
+    placement = open_run("placement", settle_fine * 1024, predict_stop, offset_folded, kick=bias_kick)
+    check_first = first_divided(placement, vdd, release, first_guess)
+    check_refs = measure.crossings(placement["t"], placement["ref"], vdd / 2)
+    delay_guess = check_refs[np.argmin(np.abs(check_refs - release))] - release
+    gained = loop.REF_PERIOD + slope * (settle_fine - units["fine_exact"])
+    expected = check_first + gained * np.arange(OFFSET_COMPARES)
 
     def offset_attempt(name, divided, delay):
         rises = loop.stepped_rises([release], divided[0] - delay, 0.0, OFFSET_COMPARES + 1)

@@ -180,3 +180,25 @@ def test_a_corner_moved_while_paused_is_a_time_point(tmp_path):
     time, (level,) = spice.read_wrdata(tmp_path / "moved.txt", 1)
     assert np.min(np.abs(time - 2.9001234e-9)) < 1e-17 and np.min(np.abs(time - 2.9201234e-9)) < 1e-17
     assert np.interp(2.9101234e-9, time, level) == pytest.approx(0.35, abs=1e-6)
+
+
+def _timed_deck(marks):
+    return ("* slot test\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\n"
+            "shell cat /proc/uptime | tee -a %s\nshell sleep 0.3\n"
+            "shell cat /proc/uptime | tee -a %s\necho moisa-done\n.endc\n.end\n" % (marks, marks))
+
+
+@pytest.mark.parametrize("limit, overlap", [(1, False), (None, True)])
+def test_limit_processes_keeps_runs_apart(tmp_path, limit, overlap):
+    from concurrent.futures import ThreadPoolExecutor
+    spice.limit_processes(limit)
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(spice.run, _timed_deck((tmp_path / ("marks%d" % k)).resolve()),
+                                tmp_path / ("run%d" % k), "slot") for k in range(2)]
+            [job.result() for job in jobs]
+    finally:
+        spice.limit_processes(None)
+    spans = sorted(tuple(float(line.split()[0]) for line in (tmp_path / ("marks%d" % k)).read_text().splitlines())
+                   for k in range(2))
+    assert (spans[1][0] < spans[0][1]) == overlap

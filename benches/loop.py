@@ -689,16 +689,20 @@ def main():
     starts = [0.0, 0.0, trip_offset]
     compared = loop.agreement(predicted, [result["error"] for result in results.values()], starts,
                               slope, drift, kick)
-    # a near-trip run cut at its cap before the fourth reversal has not shown its limit cycle
+    # A near-trip run cut at its cap before the fourth reversal has not shown its limit cycle,
+    # and one that passes a trip closer than the trip is resolved is decided below the model's
+    # input, so either counts as a miss.
     measured_turns = loop.reversals(reversing["signs"])
-    if measured_turns.size < REVERSALS:
+    closest = loop.closest_approach(reversing["error"], [trip.after_up, trip.after_dn])
+    if measured_turns.size < REVERSALS or not trip.resolution < closest:
         compared["pct"] = max(compared["pct"], 100.0)
     _, model_signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing["error"][0],
                                        drift, REVERSING_LIMIT)
     turns = loop.reversals(model_signs)
 
     print("reversing_start_from_trip_ps = %.3f" % ((reversing["error"][0] - trip_offset) * 1e12))
-    print("reversing_closest_to_trip_ps = %.4f" % (np.min(np.abs(reversing["error"] - trip_offset)) * 1e12))
+    print("reversing_closest_to_trip_ps = %.4f" % (closest * 1e12))
+    print("trip_resolved = %d" % (trip.resolution < closest))
     print("reversing_compares = %d" % reversing_compares)
     print("reversals = %d" % measured_turns.size)
     print("model_reversal_compares = %s" % " ".join(str(turn) for turn in turns[:REVERSALS]))

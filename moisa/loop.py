@@ -413,3 +413,11 @@ def start_kick(t, values, release, span):
     if np.count_nonzero(inside) < 2:
         raise ValueError("fewer than two points between %.4g and %.4g s" % (release - span, release))
     return float(np.trapezoid(values[inside], t[inside]) / np.ptp(t[inside]) - values[0])
+
+
+def closest_approach(errors, trips):
+    """Smallest distance of any error to any of the detector's trips (after an up and after a
+    dn), the finest placement that a run near the trip asks of the trips it is modelled with."""
+    errors = _series(errors, "errors", 1)
+    trips = _series(trips, "trips", 1)
+    return float(np.min(np.abs(errors[:, None] - trips[None, :])))

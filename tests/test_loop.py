@@ -590,3 +590,17 @@ def test_start_kick_reads_the_lift_before_the_release():
 def test_start_kick_refuses_garbled_input(t, values, release):
     with pytest.raises(ValueError):
         loop.start_kick(t, values, release, 1e-9)
+
+
+def test_closest_approach_takes_the_nearer_trip_in_either_order():
+    errors = [2.5e-12, 1.772e-12, 1.95e-12, 1.70e-12]
+    trips = [1.761e-12, 1.887e-12]
+    assert loop.closest_approach(errors, trips) == pytest.approx(11e-15, abs=1e-18)
+    assert loop.closest_approach(errors[::-1], trips[::-1]) == pytest.approx(11e-15, abs=1e-18)
+    assert loop.closest_approach([-1.761e-12], trips) == pytest.approx(3.522e-12)
+
+
+@pytest.mark.parametrize("errors, trips", [([], [1.0]), ([1.0], []), ([np.nan], [1.0]), (["x"], [1.0])])
+def test_closest_approach_refuses_garbled_input(errors, trips):
+    with pytest.raises(ValueError):
+        loop.closest_approach(errors, trips)

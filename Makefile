@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep detector-halving clean \
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean \
 	loop-checks loop-drift loop-halving
 
 setup: $(VENV)/ok
@@ -91,18 +91,6 @@ loop-halving: build
 	MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) loop --corner tt --out build/loop_halving > build/loop_halving.txt 2>&1 \
 		|| (cat build/loop_halving.txt; exit 1)
 	cat build/loop_halving.txt
-
-# the detector's trips at tt with the forced window step at 0.5 and at 0.25 ps, one run after the
-# other on one core; about 13 minutes
-HALVING := build/detector_halving
-
-detector-halving: build
-	rm -rf $(HALVING)
-	MOISA_WORKERS=1 signoff sim $(CONFIG) detector --corner tt --out $(HALVING)/step_0.5
-	MOISA_WORKERS=1 MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) detector --corner tt --out $(HALVING)/step_0.25
-	$(PYTHON) -m benches.detector halving $(HALVING)/step_0.5/spec/detector/tt/command.log \
-		$(HALVING)/step_0.25/spec/detector/tt/command.log > $(HALVING).txt || (cat $(HALVING).txt; false)
-	cat $(HALVING).txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import os
+import queue
 import resource
 import sys
 import time
@@ -26,9 +27,12 @@ REVERSING_LIMIT = 40
 REVERSING_ROOM = 1
 REVERSING_CAP = 30
 STOP_LEVEL = 0.3
-# The near-trip run is the bench's longest chain. The step runs run beside it at a lower
-# priority, so that it keeps a whole core while the three corners' runs share the machine;
-# they finish on the cores it leaves.
+# the detector's round whose trip places the near-trip run: the second, resolved to about 1 ps,
+# so that the run starts while the last round runs
+START_ROUND = 1
+# The near-trip run is the bench's longest chain. The step runs and the detector's later rounds
+# run beside it at a lower priority, so that it keeps a whole core while the three corners'
+# runs share the machine; they finish on the cores it leaves.
 SIDE_NICE = 5
 OFFSET_COMPARES = 3
 START_DRIFT_COMPARES = 4
@@ -385,9 +389,11 @@ def main():
     # The detector's trip runs alongside everything up to the closed runs. No more than
     # `workers` ngspice runs go at once, whichever part of the bench starts them.
     trip_pool = trip_job = None
+    rounds = queue.Queue()
     if not method:
         trip_pool = ThreadPoolExecutor(max_workers=1)
-        trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", forced_step)
+        trip_job = trip_pool.submit(detector.characterise, env, folder / "detector", rounds, forced_step,
+                                    late_from=START_ROUND + 1, nice=SIDE_NICE)
     codes = lockcodes.find_band(env, folder / "lock_codes", N, workers)
     band = codes["band"]
     first_fine = int(np.clip(round(codes["fine_exact"]), 16 + MAX_SHIFT, 1007 - MAX_SHIFT))
@@ -610,22 +616,36 @@ def main():
     step_jobs = [pool.submit(closed, name) for name in list(plans)]
     drift_job = pool.submit(held_run, "start_drift", START_DRIFT_COMPARES)
 
-    # The near-trip run starts 1 ps above the detector's trip and ends on its own fourth
-    # reversal (REVERSING_ROOM). The trip and hysteresis then enter the model and the judgement.
-    trip = trip_job.result()
-    trip_pool.shutdown()
-    reversing_start = trip.offset + REVERSING_START_PS * 1e-12
+    # The near-trip run starts 1 ps above the trip of the detector's second round, 0.6 ps
+    # resolved, while the last round runs, and ends on its own fourth reversal (REVERSING_ROOM).
+    # The last round's trip and hysteresis then enter the model and the judgement.
+    while True:
+        try:
+            index, early_trip, early_hysteresis, early_step = rounds.get(timeout=5)
+        except queue.Empty:
+            if trip_job.done():
+                trip_job.result()
+                raise spice.SimulationError("the detector's sweeps ended before round %d" % START_ROUND)
+            continue
+        if index == START_ROUND:
+            break
+    print("detector_early_offset_ps = %.3f" % (early_trip * 1e12))
+    print("detector_early_step_ps = %.3f" % (early_step * 1e12))
+    reversing_start = early_trip + REVERSING_START_PS * 1e-12
     plans["reversing"] = (reversing_start, REVERSING_CAP, REVERSING_KI)
     vvps[REVERSING_KI] = build(REVERSING_KI, STOP_REVERSALS=REVERSALS, STOP_ROOM=REVERSING_ROOM)
     reversing_job = pool.submit(closed, "reversing", True)
 
     try:
+        trip = trip_job.result()
+        trip_pool.shutdown()
         trip_offset, hysteresis = trip.offset, trip.hysteresis
+        # the last round's widest bracket
+        resolution = trip.step
         largest_step = max(largest_step, trip.window_step)
         print("detector_offset_ps = %.3f" % (trip_offset * 1e12))
         print("detector_hysteresis_ps = %.3f" % (hysteresis * 1e12))
-        print("detector_resolution_ps = %.4f" % (trip.resolution * 1e12))
-        print("detector_sweep_step_ps = %.4f" % (trip.step * 1e12))
+        print("detector_resolution_ps = %.4f" % (resolution * 1e12))
         print("detector_scatter_ps = %.4f" % (trip.scatter * 1e12))
         held = drift_job.result()
         runs = dict(job.result() for job in step_jobs + [reversing_job])
@@ -694,7 +714,7 @@ def main():
     # input, so either counts as a miss.
     measured_turns = loop.reversals(reversing["signs"])
     closest = loop.closest_approach(reversing["error"], [trip.after_up, trip.after_dn])
-    if measured_turns.size < REVERSALS or not trip.resolution < closest:
+    if measured_turns.size < REVERSALS or not resolution < closest:
         compared["pct"] = max(compared["pct"], 100.0)
     _, model_signs = loop.model_errors(params, N, KP, REVERSING_KI, start_acc, band, reversing["error"][0],
                                        drift, REVERSING_LIMIT)
@@ -702,7 +722,7 @@ def main():
 
     print("reversing_start_from_trip_ps = %.3f" % ((reversing["error"][0] - trip_offset) * 1e12))
     print("reversing_closest_to_trip_ps = %.4f" % (closest * 1e12))
-    print("trip_resolved = %d" % (trip.resolution < closest))
+    print("trip_resolved = %d" % (resolution < closest))
     print("reversing_compares = %d" % reversing_compares)
     print("reversals = %d" % measured_turns.size)
     print("model_reversal_compares = %s" % " ".join(str(turn) for turn in turns[:REVERSALS]))

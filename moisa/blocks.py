@@ -106,7 +106,7 @@ def measure(env, folder, count=3):
         "target": (band, fine, base),
         "measured_bands": measured,
         "ring": ring,
-        "detector_resolution_s": trip.resolution,
+        "detector_resolution_s": trip.step,
         "detector_trips_s": (trip.after_up, trip.after_dn),
         "detector_scatter_s": trip.scatter,
         "detector_window_step_s": trip.window_step,

@@ -11,30 +11,25 @@ WINDOW_STEP = 0.5e-12
 # ngspice takes a time point within minbreak of a corner for the corner itself, so the forced
 # corners are placed twice that much closer than the step they keep
 MINBREAK = 1e-14
-PLACEMENT_S = 1e-12
-# where the divided edges are taken to lie around their planned place, for the windows
-WINDOW_MARGIN = 2e-12
-# Every probe follows a compare CONDITION_S beyond it on its own side, because the trip after an
-# up moves by tens of fs with how close the up before it came to its own trip: at tt a compare
-# at 1.83 ps held after an up at 1.98 ps and turned after one at 1.90 ps.
+# The trip sits a few ps off behind the divider, so a wide sweep brackets it and finer ones
+# resolve it. The first round's 3 ps step is far coarser than the hysteresis, so a falling
+# sweep alone brackets the trip there, and the next round is centred half of HYSTERESIS_MAX
+# above it, as the rising trip lies above the falling one. A trip reached in 3 ps steps lay up
+# to 0.3 ps below the one reached in 1 ps steps at ss_hot, so the second round spans 4 ps each
+# side. Each later sweep is centred on its own direction's trip, with its span covering half
+# the step before and margin. The model's limit cycle moves by about four compares for 0.1 ps
+# of hysteresis, so the last step is 0.032 ps. On the forced step the measured errors scatter
+# by under 0.01 ps about where they were placed, so the last span holds half the step before
+# with 0.03 ps to spare.
+HYSTERESIS_MAX = 1.5e-12
 CONDITION_S = 1e-12
-# The trip after an up is bisected first, starting at TRIP_GUESS and widened by EXPAND_S, doubled
-# at every step, until one probe has held and one has turned (the trips have lain from 1.0 to
-# 3.4 ps over the corners). The trip after a dn then starts HYSTERESIS_GUESS above it and widens
-# by HYSTERESIS_EXPAND_S. Placement is clamped to ERROR_RANGE, which the windows cover.
-TRIP_GUESS = 2e-12
-EXPAND_S = 0.3e-12
-HYSTERESIS_GUESS = 0.12e-12
-HYSTERESIS_EXPAND_S = 0.1e-12
-ERROR_RANGE = (-2e-12, 7e-12)
-RESOLUTION_S = 5e-15
-PAIRS = 24
-# The sign flop's outputs change about 2.03 ns after the reference edge at tt, so the sign is read
-# 3 ns after it, before the next compare. The probe run pauses there to place the next pair.
-SIGN_DELAY = 3e-9
-STOP_AFTER = 20e-12
+ROUNDS = ((6e-12, 5, ("falling",)), (4e-12, 9, ("falling", "rising")),
+          (0.8e-12, 9, ("falling", "rising")), (0.13e-12, 9, ("falling", "rising")))
+PLACEMENT_S = 1e-12
+# where the sweep's divided edges are taken to lie around their planned place, for the windows
+WINDOW_MARGIN = 2e-12
 
-Trip = namedtuple("Trip", "offset hysteresis after_up after_dn step scatter window_step resolution")
+Trip = namedtuple("Trip", "offset hysteresis after_up after_dn step scatter window_step")
 
 
 def ring_levels(steps, stop, n=N):
@@ -56,13 +51,12 @@ def forced_lines(windows, step):
     return spice.forced_points(windows, step - 2 * MINBREAK)
 
 
-def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N, reference=None, control=None):
+def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N):
     """Detector between the loop's reference buffer and the divider, as in the loop deck.
 
     The divider counts a steady clock of n times the reference through the oscillator's tap,
     released at the first reference edge, so its divided edges repeat every reference period and
-    the reference edges set the time errors. reference replaces the reference source and its
-    buffer, and control the lines that run the transient.
+    the reference edges set the time errors.
     """
     release = rises[0]
     clock_period = loop.REF_PERIOD / n
@@ -77,7 +71,7 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N, refer
         spice.deck_head("* moisa detector trip behind the divider", env).rstrip(),
         ".include %s" % (spice.ROOT / "spice" / "divider.sp"),
         "vdd vdd 0 pwl(0 0 100p {vdd})",
-        reference or loop.reference_source(rises, stop),
+        loop.reference_source(rises, stop),
         "vclk clk_drive 0 %s" % ring_levels(steps, stop, n),
         "rclk clk_drive clk_src {%g*rfac}" % ringclock.SOURCE_OHMS,
         "xtap vdd 0 vdd clk_src clk dco_tap",
@@ -102,7 +96,7 @@ def trip_deck(env, rises, stop, output, windows=(), step=WINDOW_STEP, n=N, refer
         ".options method=trap minbreak=%g rshunt=1e8" % MINBREAK,
         ".control",
         "save v(ref) v(div) v(up) v(dn) v(ref_src)",
-    ] + list(control or ["run"]) + [
+        "run",
         "wrdata %s v(ref) v(div) v(up) v(dn) v(ref_src)" % output,
         "echo moisa-done",
         ".endc",
@@ -133,210 +127,56 @@ def read_sweep(path, vdd):
             "paired": np.array(paired).reshape(-1, 2)}
 
 
-def probe_trips(errors, signs, lead=CONDITION_S / 2):
-    """Trip after an up and trip after a dn of a run of (condition, probe) pairs, each as
-    (trip, (low, high)).
-
-    The condition's sign sets the detector's memory for the probe after it, and a pair counts
-    only where its condition lies at least `lead` beyond the probe on the side of that sign.
-    Each trip lies between the highest measured error on its low side and the lowest on its
-    high side, so the pairs may come in any order, and probes that contradict each other fail.
-    """
+def sweep_trip(errors, signs, falling):
+    """Trip of a monotone sweep of time errors, and its bracket: the middle of the compare
+    where the sign first differs from the sweep's own (up on a falling sweep, dn on a rising
+    one) and the compare before it. Later compares follow the other decision, and near the
+    trip the measured errors scatter a little about where they were placed, so only that pair
+    counts and it may come out in either order."""
     errors, signs = np.asarray(errors, dtype=float), np.asarray(signs)
-    if errors.ndim != 1 or errors.size != signs.size or errors.size < 4 or errors.size % 2:
-        raise ValueError("the probes need one sign for each error of two or more whole pairs")
+    if errors.ndim != 1 or errors.size != signs.size or errors.size < 2:
+        raise ValueError("a sweep needs one sign for each of two or more time errors")
     if not np.all(np.isfinite(errors)):
-        raise ValueError("a probe's error is not finite")
+        raise ValueError("a sweep's errors must be finite")
+    own = 1 if falling else -1
     if np.any((signs != 1) & (signs != -1)):
-        raise ValueError("the detector gave an unclear sign among the probes")
-    conditions, memory, errors, signs = errors[0::2], signs[0::2], errors[1::2], signs[1::2]
-    kept = (conditions - errors) * memory >= lead
-    trips = []
-    for name, own in (("falling", 1), ("rising", -1)):
-        probed = kept & (memory == own)
-        above, below = errors[probed & (signs > 0)], errors[probed & (signs < 0)]
-        if not above.size or not below.size:
-            raise ValueError("the %s trip was probed on one side only (%d above, %d below)"
-                             % (name, above.size, below.size))
-        low, high = below.max(), above.min()
-        if low >= high:
-            raise ValueError("the %s probes disagree: %.4f ps lies below the trip and %.4f ps above"
-                             % (name, low * 1e12, high * 1e12))
-        trips.append((0.5 * (low + high), (float(low), float(high))))
-    return tuple(trips)
+        raise ValueError("the detector gave an unclear sign in the sweep")
+    if signs[0] != own:
+        raise ValueError("the sweep starts on the far side of its trip, at %.3g s" % errors[0])
+    turned = np.flatnonzero(signs != own)
+    if not turned.size:
+        raise ValueError("the sweep from %.3g to %.3g s never changes sign" % (errors[0], errors[-1]))
+    pair = errors[turned[0] - 1:turned[0] + 1]
+    return float(np.mean(pair)), (float(pair.min()), float(pair.max()))
 
 
-def read_probes(path, vdd):
-    """Compares of a probe run: the time error at the pins of every reference edge after the
-    release, its sign read SIGN_DELAY after that edge, the source edge and the paired edges."""
-    t, (ref, div, up, dn, source) = spice.read_wrdata(path, 5)
-    ref_edges = measure.crossings(t, ref, vdd / 2)
-    div_edges = measure.crossings(t, div, vdd / 2)
-    source_edges = measure.crossings(t, source, vdd / 2)
-    if ref_edges.size != source_edges.size:
-        raise spice.SimulationError("%s has %d reference edges for %d source edges"
-                                    % (path, ref_edges.size, source_edges.size))
-
-    def sign(moment):
-        high, low = np.interp(moment, t, up) / vdd, np.interp(moment, t, dn) / vdd
-        return 1 if high > 0.8 and low < 0.2 else -1 if high < 0.2 and low > 0.8 else 0
-
-    errors, signs, sources, paired = [], [], [], []
-    for k in range(1, ref_edges.size):
-        nearby = div_edges[np.abs(div_edges - ref_edges[k]) < loop.REF_PERIOD / 2]
-        if not nearby.size or ref_edges[k] + SIGN_DELAY > t[-1]:
-            raise spice.SimulationError("%s: the compare at %.4f ns has no divided edge or no sign"
-                                        % (path, ref_edges[k] * 1e9))
-        signs.append(sign(ref_edges[k] + SIGN_DELAY))
-        if k + 1 < ref_edges.size and sign(ref_edges[k + 1]) != signs[-1]:
-            raise spice.SimulationError("%s: the sign of the compare at %.4f ns changed before the "
-                                        "next reference edge" % (path, ref_edges[k] * 1e9))
-        errors.append(nearby[0] - ref_edges[k])
-        sources.append(source_edges[k])
-        paired.append((ref_edges[k], nearby[0]))
-    return {"t": t, "errors": np.array(errors), "signs": np.array(signs, dtype=int),
-            "sources": np.array(sources), "paired": np.array(paired).reshape(-1, 2)}
+def sweep_windows(rises, first, delay, margin=WINDOW_MARGIN):
+    """Windows over each compare of a sweep whose reference source rises at rises[1:] and
+    whose divided edges repeat every reference period from first."""
+    references = np.asarray(rises[1:], dtype=float) + delay
+    divided = first + loop.REF_PERIOD * np.arange(references.size)
+    return loop.compare_windows(references, divided, margin)
 
 
-def probe_plan(first, delay, count=2 * PAIRS):
-    """Divided edges of a probe run, the earliest start of each reference edge at its source,
-    and a window over each compare that holds every error in ERROR_RANGE."""
-    divided = first + loop.REF_PERIOD * np.arange(count)
-    low, high = ERROR_RANGE
-    early = loop.compare_windows(divided - high, divided, WINDOW_MARGIN)
-    late = loop.compare_windows(divided - low, divided, WINDOW_MARGIN)
-    windows = [(a[0], b[1]) for a, b in zip(early, late)]
-    return divided, divided - high - delay - loop.REF_EDGE, windows
-
-
-def _number(value):
-    return "%.9e" % value
-
-
-def probe_control(env, first, delay, divided, count):
-    """Reference source and control lines of a probe run: after each probe the run pauses,
-    reads the signs of the pair, narrows the bracket of the trip that the condition selected
-    and moves the next pair's reference edges."""
-    vdd, edge, half = env["vdd"], loop.REF_EDGE, loop.REF_PERIOD / 2
-    _, earliest, _ = probe_plan(first, delay, count)
-    planned = [TRIP_GUESS + CONDITION_S, TRIP_GUESS]
-    corners = [(0.0, 0.0), (RELEASE - edge / 2, 0.0), (RELEASE + edge / 2, vdd),
-               (RELEASE + half - edge / 2, vdd), (RELEASE + half + edge / 2, 0.0)]
-    rise_index = []
-    for k in range(count):
-        rise = divided[k] - planned[k % 2] - delay
-        # the fixed corner ahead of each edge makes ngspice take the moved corners as breakpoints
-        corners.append((earliest[k] - 1e-12, 0.0))
-        rise_index.append(2 * len(corners))
-        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
-                    (rise + half - edge / 2, vdd), (rise + half + edge / 2, 0.0)]
-    reference = "vref ref_src 0 pwl(%s)\n%s" % (
-        " ".join("%.4fp %.6g" % (moment * 1e12, level) for moment, level in corners),
-        loop.buffer("ref_src", "ref", "ref"))
-
-    flat = [value for corner in corners for value in corner]
-    lines = ["let corners = vector(%d)" % len(flat)]
-    lines += ["let corners[%d] = %s" % (index, _number(value)) for index, value in enumerate(flat)]
-    lines += ["let going = 1", "let phase = 1", "let prog = %s" % _number(TRIP_GUESS),
-              "let flo = -1", "let fhi = 1", "let rlo = -1", "let rhi = 1",
-              "let fstep = %s" % _number(EXPAND_S), "let rstep = %s" % _number(HYSTERESIS_EXPAND_S),
-              "let fshift = 0", "let rshift = 0"]
-
-    def sign_of(name, up, dn):
-        high, low = "%.6g" % (0.8 * vdd), "%.6g" % (0.2 * vdd)
-        return ["let %s = 0" % name,
-                "if %s > %s" % (up, high), "if %s < %s" % (dn, low), "let %s = 1" % name, "end", "end",
-                "if %s < %s" % (up, low), "if %s > %s" % (dn, high), "let %s = -1" % name, "end", "end"]
-
-    def bracket(side):
-        low, high = side + "lo", side + "hi"
-        return ["if sign > 0.5", "if err < %s" % high, "let %s = err" % high, "end", "end",
-                "if sign < -0.5", "if err > %s" % low, "let %s = err" % low, "end", "end"]
-
-    def widen(side, start):
-        low, high, step = side + "lo", side + "hi", side + "step"
-        return ["if %s < 0.5" % high,
-                "if %s > -0.5" % low,
-                "let target = (%s + %s) / 2" % (low, high),
-                "else",
-                "let target = %s - %s" % (high, step),
-                "let %s = 2 * %s" % (step, step),
-                "end",
-                "else",
-                "if %s > -0.5" % low,
-                "let target = %s + %s" % (low, step),
-                "let %s = 2 * %s" % (step, step),
-                "else",
-                "let target = %s" % start,
-                "end",
-                "end"]
-
-    def clamp(name):
-        return ["if %s > %s" % (name, _number(ERROR_RANGE[1])), "let %s = %s" % (name, _number(ERROR_RANGE[1])), "end",
-                "if %s < %s" % (name, _number(ERROR_RANGE[0])), "let %s = %s" % (name, _number(ERROR_RANGE[0])), "end"]
-
-    def place(k, name):
-        rise = rise_index[k]
-        return ["let rise = %s - %s" % (_number(divided[k] - delay), name),
-                "let corners[%d] = rise - %s" % (rise, _number(edge / 2)),
-                "let corners[%d] = rise + %s" % (rise + 2, _number(edge / 2)),
-                "let corners[%d] = rise + %s" % (rise + 4, _number(half - edge / 2)),
-                "let corners[%d] = rise + %s" % (rise + 6, _number(half + edge / 2))]
-
-    resolution = _number(RESOLUTION_S)
-    for pair in range(count // 2):
-        condition, probe = 2 * pair, 2 * pair + 1
-        window = (_number(divided[probe] - 60e-12), _number(divided[probe] + 60e-12))
-        lines += ["if going > 0.5",
-                  "stop when time > %s" % _number(divided[probe] + SIGN_DELAY + STOP_AFTER),
-                  "run" if pair == 0 else "resume",
-                  "delete all",
-                  "meas tran ref%d when v(ref)=%.6g rise=1 from=%s to=%s" % ((probe, vdd / 2) + window),
-                  "meas tran div%d when v(div)=%.6g rise=1 from=%s to=%s" % ((probe, vdd / 2) + window),
-                  "meas tran up%d find v(up) at=%s" % (condition, _number(divided[condition] + SIGN_DELAY)),
-                  "meas tran dn%d find v(dn) at=%s" % (condition, _number(divided[condition] + SIGN_DELAY)),
-                  "let err = div%d - ref%d" % (probe, probe),
-                  "let upv = v(up)[length(time) - 1]",
-                  "let dnv = v(dn)[length(time) - 1]"]
-        lines += sign_of("memory", "up%d" % condition, "dn%d" % condition) + sign_of("sign", "upv", "dnv")
-        lines += ["if phase > 0.5", "let fshift = err - prog", "else", "let rshift = err - prog", "end",
-                  "if memory * phase > 0.5",
-                  "if phase > 0.5"] + bracket("f") + ["else"] + bracket("r") + ["end",
-                  "end",
-                  "if abs(sign * memory) < 0.5", "let going = 0", "end",
-                  "if phase > 0.5", "if fhi - flo < %s" % resolution, "let phase = -1", "end", "end",
-                  "if phase < -0.5", "if rhi - rlo < %s" % resolution, "let going = 0", "end", "end"]
-        if probe + 1 < count:
-            lines += ["if going > 0.5",
-                      "if phase > 0.5"] + widen("f", _number(TRIP_GUESS)) + [
-                      "let prog = target - fshift",
-                      "let lead = target + %s" % _number(CONDITION_S),
-                      "else"] + widen("r", "(flo + fhi) / 2 + %s" % _number(HYSTERESIS_GUESS)) + [
-                      "let prog = target - rshift",
-                      "let lead = target - %s" % _number(CONDITION_S),
-                      "end"] + clamp("prog") + clamp("lead") + place(probe + 1, "lead") + place(probe + 2, "prog") + [
-                      "alter @vref[pwl] = corners",
-                      "end"]
-        lines.append("end")
-    return reference, lines
-
-
-def characterise(env, folder, step=WINDOW_STEP, nice=0):
+def characterise(env, folder, rounds=None, step=WINDOW_STEP, late_from=None, nice=5):
     """Trip offset and hysteresis (s) of the detector in the loop's own context.
 
-    A short run at the nominal reference gives the first divided edge after the release and the
-    reference buffer's delay. One probe run then bisects the trip after an up and then the trip
-    after a dn, on a time step of at most `step` over each compare. Every probe follows a
-    condition CONDITION_S beyond it on its own side, and the run pauses after each probe to
-    place the next pair. The offset is the trips' middle and the hysteresis their distance. The
-    result also holds the widest final bracket in programmed (step) and in measured errors
-    (resolution), the largest change of a probe's placement against the probe before it in its
-    direction within 0.1 ps, and the largest time step taken inside a window.
+    Each round runs a falling and a rising sweep of time errors, the trip after an up coming
+    from the falling one and the trip after a dn from the rising one; the offset is their
+    middle and the hysteresis their distance. A short run at the nominal reference gives the
+    first divided edge after the release and the reference buffer's delay, and each sweep
+    places its reference edges against it, with a time step of at most `step` over each
+    compare. With a queue as rounds, each round's (index, offset, hysteresis, bracket) is put
+    there as soon as it is known; rounds from late_from on run at the given niceness. The
+    result also holds the trips after an up and after a dn, the last round's widest bracket,
+    the largest scatter of its measured errors about their placement, and the largest time
+    step taken inside a window.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     nominal = [RELEASE + k * loop.REF_PERIOD for k in range(2)]
-    spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base"), folder, "base", ["base"], nice=nice)
+    # the base run only places the sweeps, which read their own errors on forced points
+    spice.run(trip_deck(env, nominal, nominal[-1] + 0.3e-9, "base"), folder, "base", ["base"])
     base = read_sweep(folder / "base", vdd)
     divided = base["div_edges"][base["div_edges"] > RELEASE + loop.REF_PERIOD / 2]
     if divided.size < 1 or base["ref_edges"].size != base["source_edges"].size or base["ref_edges"].size < 2:
@@ -344,45 +184,58 @@ def characterise(env, folder, step=WINDOW_STEP, nice=0):
     delay = float(np.median(base["ref_edges"] - base["source_edges"]))
     first = divided[0]
 
-    count = 2 * PAIRS
-    planned, _, windows = probe_plan(first, delay, count)
-    reference, control = probe_control(env, first, delay, planned, count)
-    stop = planned[-1] + SIGN_DELAY + 0.1e-9
-    deck = trip_deck(env, [RELEASE], stop, "probes", windows, step, reference=reference, control=control)
-    spice.run(deck, folder, "probes", ["probes"], nice=nice, resumed=True)
-    run = read_probes(folder / "probes", vdd)
-    measured, signs = run["errors"], run["signs"]
-    if measured.size % 2:
-        measured, signs = measured[:-1], signs[:-1]
-    largest = check_windows(run["t"], run["paired"], windows[:run["errors"].size], step)
-    programmed = planned[:measured.size] - delay - run["sources"][:measured.size]
-    placement = measured - programmed
-    if np.max(np.abs(placement)) > PLACEMENT_S:
-        raise spice.SimulationError("the probe run placed its errors %.2f ps off"
-                                    % (np.max(np.abs(placement)) * 1e12))
-    (after_up, (up_low, up_high)), (after_dn, (dn_low, dn_high)) = probe_trips(measured, signs)
-    widths = [up_high - up_low, dn_high - dn_low]
-    if max(widths) > 2 * RESOLUTION_S:
-        raise spice.SimulationError("the probes bracketed the trips to %.1f and %.1f fs in %d compares"
-                                    % (widths[0] * 1e15, widths[1] * 1e15, measured.size))
-    steps = [abs(programmed[np.flatnonzero(measured == high)[0]] - programmed[np.flatnonzero(measured == low)[0]])
-             for low, high in ((up_low, up_high), (dn_low, dn_high))]
-    return Trip(0.5 * (after_up + after_dn), after_dn - after_up, after_up, after_dn, max(steps),
-                placement_scatter(measured, placement, signs), largest, max(widths))
-
-
-def placement_scatter(measured, placement, signs, near=0.1e-12):
-    """Largest change of placement (measured less programmed error) between a probe and the
-    probe before it that its condition's sign sent the same way, where the two lie within `near`
-    of each other."""
-    memory, probes = np.asarray(signs)[0::2], np.arange(1, len(measured), 2)
-    largest = 0.0
-    for own in (1, -1):
-        chosen = probes[memory[:probes.size] == own]
-        for before, after in zip(chosen[:-1], chosen[1:]):
-            if abs(measured[after] - measured[before]) < near:
-                largest = max(largest, abs(placement[after] - placement[before]))
-    return float(largest)
+    centres, shifts, trips = {"falling": 0.0, "rising": 0.0}, {}, {}
+    bracket, scatter, largest = None, 0.0, 0.0
+    for index, (span, points, directions) in enumerate(ROUNDS):
+        # the measured less the programmed error of the round before is taken off, so that
+        # the points land where they are meant to
+        ramps = {name: np.linspace(span, -span, points) * (1 if name == "falling" else -1)
+                 + centres[name] - shifts.get(name, 0.0) for name in directions}
+        jobs, windows = [], {}
+        for name, errors in ramps.items():
+            # A narrow sweep starts with a compare CONDITION_S beyond its own end, which leaves
+            # the detector's memory on the sweep's side whatever came before; one more edge
+            # after the last point samples that point's sign.
+            lead = []
+            if span < CONDITION_S:
+                lead = [errors[0] + (CONDITION_S if name == "falling" else -CONDITION_S)]
+            rises = [RELEASE] + [first + k * loop.REF_PERIOD - error - delay
+                                 for k, error in enumerate(lead + list(errors) + [0.0])]
+            label = "%s%d" % (name, index)
+            windows[name] = sweep_windows(rises, first, delay)
+            jobs.append((trip_deck(env, rises, rises[-1] + 0.3e-9, label, windows[name], step),
+                         folder, label, [label]))
+        late = late_from is not None and index >= late_from
+        spice.run_many(jobs, 2, nice=nice if late else 0)
+        widths = []
+        for name, errors in ramps.items():
+            label = "%s%d" % (name, index)
+            sweep = read_sweep(folder / label, vdd)
+            measured, signs = sweep["errors"], sweep["signs"]
+            if measured.size < points:
+                raise spice.SimulationError("the %s sweep compared %d of %d edges"
+                                            % (name, measured.size, points))
+            measured, signs = measured[-points:], signs[-points:]
+            largest = max(largest, check_windows(sweep["t"], sweep["paired"][-points:], windows[name], step))
+            placement = measured - errors
+            if np.max(np.abs(placement)) > PLACEMENT_S:
+                raise spice.SimulationError("the %s sweep placed its errors %.2f ps off"
+                                            % (name, np.max(np.abs(placement)) * 1e12))
+            trips[name], (low, high) = sweep_trip(measured, signs, name == "falling")
+            shifts[name] = float(np.median(placement))
+            scatter = float(np.max(np.abs(placement - shifts[name])))
+            widths.append(high - low)
+        bracket = max(widths)
+        if "rising" not in ramps:
+            centres = {name: trips["falling"] + HYSTERESIS_MAX / 2 for name in centres}
+            shifts["rising"] = shifts["falling"]
+            continue
+        centres = dict(trips)
+        offset = 0.5 * (trips["falling"] + trips["rising"])
+        if rounds is not None:
+            rounds.put((index, offset, trips["rising"] - trips["falling"], bracket))
+    return Trip(offset, trips["rising"] - trips["falling"], trips["falling"], trips["rising"],
+                bracket, scatter, largest)
 
 
 def check_windows(t, edges, windows, step):

@@ -79,12 +79,8 @@ _FATAL = re.compile(r"(error|aborted|timestep too small|singular matrix|"
                     re.IGNORECASE)
 
 
-def check_log(log, returncode, deck_path, done_marker="moisa-done", resumed=False):
-    """Raise SimulationError unless an ngspice log shows a whole, clean run.
-
-    With resumed, the deck pauses on its own stop conditions and resumes, and ngspice reports
-    each later pause as a bare "simulation interrupted".
-    """
+def check_log(log, returncode, deck_path, done_marker="moisa-done"):
+    """Raise SimulationError unless an ngspice log shows a whole, clean run."""
     unloaded = [line.strip() for line in log.splitlines() if _NO_LOGIC.search(line)]
     if unloaded:
         raise SimulationError("%s ran without its co-simulated logic: %s"
@@ -94,17 +90,16 @@ def check_log(log, returncode, deck_path, done_marker="moisa-done", resumed=Fals
     lines = log.splitlines()
     stopped = {index + step for index, line in enumerate(lines) if "condition met: stop" in line
                for step in range(1, 5)}
-    paused = ("run simulation interrupted", "simulation interrupted") if resumed else ("run simulation interrupted",)
     bad = [line for index, line in enumerate(lines)
            if _FATAL.search(line) and "warning" not in line.lower()
            and not line.startswith("Circuit:")
-           and not (index in stopped and line.strip() in paused)]
+           and not (index in stopped and line.strip() == "run simulation interrupted")]
     if returncode != 0 or bad or done_marker not in log:
         raise SimulationError("%s failed (exit %d): %s" % (
             deck_path, returncode, "; ".join(bad[:3]) or "no end marker"))
 
 
-def run(deck, folder, name, outputs=(), done_marker="moisa-done", nice=0, resumed=False):
+def run(deck, folder, name, outputs=(), done_marker="moisa-done", nice=0):
     """Run one ngspice deck in batch mode, single-threaded, and check its log.
 
     The deck must echo done_marker after its analyses; ngspice can exit 0 after an
@@ -136,7 +131,7 @@ def run(deck, folder, name, outputs=(), done_marker="moisa-done", nice=0, resume
     # the run's own CPU, for the benches' cost tables
     with open(log_path, "a") as log:
         log.write("moisa-cpu-s = %.1f\n" % (usage.ru_utime + usage.ru_stime))
-    check_log(text, proc.returncode, deck_path, done_marker, resumed)
+    check_log(text, proc.returncode, deck_path, done_marker)
     for output in outputs:
         if not (folder / output).is_file():
             raise SimulationError("%s wrote no %s" % (deck_path, output))

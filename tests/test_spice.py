@@ -1,7 +1,6 @@
 import os
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from moisa import spice
@@ -134,52 +133,6 @@ def test_window_step_only_gets_finer(monkeypatch):
         monkeypatch.setenv("MOISA_WINDOW_STEP_PS", value)
         with pytest.raises(spice.SimulationError):
             spice.window_step()
-
-
-def test_a_resumed_run_may_pause_on_its_own_stops():
-    log = ("1 : condition met: stop  when time > 2e-09\ndoAnalyses: pause requested\n\n"
-           "run simulation interrupted\n2 : condition met: stop  when time > 4e-09\n"
-           "doAnalyses: pause requested\n\nsimulation interrupted\nmoisa-done\n")
-    spice.check_log(log, 0, "probes.sp", resumed=True)
-    with pytest.raises(spice.SimulationError, match="interrupted"):
-        spice.check_log(log, 0, "probes.sp")
-    with pytest.raises(spice.SimulationError, match="interrupted"):
-        spice.check_log(log.replace("2 : condition met: stop", "2 : condition met"), 0, "probes.sp", resumed=True)
-
-
-MOVE_DECK = """* moved corner
-vref a 0 pwl(0 0 2800p 0 2990p 0 3010p 0.7 4000p 0.7)
-r1 a b 1k
-c1 b 0 1f
-.tran 2p 5n 0 2p
-.options method=trap minbreak=1e-14
-.control
-save v(a)
-let corners = vector(10)
-%s
-stop when time > 2n
-run
-delete all
-let corners[4] = 2.9001234e-9
-let corners[6] = 2.9201234e-9
-alter @vref[pwl] = corners
-stop when time > 4.5n
-resume
-wrdata moved.txt v(a)
-echo moisa-done
-.endc
-.end
-"""
-
-
-def test_a_corner_moved_while_paused_is_a_time_point(tmp_path):
-    # the fixed corner at 2.8 ns lies ahead of the moved ones, so ngspice lands on them
-    initial = "\n".join("let corners[%d] = %s" % item for item in
-                        enumerate(["0", "0", "2800p", "0", "2990p", "0", "3010p", "0.7", "4000p", "0.7"]))
-    spice.run(MOVE_DECK % initial, tmp_path, "moved", ["moved.txt"], resumed=True)
-    time, (level,) = spice.read_wrdata(tmp_path / "moved.txt", 1)
-    assert np.min(np.abs(time - 2.9001234e-9)) < 1e-17 and np.min(np.abs(time - 2.9201234e-9)) < 1e-17
-    assert np.interp(2.9101234e-9, time, level) == pytest.approx(0.35, abs=1e-6)
 
 
 def _timed_deck(marks):

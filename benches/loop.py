@@ -21,8 +21,8 @@ STEP_COMPARES = 11
 REVERSING_START_PS = 1.0
 REVERSALS = 4
 REVERSING_LIMIT = 40
-# The near-trip run ends on its own reversals: the logic's bench output rises two reference
-# edges after the one that reads the fourth turn of the kick's sign, and a stop condition ends
+# The near-trip run ends on its own reversals: the logic's bench output rises one reference
+# edge after the one that reads the fourth turn of the kick's sign, and a stop condition ends
 # the run there. The run is cut at REVERSING_CAP compares if the transistors reverse fewer times.
 REVERSING_ROOM = 1
 REVERSING_CAP = 30
@@ -409,7 +409,7 @@ def main():
     predict_stop = first_guess + loop.REF_PERIOD / 4 + 0.1e-9
 
     def open_run(name, acc, stop, folded_text, windows=(), rises=nominal, run_step=RUN_STEP_S,
-                 kick=None, settle_fine=None):
+                 kick=None, settle_fine=None, nice=0):
         params = dict(N=N, KP=KP, KI=KI, START_STATE=logic.TRACK, START_BAND=band, START_ACC=acc)
         held = acc >> 10
         if settle_fine is not None:
@@ -417,7 +417,7 @@ def main():
         vvp = cosim.build(folder / ("rtl_" + name), **params)
         title = "* moisa loop, open at accumulator %d" % acc
         options = dict(closed=False, folded=folded_text, windows=windows, step=forced_step,
-                       run_step=run_step, nice=SIDE_NICE)
+                       run_step=run_step, nice=nice)
         if kick is None:
             return simulate(env, folder / name, vvp, rises, stop, title, band, held, **options)
         return settled_simulate(env, folder / name, vvp, rises, stop, title, band, held, kick, **options)
@@ -547,7 +547,7 @@ def main():
         windows = run_windows(expected)
         stop = first_div + (compares_run - 1) * loop.REF_PERIOD + SAMPLE_DELAY + 0.3e-9
         run = open_run(name, start_acc, stop, folded, windows, rises, kick=bias_kick if settled else None,
-                       settle_fine=settle_fine)
+                       settle_fine=settle_fine, nice=SIDE_NICE)
         step_max = covered(run, vdd, first_div, compares_run, windows, forced_step)
         paired, errors, _ = compares(run, vdd, first_div, compares_run)
         words = tracking(run, paired, vdd, fine_range)

@@ -377,7 +377,8 @@ def main():
     wall_start = time.monotonic()
     env = spice.corner()
     folder = env["dir"] / "loop_run"
-    workers = max(3, spice.workers(3))
+    # three ngspice runs at once unless MOISA_WORKERS asks for another count
+    workers = spice.workers(3) if os.environ.get("MOISA_WORKERS") else 3
     spice.limit_processes(workers)
     method = os.environ.get("MOISA_LOOP_METHOD", "")
     if method not in ("", "checks", "drift"):

@@ -8,8 +8,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep \
-	divider-sweep pfd-sweep settle-fold-check clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean \
+	divider-sweep pfd-sweep settle-fold-check loop-checks loop-drift loop-halving
 
 setup: $(VENV)/ok
 
@@ -95,6 +95,26 @@ SHOWN_pfd-sweep := ^sweep_points = 31$$
 BENCH_settle-fold-check := settle
 RECORD_settle-fold-check := MOISA_SETTLE_FOLD_CHECK=1
 SHOWN_settle-fold-check := ^fit_fold_error_fs =
+
+# Method checks of the loop bench at tt, each recorded in build/NAME.txt: the folded deck
+# against the written-out one, the open run at the start code over 100 ns with the bias
+# started unsettled and settled, and the whole bench on a forced step of 0.25 ps. The first
+# two print none of the loop's rows, so signoff's exit is ignored and the bench's own verdict
+# file decides.
+loop-checks loop-drift: build
+	rm -rf build/$(subst -,_,$@) build/$(subst -,_,$@).txt
+	-MOISA_LOOP_METHOD=$(subst loop-,,$@) signoff sim $(CONFIG) loop --corner tt --out build/$(subst -,_,$@) \
+		> build/$(subst -,_,$@).log 2>&1
+	test -f build/$(subst -,_,$@)/spec/loop/tt/loop_run/$(subst -,_,$@).txt || (cat build/$(subst -,_,$@).log; exit 1)
+	cat build/$(subst -,_,$@)/spec/loop/tt/command.log build/$(subst -,_,$@)/spec/loop/tt/loop_run/$(subst -,_,$@).txt \
+		> build/$(subst -,_,$@).txt
+	cat build/$(subst -,_,$@).txt
+
+loop-halving: build
+	rm -rf build/loop_halving build/loop_halving.txt
+	MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) loop --corner tt --out build/loop_halving > build/loop_halving.txt 2>&1 \
+		|| (cat build/loop_halving.txt; exit 1)
+	cat build/loop_halving.txt
 
 clean:
 	rm -rf build

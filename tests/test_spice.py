@@ -133,3 +133,25 @@ def test_window_step_only_gets_finer(monkeypatch):
         monkeypatch.setenv("MOISA_WINDOW_STEP_PS", value)
         with pytest.raises(spice.SimulationError):
             spice.window_step()
+
+
+def _timed_deck(marks):
+    return ("* slot test\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\nrun\n"
+            "shell cat /proc/uptime | tee -a %s\nshell sleep 0.3\n"
+            "shell cat /proc/uptime | tee -a %s\necho moisa-done\n.endc\n.end\n" % (marks, marks))
+
+
+@pytest.mark.parametrize("limit, overlap", [(1, False), (None, True)])
+def test_limit_processes_keeps_runs_apart(tmp_path, limit, overlap):
+    from concurrent.futures import ThreadPoolExecutor
+    spice.limit_processes(limit)
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(spice.run, _timed_deck((tmp_path / ("marks%d" % k)).resolve()),
+                                tmp_path / ("run%d" % k), "slot") for k in range(2)]
+            [job.result() for job in jobs]
+    finally:
+        spice.limit_processes(None)
+    spans = sorted(tuple(float(line.split()[0]) for line in (tmp_path / ("marks%d" % k)).read_text().splitlines())
+                   for k in range(2))
+    assert (spans[1][0] < spans[0][1]) == overlap

@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean
+.PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep dco-checks duty-halving clean
 
 setup: $(VENV)/ok
 
@@ -70,6 +70,31 @@ clkmux-sweep: build
 	MOISA_CLKMUX_BEFORE=$(CURDIR)/$(SWEEP)/clkmux_before.sp signoff sim $(CONFIG) clkmux --corner ss_hot --out $(SWEEP)/run
 	cp $(SWEEP)/run/spec/clkmux/ss_hot/clkmux_sweep.txt $(SWEEP).txt
 	cat $(SWEEP).txt
+
+# method checks of bench dco at every corner: folded against written-out deck, and the
+# counters against the kit inverters that stand in for them; about 1 minute a corner
+CHECK_CORNERS := tt ss_hot ff_cold
+DCO_CHECKS := build/dco_checks
+
+dco-checks: build
+	rm -rf $(DCO_CHECKS) $(DCO_CHECKS).txt
+	set -e; for corner in $(CHECK_CORNERS); do \
+	  signoff sim $(CONFIG) dco_checks --corner $$corner --out $(DCO_CHECKS)/$$corner; \
+	  sed -n 's/^/'$$corner' /p' $(DCO_CHECKS)/$$corner/spec/dco_checks/$$corner/command.log >> $(DCO_CHECKS).txt; \
+	done
+	cat $(DCO_CHECKS).txt
+
+# duty bench at tt and ss_hot on its own step and on half of it; about 20 minutes of one core
+HALVING_CORNERS := tt ss_hot
+HALVING := build/duty_halving
+
+duty-halving: build
+	rm -rf $(HALVING) $(HALVING).txt
+	set -e; for corner in $(HALVING_CORNERS); do \
+	  signoff sim $(CONFIG) duty --corner $$corner --out $(HALVING)/$$corner/step; \
+	  MOISA_WINDOW_STEP_PS=0.5 signoff sim $(CONFIG) duty --corner $$corner --out $(HALVING)/$$corner/half; \
+	done
+	$(PYTHON) -m benches.duty_halving $(HALVING) $(HALVING_CORNERS) | tee $(HALVING).txt
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from moisa import bias, spice  # noqa: E402
+from moisa import bias, fold, spice  # noqa: E402
 
 
 def cost(start):
@@ -31,7 +31,10 @@ def main():
     capacitance = bias.echoed(log, "capacitance_f")
 
     # ring at about 6 GHz with vstarve from a source
-    ring = bias.ring_sensitivity(env, folder / "ring", level, count)
+    # The three ring decks fold their held bank units alike, so the few fs a period that
+    # folding moves are common to them and leave the sensitivity alone.
+    folded = fold.Folded()
+    ring = bias.ring_sensitivity(env, folder / "ring", level, count, folded)
     window = bias.window_v(ring["per_volt"])
 
     # a resistor drawing the ring's mean current at its vring stands in for the ring
@@ -63,6 +66,7 @@ def main():
         "capacitor_fins": fins,
         "capacitor_um2": fins * bias.FIN_AREA_UM2,
         "bias_power_uw": worst["bias_current_a"] * env["vdd"] * 1e6,
+        "ring_fold_retries": folded.retries,
     }
     figures.update(cost(start))
     for name, value in figures.items():

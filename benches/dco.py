@@ -20,21 +20,30 @@ BAND_GROUP = 8
 BAND_PERIODS = 1
 RATIO_N = 24
 
-# Every window starts after the start-up and each code change have settled to well under
-# 0.1 ps. At ss_hot a two-period window is within 0.04 ps of its final value 0.4 ns after a
-# band or fine change, and within 0.1 ps 0.85 ns after the start. The start-up is common to
-# the msb runs, so it cancels from their steps. A band end is one period: single periods
-# scatter by about 0.2 ps at the 2 to 3 ps step, 0.1% of a band end and a few points of
-# overlap, while the LSB and units that the model and the loop use come from their own runs
-# at 1 ps.
-LEAD_S = 1e-9
-MSB_LEAD_S = 0.3e-9
-SETTLE_S = 0.4e-9
+# The taps isolate the ring from the divider and the prescaler, so their taps drive one kit
+# inverter each, which halves the CPU of a run. make dco-checks compares this against the
+# counters at every corner (load_error_fs, within 0.01 ps a period at tt).
+COUNTERS = False
 
-# bank units folded for each run, checked against a written-out run at one setting
+# At tt on a 0.5 ps step a band or fine change leaves single periods within 0.03 ps of their
+# final value from 0.25 ns after it, while the start-up of a low band takes 1.5 ns to come
+# within 0.1 ps. The start-up is common to the msb runs, so it cancels from their steps. A band
+# end is one period: single periods scatter by about 0.2 ps at the 2 to 3 ps step, 0.1% of a
+# band end and a few points of overlap, while the LSB and units that the model and the loop use
+# come from their own runs at 1 ps.
+LEAD_S = 1.7e-9
+MSB_LEAD_S = 0.3e-9
+SETTLE_S = 0.25e-9
+
+# The tt fit runs fast at the low bands (0.93 of band 63 at tt), so runs are planned on a speed
+# that falls with the coarse code and a short window is not run twice.
+SPEED_PER_BAND = 0.001
+
+# written-out and counter checks of make dco-checks
 FOLD_CHECK = (0, 0)
 FOLD_CHECK_PERIODS = 4
 FOLD_CHECK_LEAD_S = 0.5e-9
+LOAD_CHECK = [(band, fine) for band in (0, 31, 63) for fine in (0, dco.FINE_MAX)]
 
 # band step for settling, one coarse unit switched off after the start-up has settled
 STEP_FROM = (31, 30)
@@ -42,6 +51,12 @@ STEP_TO = (30, 30)
 STEP_HOLD_S = 20e-9
 STEP_AFTER_S = 80e-9
 STARTUP_FINAL_S = 5e-9
+
+
+def planning_speed(env):
+    """Speed against the tt fit for planning a run, as a function of the setting."""
+    speed = dco.SPEED.get(env.get("process", ""), 0.9)
+    return lambda item: speed * (1.0 - SPEED_PER_BAND * item[0])
 
 
 def at_frequency(rows, key, ghz):
@@ -127,28 +142,22 @@ def main():
     env = spice.corner()
     folder = env["dir"] / "dco"
     folded = fold.Folded()
+    speed = planning_speed(env)
 
     # the msb runs share one folding, so that their decks differ in the held levels alone
     msb_settings = [(MSB_BAND, code) for code in MSB_CODES]
-    check = dict(periods=FOLD_CHECK_PERIODS, lead_s=FOLD_CHECK_LEAD_S)
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         band_jobs = [pool.submit(folded_runs, env, folder / ("bands%02d" % settings[0][0]), settings,
-                                 settings, folded, periods=BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S)
+                                 settings, folded, periods=BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S,
+                                 counters=COUNTERS, speed=speed)
                      for settings in band_runs()]
-        check_jobs = [pool.submit(dco.run_settings, env, folder / "check_written", [FOLD_CHECK], **check),
-                      pool.submit(folded_runs, env, folder / "check_folded", [FOLD_CHECK], [FOLD_CHECK],
-                                  folded, **check)]
         msb_jobs = [pool.submit(folded_runs, env, folder / ("msb%02d" % point[1]), msb_settings, [point],
-                                folded, periods=MSB_PERIODS, step_ps=MSB_STEP_PS, lead_s=MSB_LEAD_S)
+                                folded, periods=MSB_PERIODS, step_ps=MSB_STEP_PS, lead_s=MSB_LEAD_S,
+                                counters=COUNTERS, speed=speed)
                     for point in msb_settings]
-        results = dco.gather(band_jobs + check_jobs + msb_jobs)
-    written, folded_check = (rows[0] for rows in results[len(band_jobs):-len(msb_jobs)])
-    fold_error_fs = 1e3 * (folded_check["period_ps"] - written["period_ps"])
-    if not abs(fold_error_fs) <= 1e15 * fold.TOLERANCE_S:
-        raise spice.SimulationError("the folded dco runs %.3f fs a period off the written-out one"
-                                    % fold_error_fs)
+        results = dco.gather(band_jobs + msb_jobs)
 
-    msb_rows = [rows[0] for rows in results[-len(msb_jobs):]]
+    msb_rows = [rows[0] for rows in results[len(band_jobs):]]
     band_rows = {}
     for rows in results[:len(band_jobs)]:
         for k in range(0, len(rows), 2):
@@ -196,7 +205,6 @@ def main():
         "header_drop_pct": 100.0 * (1 - at_frequency(rows, "vring", 6.0) / env["vdd"]),
         "duty_4ghz_pct": at_frequency(rows, "duty_pct", 4.0),
         "duty_7ghz_pct": at_frequency(rows, "duty_pct", 7.0),
-        "fold_error_fs": fold_error_fs,
         "fold_retries": folded.retries,
         "cpu_s_per_point": children.ru_utime / (len(rows) + len(msb_rows)),
     }
@@ -223,12 +231,55 @@ def main_settling():
         print("%s = %.6g" % (name, value))
 
 
+def checks(env, folder, folded):
+    """Written-out against folded period at FOLD_CHECK (fs), and the largest change of a
+    period at LOAD_CHECK when the counters take the place of the kit inverters (fs)."""
+    check = dict(periods=FOLD_CHECK_PERIODS, lead_s=FOLD_CHECK_LEAD_S, counters=COUNTERS)
+    speed = planning_speed(env)
+    loads = dict(periods=BAND_PERIODS, settle_s=SETTLE_S, lead_s=LEAD_S, speed=speed)
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        jobs = [pool.submit(dco.run_settings, env, folder / "check_written", [FOLD_CHECK], **check),
+                pool.submit(folded_runs, env, folder / "check_folded", [FOLD_CHECK], [FOLD_CHECK], folded,
+                            **check),
+                pool.submit(folded_runs, env, folder / "load_counters", LOAD_CHECK, LOAD_CHECK, folded,
+                            counters=True, **loads),
+                pool.submit(folded_runs, env, folder / "load_inverters", LOAD_CHECK, LOAD_CHECK, folded,
+                            counters=COUNTERS, **loads)]
+        written, folded_check, counters, inverters = dco.gather(jobs)
+    fold_error = folded_check[0]["period_ps"] - written[0]["period_ps"]
+    load_errors = [light["period_ps"] - full["period_ps"] for full, light in zip(counters, inverters)]
+    return {
+        "fold_error_fs": 1e3 * fold_error,
+        "fold_tolerance_fs": 1e15 * fold.TOLERANCE_S,
+        "load_error_fs": 1e3 * max(load_errors, key=abs),
+        "load_error_band": counters[int(np.argmax(np.abs(load_errors)))]["coarse"],
+        "load_power_error_mw": max((light["dco_mw"] - full["dco_mw"] for full, light in zip(counters, inverters)),
+                                   key=abs),
+    }
+
+
+def main_checks():
+    start = time.monotonic()
+    env = spice.corner()
+    folded = fold.Folded()
+    figures = checks(env, env["dir"] / "dco" / "checks", folded)
+    figures["fold_retries"] = folded.retries
+    figures.update(cost(start))
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    if not abs(figures["fold_error_fs"]) <= figures["fold_tolerance_fs"]:
+        raise spice.SimulationError("the folded dco runs %.3f fs a period off the written-out one"
+                                    % figures["fold_error_fs"])
+
+
 if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["settle"]:
             main_settling()
+        elif sys.argv[1:] == ["checks"]:
+            main_checks()
         elif sys.argv[1:]:
-            raise ValueError("unknown arguments %s, the only one is settle" % " ".join(sys.argv[1:]))
+            raise ValueError("unknown arguments %s, the only ones are settle and checks" % " ".join(sys.argv[1:]))
         else:
             main()
     except (spice.SimulationError, OSError, ValueError) as error:

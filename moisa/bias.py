@@ -159,17 +159,22 @@ def ring_period(time, ring0, vdd, start=RING_FROM_S):
     return float(np.polyfit(np.arange(rises.size), rises, 1)[0])
 
 
-def ring_run(env, folder, point, level):
-    """Period, mean supply current and vring of the ring with vstarve held at `level`."""
-    error = None
-    for shunt in SHUNTS:
-        try:
-            spice.run(ring_deck(env, point, level, shunt), folder, "run", ["run.txt"])
-            break
-        except spice.SimulationError as failure:
-            error = failure
-    else:
+def ring_run(env, folder, point, level, folded=None):
+    """Period, mean supply current and vring of the ring with vstarve held at `level`. With
+    `folded` (a fold.Folded), the held bank units are folded for the setting."""
+    def simulate(deck_env):
+        error = None
+        for shunt in SHUNTS:
+            try:
+                return spice.run(ring_deck(deck_env, point, level, shunt), folder, "run", ["run.txt"])
+            except spice.SimulationError as failure:
+                error = failure
         raise error
+
+    if folded is None:
+        simulate(env)
+    else:
+        folded.run(env, folder, "run", [point], simulate)
     time, (ring0, vring, current) = spice.read_wrdata(Path(folder) / "run.txt", 3)
     if time[-1] < 0.999 * RING_STOP_S:
         raise spice.SimulationError("%s: run ends at %g s" % (folder, time[-1]))
@@ -217,20 +222,20 @@ def corrected_point(point, measured_ghz, ghz=TARGET_GHZ):
     return (int(np.clip(coarse, 0, dco.COARSE_UNITS)), fine)
 
 
-def ring_sensitivity(env, folder, level, count=2):
+def ring_sensitivity(env, folder, level, count=2, folded=None):
     """Sensitivity of the period to vstarve at a setting near 6 GHz, from runs at `level`
     and STEP_V either side. The setting is corrected once if its frequency is off by more
-    than FREQUENCY_TOLERANCE."""
+    than FREQUENCY_TOLERANCE. With `folded`, every run folds its held bank units alike."""
     folder = Path(folder)
     point = pick_point(env)
-    nominal = ring_run(env, folder / "guess", point, level)
+    nominal = ring_run(env, folder / "guess", point, level, folded)
     ghz = 1e-9 / nominal["period_s"]
     if abs(ghz / TARGET_GHZ - 1) > FREQUENCY_TOLERANCE:
         point = corrected_point(point, ghz)
-        nominal = ring_run(env, folder / "nominal", point, level)
+        nominal = ring_run(env, folder / "nominal", point, level, folded)
     levels = (level - STEP_V, level, level + STEP_V)
     with ThreadPoolExecutor(max_workers=count) as pool:
-        jobs = [pool.submit(ring_run, env, folder / name, point, at)
+        jobs = [pool.submit(ring_run, env, folder / name, point, at, folded)
                 for name, at in (("low", levels[0]), ("high", levels[2]))]
         low, high = dco.gather(jobs)
     periods = [low["period_s"], nominal["period_s"], high["period_s"]]

@@ -169,18 +169,26 @@ def load_chain(divider_n=DIVIDER_N, counters=True):
     return "\n".join(lines) + "\n"
 
 
-def start_conditions(name="Xdco", vdd=0.7):
+START_LEVELS = (0, 1, 0)
+
+
+def start_conditions(name="Xdco", vdd=0.7, tap_starts=None):
     """Initial conditions that start the ring at once: ring0 is held low against its
     driver in the operating point and released at time zero.
 
-    Each tap's input starts at its ring node's level. Left free, a self-biased tap would sit
-    at its trip point with its output at mid-supply, and the operating point of the divider,
-    the multiplexer and the prescaler behind it would not converge.
+    Each tap's input starts at its ring node's level, or at tap_starts[k] (V) where given.
+    Left free, a self-biased tap would sit at its trip point with its output at mid-supply,
+    and the operating point of the divider, the multiplexer and the prescaler behind it
+    would not converge.
     """
     prefix = name.lower()
-    levels = (0, vdd, 0)
-    return ".ic %s\n" % " ".join("v(%s.ring%d)=%g v(%s.xtap%d.sense)=%g" % (prefix, k, level, prefix, k, level)
-                                  for k, level in enumerate(levels))
+    levels = [level * vdd for level in START_LEVELS]
+    taps = levels if tap_starts is None else [float(value) for value in tap_starts]
+    if len(taps) != len(levels):
+        raise ValueError("one start voltage a tap, got %d" % len(taps))
+    return ".ic %s\n" % " ".join("v(%s.ring%d)=%g v(%s.xtap%d.sense)=%.6g"
+                                  % (prefix, k, level, prefix, k, tap)
+                                  for k, (level, tap) in enumerate(zip(levels, taps)))
 
 
 def guess_ghz(coarse, fine, prop=PROP_REST):
@@ -189,9 +197,11 @@ def guess_ghz(coarse, fine, prop=PROP_REST):
     return TOP_GHZ / (1.0 + COARSE_STEP * coarse + FINE_SPAN * fine_total / FINE_MAX)
 
 
-def _plan(env, settings, periods, settle, stretch, settle_s=0.0, lead_s=0.0):
-    speed = SPEED.get(env.get("process", ""), 0.9)
-    guesses = [1e-9 / (guess_ghz(*item) * speed) for item in settings]
+def _plan(env, settings, periods, settle, stretch, settle_s=0.0, lead_s=0.0, speed=None):
+    if speed is None:
+        speed = SPEED.get(env.get("process", ""), 0.9)
+    scale = speed if callable(speed) else (lambda item: speed)
+    guesses = [1e-9 / (guess_ghz(*item) * scale(item)) for item in settings]
     spans = [(max(settle, settle_s / period) + periods + 1.0) * period * stretch for period in guesses]
     spans[0] += guesses[0] * stretch + lead_s
     times = [0.0]
@@ -203,14 +213,15 @@ def _plan(env, settings, periods, settle, stretch, settle_s=0.0, lead_s=0.0):
 RUN_VECTORS = ("v(core_clk)", "i(vdco)", "i(vload)", "v(xdco.vring)")
 
 
-def run_deck(env, settings, times, stop, step_ps, title=None, vectors=RUN_VECTORS):
+def run_deck(env, settings, times, stop, step_ps, title=None, vectors=RUN_VECTORS, counters=True):
     """Deck for one transient through `settings`, writing run.txt with `vectors` (by default
-    core_clk, the dco and load supply currents, and the ring's virtual supply)."""
+    core_clk, the dco and load supply currents, and the ring's virtual supply). Without
+    counters, osc_div and osc_mon drive one kit inverter each (see load_chain)."""
     first = settings[0]
     title = title or "* dco at coarse %d fine %d prop %d" % first
     probes = " ".join(vectors)
     return (spice.deck_head(title, env)
-            + load_chain()
+            + load_chain(counters=counters)
             + code_sequence(settings, times)
             + start_conditions(vdd=env["vdd"])
             # Dynamic tspc nodes and the inner nodes of the mos capacitors have almost no dc path, so
@@ -271,7 +282,7 @@ def analyse_run(path, vdd, settings, times, stop, periods, settle, settle_s=0.0,
 
 
 def run_settings(env, folder, settings, periods=3, settle=1, step_ps=None, retries=2,
-                 settle_s=0.0, lead_s=0.0):
+                 settle_s=0.0, lead_s=0.0, counters=True, speed=None):
     """Run the oscillator through `settings` in one transient and measure each setting at
     core_clk over its last `periods` periods, after at least `settle` periods and `settle_s`
     seconds. The first setting gets `lead_s` more for the start-up.
@@ -279,14 +290,16 @@ def run_settings(env, folder, settings, periods=3, settle=1, step_ps=None, retri
     Each row holds f_ghz and period_ps after the buffer, duty_pct, dco_mw (bias and
     oscillator), load_mw and vring, the header's output. A run whose window holds too few
     edges is repeated longer, at most `retries` times; then, or on any failed simulation,
-    SimulationError is raised.
+    SimulationError is raised. Without counters the taps drive kit inverters (see load_chain),
+    and speed, where given, takes the place of the process's speed against the tt fit in
+    planning the run, either one number or a function of the setting.
     """
     settings = [setting(item) for item in settings]
     stretch = 1.0
     for attempt in range(retries + 1):
-        guesses, times, stop = _plan(env, settings, periods, settle, stretch, settle_s, lead_s)
+        guesses, times, stop = _plan(env, settings, periods, settle, stretch, settle_s, lead_s, speed)
         step = step_ps or float(np.clip(min(guesses) * 1e12 / STEPS_A_PERIOD, 1.0, MAX_STEP_PS))
-        spice.run(run_deck(env, settings, times, stop, step), folder, "run", ["run.txt"])
+        spice.run(run_deck(env, settings, times, stop, step, counters=counters), folder, "run", ["run.txt"])
         rows = analyse_run(Path(folder) / "run.txt", env["vdd"], settings, times, stop, periods, settle,
                            settle_s, lead_s)
         if rows is not None:

@@ -148,3 +148,29 @@ def test_off_time_known_answer_and_failures():
         bias.off_time(time, garbled, 100e-9)
     with pytest.raises(ValueError):
         bias.off_time(time, vring, 2e-6)
+
+
+def test_ring_run_takes_the_folded_netlist(tmp_path, monkeypatch):
+    period = 160e-12
+    decks = []
+
+    def run(deck, folder, name, outputs):
+        decks.append(deck)
+        t = np.arange(0, bias.RING_STOP_S, 0.5e-12)
+        ring0 = 0.35 + 0.3 * np.sin(2 * np.pi * t / period)
+        columns = [ring0, np.full_like(t, 0.69), np.full_like(t, -5e-3)]
+        np.savetxt(tmp_path / "run.txt", np.column_stack([v for c in columns for v in (t, c)]))
+
+    class Folded:
+        def run(self, env, folder, name, settings, simulate):
+            assert settings == [(14, 511)]
+            return simulate(dict(env, netlist="folded.spice"))
+
+    monkeypatch.setattr(bias.spice, "run", run)
+    env = {"header": "h.spice", "netlist": "cells.spice", "vdd": 0.7}
+    result = bias.ring_run(env, tmp_path, (14, 511), 0.25, Folded())
+    assert ".include folded.spice" in decks[0]
+    assert result["period_s"] == pytest.approx(period, rel=1e-4)
+    assert result["current_a"] == pytest.approx(5e-3)
+    bias.ring_run(env, tmp_path, (14, 511), 0.25)
+    assert ".include cells.spice" in decks[1]

@@ -351,3 +351,37 @@ def test_bench_cost_counts_the_simulations_and_the_minutes():
     after = bench.cost(time.monotonic() - 90.0)
     assert 0.25 < after["cpu_s"] - before < 2.0
     assert after["wall_min"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_start_conditions_take_the_tap_starts():
+    text = dco.start_conditions(vdd=0.7, tap_starts=[0.03, 0.651, 0.032])
+    assert "v(xdco.ring1)=0.7 v(xdco.xtap1.sense)=0.651" in text
+    assert "v(xdco.ring2)=0 v(xdco.xtap2.sense)=0.032" in text
+    with pytest.raises(ValueError):
+        dco.start_conditions(vdd=0.7, tap_starts=[0.03, 0.65])
+
+
+def test_plan_takes_a_speed_for_each_setting():
+    env = {"process": "tt"}
+    settings = [(0, 0, 3), (63, 1023, 3)]
+    guesses, _, _ = dco._plan(env, settings, 1, 1, 1.0)
+    slower, _, _ = dco._plan(env, settings, 1, 1, 1.0, speed=lambda item: 0.5 if item[0] else 0.95)
+    assert slower[0] == pytest.approx(guesses[0]) and slower[1] == pytest.approx(1.9 * guesses[1])
+
+
+def test_run_deck_without_counters_loads_the_taps_with_inverters():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7}
+    settings = [(5, 0, 3), (5, 1023, 3)]
+    full = dco.run_deck(env, settings, [0.0, 1e-9], 2e-9, 2.0)
+    light = dco.run_deck(env, settings, [0.0, 1e-9], 2e-9, 2.0, counters=False)
+    assert "Xdiv " in full and "Xpre " in full
+    assert "Xdiv " not in light and "Xpre " not in light
+    assert "Nosc_div_n div osc_div 0 0 nmos_rvt l=20n nfin=4" in light
+
+
+def test_bench_plans_slower_low_bands():
+    from benches import dco as bench
+
+    speed = bench.planning_speed({"process": "tt"})
+    assert speed((0, 0)) == pytest.approx(dco.SPEED["tt"])
+    assert speed((63, 0)) == pytest.approx(dco.SPEED["tt"] * (1 - 63 * bench.SPEED_PER_BAND))

@@ -86,33 +86,103 @@ def test_settings_near_the_targets_on_the_fit():
     assert duty.setting_for(4.0, 0.72)[0] < duty.setting_for(4.0)[0]
 
 
-def test_deck_forces_a_fine_window_and_saves_the_core_clock():
+def test_deck_runs_a_plain_step_from_the_tap_starts():
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
-    text = duty.deck(env, (12, 100), 7.0, 2.5e-9, 0.5e-12)
-    assert ".tran 2p 2.5n 0 2p" in text
-    window = re.search(r"vduty_window vduty_window_node 0 pwl\(0 0 (.*)\)", text).group(1).split()
-    times = np.array([float(word[:-1]) for word in window[::2]]) * 1e-12
-    assert times[0] == pytest.approx(duty.SETTLE_S) and times[-1] == pytest.approx(2.5e-9)
-    assert np.max(np.diff(times)) <= 0.5e-12 * 1.001
-    assert "wrdata run.txt v(core_clk)" in text and "echo moisa-done" in text
-    assert "v(xdco.xtap1.sense)=0.7" in text
+    text = duty.deck(env, (12, 100), 2.5e-9, 1e-12, [0.03, 0.65, 0.031])
+    assert ".tran 1p 2.5n 0 1p" in text
+    assert "pwl(0 0" not in text and "vduty_window" not in text
+    assert "wrdata run.txt v(core_clk)\n" in text and "echo moisa-done" in text
+    assert "v(xdco.xtap1.sense)=0.65" in text and "v(xdco.ring1)=0.7" in text
+    taps = duty.deck(env, (12, 100), 2.5e-9, 1e-12, duty.first_starts(0.7), taps=True)
+    assert "wrdata run.txt v(core_clk) %s\n" % " ".join(duty.TAP_VECTORS) in taps
+    assert "v(xdco.xtap0.sense)=0.045" in taps and "v(xdco.xtap1.sense)=0.655" in taps
+
+
+def _clock(t, period, duty_at, start=0.1e-9):
+    """Square wave rising every period after `start`, high for duty_at(rise time) of it."""
+    rises = start + period * np.arange(int((t[-1] - start) / period) + 1)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + duty_at(rise) * period)] = 0.7
+    return v
 
 
 def test_read_duty_of_a_written_clock(tmp_path):
-    period, high = 1 / 7e9, 0.46 / 7e9
-    t = np.arange(0, 3e-9, 0.5e-12)
-    phase = (t - 0.1e-9) % period
-    v = np.where(phase < high, 0.7, 0.0)
-    np.savetxt(tmp_path / "run.txt", np.column_stack((t, v)))
-    ghz, value = duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)
+    period = 1 / 7e9
+    t = np.arange(0, 3e-9, 0.25e-12)
+    np.savetxt(tmp_path / "run.txt", np.column_stack((t, _clock(t, period, lambda rise: 0.46))))
+    ghz, value, drift = duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)
     assert ghz == pytest.approx(7.0, rel=1e-3)
-    assert value == pytest.approx(46.0, abs=0.05)
+    assert value == pytest.approx(46.0, abs=0.02)
+    assert drift == pytest.approx(0.0, abs=0.02)
     np.savetxt(tmp_path / "run.txt", np.column_stack((t, np.zeros_like(t))))
     with pytest.raises(spice.SimulationError):
         duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)
     (tmp_path / "run.txt").write_text("0 0.1 0.2\n")
     with pytest.raises(spice.SimulationError):
         duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)
+
+
+def test_read_duty_gives_the_drift_of_a_rising_duty(tmp_path):
+    # duty rises by one point a ns, so the last two of four periods read 2 periods later
+    period = 1 / 7e9
+    t = np.arange(0, 3e-9, 0.1e-12)
+    clock = _clock(t, period, lambda rise: 0.49 + 0.01 * rise / 1e-9)
+    np.savetxt(tmp_path / "run.txt", np.column_stack((t, clock)))
+    _, value, drift = duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)
+    assert drift == pytest.approx(100 * 0.01 * 2 * period / 1e-9, abs=0.04)
+    assert 49.0 < value < 52.0
+    falling = _clock(t, period, lambda rise: 0.51 - 0.01 * rise / 1e-9)
+    np.savetxt(tmp_path / "run.txt", np.column_stack((t, falling)))
+    assert duty.read_duty(tmp_path / "run.txt", 0.7, 1e-9)[2] == pytest.approx(-drift, abs=0.04)
+    with pytest.raises(spice.SimulationError, match="whole periods"):
+        duty.read_duty(tmp_path / "run.txt", 0.7, 2.6e-9)
+
+
+def test_settled_starts_follow_the_coupled_swing(tmp_path):
+    period, vdd = 200e-12, 0.7
+    t = np.arange(0, 1.2e-9, 0.5e-12)
+    columns = [np.zeros_like(t)]
+    rings = [0.36 + 0.34 * np.sin(2 * np.pi * (t / period - k / 3)) for k in range(3)]
+    senses = [0.33 + 0.9 * (ring - 0.36) for ring in rings]
+    columns += rings + senses
+    np.savetxt(tmp_path / "run.txt", np.column_stack([v for c in columns for v in (t, c)]))
+    starts = duty.settled_starts(tmp_path / "run.txt", vdd)
+    assert starts == pytest.approx([0.33 - 0.9 * 0.36, 0.33 + 0.9 * 0.34, 0.33 - 0.9 * 0.36], abs=2e-3)
+    flat = [np.zeros_like(t)] + [np.full_like(t, 0.3)] * 6
+    np.savetxt(tmp_path / "run.txt", np.column_stack([v for c in flat for v in (t, c)]))
+    with pytest.raises(spice.SimulationError):
+        duty.settled_starts(tmp_path / "run.txt", vdd)
+
+
+class _Reads:
+    """A fold.Folded stand-in that returns one read a call and records the settle times."""
+
+    def __init__(self, reads):
+        self.reads, self.settles, self.retries = list(reads), [], 0
+
+    def run(self, env, folder, name, settings, run):
+        self.settles.append(len(self.settles))
+        read = self.reads.pop(0)
+        if isinstance(read, Exception):
+            raise read
+        return read
+
+
+def test_sample_reruns_a_drifting_read_once_with_a_longer_settle():
+    env = {"vdd": 0.7}
+    folded = _Reads([(7.0, 50.1, 0.05), (7.0, 50.2, 0.004)])
+    result = duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
+    assert result["duty_pct"] == 50.2 and result["read_from_s"] == pytest.approx(duty.LONGER * duty.SETTLE_S)
+    folded = _Reads([(7.0, 50.1, 0.05), (7.0, 50.2, -0.03)])
+    with pytest.raises(spice.SimulationError, match="still moves"):
+        duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
+    folded = _Reads([spice.SimulationError("run.txt: 2 whole periods after 1e-09 s, 4 needed"),
+                     (7.0, 50.3, 0.0)])
+    assert duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])["duty_pct"] == 50.3
+    folded = _Reads([spice.SimulationError("run.log failed (exit 1): singular matrix")])
+    with pytest.raises(spice.SimulationError, match="singular"):
+        duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
 
 
 def test_tap_devices_enter_the_noise_sum_as_taps():
@@ -128,3 +198,31 @@ def test_start_conditions_hold_each_tap_input_at_its_ring_level():
     for k, level in enumerate((0, 0.665, 0)):
         assert "v(xdco.ring%d)=%g" % (k, level) in text
         assert "v(xdco.xtap%d.sense)=%g" % (k, level) in text
+
+
+def _samples(path, duties):
+    with open(path, "w") as handle:
+        handle.write("target_ghz,seed,coarse,fine,f_ghz,duty_pct\n")
+        for (ghz, seed), value in duties.items():
+            handle.write("%g,%d,1,2,%g,%.4f\n" % (ghz, seed, ghz, value))
+
+
+def test_halving_compare_gives_the_largest_change_and_the_margin(tmp_path):
+    from benches import duty_halving
+
+    step = {(4.0, 1): 50.0, (4.0, 2): 47.0, (7.0, 1): 52.0}
+    half = {(4.0, 1): 50.01, (4.0, 2): 46.95, (7.0, 1): 52.02}
+    _samples(tmp_path / "step.csv", step)
+    _samples(tmp_path / "half.csv", half)
+    change, key, tenth = duty_halving.compare(duty_halving.read_samples(tmp_path / "step.csv"),
+                                              duty_halving.read_samples(tmp_path / "half.csv"))
+    assert change == pytest.approx(-0.05) and key == (4.0, 2)
+    assert tenth == pytest.approx(0.095)
+    with pytest.raises(ValueError):
+        duty_halving.compare(step, {(4.0, 1): 50.0})
+    (tmp_path / "bad.csv").write_text("target_ghz,seed,duty_pct\n4,x,50\n")
+    with pytest.raises(ValueError):
+        duty_halving.read_samples(tmp_path / "bad.csv")
+    (tmp_path / "empty.csv").write_text("target_ghz,seed,duty_pct\n")
+    with pytest.raises(ValueError):
+        duty_halving.read_samples(tmp_path / "empty.csv")

@@ -16,11 +16,12 @@ SEEDS = range(1, 21)
 MISMATCHED = {"xdco": "dco", "xmux": "clkmux", "xbuf": "outbuf"}
 
 # The step is plain, with no forced points: breakpoints every 2 ps made ngspice take about
-# four steps between each pair. Against a 0.5 ps step a 1 ps step moved single periods' duty by
-# under 0.005 points at tt and ss_hot, and MOISA_WINDOW_STEP_PS can only ask for finer.
+# four steps between each pair. On the nominal 7 GHz decks a 1 ps step moved single periods'
+# duty by under 0.005 points against 0.5 ps at tt and ss_hot, where 2 ps scattered it by 0.03.
+# MOISA_WINDOW_STEP_PS can only ask for finer.
 STEP_S = 1.0e-12
 
-# The tap's self-bias settles with about 0.35 ns. The nominal runs start each tap input near
+# The tap's self-bias settles with 0.35 to 0.5 ns. The nominal runs start each tap input near
 # its settled level (START_OFFSET_V inside its ring node's start level), and the seeds start
 # from the level of the last nominal run at that setting.
 START_OFFSET_V = 0.045

@@ -17,8 +17,9 @@ MISMATCHED = {"xdco": "dco", "xmux": "clkmux", "xbuf": "outbuf"}
 
 # The step is plain, with no forced points: breakpoints every 2 ps made ngspice take about
 # four steps between each pair. On the nominal 7 GHz decks a 1 ps step moved single periods'
-# duty by under 0.005 points against 0.5 ps at tt and ss_hot, where 2 ps scattered it by 0.03.
-# MOISA_WINDOW_STEP_PS can only ask for finer.
+# duty by under 0.005 points against 0.5 ps at tt and ss_hot, where 1.5 ps moved them by up to
+# 0.015 and 2 ps by 0.03, enough to trip the drift check below. MOISA_WINDOW_STEP_PS can only
+# ask for finer.
 STEP_S = 1.0e-12
 
 # The tap's self-bias settles with 0.35 to 0.5 ns. The nominal runs start each tap input near
@@ -26,7 +27,7 @@ STEP_S = 1.0e-12
 # from the level of the last nominal run at that setting.
 START_OFFSET_V = 0.045
 SEARCH_SETTLE_S = 1.6e-9
-SETTLE_S = 1.3e-9
+SETTLE_S = 1.4e-9
 PERIODS = 4
 # A read counts as settled when the mean of its last two periods is within this of its first
 # two. A run that is not, or that gives too few periods, is run once more with twice the settle.

@@ -41,7 +41,7 @@ def main():
     load = ring["vring_v"] / ring["current_a"]
     runs = bias.startup(env, folder / "startup", window, load, count)
     worst = max(runs, key=lambda run: run["settle_s"])
-    off = bias.shutdown(env, folder / "shutdown", load)
+    off, off_step = bias.shutdown(env, folder / "shutdown", load)
 
     figures = {
         "settle_ns": worst["settle_s"] * 1e9,
@@ -49,6 +49,7 @@ def main():
         "settle_late_bypass_ns": runs[1]["settle_s"] * 1e9,
         "bypass_fall_ns": worst["bypass_fall_s"] * 1e9,
         "off_ns": off * 1e9,
+        "off_step_ns": off_step * 1e9,
         "window_uv": window * 1e6,
         "bypass_step_mv": worst["step_v"] * 1e3,
         "vstarve_v": worst["vstarve_v"],

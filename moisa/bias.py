@@ -276,7 +276,7 @@ def startup_deck(env, bypass_fall_s, load_ohms, shunt=START_SHUNTS[0]):
             + ".end\n")
 
 
-def shutdown_deck(env, load_ohms, shunt=START_SHUNTS[0]):
+def shutdown_deck(env, load_ohms, shunt=START_SHUNTS[0], max_step=MAX_STEP_S):
     """Bias, header and the ring's resistor from the settled bias: enable falls at ENABLE_S
     and bypass rises with it, as rst_n falling does in the logic."""
     edge = dco.EDGE_PS * 1e-12
@@ -295,7 +295,7 @@ def shutdown_deck(env, load_ohms, shunt=START_SHUNTS[0]):
             + "Rring vring 0 %.6g\n" % load_ohms
             + "Cw vring 0 {cwire*cfac}\n"
             + ".options method=trap rshunt=%g\n" % shunt
-            + ".tran 10p %gn 0 %gn\n" % (OFF_STOP_S * 1e9, MAX_STEP_S * 1e9)
+            + ".tran 10p %gn 0 %gn\n" % (OFF_STOP_S * 1e9, max_step * 1e9)
             + ".control\n"
             + "save v(vring)\n"
             + "run\n"
@@ -330,19 +330,27 @@ def off_time(time, voltage, start, share=OFF_SHARE):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
+# At ss_hot the shut-down deck stalled about 130 ns after enable fell on a ring load of 120 to
+# 127 Ohm at every shunt and on a 0.1 ns step, and ran on a 1 or 2 ns step with the same turn-off
+# within 0.07 ns, so a deck that stalls at every shunt is run once more on a 1 ns step.
+SHUTDOWN_LAST_STEP_S = 1e-9
+
+
 def shutdown(env, folder, load_ohms):
-    """off_time of the header's output after enable falls."""
+    """off_time of the header's output after enable falls, and the maximum step of the run
+    that gave it."""
     error = None
-    for shunt in START_SHUNTS:
+    attempts = [(shunt, MAX_STEP_S) for shunt in START_SHUNTS] + [(START_SHUNTS[0], SHUTDOWN_LAST_STEP_S)]
+    for shunt, step in attempts:
         try:
-            spice.run(shutdown_deck(env, load_ohms, shunt), folder, "run", ["run.txt"])
+            spice.run(shutdown_deck(env, load_ohms, shunt, step), folder, "run", ["run.txt"])
             break
         except spice.SimulationError as failure:
             error = failure
     else:
         raise error
     time, (vring,) = spice.read_wrdata(Path(folder) / "run.txt", 1)
-    return off_time(time, vring, ENABLE_S)
+    return off_time(time, vring, ENABLE_S), step
 
 
 def settle_time(time, voltage, start, window, final=FINAL_S):

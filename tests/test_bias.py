@@ -174,3 +174,27 @@ def test_ring_run_takes_the_folded_netlist(tmp_path, monkeypatch):
     assert result["current_a"] == pytest.approx(5e-3)
     bias.ring_run(env, tmp_path, (14, 511), 0.25)
     assert ".include cells.spice" in decks[1]
+
+
+def test_shutdown_runs_a_stalled_deck_again_on_a_longer_step(tmp_path, monkeypatch):
+    steps, runs_from = [], 1e-9
+
+    def run(deck, folder, name, outputs):
+        step = float(deck.split(".tran 10p ")[1].split()[2][:-1]) * 1e-9
+        steps.append(step)
+        if step < runs_from:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+        t = np.linspace(0, bias.OFF_STOP_S, 2001)
+        vring = np.where(t < bias.ENABLE_S, 0.68, 0.68 * np.exp(-(t - bias.ENABLE_S) / 5e-9))
+        np.savetxt(tmp_path / "run.txt", np.column_stack((t, vring)))
+
+    monkeypatch.setattr(bias.spice, "run", run)
+    monkeypatch.setattr(bias, "header_line", lambda env: "Nhead vring vstarve vdd vdd pmos_rvt\n")
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7}
+    off, step = bias.shutdown(env, tmp_path, 87.0)
+    assert step == bias.SHUTDOWN_LAST_STEP_S
+    assert steps == [bias.MAX_STEP_S] * len(bias.START_SHUNTS) + [bias.SHUTDOWN_LAST_STEP_S]
+    assert off == pytest.approx(5e-9 * np.log(100), rel=0.05)
+    monkeypatch.setattr(bias, "SHUTDOWN_LAST_STEP_S", 0.75e-9)
+    with pytest.raises(spice.SimulationError):
+        bias.shutdown(env, tmp_path, 87.0)

@@ -29,8 +29,10 @@ START_OFFSET_V = 0.045
 SEARCH_SETTLE_S = 1.6e-9
 SETTLE_S = 1.4e-9
 PERIODS = 4
-# A read counts as settled when the mean of its last two periods is within this of its first
-# two. A run that is not, or that gives too few periods, is run once more with twice the settle.
+# The settle scales with rfac * cfac, which scale the tap's feedback resistor and coupling
+# capacitor. A read counts as settled when the mean of its last two periods is within this of
+# its first two. A run that is not is run once more from the tap levels its own read ended at,
+# and a run that gives too few periods is run once more with twice the settle.
 DRIFT_LIMIT_PCT = 0.02
 FREQUENCY_MARGIN = 1.1
 LONGER = 2.0
@@ -124,15 +126,19 @@ def read_duty(path, vdd, start, columns=1):
     return ghz, float(np.mean(read)), float(np.mean(read[-half:]) - np.mean(read[:half]))
 
 
-def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=SETTLE_S, taps=False):
+def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=None):
     """One run at `point`, expected near `ghz`, with the mismatch of `seed` (None for none),
-    read after `settle_s`: a dict of f_ghz, duty_pct, drift_pct and read_from_s. A read that
-    has not settled, or that has too few periods, is run once more with LONGER times the
-    settle; if that fails too, SimulationError is raised."""
+    read after `settle_s` (by default SETTLE_S times rfac * cfac): a dict of f_ghz, duty_pct,
+    drift_pct, read_from_s and reruns. A read that has not settled is run once more from the
+    tap levels that its run ended at, and a read with too few periods once more with LONGER
+    times the settle; if the second read fails too, SimulationError is raised."""
     point = dco.setting(point)[:2]
-    columns = 1 + (len(TAP_VECTORS) if taps else 0)
+    columns = 1 + len(TAP_VECTORS)
+    if settle_s is None:
+        params = env.get("params", {})
+        settle_s = SETTLE_S * params.get("rfac", 1.0) * params.get("cfac", 1.0)
 
-    def run(deck_env, settle):
+    def run(deck_env, settle, starts):
         if seed is not None:
             text = mismatch.mismatched(Path(deck_env["netlist"]).read_text(), MISMATCHED, seed)
             Path(folder).mkdir(parents=True, exist_ok=True)
@@ -140,12 +146,12 @@ def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=SET
             netlist.write_text(text)
             deck_env = dict(deck_env, netlist=str(netlist.resolve()))
         stop = settle + (PERIODS + 1) * FREQUENCY_MARGIN / (1e9 * ghz)
-        spice.run(deck(deck_env, point, stop, step, tap_starts, taps), folder, "run", ["run.txt"])
+        spice.run(deck(deck_env, point, stop, step, starts, True), folder, "run", ["run.txt"])
         return read_duty(Path(folder) / "run.txt", env["vdd"], settle, columns)
 
-    def attempt(settle):
+    def attempt(settle, starts):
         try:
-            return folded.run(env, folder, "run", [point], lambda deck_env: run(deck_env, settle))
+            return folded.run(env, folder, "run", [point], lambda deck_env: run(deck_env, settle, starts))
         except spice.SimulationError as error:
             # A folded deck stalled once at its first time point (seed 20 at tt, 7 GHz, with the
             # divider still in the deck), so such a run is repeated written out.
@@ -153,21 +159,23 @@ def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=SET
                 raise
             with folded.lock:
                 folded.retries += 1
-            return run(env, settle)
+            return run(env, settle, starts)
 
-    settle, failure = settle_s, None
-    for _ in range(2):
+    settle, starts, failure = settle_s, tap_starts, None
+    for reruns in range(2):
         try:
-            ghz_read, duty, drift = attempt(settle)
+            ghz_read, duty, drift = attempt(settle, starts)
         except spice.SimulationError as error:
             if "whole periods" not in str(error):
                 raise
             failure = str(error)
-        else:
-            if abs(drift) <= DRIFT_LIMIT_PCT:
-                return {"f_ghz": ghz_read, "duty_pct": duty, "drift_pct": drift, "read_from_s": settle}
-            failure = "%s: the duty still moves by %.3f points over its read" % (folder, drift)
-        settle *= LONGER
+            settle *= LONGER
+            continue
+        if abs(drift) <= DRIFT_LIMIT_PCT:
+            return {"f_ghz": ghz_read, "duty_pct": duty, "drift_pct": drift, "read_from_s": settle,
+                    "reruns": reruns}
+        failure = "%s: the duty still moves by %.3f points over its read" % (folder, drift)
+        starts = settled_starts(Path(folder) / "run.txt", env["vdd"])
     raise spice.SimulationError(failure)
 
 
@@ -180,7 +188,7 @@ def search(env, folder, target, folded, step):
     for attempt in range(SEARCH_RUNS):
         run_folder = Path(folder) / ("search%d" % attempt)
         result = sample(env, run_folder, point, fitted_ghz(point) * scale, None, folded, step, starts,
-                        SEARCH_SETTLE_S, taps=True)
+                        SEARCH_SETTLE_S)
         starts = settled_starts(run_folder / "run.txt", env["vdd"])
         scale = result["f_ghz"] / fitted_ghz(point)
         better = setting_for(target, scale)
@@ -213,7 +221,8 @@ def main():
         point = nominal[index // len(SEEDS)][0]
         rows.append({"target_ghz": target, "seed": SEEDS[index % len(SEEDS)], "coarse": point[0],
                      "fine": point[1], "f_ghz": result["f_ghz"], "duty_pct": result["duty_pct"],
-                     "drift_pct": result["drift_pct"], "read_from_ns": result["read_from_s"] * 1e9})
+                     "drift_pct": result["drift_pct"], "read_from_ns": result["read_from_s"] * 1e9,
+                     "reruns": result["reruns"]})
     with open(env["dir"] / "duty_samples.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
@@ -244,7 +253,7 @@ def main():
         "window_step_ps": step * 1e12,
         "read_drift_max_pct": max(drifts),
         "read_from_max_ns": max(row["read_from_ns"] for row in rows),
-        "longer_reads": sum(1 for row in rows if row["read_from_ns"] > SETTLE_S * 1e9 * 1.001),
+        "reruns": sum(row["reruns"] for row in rows),
         "fold_retries": folded.retries,
     })
     figures.update(cost(start))

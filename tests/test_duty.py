@@ -169,17 +169,20 @@ class _Reads:
         return read
 
 
-def test_sample_reruns_a_drifting_read_once_with_a_longer_settle():
-    env = {"vdd": 0.7}
+def test_sample_reruns_a_drifting_read_once_from_its_own_levels(monkeypatch):
+    env = {"vdd": 0.7, "params": {"rfac": 1.15, "cfac": 1.15}}
+    monkeypatch.setattr(duty, "settled_starts", lambda path, vdd: [0.02, 0.64, 0.02])
     folded = _Reads([(7.0, 50.1, 0.05), (7.0, 50.2, 0.004)])
     result = duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
-    assert result["duty_pct"] == 50.2 and result["read_from_s"] == pytest.approx(duty.LONGER * duty.SETTLE_S)
+    assert result["duty_pct"] == 50.2 and result["reruns"] == 1
+    assert result["read_from_s"] == pytest.approx(duty.SETTLE_S * 1.15 ** 2)
     folded = _Reads([(7.0, 50.1, 0.05), (7.0, 50.2, -0.03)])
     with pytest.raises(spice.SimulationError, match="still moves"):
         duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
     folded = _Reads([spice.SimulationError("run.txt: 2 whole periods after 1e-09 s, 4 needed"),
                      (7.0, 50.3, 0.0)])
-    assert duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])["duty_pct"] == 50.3
+    result = duty.sample({"vdd": 0.7}, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])
+    assert result["duty_pct"] == 50.3 and result["read_from_s"] == pytest.approx(duty.LONGER * duty.SETTLE_S)
     folded = _Reads([spice.SimulationError("run.log failed (exit 1): singular matrix")])
     with pytest.raises(spice.SimulationError, match="singular"):
         duty.sample(env, "unused", (12, 100), 7.0, None, folded, 1e-12, [0, 0.7, 0])

@@ -22,7 +22,8 @@ RATIO_N = 24
 
 # The taps isolate the ring from the divider and the prescaler, so their taps drive one kit
 # inverter each, which halves the CPU of a run. make dco-checks compares this against the
-# counters at every corner (load_error_fs, within 0.01 ps a period at tt).
+# counters at every corner (load_error_fs, 3.9, -1.4 and -22.7 fs a period at tt, ss_hot and
+# ff_cold).
 COUNTERS = False
 
 # At tt on a 0.5 ps step a band or fine change leaves single periods within 0.03 ps of their

@@ -29,8 +29,8 @@ START_OFFSET_V = 0.045
 SEARCH_SETTLE_S = 1.6e-9
 SETTLE_S = 1.4e-9
 PERIODS = 4
-# The settle scales with rfac * cfac, which scale the tap's feedback resistor and coupling
-# capacitor. A read counts as settled when the mean of its last two periods is within this of
+# The settle grows with rfac * cfac, which scale the tap's feedback resistor and coupling
+# capacitor, and is never shorter than SETTLE_S: at ff_cold 1.01 ns left seed 2 drifting. A read counts as settled when the mean of its last two periods is within this of
 # its first two. A run that is not is run once more from the tap levels its own read ended at,
 # and a run that gives too few periods is run once more with twice the settle.
 DRIFT_LIMIT_PCT = 0.02
@@ -128,7 +128,7 @@ def read_duty(path, vdd, start, columns=1):
 
 def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=None):
     """One run at `point`, expected near `ghz`, with the mismatch of `seed` (None for none),
-    read after `settle_s` (by default SETTLE_S times rfac * cfac): a dict of f_ghz, duty_pct,
+    read after `settle_s` (by default SETTLE_S times rfac * cfac, at least SETTLE_S): a dict of f_ghz, duty_pct,
     drift_pct, read_from_s and reruns. A read that has not settled is run once more from the
     tap levels that its run ended at, and a read with too few periods once more with LONGER
     times the settle; if the second read fails too, SimulationError is raised."""
@@ -136,7 +136,7 @@ def sample(env, folder, point, ghz, seed, folded, step, tap_starts, settle_s=Non
     columns = 1 + len(TAP_VECTORS)
     if settle_s is None:
         params = env.get("params", {})
-        settle_s = SETTLE_S * params.get("rfac", 1.0) * params.get("cfac", 1.0)
+        settle_s = SETTLE_S * max(1.0, params.get("rfac", 1.0) * params.get("cfac", 1.0))
 
     def run(deck_env, settle, starts):
         if seed is not None:

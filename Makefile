@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean \
-	divider-sweep pfd-sweep settle-fold-check loop-checks loop-drift loop-halving
+	divider-sweep pfd-sweep settle-fold-check loop-checks loop-drift loop-halving dco-checks duty-halving
 
 setup: $(VENV)/ok
 
@@ -115,6 +115,31 @@ loop-halving: build
 	MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) loop --corner tt --out build/loop_halving > build/loop_halving.txt 2>&1 \
 		|| (cat build/loop_halving.txt; exit 1)
 	cat build/loop_halving.txt
+
+# method checks of bench dco at every corner: folded against written-out deck, and the
+# counters against the kit inverters that stand in for them; about 1 minute a corner
+CHECK_CORNERS := tt ss_hot ff_cold
+DCO_CHECKS := build/dco_checks
+
+dco-checks: build
+	rm -rf $(DCO_CHECKS) $(DCO_CHECKS).txt
+	set -e; for corner in $(CHECK_CORNERS); do \
+	  signoff sim $(CONFIG) dco_checks --corner $$corner --out $(DCO_CHECKS)/$$corner; \
+	  sed -n 's/^/'$$corner' /p' $(DCO_CHECKS)/$$corner/spec/dco_checks/$$corner/command.log >> $(DCO_CHECKS).txt; \
+	done
+	cat $(DCO_CHECKS).txt
+
+# duty bench at tt and ss_hot on its own step and on half of it; about 20 minutes of one core
+HALVING_CORNERS := tt ss_hot
+HALVING := build/duty_halving
+
+duty-halving: build
+	rm -rf $(HALVING) $(HALVING).txt
+	set -e; for corner in $(HALVING_CORNERS); do \
+	  signoff sim $(CONFIG) duty --corner $$corner --out $(HALVING)/$$corner/step; \
+	  MOISA_WINDOW_STEP_PS=0.5 signoff sim $(CONFIG) duty --corner $$corner --out $(HALVING)/$$corner/half; \
+	done
+	$(PYTHON) -m benches.duty_halving $(HALVING) $(HALVING_CORNERS) | tee $(HALVING).txt
 
 clean:
 	rm -rf build

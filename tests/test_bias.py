@@ -148,3 +148,53 @@ def test_off_time_known_answer_and_failures():
         bias.off_time(time, garbled, 100e-9)
     with pytest.raises(ValueError):
         bias.off_time(time, vring, 2e-6)
+
+
+def test_ring_run_takes_the_folded_netlist(tmp_path, monkeypatch):
+    period = 160e-12
+    decks = []
+
+    def run(deck, folder, name, outputs):
+        decks.append(deck)
+        t = np.arange(0, bias.RING_STOP_S, 0.5e-12)
+        ring0 = 0.35 + 0.3 * np.sin(2 * np.pi * t / period)
+        columns = [ring0, np.full_like(t, 0.69), np.full_like(t, -5e-3)]
+        np.savetxt(tmp_path / "run.txt", np.column_stack([v for c in columns for v in (t, c)]))
+
+    class Folded:
+        def run(self, env, folder, name, settings, simulate):
+            assert settings == [(14, 511)]
+            return simulate(dict(env, netlist="folded.spice"))
+
+    monkeypatch.setattr(bias.spice, "run", run)
+    env = {"header": "h.spice", "netlist": "cells.spice", "vdd": 0.7}
+    result = bias.ring_run(env, tmp_path, (14, 511), 0.25, Folded())
+    assert ".include folded.spice" in decks[0]
+    assert result["period_s"] == pytest.approx(period, rel=1e-4)
+    assert result["current_a"] == pytest.approx(5e-3)
+    bias.ring_run(env, tmp_path, (14, 511), 0.25)
+    assert ".include cells.spice" in decks[1]
+
+
+def test_shutdown_runs_a_stalled_deck_again_on_a_longer_step(tmp_path, monkeypatch):
+    steps, runs_from = [], 1e-9
+
+    def run(deck, folder, name, outputs):
+        step = float(deck.split(".tran 10p ")[1].split()[2][:-1]) * 1e-9
+        steps.append(step)
+        if step < runs_from:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+        t = np.linspace(0, bias.OFF_STOP_S, 2001)
+        vring = np.where(t < bias.ENABLE_S, 0.68, 0.68 * np.exp(-(t - bias.ENABLE_S) / 5e-9))
+        np.savetxt(tmp_path / "run.txt", np.column_stack((t, vring)))
+
+    monkeypatch.setattr(bias.spice, "run", run)
+    monkeypatch.setattr(bias, "header_line", lambda env: "Nhead vring vstarve vdd vdd pmos_rvt\n")
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7}
+    off, step = bias.shutdown(env, tmp_path, 87.0)
+    assert step == bias.SHUTDOWN_LAST_STEP_S
+    assert steps == [bias.MAX_STEP_S] * len(bias.START_SHUNTS) + [bias.SHUTDOWN_LAST_STEP_S]
+    assert off == pytest.approx(5e-9 * np.log(100), rel=0.05)
+    monkeypatch.setattr(bias, "SHUTDOWN_LAST_STEP_S", 0.75e-9)
+    with pytest.raises(spice.SimulationError):
+        bias.shutdown(env, tmp_path, 87.0)

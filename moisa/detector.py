@@ -15,23 +15,27 @@ PLACEMENT_S = 1e-12
 # where the divided edges are taken to lie around their planned place, for the windows
 WINDOW_MARGIN = 2e-12
 # Every probe follows a compare CONDITION_S beyond it on its own side, because the trip after an
-# up moves by tens of fs with how close the up before it came to its own trip: at tt a compare
-# at 1.83 ps held after an up at 1.98 ps and turned after one at 1.90 ps.
+# up moves by tens of fs with how close the up before it came to its own trip. In a schematic
+# probe run at tt without these conditions, a compare at 1.83 ps held after an up at 1.98 ps and
+# turned after one at 1.90 ps.
 CONDITION_S = 1e-12
 # The trip after an up is bisected first, starting at TRIP_GUESS and widened by EXPAND_S, doubled
 # at every step, until one probe has held and one has turned (the trips have lain from 1.0 to
-# 3.4 ps over the corners). The trip after a dn then starts HYSTERESIS_GUESS above it and widens
-# by HYSTERESIS_EXPAND_S. Placement is clamped to ERROR_RANGE, which the windows cover.
+# 3.4 ps over the corners). The trip after a dn then starts HYSTERESIS_GUESS above it, the
+# hysteresis of a schematic probe run at tt, and widens by HYSTERESIS_EXPAND_S. Placement is
+# clamped to ERROR_RANGE, which the windows cover.
 TRIP_GUESS = 2e-12
 EXPAND_S = 0.3e-12
-HYSTERESIS_GUESS = 0.12e-12
+HYSTERESIS_GUESS = 0.47e-12
 HYSTERESIS_EXPAND_S = 0.1e-12
 ERROR_RANGE = (-2e-12, 7e-12)
 RESOLUTION_S = 5e-15
-PAIRS = 24
-# The sign flop's outputs change about 2.03 ns after the reference edge at tt, so the sign is read
-# 3 ns after it, before the next compare. The probe run pauses there to place the next pair.
-SIGN_DELAY = 3e-9
+PAIRS = 26
+# In schematic runs at tt the sign flop's outputs change about 2.03 ns after the reference edge,
+# and near the trip they can change again 3.5 ns after it, so the sign is read 3.9 ns after the
+# reference edge, where the next compare's source is still idle. The probe run pauses there to
+# place the next pair.
+SIGN_DELAY = 3.9e-9
 STOP_AFTER = 20e-12
 
 Trip = namedtuple("Trip", "offset hysteresis after_up after_dn step scatter window_step resolution")
@@ -213,12 +217,12 @@ def _number(value):
     return "%.9e" % value
 
 
-def probe_control(env, first, delay, divided, count):
+def probe_control(env, first, delay, count):
     """Reference source and control lines of a probe run: after each probe the run pauses,
     reads the signs of the pair, narrows the bracket of the trip that the condition selected
     and moves the next pair's reference edges."""
     vdd, edge, half = env["vdd"], loop.REF_EDGE, loop.REF_PERIOD / 2
-    _, earliest, _ = probe_plan(first, delay, count)
+    divided, earliest, _ = probe_plan(first, delay, count)
     planned = [TRIP_GUESS + CONDITION_S, TRIP_GUESS]
     corners = [(0.0, 0.0), (RELEASE - edge / 2, 0.0), (RELEASE + edge / 2, vdd),
                (RELEASE + half - edge / 2, vdd), (RELEASE + half + edge / 2, 0.0)]
@@ -235,7 +239,7 @@ def probe_control(env, first, delay, divided, count):
         loop.buffer("ref_src", "ref", "ref"))
 
     flat = [value for corner in corners for value in corner]
-    lines = ["let corners = vector(%d)" % len(flat)]
+    lines = ["set numdgt=10", "let corners = vector(%d)" % len(flat)]
     lines += ["let corners[%d] = %s" % (index, _number(value)) for index, value in enumerate(flat)]
     lines += ["let going = 1", "let phase = 1", "let prog = %s" % _number(TRIP_GUESS),
               "let flo = -1", "let fhi = 1", "let rlo = -1", "let rhi = 1",
@@ -286,16 +290,18 @@ def probe_control(env, first, delay, divided, count):
     resolution = _number(RESOLUTION_S)
     for pair in range(count // 2):
         condition, probe = 2 * pair, 2 * pair + 1
-        window = (_number(divided[probe] - 60e-12), _number(divided[probe] + 60e-12))
+        start = _number(divided[probe] - 60e-12)
         lines += ["if going > 0.5",
                   "stop when time > %s" % _number(divided[probe] + SIGN_DELAY + STOP_AFTER),
                   "run" if pair == 0 else "resume",
                   "delete all",
-                  "meas tran ref%d when v(ref)=%.6g rise=1 from=%s to=%s" % ((probe, vdd / 2) + window),
-                  "meas tran div%d when v(div)=%.6g rise=1 from=%s to=%s" % ((probe, vdd / 2) + window),
+                  # a measure keeps about seven digits, so the error is measured as one interval
+                  # rather than as the difference of two edge times 10 fs apart at 10 ns
+                  "meas tran err%d trig v(ref) val=%.6g td=%s rise=1 targ v(div) val=%.6g td=%s rise=1"
+                  % (probe, vdd / 2, start, vdd / 2, start),
                   "meas tran up%d find v(up) at=%s" % (condition, _number(divided[condition] + SIGN_DELAY)),
                   "meas tran dn%d find v(dn) at=%s" % (condition, _number(divided[condition] + SIGN_DELAY)),
-                  "let err = div%d - ref%d" % (probe, probe),
+                  "let err = err%d" % probe,
                   "let upv = v(up)[length(time) - 1]",
                   "let dnv = v(dn)[length(time) - 1]"]
         lines += sign_of("memory", "up%d" % condition, "dn%d" % condition) + sign_of("sign", "upv", "dnv")
@@ -305,7 +311,8 @@ def probe_control(env, first, delay, divided, count):
                   "end",
                   "if abs(sign * memory) < 0.5", "let going = 0", "end",
                   "if phase > 0.5", "if fhi - flo < %s" % resolution, "let phase = -1", "end", "end",
-                  "if phase < -0.5", "if rhi - rlo < %s" % resolution, "let going = 0", "end", "end"]
+                  "if phase < -0.5", "if rhi - rlo < %s" % resolution, "let going = 0", "end", "end",
+                  "print memory sign err prog flo fhi rlo rhi"]
         if probe + 1 < count:
             lines += ["if going > 0.5",
                       "if phase > 0.5"] + widen("f", _number(TRIP_GUESS)) + [
@@ -346,7 +353,7 @@ def characterise(env, folder, step=WINDOW_STEP, nice=0):
 
     count = 2 * PAIRS
     planned, _, windows = probe_plan(first, delay, count)
-    reference, control = probe_control(env, first, delay, planned, count)
+    reference, control = probe_control(env, first, delay, count)
     stop = planned[-1] + SIGN_DELAY + 0.1e-9
     deck = trip_deck(env, [RELEASE], stop, "probes", windows, step, reference=reference, control=control)
     spice.run(deck, folder, "probes", ["probes"], nice=nice, resumed=True)

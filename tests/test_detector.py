@@ -135,7 +135,7 @@ def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False):
         later = t >= rise + 2.03e-9
         up[later], dn[later] = (vdd, 0.0) if sign > 0 else (0.0, vdd)
     if flip_before_next:
-        late = t >= refs[2] - 0.2e-9
+        late = t >= refs[2] - 0.05e-9
         up[late], dn[late] = dn[late].copy(), up[late].copy()
     ref_src = pulses(np.array(refs) - 12e-12)
     columns = [pulses(refs), pulses(divs), up, dn, ref_src]
@@ -146,7 +146,7 @@ def test_read_probes_gives_errors_and_signs_after_the_release(tmp_path):
     refs = [1e-9, 5.1e-9, 9.1e-9, 13.1e-9]
     errors = np.array([3e-12, 1.77e-12, 1.75e-12])
     divs = [0.2e-9] + list(np.array(refs[1:]) + errors)
-    _probe_file(tmp_path / "probes", refs, divs, [1, 1, -1], 16.2e-9)
+    _probe_file(tmp_path / "probes", refs, divs, [1, 1, -1], 17.2e-9)
     run = detector.read_probes(tmp_path / "probes", 0.7)
     assert run["errors"] == pytest.approx(errors, abs=1e-16)
     assert list(run["signs"]) == [1, 1, -1]
@@ -157,10 +157,10 @@ def test_read_probes_gives_errors_and_signs_after_the_release(tmp_path):
 def test_read_probes_fails_a_sign_it_cannot_hold_or_read(tmp_path):
     refs = [1e-9, 5.1e-9, 9.1e-9, 13.1e-9]
     divs = [0.2e-9] + [ref + 2e-12 for ref in refs[1:]]
-    _probe_file(tmp_path / "moved", refs, divs, [1, 1, -1], 16.2e-9, flip_before_next=True)
+    _probe_file(tmp_path / "moved", refs, divs, [1, 1, -1], 17.2e-9, flip_before_next=True)
     with pytest.raises(detector.spice.SimulationError, match="changed"):
         detector.read_probes(tmp_path / "moved", 0.7)
-    _probe_file(tmp_path / "short", refs, divs, [1, 1, -1], 15.0e-9)
+    _probe_file(tmp_path / "short", refs, divs, [1, 1, -1], 16.5e-9)
     with pytest.raises(detector.spice.SimulationError, match="no sign"):
         detector.read_probes(tmp_path / "short", 0.7)
 
@@ -180,7 +180,7 @@ def test_probe_plan_windows_hold_every_error_in_range():
 def test_probe_control_moves_the_corners_of_the_next_pair():
     first, delay = 5.11e-9, 12.6e-12
     divided, earliest, _ = detector.probe_plan(first, delay, 6)
-    reference, control = detector.probe_control(ENV, first, delay, divided, 6)
+    reference, control = detector.probe_control(ENV, first, delay, 6)
     corners = np.array(reference.split("pwl(")[1].split(")")[0].replace("p", "").split(),
                        dtype=float).reshape(-1, 2)
     rising = corners[1:][np.diff(corners[:, 1]) > 0]

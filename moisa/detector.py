@@ -31,11 +31,15 @@ HYSTERESIS_EXPAND_S = 0.1e-12
 ERROR_RANGE = (-2e-12, 7e-12)
 RESOLUTION_S = 5e-15
 PAIRS = 26
-# In schematic runs at tt the sign flop's outputs change about 2.03 ns after the reference edge,
-# and near the trip they can change again 3.5 ns after it, so the sign is read 3.9 ns after the
-# reference edge, where the next compare's source is still idle. The probe run pauses there to
-# place the next pair.
+# In schematic runs the outputs change about 2.1 ns after the reference edge, and near the trip
+# they turn again up to 3.9 ns after it as the sign flop resolves (3.5 ns at tt, still moving at
+# 3.9 ns at ss_hot). The sign is therefore read 3.9 ns after the reference edge, where the next
+# compare's source is still idle, as the side on which up and dn stand (SIGN_BALANCE of the
+# supply apart or more), and only a settled reading must hold to the next reference edge. The
+# probe run pauses there to place the next pair.
 SIGN_DELAY = 3.9e-9
+SIGN_BALANCE = 0.1
+SETTLED = 0.8
 STOP_AFTER = 20e-12
 
 Trip = namedtuple("Trip", "offset hysteresis after_up after_dn step scatter window_step resolution")
@@ -172,7 +176,8 @@ def probe_trips(errors, signs, lead=CONDITION_S / 2):
 
 def read_probes(path, vdd):
     """Compares of a probe run: the time error at the pins of every reference edge after the
-    release, its sign read SIGN_DELAY after that edge, the source edge and the paired edges."""
+    release, its sign read SIGN_DELAY after that edge (+1 up, -1 dn, 0 when up and dn stand
+    within SIGN_BALANCE of the supply), the source edge and the paired edges."""
     t, (ref, div, up, dn, source) = spice.read_wrdata(path, 5)
     ref_edges = measure.crossings(t, ref, vdd / 2)
     div_edges = measure.crossings(t, div, vdd / 2)
@@ -181,9 +186,8 @@ def read_probes(path, vdd):
         raise spice.SimulationError("%s has %d reference edges for %d source edges"
                                     % (path, ref_edges.size, source_edges.size))
 
-    def sign(moment):
-        high, low = np.interp(moment, t, up) / vdd, np.interp(moment, t, dn) / vdd
-        return 1 if high > 0.8 and low < 0.2 else -1 if high < 0.2 and low > 0.8 else 0
+    def balance(moment):
+        return (np.interp(moment, t, up) - np.interp(moment, t, dn)) / vdd
 
     errors, signs, sources, paired = [], [], [], []
     for k in range(1, ref_edges.size):
@@ -191,8 +195,10 @@ def read_probes(path, vdd):
         if not nearby.size or ref_edges[k] + SIGN_DELAY > t[-1]:
             raise spice.SimulationError("%s: the compare at %.4f ns has no divided edge or no sign"
                                         % (path, ref_edges[k] * 1e9))
-        signs.append(sign(ref_edges[k] + SIGN_DELAY))
-        if k + 1 < ref_edges.size and sign(ref_edges[k + 1]) != signs[-1]:
+        reading = balance(ref_edges[k] + SIGN_DELAY)
+        signs.append(1 if reading >= SIGN_BALANCE else -1 if reading <= -SIGN_BALANCE else 0)
+        settled = abs(reading) >= SETTLED and k + 1 < ref_edges.size
+        if settled and balance(ref_edges[k + 1]) * np.sign(reading) < SETTLED:
             raise spice.SimulationError("%s: the sign of the compare at %.4f ns changed before the "
                                         "next reference edge" % (path, ref_edges[k] * 1e9))
         errors.append(nearby[0] - ref_edges[k])
@@ -247,10 +253,10 @@ def probe_control(env, first, delay, count):
               "let fshift = 0", "let rshift = 0"]
 
     def sign_of(name, up, dn):
-        high, low = "%.6g" % (0.8 * vdd), "%.6g" % (0.2 * vdd)
+        margin = "%.6g" % (SIGN_BALANCE * vdd)
         return ["let %s = 0" % name,
-                "if %s > %s" % (up, high), "if %s < %s" % (dn, low), "let %s = 1" % name, "end", "end",
-                "if %s < %s" % (up, low), "if %s > %s" % (dn, high), "let %s = -1" % name, "end", "end"]
+                "if %s - %s > %s" % (up, dn, margin), "let %s = 1" % name, "end",
+                "if %s - %s < -%s" % (up, dn, margin), "let %s = -1" % name, "end"]
 
     def bracket(side):
         low, high = side + "lo", side + "hi"
@@ -295,8 +301,8 @@ def probe_control(env, first, delay, count):
                   "stop when time > %s" % _number(divided[probe] + SIGN_DELAY + STOP_AFTER),
                   "run" if pair == 0 else "resume",
                   "delete all",
-                  # a measure keeps about seven digits, so the error is measured as one interval
-                  # rather than as the difference of two edge times 10 fs apart at 10 ns
+                  # a measure keeps seven digits, which rounds edge times past 10 ns to 10 fs, so
+                  # the error is measured as one interval
                   "meas tran err%d trig v(ref) val=%.6g td=%s rise=1 targ v(div) val=%.6g td=%s rise=1"
                   % (probe, vdd / 2, start, vdd / 2, start),
                   "meas tran up%d find v(up) at=%s" % (condition, _number(divided[condition] + SIGN_DELAY)),

@@ -120,7 +120,7 @@ def test_probe_trips_refuse_a_garbled_run(change):
         detector.probe_trips(errors, signs)
 
 
-def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False):
+def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False, late_balance=None):
     """wrdata of a probe run: edges 20 ps wide, the sign set 2 ns after each compare."""
     t = np.arange(0.0, stop, 0.5e-12)
 
@@ -134,6 +134,9 @@ def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False):
     for k, (rise, sign) in enumerate(zip(refs[1:], signs)):
         later = t >= rise + 2.03e-9
         up[later], dn[later] = (vdd, 0.0) if sign > 0 else (0.0, vdd)
+    if late_balance is not None:
+        late = t >= refs[-1] + 3.5e-9
+        up[late], dn[late] = vdd * (0.5 + late_balance / 2), vdd * (0.5 - late_balance / 2)
     if flip_before_next:
         late = t >= refs[2] - 0.05e-9
         up[late], dn[late] = dn[late].copy(), up[late].copy()
@@ -152,6 +155,16 @@ def test_read_probes_gives_errors_and_signs_after_the_release(tmp_path):
     assert list(run["signs"]) == [1, 1, -1]
     assert run["sources"] == pytest.approx(np.array(refs[1:]) - 12e-12, abs=1e-16)
     assert run["paired"][:, 0] == pytest.approx(refs[1:], abs=1e-16)
+
+
+def test_read_probes_takes_a_late_sign_by_its_side(tmp_path):
+    # the last probe resolves late: at 3.9 ns dn still leads up by 0.52 of the supply
+    refs = [1e-9, 5.1e-9, 9.1e-9, 13.1e-9]
+    divs = [0.2e-9] + [ref + 2e-12 for ref in refs[1:]]
+    _probe_file(tmp_path / "late", refs, divs, [1, 1, -1], 17.2e-9, late_balance=-0.52)
+    assert list(detector.read_probes(tmp_path / "late", 0.7)["signs"]) == [1, 1, -1]
+    _probe_file(tmp_path / "even", refs, divs, [1, 1, -1], 17.2e-9, late_balance=-0.05)
+    assert list(detector.read_probes(tmp_path / "even", 0.7)["signs"]) == [1, 1, 0]
 
 
 def test_read_probes_fails_a_sign_it_cannot_hold_or_read(tmp_path):

@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: setup build rtl test unit signoff main dco settle loop model plots clkmux-sweep clean \
-	divider-sweep pfd-sweep settle-fold-check loop-checks loop-drift loop-halving dco-checks duty-halving
+	divider-sweep pfd-sweep settle-fold-check loop-checks loop-drift loop-halving dco-checks duty-halving detector-halving
 
 setup: $(VENV)/ok
 
@@ -140,6 +140,18 @@ duty-halving: build
 	  MOISA_WINDOW_STEP_PS=0.5 signoff sim $(CONFIG) duty --corner $$corner --out $(HALVING)/$$corner/half; \
 	done
 	$(PYTHON) -m benches.duty_halving $(HALVING) $(HALVING_CORNERS) | tee $(HALVING).txt
+
+# the detector's trips at tt with the forced window step at 0.5 and at 0.25 ps, one run after the
+# other on one core; about 13 minutes
+DETECTOR_HALVING := build/detector_halving
+
+detector-halving: build
+	rm -rf $(DETECTOR_HALVING)
+	MOISA_WORKERS=1 signoff sim $(CONFIG) detector --corner tt --out $(DETECTOR_HALVING)/step_0.5
+	MOISA_WORKERS=1 MOISA_WINDOW_STEP_PS=0.25 signoff sim $(CONFIG) detector --corner tt --out $(DETECTOR_HALVING)/step_0.25
+	$(PYTHON) -m benches.detector halving $(DETECTOR_HALVING)/step_0.5/spec/detector/tt/command.log \
+		$(DETECTOR_HALVING)/step_0.25/spec/detector/tt/command.log > $(DETECTOR_HALVING).txt || (cat $(DETECTOR_HALVING).txt; false)
+	cat $(DETECTOR_HALVING).txt
 
 clean:
 	rm -rf build

@@ -171,7 +171,7 @@ The three-corner tables below come from the whole ``signoff run signoff/moisa.to
      - 483, 7.6
      -
 
-Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. A written-out run at band 0 and fine code 0 checks the folding at every corner, and its period must agree with the folded run's within 5 fs, the limit that every folded bench shares. Each band end is the period of one cycle after the buffer, 0.4 ns after the code change. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (a few points: 50.3% at ff_cold over two periods, 47.1% over one), the coarse steps and the LSB step at 6 GHz (up to 8%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
+Bench dco folds the bank units of every run as bench model does, each group of alike units whose code follows the same levels through the run into one instance with their summed units and wire loads. The divider's and the prescaler's taps drive one kit inverter each, as in the duty bench, which halves the cost of a run. Two method checks run at every corner in bench dco_checks (`make dco-checks`), outside CI: a written-out run at band 0 and fine code 0 must agree with the folded run within 5 fs a period (1.16, 2.75 and 0.31 fs at tt, ss_hot and ff_cold), and the counters put back on their taps move a period by 3.9, -1.4 and -22.7 fs, about a ninth of a single period's scatter at the worst. Each band end is the period of one cycle after the buffer, 0.25 ns after the code change, which came within 0.03 ps of the settled period in hand runs at tt on a 0.5 ps step, and the first setting of a run gets 1.7 ns for the start-up. At the 2 to 3 ps step single periods scatter by about 0.2 ps, which sets the resolution of the overlap (a few points: 50.3% at ff_cold over two periods, 47.1% over one), the coarse steps and the LSB step at 6 GHz (up to 8%); the LSB and the units that the model and the loop use come from their own runs at a 1 ps step.
 
 After a band step the period settles to within 20 fs of its final value in 1.96 ns at tt and 2.89 ns at ss_hot, and it moves by 2.2 fs at tt and 0.7 fs at ss_hot between 5 and 30 ns after the step (bench dco_settle, schematic, run by hand at those two corners and not part of the signoff run).
 
@@ -226,7 +226,7 @@ The bias bench runs the bias with the header and a resistor that draws the ring'
      - 175, 4.0
      -
 
-The duty bench runs the oscillator with its bias, the multiplexer in oscillator mode and the buffer into 30 fF, with one kit inverter on each of the divider's and prescaler's taps, at settings near 4.0 and 7.0 GHz found by two nominal runs. Every transistor of the oscillator, taps and bank units included, of the multiplexer and of the buffer gets its own delvtrand drawn from a 10 mV sigma by seed and instance path, and a folded group of k units gets the offset of their mean. The duty is read over four whole periods after 1.4 ns, when the taps have settled, on a 2 ps step. Halving that step to 1 ps moved no sample of the tt run by more than 0.011 points (`signoff sim` runs). The spread over the seeds stays within about ±2 points of the nominal duty, so no duty corrector was added.
+The duty bench runs the oscillator with its bias, the multiplexer in oscillator mode and the buffer into 30 fF, with one kit inverter on each of the divider's and prescaler's taps, at settings near 4.0 and 7.0 GHz found by two nominal runs. Every transistor of the oscillator, taps and bank units included, of the multiplexer and of the buffer gets its own delvtrand drawn from a 10 mV sigma by seed and instance path, and a folded group of k units gets the offset of their mean. The tap inputs start near their settled level from the nominal run at the same setting. The duty is read over four whole periods on a plain 1 ps step, from 1.4 ns (1.85 ns at ss_hot), and a read counts as settled only when its last two periods lie within 0.02 points of its first two; a read that drifts runs once more from its own end state, and a second drift fails the bench. `make duty-halving` ran the bench at tt and ss_hot on 1 ps and on 0.5 ps, and no sample moved by more than 0.0059 points at tt or 0.0024 points at ss_hot, against a tenth of the margin of 0.177 and 0.171 points. The spread over the seeds stays within about ±2 points of the nominal duty, so no duty corrector was added.
 
 .. list-table:: Duty cycle after the buffer, schematic, bench duty, 20 seeds at each of two frequencies
    :header-rows: 1
@@ -337,6 +337,8 @@ The duty bench runs the oscillator with its bias, the multiplexer in oscillator 
      - 714, 16.2; 210, 4.9
      -
 
+In CI the divider bench runs the cases where a slip shows first: the top of the sweep (1.05 times the fastest band) at every N from 16 to 28, where a slow cell miscounts first, and every case at 2.5 GHz, where a dynamic node holds longest, with the prescaler at the top and at 2.5 GHz. It counts one output period after the release count, because both counts start from the state that reset loads. Only a run that stalls at the coarse step is repeated at 1 ps. The whole sweep (2.5, 4 and 7 GHz, a middle point and the top, two output periods each) runs as `make divider-sweep CORNER=...`, and its recorded runs found no count error at any corner: 23 divider and 6 prescaler cases at tt (spread -0.282 to +0.700 periods), 20 and 5 at ss_hot (-0.262 to +0.660), 23 and 6 at ff_cold (-0.273 to +0.716, six runs repeated at 1 ps). The first-edge spread that CI prints comes from the top only. In CI the detector bench runs 19 points (every point within 3 ps of zero, ±50 and ±500 ps) once falling from +500 ps and once rising from -500 ps, and the four restarts, with a step of at most 40 ps outside the compare windows and breakpoints every 5 ps for 190 ps after each source edge. `make pfd-sweep` runs the whole 31-point sweep in its old order and the 5% frequency-offset decks, and at tt every printed line equalled that of the bench on a 4 ps step (trip -0.473 ps, fast 100% dn, slow 96.9% up, 0 sign errors). The trip that CI prints is the mean of the falling and rising passes' turns and differs from the whole sweep's because the detector keeps about 0.5 ps of hysteresis between these drivers.
+
 
 .. list-table:: Model, fitted to the blocks measured in bench model at the corner
    :header-rows: 1
@@ -401,7 +403,7 @@ The duty bench runs the oscillator with its bias, the multiplexer in oscillator 
      - -92, -51, -39
      - -106, -65, -53
      -
-   * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the white part (%)
+   * - ring phase noise at 1 MHz from 6 GHz, white and with flicker (dBc/Hz, estimate), and the bias's share of the ring's whole noise with flicker (%)
      - -97.4, -94.3, 10.3
      - -94.6, -92.4, 6.5
      - -99.8, -96.0, 13.8
@@ -554,13 +556,13 @@ The three columns come from the CI run named above. Every deck forced a step of 
 Loop runs
 ---------
 
-The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. This characterisation is a block measurement of its own, which bench model runs too, so that the model and the loop take the same trip and hysteresis. A falling sweep of time errors in steps of 3 ps brackets the trip, far more coarsely than the hysteresis, and then a falling and a rising sweep in steps of 0.6, 0.1 and 0.032 ps give the trip after an up and after a dn, each of the last two centred on its own direction's trip and led by a compare 1 ps beyond its end that sets the detector's memory. A sweep's trip is the middle of the compare where its sign first turns and the compare before it, because every later compare follows the other decision. On the forced step the measured errors scatter by less than 0.01 ps about where they were placed (up to 0.05 ps on the 2 ps grid), so the last round takes six compares. The model's limit cycle near the trip moves by about four compares for 0.1 ps of hysteresis, so the hysteresis is resolved to a few hundredths of a ps. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs, and the hysteresis is several times smaller. Every deck of the bench forces time points 0.5 ps apart or closer from 15 ps before the earlier of the reference and divided edge of each compare to 45 ps after the later, and steps at most 2 ps elsewhere. Each run checks that every compared edge fell inside its window, prints the largest step taken there, and fails otherwise. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle). Its reference edges are placed on its predicted divided edges, so that its windows span the same 52 ps around each divided edge as those of the closed runs: the ring runs about 0.035 ps a cycle faster for each 100 ps of forced span in a cycle, and a first windowed offset run with a 205 ps span put the start code 0.05 ps a cycle off. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. In the closed runs the ring settles for 5 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the trip of the detector's 0.6 ps round at KP 15 and KI 7 and ends two compares after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output two reference edges after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the 0.6 ps round is done, while the last two rounds run; its length follows the transistors, never the model it is compared with. The step runs and those rounds run at a lower scheduling priority, so that the near-trip run, the bench's longest chain, keeps a core while the three corners share the machine. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, or fewer than four reversals on transistors within the 30 compares, counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; every corner checks it with a 4 ns run of the written-out deck, whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
+The transistor loop (bench loop) runs every analog block as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim and the prescaler's output driving mon_clk through its load. The oscillator alone gives the band, the fine code, the LSB and the proportional unit: a band search, then two fine codes 32 apart and the proportional bank empty and full, each measured over 16 periods after 20 periods of settling at a 1 ps step. These runs fold their held bank units as bench model does, and the four fine runs share one folding, so that their decks differ in the code levels alone. The detector gives its trip offset and hysteresis in a deck of its own that drives it as the loop does: the reference through the loop's reference buffer with the multiplexer hanging on it, and the divided clock from the divider, clocked through an inverter like the oscillator's tap from a source shaped like a ring node. This characterisation is a block measurement of its own, which bench model runs too, so that the model and the loop take the same trip and hysteresis. A base run at the nominal reference gives the first divided edge and the reference buffer's delay. One probe run then bisects the trip after an up and then the trip after a dn. Its compares come in pairs, a condition 1 ps beyond the probe on the probe's own side and then the probe, because the trip moves by about 0.17 ps for each ps that the compare before it lay away (a condition is kept 1 ps beyond the nearest probe that held, so that it never falls below the other trip). After every probe the run pauses, the control block reads the pair's signs 3.9 ns after the compare, narrows the bracket of the trip that the condition selected and moves the next pair's reference edges. The run ends when both brackets are narrower than 5 fs, and a trip probed on one side only, probes that contradict each other or a sign that changes before the next reference edge fail it. Each error is measured as one interval between the reference and the divided edge, because a `.meas` edge time keeps seven digits. The resolution printed is the widest final bracket in measured errors. Behind these drivers the trip lies about 2 ps later than in the detector bench, where both inputs come through identical inverter pairs. Every deck of the bench forces time points 0.5 ps apart or closer from 15 ps before the earlier of the reference and divided edge of each compare to 45 ps after the later, and steps at most 2 ps elsewhere. Each run checks that every compared edge fell inside its window, prints the largest step taken there, and fails otherwise. One open run of the whole deck, held at the oscillator's integer code so that no fraction dithers it, then gives the first divided edge and the residual offset (the error gained a cycle). Its reference edges are placed on its predicted divided edges, so that its windows span the same 52 ps around each divided edge as those of the closed runs: the ring runs about 0.035 ps a cycle faster for each 100 ps of forced span in a cycle, and a first windowed offset run with a 205 ps span put the start code 0.05 ps a cycle off. The start code is the integer code less the residual over the oscillator's LSB, with its fraction carried by the proportional bank. Every deck but the first starts vstarve at its own operating point, read from a 2 ps run of the same deck, less the lift that the ring's start gives it, measured in the bench's first deck over the last ns before the release, so that the bias has settled before the loop is released (an open run at the start code drifted +0.000019 ps a cycle for each ns settled against -0.000917 unsettled, `make loop-drift` at tt). A settled run of the offset run's own deck places the offset run's windows. In the closed runs the ring settles for 3 ns on the integer code with the divider held, so its phase at the release is that of the open run, and the logic is deposited in TRACK at the start code. The start drift that the model is given comes from a 4-compare open run of the closed runs' own folded oscillator at their start code, each cycle taken back to the start code with the oscillator's LSB. Three runs follow: a +20 ps and a -20 ps phase step of 11 compares at KP 15 and KI 2, the largest legal kick, and a run that starts 1 ps above the detector's trip offset at KP 15 and KI 7 and ends one compare after its own fourth sign reversal, so that the trip, the hysteresis and the limit cycle act on transistors. The co-simulation wrapper counts the turns of the kick's sign in TRACK and raises a stop output one reference edge after the fourth, and an ngspice stop condition on that output ends the run; a run that does not reverse four times ends at 30 compares. The step runs start as soon as the start code is known, and the near-trip run as soon as the probe run is done; its length follows the transistors, never the model it is compared with. The step runs run at a lower scheduling priority, so that the near-trip run, the bench's longest chain, keeps a core while the three corners share the machine. The model is compared with each run from that run's own first error. A cycle counts as an error when the divided count is not N, when the kick (decided value less the fraction) does not oppose the error of the compare before it (in the third run only where the error lies more than 1 ps from the measured trip, as the detector bench leaves the ps around its trip unjudged, because at ss_hot one sign 0.2 ps from the measured trip came out the other way), or when the running sums of the applied and the decided codes part by more than one LSB-cycle. drift_ps is half the sum of the two step runs' mean error change a cycle. The model runs the same three starts on the oscillator's LSB and unit, the detector's trip and hysteresis and the residual offset, never on a fit of the closed loop, and model_error_pct is the worst gap between the two over every run and compare as a share of the largest transistor response of the three runs. The third run is weighed against the step runs' response because a gap of a few hundredths of a ps can move one of its reversals by a cycle. A first correction on another compare than the model's, fewer than four reversals on transistors within the 30 compares, or a detector resolution no finer than the near-trip run's closest approach to a trip counts as 100%. The held units of the oscillator's banks are folded into one instance a group of alike units (same ring node, level and size) with the sum of their multipliers and wire loads, which is exact for units in parallel; `make loop-checks` checks it at tt with a 4 ns run of the written-out deck (0.769 fs), whose mean period must agree with the folded deck's within 5 fs, less than one fine unit (8 fs), because the two decks' 2 ps steps part by up to 3.4 fs a period at ff_cold and the offset run in the same deck takes a constant gap out, and every run checks that the fine code stayed among the units written out.
 
-The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run must agree with it within 5 fs a period over 4 periods. The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 200 reference cycles. Every compare gets time points 0.5 ps apart or closer from 15 ps before the earlier of its reference and divided edges, at their sources, to 50 ps after the later, by when the detector's sign flop has decided at ss_hot. The windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after that, and a run in which a compare falls outside its window is repeated once with the widest windows and fails if one still does. Outside the windows the maximum time step is 40 ps, with breakpoints every 5 ps from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
+The settling run (bench settle) keeps the detector and the reference and divider buffers as transistors and replaces the oscillator, the divider and the prescaler by a behavioural model fitted at the corner. The lock band comes from oscillator runs at bands 0, 31 and 63 and at both ends of the fine range in the nearest band. Three runs at a 1 ps step then start together in that band, 32 codes either side of the predicted lock code, with the proportional bank empty, full and at rest. Their edges are compared over periods 2 to 10, so the start-up drift that they share cancels in the fine and proportional steps. The oscillator runs fold their held bank units, each band run for its own setting and the three fit runs with one folding, so that their decks differ in the code levels alone, and a written-out twin of the first fit run agrees with it within 5 fs a period over 4 periods (`make settle-fold-check`: 0.858 fs at tt, 0.583 fs at ff_cold). The absolute period still reads slow by some of that drift, which lowers the preset code by about 17 codes at tt and does not change the model, because the model runs at the target frequency at the preset code. The logic is deposited in ACQUIRE at the lock codes with the register reset gains (KP 3, KI 4), the reference starts 40 ps off, and the run lasts 160 reference cycles, which reproduced the first 160 cycles of a 200-cycle run exactly at tt and leaves the lock flag held for at least 16 cycles at every corner. Every compare gets time points 0.5 ps apart or closer from 15 ps before the earlier of its reference and divided edges, at their sources, to 50 ps after the later, by when the detector's sign flop has decided at ss_hot. The windows cover time errors of -15 to +45 ps over the first 16 compares, -10 to +15 ps over the next 16 and ±8 ps after that, and a run in which a compare falls outside its window is repeated once with the widest windows and fails if one still does. Outside the windows the maximum time step is 40 ps, with breakpoints every 5 ps from 50 ps before to 190 ps after each rising reference edge and from 20 ps before to 190 ps after each falling one, because at ss_hot the detector still switches about 140 ps after a falling edge when the divided clock falls and mon_clk rises close to it. A run that stalls is repeated with a plain 5 ps and then a 2 ps maximum step.
 
 The phase-domain model (bench model) steps once a reference cycle. It runs the logic's cycle-exact Python port around a plant made from the blocks measured in the same bench at the corner: the band table, the fine, MSB and proportional steps, the detector's trip points, the divider's restart delay, the ring's noise and its temperature coefficient. The sequencer, gear and TRACK rules come only from the port, and settled TRACK and a requested HOLD run through a fast form beside the port that gives exactly its codes, lock flag and registers. The ring's noise is estimated from its impulse sensitivity function (20 charge kicks on a ring node and 12 on the header output in one transient) and from .noise at 12 bias points of a cycle, summed over every transistor and resistor of the oscillator and bias hierarchy (bank units, their switches and ties, code buffers and taps included). Each device counts with the mean of its sensitivity-weighted current at 1 MHz and with its variance over the cycle at the carrier, so the bias behind its filter counts at 1 MHz and the capacitively coupled coarse ties at the carrier. The detector's trip and hysteresis come from the same characterisation as in bench loop (see Loop runs), in the loop's own context and on a forced 0.5 ps step over each compare, so both benches print the same figures. An earlier characterisation between identical inverter drivers gave a hysteresis of 0.51 ps at tt, against 0.08 ps behind the loop's drivers. The temperature coefficient comes from folded ring runs 5 °C towards the middle of the range at the settings of N = 16, 24 and 28 (4, 6 and 7 GHz), the 6 GHz one checked against a written-out run as at the corner's own temperature, and the divider's restart delay from releases at the same three settings, each clocked at its own frequency. The model takes both at its N, linear between the three settings, because the coefficient at N = 16 is 9% larger than at 6 GHz at tt and relock is worst there.
 
-The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.5, 1, 1.5 or 2 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from the CI run named under Results. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
+The model screens KP and KI at the corner (bandwidth of 2 to 5 MHz, longest run of one sign at most 105 in 1 ms) and keeps the register reset gains where they pass, otherwise the passing pair with the smallest rms time error, and every figure is made with the gains it keeps. Start-up is swept over 256 release phases and 3 noise seeds at every N. Relock is judged after a 100 µs hold during which the ring warms or cools by 0.1 to 2 °C in steps of 0.1 °C (2 °C is 20 °C/ms) or stays, at every N, 128 phases of release and 3 seeds, 204,672 relocks a corner. Both sweeps run the logic's cycle-exact port as NumPy lanes, all phases and drifts of one N and seed at once (moisa/lanes.py). A case that reaches a rule the lanes leave out (a re-band or a parked re-band) is rerun on the scalar port, and tests/test_lanes.py checks the lanes against the scalar port, which the RTL tests check, register by register at every edge. The bench prints each worst case with its N, phase, drift and seed. The start-up and relock figures in the table come from the CI run named under Results. The temperature ramp runs the locked loop at 20 °C/ms from the corner's temperature to the far end of -20 to 110 °C, and again at 50, 100 and 200 °C/ms. The bench folds every group of alike bank units whose code follows the same levels through a run into one instance with the summed units and wire loads, with the group's code lines tied together. Each run checks the folded ring against a written-out run over its first 1.5 ns, which must agree within 5 fs a period. A folded deck whose operating point does not converge is run again at smaller pivot thresholds and at last written out, and the bench prints the count.
 
 The values below are typed, not measured, and the bench prints each with its basis. The jitter figures are therefore estimates from simulated device noise of the oscillator and bias, with the reference and the divider and detector entering at these values.
 
@@ -736,7 +738,7 @@ Where a measurement showed the plan wrong, the design was changed; "Design failu
 - BAND searches with the fine code at 768, not with every fine unit on, which had left the target next to the top fine rail at N = 26.
 - TRACK is entered through a shaped gear of KP 12 and KI 2, not KP 8 and KI 3, whose accumulator wound up while the entry phase unwound.
 - The tracking step is scaled by N like the kick.
-- The kick is four times larger from the 49th equal sign of a run, which keeps the lock flag through the model's fast temperature ramp at every corner; the plan's kick had dropped it up to 25 times.
+- The kick is four times larger from the 49th equal sign of a run, which follows slow wander such as a temperature ramp; the plan's kick had dropped the lock flag up to 25 times in the model's ramp. With the lightly starved ring the ramp at 20 °C/ms still drops the flag at some corners (see the model table).
 - The register reset gains are KP 3 and KI 4, the pair that passes the model's gain screen at every corner, not about 4 and 5.
 - A resume from a hold or a lost lock starts in a gear of 128 LSB, because the plan's 32 LSB gear could not pull the 2 °C drift of a 100 µs hold at N = 16 (3.66 µs), and the lightly starved ring drifts about twice as far as the starved one, beyond a 64 LSB gear (1.444 µs).
 - ACQUIRE's gears differ from the plan's. The 32 LSB gear slips by one gear step outside a re-band, a repeated time-out and any time-out of the 2 LSB gear move the centre to the mean of the codes applied in the gear and go on to the next gear (TRACK after the last), and the 2 LSB gear times out after 48 cycles. The plan's gears reran BAND or restarted at 32 LSB, and the model's dense sweeps of every release phase missed start-up at ff_cold (4.66 µs) and relock at ss_hot (1.068 µs).

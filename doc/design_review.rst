@@ -353,3 +353,51 @@ The loop bench, the recoveries and the model's inputs were reviewed after they l
      - model_agreement misses because of the time grid, not the design
      - Force a step of 0.5 ps or less over each compare in every edge-reading deck, recalibrate the start code there, and record a halving run.
      - The loop, settle and detector benches force 0.5 ps or less over every compare and check it; the start code is calibrated in the windowed offset run; the halving record at tt is in the datasheet (Time step). Row model_agreement on the windowed decks still misses (100% at tt and ss_hot on a first correction, 24.9% at ff_cold) and stays in signoff/pending.
+
+Findings of the review of the start-up sweeps, the taps, the bias and the multiplexer
+-------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - Every loop deck released its loop 5 ns after power-up on a vstarve that the ring's start had lifted by 0.25 mV and that settled with 242 ns, so the phase drifted -0.00106 ps a cycle for each ns at tt, and the start drift came from another code in another folding.
+     - the transistor runs that judge model_agreement measured a transient of the deck
+     - Every deck starts vstarve at its own operating point less the ring's measured lift, and the start drift is measured at the closed runs' own start code in their own folded oscillator.
+     - `make loop-drift` at tt: -0.000917 ps a cycle per ns unsettled, +0.000019 settled (datasheet, Loop runs); loop bench, rows model_agreement and loop_start_in_lock.
+   * - 52
+     - The tt comparison hinged on 12 fs of trip placement, below the characterisation's 30 fs step and 11.5 fs scatter.
+     - the row was decided below the resolution of the model's input
+     - The detector's trips come from a probe run that bisects each trip to 5 fs on conditioned pairs; the loop bench prints the resolution and the near-trip run's closest approach, and counts the row as missed when the resolution is not the finer.
+     - loop and model benches, detector_resolution_ps (3 to 5 fs); loop bench, reversing_closest_to_trip_ps and trip_resolved. The conditioned trips show a hysteresis of 0.40 to 0.51 ps where the sweeps gave 0.10 to 0.13 ps, because the trip moves with the compare before it (doc/failures.rst); model_agreement stays pending.
+   * - 53
+     - The whole `.ci/run` took 27,765 CPU seconds, about 4 hours on the 2 cores of the project's machines.
+     - nothing lands on a 2-core machine
+     - The detector is found by a probe run in about half the CPU, the dense sweeps run as NumPy lanes, the proportional-unit fault is aimed at the short bench kick, method checks and whole sweeps run as recorded make targets, and every bench keeps its rows, corners and seeds.
+     - The CPU table of the CI run in the datasheet (Sign-off cost); `/usr/bin/time -v .ci/run` on a fresh clone.
+   * - 54
+     - The 128 LSB resume gear hands over 16 to 27 LSB from the code, so relock misses at every corner on a finer drift grid.
+     - a binding row misses at every corner
+     - Not mended here: the relock sweep now takes 41 drifts in 0.1 °C steps over 128 phases and 3 seeds at every N, and prints its worst cases. The resume rule is the next change of the logic.
+     - model bench, row relock_from_hold (pending at every corner with the worst cases of the CI run); tests/test_lanes.py checks the lane form against the scalar port.
+   * - 55
+     - The doubled temperature coefficient drops lock in the 20 °C/ms ramp at ff_cold, while the datasheet said the boosted kick keeps the flag at every corner.
+     - the lock flag falls during an ordinary warm-up
+     - The datasheet states the ramp figures as measured. The tracking rules are not changed here.
+     - model bench, ramp_lock_drops and ramp_max_c_per_ms at every corner (datasheet, model table).
+   * - 56
+     - The lightly starved ring follows its supply (d ln f / d ln vdd = 1.38), about 63 ps of peak time error for 10 mV at 50 MHz against the stretch row's 30 ps.
+     - the stretch row cannot be met by this oscillator
+     - None in the blocks of the specification; a regulated or supply-compensated ring supply would be needed.
+     - supply bench, row supply_jitter (not built, signoff/pending).
+   * - 57
+     - The committed plots came from earlier designs, and comments gave the header's turn-off as 1 µs, the top band as 10.7 GHz and the ring's source as 600 fins.
+     - a reader is shown a design that no longer exists
+     - Every plot is drawn by the CI run of this revision and named beside it; the comments give 8 to 28 ns, 10.4 GHz and 344 and 632 fins; the datasheet gives the bias's share of the ring's whole noise, with flicker, as the bench prints it.
+     - Reading; the plots in doc/plots against the CI run's.

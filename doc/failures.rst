@@ -265,3 +265,33 @@ Relock missed 1 µs after the ring's temperature coefficient doubled
 
 Model agreement at tt moved with the detector's rounds
    On the lightly starved ring the loop bench met model_agreement at all three corners in `signoff sim` runs (16.9% at tt, 10.2% at ss_hot, 18.8% at ff_cold). The tt run was made before the detector's second round was widened to 4 ps each side, which the ss_hot characterisation needed. In the CI run of 6df25c3 the near-trip run at tt started 0.93 ps above the trip and reversed at compares 7, 12, 16 and 23 against the model's 6, 9, 12 and 15, and the row read 29.3% (worst gap 3.35 LSB-cycles), while ss_hot and ff_cold stayed at 10.2% and 18.8%. The model turns faster than the transistors near the trip at tt. The row is pending at tt; the cause was not traced.
+
+Loop decks measured a settling bias
+   Every loop deck released its loop 5 ns after power-up, while the ring's start had lifted vstarve by about 0.25 mV and the filter took it back with its 242 ns time constant. In an open run of the closed runs' own folded oscillator at their start code (`make loop-drift`, tt, schematic) the per-cycle drift fell from 0.298 to 0.210 ps a cycle over 84 ns, -0.000917 ps a cycle for each ns. Each deck now starts vstarve at its own operating point, read from a 2 ps run of the same deck, less the lift measured in the bench's first deck, and the same run then drifted +0.000019 ps a cycle for each ns with vstarve within 0.3 µV. The start drift that the model is given now comes from a 4-compare open run at the start code in the closed runs' own folded oscillator (0.0108 ps a cycle at tt) rather than from the offset run at another code. The unsettled first deck had also placed the offset run's windows a whole ring period off at tt, so the offset run was always repeated; a settled placement run in the offset run's own deck now places them.
+
+Detector trip depends on the compare before it
+   The sweeps of the detector characterisation turned with the compare before the turn 30 fs away, and gave a trip of 1.761 ps after an up and 1.887 ps after a dn at tt. Probes conditioned only by the last sign contradicted each other by up to 40 fs: after an up at 1.98 ps a compare at 1.83 ps held, after one at 1.90 ps it turned. Every probe now follows a compare 1 ps beyond it on its own side, and with that the trips at tt are 1.6185 and 2.0900 ps, a hysteresis of 0.47 ps, resolved to 3 fs (detector bench, schematic). The trip therefore moves with how far the compare before it lay, by about 0.17 ps for each ps, and no single pair of trips describes both a slow sweep and the loop's limit cycle.
+
+Probe run read its errors 10 fs coarse and its signs too early
+   The first probe run measured each error as the difference of two `.meas` edge times, which ngspice keeps to seven digits, so edge times past 10 ns were 10 fs coarse and the bisection stalled at a 10 fs bracket. It also read the sign 3 ns after the compare, while near the trip the sign flop's outputs still turned up to 3.9 ns after it (a probe at 1.6165 ps read dn at 2.08 ns and up at 3.51 ns). Each error is now one trig/targ interval and the sign is read 3.9 ns after the compare and checked against the next reference edge.
+
+Probe run at ff_cold lost its conditions
+   At ff_cold the trip after an up lies near 0.86 ps, and the falling search widened downward from 2 ps until a condition 1 ps above a probe lay below the trip after a dn and came out dn after a turned probe. Every later pair was discarded and the run ended with the trip probed on one side only. A condition is now kept 1 ps beyond the nearest probe that held, and the same bench at ff_cold resolved both trips to 4.5 fs in 440 CPU s.
+
+Divider bench ran most of its cases at the fallback step
+   Once one run of a corner had stalled at the coarse step, every later run of that corner started at 1 ps, and ff started there always. At tt 27 of 29 runs of the bench took 1 ps because the third had stalled. The stall is sporadic and sits on the clock source node. Only the run that stalls is now repeated at 1 ps, and the whole sweep at ff_cold stalled in 6 of 29 runs, none at the top or at 2.5 GHz.
+
+Detector bench's trip moved with the order of its points
+   With the 19 points that CI keeps in a random order, the detector bench printed a trip of +0.477 ps at tt against -0.473 ps for the whole sweep, because the points near the trip followed other decisions. The points now run once falling from +500 ps and once rising from -500 ps, so every point next to the unjudged band is reached from each side, and the bench prints the trip after an up and after a dn.
+
+Detector bench stalled past its stop time at ff_cold
+   With a 40 ps step outside the compare windows the late-restart deck stalled 4 ps after its stop time. Every source ended with a point at the stop time placed after the falling edge of the last clock, a non-increasing time point that ngspice had always warned of. Edges that end after the stop are left out, and a run that still stalls is repeated at the old 4 ps step.
+
+Duty read while the tap still settled
+   The duty bench read ss_hot from 1.4 ns, while the tap's self-bias still moved the duty through the read (49.41 to 49.48% over it). Each read now starts after 1.4 ns, 1.85 ns at ss_hot, counts as settled only when its last two periods lie within 0.02 points of its first two, and a read that drifts runs once more from its own end state. At ss_hot the 7 GHz nominal duty then read 49.55% and the lowest seed 47.71%. A plain 1.5 ps step scattered single periods enough to trip that check, so the step is 1 ps.
+
+Bias shut-down deck stalled with the folded ring's load
+   With the ring decks of the sensitivity folded, the ring's stand-in load at ss_hot came out 126.70 Ohm against 126.02 Ohm written out, and the shut-down deck then stopped with a time step too small about 130 ns after enable fell, at every shunt, tolerance and finer step tried. A deck that stalls at every shunt now runs once more on a 1 ns step, which gives a turn-off of 27.82 ns against 27.79 ns on the written-out load.
+
+Proportional-unit fault not caught by the jitter row
+   With proportional units of 32 LSB the model bench at tt read a bandwidth of 15.0 MHz and a start-up of 4.18 µs, both missed, but an integrated jitter of 2.54 ps, within the 5 ps of the only model row judged at tt alone. The fault therefore reran the whole model bench at every corner. It is now aimed at row kick_bandwidth of bench kick, which measures the fine and proportional units at tt and runs the model's bandwidth on them: 2.77 MHz on the design, 15.0 MHz with the fault, 150 CPU s.

@@ -176,8 +176,9 @@ def probe_trips(errors, signs, lead=CONDITION_S / 2):
 
 def read_probes(path, vdd):
     """Compares of a probe run: the time error at the pins of every reference edge after the
-    release, its sign read SIGN_DELAY after that edge (+1 up, -1 dn, 0 when up and dn stand
-    within SIGN_BALANCE of the supply), the source edge and the paired edges."""
+    release, its sign read SIGN_DELAY and STOP_AFTER after its divided edge, where the probe run
+    pauses and its control reads it (+1 up, -1 dn, 0 when up and dn stand within SIGN_BALANCE of
+    the supply), the source edge and the paired edges."""
     t, (ref, div, up, dn, source) = spice.read_wrdata(path, 5)
     ref_edges = measure.crossings(t, ref, vdd / 2)
     div_edges = measure.crossings(t, div, vdd / 2)
@@ -195,7 +196,9 @@ def read_probes(path, vdd):
         if not nearby.size or ref_edges[k] + SIGN_DELAY > t[-1]:
             raise spice.SimulationError("%s: the compare at %.4f ns has no divided edge or no sign"
                                         % (path, ref_edges[k] * 1e9))
-        reading = balance(ref_edges[k] + SIGN_DELAY)
+        # a probe a few fs from its trip can still turn 20 ps after SIGN_DELAY (tt, 2.0901 ps),
+        # so the sign is read where the control read it
+        reading = balance(min(nearby[0] + SIGN_DELAY + STOP_AFTER, t[-1]))
         signs.append(1 if reading >= SIGN_BALANCE else -1 if reading <= -SIGN_BALANCE else 0)
         settled = abs(reading) >= SETTLED and k + 1 < ref_edges.size
         if settled and balance(ref_edges[k + 1]) * np.sign(reading) < SETTLED:

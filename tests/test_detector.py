@@ -120,7 +120,8 @@ def test_probe_trips_refuse_a_garbled_run(change):
         detector.probe_trips(errors, signs)
 
 
-def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False, late_balance=None):
+def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False, late_balance=None,
+                turn_at=None):
     """wrdata of a probe run: edges 20 ps wide, the sign set 2 ns after each compare."""
     t = np.arange(0.0, stop, 0.5e-12)
 
@@ -137,6 +138,9 @@ def _probe_file(path, refs, divs, signs, stop, vdd=0.7, flip_before_next=False, 
     if late_balance is not None:
         late = t >= refs[-1] + 3.5e-9
         up[late], dn[late] = vdd * (0.5 + late_balance / 2), vdd * (0.5 - late_balance / 2)
+    if turn_at is not None:
+        late = t >= divs[-1] + turn_at
+        up[late], dn[late] = vdd, 0.0
     if flip_before_next:
         late = t >= refs[2] - 0.05e-9
         up[late], dn[late] = dn[late].copy(), up[late].copy()
@@ -165,6 +169,16 @@ def test_read_probes_takes_a_late_sign_by_its_side(tmp_path):
     assert list(detector.read_probes(tmp_path / "late", 0.7)["signs"]) == [1, 1, -1]
     _probe_file(tmp_path / "even", refs, divs, [1, 1, -1], 17.2e-9, late_balance=-0.05)
     assert list(detector.read_probes(tmp_path / "even", 0.7)["signs"]) == [1, 1, 0]
+
+
+def test_read_probes_read_the_sign_where_the_control_reads_it(tmp_path):
+    # the last probe stands dn at 3.9 ns and turns up 10 ps later, before the control's pause
+    refs = [1e-9, 5.1e-9, 9.1e-9, 13.1e-9]
+    divs = [0.2e-9] + [ref + 2e-12 for ref in refs[1:]]
+    _probe_file(tmp_path / "turned", refs, divs, [1, 1, -1], 17.2e-9, turn_at=3.91e-9)
+    assert list(detector.read_probes(tmp_path / "turned", 0.7)["signs"]) == [1, 1, 1]
+    _probe_file(tmp_path / "held", refs, divs, [1, 1, -1], 17.2e-9, turn_at=3.95e-9)
+    assert list(detector.read_probes(tmp_path / "held", 0.7)["signs"]) == [1, 1, -1]
 
 
 def test_read_probes_fails_a_sign_it_cannot_hold_or_read(tmp_path):

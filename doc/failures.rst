@@ -295,3 +295,6 @@ Bias shut-down deck stalled with the folded ring's load
 
 Proportional-unit fault not caught by the jitter row
    With proportional units of 32 LSB the model bench at tt read a bandwidth of 15.0 MHz and a start-up of 4.18 µs, both missed, but an integrated jitter of 2.54 ps, within the 5 ps of the only model row judged at tt alone. The fault therefore reran the whole model bench at every corner. It is now aimed at row kick_bandwidth of bench kick, which measures the fine and proportional units at tt and runs the model's bandwidth on them: 2.77 MHz on the design, 15.0 MHz with the fault, 150 CPU s.
+
+Probe read on the other side of its trip in the CI run
+   In the whole CI run of 9a5d216 the probe run at tt closed both brackets in its control (1.3 and 3.3 fs), but the bench's reading put them at 1.3 and 24.9 fs and stopped the loop and model benches. The probe at 2.0901 ps lay about 2 fs from the trip after a dn; its sign stood at -0.26 of the supply 3.90 ns after the divided edge, where the reading took it, and at +0.39 at 3.92 ns, where the run's control paused and took it, and it was up by 3.95 ns. The reading now takes every sign where the control takes it, and the saved run of that CI then gives brackets of 1.3 and 3.2 fs.

@@ -115,7 +115,7 @@ The detector has an rst_n port driven by div_rst_n, so that a divider restart ca
 Results
 -------
 
-The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of revision 6df25c3 (8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The benches have changed since (see Sign-off cost and the bench paragraphs, which name their own `signoff sim` runs and make targets), and the tables were not yet renewed from a whole CI run of this revision, whose run of 9a5d216 stopped early at tt. From that run: the loop at ss_hot and ff_cold had no lock error, a start drift of 0.0053 and 0.0162 ps a cycle, spurs of -66.8 and -66.3 dBc and model agreement of 50.3% (missed) and 8.31% (met); the model bench gave start-up 3.224 and 3.14 µs, relock 1.268 and 1.30 µs (missed), bandwidth 3.35 and 5.57 MHz and jitter 1.05 and 0.47 ps at ss_hot and ff_cold; the detector's probe run gave trip offsets of 3.296 and 1.058 ps and hysteresis of 0.533 and 0.401 ps, resolved to 4.0 and 4.5 fs. That run ended with model_agreement missed at tt, a row not yet on its pending list, so its verdict was not OPEN (see Known limits). The oscillator figures are from bench dco, the bias from bench bias, the duty from bench duty, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
+The three-corner tables below come from the whole ``signoff run signoff/moisa.toml`` that `.ci/run` made on a fresh clone of revision 6df25c3 (8 cores), with the three corners of the limits file (tt: 0.70 V, 25 °C; ss_hot: 0.665 V, 110 °C, passives +15%; ff_cold: 0.735 V, -20 °C, passives -15%), except where a table names another run. The benches have changed since (see Sign-off cost and the bench paragraphs, which name their own `signoff sim` runs and make targets), and the tables were not yet renewed from the whole CI run of dbaad2a. From that run: the loop had no lock error at any corner, a start drift of 0.0152, 0.0053 and 0.0162 ps a cycle, spurs of -62.3, -66.8 and -66.3 dBc and model agreement of 100% (missed on the first-correction rule, worst gap 2.04 LSB-cycles), 50.3% (missed) and 8.31% (met) at tt, ss_hot and ff_cold; the model bench gave start-up 2.744, 3.224 and 3.14 µs, relock 1.296, 1.268 and 1.30 µs (missed), bandwidth 3.55, 3.35 and 5.57 MHz, jitter 0.79 ps at tt, no lock drop in 1 ms, and one lock drop in the 20 °C/ms ramp at tt and ss_hot (largest ramp tracked 0, 0 and 50 °C/ms); the detector's probe run gave trip offsets of 1.853, 3.296 and 1.058 ps and hysteresis of 0.472, 0.533 and 0.401 ps, resolved to 3.2, 4.0 and 4.5 fs; the oscillator covered 2.53 to 10.44, 1.90 to 7.78 and 3.21 to 13.35 GHz with a smallest overlap of 38.8, 27.0 and 48.0%. That run ended with model_agreement missed at tt, a row not yet on its pending list, so its verdict was not OPEN (see Known limits). The oscillator figures are from bench dco, the bias from bench bias, the duty from bench duty, the counters from bench divider, the detector from bench pfd, the model figures from bench model, the loop figures from bench loop and the settling figures from bench settle. The CPU seconds and wall minutes were measured under CI's load.
 
 .. list-table:: Oscillator, schematic, bench dco
    :header-rows: 1
@@ -712,7 +712,7 @@ The proportional-unit fault reruns the model bench at every corner, and the CI r
 Plots
 -----
 
-Each plot was written at tt by the bench named. They were not redrawn from this revision's runs and come from runs of earlier revisions: the start-up plot shows the 16-cycle BIAS state and a lock at 2.020 µs, where the model bench now draws the 96-cycle state, and the settling plot 200 cycles, where the bench now runs 160.
+Each plot was written at tt by the bench named. All four were drawn by the whole CI run of dbaad2a named under Sign-off cost.
 
 .. figure:: plots/dco_tuning.png
 
@@ -733,9 +733,9 @@ Each plot was written at tt by the bench named. They were not redrawn from this 
 Sign-off cost
 -------------
 
-The whole ``.ci/run`` of revision 9a5d216 on a fresh clone (8 cores, empty HOME, ../shared beside it, measured with ``/usr/bin/time -v``) took 37.6 minutes and 13,474 CPU seconds (13,384 user and 90 system). In that run the detector's probe run misread one probe at tt, which stopped the loop and model benches there early, so the run ended SIGNOFF FAIL and its tt figures of those benches are missing. The reading is mended in the revision that follows. The run of 31c2b75 before the lean-up had taken 68.2 minutes and 27,765 CPU seconds. CPU seconds of each bench, as the bench printed them under CI's load:
+The whole ``.ci/run`` of revision dbaad2a on a fresh clone (8 cores, empty HOME, ../shared beside it, measured with ``/usr/bin/time -v``) took 34.3 minutes and 12,331 CPU seconds (12,243 user and 87 system), and ended SIGNOFF OPEN: 26 of 37 rows passed, every other row is in signoff/pending, and both faults were caught in 80 s. The run of 31c2b75 before the lean-up had taken 68.2 minutes and 27,765 CPU seconds. This revision differs from dbaad2a only in its documents and plots. CPU seconds of each bench, as the bench printed them under CI's load:
 
-.. list-table:: CPU seconds a bench, CI run of 9a5d216
+.. list-table:: CPU seconds a bench, CI run of dbaad2a
    :header-rows: 1
 
    * - bench
@@ -744,64 +744,64 @@ The whole ``.ci/run`` of revision 9a5d216 on a fresh clone (8 cores, empty HOME,
      - ff_cold
      - 31c2b75, tt / ss_hot / ff_cold
    * - loop
-     - stopped early
-     - 2,292
-     - 2,715
+     - 1,957
+     - 1,942
+     - 2,347
      - 3,181 / 2,861 / 3,325
    * - model
-     - stopped early
-     - 1,006
-     - 1,016
+     - 794
+     - 864
+     - 873
      - 1,761 / 1,712 / 1,785
    * - duty
-     - 375
-     - 407
-     - 376
+     - 309
+     - 335
+     - 313
      - 484 / 473 / 506
    * - settle
-     - 246
-     - 241
-     - 258
+     - 220
+     - 219
+     - 216
      - 328 / 300 / 308
    * - divider
-     - 190
-     - 200
-     - 205
+     - 187
+     - 194
+     - 193
      - 779 / 447 / 832
    * - dco
-     - 187
-     - 216
-     - 182
+     - 181
+     - 206
+     - 179
      - 607 / 801 / 545
    * - pfd
-     - 65
-     - 64
-     - 68
+     - 63
+     - 63
+     - 66
      - 202 / 234 / 284
    * - bias
      - 20
      - 32
-     - 50
+     - 49
      - 138 / 147 / 176
    * - kick
-     - 181
+     - 161
      -
      -
      - (new)
    * - logic
-     - 81
+     - 65
      -
      -
      - 55
-   * - faults, wall seconds of the stage
+   * - fault stage, wall seconds
      - 80
      -
      -
      - 902
 
-A whole run at tt adds about 2,400 CPU seconds for the loop and 1,000 for the model bench, so a whole ``.ci/run`` of this design costs about 15,000 CPU seconds, over the budget of 12,000 for the benches of today and 15,000 once the glitch, power and supply benches and the flow land. The largest parts are the detector's probe run (420 to 550 CPU seconds a call, run by the loop and the model bench at every corner) and the loop's closed runs (about 1,700 CPU seconds a corner, of which about a third are the time points that the forced window breakpoints cost). The budget for the benches still to come is 3,000 CPU seconds in all: glitch 1,500, power 300, supply 600 and the flow 600, which needs the benches of today within 12,000. The item stands as ci-budget in signoff/pending.
+The run is 331 CPU seconds over the budget of 12,000 and 4.3 minutes over the aim of 30 minutes, and the item stands as ci-budget in signoff/pending. The largest parts are the detector's probe run (about 420 to 550 CPU seconds a call, run by the loop and the model bench at every corner, about 2,900 in all) and the loop's closed runs (about 1,500 CPU seconds a corner, of which about a third are the time points that the forced windows' breakpoints cost). The budget for the benches still to come is 3,000 CPU seconds in all (glitch 1,500, power 300, supply 600 and the flow 600), which needs the benches of today within 12,000.
 
-The whole sweeps and the checks of the benches' own methods run as make targets outside CI, and their recorded results are given with each bench above: ``make divider-sweep``, ``make pfd-sweep``, ``make settle-fold-check``, ``make dco-checks``, ``make duty-halving``, ``make detector-halving``, ``make loop-checks`` and ``make loop-drift``. CI relies on them for the shortcuts they prove: the CI points of the divider and detector benches, the folding of the dco, loop and settle decks, the duty bench's 1 ps step and the loop decks' settled bias. ``make loop-halving`` (the loop bench on a 0.25 ps window step) was not run on this oscillator.
+The whole sweeps and the checks of the benches' own methods run as make targets outside CI, and their recorded results are given with each bench: ``make divider-sweep``, ``make pfd-sweep``, ``make settle-fold-check``, ``make dco-checks``, ``make duty-halving``, ``make detector-halving``, ``make loop-checks`` and ``make loop-drift``. CI relies on them for the shortcuts they prove: the CI points of the divider and detector benches, the folding of the dco, loop and settle decks, the duty bench's 1 ps step and the loop decks' settled bias. ``make detector-halving`` moved the trips by 0.8 and 1.2 fs against a margin of 11 fs, just over a tenth. ``make loop-halving`` (the loop bench on a 0.25 ps window step) was not run on this oscillator.
 
 Changes from the plan
 ---------------------

@@ -34,19 +34,19 @@ Figures are from the whole `signoff run` that `.ci/run` made of revision 6df25c3
 | divider and prescaler count errors, N = 16 to 28, 2.5 GHz to 1.05 times the top band, clocked through the tap | 0 and 0 | 0 | schematic, divider |
 | detector sign errors, sweep and restarts | 0 | 0 | schematic, pfd |
 | start-up, rst_n rising to lock, through the 96-cycle BIAS state, worst of N = 16 to 28, 256 release phases and 3 seeds | 2.732 µs (2.784 at ss_hot, 3.116 at ff_cold) | at most 4 µs | model, model |
-| relock after a 100 µs hold with 0 to ±2 °C of drift in 0.1 °C steps, worst of N = 16 to 28, 128 phases and 3 seeds | 1.352 µs (`signoff sim` run; 1.268 at ss_hot and 1.30 at ff_cold in the CI run of 9a5d216), missed at every corner and listed in signoff/pending | at most 1 µs | model, model |
+| relock after a 100 µs hold with 0 to ±2 °C of drift in 0.1 °C steps, worst of N = 16 to 28, 128 phases and 3 seeds | 1.296 µs (1.268 at ss_hot, 1.30 at ff_cold, CI run of dbaad2a), missed at every corner and listed in signoff/pending | at most 1 µs | model, model |
 | integrated jitter, 10 kHz to 100 MHz at 6 GHz | 0.71 ps rms | at most 5 (stretch 4) ps | model, model (ring and bias from device noise, reference and detector typed) |
 | effective bandwidth at 6 GHz | 3.62 MHz (3.38 at ss_hot, 5.71 at ff_cold) | 1.5 to 6 MHz | model, model |
 | lock flag drops in 1 ms of tracking, and in a 20 °C/ms temperature ramp; largest ramp tracked | 0 and 0; 50 °C/ms | 0 | model, model |
 | ring phase noise at 1 MHz from 6 GHz with flicker, and the bias's share | -94.3 dBc/Hz, bias 10.3% | | schematic, model (ISF and device noise) |
 | settling run, start error and last-16-cycle residual | 40.0 ps, 0.30 ps | at least 30 ps, at most 10 ps | transistor detector with behavioural oscillator and divider, settle |
-| transistor loop on a forced 0.5 ps step: wrong cycles, start step, start offset, spur, model error | 0, 19.99 ps, 0.0088 ps a cycle, -63.3 dBc, 29.3%; in the CI run of 9a5d216 on settled decks and conditioned detector trips 50.3% at ss_hot (missed, listed in signoff/pending) and 8.31% at ff_cold | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
+| transistor loop on a forced 0.5 ps step: wrong cycles, start step, start offset, spur, model error | 0, 19.99 ps, 0.0088 ps a cycle, -63.3 dBc, 29.3%; in the CI run of dbaad2a on settled decks and conditioned detector trips 100% at tt on the first-correction rule and 50.3% at ss_hot (both missed, listed in signoff/pending) and 8.31% at ff_cold | 0, at least 15, at most 0.15, at most -35, at most 20% | schematic with the logic co-simulated, loop |
 | oscillator and bias power at 7 GHz | 5.73 mW | | schematic, dco |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 34 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
 
 The glitch, power and supply benches and the flow are not built yet. The oscillator's header starves the ring by under 2%, which keeps the bias's noise at about a tenth of the ring's own and lets a buildable 40 pF filter settle within 240 ns, but doubles the ring's temperature coefficient. Relock at ss_hot (1.264 µs) and the model's agreement with the transistor loop at tt (29.3%) miss their rows and are listed in signoff/pending with their attempts in doc/failures.rst.
 
-A whole `.ci/run` of revision 9a5d216 took 37.6 minutes and 13,474 CPU seconds on 8 cores and stopped its tt loop and model benches early on a misread detector probe, since mended; a whole run costs about 15,000 CPU seconds against a budget of 12,000 (datasheet, Sign-off cost).
+A whole `.ci/run` of revision dbaad2a took 34.3 minutes and 12,331 CPU seconds on 8 cores and ended SIGNOFF OPEN, 331 CPU seconds over the budget of 12,000 (datasheet, Sign-off cost).
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons.
 

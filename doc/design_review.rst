@@ -401,3 +401,8 @@ Findings of the review of the start-up sweeps, the taps, the bias and the multip
      - a reader is shown a design that no longer exists
      - Every plot is drawn by the CI run of this revision and named beside it; the comments give 8 to 28 ns, 10.4 GHz and 344 and 632 fins; the datasheet gives the bias's share of the ring's whole noise, with flicker, as the bench prints it.
      - Reading; the plots in doc/plots against the CI run's.
+   * - 58
+     - README and datasheet showed relock met at tt and ff_cold, model agreement at ss_hot; the CI run of dbaad2a misses them.
+     - misses read as met
+     - Both give that run's figures; rows 20, 22, 33, 42 and 47 predate it.
+     - signoff/pending.

@@ -44,7 +44,7 @@ Figures are from the whole `signoff run` that `.ci/run` made of revision 6df25c3
 | oscillator and bias power at 7 GHz | 5.73 mW | | schematic, dco |
 | logic bench scenarios, failures under Icarus and Verilator, unknown outputs after reset | 34 cases, 0, 0, 0 | at least 8, 0, 0, 0 | RTL around the model, logic |
 
-The glitch, power and supply benches and the flow are not built yet. The oscillator's header starves the ring by under 2%, which keeps the bias's noise at about a tenth of the ring's own and lets a buildable 40 pF filter settle within 240 ns, but doubles the ring's temperature coefficient. Relock at ss_hot (1.264 µs) and the model's agreement with the transistor loop at tt (29.3%) miss their rows and are listed in signoff/pending with their attempts in doc/failures.rst.
+The glitch, power and supply benches and the flow are not built yet. The oscillator's header starves the ring by under 2%, which keeps the bias's noise at about a tenth of the ring's own and lets a buildable 40 pF filter settle within 240 ns, but doubles the ring's temperature coefficient. Relock misses its row at every corner, and the model's agreement with the transistor loop misses at tt and ss_hot (CI run of dbaad2a). Both are listed in signoff/pending.
 
 A whole `.ci/run` of revision dbaad2a took 34.3 minutes and 12,331 CPU seconds on 8 cores and ended SIGNOFF OPEN, 331 CPU seconds over the budget of 12,000 (datasheet, Sign-off cost).
 

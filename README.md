@@ -23,7 +23,7 @@ The detector compares the reference with the divided clock, holds the sign until
 
 ## Results
 
-Figures are from the whole `signoff run` that `.ci/run` made of revision 6df25c3 on a fresh clone (8 cores), which this revision differs from only in its documents and pending list, unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
+Figures are from the whole `signoff run` that `.ci/run` made of revision 6df25c3 on a fresh clone (8 cores), whose circuits and logic this revision keeps while its benches have changed since (Moisa datasheet, Sign-off cost), unless the row names another run, each with its source: the schematic (transistor level, pre-layout, every local net loaded with 0.15 fF), a run with behavioural blocks, or the phase-domain model fitted to the blocks measured in the same bench at the corner. doc/datasheet.rst gives every figure at tt, ss_hot and ff_cold.
 
 | figure | value at tt | limit | source, bench |
 |---|---|---|---|

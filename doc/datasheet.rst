@@ -733,7 +733,7 @@ Each plot was written at tt by the bench named. All four were drawn by the whole
 Sign-off cost
 -------------
 
-The whole ``.ci/run`` of revision dbaad2a on a fresh clone (8 cores, empty HOME, ../shared beside it, measured with ``/usr/bin/time -v``) took 34.3 minutes and 12,331 CPU seconds (12,243 user and 87 system), and ended SIGNOFF OPEN: 26 of 37 rows passed, every other row is in signoff/pending, and both faults were caught in 80 s. The run of 31c2b75 before the lean-up had taken 68.2 minutes and 27,765 CPU seconds. This revision differs from dbaad2a only in its documents and plots. CPU seconds of each bench, as the bench printed them under CI's load:
+The whole ``.ci/run`` of revision dbaad2a on a fresh clone (8 cores, empty HOME, ../shared beside it, measured with ``/usr/bin/time -v``) took 34.3 minutes and 12,331 CPU seconds (12,243 user and 87 system), and ended SIGNOFF OPEN: 26 of 37 rows passed, every other row is in signoff/pending, and both faults were caught in 80 s. The run of 31c2b75 before the lean-up had taken 68.2 minutes and 27,765 CPU seconds. This revision differs from dbaad2a only in its documents, plots and pending list and in two unused backup files removed; the whole ``.ci/run`` of 0093ca2, made the same way on a slower host, printed the same relock and model agreement figures and took 54.6 minutes and 19,721 CPU seconds (signoff/pending, ci-budget). CPU seconds of each bench, as the bench printed them under CI's load:
 
 .. list-table:: CPU seconds a bench, CI run of dbaad2a
    :header-rows: 1
